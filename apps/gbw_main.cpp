@@ -1,0 +1,122 @@
+// gbw: the GuardbandWatch main job.
+//   gbw [run] [options]        characterize the embedded default (hd or4_2 A->X at tt) and sign off
+//   gbw characterize [options] characterize only
+//   gbw worker --job F --dir D --offset K --stride W   (started by the main job)
+#include <unistd.h>
+
+#include <climits>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "bench/characterize.h"
+#include "bench/signoff.h"
+#include "core/error.h"
+#include "spice/session.h"
+#include "spice/worker.h"
+
+namespace {
+
+std::string selfPath(const char* argv0) {
+  char buf[PATH_MAX];
+  const ssize_t n = readlink("/proc/self/exe", buf, sizeof buf - 1);
+  if (n > 0) {
+    buf[n] = 0;
+    return buf;
+  }
+  return argv0;
+}
+
+void usage() {
+  std::cerr << "usage: gbw [run|characterize] [--library hd] [--cell or4_2] [--corner tt] [--related A] [--output X]\n"
+               "           [--samples N] [--seed N] [--workers N] [--run-dir DIR] [--out FILE.lib] [--report FILE]\n"
+               "       gbw check --lib FILE.lib --run-dir DIR [--workers N] [--report FILE]\n";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::vector<std::string> a(argv + 1, argv + argc);
+  std::string cmd = "run";
+  if (!a.empty() && a[0].rfind("--", 0) != 0) {
+    cmd = a[0];
+    a.erase(a.begin());
+  }
+  std::string cmdline = "gbw";
+  for (int i = 1; i < argc; ++i) cmdline += std::string(" ") + argv[i];
+  try {
+    auto value = [&](std::size_t& i) -> std::string {
+      if (i + 1 >= a.size()) throw gbw::Error("option " + a[i] + " needs a value");
+      return a[++i];
+    };
+    if (cmd == "worker") {
+      std::string job, dir;
+      std::size_t offset = 0, stride = 1;
+      for (std::size_t i = 0; i < a.size(); ++i) {
+        if (a[i] == "--job") job = value(i);
+        else if (a[i] == "--dir") dir = value(i);
+        else if (a[i] == "--offset") offset = std::stoul(value(i));
+        else if (a[i] == "--stride") stride = std::stoul(value(i));
+        else throw gbw::Error("unknown worker option " + a[i]);
+      }
+      try {
+        return gbw::spice::runWorker(job, dir, offset, stride, false);
+      } catch (const gbw::spice::ControlledExit& e) {
+        std::cerr << "error: " << e.what() << "\n";
+        return gbw::spice::kExitControlled;
+      } catch (const std::exception& e) {
+        std::cerr << "error: " << e.what() << "\n";
+        return gbw::spice::kExitFailed;
+      }
+    }
+    gbw::bench::Options o;
+    o.program = selfPath(argv[0]);
+    o.command_line = cmdline;
+    o.run_dir = "run/main";
+    std::string report;
+    std::string lib_in, independent;
+    for (std::size_t i = 0; i < a.size(); ++i) {
+      if (a[i] == "--library") o.library = value(i);
+      else if (a[i] == "--cell") o.cell = value(i);
+      else if (a[i] == "--corner") o.corner = value(i);
+      else if (a[i] == "--related") o.related_pin = value(i);
+      else if (a[i] == "--output") o.output_pin = value(i);
+      else if (a[i] == "--samples") o.samples = std::stoul(value(i));
+      else if (a[i] == "--seed") o.seed = std::stoull(value(i));
+      else if (a[i] == "--workers") o.workers = std::stoul(value(i));
+      else if (a[i] == "--run-dir") o.run_dir = value(i);
+      else if (a[i] == "--out") o.out_lib = value(i);
+      else if (a[i] == "--report") report = value(i);
+      else if (a[i] == "--tmax-ps") o.time_steps.tmax_ps = std::stod(value(i));
+      else if (a[i] == "--lib") lib_in = value(i);
+      else if (a[i] == "--independent") independent = value(i);
+      else if (a[i] == "--help" || a[i] == "-h") {
+        usage();
+        return 0;
+      } else
+        throw gbw::Error("unknown option " + a[i]);
+    }
+    if (cmd == "characterize" || cmd == "run") {
+      const auto r = gbw::bench::characterize(o);
+      std::cout << "wrote " << r.liberty_path << "\n";
+      const auto& p = r.perf;
+      std::printf("performance: %zu samples, %zu workers, %d deck loads (%.2f s each), per sample: draw application %.3f s, transient %.2f s, measurement %.3f s; whole run %.1f s\n",
+                  p.samples, p.workers, p.deck_loads, p.deck_load_s, p.alter_s, p.transient_s, p.measure_s, p.wall_s);
+      if (cmd == "characterize") return 0;
+      gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, ""};
+      return gbw::signoff::allPass(gbw::bench::signOff(o, in, report)) ? 0 : 1;
+    }
+    if (cmd == "check") {
+      if (lib_in.empty()) throw gbw::Error("check needs --lib");
+      gbw::bench::SignOffInputs in{lib_in, o.run_dir, independent};
+      return gbw::signoff::allPass(gbw::bench::signOff(o, in, report)) ? 0 : 1;
+    }
+    usage();
+    return 2;
+  } catch (const std::exception& e) {
+    std::cerr << "error: " << e.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,90 @@
+// The main job's characterization of one arc of one cell at one corner: from the kit's CDL to the
+// written Liberty with NLDM means and LVF ocv_sigma tables (specification, sections 4 to 6).
+#pragma once
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "decks/arc_deck.h"
+#include "kit/kit.h"
+#include "liberty/model.h"
+
+namespace gbw::bench {
+
+// The fixed seed of the CI sample set (specification, section 4). A new seed per run is a
+// score, never a gate.
+constexpr std::uint64_t kCiSeed = 20261217;
+constexpr std::size_t kCiSamples = 100;
+
+struct Options {
+  std::string kit = "sky130A";
+  std::string library = "hd";
+  std::string cell = "or4_2";
+  std::string corner = "tt";
+  std::string related_pin = "A";
+  std::string output_pin = "X";
+  std::size_t samples = kCiSamples;
+  std::uint64_t seed = kCiSeed;
+  std::size_t workers = 2;
+  std::string run_dir;       // created if missing
+  std::string out_lib;       // written Liberty
+  std::string program;       // this executable (for the workers)
+  decks::TimeSteps time_steps = decks::benchTimeSteps();
+  std::vector<kit::NetlistRule> rules;
+  bool background = true;    // run the transients with bg_run
+  std::string command_line;  // the command that made the run, for the header comment
+};
+
+// The characterized arc: the grids and, per table name, values on the grid (row-major).
+struct ArcTables {
+  std::string cell;           // full cell name
+  std::string related_pin, output_pin, timing_sense, timing_type;
+  std::string side_vector;    // "B=0 C=0 D=0"
+  std::vector<double> slews_ns, loads_pf;
+  std::map<std::string, std::vector<double>> tables;  // "cell_rise", "ocv_sigma_cell_rise", ...
+  std::size_t samples = 0;
+};
+
+struct PerfRecord {
+  std::size_t workers = 0, samples = 0;
+  int deck_loads = 0, replacements = 0;
+  double deck_load_s = 0;          // per load
+  double alter_s = 0;              // per sample
+  double transient_s = 0;          // per sample, including the data callbacks
+  double measure_s = 0;            // per sample
+  double wall_s = 0;               // the whole characterization
+};
+
+struct Result {
+  ArcTables arc;
+  PerfRecord perf;
+  std::string samples_path, netlist_path, deck_path, liberty_path;
+};
+
+// Everything up to the workers: run folder, netlist, sample set, deck and job file.
+struct Prepared {
+  Options options;       // with the run folder made absolute
+  Result result;         // paths filled in
+  std::string job_path;
+  decks::ArcSpec arc;
+  std::string timing_sense, timing_type;
+  kit::Corner corner;
+  std::string cell;
+  liberty::Library shipped;
+};
+Prepared prepare(const Options& o);
+
+Result characterize(const Options& o);
+
+// The side-input vectors that sensitize `related` in `function` (the output depends on it), each
+// as pin -> 0/1 over the other inputs. Throws on a garbled function.
+std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& function,
+                                                           const std::string& related,
+                                                           const std::vector<std::string>& inputs);
+
+// Builds the one-cell library written for an arc: the header attributes of the specification,
+// section 5, taken from the shipped library; the NLDM means and the four ocv_sigma tables.
+liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& arc);
+
+}  // namespace gbw::bench

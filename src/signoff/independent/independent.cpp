@@ -1,0 +1,846 @@
+// The independent Monte Carlo check (GuardbandWatch specification, section 7). See independent.h.
+#include "signoff/independent/independent.h"
+
+#include <fcntl.h>
+#include <signal.h>
+#include <sys/types.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "core/error.h"
+
+namespace gbw::independent {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+std::string trim(const std::string& s) {
+  const auto b = s.find_first_not_of(" \t\r\n");
+  if (b == std::string::npos) return "";
+  const auto e = s.find_last_not_of(" \t\r\n");
+  return s.substr(b, e - b + 1);
+}
+
+std::vector<std::string> splitWs(const std::string& s) {
+  std::vector<std::string> out;
+  std::istringstream is(s);
+  std::string t;
+  while (is >> t) out.push_back(t);
+  return out;
+}
+
+std::vector<std::string> splitChar(const std::string& s, char sep) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (char c : s) {
+    if (c == sep) {
+      out.push_back(cur);
+      cur.clear();
+    } else if (c != '\r') {
+      cur += c;
+    }
+  }
+  out.push_back(cur);
+  return out;
+}
+
+std::vector<std::string> lines(const std::string& text) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (char c : text) {
+    if (c == '\n') {
+      out.push_back(cur);
+      cur.clear();
+    } else {
+      cur += c;
+    }
+  }
+  if (!cur.empty()) out.push_back(cur);
+  return out;
+}
+
+// A finite number that is the whole of `s`; throws naming `what`.
+double parseNumber(const std::string& s, const std::string& what) {
+  const std::string t = trim(s);
+  if (t.empty()) throw Error(what + ": empty where a number was expected");
+  char* end = nullptr;
+  errno = 0;
+  const double v = std::strtod(t.c_str(), &end);
+  if (end != t.c_str() + t.size() || errno == ERANGE || !std::isfinite(v))
+    throw Error(what + ": '" + t + "' is not a finite number");
+  return v;
+}
+
+// The shortest text that reads back as the same double.
+std::string num(double v) {
+  char buf[64];
+  for (int prec = 15; prec <= 17; ++prec) {
+    std::snprintf(buf, sizeof buf, "%.*g", prec, v);
+    if (std::strtod(buf, nullptr) == v) break;
+  }
+  return buf;
+}
+
+std::string readFile(const std::string& path, const std::string& what) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw Error("cannot read " + what + " '" + path + "'");
+  std::ostringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+void writeFile(const std::string& path, const std::string& text) {
+  std::ofstream out(path, std::ios::binary);
+  out << text;
+  out.close();
+  if (!out) throw Error("cannot write '" + path + "'");
+}
+
+bool isComment(const std::string& line) {
+  const std::string t = trim(line);
+  return t.empty() || t[0] == '#';
+}
+
+}  // namespace
+
+// ---- Inputs ------------------------------------------------------------------------------------
+
+CellNetlist parseCellNetlist(const std::string& text, const std::string& source) {
+  // Join continuation lines; keep each logical line's first physical line number for messages.
+  std::vector<std::pair<int, std::string>> logical;
+  int no = 0;
+  for (const auto& raw : lines(text)) {
+    ++no;
+    const std::string t = trim(raw);
+    if (t.empty() || t[0] == '*') continue;
+    if (t[0] == '+') {
+      if (logical.empty())
+        throw Error(source + " line " + std::to_string(no) + ": continuation with no line before");
+      logical.back().second += " " + t.substr(1);
+      continue;
+    }
+    logical.emplace_back(no, t);
+  }
+  CellNetlist cell;
+  bool open = false, closed = false;
+  for (auto& [ln, l] : logical) {
+    // "k = v" -> "k=v"
+    std::string norm;
+    for (std::size_t i = 0; i < l.size(); ++i) {
+      if (l[i] == '=') {
+        while (!norm.empty() && (norm.back() == ' ' || norm.back() == '\t')) norm.pop_back();
+        norm += '=';
+        while (i + 1 < l.size() && (l[i + 1] == ' ' || l[i + 1] == '\t')) ++i;
+      } else {
+        norm += l[i];
+      }
+    }
+    const auto tok = splitWs(norm);
+    const std::string where = source + " line " + std::to_string(ln);
+    const std::string head = lower(tok[0]);
+    if (head == ".subckt") {
+      if (open || closed) throw Error(where + ": a second .subckt (one cell per netlist)");
+      if (tok.size() < 2) throw Error(where + ": .subckt with no name");
+      cell.name = tok[1];
+      for (std::size_t i = 2; i < tok.size(); ++i) {
+        if (tok[i].find('=') != std::string::npos)
+          throw Error(where + ": parameter '" + tok[i] + "' on the .subckt line");
+        cell.ports.push_back(tok[i]);
+      }
+      open = true;
+    } else if (head == ".ends") {
+      if (!open) throw Error(where + ": .ends with no .subckt");
+      open = false;
+      closed = true;
+    } else if (head == ".end" && closed) {
+      // allowed after the cell
+    } else if (head[0] == 'x' && open) {
+      if (tok.size() < 6) throw Error(where + ": device line with fewer than 4 pins and a model");
+      CellDevice d;
+      d.name = tok[0];
+      d.d = tok[1];
+      d.g = tok[2];
+      d.s = tok[3];
+      d.b = tok[4];
+      const std::string m = lower(tok[5]);
+      if (m == kNfet)
+        d.model = kNfet;
+      else if (m == kPfetHvt)
+        d.model = kPfetHvt;
+      else
+        throw Error(where + ": device model '" + tok[5] + "' is not " + kNfet + " or " + kPfetHvt);
+      for (std::size_t i = 6; i < tok.size(); ++i) {
+        const auto eq = tok[i].find('=');
+        if (eq == std::string::npos || eq == 0 || eq + 1 == tok[i].size())
+          throw Error(where + ": '" + tok[i] + "' is not a key=value parameter");
+        const std::string k = lower(tok[i].substr(0, eq));
+        if (k == "mmz") throw Error(where + ": the netlist already sets mmz");
+        d.params.emplace_back(tok[i].substr(0, eq), tok[i].substr(eq + 1));
+      }
+      for (const auto& o : cell.devices)
+        if (lower(o.name) == lower(d.name)) throw Error(where + ": device " + d.name + " twice");
+      cell.devices.push_back(d);
+    } else {
+      throw Error(where + ": unexpected line '" + l + "'");
+    }
+  }
+  if (cell.name.empty()) throw Error(source + ": no .subckt found");
+  if (open) throw Error(source + ": .subckt " + cell.name + " has no .ends");
+  if (cell.devices.empty()) throw Error(source + ": .subckt " + cell.name + " has no devices");
+  return cell;
+}
+
+SampleSet parseSamples(const std::string& text, const std::string& source) {
+  SampleSet s;
+  bool header = false;
+  int no = 0;
+  for (const auto& l : lines(text)) {
+    ++no;
+    if (isComment(l)) continue;
+    const auto f = splitChar(l, '\t');
+    const std::string where = source + " line " + std::to_string(no);
+    if (!header) {
+      if (f.size() < 2 || trim(f[0]) != "sample")
+        throw Error(where + ": header 'sample<TAB><device>...' expected");
+      for (std::size_t i = 1; i < f.size(); ++i) {
+        const std::string d = trim(f[i]);
+        if (d.empty()) throw Error(where + ": empty device column name");
+        for (const auto& o : s.devices)
+          if (lower(o) == lower(d)) throw Error(where + ": device column " + d + " twice");
+        s.devices.push_back(d);
+      }
+      header = true;
+      continue;
+    }
+    if (f.size() != s.devices.size() + 1)
+      throw Error(where + ": " + std::to_string(f.size()) + " fields, expected " +
+                  std::to_string(s.devices.size() + 1));
+    const std::string id = trim(f[0]);
+    if (id.empty()) throw Error(where + ": empty sample id");
+    for (const auto& o : s.ids)
+      if (o == id) throw Error(where + ": sample " + id + " twice");
+    std::vector<double> z;
+    for (std::size_t i = 1; i < f.size(); ++i)
+      z.push_back(parseNumber(f[i], where + " sample " + id + " device " + s.devices[i - 1]));
+    s.ids.push_back(id);
+    s.z.push_back(std::move(z));
+  }
+  if (!header) throw Error(source + ": no header line 'sample<TAB>...'");
+  if (s.ids.empty()) throw Error(source + ": no samples");
+  return s;
+}
+
+std::vector<Point> parsePoints(const std::string& text, const std::string& source) {
+  std::vector<Point> pts;
+  int c_point = -1, c_kind = -1, c_slew = -1, c_load = -1;
+  std::size_t ncol = 0;
+  bool header = false;
+  int no = 0;
+  for (const auto& l : lines(text)) {
+    ++no;
+    if (isComment(l)) continue;
+    const auto f = splitChar(l, '\t');
+    const std::string where = source + " line " + std::to_string(no);
+    if (!header) {
+      for (std::size_t i = 0; i < f.size(); ++i) {
+        const std::string h = trim(f[i]);
+        if (h == "point") c_point = static_cast<int>(i);
+        if (h == "kind") c_kind = static_cast<int>(i);
+        if (h == "slew_ns") c_slew = static_cast<int>(i);
+        if (h == "load_pf") c_load = static_cast<int>(i);
+      }
+      if (c_point < 0 || c_slew < 0 || c_load < 0)
+        throw Error(where + ": header with columns point, slew_ns and load_pf expected");
+      ncol = f.size();
+      header = true;
+      continue;
+    }
+    if (f.size() != ncol)
+      throw Error(where + ": " + std::to_string(f.size()) + " fields, expected " +
+                  std::to_string(ncol));
+    Point p;
+    p.name = trim(f[c_point]);
+    if (p.name.empty()) throw Error(where + ": empty point name");
+    for (const auto& o : pts)
+      if (o.name == p.name) throw Error(where + ": point " + p.name + " twice");
+    if (c_kind >= 0) p.kind = trim(f[c_kind]);
+    p.slew_ns = parseNumber(f[c_slew], where + " point " + p.name + " slew_ns");
+    p.load_pf = parseNumber(f[c_load], where + " point " + p.name + " load_pf");
+    if (!(p.slew_ns > 0)) throw Error(where + ": point " + p.name + " slew_ns must be > 0");
+    if (p.load_pf < 0) throw Error(where + ": point " + p.name + " load_pf must be >= 0");
+    pts.push_back(p);
+  }
+  if (!header) throw Error(source + ": no header line with point, slew_ns, load_pf");
+  if (pts.empty()) throw Error(source + ": no points");
+  return pts;
+}
+
+// ---- Device copies -----------------------------------------------------------------------------
+
+std::string makeDeviceCopy(const std::string& models_fet_text, const std::string& kit_name,
+                           const std::string& copy_name) {
+  const auto ls = lines(models_fet_text);
+  std::size_t begin = ls.size(), end = ls.size();
+  for (std::size_t i = 0; i < ls.size(); ++i) {
+    const auto t = splitWs(ls[i]);
+    if (t.size() >= 2 && lower(t[0]) == ".subckt" && lower(t[1]) == lower(kit_name)) {
+      if (begin != ls.size())
+        throw Error("models_fet.spice: subcircuit " + kit_name + " defined twice");
+      begin = i;
+    }
+  }
+  if (begin == ls.size()) throw Error("models_fet.spice: no '.subckt " + kit_name + "' found");
+  for (std::size_t i = begin + 1; i < ls.size(); ++i) {
+    const auto t = splitWs(ls[i]);
+    if (!t.empty() && lower(t[0]) == ".subckt")
+      throw Error("models_fet.spice: subcircuit " + kit_name + " has no .ends before the next .subckt");
+    if (!t.empty() && lower(t[0]) == ".ends") {
+      end = i;
+      break;
+    }
+  }
+  if (end == ls.size()) throw Error("models_fet.spice: subcircuit " + kit_name + " has no .ends");
+
+  std::string out;
+  int replaced = 0;
+  const std::string term = kMismatchTerm;
+  for (std::size_t i = begin; i <= end; ++i) {
+    std::string l = ls[i];
+    if (!l.empty() && l.back() == '\r') l.pop_back();
+    if (i == begin || i == end) {
+      const auto p = lower(l).find(lower(kit_name));
+      if (p != std::string::npos) l.replace(p, kit_name.size(), copy_name);
+      if (i == begin) l += " mmz=0";
+    } else {
+      const std::string t = trim(l);
+      if (!t.empty() && t[0] != '*') {
+        for (std::size_t p = l.find(term); p != std::string::npos; p = l.find(term, p + 3)) {
+          l.replace(p, term.size(), "mmz");
+          ++replaced;
+        }
+      }
+    }
+    out += l + "\n";
+  }
+  if (replaced != 1)
+    throw Error("models_fet.spice: subcircuit " + kit_name + " has " + std::to_string(replaced) +
+                " uncommented '" + term + "' terms, expected exactly 1");
+  return out;
+}
+
+// ---- Decks -------------------------------------------------------------------------------------
+
+Sense parseSense(const std::string& s) {
+  if (s == "positive_unate") return Sense::positive_unate;
+  if (s == "negative_unate") return Sense::negative_unate;
+  throw Error("timing sense '" + s + "' is not positive_unate or negative_unate");
+}
+
+const char* tableName(Table t) {
+  switch (t) {
+    case Table::cell_rise: return "cell_rise";
+    case Table::cell_fall: return "cell_fall";
+    case Table::rise_transition: return "rise_transition";
+    case Table::fall_transition: return "fall_transition";
+  }
+  return "?";
+}
+
+namespace {
+const char* tableTag(Table t) {
+  switch (t) {
+    case Table::cell_rise: return "cr";
+    case Table::cell_fall: return "cf";
+    case Table::rise_transition: return "rt";
+    case Table::fall_transition: return "ft";
+  }
+  return "?";
+}
+}  // namespace
+
+double rampTimeNs(double slew_ns, double derate, double lower, double upper) {
+  if (!(upper > lower) || lower < 0 || upper > 1)
+    throw Error("slew thresholds must satisfy 0 <= lower < upper <= 1 (got " + num(lower) + ", " +
+                num(upper) + ")");
+  if (!(derate > 0)) throw Error("slew derate must be > 0 (got " + num(derate) + ")");
+  return slew_ns * derate / (upper - lower);
+}
+
+double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o) {
+  if (o.tstop_ns > 0) return o.tstop_ns;
+  double ramp = 0, load = 0;
+  for (const auto& p : points) {
+    ramp = std::max(ramp, rampTimeNs(p.slew_ns, o.derate, o.slew_lower, o.slew_upper));
+    load = std::max(load, p.load_pf);
+  }
+  return kRampStartNs + ramp + 3.0 + 15.0 * load;
+}
+
+Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
+               std::size_t count, const std::vector<Point>& points, const DeckOptions& o) {
+  if (count == 0 || first + count > samples.ids.size())
+    throw Error("deck of samples " + std::to_string(first) + ".." +
+                std::to_string(first + count) + " outside the sample set of " +
+                std::to_string(samples.ids.size()));
+  if (points.empty()) throw Error("deck with no points");
+  if (!(o.vdd > 0)) throw Error("supply must be > 0 V");
+  for (double th : {o.input_threshold, o.output_threshold})
+    if (!(th > 0 && th < 1)) throw Error("delay threshold " + num(th) + " outside (0, 1)");
+  const std::string sec = lower(o.section);
+  if (sec.empty() || sec.find("_mm") != std::string::npos || sec == "mc")
+    throw Error("model section '" + o.section + "' is not a nominal section of the kit's library");
+  std::vector<std::string> paths{o.model_lib};
+  if (!o.kit_devices) {
+    paths.push_back(o.nfet_copy_path);
+    paths.push_back(o.pfet_copy_path);
+  }
+  for (const auto& pth : paths)
+    if (pth.empty() || pth.find_first_of(" \t\n") != std::string::npos)
+      throw Error("deck include path '" + pth + "' is empty or holds white space");
+
+  // Every port of the cell is connected exactly once.
+  std::map<std::string, std::string> portNode;  // lower-case port -> node
+  auto assign = [&](const std::string& pin, const std::string& node, const std::string& role) {
+    bool found = false;
+    for (const auto& p : cell.ports)
+      if (lower(p) == lower(pin)) found = true;
+    if (!found) throw Error(role + " pin '" + pin + "' is not a port of " + cell.name);
+    if (!portNode.emplace(lower(pin), node).second)
+      throw Error("pin '" + pin + "' of " + cell.name + " is given two roles");
+  };
+  assign(o.related, "IN", "related");
+  assign(o.output, "OUT", "output");
+  for (const auto& [pin, lvl] : o.ties) {
+    if (lvl != 0 && lvl != 1) throw Error("tie of pin '" + pin + "' must be 0 or 1");
+    assign(pin, lvl ? "vdd" : "0", "tied");
+  }
+  for (const auto& p : o.power) assign(p, "vdd", "power");
+  for (const auto& p : o.ground) assign(p, "0", "ground");
+  for (const auto& p : cell.ports)
+    if (!portNode.count(lower(p)))
+      throw Error("port '" + p + "' of " + cell.name +
+                  " is not connected (give it as related, output, tie, power or ground)");
+
+  // Every device of the cell has a z column and every column a device.
+  std::vector<std::size_t> col(cell.devices.size());
+  for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+    std::size_t c = samples.devices.size();
+    for (std::size_t k = 0; k < samples.devices.size(); ++k)
+      if (lower(samples.devices[k]) == lower(cell.devices[i].name)) c = k;
+    if (c == samples.devices.size())
+      throw Error("sample set has no column for device " + cell.devices[i].name + " of " +
+                  cell.name);
+    col[i] = c;
+  }
+  if (samples.devices.size() != cell.devices.size())
+    throw Error("sample set has " + std::to_string(samples.devices.size()) +
+                " device columns, " + cell.name + " has " +
+                std::to_string(cell.devices.size()) + " devices");
+
+  Deck deck;
+  deck.tstop_ns = deckStopTimeNs(points, o);
+  std::ostringstream d;
+  d << "* GuardbandWatch independent check: " << cell.name << " " << o.related << "->" << o.output
+    << (o.sense == Sense::positive_unate ? " positive_unate" : " negative_unate") << ", samples "
+    << samples.ids[first] << ".." << samples.ids[first + count - 1] << ", " << points.size()
+    << " points, both edges\n";
+  d << "* Time step: .tran 1p <tstop> 0 2p (print step 1 ps, largest internal step 2 ps).\n";
+  d << "* Stop time: ramp start " << num(kRampStartNs)
+    << " ns + longest ramp + 3 ns + 15 ns/pF x largest load = " << num(deck.tstop_ns) << " ns.\n";
+  d << ".lib " << o.model_lib << " " << o.section << "\n";
+  if (!o.kit_devices) {
+    d << "* Copies of the kit's device subcircuits with the mismatch draw as parameter mmz.\n";
+    d << ".include " << o.nfet_copy_path << "\n";
+    d << ".include " << o.pfet_copy_path << "\n";
+  } else {
+    d << "* The kit's own device subcircuits, no mismatch draw (test of the copies at z = 0).\n";
+  }
+  d << ".temp " << num(o.temp_c) << "\n";
+  d << "Vdd vdd 0 " << num(o.vdd) << "\n";
+
+  for (std::size_t s = first; s < first + count; ++s) {
+    d << "\n* sample " << samples.ids[s] << "\n";
+    d << ".subckt " << cell.name << "__s" << s;
+    for (const auto& p : cell.ports) d << " " << p;
+    d << "\n";
+    for (std::size_t i = 0; i < cell.devices.size(); ++i) {
+      const auto& dv = cell.devices[i];
+      const bool n = dv.model == kNfet;
+      d << dv.name << " " << dv.d << " " << dv.g << " " << dv.s << " " << dv.b << " "
+        << (o.kit_devices ? dv.model : (n ? kNfetCopy : kPfetHvtCopy));
+      for (const auto& [k, v] : dv.params) d << " " << k << "=" << v;
+      if (!o.kit_devices) d << " mmz=" << num(samples.z[s][col[i]]);
+      d << "\n";
+    }
+    d << ".ends " << cell.name << "__s" << s << "\n";
+  }
+
+  const double vin = o.input_threshold * o.vdd, vout = o.output_threshold * o.vdd;
+  const double vlo = o.slew_lower * o.vdd, vhi = o.slew_upper * o.vdd;
+  std::ostringstream saves, meas;
+  d << "\n* One instance per sample, point and input edge; ideal PWL ramp from "
+    << num(kRampStartNs) << " ns, load capacitor at the output.\n";
+  for (std::size_t s = first; s < first + count; ++s) {
+    for (std::size_t p = 0; p < points.size(); ++p) {
+      const double ramp = rampTimeNs(points[p].slew_ns, o.derate, o.slew_lower, o.slew_upper);
+      for (int inRise = 1; inRise >= 0; --inRise) {
+        const std::string tag = "s" + std::to_string(s) + "_p" + std::to_string(p) + "_" +
+                                (inRise ? "r" : "f");
+        const std::string in = "i_" + tag, out = "o_" + tag;
+        d << "X" << tag;
+        for (const auto& port : cell.ports) {
+          const std::string& node = portNode[lower(port)];
+          d << " " << (node == "IN" ? in : node == "OUT" ? out : node);
+        }
+        d << " " << cell.name << "__s" << s << "\n";
+        const double v0 = inRise ? 0.0 : o.vdd, v1 = inRise ? o.vdd : 0.0;
+        d << "V" << tag << " " << in << " 0 PWL(0 " << num(v0) << " " << num(kRampStartNs)
+          << "n " << num(v0) << " " << num(kRampStartNs + ramp) << "n " << num(v1) << ")\n";
+        d << "C" << tag << " " << out << " 0 " << num(points[p].load_pf) << "p\n";
+        saves << ".save v(" << in << ") v(" << out << ")\n";
+        const bool outRise = (o.sense == Sense::positive_unate) == (inRise == 1);
+        const Table delay = outRise ? Table::cell_rise : Table::cell_fall;
+        const Table trans = outRise ? Table::rise_transition : Table::fall_transition;
+        const std::string ie = inRise ? "RISE=1" : "FALL=1", oe = outRise ? "RISE=1" : "FALL=1";
+        const std::string base = "_s" + std::to_string(s) + "_p" + std::to_string(p);
+        const std::string dn = std::string(tableTag(delay)) + base;
+        const std::string tn = std::string(tableTag(trans)) + base;
+        meas << ".meas tran " << dn << " TRIG v(" << in << ") VAL=" << num(vin) << " " << ie
+             << " TARG v(" << out << ") VAL=" << num(vout) << " " << oe << "\n";
+        meas << ".meas tran " << tn << " TRIG v(" << out << ") VAL=" << num(outRise ? vlo : vhi)
+             << " " << oe << " TARG v(" << out << ") VAL=" << num(outRise ? vhi : vlo) << " " << oe
+             << "\n";
+        deck.meas.push_back({dn, s, p, delay});
+        deck.meas.push_back({tn, s, p, trans});
+      }
+    }
+  }
+  d << "\n" << saves.str() << "\n" << meas.str() << "\n";
+  // Time step: .tran 1p <tstop> 0 2p (largest internal step 2 ps; hd or4_2 tt took about
+  // tstop / 2 ps steps). Against .tran 0.25p <tstop> 0 0.5p on or4_2 A->X (2 samples, slews
+  // 0.0123 and 1.5 ns) every delay and transition was within 0.37 ps (cell_fall at 1.5 ns), and the
+  // two samples' errors differed by 0.055 ps. One deck of 10 samples x 12 points (or4_2, tt, tstop
+  // 10.3 ns) took 269 s on one core and 1.9 GB: about 2.2 s per sample per point.
+  d << ".tran 1p " << num(deck.tstop_ns) << "n 0 2p\n.end\n";
+  deck.text = d.str();
+  return deck;
+}
+
+// ---- Results -----------------------------------------------------------------------------------
+
+std::vector<double> parseMeasOutput(const std::string& stdout_text, const std::string& stderr_text,
+                                    const std::vector<MeasKey>& keys, const SampleSet& samples,
+                                    const std::vector<Point>& points) {
+  std::map<std::string, std::size_t> index;
+  for (std::size_t i = 0; i < keys.size(); ++i) index[lower(keys[i].name)] = i;
+  auto named = [&](const MeasKey& k) {
+    const std::string sid = k.sample < samples.ids.size() ? samples.ids[k.sample] : "?";
+    const std::string pid = k.point < points.size() ? points[k.point].name : "?";
+    return "sample " + sid + ", point " + pid + ", " + tableName(k.table) + " (.meas " + k.name +
+           ")";
+  };
+  auto deckScope = [&]() {
+    std::set<std::size_t> ss, pp;
+    for (const auto& k : keys) {
+      ss.insert(k.sample);
+      pp.insert(k.point);
+    }
+    std::string s = "samples";
+    for (auto i : ss) s += " " + (i < samples.ids.size() ? samples.ids[i] : "?");
+    s += ", points";
+    for (auto i : pp) s += " " + (i < points.size() ? points[i].name : "?");
+    return s;
+  };
+  // A line that names a measurement of this deck, or npos.
+  auto keyIn = [&](const std::string& lowerLine) -> std::size_t {
+    std::string cleaned = lowerLine;
+    for (auto& c : cleaned)
+      if (c == '=' || c == ':' || c == '(' || c == ')' || c == ',') c = ' ';
+    for (const auto& t : splitWs(cleaned)) {
+      auto it = index.find(t);
+      if (it != index.end()) return it->second;
+    }
+    return std::string::npos;
+  };
+
+  // Errors first: a failed measurement or an ngspice error anywhere in the output.
+  for (const std::string* text : {&stderr_text, &stdout_text}) {
+    for (const auto& raw : lines(*text)) {
+      const std::string l = lower(trim(raw));
+      if (l.empty()) continue;
+      const bool failed = l.find("failed") != std::string::npos;
+      const bool error = l.rfind("error", 0) == 0 || l.find("timestep too small") != std::string::npos ||
+                         l.find("aborted") != std::string::npos ||
+                         l.find("singular matrix") != std::string::npos;
+      if (!failed && !error) continue;
+      const std::size_t k = keyIn(l);
+      if (k != std::string::npos)
+        throw Error("independent run: " + named(keys[k]) + ": ngspice reported '" + trim(raw) + "'");
+      throw Error("independent run (" + deckScope() + "): ngspice reported '" + trim(raw) + "'");
+    }
+  }
+
+  std::vector<double> values(keys.size(), 0.0);
+  std::vector<bool> seen(keys.size(), false);
+  for (const auto& raw : lines(stdout_text)) {
+    const std::string l = trim(raw);
+    const auto eq = l.find('=');
+    if (eq == std::string::npos) continue;
+    const std::string name = lower(trim(l.substr(0, eq)));
+    auto it = index.find(name);
+    if (it == index.end()) continue;
+    const std::size_t k = it->second;
+    const auto rest = splitWs(l.substr(eq + 1));
+    if (rest.empty()) throw Error("independent run: " + named(keys[k]) + ": no value in '" + l + "'");
+    if (seen[k]) throw Error("independent run: " + named(keys[k]) + ": reported twice");
+    values[k] = parseNumber(rest[0], "independent run: " + named(keys[k]));
+    seen[k] = true;
+  }
+  for (std::size_t k = 0; k < keys.size(); ++k)
+    if (!seen[k]) throw Error("independent run: " + named(keys[k]) + ": no result in ngspice's output");
+  return values;
+}
+
+std::pair<double, double> meanSigma(const std::vector<double>& v) {
+  if (v.size() < 2)
+    throw Error("a sample standard deviation needs at least 2 values, got " +
+                std::to_string(v.size()));
+  // Shifted by the first value: equal values give exactly their value and a sigma of 0.
+  const double x0 = v[0];
+  double sum = 0;
+  for (double x : v) sum += x - x0;
+  const double dm = sum / static_cast<double>(v.size());
+  double ss = 0;
+  for (double x : v) ss += (x - x0 - dm) * (x - x0 - dm);
+  return {x0 + dm, std::sqrt(ss / static_cast<double>(v.size() - 1))};
+}
+
+std::string formatResults(const std::vector<Row>& rows) {
+  std::ostringstream o;
+  o << "point\ttable\tn\tmean_ns\tsigma_ns\n";
+  for (const auto& r : rows) {
+    char buf[128];
+    std::snprintf(buf, sizeof buf, "%.12g\t%.12g", r.mean_ns, r.sigma_ns);
+    o << r.point << "\t" << tableName(r.table) << "\t" << r.n << "\t" << buf << "\n";
+  }
+  return o.str();
+}
+
+// ---- The run -----------------------------------------------------------------------------------
+
+namespace {
+
+struct Running {
+  pid_t pid = -1;
+  std::size_t deck = 0, slot = 0;
+  std::chrono::steady_clock::time_point start;
+};
+
+pid_t startNgspice(const std::string& program, const std::string& dir, const std::string& deck) {
+  const std::string out = deck.substr(0, deck.size() - 3) + ".out";
+  const std::string err = deck.substr(0, deck.size() - 3) + ".err";
+  const pid_t pid = fork();
+  if (pid < 0) throw Error("cannot start ngspice: fork failed: " + std::string(std::strerror(errno)));
+  if (pid == 0) {
+    if (chdir(dir.c_str()) != 0) _exit(126);
+    const int fo = open(out.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    const int fe = open(err.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    const int fi = open("/dev/null", O_RDONLY);
+    if (fo < 0 || fe < 0 || fi < 0) _exit(126);
+    dup2(fi, 0);
+    dup2(fo, 1);
+    dup2(fe, 2);
+    execlp(program.c_str(), program.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
+    _exit(127);
+  }
+  return pid;
+}
+
+}  // namespace
+
+std::vector<Row> run(const Config& c, std::ostream& progress) {
+  if (c.jobs < 1) throw Error("--jobs must be at least 1");
+  if (c.batch < 1) throw Error("--batch must be at least 1");
+  if (c.run_dir.empty()) throw Error("no run folder given (--run-dir)");
+  if (c.out.empty()) throw Error("no output file given (--out)");
+  const CellNetlist cell = parseCellNetlist(readFile(c.netlist, "netlist"), c.netlist);
+  if (cell.name != c.cell)
+    throw Error("netlist " + c.netlist + " holds cell '" + cell.name + "', expected '" + c.cell + "'");
+  const SampleSet samples = parseSamples(readFile(c.samples, "sample set"), c.samples);
+  if (samples.ids.size() < 2)
+    throw Error("sample set " + c.samples + " has " + std::to_string(samples.ids.size()) +
+                " sample(s); a sigma needs at least 2");
+  const std::vector<Point> points = parsePoints(readFile(c.points, "check points"), c.points);
+  if (!fs::is_regular_file(c.deck.model_lib))
+    throw Error("model library '" + c.deck.model_lib + "' not found");
+
+  fs::create_directories(c.run_dir);
+  const fs::path root = fs::absolute(c.run_dir);
+  DeckOptions o = c.deck;
+  o.model_lib = fs::absolute(o.model_lib).string();
+  if (!o.kit_devices) {
+    const std::string models = readFile(c.models_fet, "kit device models");
+    o.nfet_copy_path = (root / (std::string(kNfetCopy) + ".spice")).string();
+    o.pfet_copy_path = (root / (std::string(kPfetHvtCopy) + ".spice")).string();
+    writeFile(o.nfet_copy_path, makeDeviceCopy(models, kNfet, kNfetCopy));
+    writeFile(o.pfet_copy_path, makeDeviceCopy(models, kPfetHvt, kPfetHvtCopy));
+  }
+
+  // Decks are written up front so that every input error shows before any run.
+  const std::size_t n = samples.ids.size();
+  std::vector<Deck> decks;
+  for (std::size_t first = 0; first < n; first += c.batch)
+    decks.push_back(writeDeck(cell, samples, first, std::min(c.batch, n - first), points, o));
+
+  const std::size_t slots = std::min<std::size_t>(static_cast<std::size_t>(c.jobs), decks.size());
+  std::vector<fs::path> slotDir(slots);
+  for (std::size_t j = 0; j < slots; ++j) {
+    slotDir[j] = root / ("job" + std::to_string(j));
+    fs::create_directories(slotDir[j]);
+    writeFile((slotDir[j] / ".spiceinit").string(),
+              "* GuardbandWatch independent check: settings read by ngspice at start\n"
+              "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n");
+  }
+
+  // values[sample][point][table]
+  std::vector<std::vector<std::vector<double>>> values(
+      n, std::vector<std::vector<double>>(points.size(), std::vector<double>(4, NAN)));
+  std::vector<Running> running;
+  std::vector<std::size_t> freeSlots;
+  for (std::size_t j = slots; j-- > 0;) freeSlots.push_back(j);
+  std::size_t next = 0, done = 0;
+  const auto t0 = std::chrono::steady_clock::now();
+  auto stopAll = [&]() {
+    for (auto& r : running) {
+      kill(r.pid, SIGTERM);
+      int st = 0;
+      waitpid(r.pid, &st, 0);
+    }
+    running.clear();
+  };
+  auto deckName = [&](std::size_t b) { return "deck" + std::to_string(b) + ".sp"; };
+  try {
+    while (done < decks.size()) {
+      while (next < decks.size() && !freeSlots.empty()) {
+        const std::size_t slot = freeSlots.back();
+        freeSlots.pop_back();
+        writeFile((slotDir[slot] / deckName(next)).string(), decks[next].text);
+        Running r;
+        r.pid = startNgspice(c.ngspice, slotDir[slot].string(), deckName(next));
+        r.deck = next;
+        r.slot = slot;
+        r.start = std::chrono::steady_clock::now();
+        running.push_back(r);
+        ++next;
+      }
+      int st = 0;
+      const pid_t pid = waitpid(-1, &st, 0);
+      if (pid < 0) {
+        if (errno == EINTR) continue;
+        throw Error("waiting for ngspice failed: " + std::string(std::strerror(errno)));
+      }
+      auto it = std::find_if(running.begin(), running.end(),
+                             [&](const Running& r) { return r.pid == pid; });
+      if (it == running.end()) continue;
+      const Running r = *it;
+      running.erase(it);
+      freeSlots.push_back(r.slot);
+      const Deck& dk = decks[r.deck];
+      const fs::path base = slotDir[r.slot] / ("deck" + std::to_string(r.deck));
+      const std::string outText = readFile(base.string() + ".out", "ngspice output");
+      const std::string errText = readFile(base.string() + ".err", "ngspice error output");
+      if (!WIFEXITED(st) || WEXITSTATUS(st) != 0) {
+        std::string scope;
+        {
+          std::set<std::size_t> ss;
+          for (const auto& k : dk.meas) ss.insert(k.sample);
+          for (auto s : ss) scope += " " + samples.ids[s];
+        }
+        std::string pts;
+        for (const auto& p : points) pts += " " + p.name;
+        std::string why = WIFEXITED(st) ? "exit status " + std::to_string(WEXITSTATUS(st))
+                                        : "signal " + std::to_string(WTERMSIG(st));
+        if (WIFEXITED(st) && WEXITSTATUS(st) == 127) why += " (program '" + c.ngspice + "' not found)";
+        throw Error("independent run: ngspice -b " + base.string() + ".sp (samples" + scope +
+                    ", points" + pts + ") ended with " + why + "; see " + base.string() + ".err");
+      }
+      // ngspice notes the compatibility mode set by the job folder's .spiceinit.
+      if (lower(errText + outText).find("compatibility modes selected: hs a") == std::string::npos)
+        throw Error("independent run: ngspice -b " + base.string() +
+                    ".sp did not report the compatibility mode 'hs a' of the job folder's "
+                    ".spiceinit (settings not read)");
+      std::vector<double> v;
+      try {
+        v = parseMeasOutput(outText, errText, dk.meas, samples, points);
+      } catch (const Error& e) {
+        throw Error(std::string(e.what()) + " [deck " + base.string() + ".sp, stop time " +
+                    num(dk.tstop_ns) + " ns; an output that has not crossed by then fails: see --tstop-ns]");
+      }
+      for (std::size_t k = 0; k < dk.meas.size(); ++k) {
+        const auto& key = dk.meas[k];
+        const bool trans = key.table == Table::rise_transition || key.table == Table::fall_transition;
+        values[key.sample][key.point][static_cast<int>(key.table)] =
+            v[k] * 1e9 / (trans ? o.derate : 1.0);
+      }
+      ++done;
+      const double secs =
+          std::chrono::duration<double>(std::chrono::steady_clock::now() - r.start).count();
+      const double total =
+          std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      char buf[160];
+      std::snprintf(buf, sizeof buf, "gbw-independent: decks done %zu/%zu (deck %zu: %.1f s, elapsed %.1f s)\n",
+                    done, decks.size(), r.deck, secs, total);
+      progress << buf << std::flush;
+    }
+  } catch (...) {
+    stopAll();
+    throw;
+  }
+
+  std::vector<Row> rows;
+  const Table order[] = {Table::cell_rise, Table::cell_fall, Table::rise_transition,
+                         Table::fall_transition};
+  for (std::size_t p = 0; p < points.size(); ++p) {
+    for (Table t : order) {
+      std::vector<double> v;
+      for (std::size_t s = 0; s < n; ++s) {
+        const double x = values[s][p][static_cast<int>(t)];
+        if (std::isnan(x))
+          throw Error("independent run: sample " + samples.ids[s] + ", point " + points[p].name +
+                      ", " + tableName(t) + ": no value measured");
+        v.push_back(x);
+      }
+      const auto [m, sd] = meanSigma(v);
+      rows.push_back({points[p].name, t, n, m, sd});
+    }
+  }
+  std::string text = "# GuardbandWatch independent results\n# cell: " + cell.name + " " +
+                     o.related + "->" + o.output + " " +
+                     (o.sense == Sense::positive_unate ? "positive_unate" : "negative_unate") +
+                     ", section " + o.section + ", " + num(o.temp_c) + " C, " + num(o.vdd) +
+                     " V, derate " + num(o.derate) +
+                     (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n";
+  writeFile(c.out, text + formatResults(rows));
+  return rows;
+}
+
+}  // namespace gbw::independent

@@ -1,0 +1,356 @@
+#include "spice/worker.h"
+
+#include <unistd.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+
+#include "core/error.h"
+#include "measure/crossing.h"
+#include "spice/session.h"
+#include "stats/samples.h"
+
+namespace gbw::spice {
+namespace {
+
+std::string num(double v) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.17g", v);
+  return b;
+}
+
+double toDouble(const std::string& s, const std::string& what) {
+  std::size_t used = 0;
+  double v = 0;
+  try {
+    v = std::stod(s, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != s.size() || !std::isfinite(v)) throw Error("job file: " + what + ": not a number '" + s + "'");
+  return v;
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::vector<std::string> out;
+  std::istringstream f(line);
+  for (std::string t; std::getline(f, t, '\t');) out.push_back(t);
+  return out;
+}
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+double secondsSince(std::chrono::steady_clock::time_point t0) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+// copy: 0 = related pin rising (xr), 1 = falling (xf).
+std::string devicePath(int copy, std::size_t i, std::size_t j, const JobDevice& d) {
+  return std::string(copy == 0 ? "@m.xr" : "@m.xf") + std::to_string(i) + "_" + std::to_string(j) + "." + lower(d.name) + ".m" +
+         lower(d.model) + "[delvto]";
+}
+
+double readParam(Session& s, const std::string& at) {
+  s.command("let gbw_read = " + at);
+  const auto v = s.vector("gbw_read");
+  if (v.size() != 1) throw Error("reading " + at + " gave " + std::to_string(v.size()) + " values");
+  return v[0];
+}
+
+}  // namespace
+
+void writeJob(const std::string& path, const Job& j) {
+  std::ofstream o(path);
+  if (!o) throw Error("cannot write job file " + path);
+  o << "# GuardbandWatch worker job\n";
+  o << "deck\t" << j.deck << "\nsamples\t" << j.samples << "\ncorner\t" << j.corner << "\nsection\t"
+    << j.section << "\ntemperature_c\t" << num(j.temperature_c) << "\nsupply_v\t" << num(j.supply_v)
+    << "\nprobe_nfet_delvto\t" << num(j.probe_nfet_delvto) << "\nprobe_pfet_delvto\t"
+    << num(j.probe_pfet_delvto) << "\ntstop_ns\t" << num(j.tstop_ns)
+    << "\ntiming_sense\t" << j.timing_sense << "\nthresholds\t" << num(j.in_rise) << '\t' << num(j.in_fall)
+    << '\t' << num(j.out_rise) << '\t' << num(j.out_fall) << '\t' << num(j.lo_rise) << '\t'
+    << num(j.up_rise) << '\t' << num(j.lo_fall) << '\t' << num(j.up_fall) << '\t' << num(j.derate)
+    << "\ngrid\t" << j.n_slews << '\t' << j.n_loads << "\nbackground\t" << (j.background ? 1 : 0) << '\n';
+  for (std::size_t i = 0; i < j.stimulus.size(); ++i)
+    o << "stimulus\t" << i << '\t' << num(j.stimulus[i].t1) << '\t' << num(j.stimulus[i].t2) << '\t'
+      << num(j.stimulus[i].t3) << '\t' << num(j.stimulus[i].t4) << '\n';
+  for (const auto& d : j.devices)
+    o << "device\t" << d.name << '\t' << d.model << '\t' << num(d.w) << '\t' << num(d.l) << '\t'
+      << num(d.coefficient) << '\n';
+  if (!o) throw Error("write failed: " + path);
+}
+
+Job readJob(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read job file " + path);
+  Job j;
+  std::set<std::string> seen;
+  int lineno = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++lineno;
+    if (line.empty() || line[0] == '#') continue;
+    const auto c = split(line);
+    const std::string& k = c[0];
+    auto need = [&](std::size_t n) {
+      if (c.size() != n) throw Error(path + ":" + std::to_string(lineno) + ": '" + k + "' needs " + std::to_string(n - 1) + " fields");
+    };
+    seen.insert(k);
+    if (k == "deck") need(2), j.deck = c[1];
+    else if (k == "samples") need(2), j.samples = c[1];
+    else if (k == "corner") need(2), j.corner = c[1];
+    else if (k == "section") need(2), j.section = c[1];
+    else if (k == "temperature_c") need(2), j.temperature_c = toDouble(c[1], k);
+    else if (k == "supply_v") need(2), j.supply_v = toDouble(c[1], k);
+    else if (k == "probe_nfet_delvto") need(2), j.probe_nfet_delvto = toDouble(c[1], k);
+    else if (k == "probe_pfet_delvto") need(2), j.probe_pfet_delvto = toDouble(c[1], k);
+    else if (k == "tstop_ns") need(2), j.tstop_ns = toDouble(c[1], k);
+    else if (k == "timing_sense") need(2), j.timing_sense = c[1];
+    else if (k == "background") need(2), j.background = c[1] == "1";
+    else if (k == "thresholds") {
+      need(10);
+      double* f[] = {&j.in_rise, &j.in_fall, &j.out_rise, &j.out_fall, &j.lo_rise, &j.up_rise, &j.lo_fall, &j.up_fall, &j.derate};
+      for (int q = 0; q < 9; ++q) *f[q] = toDouble(c[q + 1], k);
+    } else if (k == "grid") {
+      need(3);
+      j.n_slews = static_cast<std::size_t>(toDouble(c[1], k));
+      j.n_loads = static_cast<std::size_t>(toDouble(c[2], k));
+    } else if (k == "stimulus") {
+      need(6);
+      j.stimulus.push_back({toDouble(c[2], k), toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
+    } else if (k == "device") {
+      need(6);
+      j.devices.push_back({c[1], c[2], toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
+    } else {
+      throw Error(path + ":" + std::to_string(lineno) + ": unknown key '" + k + "'");
+    }
+  }
+  for (const char* k : {"deck", "samples", "corner", "section", "temperature_c", "supply_v", "probe_nfet_delvto",
+                        "probe_pfet_delvto", "tstop_ns", "timing_sense", "thresholds", "grid"})
+    if (!seen.count(k)) throw Error(path + ": missing '" + std::string(k) + "'");
+  if (j.stimulus.size() != j.n_slews) throw Error(path + ": stimulus rows do not match the grid");
+  if (j.devices.empty()) throw Error(path + ": no devices");
+  return j;
+}
+
+std::vector<PointResult> readResults(const std::string& path) {
+  std::vector<PointResult> out;
+  std::ifstream in(path);
+  if (!in) return out;
+  int lineno = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++lineno;
+    if (line.empty() || line[0] == '#') continue;
+    const auto c = split(line);
+    if (c.size() != 6 || (c[3] != "rise" && c[3] != "fall"))
+      throw Error(path + ":" + std::to_string(lineno) + ": malformed result line");
+    out.push_back({static_cast<std::size_t>(toDouble(c[0], "sample")), static_cast<std::size_t>(toDouble(c[1], "i")),
+                   static_cast<std::size_t>(toDouble(c[2], "j")), c[3] == "rise", toDouble(c[4], "delay"),
+                   toDouble(c[5], "transition")});
+  }
+  return out;
+}
+
+void cornerProbe(Session& s, const Job& job, const std::string& nfet_path, const std::string& pfet_path) {
+  std::vector<std::string> bad;
+  // The circuit's temperature is set up by an analysis: one operating point first.
+  s.command("op");
+  auto check = [&](const std::string& what, double got, double want, double tol) {
+    if (std::fabs(got - want) > tol)
+      bad.push_back(what + " reads " + num(got) + ", corner " + job.corner + " asks " + num(want));
+  };
+  check("nominal delvto of " + nfet_path + " (section " + job.section + ")", readParam(s, nfet_path), job.probe_nfet_delvto, 1e-9);
+  check("nominal delvto of " + pfet_path + " (section " + job.section + ")", readParam(s, pfet_path), job.probe_pfet_delvto, 1e-9);
+  check("supply @vsupply[dc] (V)", readParam(s, "@vsupply[dc]"), job.supply_v, 1e-9);
+  // Circuit temperature: printed by `option` as "temp = <K>".
+  s.clearOutput();
+  s.command("option");
+  bool got_temp = false;
+  for (std::string l : s.output()) {
+    if (l.rfind("stdout ", 0) == 0) l = l.substr(7);
+    const auto p = l.find("temp = ");
+    if (p != std::string::npos && l.find("tnom") == std::string::npos && p < 3) {
+      check("circuit temperature (degC)", std::stod(l.substr(p + 7)) - 273.15, job.temperature_c, 1e-6);
+      got_temp = true;
+      break;
+    }
+  }
+  if (!got_temp) bad.push_back("the loaded deck's temperature could not be read back");
+  if (!bad.empty()) {
+    std::string msg = "corner probe failed for corner " + job.corner + ":";
+    for (const auto& b : bad) msg += "\n  " + b;
+    throw Error(msg);
+  }
+}
+
+WorkerBench::WorkerBench(const std::string& job_path, const std::string& run_dir)
+    : job_(readJob(job_path)), samples_(std::make_unique<stats::SampleSet>(stats::readSamples(job_.samples))) {
+  if (samples_->devices.size() != job_.devices.size()) throw Error("sample set and job disagree on the device count");
+  for (std::size_t d = 0; d < job_.devices.size(); ++d)
+    if (samples_->devices[d] != job_.devices[d].name)
+      throw Error("sample set column " + samples_->devices[d] + " is not job device " + job_.devices[d].name);
+  if (chdir(run_dir.c_str()) != 0) throw Error("cannot enter run folder " + run_dir);
+  {
+    std::ofstream si(".spiceinit");
+    si << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+  }
+  session_ = std::make_unique<Session>();
+  session_->command("set ngbehavior=hsa");
+  session_->command("set ng_nomodcheck");
+}
+
+WorkerBench::~WorkerBench() = default;
+
+std::size_t WorkerBench::sampleCount() const { return samples_->size(); }
+
+std::string WorkerBench::delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t d) const {
+  return devicePath(copy, i, j, job_.devices.at(d));
+}
+
+double WorkerBench::readDelvto(int copy, std::size_t i, std::size_t j, std::size_t d) {
+  return readParam(*session_, delvtoPath(copy, i, j, d));
+}
+
+std::size_t WorkerBench::copyIndex(int copy, std::size_t i, std::size_t j) const {
+  return (static_cast<std::size_t>(copy) * job_.n_slews + i) * job_.n_loads + j;
+}
+
+double WorkerBench::load() {
+  std::vector<std::string> lines;
+  {
+    std::ifstream d(job_.deck);
+    if (!d) throw Error("cannot read deck " + job_.deck);
+    for (std::string l; std::getline(d, l);) lines.push_back(l);
+  }
+  auto t0 = std::chrono::steady_clock::now();
+  session_->loadDeck(lines);
+  // Nominal delvto of every device in every grid-point copy, as the loaded section computed it.
+  nominal_.assign(2 * job_.n_slews * job_.n_loads, std::vector<double>(job_.devices.size()));
+  for (int copy = 0; copy < 2; ++copy)
+    for (std::size_t i = 0; i < job_.n_slews; ++i)
+      for (std::size_t j = 0; j < job_.n_loads; ++j)
+        for (std::size_t d = 0; d < job_.devices.size(); ++d) nominal_[copyIndex(copy, i, j)][d] = readDelvto(copy, i, j, d);
+  return secondsSince(t0);
+}
+
+void WorkerBench::probe() {
+  const JobDevice* nf = nullptr;
+  const JobDevice* pf = nullptr;
+  for (const auto& d : job_.devices) {
+    if (!nf && d.model == "sky130_fd_pr__nfet_01v8") nf = &d;
+    if (!pf && d.model == "sky130_fd_pr__pfet_01v8_hvt") pf = &d;
+  }
+  if (!nf || !pf) throw Error("the corner probe needs one nfet_01v8 and one pfet_01v8_hvt in the cell");
+  cornerProbe(*session_, job_, devicePath(0, 0, 0, *nf), devicePath(0, 0, 0, *pf));
+}
+
+double WorkerBench::applySample(std::size_t k) {
+  if (k >= samples_->size()) throw Error("sample " + std::to_string(k) + " is not in the sample set");
+  if (nominal_.empty()) throw Error("no deck loaded");
+  auto ta = std::chrono::steady_clock::now();
+  // The same z of a device in every grid-point copy, through the kit's expression (its
+  // coefficient per unit draw), on top of the nominal value the loaded section computed.
+  for (int copy = 0; copy < 2; ++copy)
+    for (std::size_t i = 0; i < job_.n_slews; ++i)
+      for (std::size_t j = 0; j < job_.n_loads; ++j)
+        for (std::size_t d = 0; d < job_.devices.size(); ++d) {
+          const double v = nominal_[copyIndex(copy, i, j)][d] + job_.devices[d].coefficient * samples_->z[k][d];
+          session_->command("alter " + devicePath(copy, i, j, job_.devices[d]) + "=" + num(v));
+        }
+  return secondsSince(ta);
+}
+
+std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points) {
+  const bool pos = job_.timing_sense == "positive_unate";
+  if (!pos && job_.timing_sense != "negative_unate") throw Error("job: unsupported timing_sense " + job_.timing_sense);
+  auto tt = std::chrono::steady_clock::now();
+  Waveforms wf;
+  try {
+    wf = session_->run(job_.tstop_ns * 1e-9, job_.background);
+  } catch (const ControlledExit&) {
+    throw;
+  } catch (const Error& e) {
+    throw Error("sample " + std::to_string(k) + ": " + e.what());
+  }
+  if (transient_s) *transient_s = secondsSince(tt);
+  auto tm = std::chrono::steady_clock::now();
+  const auto& time = wf.column("time");
+  if (points) *points = time.size();
+  std::vector<PointResult> out;
+  for (std::size_t i = 0; i < job_.n_slews; ++i) {
+    for (std::size_t j = 0; j < job_.n_loads; ++j) {
+      const std::string where = "sample " + std::to_string(k) + ", grid point (" + std::to_string(i) + ", " + std::to_string(j) + ")";
+      for (int e = 0; e < 2; ++e) {
+        const bool in_rise = e == 0;
+        const bool out_rise = pos ? in_rise : !in_rise;
+        const std::string tag = in_rise ? "r" : "f";
+        const auto& vin = wf.column("in" + tag + std::to_string(i));
+        const auto& vout = wf.column("out" + tag + std::to_string(i) + "_" + std::to_string(j));
+        measure::EdgeWindow w;
+        w.t_from = (in_rise ? job_.stimulus[i].t1 : job_.stimulus[i].t3) * 1e-9;
+        w.t_to = job_.tstop_ns * 1e-9;
+        w.input_rising = in_rise;
+        w.output_rising = out_rise;
+        measure::EdgeLevels lv;
+        lv.supply = job_.supply_v;
+        lv.input_threshold = in_rise ? job_.in_rise : job_.in_fall;
+        lv.output_threshold = out_rise ? job_.out_rise : job_.out_fall;
+        lv.slew_lower = out_rise ? job_.lo_rise : job_.lo_fall;
+        lv.slew_upper = out_rise ? job_.up_rise : job_.up_fall;
+        lv.derate = job_.derate;
+        const auto r = measure::measureEdge(time, vin, vout, w, lv, where);
+        out.push_back({k, i, j, out_rise, r.delay_ns, r.transition_ns});
+      }
+    }
+  }
+  if (measure_s) *measure_s = secondsSince(tm);
+  return out;
+}
+
+int runWorker(const std::string& job_path, const std::string& run_dir, std::size_t offset,
+              std::size_t stride, bool verbose) {
+  WorkerBench b(job_path, run_dir);
+  const std::string results_path = "results.tsv";
+  std::set<std::size_t> done;
+  for (const auto& r : readResults(results_path)) done.insert(r.sample);
+  std::ofstream results(results_path, std::ios::app);
+  std::ofstream timing("timing.tsv", std::ios::app);
+  std::ofstream status("status.txt");
+  b.session().setProgress([&](const std::string& st) {
+    status.seekp(0);
+    status << st << "          \n";
+    status.flush();
+  });
+  const double load_s = b.load();
+  timing << "deck_load\t" << num(load_s) << "\tloads\t" << b.session().deckLoads() << '\n';
+  b.probe();
+  for (std::size_t k = offset; k < b.sampleCount(); k += stride) {
+    if (done.count(k)) continue;
+    const double alter_s = b.applySample(k);
+    double tran_s = 0, meas_s = 0;
+    std::size_t points = 0;
+    const auto rs = b.simulate(k, &tran_s, &meas_s, &points);
+    std::ostringstream rows;
+    for (const auto& r : rs)
+      rows << r.sample << '\t' << r.i << '\t' << r.j << '\t' << (r.output_rising ? "rise" : "fall") << '\t'
+           << num(r.delay_ns) << '\t' << num(r.transition_ns) << '\n';
+    results << rows.str();
+    results.flush();
+    timing << "sample\t" << k << "\talter\t" << num(alter_s) << "\ttransient\t" << num(tran_s) << "\tmeasure\t"
+           << num(meas_s) << "\tpoints\t" << points << '\n';
+    timing.flush();
+    if (verbose) std::cerr << "worker " << offset << ": sample " << k << " done (" << tran_s << " s)\n";
+  }
+  return kExitOk;
+}
+
+}  // namespace gbw::spice

@@ -1,0 +1,106 @@
+// Workers: one ngspice per worker process, one run folder per worker, one thread per run. The
+// parent writes a job file; each worker loads the arc deck once, proves the corner, then for each
+// of its samples applies the draws and simulates. A worker whose ngspice asks for a controlled
+// exit exits with kExitControlled and is replaced by its parent; a failed transient or
+// measurement is an error naming the sample and grid point (kExitFailed), never a default.
+#pragma once
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace gbw::stats {
+struct SampleSet;
+}
+
+namespace gbw::spice {
+
+constexpr int kExitOk = 0;
+constexpr int kExitFailed = 2;
+constexpr int kExitControlled = 3;
+
+struct JobDevice {
+  std::string name;   // instance name in the converted netlist ("XMMN0")
+  std::string model;  // "sky130_fd_pr__nfet_01v8"
+  double w = 0, l = 0;
+  double coefficient = 0;  // V per unit draw: the kit's expression, delvto(z = 1) - delvto(z = 0)
+};
+
+struct JobStimulus {
+  double t1, t2, t3, t4;  // ns: rising ramp t1..t2 (copies xr), falling ramp t3..t4 (copies xf)
+};
+
+// Everything a worker needs, written by the parent as text (job.tsv).
+struct Job {
+  std::string deck;      // path of the rendered deck
+  std::string samples;   // path of samples.tsv
+  std::string corner, section;
+  double temperature_c = 0, supply_v = 0;
+  double probe_nfet_delvto = 0, probe_pfet_delvto = 0;  // expected nominal values (kit expression)
+  double tstop_ns = 0;
+  std::string timing_sense;
+  double in_rise = 0.5, in_fall = 0.5, out_rise = 0.5, out_fall = 0.5;
+  double lo_rise = 0.2, up_rise = 0.8, lo_fall = 0.2, up_fall = 0.8, derate = 1.0;
+  std::size_t n_slews = 0, n_loads = 0;
+  std::vector<JobStimulus> stimulus;
+  std::vector<JobDevice> devices;
+  bool background = true;  // run each transient with bg_run
+};
+
+void writeJob(const std::string& path, const Job& job);
+Job readJob(const std::string& path);  // throws gbw::Error on a malformed file
+
+// One measured edge of one grid point of one sample.
+struct PointResult {
+  std::size_t sample, i, j;
+  bool output_rising;
+  double delay_ns, transition_ns;
+};
+
+class Session;
+
+// The bench of one worker: its session, the loaded deck and the sample set. Steps are separate so
+// that tests can look between them (the shared-draw test reads delvto back after applySample).
+class WorkerBench {
+ public:
+  // Reads the job and the sample set, enters run_dir, writes its .spiceinit, starts ngspice.
+  WorkerBench(const std::string& job_path, const std::string& run_dir);
+  ~WorkerBench();
+  // Loads the deck (once per worker) and reads back every device's nominal delvto in every
+  // grid-point copy. Returns the seconds it took.
+  double load();
+  // The corner probe of the specification, section 3, on the loaded deck.
+  void probe();
+  // Applies sample k's draws to every device in every grid-point copy. Returns the seconds taken.
+  double applySample(std::size_t k);
+  // Runs the transient and measures every grid point, both edges.
+  std::vector<PointResult> simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points);
+  // copy 0: the grid point's copy whose related pin rises (xr); 1: falls (xf).
+  double readDelvto(int copy, std::size_t i, std::size_t j, std::size_t device);
+  std::string delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t device) const;
+  std::size_t copyIndex(int copy, std::size_t i, std::size_t j) const;
+  std::size_t sampleCount() const;
+  const Job& job() const { return job_; }
+  Session& session() { return *session_; }
+
+ private:
+  Job job_;
+  std::unique_ptr<stats::SampleSet> samples_;
+  std::unique_ptr<Session> session_;
+  std::vector<std::vector<double>> nominal_;
+};
+
+// Runs samples [first, last) with sample % stride == offset that are not yet in the worker's
+// results file; appends results per sample. Returns the process exit code.
+int runWorker(const std::string& job_path, const std::string& run_dir, std::size_t offset,
+              std::size_t stride, bool verbose);
+
+// Reads a worker's results file (sample, i, j, edge, delay_ns, transition_ns).
+std::vector<PointResult> readResults(const std::string& path);
+
+// The corner probe of the specification, section 3, run on every deck load: values read back
+// from the loaded deck (the nominal delvto of one nfet and one pfet_hvt instance, which depend on
+// the section's parameters; the circuit temperature; the supply) compared with the corner table.
+// Throws gbw::Error naming each mismatch.
+void cornerProbe(Session& s, const Job& job, const std::string& nfet_path, const std::string& pfet_path);
+
+}  // namespace gbw::spice

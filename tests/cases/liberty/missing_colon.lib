@@ -1,0 +1,4 @@
+library ("gbw_missing_colon") {
+    time_unit : "1ns";
+    voltage_unit "1V";
+}

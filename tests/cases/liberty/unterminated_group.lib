@@ -1,0 +1,7 @@
+library ("gbw_unterminated") {
+    time_unit : "1ns";
+    cell ("c") {
+        area : 1.0;
+        pin ("A") {
+            direction : "input";
+        }

@@ -1,0 +1,406 @@
+// Unit tests of the independent check: deck writer text, device copies, `.meas` parser, statistics.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include "cdl_convert.h"
+#include "core/error.h"
+#include "signoff/independent/independent.h"
+
+using namespace gbw::independent;
+using gbw::independent::test::readText;
+
+namespace {
+
+const std::string kCases = GBW_CASES_DIR;
+
+CellNetlist tinyCell() {
+  return parseCellNetlist(readText(kCases + "/tiny_cell.sp"), "tiny_cell.sp");
+}
+SampleSet tinySamples() {
+  return parseSamples(readText(kCases + "/tiny_samples.tsv"), "tiny_samples.tsv");
+}
+std::vector<Point> tinyPoints() {
+  return parsePoints(readText(kCases + "/tiny_points.tsv"), "tiny_points.tsv");
+}
+
+DeckOptions tinyOptions() {
+  DeckOptions o;
+  o.model_lib = "/kit/libs.tech/combined/sky130.lib.spice";
+  o.section = "tt";
+  o.temp_c = 25;
+  o.vdd = 1.8;
+  o.related = "A";
+  o.output = "Y";
+  o.sense = Sense::negative_unate;
+  o.ties = {{"B", 1}};
+  o.power = {"VPWR", "VPB"};
+  o.ground = {"VGND", "VNB"};
+  o.nfet_copy_path = "/run/indep_nfet_01v8.spice";
+  o.pfet_copy_path = "/run/indep_pfet_01v8_hvt.spice";
+  return o;
+}
+
+// The body of `.subckt <name> ... .ends <name>` in a deck.
+std::string subcktBody(const std::string& deck, const std::string& name) {
+  const auto b = deck.find(".subckt " + name + " ");
+  const auto e = deck.find(".ends " + name, b);
+  if (b == std::string::npos || e == std::string::npos) return "";
+  return deck.substr(b, e - b);
+}
+
+// The PWL times (t0 of the ramp start, t1 of its end) of source V<tag>.
+std::pair<double, double> pwlTimes(const std::string& deck, const std::string& tag) {
+  std::regex re("\\nV" + tag + " \\S+ 0 PWL\\(0 (\\S+) (\\S+)n (\\S+) (\\S+)n (\\S+)\\)");
+  std::smatch m;
+  if (!std::regex_search(deck, m, re)) return {NAN, NAN};
+  return {std::stod(m[2]), std::stod(m[4])};
+}
+
+}  // namespace
+
+TEST(IndependentDeck, EachDeviceOfEachSampleGetsItsOwnMmz) {
+  const auto cell = tinyCell();
+  const auto s = tinySamples();
+  const auto deck = writeDeck(cell, s, 0, 2, tinyPoints(), tinyOptions());
+  // Sample 7 (index 0) and 9 (index 1), each a subcircuit with its own z per device.
+  const std::string body[2] = {subcktBody(deck.text, "tiny_cell__s0"),
+                               subcktBody(deck.text, "tiny_cell__s1")};
+  const char* prefix[3] = {
+      "XMP0 Y A VPWR VPB indep_pfet_01v8_hvt w=0.42 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
+      "XMN0_1 Y A mid VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
+      "XMN0_2 mid B VGND VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz="};
+  const double z[2][3] = {{0.12345678901234568, -1.5, 2.0000000000000004},
+                          {-0.33333333333333331, 0, 1e-05}};
+  for (int k = 0; k < 2; ++k) {
+    ASSERT_FALSE(body[k].empty()) << deck.text;
+    for (int i = 0; i < 3; ++i) {
+      const auto p = body[k].find(std::string("\n") + prefix[i]);
+      ASSERT_NE(p, std::string::npos) << body[k];
+      const auto v0 = p + 1 + std::string(prefix[i]).size();
+      const std::string value = body[k].substr(v0, body[k].find('\n', v0) - v0);
+      EXPECT_EQ(std::stod(value), z[k][i]) << "sample " << k << " device " << i << ": " << value;
+    }
+  }
+  // 3 devices x 2 samples, no kit device names on device lines, copies included after the .lib.
+  std::size_t count = 0;
+  for (auto p = deck.text.find("mmz="); p != std::string::npos; p = deck.text.find("mmz=", p + 1))
+    ++count;
+  EXPECT_EQ(count, 6u);
+  EXPECT_EQ(deck.text.find(" sky130_fd_pr__nfet_01v8 "), std::string::npos);
+  EXPECT_EQ(deck.text.find(" sky130_fd_pr__pfet_01v8_hvt "), std::string::npos);
+  const auto lib = deck.text.find(".lib /kit/libs.tech/combined/sky130.lib.spice tt\n");
+  const auto inc = deck.text.find(".include /run/indep_nfet_01v8.spice\n");
+  ASSERT_NE(lib, std::string::npos);
+  ASSERT_NE(inc, std::string::npos);
+  EXPECT_LT(lib, inc);
+  EXPECT_NE(deck.text.find(".include /run/indep_pfet_01v8_hvt.spice\n"), std::string::npos);
+  // Instance of sample 1 at point 1, input fall; the tie of B to the supply.
+  EXPECT_NE(deck.text.find("\nXs1_p1_f i_s1_p1_f vdd 0 0 vdd vdd o_s1_p1_f tiny_cell__s1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find("\nCs1_p1_f o_s1_p1_f 0 0.0073p\n"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("\n.temp 25\n"), std::string::npos);
+  EXPECT_NE(deck.text.find("\nVdd vdd 0 1.8\n"), std::string::npos);
+}
+
+TEST(IndependentDeck, OneSampleWindowOfTheSet) {
+  const auto deck = writeDeck(tinyCell(), tinySamples(), 1, 1, tinyPoints(), tinyOptions());
+  EXPECT_TRUE(subcktBody(deck.text, "tiny_cell__s0").empty());
+  EXPECT_FALSE(subcktBody(deck.text, "tiny_cell__s1").empty());
+  EXPECT_EQ(deck.meas.size(), 2u * 2u * 2u);  // 2 points x 2 edges x (delay, transition)
+  for (const auto& k : deck.meas) EXPECT_EQ(k.sample, 1u);
+  EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 1, 2, tinyPoints(), tinyOptions()), gbw::Error);
+}
+
+TEST(IndependentDeck, KitDevicesKeepTheKitNamesAndNoMmz) {
+  auto o = tinyOptions();
+  o.kit_devices = true;
+  const auto deck = writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), o);
+  EXPECT_EQ(deck.text.find("mmz"), std::string::npos);
+  EXPECT_EQ(deck.text.find("indep_"), std::string::npos);
+  EXPECT_NE(deck.text.find("XMN0_1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 "
+                           "sb=0.265 sd=0.28\n"),
+            std::string::npos);
+}
+
+TEST(IndependentDeck, RampZeroToHundredPercentTime) {
+  // slew x derate / (upper - lower): 0.06 ns x 1.0 / 0.6 = 0.1 ns; x 0.75 -> 0.075 ns.
+  EXPECT_NEAR(rampTimeNs(0.06, 1.0, 0.2, 0.8), 0.1, 1e-15);
+  EXPECT_NEAR(rampTimeNs(0.06, 0.75, 0.2, 0.8), 0.075, 1e-15);
+  EXPECT_NEAR(rampTimeNs(0.06, 1.0, 0.1, 0.9), 0.075, 1e-15);
+  EXPECT_THROW(rampTimeNs(0.06, 1.0, 0.8, 0.2), gbw::Error);
+  EXPECT_THROW(rampTimeNs(0.06, 0.0, 0.2, 0.8), gbw::Error);
+
+  for (double derate : {1.0, 0.75}) {
+    auto o = tinyOptions();
+    o.derate = derate;
+    const auto deck = writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), o);
+    for (const char* tag : {"s0_p0_r", "s1_p0_f"}) {
+      const auto [t0, t1] = pwlTimes(deck.text, tag);
+      EXPECT_NEAR(t0, kRampStartNs, 1e-15) << tag;
+      EXPECT_NEAR(t1 - t0, 0.06 * derate / 0.6, 1e-13) << tag << " derate " << derate;
+    }
+    const auto [u0, u1] = pwlTimes(deck.text, "s0_p1_r");
+    EXPECT_NEAR(u1 - u0, 0.12 * derate / 0.6, 1e-13) << "derate " << derate;
+    // Rise goes 0 -> vdd, fall vdd -> 0.
+    EXPECT_NE(deck.text.find("Vs0_p0_r i_s0_p0_r 0 PWL(0 0 0.1n 0 "), std::string::npos);
+    EXPECT_NE(deck.text.find("Vs0_p0_f i_s0_p0_f 0 PWL(0 1.8 0.1n 1.8 "), std::string::npos);
+    // Stop time covers the longest ramp and the largest load.
+    EXPECT_NEAR(deck.tstop_ns, kRampStartNs + 0.12 * derate / 0.6 + 3.0 + 15.0 * 0.0073, 1e-12);
+  }
+}
+
+TEST(IndependentDeck, MeasuresFollowTheSense) {
+  auto o = tinyOptions();  // negative_unate: input rise -> output fall
+  auto deck = writeDeck(tinyCell(), tinySamples(), 0, 1, tinyPoints(), o);
+  EXPECT_NE(deck.text.find(".meas tran cf_s0_p0 TRIG v(i_s0_p0_r) VAL=0.9 RISE=1 "
+                           "TARG v(o_s0_p0_r) VAL=0.9 FALL=1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find(".meas tran ft_s0_p0 TRIG v(o_s0_p0_r) VAL=1.4400000000000002 FALL=1 "
+                           "TARG v(o_s0_p0_r) VAL=0.36000000000000004 FALL=1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find(".meas tran cr_s0_p0 TRIG v(i_s0_p0_f) VAL=0.9 FALL=1 "
+                           "TARG v(o_s0_p0_f) VAL=0.9 RISE=1\n"),
+            std::string::npos);
+  EXPECT_NE(deck.text.find(".meas tran rt_s0_p0 TRIG v(o_s0_p0_f) VAL=0.36000000000000004 RISE=1 "
+                           "TARG v(o_s0_p0_f) VAL=1.4400000000000002 RISE=1\n"),
+            std::string::npos);
+  o.sense = Sense::positive_unate;
+  o.input_threshold = 0.4;
+  o.output_threshold = 0.6;
+  deck = writeDeck(tinyCell(), tinySamples(), 0, 1, tinyPoints(), o);
+  EXPECT_NE(deck.text.find(".meas tran cr_s0_p1 TRIG v(i_s0_p1_r) VAL=0.7200000000000001 RISE=1 "
+                           "TARG v(o_s0_p1_r) VAL=1.08 RISE=1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find(".meas tran cf_s0_p1 TRIG v(i_s0_p1_f) VAL=0.7200000000000001 FALL=1 "
+                           "TARG v(o_s0_p1_f) VAL=1.08 FALL=1\n"),
+            std::string::npos);
+  int tables[4] = {0, 0, 0, 0};
+  for (const auto& k : deck.meas) ++tables[static_cast<int>(k.table)];
+  for (int t : tables) EXPECT_EQ(t, 2);  // 2 points, each table once per point
+  EXPECT_NE(deck.text.find("\n.tran 1p "), std::string::npos);
+  EXPECT_NE(deck.text.find(" 0 2p\n.end\n"), std::string::npos);
+}
+
+TEST(IndependentDeck, BadPinsSectionsAndSamplesThrow) {
+  const auto cell = tinyCell();
+  const auto s = tinySamples();
+  const auto p = tinyPoints();
+  auto o = tinyOptions();
+  o.ties.clear();  // B left open
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
+  o = tinyOptions();
+  o.related = "Q";  // not a port
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
+  o = tinyOptions();
+  o.ties.push_back({"A", 0});  // A related and tied
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
+  o = tinyOptions();
+  o.ties = {{"B", 2}};
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
+  for (const char* sec : {"tt_mm", "mc", ""}) {
+    o = tinyOptions();
+    o.section = sec;
+    EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error) << sec;
+  }
+  o = tinyOptions();
+  o.model_lib = "/a path/sky130.lib.spice";
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
+  // A sample set missing one device's column, or with one extra.
+  auto missing = parseSamples("sample\tXMP0\tXMN0_1\n0\t1\t2\n", "m.tsv");
+  EXPECT_THROW(writeDeck(cell, missing, 0, 1, p, tinyOptions()), gbw::Error);
+  auto extra = parseSamples("sample\tXMP0\tXMN0_1\tXMN0_2\tXMN9\n0\t1\t2\t3\t4\n", "e.tsv");
+  EXPECT_THROW(writeDeck(cell, extra, 0, 1, p, tinyOptions()), gbw::Error);
+  try {
+    writeDeck(cell, missing, 0, 1, p, tinyOptions());
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("XMN0_2"), std::string::npos) << e.what();
+  }
+}
+
+TEST(IndependentInputs, GarbledInputsThrow) {
+  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n",
+                                "lvt.sp"),
+               gbw::Error);
+  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nR1 A Y 1k\n.ends\n", "r.sp"), gbw::Error);
+  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n", "open.sp"),
+               gbw::Error);
+  EXPECT_THROW(parseCellNetlist("", "empty.sp"), gbw::Error);
+  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 mmz=1\n.ends\n",
+                                "mmz.sp"),
+               gbw::Error);
+  EXPECT_THROW(parseSamples("sample\tX1\n0\t0.5x\n", "s.tsv"), gbw::Error);
+  EXPECT_THROW(parseSamples("sample\tX1\n0\t0.5\t1\n", "s.tsv"), gbw::Error);
+  EXPECT_THROW(parseSamples("sample\tX1\n", "s.tsv"), gbw::Error);
+  EXPECT_THROW(parseSamples("sample\tX1\n0\tnan\n", "s.tsv"), gbw::Error);
+  EXPECT_THROW(parseSamples("device\tX1\n0\t1\n", "s.tsv"), gbw::Error);
+  EXPECT_THROW(parsePoints("point\tslew_ns\tload_pf\np\t0.1\n", "p.tsv"), gbw::Error);
+  EXPECT_THROW(parsePoints("point\tslew_ns\tload_pf\np\t0\t0.01\n", "p.tsv"), gbw::Error);
+  EXPECT_THROW(parsePoints("point\tslew\tload_pf\np\t0.1\t0.01\n", "p.tsv"), gbw::Error);
+  EXPECT_THROW(parsePoints("point\tslew_ns\tload_pf\np\t0.1\t0.01\np\t0.2\t0.01\n", "p.tsv"),
+               gbw::Error);
+  const auto pts = tinyPoints();
+  ASSERT_EQ(pts.size(), 2u);
+  EXPECT_EQ(pts[1].name, "o1");
+  EXPECT_DOUBLE_EQ(pts[1].slew_ns, 0.12);
+  EXPECT_DOUBLE_EQ(pts[1].load_pf, 0.0073);
+  const auto cell = tinyCell();
+  EXPECT_EQ(cell.name, "tiny_cell");
+  ASSERT_EQ(cell.devices.size(), 3u);
+  EXPECT_EQ(cell.devices[1].params.back().first, "sd");  // continuation line joined
+}
+
+// ---- Device copies -----------------------------------------------------------------------------
+
+namespace {
+const char* kFakeModels =
+    "* made-up model file\n"
+    ".subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1\n"
+    ".param x = {MC_MM_SWITCH*AGAUSS(0,1.0,1)}\n"
+    ".ends sky130_fd_pr__nfet_01v8_lvt\n"
+    ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n"
+    "+ \n"
+    ".param  l = 1 w = 1\n"
+    "+ swx_vth = {sw_a+sw_mm*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}\n"
+    "Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n"
+    "* + deltox = sw_mm_tox * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)\n"
+    "+ delvto = {swx_vth}\n"
+    ".model nshort_model.1 nmos level = 54\n"
+    ".ends sky130_fd_pr__nfet_01v8\n";
+}
+
+TEST(IndependentCopies, MismatchTermBecomesMmzAndNothingElseChanges) {
+  const std::string c = makeDeviceCopy(kFakeModels, kNfet, kNfetCopy);
+  const std::string expect =
+      ".subckt  indep_nfet_01v8  d g s b  mult=1 mmz=0\n"
+      "+ \n"
+      ".param  l = 1 w = 1\n"
+      "+ swx_vth = {sw_a+sw_mm*mismatch_factor*mmz/sqrt(l*w*mult)}\n"
+      "Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n"
+      "* + deltox = sw_mm_tox * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)\n"
+      "+ delvto = {swx_vth}\n"
+      ".model nshort_model.1 nmos level = 54\n"
+      ".ends indep_nfet_01v8\n";
+  EXPECT_EQ(c, expect);
+}
+
+TEST(IndependentCopies, MissingOrRepeatedTermOrSubcircuitThrows) {
+  std::string noTerm = kFakeModels;
+  noTerm.replace(noTerm.find("MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt"), 28, "0");
+  EXPECT_THROW(makeDeviceCopy(noTerm, kNfet, kNfetCopy), gbw::Error);
+  std::string twice = kFakeModels;
+  twice.replace(twice.find("+ delvto = {swx_vth}"), 20,
+                "+ delvto = {swx_vth+MC_MM_SWITCH*AGAUSS(0,1.0,1)}");
+  EXPECT_THROW(makeDeviceCopy(twice, kNfet, kNfetCopy), gbw::Error);
+  try {
+    makeDeviceCopy(kFakeModels, kPfetHvt, kPfetHvtCopy);
+    ADD_FAILURE() << "no throw for a missing subcircuit";
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find(kPfetHvt), std::string::npos) << e.what();
+  }
+  std::string noEnds = kFakeModels;
+  noEnds.erase(noEnds.rfind(".ends"));
+  EXPECT_THROW(makeDeviceCopy(noEnds, kNfet, kNfetCopy), gbw::Error);
+}
+
+// ---- The .meas parser --------------------------------------------------------------------------
+
+namespace {
+std::vector<MeasKey> okKeys() {
+  return {{"cr_s0_p0", 0, 0, Table::cell_rise},
+          {"rt_s0_p0", 0, 0, Table::rise_transition},
+          {"cf_s0_p0", 0, 0, Table::cell_fall},
+          {"ft_s0_p0", 0, 0, Table::fall_transition},
+          {"cr_s1_p1", 1, 1, Table::cell_rise}};
+}
+std::string whatOf(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const gbw::Error& e) {
+    return e.what();
+  }
+  return "";
+}
+}  // namespace
+
+TEST(IndependentMeas, ReadsEveryResult) {
+  const auto v = parseMeasOutput(readText(kCases + "/meas_ok.out"),
+                                 readText(kCases + "/meas_ok.err"), okKeys(), tinySamples(),
+                                 tinyPoints());
+  ASSERT_EQ(v.size(), 5u);
+  EXPECT_DOUBLE_EQ(v[0], 1.017723e-10);
+  EXPECT_DOUBLE_EQ(v[1], 6.713204e-11);
+  EXPECT_DOUBLE_EQ(v[2], 5.484497e-10);
+  EXPECT_DOUBLE_EQ(v[3], 1.186581e-10);
+  EXPECT_DOUBLE_EQ(v[4], 1.273335e-09);
+}
+
+TEST(IndependentMeas, FailedLineThrowsNamingSampleAndPoint) {
+  const std::string w = whatOf([] {
+    parseMeasOutput(readText(kCases + "/meas_ok.out"), readText(kCases + "/meas_failed.err"),
+                    okKeys(), tinySamples(), tinyPoints());
+  });
+  ASSERT_FALSE(w.empty()) << "a failed .meas did not throw";
+  EXPECT_NE(w.find("sample 7"), std::string::npos) << w;
+  EXPECT_NE(w.find("point g0_0"), std::string::npos) << w;
+  EXPECT_NE(w.find("cell_fall"), std::string::npos) << w;
+  // The other form: "name = failed" on standard output.
+  std::string out = readText(kCases + "/meas_ok.out");
+  out.replace(out.find("1.273335e-09"), 12, "failed");
+  const std::string w2 = whatOf([&] {
+    parseMeasOutput(out, "", okKeys(), tinySamples(), tinyPoints());
+  });
+  EXPECT_NE(w2.find("sample 9"), std::string::npos) << w2;
+  EXPECT_NE(w2.find("point o1"), std::string::npos) << w2;
+}
+
+TEST(IndependentMeas, MissingRepeatedGarbledAndErrorsThrow) {
+  const std::string ok = readText(kCases + "/meas_ok.out");
+  auto keys = okKeys();
+  keys.push_back({"ft_s1_p1", 1, 1, Table::fall_transition});
+  const std::string w = whatOf([&] { parseMeasOutput(ok, "", keys, tinySamples(), tinyPoints()); });
+  EXPECT_NE(w.find("sample 9, point o1, fall_transition"), std::string::npos) << w;
+
+  std::string twice = ok + "cr_s1_p1            =  1.3e-09 targ=  2.6e-09 trig=  1.3e-09\n";
+  EXPECT_THROW(parseMeasOutput(twice, "", okKeys(), tinySamples(), tinyPoints()), gbw::Error);
+
+  std::string garbled = ok;
+  garbled.replace(garbled.find("6.713204e-11"), 12, "6.71320x-11");
+  const std::string wg =
+      whatOf([&] { parseMeasOutput(garbled, "", okKeys(), tinySamples(), tinyPoints()); });
+  EXPECT_NE(wg.find("sample 7, point g0_0, rise_transition"), std::string::npos) << wg;
+
+  const std::string we = whatOf([&] {
+    parseMeasOutput(ok, readText(kCases + "/meas_error.err"), okKeys(), tinySamples(), tinyPoints());
+  });
+  EXPECT_NE(we.find("samples 7 9"), std::string::npos) << we;
+  EXPECT_NE(we.find("points g0_0 o1"), std::string::npos) << we;
+
+  EXPECT_THROW(parseMeasOutput(ok + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n", "",
+                               okKeys(), tinySamples(), tinyPoints()),
+               gbw::Error);
+  EXPECT_THROW(parseMeasOutput("", "", okKeys(), tinySamples(), tinyPoints()), gbw::Error);
+}
+
+// ---- Statistics and output ---------------------------------------------------------------------
+
+TEST(IndependentStats, MeanAndSampleSigma) {
+  auto [m, s] = meanSigma({1.0, 2.0, 3.0, 4.0});
+  EXPECT_DOUBLE_EQ(m, 2.5);
+  EXPECT_NEAR(s, std::sqrt(5.0 / 3.0), 1e-15);  // n - 1
+  std::tie(m, s) = meanSigma({0.7587949, 0.7587949, 0.7587949});
+  EXPECT_EQ(m, 0.7587949);
+  EXPECT_EQ(s, 0.0);
+  EXPECT_THROW(meanSigma({1.0}), gbw::Error);
+  const std::string t = formatResults({{"g0_0", Table::fall_transition, 3, 0.125, 0.0025}});
+  EXPECT_EQ(t, "point\ttable\tn\tmean_ns\tsigma_ns\ng0_0\tfall_transition\t3\t0.125\t0.0025\n");
+}

@@ -1,0 +1,349 @@
+// Real runs of the independent check: ngspice -b with the kit's full combined library ($PDK_ROOT).
+#include <gtest/gtest.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <random>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cdl_convert.h"
+#include "signoff/independent/independent.h"
+
+namespace fs = std::filesystem;
+using namespace gbw::independent;
+using namespace gbw::independent::test;
+
+namespace {
+
+const std::string kBin = GBW_INDEPENDENT_BIN;
+const std::string kRunRoot = GBW_TEST_RUN_DIR;
+const std::string kCases = GBW_CASES_DIR;
+const std::string kCell = "sky130_fd_sc_hd__or4_2";
+
+std::string combined() { return pdkRoot() + "/sky130A/libs.tech/combined"; }
+
+fs::path freshDir(const std::string& name) {
+  const fs::path d = fs::path(kRunRoot) / name;
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d;
+}
+
+struct Inputs {
+  std::string netlist, points;
+  std::vector<std::string> devices;
+};
+
+Inputs or4Inputs(const fs::path& dir) {
+  const std::string cdl = readText(pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl");
+  const Converted c = convertCdlCell(cdl, kCell);
+  Inputs in;
+  in.netlist = (dir / "or4_2.sp").string();
+  writeText(in.netlist, c.text);
+  in.points = kCases + "/or4_2_points.tsv";
+  in.devices = c.devices;
+  return in;
+}
+
+std::string samplesText(const std::vector<std::string>& devices,
+                        const std::vector<std::vector<double>>& z, const std::string& generator) {
+  std::ostringstream o;
+  o << "# GuardbandWatch sample set\n# generator: " << generator << "\n# cell: " << kCell
+    << "\nsample";
+  for (const auto& d : devices) o << "\t" << d;
+  o << "\n";
+  for (std::size_t s = 0; s < z.size(); ++s) {
+    o << s;
+    for (double v : z[s]) {
+      char b[40];
+      std::snprintf(b, sizeof b, "%.17g", v);
+      o << "\t" << b;
+    }
+    o << "\n";
+  }
+  return o.str();
+}
+
+struct CliResult {
+  int status = -1;
+  std::string log;
+  double seconds = 0;
+};
+
+CliResult runCli(const fs::path& dir, const std::string& netlist, const std::string& samples,
+                 const std::string& points, const std::string& extra) {
+  const std::string L = combined();
+  const std::string cmd = kBin + " --netlist " + netlist + " --cell " + kCell + " --samples " +
+                          samples + " --points " + points + " --model-lib " + L +
+                          "/sky130.lib.spice --models-fet " + L +
+                          "/continuous/models_fet.spice --section tt --temp 25 --vdd 1.8"
+                          " --related A --output X --sense positive_unate --tie B=0 --tie C=0"
+                          " --tie D=0 --power VPWR,VPB --ground VGND,VNB --input-threshold 0.5"
+                          " --output-threshold 0.5 --slew-lower 0.2 --slew-upper 0.8 --derate 1.0 " +
+                          extra + " > " + (dir / "log.txt").string() + " 2>&1";
+  const auto t0 = std::chrono::steady_clock::now();
+  CliResult r;
+  r.status = std::system(cmd.c_str());
+  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  r.log = readText((dir / "log.txt").string());
+  return r;
+}
+
+struct ResultRow {
+  std::string point, table, n, mean, sigma;
+};
+
+// Data rows of independent.tsv (comments and the header checked and left out).
+std::vector<ResultRow> readResults(const std::string& path) {
+  std::istringstream in(readText(path));
+  std::string line;
+  std::vector<ResultRow> rows;
+  bool header = false;
+  while (std::getline(in, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    if (!header) {
+      EXPECT_EQ(line, "point\ttable\tn\tmean_ns\tsigma_ns");
+      header = true;
+      continue;
+    }
+    std::istringstream f(line);
+    ResultRow r;
+    std::getline(f, r.point, '\t');
+    std::getline(f, r.table, '\t');
+    std::getline(f, r.n, '\t');
+    std::getline(f, r.mean, '\t');
+    std::getline(f, r.sigma, '\t');
+    rows.push_back(r);
+  }
+  return rows;
+}
+
+// "name = value" lines printed by ngspice's `print`.
+std::map<std::string, double> printed(const std::string& out) {
+  std::map<std::string, double> m;
+  std::regex re("^(@\\S+)\\s*=\\s*(\\S+)");
+  std::istringstream in(out);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::smatch s;
+    if (std::regex_search(line, s, re)) m[s[1]] = std::stod(s[2]);
+  }
+  return m;
+}
+
+double kitParam(const std::string& text, const std::string& name) {
+  std::smatch s;
+  if (!std::regex_search(text, s, std::regex(name + "\\s*=\\s*([-+0-9.eE]+)")))
+    throw std::runtime_error("kit parameter " + name + " not found");
+  return std::stod(s[1]);
+}
+
+}  // namespace
+
+// An instance's mmz reaches the BSIM4 instance's delvto through the kit's own expression.
+TEST(IndependentRun, MmzReachesDelvto) {
+  const fs::path dir = freshDir("delvto");
+  const std::string L = combined();
+  const std::string models = readText(L + "/continuous/models_fet.spice");
+  writeText((dir / "indep_nfet_01v8.spice").string(), makeDeviceCopy(models, kNfet, kNfetCopy));
+  writeText((dir / "indep_pfet_01v8_hvt.spice").string(),
+            makeDeviceCopy(models, kPfetHvt, kPfetHvtCopy));
+  writeText((dir / ".spiceinit").string(), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n");
+  const std::string g = " w=0.42 l=0.15 sa=0.265 sb=0.265 sd=0.28";
+  std::ostringstream d;
+  d << "* mmz reaches delvto\n.lib " << L << "/sky130.lib.spice tt\n"
+    << ".include indep_nfet_01v8.spice\n.include indep_pfet_01v8_hvt.spice\n"
+    << ".subckt cc a y vp vn\n"
+    << "Xn1 y a vn vn indep_nfet_01v8" << g << " mmz=1\n"
+    << "Xn2 y a vn vn indep_nfet_01v8" << g << " mmz=-2.5\n"
+    << "Xn0 y a vn vn indep_nfet_01v8" << g << "\n"
+    << "Xp1 y a vp vp indep_pfet_01v8_hvt" << g << " mmz=1\n"
+    << "Xp2 y a vp vp indep_pfet_01v8_hvt" << g << " mmz=0.75\n"
+    << "Xp0 y a vp vp indep_pfet_01v8_hvt" << g << "\n"
+    << "Xk0 y a vn vn sky130_fd_pr__nfet_01v8" << g << "\n"
+    << "Xk1 y a vp vp sky130_fd_pr__pfet_01v8_hvt" << g << "\n"
+    << ".ends\nX1 a y vp 0 cc\nVp vp 0 1.8\nVa a 0 0.9\n.control\nop\n";
+  for (const char* n : {"xn1", "xn2", "xn0", "xk0"})
+    d << "print @m.x1." << n << ".msky130_fd_pr__nfet_01v8[delvto]\n";
+  for (const char* n : {"xp1", "xp2", "xp0", "xk1"})
+    d << "print @m.x1." << n << ".msky130_fd_pr__pfet_01v8_hvt[delvto]\n";
+  d << ".endc\n.end\n";
+  writeText((dir / "probe.sp").string(), d.str());
+  const std::string cmd = "cd " + dir.string() + " && ngspice -b probe.sp > probe.out 2> probe.err";
+  ASSERT_EQ(std::system(cmd.c_str()), 0) << readText((dir / "probe.err").string());
+  const auto v = printed(readText((dir / "probe.out").string()));
+  auto get = [&](const std::string& inst, const char* dev) {
+    const std::string k = "@m.x1." + inst + ".m" + dev + "[delvto]";
+    auto it = v.find(k);
+    if (it == v.end()) throw std::runtime_error("not printed: " + k);
+    return it->second;
+  };
+  // The kit's expressions evaluated by hand at l = 0.15, w = 0.42 (tt: mismatch_factor 1, corner
+  // and process terms 0), with the coefficients read from the kit's models_global.spice.
+  const std::string global = readText(L + "/continuous/models_global.spice");
+  const double mmN = kitParam(global, "sw_mm_vth0_sky130_fd_pr__nfet_01v8");
+  const double mmP = kitParam(global, "sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt");
+  const double l = 0.15, w = 0.42;
+  const double coefN = mmN / std::sqrt(l * w) * (0.008 * 8 / l + 0.992) *
+                       (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999);
+  const double coefP = mmP / std::sqrt(l * w);
+  const double constP = -0.0025 / l + 4e-4 / (l * w);
+  std::cout << "nfet 0.42/0.15: " << coefN * 1e3 << " mV per unit z; pfet_hvt 0.42/0.15: "
+            << coefP * 1e3 << " mV per unit z, constant " << constP * 1e3 << " mV\n";
+  EXPECT_NEAR(coefN, 0.0554, 0.0005);  // tool facts: about 55.4 mV
+  EXPECT_NEAR(coefP, 0.0219, 0.0005);  // about 21.9 mV
+  EXPECT_NEAR(constP, -0.0103, 0.0001);
+  const double tol = 2e-6;  // ngspice prints 7 digits
+  EXPECT_NEAR(get("xn1", kNfet), coefN, tol);
+  EXPECT_NEAR(get("xn2", kNfet), -2.5 * coefN, tol);
+  EXPECT_EQ(get("xn0", kNfet), 0.0);
+  EXPECT_EQ(get("xk0", kNfet), 0.0);
+  EXPECT_NEAR(get("xp1", kPfetHvt), constP + coefP, tol);
+  EXPECT_NEAR(get("xp2", kPfetHvt), constP + 0.75 * coefP, tol);
+  EXPECT_NEAR(get("xp0", kPfetHvt), constP, tol);
+  EXPECT_EQ(get("xp0", kPfetHvt), get("xk1", kPfetHvt));
+}
+
+TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
+  const fs::path dir = freshDir("or4_2_mc");
+  const Inputs in = or4Inputs(dir);
+  ASSERT_EQ(in.devices.size(), 12u);
+  std::mt19937_64 rng(20240611);
+  std::normal_distribution<double> gauss(0.0, 1.0);
+  std::vector<std::vector<double>> z(3, std::vector<double>(in.devices.size()));
+  for (auto& row : z)
+    for (auto& x : row) x = gauss(rng);
+  const std::string samples = (dir / "samples.tsv").string();
+  writeText(samples, samplesText(in.devices, z, "std::mt19937_64 normal, seed 20240611"));
+  const std::string out = (dir / "independent.tsv").string();
+  const auto r = runCli(dir, in.netlist, samples, in.points,
+                        "--jobs 2 --batch 2 --run-dir " + (dir / "run").string() + " --out " + out);
+  ASSERT_EQ(r.status, 0) << r.log;
+  EXPECT_NE(r.log.find("decks done 1/2"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find("decks done 2/2"), std::string::npos) << r.log;
+  // Each job folder's .spiceinit was read (ngspice notes the compatibility mode it sets).
+  for (const char* job : {"job0", "job1"}) {
+    std::string err;
+    for (const auto& e : fs::directory_iterator(dir / "run" / job))
+      if (e.path().extension() == ".err" || e.path().extension() == ".out")
+        err += readText(e.path().string());
+    EXPECT_NE(err.find("Compatibility modes selected: hs a"), std::string::npos) << job;
+    EXPECT_TRUE(fs::exists(dir / "run" / job / ".spiceinit")) << job;
+  }
+  const auto rows = readResults(out);
+  ASSERT_EQ(rows.size(), 8u);
+  const char* tables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  for (std::size_t i = 0; i < rows.size(); ++i) {
+    EXPECT_EQ(rows[i].point, i < 4 ? "g0_3" : "o1");
+    EXPECT_EQ(rows[i].table, tables[i % 4]);
+    EXPECT_EQ(rows[i].n, "3");
+    const double m = std::stod(rows[i].mean), s = std::stod(rows[i].sigma);
+    EXPECT_GT(m, 0.0) << rows[i].point << " " << rows[i].table;
+    EXPECT_LT(m, 1.5) << rows[i].point << " " << rows[i].table;
+    EXPECT_GT(s, 0.0) << rows[i].point << " " << rows[i].table;
+    EXPECT_LT(s, 0.25 * m) << rows[i].point << " " << rows[i].table;
+    std::cout << rows[i].point << "\t" << rows[i].table << "\tmean " << rows[i].mean
+              << " ns\tsigma " << rows[i].sigma << " ns\n";
+  }
+  // The shipped tt table's cell_rise near slew 0.0123 ns, load 0.0125 pF is about 0.127 ns;
+  // plausible here is within a factor of 2 of it.
+  const double cr = std::stod(rows[0].mean);
+  EXPECT_GT(cr, 0.0635);
+  EXPECT_LT(cr, 0.254);
+  std::cout << "cost: " << r.seconds << " s wall for 3 samples x 2 points (2 decks, 2 jobs): "
+            << r.seconds * 2 / 6 << " s per sample per point in process time\n"
+            << r.log;
+}
+
+// z = 0 on every device: sigma 0, and the same numbers as the kit's own device names.
+TEST(IndependentRun, CopiesAtZeroEqualTheKitDevices) {
+  const fs::path dir = freshDir("or4_2_zero");
+  const Inputs in = or4Inputs(dir);
+  const std::string samples = (dir / "zero.tsv").string();
+  writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
+                                                 3, std::vector<double>(in.devices.size(), 0.0)),
+                                 "all zero"));
+  const fs::path dc = dir / "copies", dk = dir / "kit";
+  fs::create_directories(dc);
+  fs::create_directories(dk);
+  const auto rc = runCli(dc, in.netlist, samples, in.points,
+                         "--jobs 1 --batch 3 --run-dir " + (dc / "run").string() + " --out " +
+                             (dc / "independent.tsv").string());
+  ASSERT_EQ(rc.status, 0) << rc.log;
+  const auto rk = runCli(dk, in.netlist, samples, in.points,
+                         "--kit-devices --jobs 1 --batch 3 --run-dir " + (dk / "run").string() +
+                             " --out " + (dk / "independent.tsv").string());
+  ASSERT_EQ(rk.status, 0) << rk.log;
+  const std::string deckC = readText((dc / "run/job0/deck0.sp").string());
+  const std::string deckK = readText((dk / "run/job0/deck0.sp").string());
+  EXPECT_NE(deckC.find(" indep_nfet_01v8 "), std::string::npos);
+  EXPECT_EQ(deckK.find("indep_"), std::string::npos);
+  const auto a = readResults((dc / "independent.tsv").string());
+  const auto b = readResults((dk / "independent.tsv").string());
+  ASSERT_EQ(a.size(), 8u);
+  ASSERT_EQ(b.size(), 8u);
+  for (std::size_t i = 0; i < a.size(); ++i) {
+    EXPECT_EQ(a[i].table, b[i].table);
+    EXPECT_EQ(a[i].mean, b[i].mean) << a[i].point << " " << a[i].table;
+    EXPECT_EQ(a[i].sigma, "0") << a[i].point << " " << a[i].table;
+    EXPECT_EQ(b[i].sigma, "0") << b[i].point << " " << b[i].table;
+    EXPECT_GT(std::stod(a[i].mean), 0.0);
+  }
+}
+
+// An output that has not crossed by the stop time fails, naming the sample and the point, and
+// writes no results.
+TEST(IndependentRun, UnfinishedOutputFailsNamingSampleAndPoint) {
+  const fs::path dir = freshDir("or4_2_short");
+  const Inputs in = or4Inputs(dir);
+  const std::string samples = (dir / "zero.tsv").string();
+  writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
+                                                 2, std::vector<double>(in.devices.size(), 0.0)),
+                                 "all zero"));
+  const std::string out = (dir / "independent.tsv").string();
+  const auto r = runCli(dir, in.netlist, samples, in.points,
+                        "--tstop-ns 0.15 --jobs 1 --batch 2 --run-dir " + (dir / "run").string() +
+                            " --out " + out);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.log.find("sample 0, point g0_3"), std::string::npos) << r.log;
+  EXPECT_FALSE(fs::exists(out));
+}
+
+TEST(IndependentRun, MissingProgramOrKitFails) {
+  const fs::path dir = freshDir("or4_2_missing");
+  const Inputs in = or4Inputs(dir);
+  const std::string samples = (dir / "zero.tsv").string();
+  writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
+                                                 2, std::vector<double>(in.devices.size(), 0.0)),
+                                 "all zero"));
+  const std::string out = (dir / "independent.tsv").string();
+  auto r = runCli(dir, in.netlist, samples, in.points,
+                  "--ngspice nosuchprogram-gbw --run-dir " + (dir / "run").string() + " --out " + out);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.log.find("not found"), std::string::npos) << r.log;
+  EXPECT_FALSE(fs::exists(out));
+  // A made-up kit name: the library is not there.
+  const std::string cmd = kBin + " --netlist " + in.netlist + " --cell " + kCell + " --samples " +
+                          samples + " --points " + in.points + " --model-lib " + pdkRoot() +
+                          "/nokit/libs.tech/combined/sky130.lib.spice --models-fet " + pdkRoot() +
+                          "/nokit/libs.tech/combined/continuous/models_fet.spice --section tt"
+                          " --temp 25 --vdd 1.8 --related A --output X --sense positive_unate"
+                          " --tie B=0 --tie C=0 --tie D=0 --power VPWR,VPB --ground VGND,VNB"
+                          " --input-threshold 0.5 --output-threshold 0.5 --slew-lower 0.2"
+                          " --slew-upper 0.8 --derate 1.0 --run-dir " +
+                          (dir / "run2").string() + " --out " + out + " > " +
+                          (dir / "log2.txt").string() + " 2>&1";
+  EXPECT_NE(std::system(cmd.c_str()), 0);
+  EXPECT_NE(readText((dir / "log2.txt").string()).find("nokit"), std::string::npos);
+  EXPECT_FALSE(fs::exists(out));
+  // A missing option.
+  EXPECT_NE(std::system((kBin + " --netlist " + in.netlist + " > /dev/null 2>&1").c_str()), 0);
+}
