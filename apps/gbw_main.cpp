@@ -32,6 +32,7 @@ std::string selfPath(const char* argv0) {
 void usage() {
   std::cerr << "usage: gbw [run|characterize] [--library hd] [--cell or4_2] [--corner tt] [--related A] [--output X]\n"
                "           [--samples N] [--seed N] [--workers N] [--run-dir DIR] [--out FILE.lib] [--report FILE]\n"
+               "           [--independent FILE.tsv]   reuse independent results of the same sample set\n"
                "       gbw check --lib FILE.lib --run-dir DIR [--workers N] [--report FILE]\n";
 }
 
@@ -105,7 +106,7 @@ int main(int argc, char** argv) {
       std::printf("performance: %zu samples, %zu workers, %d deck loads (%.2f s each), per sample: draw application %.3f s, transient %.2f s, measurement %.3f s; whole run %.1f s\n",
                   p.samples, p.workers, p.deck_loads, p.deck_load_s, p.alter_s, p.transient_s, p.measure_s, p.wall_s);
       if (cmd == "characterize") return 0;
-      gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, ""};
+      gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, independent};
       return gbw::signoff::allPass(gbw::bench::signOff(o, in, report)) ? 0 : 1;
     }
     if (cmd == "check") {

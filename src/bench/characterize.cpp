@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
 #include <iostream>
 #include <set>
 
@@ -205,6 +206,16 @@ Prepared prepare(const Options& opts) {
   }
   const stats::SampleSet ss = stats::drawSamples(o.seed, o.samples, names, cell);
   res.samples_path = o.run_dir + "/samples.tsv";
+  {
+    // A run folder holds one run: resuming it with other samples would mix two sample sets.
+    std::ifstream old(res.samples_path);
+    if (old) {
+      const stats::SampleSet prev = stats::readSamples(res.samples_path);
+      if (prev.z != ss.z || prev.devices != ss.devices)
+        throw Error("run folder " + o.run_dir + " holds another sample set (seed " + std::to_string(prev.seed) +
+                    ", " + std::to_string(prev.size()) + " samples); use a new run folder");
+    }
+  }
   stats::writeSamples(res.samples_path, ss);
   const decks::ArcDeck deck = decks::buildArcDeck(arc, net, model_lib, corner, o.time_steps);
   res.deck_path = o.run_dir + "/deck.sp";
@@ -213,8 +224,8 @@ Prepared prepare(const Options& opts) {
     for (const auto& l : deck.lines) f << l << '\n';
     if (!f) throw Error("cannot write " + res.deck_path);
   }
-  job.deck = res.deck_path;
-  job.samples = res.samples_path;
+  job.deck = "deck.sp";        // relative to the run folder
+  job.samples = "samples.tsv";
   job.corner = corner.name;
   job.section = corner.section;
   job.temperature_c = corner.temperature_c;
@@ -246,7 +257,16 @@ Prepared prepare(const Options& opts) {
   for (const auto& s : deck.stimulus) job.stimulus.push_back({s.t1, s.t2, s.t3, s.t4});
   job.background = o.background;
   const std::string job_path = o.run_dir + "/job.tsv";
-  spice::writeJob(job_path, job);
+  {
+    const std::string fresh = o.run_dir + "/job.tsv.new";
+    spice::writeJob(fresh, job);
+    std::ifstream a(job_path), b(fresh);
+    if (a) {
+      const std::string ta((std::istreambuf_iterator<char>(a)), {}), tb((std::istreambuf_iterator<char>(b)), {});
+      if (ta != tb) throw Error("run folder " + o.run_dir + " holds another job (deck, corner or devices differ); use a new run folder");
+    }
+    std::rename(fresh.c_str(), job_path.c_str());
+  }
 
   pr.options = o;
   pr.job_path = job_path;

@@ -59,7 +59,14 @@ std::size_t countSamples(const std::string& path) {
 PoolReport runPool(const PoolOptions& o) {
   if (o.workers == 0) throw Error("at least one worker is needed");
   std::map<pid_t, std::size_t> running;
-  for (std::size_t k = 0; k < o.workers; ++k) running[startWorker(o, k)] = k;
+  // A worker whose samples are all in its results file already (a resumed run) is not started:
+  // nothing measured is lost or simulated twice.
+  for (std::size_t k = 0; k < o.workers; ++k) {
+    std::size_t mine = 0;
+    for (std::size_t s = k; s < o.samples; s += o.workers) ++mine;
+    if (mine == 0 || countSamples(workerDir(o, k) + "/results.tsv") >= mine) continue;
+    running[startWorker(o, k)] = k;
+  }
   PoolReport rep;
   std::string failure;
   std::size_t last_done = static_cast<std::size_t>(-1);

@@ -138,6 +138,11 @@ Job readJob(const std::string& path) {
                         "probe_pfet_delvto", "tstop_ns", "timing_sense", "thresholds", "grid"})
     if (!seen.count(k)) throw Error(path + ": missing '" + std::string(k) + "'");
   if (j.stimulus.size() != j.n_slews) throw Error(path + ": stimulus rows do not match the grid");
+  // Paths in a job are relative to the job file's folder (a run folder can be moved whole).
+  const auto slash = path.rfind('/');
+  const std::string base = slash == std::string::npos ? "." : path.substr(0, slash);
+  for (std::string* f : {&j.deck, &j.samples})
+    if (!f->empty() && (*f)[0] != '/') *f = base + "/" + *f;
   if (j.devices.empty()) throw Error(path + ": no devices");
   return j;
 }

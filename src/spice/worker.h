@@ -31,8 +31,8 @@ struct JobStimulus {
 
 // Everything a worker needs, written by the parent as text (job.tsv).
 struct Job {
-  std::string deck;      // path of the rendered deck
-  std::string samples;   // path of samples.tsv
+  std::string deck;      // path of the rendered deck (relative: to the job file's folder)
+  std::string samples;   // path of samples.tsv (relative: to the job file's folder)
   std::string corner, section;
   double temperature_c = 0, supply_v = 0;
   double probe_nfet_delvto = 0, probe_pfet_delvto = 0;  // expected nominal values (kit expression)
