@@ -52,6 +52,11 @@ int main(int argc, char** argv) {
       if (i + 1 >= a.size()) throw gbw::Error("option " + a[i] + " needs a value");
       return a[++i];
     };
+    if (cmd == "time-steps") {
+      const auto ts = gbw::decks::benchTimeSteps();
+      std::printf("tstep_ps %.17g\ntmax_ps %.17g\n", ts.tstep_ps, ts.tmax_ps);
+      return 0;
+    }
     if (cmd == "worker") {
       std::string job, dir;
       std::size_t offset = 0, stride = 1;

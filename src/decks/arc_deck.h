@@ -29,14 +29,12 @@ struct ArcSpec {
 };
 
 // The simulator's time-step settings; fixed in the project and validated by the convergence
-// test of the specification, section 5 (A1).
+// test of the specification, section 5 (A1; gate signoff::gateA1, test mainjob.convergence).
 struct TimeSteps {
   double tstep_ps = 10.0;
   double tmax_ps = 5.0;
 };
 TimeSteps benchTimeSteps();
-// A1: halving the largest allowed step moves no written value by more than this (ps).
-constexpr double kConvergenceMaxPs = 0.05;
 
 // Edge times of one slew's stimulus, in ns.
 struct Stimulus {

@@ -7,6 +7,7 @@
 #include <cctype>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <sstream>
 
@@ -101,6 +102,7 @@ void Session::onExit(int status, bool, bool quit) {
   exit_status_ = status;
   output_.emplace_back(std::string("controlled exit requested by ngspice, status ") +
                        std::to_string(status) + (quit ? " (quit)" : " (error)"));
+  cv_.notify_all();  // a background run waiting for its thread's end sees the request too
 }
 
 void Session::onInitData(void* p) {
@@ -131,9 +133,19 @@ void Session::onThread(bool ended) {
 }
 
 void Session::checkExit() {
-  if (exit_requested_)
-    throw ControlledExit("ngspice requested a controlled exit (status " +
-                         std::to_string(exit_status_) + "); the library is unusable in this process");
+  if (!exit_requested_) return;
+  // ngspice's own explanation (its stderr lines before the request), so that the worker's
+  // message names the undefined parameter or the bad expression.
+  std::string why;
+  {
+    std::lock_guard<std::mutex> lk(mu_);
+    std::vector<std::string> err;
+    for (const auto& l : output_)
+      if (l.rfind("stderr ", 0) == 0) err.push_back(l.substr(7));
+    for (std::size_t i = err.size() > 8 ? err.size() - 8 : 0; i < err.size(); ++i) why += "\n  " + err[i];
+  }
+  throw ControlledExit("ngspice requested a controlled exit (status " + std::to_string(exit_status_) +
+                       "); the library is unusable in this process" + (why.empty() ? "" : ":" + why));
 }
 
 void Session::command(const std::string& cmd) {
@@ -196,9 +208,11 @@ Waveforms Session::run(double tstop, bool background) {
   const int t = wf.index("time");
   if (t < 0 || wf.columns[t].empty()) throw Error("transient failed: no time vector was sent");
   const double tend = wf.columns[t].back();
-  if (std::fabs(tend - tstop) > 1e-6 * tstop)
-    throw Error("transient failed: time vector ends at " + std::to_string(tend) +
-                " s, before tstop " + std::to_string(tstop) + " s");
+  if (std::fabs(tend - tstop) > 1e-6 * tstop) {
+    char b[160];
+    std::snprintf(b, sizeof b, "transient failed: time vector ends at %.6g s, before tstop %.6g s", tend, tstop);
+    throw Error(b);
+  }
   for (const auto& c : wf.columns)
     if (c.size() != wf.columns[t].size())
       throw Error("transient data incomplete: vectors of unequal length");

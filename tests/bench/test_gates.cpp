@@ -130,3 +130,11 @@ TEST(CheckPoints, BadGridsThrow) {
   EXPECT_THROW(checkPoints({1, 2, 3}, {1, 2, 3}), gbw::Error);
   EXPECT_THROW(checkPoints({1, 2, 4, 3, 16, 32, 64}, {1, 2, 3, 4, 5, 6, 7}), gbw::Error);
 }
+
+TEST(GateA1, EachSide) {
+  EXPECT_TRUE(gateA1("x", 0.5, 0.5 + 0.049 * ps).pass);
+  EXPECT_TRUE(gateA1("x", 0.5, 0.5 - 0.049 * ps).pass);
+  EXPECT_FALSE(gateA1("x", 0.5, 0.5 + 0.051 * ps).pass);
+  EXPECT_FALSE(gateA1("x", 0.5, 0.5 - 0.051 * ps).pass);
+  EXPECT_FALSE(gateA1("x", NAN, 0.5).pass);
+}

@@ -61,7 +61,7 @@ TEST(Limits, AccuracyLimitsEqualTheSpecification) {
   EXPECT_DOUBLE_EQ(kL5MedianRel, num(m, "kit_median_rel_plain"));
   EXPECT_DOUBLE_EQ(kL5FloorPs, num(m, "kit_median_floor"));
   EXPECT_DOUBLE_EQ(kZ1NearZeroPs, num(m, "near_zero_denominator"));
-  EXPECT_DOUBLE_EQ(gbw::decks::kConvergenceMaxPs, num(m, "convergence_max"));
+  EXPECT_DOUBLE_EQ(kA1ConvergencePs, num(m, "convergence_max"));
   EXPECT_DOUBLE_EQ(static_cast<double>(gbw::bench::kCiSamples), num(m, "ci_samples"));
 }
 

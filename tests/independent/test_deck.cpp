@@ -118,6 +118,139 @@ TEST(IndependentDeck, OneSampleWindowOfTheSet) {
   EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 1, 2, tinyPoints(), tinyOptions()), gbw::Error);
 }
 
+TEST(IndependentDeck, OnePointDeckHoldsOnlyThatPoint) {
+  const auto deck = writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), {1}, tinyOptions());
+  // 2 samples x 1 point x 2 edges x (delay, transition), every key at point 1 (its index in the
+  // whole point list, as the results are filed).
+  ASSERT_EQ(deck.meas.size(), 2u * 2u * 2u);
+  for (const auto& k : deck.meas) EXPECT_EQ(k.point, 1u) << k.name;
+  EXPECT_NE(deck.text.find("\nXs0_p1_r "), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("\nXs1_p1_f "), std::string::npos) << deck.text;
+  EXPECT_EQ(deck.text.find("_p0_"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("point o1 (slew 0.12 ns, load 0.0073 pF)"), std::string::npos);
+  // Every instance of the deck has the same ramp and load.
+  for (const char* tag : {"s0_p1_r", "s0_p1_f", "s1_p1_r", "s1_p1_f"}) {
+    const auto [t0, t1] = pwlTimes(deck.text, tag);
+    EXPECT_NEAR(t1 - t0, 0.2, 1e-13) << tag;
+    EXPECT_NE(deck.text.find(std::string("\nC") + tag + " o_" + tag + " 0 0.0073p\n"),
+              std::string::npos)
+        << tag;
+  }
+  EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), {2}, tinyOptions()),
+               gbw::Error);
+  EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), {1, 1}, tinyOptions()),
+               gbw::Error);
+  EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 0, 2, tinyPoints(), {}, tinyOptions()),
+               gbw::Error);
+}
+
+// The stop time of a one-point deck is that point's own: ramp start + its ramp + 3 ns + 15 ns/pF x
+// its load; a deck of several points takes the longest ramp and the largest load, which may come
+// from different points.
+TEST(IndependentDeck, StopTimePerPoint) {
+  // p_slow has the longer ramp, p_big the larger load.
+  const auto pts = parsePoints(
+      "point\tslew_ns\tload_pf\np_slow\t1.2\t0.001\np_big\t0.03\t0.2\n", "stop.tsv");
+  const auto o = tinyOptions();
+  const double rSlow = 1.2 / 0.6, rBig = 0.03 / 0.6;
+  const double tSlow = kRampStartNs + rSlow + 3.0 + 15.0 * 0.001;  // 5.115 ns
+  const double tBig = kRampStartNs + rBig + 3.0 + 15.0 * 0.2;      // 6.15 ns
+  const double tBoth = kRampStartNs + rSlow + 3.0 + 15.0 * 0.2;    // 8.1 ns
+  EXPECT_NEAR(deckStopTimeNs({pts[0]}, o), tSlow, 1e-12);
+  EXPECT_NEAR(deckStopTimeNs({pts[1]}, o), tBig, 1e-12);
+  EXPECT_NEAR(deckStopTimeNs(pts, o), tBoth, 1e-12);
+  // Both orders of the points give the longest ramp and the largest load.
+  EXPECT_NEAR(deckStopTimeNs({pts[1], pts[0]}, o), tBoth, 1e-12);
+  const auto cell = tinyCell();
+  const auto s = tinySamples();
+  const auto dSlow = writeDeck(cell, s, 0, 2, pts, {0}, o);
+  const auto dBig = writeDeck(cell, s, 0, 2, pts, {1}, o);
+  const auto dBoth = writeDeck(cell, s, 0, 2, pts, o);
+  EXPECT_NEAR(dSlow.tstop_ns, tSlow, 1e-12);
+  EXPECT_NEAR(dBig.tstop_ns, tBig, 1e-12);
+  EXPECT_NEAR(dBoth.tstop_ns, tBoth, 1e-12);
+  // The .tran line carries the deck's own stop time.
+  auto tranStop = [](const std::string& text) -> double {
+    std::smatch m;
+    if (!std::regex_search(text, m, std::regex("\n\\.tran 1p (\\S+)n 0 2p\n"))) return NAN;
+    return std::stod(m[1]);
+  };
+  EXPECT_NEAR(tranStop(dSlow.text), tSlow, 1e-12) << dSlow.text;
+  EXPECT_NEAR(tranStop(dBig.text), tBig, 1e-12);
+  EXPECT_NEAR(tranStop(dBoth.text), tBoth, 1e-12);
+  EXPECT_NE(dSlow.text.find("* Stop time: ramp start 0.1 ns + ramp + 3 ns + 15 ns/pF x load = "),
+            std::string::npos)
+      << dSlow.text;
+  // The pilot's rule: its last crossing t + 0.5 x (t - ramp start) + 0.2 ns, in the deck as given.
+  EXPECT_NEAR(pilotStopTimeNs(0.9), 0.9 + 0.5 * 0.8 + 0.2, 1e-12);
+  EXPECT_NEAR(pilotStopTimeNs(3.4456), 3.4456 + 0.5 * 3.3456 + 0.2, 1e-12);
+  EXPECT_LT(pilotStopTimeNs(0.9), pilotStopTimeNs(0.95));
+  EXPECT_THROW(pilotStopTimeNs(kRampStartNs), gbw::Error);
+  EXPECT_THROW(pilotStopTimeNs(NAN), gbw::Error);
+  const auto dPilot = writeDeck(cell, s, 0, 2, pts, {1}, o, pilotStopTimeNs(0.9), "pilot");
+  EXPECT_NEAR(dPilot.tstop_ns, 1.5, 1e-12);
+  EXPECT_EQ(dPilot.stop_rule, "pilot");
+  EXPECT_NEAR(tranStop(dPilot.text), 1.5, 1e-12) << dPilot.text;
+  EXPECT_NE(dPilot.text.find("* Stop time: 1.5 ns from the pilot's last output crossing t: t + 0.5 x "
+                             "(t - ramp start 0.1 ns) + 0.2 ns.\n"),
+            std::string::npos)
+      << dPilot.text;
+  EXPECT_EQ(parseStopRule("pilot"), StopRule::pilot);
+  EXPECT_EQ(parseStopRule("formula"), StopRule::formula);
+  EXPECT_THROW(parseStopRule("measured"), gbw::Error);
+  // A given stop time (--tstop-ns) is used as it is, for every deck, over the pilot's.
+  auto og = o;
+  og.tstop_ns = 0.15;
+  EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {0}, og).tstop_ns, 0.15);
+  EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {1}, og).tstop_ns, 0.15);
+  EXPECT_NE(writeDeck(cell, s, 0, 2, pts, {1}, og).text.find("\n.tran 1p 0.15n 0 2p\n"),
+            std::string::npos);
+  EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {1}, og, 1.5, "pilot").tstop_ns, 0.15);
+}
+
+TEST(IndependentDeck, PlansByPointAndBySample) {
+  // By point, all samples per deck: one deck per point.
+  auto plan = planDecks(3, 2, Grouping::by_point, 0);
+  ASSERT_EQ(plan.size(), 2u);
+  for (std::size_t p = 0; p < 2; ++p) {
+    EXPECT_EQ(plan[p].first, 0u);
+    EXPECT_EQ(plan[p].count, 3u);
+    EXPECT_EQ(plan[p].points, std::vector<std::size_t>{p});
+  }
+  // By point, 2 samples per deck: samples 0-1 and 2 at each point.
+  plan = planDecks(3, 2, Grouping::by_point, 2);
+  ASSERT_EQ(plan.size(), 4u);
+  const std::size_t first[4] = {0, 2, 0, 2}, count[4] = {2, 1, 2, 1}, point[4] = {0, 0, 1, 1};
+  for (std::size_t k = 0; k < 4; ++k) {
+    EXPECT_EQ(plan[k].first, first[k]) << k;
+    EXPECT_EQ(plan[k].count, count[k]) << k;
+    EXPECT_EQ(plan[k].points, std::vector<std::size_t>{point[k]}) << k;
+  }
+  // By sample: every point in each deck of `batch` samples.
+  plan = planDecks(3, 2, Grouping::by_sample, 2);
+  ASSERT_EQ(plan.size(), 2u);
+  EXPECT_EQ(plan[0].count, 2u);
+  EXPECT_EQ(plan[1].first, 2u);
+  EXPECT_EQ(plan[1].count, 1u);
+  EXPECT_EQ(plan[1].points, (std::vector<std::size_t>{0, 1}));
+  EXPECT_EQ(planDecks(3, 2, Grouping::by_sample, 0).size(), 1u);
+  // Every (sample, point) once, whatever the grouping and batch.
+  for (Grouping g : {Grouping::by_point, Grouping::by_sample}) {
+    for (std::size_t batch : {0, 1, 2, 3, 7}) {
+      std::vector<int> seen(5 * 3, 0);
+      for (const auto& d : planDecks(5, 3, g, batch))
+        for (std::size_t s = d.first; s < d.first + d.count; ++s)
+          for (auto p : d.points) ++seen[s * 3 + p];
+      for (int x : seen) EXPECT_EQ(x, 1) << groupingName(g) << " batch " << batch;
+    }
+  }
+  EXPECT_THROW(planDecks(0, 2, Grouping::by_point, 0), gbw::Error);
+  EXPECT_THROW(planDecks(3, 0, Grouping::by_point, 0), gbw::Error);
+  EXPECT_EQ(parseGrouping("point"), Grouping::by_point);
+  EXPECT_EQ(parseGrouping("sample"), Grouping::by_sample);
+  EXPECT_THROW(parseGrouping("points"), gbw::Error);
+}
+
 TEST(IndependentDeck, KitDevicesKeepTheKitNamesAndNoMmz) {
   auto o = tinyOptions();
   o.kit_devices = true;
@@ -342,6 +475,35 @@ TEST(IndependentMeas, ReadsEveryResult) {
   EXPECT_DOUBLE_EQ(v[2], 5.484497e-10);
   EXPECT_DOUBLE_EQ(v[3], 1.186581e-10);
   EXPECT_DOUBLE_EQ(v[4], 1.273335e-09);
+}
+
+TEST(IndependentMeas, LatestTargetTime) {
+  const std::string ok = readText(kCases + "/meas_ok.out");
+  // targ= times 2.1012e-10, 2.415e-10, 6.55e-10, 7.3e-10, 2.6e-09.
+  EXPECT_DOUBLE_EQ(latestTargetS(ok, okKeys()), 2.6e-09);
+  auto four = okKeys();
+  four.pop_back();  // without cr_s1_p1
+  EXPECT_DOUBLE_EQ(latestTargetS(ok, four), 7.3e-10);
+  // The same lines in the reverse order: still the greatest, not the first or the last.
+  std::string rev;
+  {
+    std::istringstream in(ok);
+    std::vector<std::string> ls;
+    for (std::string l; std::getline(in, l);) ls.push_back(l);
+    for (auto it = ls.rbegin(); it != ls.rend(); ++it) rev += *it + "\n";
+  }
+  EXPECT_DOUBLE_EQ(latestTargetS(rev, okKeys()), 2.6e-09);
+  EXPECT_DOUBLE_EQ(latestTargetS(rev, four), 7.3e-10);
+  const std::vector<MeasKey> mid = {{"rt_s0_p0", 0, 0, Table::rise_transition},
+                                    {"ft_s0_p0", 0, 0, Table::fall_transition},
+                                    {"cr_s0_p0", 0, 0, Table::cell_rise}};
+  EXPECT_DOUBLE_EQ(latestTargetS(ok, mid), 7.3e-10);
+  EXPECT_DOUBLE_EQ(latestTargetS(rev, mid), 7.3e-10);
+  // No result line, or a garbled time.
+  EXPECT_THROW(latestTargetS("", okKeys()), gbw::Error);
+  std::string garbled = ok;
+  garbled.replace(garbled.find("7.300000e-10"), 12, "7.30000xe-10");
+  EXPECT_THROW(latestTargetS(garbled, okKeys()), gbw::Error);
 }
 
 TEST(IndependentMeas, FailedLineThrowsNamingSampleAndPoint) {

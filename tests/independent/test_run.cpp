@@ -12,6 +12,7 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "cdl_convert.h"
@@ -224,11 +225,13 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   const std::string samples = (dir / "samples.tsv").string();
   writeText(samples, samplesText(in.devices, z, "std::mt19937_64 normal, seed 20240611"));
   const std::string out = (dir / "independent.tsv").string();
+  // Grouped by point (the default): one deck per point holding all 3 samples.
   const auto r = runCli(dir, in.netlist, samples, in.points,
-                        "--jobs 2 --batch 2 --run-dir " + (dir / "run").string() + " --out " + out);
+                        "--jobs 2 --run-dir " + (dir / "run").string() + " --out " + out);
   ASSERT_EQ(r.status, 0) << r.log;
   EXPECT_NE(r.log.find("decks done 1/2"), std::string::npos) << r.log;
   EXPECT_NE(r.log.find("decks done 2/2"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find("last output crossing"), std::string::npos) << r.log;
   // Each job folder's .spiceinit was read (ngspice notes the compatibility mode it sets).
   for (const char* job : {"job0", "job1"}) {
     std::string err;
@@ -261,6 +264,166 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   std::cout << "cost: " << r.seconds << " s wall for 3 samples x 2 points (2 decks, 2 jobs): "
             << r.seconds * 2 / 6 << " s per sample per point in process time\n"
             << r.log;
+}
+
+namespace {
+// The deck of `dir`/run that holds point index `p` (decks of one point each).
+std::string deckOfPoint(const fs::path& runDir, std::size_t p) {
+  std::string found;
+  for (const auto& j : fs::directory_iterator(runDir)) {
+    if (!j.is_directory()) continue;
+    for (const auto& e : fs::directory_iterator(j.path())) {
+      if (e.path().extension() != ".sp") continue;
+      const std::string t = readText(e.path().string());
+      if (t.find("_p" + std::to_string(p) + "_r ") != std::string::npos) {
+        EXPECT_TRUE(found.empty()) << "point " << p << " in two decks";
+        found = t;
+      }
+    }
+  }
+  return found;
+}
+
+std::vector<std::vector<double>> zDraws(std::size_t n, std::size_t devices) {
+  std::mt19937_64 rng(20240611);
+  std::normal_distribution<double> gauss(0.0, 1.0);
+  std::vector<std::vector<double>> z(n, std::vector<double>(devices));
+  for (auto& row : z)
+    for (auto& x : row) x = gauss(rng);
+  return z;
+}
+}  // namespace
+
+// Decks grouped by point against the former run (grouped by sample: one deck of all 3 samples at
+// both points, stop time from the longest ramp and the largest load), and the stop time from the
+// pilot against the explicit one of each point and against one long stop time for every deck.
+TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
+  const fs::path dir = freshDir("or4_2_grouping");
+  const Inputs in = or4Inputs(dir);
+  const std::string samples = (dir / "samples.tsv").string();
+  writeText(samples, samplesText(in.devices, zDraws(3, in.devices.size()),
+                                 "std::mt19937_64 normal, seed 20240611"));
+  const std::vector<Point> pts = parsePoints(readText(in.points), in.points);
+  ASSERT_EQ(pts.size(), 2u);
+  struct Variant {
+    std::string name, options;
+  };
+  const Variant variants[4] = {{"point", "--jobs 2"},
+                               {"sample", "--jobs 2 --group sample --batch 3 --stop formula"},
+                               {"formula", "--jobs 2 --stop formula"},
+                               {"long", "--jobs 2 --tstop-ns 10.3"}};
+  std::map<std::string, std::vector<ResultRow>> rows;
+  std::map<std::string, std::string> logs;
+  for (const auto& v : variants) {
+    const fs::path d = dir / v.name;
+    fs::create_directories(d);
+    const auto r = runCli(d, in.netlist, samples, in.points,
+                          v.options + " --run-dir " + (d / "run").string() + " --out " +
+                              (d / "independent.tsv").string());
+    ASSERT_EQ(r.status, 0) << v.name << "\n" << r.log;
+    rows[v.name] = readResults((d / "independent.tsv").string());
+    ASSERT_EQ(rows[v.name].size(), 8u) << v.name;
+    logs[v.name] = r.log;
+    std::cout << v.name << ": " << r.seconds << " s wall\n" << r.log;
+  }
+  EXPECT_NE(logs["point"].find("pilot deck done 1/1"), std::string::npos) << logs["point"];
+  EXPECT_EQ(logs["formula"].find("pilot"), std::string::npos) << logs["formula"];
+  EXPECT_EQ(logs["long"].find("pilot"), std::string::npos) << logs["long"];
+  EXPECT_NE(logs["sample"].find("decks done 1/1"), std::string::npos) << logs["sample"];
+  // Each point deck holds that point only and stops at its own time: from the pilot's last output
+  // crossing (as the log reports it) or ramp start + its ramp + 3 ns + 15 ns/pF x its load.
+  auto tranStop = [](const std::string& deck) -> double {
+    std::smatch m;
+    if (!std::regex_search(deck, m, std::regex("\n\\.tran 1p (\\S+)n 0 2p\n"))) return NAN;
+    return std::stod(m[1]);
+  };
+  for (std::size_t p = 0; p < pts.size(); ++p) {
+    for (const char* v : {"point", "formula"}) {
+      const std::string deck = deckOfPoint(dir / v / "run", p);
+      ASSERT_FALSE(deck.empty()) << v << ": no deck of point " << p;
+      EXPECT_EQ(deck.find("_p" + std::to_string(1 - p) + "_"), std::string::npos) << deck;
+      double t = kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf;
+      if (std::string(v) == "point") {
+        std::smatch m;
+        ASSERT_TRUE(std::regex_search(logs["point"], m,
+                                      std::regex(" " + pts[p].name + " ([0-9.]+) ns")))
+            << logs["point"];
+        t = std::stod(m[1]);
+        // The pilot's stop time is shorter than the explicit one here.
+        EXPECT_LT(t, kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf);
+        EXPECT_GT(t, 0.5);
+      }
+      EXPECT_NEAR(tranStop(deck), t, 1e-12) << v << " point " << pts[p].name;
+    }
+  }
+  const auto& a = rows["point"];
+  const auto& b = rows["sample"];
+  double worst = 0;
+  for (std::size_t i = 0; i < a.size(); ++i) {
+    EXPECT_EQ(a[i].point, b[i].point);
+    EXPECT_EQ(a[i].table, b[i].table);
+    EXPECT_EQ(a[i].n, b[i].n);
+    // The stop time only ends the run earlier: the same time points up to the last crossing, so
+    // the same numbers to the last digit with the pilot's, the explicit and a 10.3 ns stop time.
+    for (const char* v : {"formula", "long"}) {
+      EXPECT_EQ(a[i].mean, rows[v][i].mean) << v << " " << a[i].point << " " << a[i].table;
+      EXPECT_EQ(a[i].sigma, rows[v][i].sigma) << v << " " << a[i].point << " " << a[i].table;
+    }
+    // Against the grouping by sample: ngspice steps the whole deck at once, so the other point's
+    // instances (their ramp ends, output edges, Newton iterations) change the time points and the
+    // solution within ngspice's tolerances. On this case the largest difference was 1.5e-5 ns
+    // (o1 cell_fall), the same size as between decks of 1 and of 3 samples grouped by point
+    // (2.0e-5 ns); with .options reltol=1e-6 in both groupings it fell to 8e-6 ns per sample.
+    // Bound: 5e-5 ns (0.05 ps), half the bench's numerical accuracy of 0.1 ps.
+    for (const auto& [x, y, what] :
+         {std::tuple{a[i].mean, b[i].mean, "mean"}, std::tuple{a[i].sigma, b[i].sigma, "sigma"}}) {
+      const double d = std::fabs(std::stod(x) - std::stod(y));
+      worst = std::max(worst, d);
+      EXPECT_LE(d, 5e-5) << a[i].point << " " << a[i].table << " " << what << ": " << x
+                         << " (by point) against " << y << " (by sample)";
+    }
+  }
+  std::cout << "largest difference, grouping by point against by sample: " << worst << " ns\n";
+}
+
+// One planted sample far slower than the rest (z = -20 on the four series pfets): with the stop
+// time from the pilot its output has not crossed, and the run fails naming that sample and the
+// point; with the explicit stop time it is measured.
+TEST(IndependentRun, PilotStopFailsOnAPlantedSlowSample) {
+  const fs::path dir = freshDir("or4_2_slow");
+  const Inputs in = or4Inputs(dir);
+  auto z = zDraws(3, in.devices.size());
+  int planted = 0;
+  for (std::size_t i = 0; i < in.devices.size(); ++i)
+    for (const char* d : {"XMMP0", "XMMP1", "XMMP2", "XMMP3"})
+      if (in.devices[i] == d) {
+        z[1][i] = -20;
+        ++planted;
+      }
+  ASSERT_EQ(planted, 4);
+  const std::string samples = (dir / "samples.tsv").string();
+  writeText(samples, samplesText(in.devices, z, "seed 20240611, sample 1 planted"));
+  const fs::path dp = dir / "pilot", df = dir / "formula";
+  fs::create_directories(dp);
+  fs::create_directories(df);
+  const auto rp = runCli(dp, in.netlist, samples, in.points,
+                         "--jobs 2 --run-dir " + (dp / "run").string() + " --out " +
+                             (dp / "independent.tsv").string());
+  EXPECT_NE(rp.status, 0) << rp.log;
+  EXPECT_TRUE(rp.log.find("sample 1, point g0_3, cell_fall") != std::string::npos ||
+              rp.log.find("sample 1, point o1, cell_fall") != std::string::npos)
+      << rp.log;
+  EXPECT_NE(rp.log.find("(pilot); an output that has not crossed by then fails"), std::string::npos)
+      << rp.log;
+  EXPECT_FALSE(fs::exists(dp / "independent.tsv"));
+  const auto rf = runCli(df, in.netlist, samples, in.points,
+                         "--jobs 2 --stop formula --run-dir " + (df / "run").string() + " --out " +
+                             (df / "independent.tsv").string());
+  ASSERT_EQ(rf.status, 0) << rf.log;
+  const auto rows = readResults((df / "independent.tsv").string());
+  ASSERT_EQ(rows.size(), 8u);
+  EXPECT_EQ(rows[1].table, "cell_fall");
+  EXPECT_GT(std::stod(rows[1].sigma), 0.1) << "the planted sample's cell_fall";
 }
 
 // z = 0 on every device: sigma 0, and the same numbers as the kit's own device names.

@@ -86,6 +86,12 @@ Verdict gateL5(const std::string& item, const std::vector<std::pair<double, doub
               pct(kL5MedianRel));
 }
 
+Verdict gateA1(const std::string& item, double v, double h) {
+  const double d = std::fabs(v - h) * 1e3;
+  return make("A1", item, finite(v, h) && d <= kA1ConvergencePs, "|" + ps(v * 1e3) + " - " + ps(h * 1e3) + "| = " + ps(d),
+              ps(kA1ConvergencePs));
+}
+
 std::vector<CheckPoint> checkPoints(const std::vector<double>& s, const std::vector<double>& c) {
   if (s.size() != 7 || c.size() != 7)
     throw Error("check points need 7x7 index grids, got " + std::to_string(s.size()) + "x" + std::to_string(c.size()));

@@ -16,6 +16,7 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -392,16 +393,74 @@ double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o) {
     ramp = std::max(ramp, rampTimeNs(p.slew_ns, o.derate, o.slew_lower, o.slew_upper));
     load = std::max(load, p.load_pf);
   }
-  return kRampStartNs + ramp + 3.0 + 15.0 * load;
+  return kRampStartNs + ramp + kStopMarginNs + kStopMarginNsPerPf * load;
+}
+
+StopRule parseStopRule(const std::string& s) {
+  if (s == "pilot") return StopRule::pilot;
+  if (s == "formula") return StopRule::formula;
+  throw Error("stop rule '" + s + "' is not pilot or formula");
+}
+
+double pilotStopTimeNs(double crossing_ns) {
+  if (!(crossing_ns > kRampStartNs) || !std::isfinite(crossing_ns))
+    throw Error("pilot output crossing at " + num(crossing_ns) + " ns, not after the ramp start " +
+                num(kRampStartNs) + " ns");
+  return crossing_ns + kPilotMarginFactor * (crossing_ns - kRampStartNs) + kPilotMarginNs;
+}
+
+Grouping parseGrouping(const std::string& s) {
+  if (s == "point") return Grouping::by_point;
+  if (s == "sample") return Grouping::by_sample;
+  throw Error("deck grouping '" + s + "' is not point or sample");
+}
+
+const char* groupingName(Grouping g) { return g == Grouping::by_point ? "point" : "sample"; }
+
+std::vector<DeckPlan> planDecks(std::size_t n_samples, std::size_t n_points, Grouping g,
+                                std::size_t batch) {
+  if (n_samples == 0) throw Error("deck plan with no samples");
+  if (n_points == 0) throw Error("deck plan with no points");
+  const std::size_t k = batch == 0 ? n_samples : batch;
+  std::vector<DeckPlan> plan;
+  if (g == Grouping::by_point) {
+    for (std::size_t p = 0; p < n_points; ++p)
+      for (std::size_t first = 0; first < n_samples; first += k)
+        plan.push_back({first, std::min(k, n_samples - first), {p}});
+  } else {
+    std::vector<std::size_t> all(n_points);
+    for (std::size_t p = 0; p < n_points; ++p) all[p] = p;
+    for (std::size_t first = 0; first < n_samples; first += k)
+      plan.push_back({first, std::min(k, n_samples - first), all});
+  }
+  return plan;
 }
 
 Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
                std::size_t count, const std::vector<Point>& points, const DeckOptions& o) {
+  std::vector<std::size_t> all(points.size());
+  for (std::size_t p = 0; p < points.size(); ++p) all[p] = p;
+  return writeDeck(cell, samples, first, count, points, all, o);
+}
+
+Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
+               std::size_t count, const std::vector<Point>& points,
+               const std::vector<std::size_t>& which, const DeckOptions& o, double stop_ns,
+               const std::string& stop_rule) {
   if (count == 0 || first + count > samples.ids.size())
     throw Error("deck of samples " + std::to_string(first) + ".." +
                 std::to_string(first + count) + " outside the sample set of " +
                 std::to_string(samples.ids.size()));
-  if (points.empty()) throw Error("deck with no points");
+  if (points.empty() || which.empty()) throw Error("deck with no points");
+  std::vector<Point> here;
+  for (std::size_t i = 0; i < which.size(); ++i) {
+    if (which[i] >= points.size())
+      throw Error("deck point index " + std::to_string(which[i]) + " outside the " +
+                  std::to_string(points.size()) + " points");
+    for (std::size_t j = 0; j < i; ++j)
+      if (which[j] == which[i]) throw Error("deck holds point " + points[which[i]].name + " twice");
+    here.push_back(points[which[i]]);
+  }
   if (!(o.vdd > 0)) throw Error("supply must be > 0 V");
   for (double th : {o.input_threshold, o.output_threshold})
     if (!(th > 0 && th < 1)) throw Error("delay threshold " + num(th) + " outside (0, 1)");
@@ -457,15 +516,40 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
                 std::to_string(cell.devices.size()) + " devices");
 
   Deck deck;
-  deck.tstop_ns = deckStopTimeNs(points, o);
+  if (o.tstop_ns > 0) {
+    deck.tstop_ns = o.tstop_ns;
+    deck.stop_rule = "given, --tstop-ns";
+  } else if (stop_ns > 0) {
+    deck.tstop_ns = stop_ns;
+    deck.stop_rule = stop_rule.empty() ? "given" : stop_rule;
+  } else {
+    deck.tstop_ns = deckStopTimeNs(here, o);
+    deck.stop_rule = "ramp start + ramp + margin";
+  }
   std::ostringstream d;
   d << "* GuardbandWatch independent check: " << cell.name << " " << o.related << "->" << o.output
     << (o.sense == Sense::positive_unate ? " positive_unate" : " negative_unate") << ", samples "
-    << samples.ids[first] << ".." << samples.ids[first + count - 1] << ", " << points.size()
-    << " points, both edges\n";
+    << samples.ids[first] << ".." << samples.ids[first + count - 1] << ", ";
+  if (here.size() == 1)
+    d << "point " << here[0].name << " (slew " << num(here[0].slew_ns) << " ns, load "
+      << num(here[0].load_pf) << " pF)";
+  else
+    d << here.size() << " points";
+  d << ", both edges\n";
   d << "* Time step: .tran 1p <tstop> 0 2p (print step 1 ps, largest internal step 2 ps).\n";
-  d << "* Stop time: ramp start " << num(kRampStartNs)
-    << " ns + longest ramp + 3 ns + 15 ns/pF x largest load = " << num(deck.tstop_ns) << " ns.\n";
+  if (o.tstop_ns > 0)
+    d << "* Stop time: " << num(deck.tstop_ns) << " ns, given (--tstop-ns).\n";
+  else if (stop_ns > 0 && stop_rule == "pilot")
+    d << "* Stop time: " << num(deck.tstop_ns) << " ns from the pilot's last output crossing t: t + "
+      << num(kPilotMarginFactor) << " x (t - ramp start " << num(kRampStartNs) << " ns) + "
+      << num(kPilotMarginNs) << " ns.\n";
+  else if (stop_ns > 0)
+    d << "* Stop time: " << num(deck.tstop_ns) << " ns, " << deck.stop_rule << ".\n";
+  else
+    d << "* Stop time: ramp start " << num(kRampStartNs) << " ns + "
+      << (here.size() == 1 ? "ramp" : "longest ramp") << " + " << num(kStopMarginNs) << " ns + "
+      << num(kStopMarginNsPerPf) << " ns/pF x " << (here.size() == 1 ? "load" : "largest load")
+      << " = " << num(deck.tstop_ns) << " ns.\n";
   d << ".lib " << o.model_lib << " " << o.section << "\n";
   if (!o.kit_devices) {
     d << "* Copies of the kit's device subcircuits with the mismatch draw as parameter mmz.\n";
@@ -500,7 +584,7 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   d << "\n* One instance per sample, point and input edge; ideal PWL ramp from "
     << num(kRampStartNs) << " ns, load capacitor at the output.\n";
   for (std::size_t s = first; s < first + count; ++s) {
-    for (std::size_t p = 0; p < points.size(); ++p) {
+    for (const std::size_t p : which) {
       const double ramp = rampTimeNs(points[p].slew_ns, o.derate, o.slew_lower, o.slew_upper);
       for (int inRise = 1; inRise >= 0; --inRise) {
         const std::string tag = "s" + std::to_string(s) + "_p" + std::to_string(p) + "_" +
@@ -546,6 +630,27 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
 }
 
 // ---- Results -----------------------------------------------------------------------------------
+
+double latestTargetS(const std::string& stdout_text, const std::vector<MeasKey>& keys) {
+  std::set<std::string> names;
+  for (const auto& k : keys) names.insert(lower(k.name));
+  bool any = false;
+  double latest = 0;
+  for (const auto& raw : lines(stdout_text)) {
+    const std::string l = lower(trim(raw));
+    const auto eq = l.find('=');
+    if (eq == std::string::npos || !names.count(trim(l.substr(0, eq)))) continue;
+    const auto t = l.find("targ=", eq + 1);
+    if (t == std::string::npos) continue;
+    const auto f = splitWs(l.substr(t + 5));
+    if (f.empty()) throw Error("independent run: no time after 'targ=' in '" + trim(raw) + "'");
+    const double v = parseNumber(f[0], "independent run: targ= time of '" + trim(raw) + "'");
+    latest = any ? std::max(latest, v) : v;
+    any = true;
+  }
+  if (!any) throw Error("independent run: no .meas result with a targ= time in ngspice's output");
+  return latest;
+}
 
 std::vector<double> parseMeasOutput(const std::string& stdout_text, const std::string& stderr_text,
                                     const std::vector<MeasKey>& keys, const SampleSet& samples,
@@ -679,7 +784,6 @@ pid_t startNgspice(const std::string& program, const std::string& dir, const std
 
 std::vector<Row> run(const Config& c, std::ostream& progress) {
   if (c.jobs < 1) throw Error("--jobs must be at least 1");
-  if (c.batch < 1) throw Error("--batch must be at least 1");
   if (c.run_dir.empty()) throw Error("no run folder given (--run-dir)");
   if (c.out.empty()) throw Error("no output file given (--out)");
   const CellNetlist cell = parseCellNetlist(readFile(c.netlist, "netlist"), c.netlist);
@@ -705,11 +809,14 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
     writeFile(o.pfet_copy_path, makeDeviceCopy(models, kPfetHvt, kPfetHvtCopy));
   }
 
-  // Decks are written up front so that every input error shows before any run.
+  // Every input error shows before any run: the plan's decks are written once with the
+  // explicit stop time before the pilot.
   const std::size_t n = samples.ids.size();
+  const std::vector<DeckPlan> plan = planDecks(n, points.size(), c.grouping, c.batch);
   std::vector<Deck> decks;
-  for (std::size_t first = 0; first < n; first += c.batch)
-    decks.push_back(writeDeck(cell, samples, first, std::min(c.batch, n - first), points, o));
+  for (const auto& pl : plan)
+    decks.push_back(writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o));
+  const bool pilot = o.tstop_ns <= 0 && c.stop == StopRule::pilot;
 
   const std::size_t slots = std::min<std::size_t>(static_cast<std::size_t>(c.jobs), decks.size());
   std::vector<fs::path> slotDir(slots);
@@ -721,106 +828,160 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
               "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n");
   }
 
+  const auto t0 = std::chrono::steady_clock::now();
+  // Runs `list` (file names `name(k)`) on the job folders, the longest stop time first (ties in
+  // list order), so that the last decks to end are short ones; hands each deck's output and
+  // values (seconds) to `take`.
+  auto runDecks = [&](const std::vector<Deck>& list, const SampleSet& set,
+                      const std::function<std::string(std::size_t)>& name, const std::string& what,
+                      const std::function<void(std::size_t, const std::string&,
+                                               const std::vector<double>&)>& take) {
+    std::vector<std::size_t> order(list.size());
+    for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+      return list[a].tstop_ns > list[b].tstop_ns;
+    });
+    std::vector<Running> running;
+    std::vector<std::size_t> freeSlots;
+    for (std::size_t j = std::min(slots, list.size()); j-- > 0;) freeSlots.push_back(j);
+    std::size_t next = 0, done = 0;
+    try {
+      while (done < list.size()) {
+        while (next < list.size() && !freeSlots.empty()) {
+          const std::size_t slot = freeSlots.back();
+          freeSlots.pop_back();
+          const std::size_t k = order[next];
+          writeFile((slotDir[slot] / (name(k) + ".sp")).string(), list[k].text);
+          Running r;
+          r.pid = startNgspice(c.ngspice, slotDir[slot].string(), name(k) + ".sp");
+          r.deck = k;
+          r.slot = slot;
+          r.start = std::chrono::steady_clock::now();
+          running.push_back(r);
+          ++next;
+        }
+        int st = 0;
+        const pid_t pid = waitpid(-1, &st, 0);
+        if (pid < 0) {
+          if (errno == EINTR) continue;
+          throw Error("waiting for ngspice failed: " + std::string(std::strerror(errno)));
+        }
+        auto it = std::find_if(running.begin(), running.end(),
+                               [&](const Running& r) { return r.pid == pid; });
+        if (it == running.end()) continue;
+        const Running r = *it;
+        running.erase(it);
+        freeSlots.push_back(r.slot);
+        const Deck& dk = list[r.deck];
+        const fs::path base = slotDir[r.slot] / name(r.deck);
+        const std::string outText = readFile(base.string() + ".out", "ngspice output");
+        const std::string errText = readFile(base.string() + ".err", "ngspice error output");
+        if (!WIFEXITED(st) || WEXITSTATUS(st) != 0) {
+          std::string scope, pts;
+          {
+            std::set<std::size_t> ss, pp;
+            for (const auto& k : dk.meas) {
+              ss.insert(k.sample);
+              pp.insert(k.point);
+            }
+            for (auto s : ss) scope += " " + set.ids[s];
+            for (auto p : pp) pts += " " + points[p].name;
+          }
+          std::string why = WIFEXITED(st) ? "exit status " + std::to_string(WEXITSTATUS(st))
+                                          : "signal " + std::to_string(WTERMSIG(st));
+          if (WIFEXITED(st) && WEXITSTATUS(st) == 127)
+            why += " (program '" + c.ngspice + "' not found)";
+          throw Error("independent run: ngspice -b " + base.string() + ".sp (samples" + scope +
+                      ", points" + pts + ") ended with " + why + "; see " + base.string() + ".err");
+        }
+        // ngspice notes the compatibility mode set by the job folder's .spiceinit.
+        if (lower(errText + outText).find("compatibility modes selected: hs a") == std::string::npos)
+          throw Error("independent run: ngspice -b " + base.string() +
+                      ".sp did not report the compatibility mode 'hs a' of the job folder's "
+                      ".spiceinit (settings not read)");
+        std::vector<double> v;
+        try {
+          v = parseMeasOutput(outText, errText, dk.meas, set, points);
+        } catch (const Error& e) {
+          throw Error(std::string(e.what()) + " [deck " + base.string() + ".sp, stop time " +
+                      num(dk.tstop_ns) + " ns (" + dk.stop_rule +
+                      "); an output that has not crossed by then fails: see --stop and --tstop-ns]");
+        }
+        take(r.deck, outText, v);
+        ++done;
+        const double latest = latestTargetS(outText, dk.meas) * 1e9;
+        const double secs =
+            std::chrono::duration<double>(std::chrono::steady_clock::now() - r.start).count();
+        const double total =
+            std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        char buf[240];
+        std::snprintf(buf, sizeof buf,
+                      "gbw-independent: %s done %zu/%zu (%s: %.1f s, last output crossing "
+                      "%.4g ns of stop time %.4g ns, elapsed %.1f s)\n",
+                      what.c_str(), done, list.size(), name(r.deck).c_str(), secs, latest,
+                      dk.tstop_ns, total);
+        progress << buf << std::flush;
+      }
+    } catch (...) {
+      for (auto& r : running) {
+        kill(r.pid, SIGTERM);
+        int st = 0;
+        waitpid(r.pid, &st, 0);
+      }
+      throw;
+    }
+  };
+
+  if (pilot) {
+    // The pilot: the devices at z = 0 at every point, one instance per point and edge, the
+    // explicit stop time. Its values go into no result: only its last output crossing at each
+    // point, which sets that point's stop time (pilotStopTimeNs).
+    SampleSet nominal;
+    nominal.devices = samples.devices;
+    nominal.ids = {"nominal"};
+    nominal.z = {std::vector<double>(samples.devices.size(), 0.0)};
+    const std::vector<Deck> pd = {writeDeck(cell, nominal, 0, 1, points, o)};
+    std::vector<double> stopOf(points.size(), 0);
+    runDecks(pd, nominal, [](std::size_t) { return std::string("pilot"); }, "pilot deck",
+             [&](std::size_t, const std::string& out, const std::vector<double>&) {
+               for (std::size_t p = 0; p < points.size(); ++p) {
+                 std::vector<MeasKey> keys;
+                 for (const auto& k : pd[0].meas)
+                   if (k.point == p) keys.push_back(k);
+                 stopOf[p] = pilotStopTimeNs(latestTargetS(out, keys) * 1e9);
+               }
+             });
+    std::string note = "gbw-independent: stop times from the pilot:";
+    for (std::size_t p = 0; p < points.size(); ++p) note += " " + points[p].name + " " + num(stopOf[p]) + " ns";
+    progress << note << "\n" << std::flush;
+    decks.clear();
+    for (const auto& pl : plan) {
+      double stop = 0;
+      for (auto p : pl.points) stop = std::max(stop, stopOf[p]);
+      decks.push_back(writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o, stop,
+                                "pilot"));
+    }
+  }
+
   // values[sample][point][table]
   std::vector<std::vector<std::vector<double>>> values(
       n, std::vector<std::vector<double>>(points.size(), std::vector<double>(4, NAN)));
-  std::vector<Running> running;
-  std::vector<std::size_t> freeSlots;
-  for (std::size_t j = slots; j-- > 0;) freeSlots.push_back(j);
-  std::size_t next = 0, done = 0;
-  const auto t0 = std::chrono::steady_clock::now();
-  auto stopAll = [&]() {
-    for (auto& r : running) {
-      kill(r.pid, SIGTERM);
-      int st = 0;
-      waitpid(r.pid, &st, 0);
-    }
-    running.clear();
-  };
-  auto deckName = [&](std::size_t b) { return "deck" + std::to_string(b) + ".sp"; };
-  try {
-    while (done < decks.size()) {
-      while (next < decks.size() && !freeSlots.empty()) {
-        const std::size_t slot = freeSlots.back();
-        freeSlots.pop_back();
-        writeFile((slotDir[slot] / deckName(next)).string(), decks[next].text);
-        Running r;
-        r.pid = startNgspice(c.ngspice, slotDir[slot].string(), deckName(next));
-        r.deck = next;
-        r.slot = slot;
-        r.start = std::chrono::steady_clock::now();
-        running.push_back(r);
-        ++next;
-      }
-      int st = 0;
-      const pid_t pid = waitpid(-1, &st, 0);
-      if (pid < 0) {
-        if (errno == EINTR) continue;
-        throw Error("waiting for ngspice failed: " + std::string(std::strerror(errno)));
-      }
-      auto it = std::find_if(running.begin(), running.end(),
-                             [&](const Running& r) { return r.pid == pid; });
-      if (it == running.end()) continue;
-      const Running r = *it;
-      running.erase(it);
-      freeSlots.push_back(r.slot);
-      const Deck& dk = decks[r.deck];
-      const fs::path base = slotDir[r.slot] / ("deck" + std::to_string(r.deck));
-      const std::string outText = readFile(base.string() + ".out", "ngspice output");
-      const std::string errText = readFile(base.string() + ".err", "ngspice error output");
-      if (!WIFEXITED(st) || WEXITSTATUS(st) != 0) {
-        std::string scope;
-        {
-          std::set<std::size_t> ss;
-          for (const auto& k : dk.meas) ss.insert(k.sample);
-          for (auto s : ss) scope += " " + samples.ids[s];
-        }
-        std::string pts;
-        for (const auto& p : points) pts += " " + p.name;
-        std::string why = WIFEXITED(st) ? "exit status " + std::to_string(WEXITSTATUS(st))
-                                        : "signal " + std::to_string(WTERMSIG(st));
-        if (WIFEXITED(st) && WEXITSTATUS(st) == 127) why += " (program '" + c.ngspice + "' not found)";
-        throw Error("independent run: ngspice -b " + base.string() + ".sp (samples" + scope +
-                    ", points" + pts + ") ended with " + why + "; see " + base.string() + ".err");
-      }
-      // ngspice notes the compatibility mode set by the job folder's .spiceinit.
-      if (lower(errText + outText).find("compatibility modes selected: hs a") == std::string::npos)
-        throw Error("independent run: ngspice -b " + base.string() +
-                    ".sp did not report the compatibility mode 'hs a' of the job folder's "
-                    ".spiceinit (settings not read)");
-      std::vector<double> v;
-      try {
-        v = parseMeasOutput(outText, errText, dk.meas, samples, points);
-      } catch (const Error& e) {
-        throw Error(std::string(e.what()) + " [deck " + base.string() + ".sp, stop time " +
-                    num(dk.tstop_ns) + " ns; an output that has not crossed by then fails: see --tstop-ns]");
-      }
-      for (std::size_t k = 0; k < dk.meas.size(); ++k) {
-        const auto& key = dk.meas[k];
-        const bool trans = key.table == Table::rise_transition || key.table == Table::fall_transition;
-        values[key.sample][key.point][static_cast<int>(key.table)] =
-            v[k] * 1e9 / (trans ? o.derate : 1.0);
-      }
-      ++done;
-      const double secs =
-          std::chrono::duration<double>(std::chrono::steady_clock::now() - r.start).count();
-      const double total =
-          std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-      char buf[160];
-      std::snprintf(buf, sizeof buf, "gbw-independent: decks done %zu/%zu (deck %zu: %.1f s, elapsed %.1f s)\n",
-                    done, decks.size(), r.deck, secs, total);
-      progress << buf << std::flush;
-    }
-  } catch (...) {
-    stopAll();
-    throw;
-  }
+  runDecks(decks, samples, [](std::size_t k) { return "deck" + std::to_string(k); }, "decks",
+           [&](std::size_t d, const std::string&, const std::vector<double>& v) {
+             for (std::size_t k = 0; k < decks[d].meas.size(); ++k) {
+               const auto& key = decks[d].meas[k];
+               const bool trans =
+                   key.table == Table::rise_transition || key.table == Table::fall_transition;
+               values[key.sample][key.point][static_cast<int>(key.table)] =
+                   v[k] * 1e9 / (trans ? o.derate : 1.0);
+             }
+           });
 
   std::vector<Row> rows;
-  const Table order[] = {Table::cell_rise, Table::cell_fall, Table::rise_transition,
-                         Table::fall_transition};
+  const Table tableOrder[] = {Table::cell_rise, Table::cell_fall, Table::rise_transition,
+                              Table::fall_transition};
   for (std::size_t p = 0; p < points.size(); ++p) {
-    for (Table t : order) {
+    for (Table t : tableOrder) {
       std::vector<double> v;
       for (std::size_t s = 0; s < n; ++s) {
         const double x = values[s][p][static_cast<int>(t)];
@@ -838,7 +999,10 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
                      (o.sense == Sense::positive_unate ? "positive_unate" : "negative_unate") +
                      ", section " + o.section + ", " + num(o.temp_c) + " C, " + num(o.vdd) +
                      " V, derate " + num(o.derate) +
-                     (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n";
+                     (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n# decks: " +
+                     std::to_string(decks.size()) + ", grouped by " + groupingName(c.grouping) +
+                     ", stop times " +
+                     (o.tstop_ns > 0 ? "given" : pilot ? "from the pilot" : "ramp + margin") + "\n";
   writeFile(c.out, text + formatResults(rows));
   return rows;
 }

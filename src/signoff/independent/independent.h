@@ -94,8 +94,30 @@ struct DeckOptions {
 double rampTimeNs(double slew_ns, double derate, double lower, double upper);
 // Start of every input ramp.
 inline constexpr double kRampStartNs = 0.1;
-// Stop time of a deck: ramp start + the longest ramp + 3 ns + 15 ns/pF × the largest load.
+// Margin of the stop time after the end of the input ramp: kStopMarginNs + kStopMarginNsPerPf ×
+// load.
+inline constexpr double kStopMarginNs = 3.0;
+inline constexpr double kStopMarginNsPerPf = 15.0;
+// Stop time of a deck holding `points`: ramp start + the longest ramp + 3 ns + 15 ns/pF × the
+// largest load (the --tstop-ns value of `o` instead when it is > 0). For a deck of one point, the
+// ramp and the load of that point.
 double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o);
+
+// How a run sets the stop time of its decks when none is given (--tstop-ns):
+//  pilot (default): a pilot deck of the devices at z = 0, one instance per point and edge, runs
+//    first with the explicit stop time (deckStopTimeNs of all points); each point's deck then
+//    stops at pilotStopTimeNs of the pilot's last output crossing at that point;
+//  formula: each deck stops at deckStopTimeNs of its own points.
+// The stop time only ends the run: ngspice's time points up to it do not depend on it, and the
+// measured values were the same to the last printed digit with stop times of 3.3 and 10.3 ns.
+enum class StopRule { pilot, formula };
+StopRule parseStopRule(const std::string& s);
+// Stop time after the pilot's last output crossing t at a point (ns): t + kPilotMarginFactor ×
+// (t − ramp start) + kPilotMarginNs. On hd or4_2 at tt (12 points, 100 samples) the latest
+// crossing of any sample was at most 6.5 % of (t − ramp start) after the pilot's.
+inline constexpr double kPilotMarginFactor = 0.5;
+inline constexpr double kPilotMarginNs = 0.2;
+double pilotStopTimeNs(double crossing_ns);
 
 struct MeasKey {
   std::string name;  // lower case, as ngspice prints it
@@ -108,13 +130,44 @@ struct Deck {
   std::string text;
   std::vector<MeasKey> meas;
   double tstop_ns = 0;
+  std::string stop_rule;  // how tstop_ns was set, for messages
 };
 
-// One deck holding samples [first, first + count) at every point, both edges.
+// One deck holding samples [first, first + count) at the points `which` (indices into `points`,
+// each once), both edges. Its stop time: the --tstop-ns value of `o` when given, else `stop_ns`
+// when > 0 (set by `stop_rule`, named in the deck's comment), else deckStopTimeNs of those points.
+Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
+               std::size_t count, const std::vector<Point>& points,
+               const std::vector<std::size_t>& which, const DeckOptions& o, double stop_ns = 0,
+               const std::string& stop_rule = "");
+// The same at every point.
 Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
                std::size_t count, const std::vector<Point>& points, const DeckOptions& o);
 
+// How the run splits the sample set and the points into decks.
+//  by_point: one deck per check point (every instance of a deck has the same slew and load, so
+//            the input edges of all instances coincide in time and the stop time is the point's
+//            own), each holding `batch` samples (0: all of them);
+//  by_sample: one deck per `batch` samples holding every point (0: all samples).
+enum class Grouping { by_point, by_sample };
+Grouping parseGrouping(const std::string& s);
+const char* groupingName(Grouping g);
+
+struct DeckPlan {
+  std::size_t first = 0, count = 0;  // samples [first, first + count)
+  std::vector<std::size_t> points;   // indices into the points
+};
+// Decks in the order of the points (by_point) or of the samples (by_sample). Throws for no
+// samples or no points.
+std::vector<DeckPlan> planDecks(std::size_t n_samples, std::size_t n_points, Grouping g,
+                                std::size_t batch);
+
 // ---- Results -----------------------------------------------------------------------------------
+
+// The latest `targ=` time (in seconds) of the `.meas` result lines of `keys` in ngspice's
+// output: the last output crossing of the deck, reported beside its stop time. Throws when no
+// such line holds a `targ=` time.
+double latestTargetS(const std::string& stdout_text, const std::vector<MeasKey>& keys);
 
 // Reads ngspice's printed `.meas` results for every key of `keys` (in seconds, returned in the same
 // order). A `failed` line, a missing or repeated result, an unparsed value or an ngspice error line
@@ -139,13 +192,16 @@ struct Config {
   std::string netlist, cell, samples, points, models_fet, run_dir, out;
   DeckOptions deck;
   int jobs = 1;
-  std::size_t batch = 1;
+  Grouping grouping = Grouping::by_point;
+  std::size_t batch = 0;  // samples per deck; 0: all samples
+  StopRule stop = StopRule::pilot;
   std::string ngspice = "ngspice";
 };
 
-// Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks,
-// runs them with `jobs` parallel `ngspice -b`, measures, writes `out`, and returns the rows.
-// Progress (decks done / total) goes to `progress`.
+// Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks
+// (planDecks), runs the pilot when the stop rule asks for it, runs the decks with `jobs` parallel
+// `ngspice -b`, the longest stop time first, measures, writes `out`, and returns the rows. Progress (decks done / total, each deck's last output
+// crossing against its stop time) goes to `progress`.
 std::vector<Row> run(const Config& c, std::ostream& progress);
 
 }  // namespace gbw::independent

@@ -18,8 +18,12 @@ const char* kUsage =
     "  --section tt --temp 25 --vdd 1.8 --related A --output X --sense positive_unate|negative_unate\n"
     "  [--tie PIN=0|1 ...] --power VPWR,VPB --ground VGND,VNB --input-threshold 0.5\n"
     "  --output-threshold 0.5 --slew-lower 0.2 --slew-upper 0.8 --derate 1.0\n"
-    "  [--jobs N] [--batch K] --run-dir DIR --out independent.tsv\n"
-    "  [--tstop-ns T] [--kit-devices] [--ngspice PROGRAM]\n";
+    "  [--jobs N] [--group point|sample] [--batch K] --run-dir DIR --out independent.tsv\n"
+    "  [--stop pilot|formula] [--tstop-ns T] [--kit-devices] [--ngspice PROGRAM]\n"
+    "  --group point (default): one deck per check point, K samples per deck (default: all);\n"
+    "  --group sample: one deck per K samples (default 10) holding every point.\n"
+    "  --stop pilot (default): each point's stop time from a pilot run at z = 0;\n"
+    "  --stop formula: ramp start + ramp + 3 ns + 15 ns/pF x load; --tstop-ns T: T for all.\n";
 
 double number(const std::string& opt, const std::string& v) {
   char* end = nullptr;
@@ -55,7 +59,7 @@ int main(int argc, char** argv) {
         "--netlist", "--cell", "--samples", "--points", "--model-lib", "--models-fet",
         "--section", "--temp", "--vdd", "--related", "--output", "--sense", "--power",
         "--ground", "--input-threshold", "--output-threshold", "--slew-lower", "--slew-upper",
-        "--derate", "--jobs", "--batch", "--run-dir", "--out", "--tstop-ns", "--ngspice"};
+        "--derate", "--jobs", "--group", "--stop", "--batch", "--run-dir", "--out", "--tstop-ns", "--ngspice"};
     for (int i = 1; i < argc; ++i) {
       const std::string a = argv[i];
       if (a == "--help" || a == "-h") {
@@ -118,13 +122,15 @@ int main(int argc, char** argv) {
       if (j < 1 || j != static_cast<int>(j)) throw gbw::Error("option --jobs must be a whole number >= 1");
       c.jobs = static_cast<int>(j);
     }
+    if (one.count("--group")) c.grouping = parseGrouping(one["--group"]);
+    if (one.count("--stop")) c.stop = parseStopRule(one["--stop"]);
     if (one.count("--batch")) {
       const double b = number("--batch", one["--batch"]);
       if (b < 1 || b != static_cast<double>(static_cast<long>(b)))
         throw gbw::Error("option --batch must be a whole number >= 1");
       c.batch = static_cast<std::size_t>(b);
     } else {
-      c.batch = 10;
+      c.batch = c.grouping == Grouping::by_point ? 0 : 10;
     }
     if (one.count("--ngspice")) c.ngspice = one["--ngspice"];
     run(c, std::cerr);

@@ -1,0 +1,42 @@
+#!/bin/sh
+# A stand-in for `gbw worker` in the pool tests, started as
+#   fake_worker.sh worker --job J --dir D --offset K --stride W
+# The job file J holds two words: a mode and the sample count.
+#   once    : the first worker of the run to start exits with the controlled-exit code (3), once
+#             in the whole run (an atomic mkdir marks it); every worker then writes one result
+#             row per edge for each of its samples (grid 1 x 1) and exits 0.
+#   fail    : exits with the failed code (2) after writing an error naming a sample.
+#   always3 : always exits with the controlled-exit code.
+job=""; dir=""; off=0; stride=1
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --job) job=$2; shift ;;
+    --dir) dir=$2; shift ;;
+    --offset) off=$2; shift ;;
+    --stride) stride=$2; shift ;;
+  esac
+  shift
+done
+read mode n < "$job"
+case "$mode" in
+  once)
+    if mkdir "$dir/../controlled_once" 2>/dev/null; then
+      echo "error: ngspice requested a controlled exit (fake worker $off)" >&2
+      exit 3
+    fi
+    k=$off
+    while [ "$k" -lt "$n" ]; do
+      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      k=$((k + stride))
+    done
+    printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
+    exit 0 ;;
+  fail)
+    echo "error: sample $off, grid point (0, 0): transient failed: fake worker" >&2
+    exit 2 ;;
+  always3)
+    echo "error: ngspice requested a controlled exit (fake worker $off, always)" >&2
+    exit 3 ;;
+esac
+echo "fake_worker.sh: unknown mode '$mode'" >&2
+exit 2

@@ -1,0 +1,245 @@
+// The libngspice session: both run modes, the callbacks, controlled exits and failed transients.
+// Every test runs its session in a forked child (one session per process; a controlled exit
+// leaves the library unusable); a child that crashes or ends with a nonzero code fails the test.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "child.h"
+#include "core/error.h"
+#include "spice/session.h"
+
+using gbw::testing::ChildResult;
+using gbw::testing::failures;
+using gbw::testing::runInChild;
+using gbw::spice::Session;
+
+namespace {
+
+std::vector<std::string> deckLines(const std::string& name) {
+  const std::string path = std::string(GBW_CASES_DIR) + "/" + name;
+  std::ifstream in(path);
+  if (!in) throw gbw::Error("test case deck not found: " + path);
+  std::vector<std::string> lines;
+  for (std::string l; std::getline(in, l);) lines.push_back(l);
+  return lines;
+}
+
+// The RC deck through one run mode; checks written to the report, "FAIL " marks a failed one.
+void rcRun(std::ostream& rep, bool background) {
+  Session s;
+  std::vector<std::string> progress;
+  s.setProgress([&](const std::string& t) { progress.push_back(t); });
+  s.loadDeck(deckLines("rc.sp"));
+  const auto wf = s.run(5e-9, background);
+  const auto& t = wf.column("time");
+  const auto& out = wf.column("out");
+  rep << "points " << t.size() << " last_time " << t.back() << " data_callbacks " << s.dataCallbacks()
+      << " status_callbacks " << s.statusCallbacks() << " progress_calls " << progress.size() << "\n";
+  rep << "thread_states";
+  for (bool b : s.threadStates()) rep << ' ' << (b ? "end" : "start");
+  rep << "\n";
+  if (std::fabs(t.back() - 5e-9) > 1e-15) rep << "FAIL time vector ends at " << t.back() << ", not at tstop 5 ns\n";
+  if (t.size() < 10) rep << "FAIL only " << t.size() << " time points\n";
+  if (s.dataCallbacks() < static_cast<int>(t.size()))
+    rep << "FAIL " << s.dataCallbacks() << " data callbacks for " << t.size() << " points\n";
+  if (out.size() != t.size()) rep << "FAIL v(out) has " << out.size() << " values for " << t.size() << " times\n";
+  // The RC (tau 1 ns) charged for 3.9 ns after the step: 1 - exp(-3.9) of 1 V, within the solver's error.
+  if (std::fabs(out.back() - (1 - std::exp(-3.95))) > 0.02) rep << "FAIL v(out) at tstop is " << out.back() << "\n";
+  if (s.statusCallbacks() < 1) rep << "FAIL the status callback was never called\n";
+  if (static_cast<int>(progress.size()) != s.statusCallbacks())
+    rep << "FAIL progress function called " << progress.size() << " times for " << s.statusCallbacks() << " status callbacks\n";
+  bool saw_tran = false;
+  for (const auto& p : progress) {
+    rep << "progress " << p << "\n";
+    if (p.find("tran") != std::string::npos || p.find("--ready--") != std::string::npos) saw_tran = true;
+  }
+  if (!saw_tran) rep << "FAIL no progress text names the transient or its end\n";
+  const auto& st = s.threadStates();
+  if (background) {
+    if (st.size() != 2 || st[0] != false || st[1] != true)
+      rep << "FAIL background run: thread states are not exactly (start, end)\n";
+  } else if (!st.empty()) {
+    rep << "FAIL foreground run reported " << st.size() << " background-thread states\n";
+  }
+}
+
+void expectClean(const ChildResult& r) {
+  EXPECT_TRUE(r.ok()) << r.describe();
+  EXPECT_EQ(failures(r.out), "") << r.out;
+}
+
+}  // namespace
+
+TEST(Session, BackgroundRunReportsThreadStartAndEndAndReachesTstop) {
+  const ChildResult r = runInChild([](std::ostream& rep) { rcRun(rep, true); });
+  expectClean(r);
+  EXPECT_NE(r.out.find("thread_states start end\n"), std::string::npos) << r.out;
+}
+
+TEST(Session, ForegroundRunReachesTstopWithNoThreadStates) {
+  const ChildResult r = runInChild([](std::ostream& rep) { rcRun(rep, false); });
+  expectClean(r);
+  EXPECT_NE(r.out.find("thread_states\n"), std::string::npos) << r.out;
+}
+
+// A run long enough for ngspice to report its progress: the status callback passes "tran: N%"
+// texts, rising, then "--ready--", to the progress function, in both run modes.
+TEST(Session, StatusCallbackReportsTransientProgress) {
+  for (bool bg : {true, false}) {
+    const ChildResult r = runInChild([bg](std::ostream& rep) {
+      Session s;
+      std::vector<std::string> progress;
+      s.setProgress([&](const std::string& t) { progress.push_back(t); });
+      s.loadDeck(deckLines("rc_long.sp"));
+      s.run(400e-9, bg);
+      double last = -1;
+      int percents = 0;
+      for (const auto& p : progress) {
+        if (p.rfind("tran: ", 0) != 0) continue;
+        const double v = std::stod(p.substr(6));
+        if (v <= last) rep << "FAIL progress went from " << last << " % to " << v << " %\n";
+        last = v;
+        ++percents;
+      }
+      rep << "percent reports " << percents << ", status callbacks " << s.statusCallbacks() << "\n";
+      if (percents < 1) rep << "FAIL no 'tran: N%' progress text\n";
+      if (progress.empty() || progress.back() != "--ready--") rep << "FAIL the last status text is not --ready--\n";
+      if (static_cast<int>(progress.size()) != s.statusCallbacks()) rep << "FAIL progress calls != status callbacks\n";
+    });
+    expectClean(r);
+  }
+}
+
+TEST(Session, TwoRunsOfOneLoadedDeckGiveTheSameWaveform) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("rc.sp"));
+    const auto a = s.run(5e-9, true);
+    const auto b = s.run(5e-9, false);
+    if (a.column("out") != b.column("out")) rep << "FAIL background and foreground runs differ\n";
+    if (s.deckLoads() != 1) rep << "FAIL deckLoads " << s.deckLoads() << "\n";
+    if (s.threadStates().size() != 2) rep << "FAIL thread states " << s.threadStates().size() << "\n";
+  });
+  expectClean(r);
+}
+
+TEST(Session, SecondSessionInOneProcessIsRefused) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    try {
+      Session t;
+      rep << "FAIL a second session was made\n";
+    } catch (const gbw::Error& e) {
+      rep << "refused: " << e.what() << "\n";
+    }
+  });
+  expectClean(r);
+  EXPECT_NE(r.out.find("one ngspice session per process"), std::string::npos) << r.out;
+}
+
+// An undefined .param: ngspice asks for a controlled exit (or the load reports an error naming it).
+TEST(Session, UndefinedParamGivesControlledExitOrNamedError) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("undefined_param.sp"));
+    s.run(1e-9, false);
+    rep << "FAIL the deck loaded and ran\n";
+  });
+  ASSERT_TRUE(r.exited) << r.describe();
+  EXPECT_TRUE(r.code == gbw::testing::kChildControlledExit || r.code == gbw::testing::kChildError) << r.describe();
+  EXPECT_NE(r.out.find("rload_nowhere"), std::string::npos) << "the message does not name the parameter: " << r.describe();
+}
+
+TEST(Session, BadExpressionGivesControlledExitOrNamedError) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("bad_expression.sp"));
+    s.run(1e-9, false);
+    rep << "FAIL the deck loaded and ran\n";
+  });
+  ASSERT_TRUE(r.exited) << r.describe();
+  EXPECT_TRUE(r.code == gbw::testing::kChildControlledExit || r.code == gbw::testing::kChildError) << r.describe();
+  EXPECT_NE(r.out.find("1k+*2"), std::string::npos) << "the message does not name the expression: " << r.describe();
+}
+
+// After a controlled exit every later command is refused with ControlledExit.
+TEST(Session, AfterControlledExitEveryCommandIsRefused) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    try {
+      s.loadDeck(deckLines("undefined_param.sp"));
+      s.run(1e-9, false);
+    } catch (const gbw::spice::ControlledExit& e) {
+      rep << "first: " << e.what() << "\n";
+    }
+    s.command("echo still here");
+    rep << "FAIL a command after the controlled exit was accepted\n";
+  });
+  ASSERT_TRUE(r.exited) << r.describe();
+  EXPECT_EQ(r.code, gbw::testing::kChildControlledExit) << r.describe();
+  EXPECT_NE(r.out.find("first: "), std::string::npos) << r.describe();
+}
+
+TEST(Session, SingularMatrixTransientThrowsFromRun) {
+  for (bool bg : {false, true}) {
+    const ChildResult r = runInChild([bg](std::ostream& rep) {
+      Session s;
+      s.loadDeck(deckLines("singular.sp"));
+      s.run(5e-9, bg);
+      rep << "FAIL run() returned\n";
+    });
+    ASSERT_TRUE(r.exited) << r.describe();
+    EXPECT_EQ(r.code, gbw::testing::kChildError) << "background " << bg << ": " << r.describe();
+    EXPECT_NE(r.out.find("transient failed"), std::string::npos) << r.describe();
+  }
+}
+
+TEST(Session, TransientEndingBeforeTstopThrowsFromRun) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("short_tran.sp"));
+    s.run(5e-9, true);
+    rep << "FAIL run() returned\n";
+  });
+  ASSERT_TRUE(r.exited) << r.describe();
+  EXPECT_EQ(r.code, gbw::testing::kChildError) << r.describe();
+  EXPECT_NE(r.out.find("ends at 3e-09 s, before tstop 5e-09 s"), std::string::npos) << r.describe();
+}
+
+TEST(Session, VectorAndPrintValueReadBackOrNameTheMissingVector) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("rc.sp"));
+    s.run(5e-9, false);
+    const auto t = s.vector("time");
+    if (t.empty() || std::fabs(t.back() - 5e-9) > 1e-15) rep << "FAIL vector(time) does not end at tstop\n";
+    const double r1 = s.printValue("@r1[resistance]");
+    if (std::fabs(r1 - 1000.0) > 1e-9) rep << "FAIL @r1[resistance] reads " << r1 << "\n";
+    try {
+      s.vector("no_such_vector");
+      rep << "FAIL a missing vector was returned\n";
+    } catch (const gbw::Error& e) {
+      if (std::string(e.what()).find("no_such_vector") == std::string::npos) rep << "FAIL message: " << e.what() << "\n";
+    }
+    try {
+      s.printValue("no_such_vector");
+      rep << "FAIL a missing value was printed\n";
+    } catch (const gbw::Error& e) {
+      if (std::string(e.what()).find("no_such_vector") == std::string::npos) rep << "FAIL message: " << e.what() << "\n";
+    }
+  });
+  expectClean(r);
+}
+
+TEST(ChildHelper, CrashingChildIsNotAPass) {
+  const ChildResult r = runInChild([](std::ostream&) { std::abort(); });
+  EXPECT_FALSE(r.ok());
+  EXPECT_FALSE(r.exited);
+  const ChildResult e = runInChild([](std::ostream&) { throw gbw::Error("planted"); });
+  EXPECT_FALSE(e.ok());
+  EXPECT_EQ(e.code, gbw::testing::kChildError);
+}
