@@ -95,7 +95,7 @@ int main(int argc, char** argv) {
       else if (a[i] == "--run-dir") o.run_dir = value(i);
       else if (a[i] == "--out") o.out_lib = value(i);
       else if (a[i] == "--report") report = value(i);
-      else if (a[i] == "--tmax-ps") o.time_steps.tmax_ps = std::stod(value(i));
+      else if (a[i] == "--tmax-ps") o.time_steps.tmax_ps = o.time_steps.tstep_ps = std::stod(value(i));
       else if (a[i] == "--lib") lib_in = value(i);
       else if (a[i] == "--independent") independent = value(i);
       else if (a[i] == "--help" || a[i] == "-h") {

@@ -46,16 +46,14 @@ std::string num(double v) {
   return b;
 }
 
-struct IndepRow {
-  double mean_ns = 0, sigma_ns = 0;
-  std::size_t n = 0;
-};
+}  // namespace
+
 
 // Reads independent.tsv: point, table, n, mean_ns, sigma_ns.
-std::map<std::pair<std::string, std::string>, IndepRow> readIndependent(const std::string& path) {
+IndependentRows readIndependent(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("cannot read the independent results " + path);
-  std::map<std::pair<std::string, std::string>, IndepRow> out;
+  IndependentRows out;
   bool header = false;
   int lineno = 0;
   for (std::string l; std::getline(in, l);) {
@@ -70,7 +68,7 @@ std::map<std::pair<std::string, std::string>, IndepRow> readIndependent(const st
       continue;
     }
     if (c.size() != 5) throw Error(path + ":" + std::to_string(lineno) + ": unparsed line");
-    IndepRow r;
+    IndependentRow r;
     try {
       std::size_t u1 = 0, u2 = 0, u3 = 0;
       r.n = std::stoul(c[2], &u1);
@@ -86,7 +84,40 @@ std::map<std::pair<std::string, std::string>, IndepRow> readIndependent(const st
   return out;
 }
 
-}  // namespace
+
+std::vector<Verdict> independentVerdicts(const std::string& item, const liberty::TimingGroup& wg,
+                                         const std::vector<signoff::CheckPoint>& pts, const IndependentRows& rows) {
+  std::vector<Verdict> v;
+  const std::map<std::string, std::string> sigma_of = {{"cell_rise", "ocv_sigma_cell_rise"},
+                                                       {"cell_fall", "ocv_sigma_cell_fall"},
+                                                       {"rise_transition", "ocv_sigma_rise_transition"},
+                                                       {"fall_transition", "ocv_sigma_fall_transition"}};
+  if (pts.empty()) v.push_back(failed("L1", item, "no check points"));
+  for (const auto& [mean_name, sigma_name] : sigma_of) {
+    const liberty::Table* tm = wg.table(mean_name);
+    const liberty::Table* ts = wg.table(sigma_name);
+    for (const auto& c : pts) {
+      const std::string it = item + " " + mean_name + " " + c.name;
+      const std::string is = item + " " + sigma_name + " " + c.name;
+      const bool grid = c.kind == "grid";
+      auto r = rows.find({c.name, mean_name});
+      if (r == rows.end() || !tm || !ts) {
+        const std::string why = r == rows.end() ? "no independent result for this point and table" : "no written table";
+        v.push_back(failed(grid ? "L3" : "L2", it, why));
+        v.push_back(failed(grid ? "L3" : "L1", is, why));
+        continue;
+      }
+      if (grid) {
+        v.push_back(signoff::gateL3Mean(it, tm->at(c.i, c.j), r->second.mean_ns));
+        v.push_back(signoff::gateL3Sigma(is, ts->at(c.i, c.j), r->second.sigma_ns));
+      } else {
+        v.push_back(signoff::gateL2(it, liberty::interpolate(*tm, c.slew_ns, c.load_pf), r->second.mean_ns));
+        v.push_back(signoff::gateL1(is, liberty::interpolate(*ts, c.slew_ns, c.load_pf), r->second.sigma_ns));
+      }
+    }
+  }
+  return v;
+}
 
 std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, const std::string& report_path) {
   std::vector<Verdict> v;
@@ -211,31 +242,7 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
         const auto run = signoff::runTool(program, args, dir, {}, "independent.log");
         if (!run.ok()) throw Error("gbw-independent " + run.status() + ": " + run.output.substr(run.output.size() > 600 ? run.output.size() - 600 : 0));
       }
-      const auto rows = readIndependent(indep);
-      const std::map<std::string, std::string> sigma_of = {{"cell_rise", "ocv_sigma_cell_rise"},
-                                                           {"cell_fall", "ocv_sigma_cell_fall"},
-                                                           {"rise_transition", "ocv_sigma_rise_transition"},
-                                                           {"fall_transition", "ocv_sigma_fall_transition"}};
-      for (const auto& [mean_name, sigma_name] : sigma_of) {
-        const liberty::Table* tm = wg->table(mean_name);
-        const liberty::Table* ts = wg->table(sigma_name);
-        for (const auto& c : pts) {
-          const std::string it = item + " " + mean_name + " " + c.name;
-          auto r = rows.find({c.name, mean_name});
-          if (r == rows.end() || !tm || !ts) {
-            v.push_back(failed(c.kind == "grid" ? "L3" : "L2", it, "no independent result or written table"));
-            continue;
-          }
-          if (c.kind == "grid") {
-            v.push_back(signoff::gateL3Mean(it, tm->at(c.i, c.j), r->second.mean_ns));
-            v.push_back(signoff::gateL3Sigma(item + " " + sigma_name + " " + c.name, ts->at(c.i, c.j), r->second.sigma_ns));
-          } else {
-            v.push_back(signoff::gateL2(it, liberty::interpolate(*tm, c.slew_ns, c.load_pf), r->second.mean_ns));
-            v.push_back(signoff::gateL1(item + " " + sigma_name + " " + c.name, liberty::interpolate(*ts, c.slew_ns, c.load_pf),
-                                        r->second.sigma_ns));
-          }
-        }
-      }
+      for (auto& x : independentVerdicts(item, *wg, pts, readIndependent(indep))) v.push_back(x);
     } catch (const std::exception& e) {
       v.push_back(failed("L1", item, e.what()));
       v.push_back(failed("L2", item, e.what()));

@@ -5,8 +5,12 @@
 #include <string>
 #include <vector>
 
+#include <map>
+
 #include "bench/characterize.h"
+#include "liberty/model.h"
 #include "signoff/gate.h"
+#include "signoff/gates/gates.h"
 
 namespace gbw::bench {
 
@@ -15,6 +19,22 @@ struct SignOffInputs {
   std::string run_dir;          // the characterization's run folder (samples.tsv, netlist)
   std::string independent_tsv;  // reuse these independent results when set (writer-only faults)
 };
+
+// Results of the independent check (independent.tsv): (point, table) -> n, mean, sigma.
+struct IndependentRow {
+  double mean_ns = 0, sigma_ns = 0;
+  std::size_t n = 0;
+};
+using IndependentRows = std::map<std::pair<std::string, std::string>, IndependentRow>;
+// Throws gbw::Error naming the file and line on a missing file, header or unparsed line.
+IndependentRows readIndependent(const std::string& path);
+
+// L1 and L2 at the off-grid points, L3 at the grid points, on each of the eight tables of a
+// written timing group, against the independent results. A missing result or table is a failed
+// verdict.
+std::vector<signoff::Verdict> independentVerdicts(const std::string& item, const liberty::TimingGroup& written,
+                                                  const std::vector<signoff::CheckPoint>& points,
+                                                  const IndependentRows& rows);
 
 // Runs the gates: L9 (header), L4 (OpenSTA), Yosys, L10 (LVS), L1-L3 (independent check), L5
 // (shipped tables). Prints every verdict, writes a short report when report_path is set, and

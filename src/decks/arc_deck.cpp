@@ -23,7 +23,20 @@ std::string lowerName(std::string s) {
 
 }  // namespace
 
-TimeSteps benchTimeSteps() { return TimeSteps{10.0, 5.0}; }
+TimeSteps benchTimeSteps() { return TimeSteps{}; }
+
+namespace {
+// PWL text of a ramp from v0 to v1 between t0 and t1 (ns), held before and after.
+std::string rampPwl(double t0, double t1, double v0, double v1, const TimeSteps& ts) {
+  std::string out = "0 " + num(v0) + " " + num(t0) + "n " + num(v0);
+  const int pieces = (t1 - t0) * 1e3 < ts.fine_ramp_ps ? std::max(1, ts.ramp_segments) : 1;
+  for (int k = 1; k <= pieces; ++k) {
+    const double f = static_cast<double>(k) / pieces;
+    out += " " + num(t0 + (t1 - t0) * f) + "n " + num(v0 + (v1 - v0) * f);
+  }
+  return out;
+}
+}  // namespace
 
 std::string ArcDeck::inputVector(std::size_t i, bool rise) const {
   return std::string(rise ? "v(inr" : "v(inf") + std::to_string(i) + ")";
@@ -106,10 +119,8 @@ ArcDeck buildArcDeck(const ArcSpec& arc, const kit::Netlist& netlist, const std:
     slews.push_back({{"i", std::to_string(i)},
                      {"slew_ns", num(arc.slews_ns[i])},
                      {"ramp_ns", num(s.ramp_ns)},
-                     {"t1", num(s.t1)},
-                     {"t2", num(s.t2)},
-                     {"t3", num(s.t3)},
-                     {"t4", num(s.t4)}});
+                     {"rise_pwl", rampPwl(s.t1, s.t2, 0.0, corner.supply_v, ts)},
+                     {"fall_pwl", rampPwl(s.t3, s.t4, corner.supply_v, 0.0, ts)}});
     saves += (saves.empty() ? "" : " ") + deck.inputVector(i, true) + " " + deck.inputVector(i, false);
   }
   auto& points = v.lists["points"];

@@ -31,8 +31,13 @@ struct ArcSpec {
 // The simulator's time-step settings; fixed in the project and validated by the convergence
 // test of the specification, section 5 (A1; gate signoff::gateA1, test mainjob.convergence).
 struct TimeSteps {
-  double tstep_ps = 10.0;
-  double tmax_ps = 5.0;
+  double tstep_ps = 4.0;
+  double tmax_ps = 4.0;          // the largest allowed step
+  // A ramp shorter than this is written as `ramp_segments` equal linear pieces: each corner is a
+  // breakpoint, so ngspice puts a time point on it and a fast edge is resolved finely without a
+  // small step everywhere. The input stays one straight ramp.
+  double fine_ramp_ps = 100.0;
+  int ramp_segments = 32;
 };
 TimeSteps benchTimeSteps();
 

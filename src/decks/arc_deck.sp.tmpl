@@ -9,8 +9,8 @@
 Vsupply vsupply 0 {{supply}}
 {{#slews}}
 * slew index {{i}}: {{slew_ns}} ns in Liberty, ramp 0-100 % {{ramp_ns}} ns
-Vinr{{i}} inr{{i}} 0 PWL(0 0 {{t1}}n 0 {{t2}}n {{supply}})
-Vinf{{i}} inf{{i}} 0 PWL(0 {{supply}} {{t3}}n {{supply}} {{t4}}n 0)
+Vinr{{i}} inr{{i}} 0 PWL({{rise_pwl}})
+Vinf{{i}} inf{{i}} 0 PWL({{fall_pwl}})
 {{/slews}}
 {{#points}}
 Xr{{i}}_{{j}} {{pins_r}} {{cell}}

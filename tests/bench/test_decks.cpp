@@ -75,3 +75,28 @@ TEST(ArcDeck, UnassignedPortOrBadSenseThrows) {
   a.side_inputs["Q"] = 1;
   EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, benchTimeSteps()), gbw::Error);
 }
+
+TEST(ArcDeck, FastRampsAreWrittenAsEqualPiecesOfOneStraightRamp) {
+  gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
+  auto a = tinyArc();
+  const auto ts = benchTimeSteps();
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", c, ts);
+  std::string fast, slow;
+  for (const auto& l : d.lines) {
+    if (l.rfind("Vinr0 ", 0) == 0) fast = l;
+    if (l.rfind("Vinr2 ", 0) == 0) slow = l;
+  }
+  ASSERT_FALSE(fast.empty());
+  ASSERT_FALSE(slow.empty());
+  auto corners = [](const std::string& l) {
+    std::size_t n = 0;
+    for (std::size_t p = 0; (p = l.find("n ", p)) != std::string::npos; ++p) ++n;
+    return n;
+  };
+  // 0.01 ns slew: ramp 16.7 ps < fine_ramp_ps, so ramp_segments pieces (plus the start corner).
+  EXPECT_EQ(corners(fast), static_cast<std::size_t>(ts.ramp_segments) + 1) << fast;
+  // 1.5 ns slew: one piece.
+  EXPECT_EQ(corners(slow), 2u) << slow;
+  // Every corner of the fast ramp lies on the straight line: the middle one is at half supply.
+  EXPECT_NE(fast.find(" 0.9 "), std::string::npos) << fast;
+}

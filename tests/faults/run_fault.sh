@@ -75,7 +75,7 @@ rm -rf "$out" && mkdir -p "$out" || die "cannot make $out"
 # a previous fault patched) is rewritten, so its new time makes the build recompile it.
 git -C "$src" rev-parse --is-inside-work-tree >/dev/null 2>&1 || die "$src is not a git checkout: the copy is made of the files git lists"
 (cd "$src" && git ls-files -co --exclude-standard) | sort -u |
-  while IFS= read -r f; do [[ -f "$src/$f" || -L "$src/$f" ]] && printf '%s\n' "$f"; done >"$out/manifest" ||
+  while IFS= read -r f; do if [[ -f "$src/$f" || -L "$src/$f" ]]; then printf '%s\n' "$f"; fi; done >"$out/manifest" ||
   die "cannot list the project's files"
 [[ -s $out/manifest ]] || die "git lists no files in $src"
 mkdir -p "$tree" || die "cannot make $tree"
@@ -199,7 +199,8 @@ for t in $tests; do
   [[ -x $bin ]] || die "no test program $bin after the build"
   t0=$SECONDS
   say "run: $bin --gtest_filter=$name --gtest_output=xml:$xml"
-  (cd "$out" && "$bin" --gtest_filter="$name" --gtest_output="xml:$xml") >"$out/$exe.log" 2>&1
+  mkdir -p "$out/tmp"  # the test's own folders (GoogleTest's TempDir) stay under the build tree
+  (cd "$out" && TEST_TMPDIR=$out/tmp/ "$bin" --gtest_filter="$name" --gtest_output="xml:$xml") >"$out/$exe.log" 2>&1
   status=$?
   say "$exe exit status $status after $((SECONDS - t0)) s (log $out/$exe.log)"
   [[ -s $xml ]] || { tail -20 "$out/$exe.log" >&2; die "$exe wrote no result file: it crashed or did not run (exit status $status)"; }

@@ -320,7 +320,7 @@ TEST(IndependentDeck, MeasuresFollowTheSense) {
   int tables[4] = {0, 0, 0, 0};
   for (const auto& k : deck.meas) ++tables[static_cast<int>(k.table)];
   for (int t : tables) EXPECT_EQ(t, 2);  // 2 points, each table once per point
-  EXPECT_NE(deck.text.find("\n.tran 1p "), std::string::npos);
+  EXPECT_NE(deck.text.find("\n.options reltol=1e-4\n.tran 1p "), std::string::npos);
   EXPECT_NE(deck.text.find(" 0 2p\n.end\n"), std::string::npos);
 }
 

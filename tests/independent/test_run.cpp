@@ -369,17 +369,17 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
       EXPECT_EQ(a[i].mean, rows[v][i].mean) << v << " " << a[i].point << " " << a[i].table;
       EXPECT_EQ(a[i].sigma, rows[v][i].sigma) << v << " " << a[i].point << " " << a[i].table;
     }
-    // Against the grouping by sample: ngspice steps the whole deck at once, so the other point's
-    // instances (their ramp ends, output edges, Newton iterations) change the time points and the
-    // solution within ngspice's tolerances. On this case the largest difference was 1.5e-5 ns
-    // (o1 cell_fall), the same size as between decks of 1 and of 3 samples grouped by point
-    // (2.0e-5 ns); with .options reltol=1e-6 in both groupings it fell to 8e-6 ns per sample.
-    // Bound: 5e-5 ns (0.05 ps), half the bench's numerical accuracy of 0.1 ps.
+    // Against the grouping by sample (the same decks as before the grouping by point, at the
+    // same reltol): ngspice steps the whole deck at once, so the other point's instances (its ramp
+    // end, a PWL breakpoint, and its output edges) change the time points. On this case the
+    // largest difference was 3.9e-6 ns (o1 cell_fall mean; 4.6e-6 ns for one sample), the same
+    // size as between decks of 1 and of 3 samples grouped by point (3.1e-6 ns); at ngspice's
+    // default reltol (1e-3) it was 1.5e-5 ns. Bound: 1e-5 ns (0.01 ps).
     for (const auto& [x, y, what] :
          {std::tuple{a[i].mean, b[i].mean, "mean"}, std::tuple{a[i].sigma, b[i].sigma, "sigma"}}) {
       const double d = std::fabs(std::stod(x) - std::stod(y));
       worst = std::max(worst, d);
-      EXPECT_LE(d, 5e-5) << a[i].point << " " << a[i].table << " " << what << ": " << x
+      EXPECT_LE(d, 1e-5) << a[i].point << " " << a[i].table << " " << what << ": " << x
                          << " (by point) against " << y << " (by sample)";
     }
   }

@@ -536,7 +536,8 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   else
     d << here.size() << " points";
   d << ", both edges\n";
-  d << "* Time step: .tran 1p <tstop> 0 2p (print step 1 ps, largest internal step 2 ps).\n";
+  d << "* Time step: .tran 1p <tstop> 0 2p (print step 1 ps, largest internal step 2 ps); Newton\n"
+       "* tolerance .options reltol=1e-4.\n";
   if (o.tstop_ns > 0)
     d << "* Stop time: " << num(deck.tstop_ns) << " ns, given (--tstop-ns).\n";
   else if (stop_ns > 0 && stop_rule == "pilot")
@@ -624,6 +625,13 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   // 0.0123 and 1.5 ns) every delay and transition was within 0.37 ps (cell_fall at 1.5 ns), and the
   // two samples' errors differed by 0.055 ps. One deck of 10 samples x 12 points (or4_2, tt, tstop
   // 10.3 ns) took 269 s on one core and 1.9 GB: about 2.2 s per sample per point.
+  // Newton tolerance: .options reltol=1e-4. In a deck of one point no other instance's fast edge
+  // forces extra Newton iterations, and at ngspice's default reltol (1e-3) the slow-input points
+  // of or4_2 (g6_6, o3: 100 samples per deck) came out 0.23 ps late in cell_fall against a
+  // reference run (reltol 1e-6, .tran 0.25p <tstop> 0 0.5p); with reltol 1e-4 every delay and
+  // transition of 10 samples at those points was within 0.004 ps of it, as in decks of every point
+  // at reltol 1e-3, for 7 % more Newton iterations at the same time points.
+  d << ".options reltol=1e-4\n";
   d << ".tran 1p " << num(deck.tstop_ns) << "n 0 2p\n.end\n";
   deck.text = d.str();
   return deck;
