@@ -104,6 +104,7 @@ ArcDeck buildArcDeck(const ArcSpec& arc, const kit::Netlist& netlist, const std:
   v.scalars["netlist"] = netlist.spice();
   v.scalars["tstep_ps"] = num(ts.tstep_ps);
   v.scalars["tmax_ps"] = num(ts.tmax_ps);
+  v.scalars["reltol"] = num(ts.reltol);
   v.scalars["tstop_ns"] = num(deck.tstop_ns);
   auto& slews = v.lists["slews"];
   std::string saves;

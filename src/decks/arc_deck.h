@@ -31,13 +31,18 @@ struct ArcSpec {
 // The simulator's time-step settings; fixed in the project and validated by the convergence
 // test of the specification, section 5 (A1; gate signoff::gateA1, test mainjob.convergence).
 struct TimeSteps {
-  double tstep_ps = 4.0;
-  double tmax_ps = 4.0;          // the largest allowed step
+  // The largest allowed step. At 4 ps, halving it moved the rise transitions of or4_2 at small
+  // loads by up to 0.15 ps (fast output edges of about 15 ps); see tests/mainjob (A1).
+  double tstep_ps = 2.0;
+  double tmax_ps = 2.0;
   // A ramp shorter than this is written as `ramp_segments` equal linear pieces: each corner is a
   // breakpoint, so ngspice puts a time point on it and a fast edge is resolved finely without a
   // small step everywhere. The input stays one straight ramp.
   double fine_ramp_ps = 100.0;
   int ramp_segments = 32;
+  // Newton tolerance: at ngspice's default 1e-3 the fall delays of or4_2 moved by 0.07 ps at a
+  // fixed step; 1e-4 cost 7 % more iterations in a trial run of the or4_2 deck.
+  double reltol = 1e-4;
 };
 TimeSteps benchTimeSteps();
 

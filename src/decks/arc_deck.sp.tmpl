@@ -4,7 +4,7 @@
 * Loaded once per worker at the corner's nominal section; samples change each device's delvto.
 .lib "{{model_lib}}" {{section}}
 .temp {{temperature}}
-.option klu
+.option klu reltol={{reltol}}
 {{netlist}}
 Vsupply vsupply 0 {{supply}}
 {{#slews}}

@@ -267,13 +267,14 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
 }
 
 namespace {
-// The deck of `dir`/run that holds point index `p` (decks of one point each).
+// The deck (deck<k>.sp) of `dir`/run that holds point index `p` (decks of one point each).
 std::string deckOfPoint(const fs::path& runDir, std::size_t p) {
   std::string found;
   for (const auto& j : fs::directory_iterator(runDir)) {
     if (!j.is_directory()) continue;
     for (const auto& e : fs::directory_iterator(j.path())) {
-      if (e.path().extension() != ".sp") continue;
+      if (e.path().extension() != ".sp" || e.path().filename().string().rfind("deck", 0) != 0)
+        continue;  // the pilot deck holds every point
       const std::string t = readText(e.path().string());
       if (t.find("_p" + std::to_string(p) + "_r ") != std::string::npos) {
         EXPECT_TRUE(found.empty()) << "point " << p << " in two decks";
@@ -371,10 +372,10 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
     }
     // Against the grouping by sample (the same decks as before the grouping by point, at the
     // same reltol): ngspice steps the whole deck at once, so the other point's instances (its ramp
-    // end, a PWL breakpoint, and its output edges) change the time points. On this case the
-    // largest difference was 3.9e-6 ns (o1 cell_fall mean; 4.6e-6 ns for one sample), the same
-    // size as between decks of 1 and of 3 samples grouped by point (3.1e-6 ns); at ngspice's
-    // default reltol (1e-3) it was 1.5e-5 ns. Bound: 1e-5 ns (0.01 ps).
+    // end, a PWL breakpoint, and its output edges) change the time points. Largest difference
+    // on this test's draws: 3.5e-6 ns; on the first 3 samples of an or4_2 sign-off set: 3.9e-6 ns
+    // (o1 cell_fall mean), the same size as between decks of 1 and of 3 samples grouped by point
+    // (3.1e-6 ns), and 1.5e-5 ns at ngspice's default reltol (1e-3). Bound: 1e-5 ns (0.01 ps).
     for (const auto& [x, y, what] :
          {std::tuple{a[i].mean, b[i].mean, "mean"}, std::tuple{a[i].sigma, b[i].sigma, "sigma"}}) {
       const double d = std::fabs(std::stod(x) - std::stod(y));

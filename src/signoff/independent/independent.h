@@ -200,8 +200,9 @@ struct Config {
 
 // Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks
 // (planDecks), runs the pilot when the stop rule asks for it, runs the decks with `jobs` parallel
-// `ngspice -b`, the longest stop time first, measures, writes `out`, and returns the rows. Progress (decks done / total, each deck's last output
-// crossing against its stop time) goes to `progress`.
+// `ngspice -b`, the longest stop time first, measures, writes `out`, and returns the rows.
+// Progress (decks done / total, each deck's last output crossing against its stop time) goes to
+// `progress`.
 std::vector<Row> run(const Config& c, std::ostream& progress);
 
 }  // namespace gbw::independent
