@@ -3,9 +3,6 @@
 # samples of the fixed seed, characterized, written to run/main/, and signed off.
 set -euo pipefail
 cd "$(dirname "$0")"
-scripts/setup.sh
-jobs=${GBW_JOBS:-$(nproc)}
-cmake -S . -B build -DCMAKE_BUILD_TYPE=RelWithDebInfo
-cmake --build build -j "$jobs"
+scripts/build.sh
 mkdir -p run/main
-build/bin/gbw run --workers "$jobs" --run-dir run/main --report run/main/report.tsv "$@"
+build/bin/gbw run --workers "${GBW_JOBS:-$(nproc)}" --run-dir run/main --report run/main/report.tsv "$@"

@@ -7,6 +7,7 @@
 #include <climits>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -14,6 +15,7 @@
 #include "bench/characterize.h"
 #include "bench/signoff.h"
 #include "core/error.h"
+#include "liberty/model.h"
 #include "spice/session.h"
 #include "spice/worker.h"
 
@@ -112,7 +114,24 @@ int main(int argc, char** argv) {
                   p.samples, p.workers, p.deck_loads, p.deck_load_s, p.alter_s, p.transient_s, p.measure_s, p.wall_s);
       if (cmd == "characterize") return 0;
       gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, independent};
-      return gbw::signoff::allPass(gbw::bench::signOff(o, in, report)) ? 0 : 1;
+      const auto verdicts = gbw::bench::signOff(o, in, report);
+      if (gbw::signoff::allPass(verdicts)) return 0;
+      // Specification, section 6: a cell that misses a limit is left out of the written library
+      // whole; the library as characterized is kept beside it for inspection.
+      const auto lib = gbw::liberty::readLibraryFile(r.liberty_path);
+      std::vector<std::string> left_out;
+      const auto kept = gbw::bench::withoutFailedCells(lib, verdicts, &left_out);
+      if (kept.cells.size() != lib.cells.size()) {
+        std::rename(r.liberty_path.c_str(), (r.liberty_path + ".failed").c_str());
+        gbw::liberty::writeLibraryFile(r.liberty_path, kept,
+                                       {"GuardbandWatch library with the cells that missed a limit left out (specification, section 6).",
+                                        "Left out: see " + o.run_dir + "/left_out.tsv; the library as characterized is " + r.liberty_path + ".failed."});
+        std::ofstream f(o.run_dir + "/left_out.tsv");
+        f << "cell\tgate\titem\tmeasured\tlimit\n";
+        for (const auto& l : left_out) f << l << "\n";
+        std::cerr << "left out of " << r.liberty_path << ": " << left_out.size() << " failed verdicts; see " << o.run_dir << "/left_out.tsv\n";
+      }
+      return 1;
     }
     if (cmd == "check") {
       if (lib_in.empty()) throw gbw::Error("check needs --lib");

@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -26,13 +27,7 @@ namespace {
 using signoff::Verdict;
 
 Verdict failed(const std::string& gate, const std::string& item, const std::string& why) {
-  Verdict v;
-  v.gate = gate;
-  v.item = item;
-  v.pass = false;
-  v.measured = "could not run: " + why;
-  v.limit = "the check runs";
-  return v;
+  return signoff::makeVerdict(gate, item, false, "could not run: " + why, "the check runs");
 }
 
 std::string dirOf(const std::string& p) {
@@ -117,6 +112,30 @@ std::vector<Verdict> independentVerdicts(const std::string& item, const liberty:
     }
   }
   return v;
+}
+
+liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vector<Verdict>& verdicts,
+                                    std::vector<std::string>* left_out) {
+  liberty::Library out = lib;
+  out.cells.clear();
+  auto limitGate = [](const std::string& g) {
+    if (g.size() < 2 || g[0] != 'L') return false;
+    const int n = std::atoi(g.c_str() + 1);
+    return n >= 1 && n <= 11;
+  };
+  for (const auto& c : lib.cells) {
+    bool keep = true;
+    for (const auto& v : verdicts) {
+      if (v.pass || !limitGate(v.gate)) continue;
+      bool names_a_cell = false;
+      for (const auto& other : lib.cells) names_a_cell = names_a_cell || v.item.find(other.name) != std::string::npos;
+      if (names_a_cell && v.item.find(c.name) == std::string::npos) continue;
+      keep = false;
+      if (left_out) left_out->push_back(c.name + "\t" + v.gate + "\t" + v.item + "\t" + v.measured + "\t" + v.limit);
+    }
+    if (keep) out.cells.push_back(c);
+  }
+  return out;
 }
 
 std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, const std::string& report_path) {

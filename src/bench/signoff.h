@@ -36,6 +36,14 @@ std::vector<signoff::Verdict> independentVerdicts(const std::string& item, const
                                                   const std::vector<signoff::CheckPoint>& points,
                                                   const IndependentRows& rows);
 
+// The specification, section 6: a cell whose model misses a limit of section 7 on any arc is left
+// out of the corner's written library whole. Returns the library without every cell named by a
+// failed verdict of gates L1-L11 (a failed verdict naming no cell, such as a header unit, counts
+// for every cell), and one line per left-out cell and failed verdict in `left_out`
+// (cell, gate, item, measured, limit).
+liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vector<signoff::Verdict>& verdicts,
+                                    std::vector<std::string>* left_out);
+
 // Runs the gates: L9 (header), L4 (OpenSTA), Yosys, L10 (LVS), L1-L3 (independent check), L5
 // (shipped tables). Prints every verdict, writes a short report when report_path is set, and
 // returns the verdicts.

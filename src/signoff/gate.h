@@ -1,6 +1,7 @@
 // A gate: a measured value in, the specification's limit, and a verdict that says both.
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace gbw::signoff {
@@ -16,6 +17,16 @@ struct Verdict {
            limit;
   }
 };
+
+inline Verdict makeVerdict(std::string gate, std::string item, bool pass, std::string measured, std::string limit) {
+  Verdict v;
+  v.gate = std::move(gate);
+  v.item = std::move(item);
+  v.pass = pass;
+  v.measured = std::move(measured);
+  v.limit = std::move(limit);
+  return v;
+}
 
 // True when every verdict passes and there is at least one (an empty check never passes).
 inline bool allPass(const std::vector<Verdict>& v) {

@@ -70,6 +70,7 @@ PoolReport runPool(const PoolOptions& o) {
   PoolReport rep;
   std::string failure;
   std::size_t last_done = static_cast<std::size_t>(-1);
+  unsigned polls = 0;
   while (!running.empty()) {
     int st = 0;
     const pid_t pid = waitpid(-1, &st, WNOHANG);
@@ -78,8 +79,17 @@ PoolReport runPool(const PoolOptions& o) {
       if (o.progress) {
         std::size_t done = 0;
         for (std::size_t k = 0; k < o.workers; ++k) done += countSamples(workerDir(o, k) + "/results.tsv");
-        if (done != last_done) {
-          std::cerr << "characterization: " << done << " of " << o.samples << " samples done\n";
+        // ngspice's own status (the SendStat callback) of each running worker, every 20th poll.
+        if (done != last_done || ++polls % 20 == 0) {
+          std::string st;
+          for (const auto& [p, k] : running) {
+            std::ifstream f(workerDir(o, k) + "/status.txt");
+            std::string line;
+            std::getline(f, line);
+            while (!line.empty() && line.back() == ' ') line.pop_back();
+            st += (st.empty() ? "" : ", ") + std::to_string(k) + ": " + (line.empty() ? "loading" : line);
+          }
+          std::cerr << "characterization: " << done << " of " << o.samples << " samples done; workers " << st << "\n";
           last_done = done;
         }
       }

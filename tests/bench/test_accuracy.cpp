@@ -156,3 +156,25 @@ TEST(Accuracy, GarbledOrMissingIndependentFileThrows) {
   const auto r = bench::readIndependent(p);
   EXPECT_DOUBLE_EQ(r.at({"g0_0", "cell_rise"}).sigma_ns, 0.01);
 }
+
+TEST(LeaveOut, ACellThatMissesALimitIsLeftOutWhole) {
+  liberty::Library lib;
+  lib.cells.resize(2);
+  lib.cells[0].name = "cell_a";
+  lib.cells[1].name = "cell_b";
+  const std::vector<signoff::Verdict> v = {
+      signoff::makeVerdict("L3", "cell_a A>X tt cell_rise g0_0", false, "2 ps", "1 ps"),
+      signoff::makeVerdict("L3", "cell_b A>X tt cell_rise g0_0", true, "0.1 ps", "1 ps"),
+      signoff::makeVerdict("Yosys", "cell_b read", false, "error", "none")};  // not a limit of section 7
+  std::vector<std::string> out;
+  const auto kept = bench::withoutFailedCells(lib, v, &out);
+  ASSERT_EQ(kept.cells.size(), 1u);
+  EXPECT_EQ(kept.cells[0].name, "cell_b");
+  ASSERT_EQ(out.size(), 1u);
+  EXPECT_EQ(out[0].rfind("cell_a\tL3\t", 0), 0u);
+  // A failed verdict naming no cell (a header unit) leaves every cell out.
+  const auto none = bench::withoutFailedCells(lib, {signoff::makeVerdict("L9", "library time_unit", false, "1ps", "1ns")}, &out);
+  EXPECT_TRUE(none.cells.empty());
+  // All pass: both kept.
+  EXPECT_EQ(bench::withoutFailedCells(lib, {v[1]}, nullptr).cells.size(), 2u);
+}

@@ -21,13 +21,7 @@ std::string pct(double v) {
 }
 
 Verdict make(const char* gate, const std::string& item, bool pass, const std::string& measured, const std::string& limit) {
-  Verdict v;
-  v.gate = gate;
-  v.item = item;
-  v.pass = pass;
-  v.measured = measured;
-  v.limit = limit;
-  return v;
+  return makeVerdict(gate, item, pass, measured, limit);
 }
 
 bool finite(double a, double b) { return std::isfinite(a) && std::isfinite(b); }

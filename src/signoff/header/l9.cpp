@@ -56,13 +56,7 @@ class Checker {
 
   void add(const std::string& item, bool pass, const std::string& measured,
            const std::string& limit) {
-    Verdict v;
-    v.gate = kGate;
-    v.item = item;
-    v.pass = pass;
-    v.measured = measured;
-    v.limit = limit;
-    out.push_back(std::move(v));
+    out.push_back(makeVerdict(kGate, item, pass, measured, limit));
   }
 
   // Presence: false (and a failing verdict) when one side has the attribute and the other not.
