@@ -1,8 +1,8 @@
 /*
  * GuardbandWatch library: sky130_fd_sc_hd__or4_2 A->X at corner tt (section tt, 25 C, 1.8 V)
  * NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.
- * Made by: gbw run --samples 100 --workers 7 --run-dir run/ci100 --report run/ci100/report.tsv
- * Run: 2026-12-17, 100 samples, seed 20261217, generator std::mt19937_64, u = ((x >> 11) + 0.5) * 2^-53, Box-Muller (cos, sin) pairs, sample-major, 7 workers.
+ * Made by: gbw run --samples 100 --workers 8 --run-dir /tmp/ciclone/main/build/run/ci --report /tmp/ciclone/main/build/run/ci/report.tsv --out /tmp/ciclone/main/build/run/ci/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib
+ * Run: 2026-12-17, 100 samples, seed 20261217, generator std::mt19937_64, u = ((x >> 11) + 0.5) * 2^-53, Box-Muller (cos, sin) pairs, sample-major, 8 workers.
  * Header attributes, index grids and pin attributes follow the shipped sky130_fd_sc_hd__tt_025C_1v80.
  * Input pin capacitance is not written (not built; see unmet.tsv).
  */
@@ -125,94 +125,94 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_gbw") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.05848988817969942, 0.0637638318867648, 0.07586634374035466, 0.10494663758547157, 0.1831242043994688, 0.40633859623050034, 1.0551663075462003", \
-                        "0.06375207686181424, 0.06900206673741756, 0.08107614805715421, 0.11012243727793507, 0.1882784247120907, 0.4114960347197823, 1.060327454889183", \
-                        "0.07591049645715711, 0.08114272810299857, 0.09314664122259021, 0.12203840029565523, 0.20014105771788734, 0.42340822662467603, 1.07227717671209", \
-                        "0.10336475325190085, 0.10861662234748057, 0.12052182291339494, 0.1491313932611692, 0.22706181921259183, 0.4504272971700676, 1.0994020524279415", \
-                        "0.14718657640490035, 0.15361415275535284, 0.16691161502518936, 0.19619022961131308, 0.27393005398591663, 0.49719964498734603, 1.1462792853594521", \
-                        "0.20396008188478418, 0.21253351931756256, 0.22944572267331623, 0.26150204791227344, 0.3393500350812599, 0.5625451792129578, 1.211557838383192", \
-                        "0.26427698935016397, 0.275659943135298, 0.298621477108784, 0.338829590882513, 0.41910153412956264, 0.6414684816763393, 1.2905119404271508");
+                    values("0.058625513667805454, 0.06388393178152221, 0.07598617729714058, 0.10508933289600886, 0.18327939231604357, 0.4064974577510562, 1.0553258963565488", \
+                        "0.06374656245959179, 0.06899592907199373, 0.08108041265491345, 0.11013999621212188, 0.18830926168238002, 0.4115310982780686, 1.0603636316864424", \
+                        "0.07589034628122658, 0.08110767170109556, 0.09310927084448224, 0.12202010089970874, 0.20013393242653085, 0.4234044646820053, 1.0722742424109268", \
+                        "0.10335820841497582, 0.10859670008563847, 0.12049354482606145, 0.14911841779930435, 0.22706175184277239, 0.4504316108748236, 1.099407878071546", \
+                        "0.1471884105343876, 0.15361065581200217, 0.16688218728352805, 0.1961606584774013, 0.27391380848509334, 0.497188040988244, 1.1462693422928754", \
+                        "0.2039499007057447, 0.21253202318933606, 0.2294435361338153, 0.2614797573182423, 0.3393361769982494, 0.5625357626436077, 1.211550103669851", \
+                        "0.264266621777779, 0.27565594275310923, 0.29862231007415124, 0.33882454276670865, 0.41908931741058125, 0.6414610629072685, 1.2905060840130052");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.4646225498557406, 0.476556448525528, 0.5025973206103288, 0.5529457460433524, 0.6447217072547445, 0.8179949355630728, 1.2000912112936268", \
-                        "0.4676028665895606, 0.47949112419116313, 0.5054847992051493, 0.5558284780715619, 0.6476220074958796, 0.8209074720482876, 1.2030104841614817", \
-                        "0.47565558970917005, 0.487510086163181, 0.5134305703445705, 0.5636934426786855, 0.6554523879234897, 0.828731094957829, 1.2108358018072558", \
-                        "0.4956776512361894, 0.5075291534218904, 0.5334394151084613, 0.5836690928407866, 0.6753824796603821, 0.8486370515906034, 1.2307367887300307", \
-                        "0.5388345104573823, 0.5506849582392919, 0.576592858317778, 0.6268195854416013, 0.7185189278261471, 0.8917581069913209, 1.2738582772491234", \
-                        "0.6268418126409877, 0.6386850606099788, 0.6645782015250252, 0.714775526414567, 0.8064382407053716, 0.9796857765615021, 1.3618170852407188", \
-                        "0.7865547169027478, 0.7990142494828261, 0.8264367311281832, 0.8796040693996006, 0.9759172722753275, 1.154490975321742, 1.539931565034627");
+                    values("0.4650360690663506, 0.4769671747236959, 0.5030034039495481, 0.5533478921219448, 0.6451210840602546, 0.8183928689107232, 1.2004894403044741", \
+                        "0.46762312376641235, 0.47951256396808667, 0.5055069733239341, 0.5558508290343411, 0.6476443333266312, 0.8209291593663651, 1.203032864124577", \
+                        "0.4756411463101483, 0.4874983337015516, 0.5134226046395266, 0.5636886924937167, 0.6554483472577486, 0.8287263624026073, 1.2108317549381167", \
+                        "0.4957244638286607, 0.507579144407175, 0.5334936318242843, 0.5837263074942869, 0.675440413619096, 0.8486944030756355, 1.230794903625491", \
+                        "0.5388845855513688, 0.550738019120852, 0.5766500647536997, 0.6268797291931171, 0.7185797810696137, 0.8918185505246673, 1.2739193563103217", \
+                        "0.6268432888703457, 0.6386899387330305, 0.6645874391229227, 0.7147879638791621, 0.8064514738237625, 0.9796984781137554, 1.36183052681968", \
+                        "0.7865463827344565, 0.7990079764859118, 0.8264337758403661, 0.8796036860671448, 0.9759174238078713, 1.1544901351849526, 1.5399310859023438");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.014614338182364206, 0.018857309494614817, 0.03081161344793153, 0.06668345003307112, 0.17506840207136917, 0.49414720770363907, 1.4273452508484081", \
-                        "0.014467112625716722, 0.01876210517172588, 0.030784400636330488, 0.0666540720227583, 0.17504634192569019, 0.4941407644204638, 1.4273439971464716", \
-                        "0.014468309535722906, 0.018722765199902493, 0.03068897389632856, 0.0665596229618352, 0.17498867067692836, 0.49412327774134435, 1.4273404841625594", \
-                        "0.015181714135945972, 0.01926817847066915, 0.03090599436931077, 0.06643337301197896, 0.17482672228760512, 0.49406914585614353, 1.4273291415815195", \
-                        "0.020195063036142505, 0.02413170498844311, 0.03464349525273105, 0.06805969166964726, 0.17497134977618878, 0.4939901716177601, 1.427310789684196", \
-                        "0.028370703950463417, 0.033240577067223206, 0.04365543524145736, 0.07327827382704294, 0.17630463621443757, 0.49443491713534543, 1.4273116855976185", \
-                        "0.0410160288530771, 0.04768910445091103, 0.06079764534004828, 0.08798620066756481, 0.1810141828001218, 0.4954139559867503, 1.42796778022852");
+                    values("0.014324505587104693, 0.01868074777552525, 0.030762009994985004, 0.06667775123220139, 0.1750655441474216, 0.4941454191657787, 1.4273445629287287", \
+                        "0.014287236129648122, 0.018643174858059924, 0.03072167522276279, 0.06663831528608158, 0.1750428744583201, 0.4941388278183501, 1.4273432774645674", \
+                        "0.014204960184501075, 0.01855115168629561, 0.030625806222011102, 0.06655080649119915, 0.1749859905002747, 0.49412147973138965, 1.427339809788351", \
+                        "0.014972432641497991, 0.019108031426455754, 0.03082895434963609, 0.06641893006525279, 0.17482346885606592, 0.49406710926853903, 1.4273284188951894", \
+                        "0.019972996879478646, 0.023949410310527372, 0.03452729606067057, 0.06802706569918616, 0.17496836942259833, 0.4939882166758411, 1.4273100646354175", \
+                        "0.028257853272296293, 0.03312385257003819, 0.04355821841989531, 0.07322189018959463, 0.1762986428690718, 0.49443286211899656, 1.4273108876674785", \
+                        "0.04097491358594386, 0.047629512648387023, 0.06073335897591626, 0.08793421798804642, 0.18099559929125766, 0.4954123668113942, 1.4279670115526535");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.06621248690318712, 0.07235886095125993, 0.08736778474724828, 0.11879261068986623, 0.182443426668314, 0.3312351059542617, 0.7544207255526441", \
-                        "0.06621258025529558, 0.07235919136564761, 0.0873693567345669, 0.11879215647458428, 0.18244419496110773, 0.3312363777738369, 0.7544210247409612", \
-                        "0.06621413634317884, 0.07235924766937543, 0.08736735929009351, 0.11879148749990577, 0.18244552633800215, 0.3312384039041439, 0.7544214840220046", \
-                        "0.06621287814467813, 0.07235959411338812, 0.08736793480011355, 0.1187915776197091, 0.18244736883728416, 0.3312405815719448, 0.7544220314649084", \
-                        "0.06621298403254784, 0.07235941351570559, 0.0873681159337821, 0.11879214252134847, 0.18245467634733561, 0.33124828284208474, 0.7544236608745207", \
-                        "0.06635798248123707, 0.07249726495932801, 0.08749787074988738, 0.11892162686210041, 0.18258077581301488, 0.33131920293360495, 0.7544420575328613", \
-                        "0.07532235458906963, 0.08141233218054504, 0.09667632825370771, 0.12886011872546219, 0.1930993167986234, 0.3403762047589278, 0.7585506874315461");
+                    values("0.06620917172281512, 0.07234883430173215, 0.08735305365308099, 0.11877564813195898, 0.18242671744655983, 0.3312243920750811, 0.7544179908282065", \
+                        "0.0662091830115606, 0.07234889136657963, 0.08735323531605331, 0.11877562113985386, 0.1824276698640355, 0.33122586432140877, 0.7544183466324109", \
+                        "0.06620938295206592, 0.07234894556972986, 0.08735305790715778, 0.11877558331663957, 0.1824291019538245, 0.33122795794704707, 0.7544188314220847", \
+                        "0.06620920965480571, 0.07234889500754113, 0.08735305078267772, 0.11877559171050008, 0.18243102969465474, 0.3312305861897227, 0.7544193973642281", \
+                        "0.06620920761957919, 0.07234890013827147, 0.08735305468575369, 0.11877608546300147, 0.18243825134048539, 0.33123787626831563, 0.7544208811947992", \
+                        "0.06635478717937443, 0.07248690398419809, 0.08748310672123609, 0.11890571993925483, 0.18256447805783055, 0.33130882438819476, 0.7544394434395708", \
+                        "0.07531959353521042, 0.08140300610546522, 0.0966626169325996, 0.1288452344136385, 0.19308358594707759, 0.3403654936229763, 0.7585476506750015");
                 }
                 ocv_sigma_cell_rise ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.004160226377668259, 0.004327329690282255, 0.004576039705460295, 0.0048755072021298175, 0.0054501635126447305, 0.007786758945700747, 0.016748942662058397", \
-                        "0.004514479644779816, 0.004667015867702084, 0.00493662560723653, 0.0052376702325099235, 0.005794258566487576, 0.008055313453369186, 0.016908598600095567", \
-                        "0.005222046874675746, 0.005397699648091129, 0.005677293430970362, 0.006000857197622503, 0.006520472585587163, 0.00863549176924676, 0.017259713015545037", \
-                        "0.00787031624233315, 0.00794858025562543, 0.008136048985081893, 0.008427755028172298, 0.008889068196587533, 0.01068226538649191, 0.018597447945476627", \
-                        "0.01715776001598385, 0.017199124040075797, 0.01730172240469567, 0.017499861805836608, 0.01779230224672302, 0.019050079432536927, 0.02500576050532604", \
-                        "0.037763938547687476, 0.037815979865679354, 0.03792522695880551, 0.03814339023842114, 0.03846565435192163, 0.039325139212698305, 0.04331722455500406", \
-                        "0.08290307783958611, 0.08297729651162927, 0.0831440546779806, 0.08344650081261137, 0.08383306309280932, 0.08450506753469203, 0.08724044565374549");
+                    values("0.004207946941909648, 0.004373061275615821, 0.004621921475993635, 0.004914832566770005, 0.005486149846787613, 0.007813958541156836, 0.016764519292696164", \
+                        "0.004524835095807676, 0.004691465121213179, 0.0049443588083401165, 0.005243609255093576, 0.005799853222601865, 0.008059909314741213, 0.01691132691375963", \
+                        "0.005236592805131878, 0.00541110662670374, 0.005687912685738732, 0.006010106521020544, 0.006530193479020954, 0.008643357544627304, 0.017264426540605525", \
+                        "0.007881138117843292, 0.007958087616930468, 0.008140567014627136, 0.008435146515026184, 0.008896705924110536, 0.01068913959038303, 0.01860227149314463", \
+                        "0.017157452938130743, 0.017198106183309074, 0.017302167980481734, 0.01750025517737799, 0.017792669741525408, 0.01905036133573572, 0.025005946388608046", \
+                        "0.037764156758989274, 0.03781593430934169, 0.03792523552029734, 0.03814383269105102, 0.0384658571448386, 0.03932532449437026, 0.04331739768970029", \
+                        "0.08290317714831405, 0.08297730730602916, 0.08314406256143532, 0.08344671551156647, 0.08383320115809274, 0.08450520734754563, 0.08724056530865783");
                 }
                 ocv_sigma_cell_fall ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.008910501767225782, 0.009174114871562644, 0.009670484939537607, 0.010441899372290795, 0.011670143501948229, 0.014525786519256064, 0.023370198445474603", \
-                        "0.008912888285032602, 0.009177721367170322, 0.009676528806781945, 0.0104506281183367, 0.011680627638922665, 0.014538906727522932, 0.023385631097840115", \
-                        "0.009020075949812804, 0.009285176030885791, 0.009783623314574946, 0.010558416765074298, 0.011789386300197113, 0.014644248817543662, 0.02347680685237019", \
-                        "0.0093998968580898, 0.009661295912013434, 0.010153596529860365, 0.010919841087997364, 0.012141524065128468, 0.014972595251413237, 0.023742041176166368", \
-                        "0.01067544458793176, 0.01092034803878339, 0.011384560339249714, 0.012114086266344606, 0.013289853155297182, 0.016017667693586722, 0.024548320455815308", \
-                        "0.014620508777850115, 0.014826311650152439, 0.015220049466832385, 0.0158501425570678, 0.016884760231857816, 0.019297679208337574, 0.027083585003659427", \
-                        "0.027473882309224793, 0.027607775716113295, 0.02784999834115344, 0.028214714230777073, 0.028789947657730644, 0.030323542445635045, 0.03612963157848033");
+                    values("0.00890893428491351, 0.009171918159283775, 0.009667865081776425, 0.010439039712580322, 0.011667335840666137, 0.014522680232730128, 0.02336602955553507", \
+                        "0.008913130323700415, 0.009177737519260173, 0.009676240435467089, 0.01045024068551952, 0.011680761090384234, 0.014539109156476679, 0.023385869045716594", \
+                        "0.009021696267530794, 0.00928663474461875, 0.009785546564564165, 0.010560113550664706, 0.011790690433742432, 0.014645269805552915, 0.02347730861988855", \
+                        "0.009400745663086296, 0.009662110342987093, 0.010154637113815541, 0.010921076657205094, 0.012142815198569383, 0.014974043026392972, 0.023743687180745574", \
+                        "0.010676177114298148, 0.010921161219842265, 0.01138542245717712, 0.012114925268716078, 0.013290596206092112, 0.01601841446385903, 0.024549196193929996", \
+                        "0.014621509050071481, 0.014827342147569844, 0.01522086565750582, 0.01585073289995493, 0.016885252309652807, 0.019298161168663532, 0.027084115553163913", \
+                        "0.027474012807527846, 0.027607953855772506, 0.02785020842483118, 0.02821490551852909, 0.028790098560492344, 0.03032369879548026, 0.03612979743844814");
                 }
                 ocv_sigma_rise_transition ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.0006767601284686594, 0.000692167393726505, 0.000722180281195108, 0.0009769617660557574, 0.0024526467722765463, 0.006983639793488801, 0.0202379294564295", \
-                        "0.0006461436317357521, 0.000724530127401507, 0.000728035631157664, 0.0009762428942110836, 0.002453309292964272, 0.006983849644286463, 0.020237960714784228", \
-                        "0.0006879869618376342, 0.0007116035930047555, 0.0007286048469857086, 0.0009839159743952406, 0.002455844278096148, 0.006984577499663161, 0.020238096166009866", \
-                        "0.00021680234918307838, 0.00030060439130287633, 0.000498882430331246, 0.0009506000843189269, 0.0024580761257173207, 0.006985778411181289, 0.02023832864108361", \
-                        "0.00014405844308739053, 0.00015695821324357648, 0.00031163368509914323, 0.0008422100526358826, 0.0024224187730275057, 0.006984064700335819, 0.020238110109880615", \
-                        "0.00027885865857196746, 0.00025357109687645793, 0.0002976105372902757, 0.0007476291027664212, 0.0023962399189210197, 0.006962886125256607, 0.020233497767854783", \
-                        "0.0006501735734587887, 0.0006234708738902435, 0.0005500210208817411, 0.0007068150863690028, 0.0022417542318436796, 0.00695611555414955, 0.020214520420718005");
+                    values("0.0006807824819476671, 0.0006983738660422138, 0.0007144942073631529, 0.0009746890499107734, 0.002452585864214262, 0.006983648302165019, 0.02023793271222827", \
+                        "0.0006878328281623683, 0.0007049703556843999, 0.0007158243019821414, 0.0009757887441125597, 0.002453275544756733, 0.006983854136984921, 0.020237967453133048", \
+                        "0.0006882833747090393, 0.0007051369756797254, 0.0007196432889149998, 0.0009822825857139625, 0.0024558301557646147, 0.00698458779339684, 0.020238100769537165", \
+                        "0.00018009743543240367, 0.00028539260895816724, 0.0004993822872221023, 0.0009523965971604819, 0.002458082057704021, 0.006985789888491869, 0.020238333177622896", \
+                        "0.00012937376980672746, 0.00015860104375996142, 0.000313344943152116, 0.0008435604830671244, 0.0024224059379560387, 0.00698406687914111, 0.02023811566094288", \
+                        "0.00028123419264788094, 0.00025479943624831704, 0.0002979821722674488, 0.0007487937643169043, 0.0023965465652962883, 0.0069628910335386264, 0.02023349518107444", \
+                        "0.0006506954546948588, 0.0006240375971456804, 0.000550583269110161, 0.000707259121228861, 0.0022425096156204107, 0.0069561004738147815, 0.02021452711812468");
                 }
                 ocv_sigma_fall_transition ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.0009247415513806038, 0.0009346896666435003, 0.0010859534138759003, 0.0014660007843432753, 0.0026303914245974784, 0.006802524263965231, 0.020732211536405396", \
-                        "0.000924818681266778, 0.0009354131072960725, 0.0010858898580375842, 0.0014658276514200002, 0.0026304137547440852, 0.006802509969170172, 0.020732202991626095", \
-                        "0.0009228652954319565, 0.0009336657018122345, 0.0010851626291799572, 0.0014662545618636465, 0.0026303833514159016, 0.006802480265561545, 0.020732187855010693", \
-                        "0.0009246897620266302, 0.0009346621702034686, 0.0010851330240970968, 0.0014661737546575206, 0.0026303686836636852, 0.006802449317361965, 0.02073218099783737", \
-                        "0.0009245972536649562, 0.0009346364144237182, 0.001085103167769802, 0.0014661447084212272, 0.0026300433101984415, 0.006802341393385329, 0.02073212621438406", \
-                        "0.0008763308438987477, 0.0008839384661327909, 0.0010381225160211996, 0.0014287481547168765, 0.002605481732909564, 0.006790537281221831, 0.02072822339020278", \
-                        "0.0008054403728844102, 0.0007353754538141866, 0.0008150270165568775, 0.0011502528885393773, 0.002228504970004882, 0.006371475852260538, 0.020408304519436902");
+                    values("0.0009246408188044178, 0.0009349107790282167, 0.0010855441167774622, 0.001466450914063848, 0.00263082999492174, 0.006803013031187628, 0.020732440618307865", \
+                        "0.0009246639526747309, 0.0009349937225170637, 0.0010854959769760171, 0.001466435734756957, 0.0026308105644996635, 0.0068029971769204235, 0.02073243058392795", \
+                        "0.0009245150405412962, 0.0009348166384534731, 0.001085428466240761, 0.0014664622635192723, 0.002630774354159792, 0.006802971128932045, 0.02073241606877639", \
+                        "0.0009246475818329544, 0.0009349089521087799, 0.0010854374692751512, 0.0014664631728378758, 0.0026307193876688624, 0.006802931470533836, 0.02073239949538817", \
+                        "0.0009246416409076511, 0.0009349102784511067, 0.0010854379691621558, 0.0014663909094467403, 0.0026304090345236615, 0.006802807769581076, 0.02073235522380417", \
+                        "0.0008764727152526225, 0.0008840679189526116, 0.0010384363402265403, 0.0014289941685179735, 0.0026058672689305974, 0.00679101948875993, 0.020728447655489198", \
+                        "0.0008053785314445255, 0.0007355211725316303, 0.0008151477481932316, 0.0011504067301034105, 0.002228759375818834, 0.006371801885387428, 0.0204085554340535");
                 }
             }
         }
