@@ -23,6 +23,11 @@ workers' `timing.tsv`:
 | `mainjob.ci_run` in all | 889 s |
 | every test of `.ci/run` (`ctest -j 8`) | 1410 s |
 
+A second `.ci/run` on a clean clone later the same day (same settings, the convergence test then
+on 10 samples) recorded 11.91 s per deck load, 0.040 s of draw application and 73.03 s of
+transient per sample, 973.5 s for the characterization, 1176 s for `mainjob.ci_run` and 1912 s
+for every test: the machine was slower (next section).
+
 ## One worker, whole process
 `gbw characterize --samples 3 --workers 1` in a fresh run folder, 3 counted runs, 2026-12-17,
 same machine otherwise idle: median whole-process wall time 185 s (min 165 s, max 228 s), CPU
@@ -35,6 +40,7 @@ figures above are therefore between 25 s and 75 s of one core.
 
 ## What it means for CI on 2 cores
 At 25 to 75 s of one core per sample, the 100 CI samples take 21 to 63 minutes on 2 cores, the
-10 + 10 samples of the convergence test (the halved step costs about 1.5×) 5 to 16 minutes, the
-independent check about 6 minutes (11.2 CPU-minutes measured for 100 samples × 12 points). Not
-measured on a 2-core machine; the specification's 90-minute figure (S6) stands in `unmet.tsv`.
+4 + 4 samples of the convergence test (the halved step costs about 1.5×) 2 to 6 minutes, the
+independent check about 6 minutes (11.2 CPU-minutes measured for 100 samples × 12 points), the
+build and the other tests about 15 minutes: 45 to 90 minutes in all. Not measured on a 2-core
+machine; the specification's 90-minute figure (S6) stands in `unmet.tsv`.
