@@ -2,8 +2,11 @@
 
 Figures of the spine's characterization (hd `sky130_fd_sc_hd__or4_2`, arc A→X, corner tt, 7×7
 grid, both edges: one deck of 98 cell copies, 1176 transistors), with the bench's time-step
-settings (largest step 2 ps, `reltol` 1e-4, input ramps shorter than 100 ps written as 32 pieces;
-section 5 convergence test A1 passes with a largest change of 0.029 ps).
+settings (largest step 2 ps, `reltol` 1e-4, input ramps shorter than 100 ps written as 32 pieces).
+The section 5 convergence test A1 (`ctest -R mainjob.convergence`: `gbw characterize` at the
+2 ps step and at 1 ps, fixed seed 20261217, 2026-12-17) passed with a largest change of 0.0285 ps
+on 10 samples and 0.0297 ps on 4 samples (the count CI now uses), both on rise_transition at
+grid point (2, 0); limit 0.05 ps.
 
 ## The CI run
 Run: `.ci/run` on a clean clone with an empty `HOME`, 2026-12-17, test `mainjob.ci_run`
