@@ -1,8 +1,8 @@
 /*
  * GuardbandWatch library: sky130_fd_sc_hd__or4_2 A->X at corner tt (section tt, 25 C, 1.8 V)
  * NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.
- * Made by: gbw run --samples 100 --workers 8 --run-dir /tmp/ciclone/main/build/run/ci --report /tmp/ciclone/main/build/run/ci/report.tsv --out /tmp/ciclone/main/build/run/ci/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib
- * Run: 2026-12-17, 100 samples, seed 20261217, generator std::mt19937_64, u = ((x >> 11) + 0.5) * 2^-53, Box-Muller (cos, sin) pairs, sample-major, 8 workers.
+ * Made by: gbw run --samples 100 --workers 8 --run-dir <run folder> --report <run folder>/report.tsv --out <run folder>/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib
+ * Run: 2026-12-17, 100 samples, seed 20261217, generator std::mt19937_64, u = ((x >> 11) + 0.5) * 2^-53, Box-Muller (cos, sin) pairs, sample-major; 16 group decks (each sample's draws applied to every copy of every group deck), 18 worker tasks, 8 at a time.
  * Header attributes, index grids and pin attributes follow the shipped sky130_fd_sc_hd__tt_025C_1v80.
  * Input pin capacitance is not written (not built; see unmet.tsv).
  */
@@ -125,94 +125,94 @@ library ("sky130_fd_sc_hd__tt_025C_1v80_gbw") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.058625513667805454, 0.06388393178152221, 0.07598617729714058, 0.10508933289600886, 0.18327939231604357, 0.4064974577510562, 1.0553258963565488", \
-                        "0.06374656245959179, 0.06899592907199373, 0.08108041265491345, 0.11013999621212188, 0.18830926168238002, 0.4115310982780686, 1.0603636316864424", \
-                        "0.07589034628122658, 0.08110767170109556, 0.09310927084448224, 0.12202010089970874, 0.20013393242653085, 0.4234044646820053, 1.0722742424109268", \
-                        "0.10335820841497582, 0.10859670008563847, 0.12049354482606145, 0.14911841779930435, 0.22706175184277239, 0.4504316108748236, 1.099407878071546", \
-                        "0.1471884105343876, 0.15361065581200217, 0.16688218728352805, 0.1961606584774013, 0.27391380848509334, 0.497188040988244, 1.1462693422928754", \
-                        "0.2039499007057447, 0.21253202318933606, 0.2294435361338153, 0.2614797573182423, 0.3393361769982494, 0.5625357626436077, 1.211550103669851", \
-                        "0.264266621777779, 0.27565594275310923, 0.29862231007415124, 0.33882454276670865, 0.41908931741058125, 0.6414610629072685, 1.2905060840130052");
+                    values("0.05862620749732361, 0.06388459363728426, 0.07598956083408705, 0.10510099574704851, 0.18328669942188186, 0.4065101376288808, 1.0553376209306515", \
+                        "0.06374875586021293, 0.06899747711183514, 0.0810806097373336, 0.11014654260200864, 0.18830983624086875, 0.41152554317525153, 1.0603561062054276", \
+                        "0.07588878953887368, 0.08110581353862113, 0.09311086471086572, 0.12203300708455486, 0.2001403693816235, 0.4234278659909668, 1.0722966912337475", \
+                        "0.10335541973186067, 0.10859317941612348, 0.1204932273514557, 0.1491276744904852, 0.22706358569737112, 0.4504287728087423, 1.0994026602825735", \
+                        "0.1471880595237973, 0.15360990672577254, 0.1668822052784701, 0.19617752002611322, 0.2739230638192181, 0.49720594035912635, 1.14628470688353", \
+                        "0.20394990329983997, 0.21253202411935773, 0.2294435346813403, 0.2614850557665607, 0.339344086922989, 0.5625500653714276, 1.2115618602116827", \
+                        "0.26426665426495677, 0.2756559746423237, 0.29862234062558063, 0.3388257751129683, 0.4190963316339104, 0.6414723601230622, 1.2905150025329555");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.4650360690663506, 0.4769671747236959, 0.5030034039495481, 0.5533478921219448, 0.6451210840602546, 0.8183928689107232, 1.2004894403044741", \
-                        "0.46762312376641235, 0.47951256396808667, 0.5055069733239341, 0.5558508290343411, 0.6476443333266312, 0.8209291593663651, 1.203032864124577", \
-                        "0.4756411463101483, 0.4874983337015516, 0.5134226046395266, 0.5636886924937167, 0.6554483472577486, 0.8287263624026073, 1.2108317549381167", \
-                        "0.4957244638286607, 0.507579144407175, 0.5334936318242843, 0.5837263074942869, 0.675440413619096, 0.8486944030756355, 1.230794903625491", \
-                        "0.5388845855513688, 0.550738019120852, 0.5766500647536997, 0.6268797291931171, 0.7185797810696137, 0.8918185505246673, 1.2739193563103217", \
-                        "0.6268432888703457, 0.6386899387330305, 0.6645874391229227, 0.7147879638791621, 0.8064514738237625, 0.9796984781137554, 1.36183052681968", \
-                        "0.7865463827344565, 0.7990079764859118, 0.8264337758403661, 0.8796036860671448, 0.9759174238078713, 1.1544901351849526, 1.5399310859023438");
+                    values("0.4650495822510405, 0.4769743260599514, 0.5030085594351199, 0.5533514078177871, 0.6451242802512192, 0.8183967360354347, 1.2004921112186446", \
+                        "0.46761053536791425, 0.47950467253252727, 0.505498791226737, 0.55584128479859, 0.6476344998472677, 0.8209095110876738, 1.2030120441961036", \
+                        "0.47564216566719, 0.4875073042741914, 0.5134310362958681, 0.5636953781522368, 0.6554545970790941, 0.8287180591455109, 1.210822302357451", \
+                        "0.4957510536956819, 0.5075840760326079, 0.5335047675111628, 0.5837357251505287, 0.6754492235281222, 0.8487127478244038, 1.2308121044778217", \
+                        "0.5388985289991419, 0.5507349559272885, 0.5766409310638145, 0.6268679250714778, 0.7185665124519649, 0.8918219726755768, 1.2739218024425005", \
+                        "0.6268414493835187, 0.6386901469226656, 0.6645868764798217, 0.7147871106651762, 0.8064455291592474, 0.9796813484148299, 1.3618122714052618", \
+                        "0.7865659186790565, 0.7990240824872941, 0.8264346923184772, 0.8796031515142896, 0.9759176105720836, 1.1544902769806051, 1.5399306554547918");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.014324505587104693, 0.01868074777552525, 0.030762009994985004, 0.06667775123220139, 0.1750655441474216, 0.4941454191657787, 1.4273445629287287", \
-                        "0.014287236129648122, 0.018643174858059924, 0.03072167522276279, 0.06663831528608158, 0.1750428744583201, 0.4941388278183501, 1.4273432774645674", \
-                        "0.014204960184501075, 0.01855115168629561, 0.030625806222011102, 0.06655080649119915, 0.1749859905002747, 0.49412147973138965, 1.427339809788351", \
-                        "0.014972432641497991, 0.019108031426455754, 0.03082895434963609, 0.06641893006525279, 0.17482346885606592, 0.49406710926853903, 1.4273284188951894", \
-                        "0.019972996879478646, 0.023949410310527372, 0.03452729606067057, 0.06802706569918616, 0.17496836942259833, 0.4939882166758411, 1.4273100646354175", \
-                        "0.028257853272296293, 0.03312385257003819, 0.04355821841989531, 0.07322189018959463, 0.1762986428690718, 0.49443286211899656, 1.4273108876674785", \
-                        "0.04097491358594386, 0.047629512648387023, 0.06073335897591626, 0.08793421798804642, 0.18099559929125766, 0.4954123668113942, 1.4279670115526535");
+                    values("0.014329921106885612, 0.018683510018036708, 0.030763973608021952, 0.06668456199641355, 0.17506747625413013, 0.4941483941215841, 1.427345657862852", \
+                        "0.014288570990990566, 0.018640124787876033, 0.030721248912351524, 0.06664616411756404, 0.17504488004526078, 0.4941418777614159, 1.427344394095477", \
+                        "0.014189626696191315, 0.018540154205234152, 0.030626096797086822, 0.0665563160024986, 0.17498763862475455, 0.4941241755476758, 1.4273408277905306", \
+                        "0.014955805101632054, 0.01909588104653491, 0.030829178069544085, 0.06642704425256189, 0.17482529974409072, 0.4940702335485833, 1.4273295240560882", \
+                        "0.019958634402716256, 0.023937060861062086, 0.034527292872236624, 0.06804606731604895, 0.1749700959758809, 0.4939911975766835, 1.4273111687726396", \
+                        "0.02825785281007407, 0.03312385243667154, 0.04355821170592649, 0.07323525985404429, 0.1763020879949808, 0.4944359930299386, 1.4273121133333815", \
+                        "0.04097491027854683, 0.04762950902765632, 0.06073335485626834, 0.08794657254152938, 0.18100621078330403, 0.49541478605175576, 1.4279681821633254");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.06620917172281512, 0.07234883430173215, 0.08735305365308099, 0.11877564813195898, 0.18242671744655983, 0.3312243920750811, 0.7544179908282065", \
-                        "0.0662091830115606, 0.07234889136657963, 0.08735323531605331, 0.11877562113985386, 0.1824276698640355, 0.33122586432140877, 0.7544183466324109", \
-                        "0.06620938295206592, 0.07234894556972986, 0.08735305790715778, 0.11877558331663957, 0.1824291019538245, 0.33122795794704707, 0.7544188314220847", \
-                        "0.06620920965480571, 0.07234889500754113, 0.08735305078267772, 0.11877559171050008, 0.18243102969465474, 0.3312305861897227, 0.7544193973642281", \
-                        "0.06620920761957919, 0.07234890013827147, 0.08735305468575369, 0.11877608546300147, 0.18243825134048539, 0.33123787626831563, 0.7544208811947992", \
-                        "0.06635478717937443, 0.07248690398419809, 0.08748310672123609, 0.11890571993925483, 0.18256447805783055, 0.33130882438819476, 0.7544394434395708", \
-                        "0.07531959353521042, 0.08140300610546522, 0.0966626169325996, 0.1288452344136385, 0.19308358594707759, 0.3403654936229763, 0.7585476506750015");
+                    values("0.06621349272058309, 0.07235490052985478, 0.08736175702843454, 0.11878536062175472, 0.1824362207901791, 0.3312404386708661, 0.7544220812195216", \
+                        "0.06621357606315721, 0.07235517981116087, 0.08736260813627413, 0.11878516234810103, 0.18243713805730138, 0.331241883704587, 0.7544224259508128", \
+                        "0.06621683901183426, 0.07235528634267796, 0.08736159899484065, 0.11878485231069894, 0.18243853137706545, 0.33124388941481103, 0.7544228728686254", \
+                        "0.06621446319875049, 0.07235161559453857, 0.08736175761748509, 0.11878485108564371, 0.18244039664206096, 0.33124573490345277, 0.7544234047057331", \
+                        "0.06621442347467807, 0.0723516333078297, 0.08736179393172191, 0.11878533396474954, 0.18244764939986843, 0.3312537148801681, 0.7544251216984666", \
+                        "0.06635938549307428, 0.07248957867232658, 0.08748673530244068, 0.11892944872533606, 0.1825737648578623, 0.33132462255017214, 0.7544434177886954", \
+                        "0.07532294092592451, 0.08142512114942903, 0.09666597484990834, 0.12886764522200347, 0.19309258108422925, 0.34038183660981075, 0.7585523037573796");
                 }
                 ocv_sigma_cell_rise ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.004207946941909648, 0.004373061275615821, 0.004621921475993635, 0.004914832566770005, 0.005486149846787613, 0.007813958541156836, 0.016764519292696164", \
-                        "0.004524835095807676, 0.004691465121213179, 0.0049443588083401165, 0.005243609255093576, 0.005799853222601865, 0.008059909314741213, 0.01691132691375963", \
-                        "0.005236592805131878, 0.00541110662670374, 0.005687912685738732, 0.006010106521020544, 0.006530193479020954, 0.008643357544627304, 0.017264426540605525", \
-                        "0.007881138117843292, 0.007958087616930468, 0.008140567014627136, 0.008435146515026184, 0.008896705924110536, 0.01068913959038303, 0.01860227149314463", \
-                        "0.017157452938130743, 0.017198106183309074, 0.017302167980481734, 0.01750025517737799, 0.017792669741525408, 0.01905036133573572, 0.025005946388608046", \
-                        "0.037764156758989274, 0.03781593430934169, 0.03792523552029734, 0.03814383269105102, 0.0384658571448386, 0.03932532449437026, 0.04331739768970029", \
-                        "0.08290317714831405, 0.08297730730602916, 0.08314406256143532, 0.08344671551156647, 0.08383320115809274, 0.08450520734754563, 0.08724056530865783");
+                    values("0.004207384337059221, 0.0043728776147242306, 0.004621100293564941, 0.004912835107037642, 0.005484008080450527, 0.007807027918274432, 0.016760639659332627", \
+                        "0.0045242351099739914, 0.00468993254547616, 0.004942795237305366, 0.005243404910764475, 0.005799311537816905, 0.008062581361529647, 0.01691270898988865", \
+                        "0.005237518472436969, 0.005411894596165848, 0.0056878268664540465, 0.006005090506190813, 0.006524982453531243, 0.00862941469943214, 0.01725572426245842", \
+                        "0.007881805958427263, 0.00795882861789026, 0.00814074380391854, 0.008430613856877734, 0.008892098852167483, 0.010676329823083034, 0.01859346725661068", \
+                        "0.017157420025727954, 0.01719803245067489, 0.01730216636963546, 0.017500038021620964, 0.01779246180289317, 0.01904988894533564, 0.025005623248228807", \
+                        "0.037764156553040475, 0.03781593392983668, 0.03792526306482235, 0.03814373261583742, 0.03846573854775623, 0.03932503741796346, 0.04331711942240017", \
+                        "0.08290322306900497, 0.0829773524428979, 0.08314410587402551, 0.0834466575396145, 0.08383310340305875, 0.08450499469278035, 0.08724038305580642");
                 }
                 ocv_sigma_cell_fall ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.00890893428491351, 0.009171918159283775, 0.009667865081776425, 0.010439039712580322, 0.011667335840666137, 0.014522680232730128, 0.02336602955553507", \
-                        "0.008913130323700415, 0.009177737519260173, 0.009676240435467089, 0.01045024068551952, 0.011680761090384234, 0.014539109156476679, 0.023385869045716594", \
-                        "0.009021696267530794, 0.00928663474461875, 0.009785546564564165, 0.010560113550664706, 0.011790690433742432, 0.014645269805552915, 0.02347730861988855", \
-                        "0.009400745663086296, 0.009662110342987093, 0.010154637113815541, 0.010921076657205094, 0.012142815198569383, 0.014974043026392972, 0.023743687180745574", \
-                        "0.010676177114298148, 0.010921161219842265, 0.01138542245717712, 0.012114925268716078, 0.013290596206092112, 0.01601841446385903, 0.024549196193929996", \
-                        "0.014621509050071481, 0.014827342147569844, 0.01522086565750582, 0.01585073289995493, 0.016885252309652807, 0.019298161168663532, 0.027084115553163913", \
-                        "0.027474012807527846, 0.027607953855772506, 0.02785020842483118, 0.02821490551852909, 0.028790098560492344, 0.03032369879548026, 0.03612979743844814");
+                    values("0.008908516247455164, 0.0091720800448608, 0.009668054486906382, 0.010439243975711639, 0.011667528581673641, 0.0145231916907832, 0.023366191963208133", \
+                        "0.008912139436807834, 0.009176128700122374, 0.00967524882351059, 0.01044928406870866, 0.011679754330490172, 0.01453814464017584, 0.02338502588020601", \
+                        "0.00902207302746355, 0.009287125604576004, 0.00978555314875262, 0.010560177205102533, 0.011790780737383016, 0.014645139042535825, 0.023477367395456993", \
+                        "0.009400459925932733, 0.009662167118132985, 0.010154735251440948, 0.01092118706709765, 0.012142904961746326, 0.014973606597660737, 0.023743325404452807", \
+                        "0.010676371487316559, 0.010920930083315312, 0.011385225316359857, 0.012114577968696374, 0.013290121436927095, 0.016018546467424843, 0.02454916456491601", \
+                        "0.01462122395210515, 0.014827405691254642, 0.015220737513724134, 0.01585047149450981, 0.016885058446688733, 0.019297609185669137, 0.027083460472907418", \
+                        "0.027473144966532536, 0.02760709078014224, 0.027850200333801794, 0.028214524241340376, 0.028790007645925108, 0.030323327559709217, 0.03612941510936946");
                 }
                 ocv_sigma_rise_transition ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.0006807824819476671, 0.0006983738660422138, 0.0007144942073631529, 0.0009746890499107734, 0.002452585864214262, 0.006983648302165019, 0.02023793271222827", \
-                        "0.0006878328281623683, 0.0007049703556843999, 0.0007158243019821414, 0.0009757887441125597, 0.002453275544756733, 0.006983854136984921, 0.020237967453133048", \
-                        "0.0006882833747090393, 0.0007051369756797254, 0.0007196432889149998, 0.0009822825857139625, 0.0024558301557646147, 0.00698458779339684, 0.020238100769537165", \
-                        "0.00018009743543240367, 0.00028539260895816724, 0.0004993822872221023, 0.0009523965971604819, 0.002458082057704021, 0.006985789888491869, 0.020238333177622896", \
-                        "0.00012937376980672746, 0.00015860104375996142, 0.000313344943152116, 0.0008435604830671244, 0.0024224059379560387, 0.00698406687914111, 0.02023811566094288", \
-                        "0.00028123419264788094, 0.00025479943624831704, 0.0002979821722674488, 0.0007487937643169043, 0.0023965465652962883, 0.0069628910335386264, 0.02023349518107444", \
-                        "0.0006506954546948588, 0.0006240375971456804, 0.000550583269110161, 0.000707259121228861, 0.0022425096156204107, 0.0069561004738147815, 0.02021452711812468");
+                    values("0.0006808110978895379, 0.0006985005645264935, 0.0007140837680416845, 0.0009751948985420476, 0.0024525795925995912, 0.00698362157428884, 0.020237927588687712", \
+                        "0.0006821144121679189, 0.0007010439138285067, 0.0007159340891050829, 0.0009755996949071328, 0.0024532612084753602, 0.006983826146186717, 0.020237953549127753", \
+                        "0.0006877708475510392, 0.0007048684356953649, 0.0007195728199868227, 0.0009831776863839202, 0.002455837178740618, 0.006984582474381982, 0.020238095826279393", \
+                        "0.00017959951530253853, 0.0002853219772470708, 0.0004993635609381044, 0.0009515528034449252, 0.002458079003849389, 0.006985772155321782, 0.02023832620725554", \
+                        "0.00012962530905359168, 0.0001586817179115514, 0.0003133452882542141, 0.0008428506789946753, 0.002422405379275056, 0.006984061201437914, 0.020238107235780994", \
+                        "0.00028123436705903925, 0.00025479950509592813, 0.00029796846404510997, 0.0007485080742461918, 0.002396367106972771, 0.0069628796108508195, 0.020233492748757735", \
+                        "0.0006506907974186482, 0.0006240321162176173, 0.0005505761462901162, 0.0007071506523484154, 0.002242079170139823, 0.006956122735894591, 0.020214517057034215");
                 }
                 ocv_sigma_fall_transition ("del_1_7_7") {
                     sigma_type : early_and_late;
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00146035, 0.00426522, 0.0124574, 0.0363842, 0.106267, 0.310374");
-                    values("0.0009246408188044178, 0.0009349107790282167, 0.0010855441167774622, 0.001466450914063848, 0.00263082999492174, 0.006803013031187628, 0.020732440618307865", \
-                        "0.0009246639526747309, 0.0009349937225170637, 0.0010854959769760171, 0.001466435734756957, 0.0026308105644996635, 0.0068029971769204235, 0.02073243058392795", \
-                        "0.0009245150405412962, 0.0009348166384534731, 0.001085428466240761, 0.0014664622635192723, 0.002630774354159792, 0.006802971128932045, 0.02073241606877639", \
-                        "0.0009246475818329544, 0.0009349089521087799, 0.0010854374692751512, 0.0014664631728378758, 0.0026307193876688624, 0.006802931470533836, 0.02073239949538817", \
-                        "0.0009246416409076511, 0.0009349102784511067, 0.0010854379691621558, 0.0014663909094467403, 0.0026304090345236615, 0.006802807769581076, 0.02073235522380417", \
-                        "0.0008764727152526225, 0.0008840679189526116, 0.0010384363402265403, 0.0014289941685179735, 0.0026058672689305974, 0.00679101948875993, 0.020728447655489198", \
-                        "0.0008053785314445255, 0.0007355211725316303, 0.0008151477481932316, 0.0011504067301034105, 0.002228759375818834, 0.006371801885387428, 0.0204085554340535");
+                    values("0.00092475958753059, 0.0009347997454298687, 0.001085783680852839, 0.001466213377617627, 0.002630592546251382, 0.006802281081803369, 0.020732096092493813", \
+                        "0.0009250441988501258, 0.0009352003600286518, 0.001085566943960634, 0.0014661390315520227, 0.0026305942162479644, 0.006802258300493728, 0.02073208489013394", \
+                        "0.0009218557838355859, 0.0009342152431903665, 0.0010852527884643143, 0.0014663395817107623, 0.0026305535101490635, 0.006802224723039584, 0.020732068125639935", \
+                        "0.0009248498102870606, 0.0009348593058191921, 0.0010852420242308436, 0.0014663223429809183, 0.002630515466788949, 0.0068022375372385575, 0.020732066636773388", \
+                        "0.0009246802656654762, 0.0009348538895342748, 0.0010852702047939998, 0.001466230570098595, 0.0026301998816010263, 0.006802094018643408, 0.020732005910964545", \
+                        "0.0008765369096975612, 0.0008840151292620394, 0.0010383659291910378, 0.0014286099986427843, 0.002605665613185141, 0.006790288228554191, 0.020728106321977496", \
+                        "0.0008051775544474109, 0.0007353547086995049, 0.0008151044683671305, 0.0011501734807177401, 0.0022286115494162396, 0.006371318071594185, 0.0204081741118976");
                 }
             }
         }

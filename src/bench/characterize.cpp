@@ -12,10 +12,12 @@
 #include <iterator>
 #include <iostream>
 #include <set>
+#include <sstream>
 
 #include "core/error.h"
 #include "core/fs.h"
 #include "liberty/boolexpr.h"
+#include "bench/plan.h"
 #include "spice/pool.h"
 #include "spice/worker.h"
 #include "stats/estimates.h"
@@ -40,6 +42,62 @@ const liberty::TimingGroup& findArc(const liberty::Pin& out, const std::string& 
   }
   if (!found) throw Error(cell + ": no shipped timing group " + related + "->" + out.name);
   return *found;
+}
+
+// The worker tasks of a run: the split written to <run>/tasks.tsv the first time (folders relative
+// to the run folder), read back when the run folder is resumed, so that a resumed run re-simulates
+// nothing whatever its worker count.
+std::vector<spice::PoolTask> taskList(const Plan& plan, const std::string& run_dir, std::size_t samples, std::size_t parallel) {
+  const std::string path = run_dir + "/tasks.tsv";
+  std::ifstream old(path);
+  if (old) {
+    std::vector<spice::PoolTask> tasks;
+    int lineno = 0;
+    for (std::string line; std::getline(old, line);) {
+      ++lineno;
+      if (line.empty() || line[0] == '#' || line.rfind("job\t", 0) == 0) continue;
+      std::vector<std::string> f;
+      std::istringstream in(line);
+      for (std::string t; std::getline(in, t, '\t');) f.push_back(t);
+      if (f.size() != 5) throw Error(path + ":" + std::to_string(lineno) + ": 5 fields expected");
+      spice::PoolTask t;
+      t.job = run_dir + "/" + f[0];
+      t.dir = run_dir + "/" + f[1];
+      t.offset = std::stoul(f[2]);
+      t.stride = std::stoul(f[3]);
+      t.label = f[4];
+      if (t.stride == 0 || t.offset >= t.stride) throw Error(path + ":" + std::to_string(lineno) + ": bad offset or stride");
+      if (std::find(plan.job_paths.begin(), plan.job_paths.end(), t.job) == plan.job_paths.end())
+        throw Error(path + ":" + std::to_string(lineno) + ": " + f[0] + " is not a group deck's job of this plan");
+      tasks.push_back(t);
+    }
+    if (tasks.empty()) throw Error(path + ": no tasks");
+    std::cerr << "characterization: " << tasks.size() << " worker tasks read back from " << path << "\n";
+    return tasks;
+  }
+  auto tasks = planTasks(plan, run_dir, samples, parallel);
+  std::ofstream f(path);
+  f << "# Worker tasks: a group deck's job, the worker's folder (both relative to the run folder), and its samples k\n"
+       "# with k % stride == offset. Read back when the run folder is resumed.\n"
+       "job\tdir\toffset\tstride\tlabel\n";
+  auto rel = [&](const std::string& p) { return p.rfind(run_dir + "/", 0) == 0 ? p.substr(run_dir.size() + 1) : p; };
+  for (const auto& t : tasks) f << rel(t.job) << '\t' << rel(t.dir) << '\t' << t.offset << '\t' << t.stride << '\t' << t.label << '\n';
+  if (!f) throw Error("cannot write " + path);
+  return tasks;
+}
+
+// A command line as written into a library's header: the run folder's absolute path replaced by
+// "<run folder>" and any other absolute path by its file name, so that no path of the machine is
+// written into a file that may be committed.
+std::string machineFree(const std::string& cmd, const std::string& run_dir) {
+  std::string out;
+  std::istringstream in(cmd);
+  for (std::string w; in >> w;) {
+    if (!run_dir.empty() && w.rfind(run_dir, 0) == 0) w = "<run folder>" + w.substr(run_dir.size());
+    else if (!w.empty() && w[0] == '/') w = w.substr(w.rfind('/') + 1);
+    out += (out.empty() ? "" : " ") + w;
+  }
+  return out;
 }
 
 }  // namespace
@@ -217,23 +275,11 @@ Prepared prepare(const Options& opts) {
     }
   }
   stats::writeSamples(res.samples_path, ss);
-  const decks::ArcDeck deck = decks::buildArcDeck(arc, net, model_lib, corner, o.time_steps);
-  res.deck_path = o.run_dir + "/deck.sp";
-  {
-    std::ofstream f(res.deck_path);
-    for (const auto& l : deck.lines) f << l << '\n';
-    if (!f) throw Error("cannot write " + res.deck_path);
-  }
-  job.deck = "deck.sp";        // relative to the run folder
   job.samples = "samples.tsv";
   job.corner = corner.name;
   job.section = corner.section;
   job.temperature_c = corner.temperature_c;
   job.supply_v = corner.supply_v;
-  for (const auto& d : job.devices) {
-    if (d.model == "sky130_fd_pr__nfet_01v8" && job.probe_nfet_delvto == 0)
-      job.probe_nfet_delvto = mm.delvto(d.model, d.w, d.l, 0.0);
-  }
   {
     bool n = false, p = false;
     for (const auto& d : job.devices) {
@@ -241,7 +287,6 @@ Prepared prepare(const Options& opts) {
       if (!p && d.model == "sky130_fd_pr__pfet_01v8_hvt") { job.probe_pfet_delvto = mm.delvto(d.model, d.w, d.l, 0.0); p = true; }
     }
   }
-  job.tstop_ns = deck.tstop_ns;
   job.timing_sense = arc.timing_sense;
   job.in_rise = arc.thr.input_rise;
   job.in_fall = arc.thr.input_fall;
@@ -254,29 +299,75 @@ Prepared prepare(const Options& opts) {
   job.derate = arc.thr.derate;
   job.n_slews = arc.slews_ns.size();
   job.n_loads = arc.loads_pf.size();
-  for (const auto& s : deck.stimulus) job.stimulus.push_back({s.t1, s.t2, s.t3, s.t4});
   job.background = o.background;
-  const std::string job_path = o.run_dir + "/job.tsv";
+
+  pr.options = o;
+  pr.arc = arc;
+  pr.netlist = net;
+  pr.model_lib = model_lib;
+  pr.job = job;
+  pr.corner = corner;
+  pr.cell = cell;
+  // The arc's single deck: every copy, at the pilot's settings, each copy ending the run at its
+  // stop level.
+  const std::string job_path = writeDeckJob(pr, o.run_dir, {}, o.pilot_steps, decks::DeckEnd{},
+                                            "The arc's single deck: every grid point, both edges (the grouping rule's pilot).");
+  res.deck_path = o.run_dir + "/deck.sp";
+  pr.job_path = job_path;
+  pr.timing_sense = sg.timing_sense;
+  pr.timing_type = sg.timing_type;
+  pr.shipped = shipped;
+  return pr;
+}
+
+std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
+                         const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents) {
+  makeDirs(folder);
+  const decks::ArcDeck deck = decks::buildArcDeck(pr.arc, pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
   {
-    const std::string fresh = o.run_dir + "/job.tsv.new";
-    spice::writeJob(fresh, job);
+    std::ofstream f(folder + "/deck.sp");
+    for (const auto& l : deck.lines) f << l << '\n';
+    if (!f) throw Error("cannot write " + folder + "/deck.sp");
+  }
+  spice::Job job = pr.job;
+  job.deck = "deck.sp";  // relative to the job's folder
+  // The sample set stays in the run folder: the job names it relative to its own folder.
+  std::string rel = "samples.tsv";
+  {
+    const std::string root = pr.options.run_dir;
+    if (folder != root) {
+      if (folder.rfind(root + "/", 0) != 0) throw Error("deck folder " + folder + " is not inside the run folder " + root);
+      std::string sub = folder.substr(root.size() + 1);
+      rel.clear();
+      for (std::size_t at = 0; at != std::string::npos; at = sub.find('/', at + 1)) rel += "../";
+      rel += "samples.tsv";
+    }
+  }
+  job.samples = rel;
+  job.tstop_ns = deck.tstop_ns;
+  job.has_settings = true;
+  job.settings = spice::RunSettings{ts.tstep_ps, ts.tmax_ps, ts.reltol};
+  job.autostop = deck.autostop;
+  job.stop_rise = deck.stop_rise;
+  job.stop_fall = deck.stop_fall;
+  job.stimulus.clear();
+  for (const auto& st : deck.stimulus) job.stimulus.push_back({st.t1, st.t2, st.t3, st.t4});
+  job.copies.clear();
+  for (const auto& c : deck.copies) job.copies.push_back({c.i, c.j, c.input_rise});
+  const std::string job_path = folder + "/job.tsv";
+  const std::string fresh = folder + "/job.tsv.new";
+  spice::writeJob(fresh, job);
+  {
+    // A run folder holds one run: a job that differs from the one there (deck, corner, devices,
+    // settings) is refused, never mixed.
     std::ifstream a(job_path), b(fresh);
     if (a) {
       const std::string ta((std::istreambuf_iterator<char>(a)), {}), tb((std::istreambuf_iterator<char>(b)), {});
-      if (ta != tb) throw Error("run folder " + o.run_dir + " holds another job (deck, corner or devices differ); use a new run folder");
+      if (ta != tb) throw Error("run folder " + folder + " holds another job (deck, corner, devices or settings differ); use a new run folder");
     }
-    std::rename(fresh.c_str(), job_path.c_str());
   }
-
-  pr.options = o;
-  pr.job_path = job_path;
-  pr.arc = arc;
-  pr.timing_sense = sg.timing_sense;
-  pr.timing_type = sg.timing_type;
-  pr.corner = corner;
-  pr.cell = cell;
-  pr.shipped = shipped;
-  return pr;
+  std::rename(fresh.c_str(), job_path.c_str());
+  return job_path;
 }
 
 Result characterize(const Options& opts) {
@@ -288,15 +379,23 @@ Result characterize(const Options& opts) {
   const kit::Corner& corner = pr.corner;
   const std::string& cell = pr.cell;
   const liberty::Library& shipped = pr.shipped;
-  const std::string& job_path = pr.job_path;
   struct { std::string timing_sense, timing_type; } sg{pr.timing_sense, pr.timing_type};
+  // The grouping rule, then one worker process per task (a group deck and a share of the samples).
+  const std::size_t parallel = std::max<std::size_t>(1, o.workers);
+  const Plan plan = planGroups(pr, parallel);
+  res.groups_path = plan.groups_path;
   spice::PoolOptions po;
   po.program = o.program;
-  po.job = job_path;
-  po.run_dir = o.run_dir;
-  po.workers = std::max<std::size_t>(1, std::min(o.workers, o.samples));
   po.samples = o.samples;
+  po.tasks = taskList(plan, o.run_dir, o.samples, parallel);
+  po.parallel = parallel;
+  std::cerr << "characterization: " << plan.groups.size() << " group decks, " << po.tasks.size() << " worker tasks, " << parallel
+            << " at a time\n";
   const spice::PoolReport rep = spice::runPool(po);
+  // Models are parsed once per worker and deck (specification, section 8): every worker's
+  // session counted one deck load.
+  if (rep.most_loads_in_a_worker > 1)
+    throw Error("a worker loaded its deck " + std::to_string(rep.most_loads_in_a_worker) + " times; one load per worker is the rule");
 
   // Estimates per grid point and edge; every sample must be present.
   const std::size_t ns = arc.slews_ns.size(), nl = arc.loads_pf.size();
@@ -354,23 +453,30 @@ Result characterize(const Options& opts) {
       "GuardbandWatch library: " + cell + " " + o.related_pin + "->" + o.output_pin + " at corner " + corner.name +
           " (" + cond + ")",
       "NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.",
-      "Made by: " + (o.command_line.empty() ? std::string("gbw characterize") : o.command_line),
+      "Made by: " + machineFree(o.command_line.empty() ? std::string("gbw characterize") : o.command_line, o.run_dir),
       "Run: " + std::string(date) + ", " + std::to_string(o.samples) + " samples, seed " + std::to_string(o.seed) +
-          ", generator " + stats::kGeneratorName + ", " + std::to_string(po.workers) + " workers.",
+          ", generator " + stats::kGeneratorName + "; " + std::to_string(plan.groups.size()) +
+          " group decks (each sample's draws applied to every copy of every group deck), " + std::to_string(po.tasks.size()) +
+          " worker tasks, " + std::to_string(parallel) + " at a time.",
       "Header attributes, index grids and pin attributes follow the shipped " + shipped.name + ".",
       "Input pin capacitance is not written (not built; see unmet.tsv)."};
   liberty::writeLibraryFile(res.liberty_path, lib, header);
 
   PerfRecord& pf = res.perf;
-  pf.workers = po.workers;
+  pf.workers = parallel;
   pf.samples = o.samples;
+  pf.groups = plan.groups.size();
+  pf.tasks = po.tasks.size();
   pf.deck_loads = rep.deck_loads;
+  pf.most_loads_in_a_worker = rep.most_loads_in_a_worker;
   pf.replacements = rep.replacements;
   pf.deck_load_s = rep.deck_loads ? rep.deck_load_s / rep.deck_loads : 0;
+  pf.plan_s = plan.wall_s;
   if (rep.timed_samples) {
-    pf.alter_s = rep.alter_s / rep.timed_samples;
-    pf.transient_s = rep.transient_s / rep.timed_samples;
-    pf.measure_s = rep.measure_s / rep.timed_samples;
+    // Per sample: every group deck's share of it.
+    pf.alter_s = rep.alter_s / static_cast<double>(o.samples);
+    pf.transient_s = rep.transient_s / static_cast<double>(o.samples);
+    pf.measure_s = rep.measure_s / static_cast<double>(o.samples);
   }
   pf.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
   return res;

@@ -9,13 +9,16 @@
 #include "decks/arc_deck.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
+#include "spice/worker.h"
 
 namespace gbw::bench {
 
 // The fixed seed of the CI sample set (specification, section 4). A new seed per run is a
 // score, never a gate.
 constexpr std::uint64_t kCiSeed = 20261217;
-constexpr std::size_t kCiSamples = 100;
+constexpr std::size_t kCiSamples = 100;          // S1 ci_samples
+// The CI wall time the benchmark projects the CI set's time against (S6 ci_minutes).
+constexpr double kCiMinutes = 60.0;
 
 struct Options {
   std::string kit = "sky130A";
@@ -30,7 +33,9 @@ struct Options {
   std::string run_dir;       // created if missing
   std::string out_lib;       // written Liberty
   std::string program;       // this executable (for the workers)
-  decks::TimeSteps time_steps = decks::benchTimeSteps();
+  // The settings of the arc's single deck (the pilot of the grouping rule runs it once, nominal).
+  decks::TimeSteps pilot_steps = decks::pilotTimeSteps();
+  std::size_t max_groups = 16;  // the grouping rule's largest group count (decks/groups.h)
   std::vector<kit::NetlistRule> rules;
   bool background = true;    // run the transients with bg_run
   std::string command_line;  // the command that made the run, for the header comment
@@ -47,33 +52,45 @@ struct ArcTables {
 };
 
 struct PerfRecord {
-  std::size_t workers = 0, samples = 0;
+  std::size_t workers = 0, samples = 0, groups = 0, tasks = 0;
   int deck_loads = 0, replacements = 0;
+  int most_loads_in_a_worker = 0;  // the session's own load count, largest over the workers
   double deck_load_s = 0;          // per load
-  double alter_s = 0;              // per sample
-  double transient_s = 0;          // per sample, including the data callbacks
-  double measure_s = 0;            // per sample
+  double alter_s = 0;              // per sample, all group decks
+  double transient_s = 0;          // per sample, all group decks, including the data callbacks
+  double measure_s = 0;            // per sample, all group decks
+  double plan_s = 0;               // the pilot and the step search (wall)
   double wall_s = 0;               // the whole characterization
 };
 
 struct Result {
   ArcTables arc;
   PerfRecord perf;
-  std::string samples_path, netlist_path, deck_path, liberty_path;
+  std::string samples_path, netlist_path, deck_path, liberty_path, groups_path;
 };
 
-// Everything up to the workers: run folder, netlist, sample set, deck and job file.
+// Everything up to the workers: run folder, netlist, sample set, the arc's single deck (every
+// copy, at the pilot's settings, autostopped) and its job file.
 struct Prepared {
   Options options;       // with the run folder made absolute
   Result result;         // paths filled in
-  std::string job_path;
+  std::string job_path;  // the single deck's job
   decks::ArcSpec arc;
   std::string timing_sense, timing_type;
   kit::Corner corner;
   std::string cell;
   liberty::Library shipped;
+  kit::Netlist netlist;
+  std::string model_lib;
+  spice::Job job;        // the single deck's job (the template of every group's job)
 };
 Prepared prepare(const Options& o);
+
+// Renders one deck of `copies` at `ts` (autostopped, stop bound tstop_ns) and its job into
+// `folder` (deck.sp, job.tsv, the sample set referred to by a path relative to the folder).
+// Returns the job path.
+std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
+                         const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents);
 
 Result characterize(const Options& o);
 

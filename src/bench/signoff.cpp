@@ -242,7 +242,20 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
             pct("input_threshold_pct_rise"), "--output-threshold", pct("output_threshold_pct_rise"), "--slew-lower",
             pct("slew_lower_threshold_pct_rise"), "--slew-upper", pct("slew_upper_threshold_pct_rise"), "--derate",
             num(*lib.number("slew_derate_from_library")), "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
-            "--batch", "10", "--run-dir", dir, "--out", indep};
+            "--batch", "50", "--run-dir", dir, "--out", indep};
+        // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
+        // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's analysis
+        // grows faster than its sample count (each sample's device copies hold every model bin:
+        // about 8 MB per sample, 424 MB at 50 samples, 814 MB at 100). hd or4_2 A->X at tt, 100
+        // samples, 2026-12-17, CPU seconds (user + sys) of the whole check at --jobs 4, one run
+        // after another: batch 10 1734, 25 883, 50 858 / 897 / 1085, 100 827 / 989 / 808; 50 and
+        // 100 side by side at --jobs 2 each, twice: 796 against 823 and 872 against 895.
+        // The bench's group plan: gbw-independent checks that every point runs finer than the
+        // bench copies behind it. A characterization writes it; without it the sign-off fails.
+        const std::string groups = in.run_dir + "/groups.tsv";
+        if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
+        args.push_back("--bench-groups");
+        args.push_back(groups);
         // Side inputs: the vector named beside the written group ("side inputs: B=0 C=0 D=0 ...").
         bool got_side = false;
         for (const auto& c : wg->comments) {
@@ -299,7 +312,8 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   std::cout << "sign-off: " << (v.size() - fails) << " passed, " << fails << " failed\n";
   if (!report_path.empty()) {
     std::ofstream r(report_path);
-    r << "# GuardbandWatch sign-off report\n# library: " << in.liberty_path << "\n# gate\tpass\titem\tmeasured\tlimit\n";
+    const std::string lib_name = in.liberty_path.substr(in.liberty_path.rfind('/') + 1);
+    r << "# GuardbandWatch sign-off report\n# library: " << lib_name << "\n# gate\tpass\titem\tmeasured\tlimit\n";
     for (const auto& x : v) r << x.gate << '\t' << (x.pass ? "PASS" : "FAIL") << '\t' << x.item << '\t' << x.measured << '\t' << x.limit << '\n';
   }
   return v;

@@ -1,5 +1,5 @@
-// The arc deck: one SPICE deck holding every grid point of one arc, both edges, rendered from the
-// template arc_deck.sp.tmpl (specification, sections 4 and 5).
+// The arc decks: SPICE decks holding grid-point copies of one arc (every copy, or one group of
+// them), rendered from the template arc_deck.sp.tmpl (specification, sections 4 and 5).
 #pragma once
 #include <map>
 #include <string>
@@ -28,23 +28,26 @@ struct ArcSpec {
   Thresholds thr;
 };
 
-// The simulator's time-step settings; fixed in the project and validated by the convergence
-// test of the specification, section 5 (A1; gate signoff::gateA1, test mainjob.convergence).
+// The simulator's settings of one deck. The bench's decks take theirs from the grouping rule
+// (decks/groups.h): each group deck its own largest step and reltol, validated by the
+// convergence test of the specification, section 5 (A1; gate signoff::gateA1).
 struct TimeSteps {
-  // The largest allowed step. At 4 ps, halving it moved the rise transitions of or4_2 at small
-  // loads by up to 0.15 ps (fast output edges of about 15 ps); see tests/mainjob (A1).
-  double tstep_ps = 2.0;
-  double tmax_ps = 2.0;
+  double tstep_ps = 1.0;   // ngspice's print step (the first .tran argument); the cap is tmax_ps
+  double tmax_ps = 2.0;    // the largest allowed step
+  double reltol = 1e-4;    // Newton tolerance
   // A ramp shorter than this is written as `ramp_segments` equal linear pieces: each corner is a
   // breakpoint, so ngspice puts a time point on it and a fast edge is resolved finely without a
   // small step everywhere. The input stays one straight ramp.
   double fine_ramp_ps = 100.0;
-  int ramp_segments = 32;
-  // Newton tolerance: at ngspice's default 1e-3 the fall delays of or4_2 moved by 0.07 ps at a
-  // fixed step; 1e-4 cost 7 % more iterations in a trial run of the or4_2 deck.
-  double reltol = 1e-4;
+  int ramp_segments = 8;
 };
-TimeSteps benchTimeSteps();
+// The spine's settings of one deck holding every copy (2 ps, reltol 1e-4, fast ramps in 32
+// pieces): the single deck of the benchmark's figure (a) and the pilot's deck.
+TimeSteps singleDeckTimeSteps();
+// The settings of the grouping rule's pilot run of the single deck (largest step 4 ps, reltol
+// 1e-4, fast ramps in 8 pieces): it only has to rank the copies by output transition and tell
+// when each one ends.
+TimeSteps pilotTimeSteps();
 
 // Edge times of one slew's stimulus, in ns.
 struct Stimulus {
@@ -53,18 +56,52 @@ struct Stimulus {
   double t3, t4;       // related pin falling (copies f): ramp from t3 to t4
 };
 
+// One copy of the cell in a deck: grid point (i, j) with the related pin rising or falling.
+struct Copy {
+  std::size_t i = 0, j = 0;
+  bool input_rise = true;
+  std::string tag() const;  // "r3_4", "f0_6": names X<tag>, out<tag>, Cload<tag>, stop_<tag>
+  bool operator<(const Copy& o) const;
+  bool operator==(const Copy& o) const { return i == o.i && j == o.j && input_rise == o.input_rise; }
+};
+// Every copy of an n_slews x n_loads grid, both edges, in a fixed order.
+std::vector<Copy> allCopies(std::size_t n_slews, std::size_t n_loads);
+// Parses a tag ("r3_4"); throws gbw::Error on anything else.
+Copy parseCopy(const std::string& tag);
+
+// The level (fraction of supply) at which a copy's run may stop: past the output's last slew
+// threshold by half the distance left to the rail (0.9 for a rising output with 20/80 % slew
+// thresholds, 0.1 for a falling one), so that the measured edge is complete with time points
+// beyond its last threshold.
+double stopLevel(const Thresholds& t, bool output_rising);
+
+// How a deck ends. autostop: each copy carries `.meas tran stop_<tag> when v(out<tag>)=level`
+// and the deck `.option autostop`, so ngspice ends the run at the last copy's stop-level crossing
+// of that very run (a Monte-Carlo sample that is slower runs longer; nothing is cut off); tstop_ns
+// only bounds it. Without autostop the run goes to tstop_ns.
+struct DeckEnd {
+  bool autostop = true;
+  double tstop_ns = 0;  // 0: ramp start + the longest ramp of the deck + settle_ns
+  double settle_ns = 3.0;
+};
+
 struct ArcDeck {
   std::vector<std::string> lines;                // the rendered deck, one line per entry
-  std::vector<Stimulus> stimulus;                // per slew index
+  std::vector<Stimulus> stimulus;                // per slew index of the grid (all of them)
+  std::vector<Copy> copies;                      // the copies in the deck
   double tstop_ns = 0;
+  bool autostop = false;
+  double stop_rise = 0, stop_fall = 0;           // stop levels (fractions) of rising and falling outputs
   std::string inputVector(std::size_t i, bool rise) const;                  // "v(inr3)"
   std::string outputVector(std::size_t i, std::size_t j, bool rise) const;  // "v(outr3_4)"
   std::string instancePath(std::size_t i, std::size_t j, bool rise) const;  // "xr3_4"
 };
 
-// Renders the deck. settle_ns is the time given to the slowest output to settle after a ramp.
+// Renders a deck holding `copies` (empty: every copy of the grid). `contents` is a one-line
+// description written into the deck's comment.
 ArcDeck buildArcDeck(const ArcSpec& arc, const kit::Netlist& netlist, const std::string& model_lib,
-                     const kit::Corner& corner, const TimeSteps& ts, double settle_ns = 3.0);
+                     const kit::Corner& corner, const TimeSteps& ts, const std::vector<Copy>& copies = {},
+                     const DeckEnd& end = DeckEnd{}, const std::string& contents = "");
 
 // The template text compiled into the program from src/decks/arc_deck.sp.tmpl.
 const char* arcDeckTemplate();

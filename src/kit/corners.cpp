@@ -7,9 +7,9 @@ namespace gbw::kit {
 
 const std::vector<Corner>& corners() {
   static const std::vector<Corner> table = {
-      {"tt", "tt", 25.0, 1.80, "tt_025C_1v80"},
-      {"ss", "ss", -40.0, 1.44, "ss_n40C_1v44"},
-      {"ff", "ff", 100.0, 1.95, "ff_100C_1v95"},
+      {"tt", "tt", 25.0, 1.80, "tt_025C_1v80", "none"},
+      {"ss", "ss", -40.0, 1.44, "ss_n40C_1v44", "none"},
+      {"ff", "ff", 100.0, 1.95, "ff_100C_1v95", "none"},
   };
   return table;
 }

@@ -14,6 +14,9 @@ struct Corner {
   double temperature_c;    // °C
   double supply_v;         // V
   std::string lib_suffix;  // "tt_025C_1v80"
+  // The wire RC paired with the corner in timed paths (specification, section 13: wires are
+  // ideal, every pair is "none").
+  std::string wire_rc = "none";
 };
 
 // The corner table (the only place it is written). Throws gbw::Error for an unknown name.

@@ -87,8 +87,16 @@ EdgeResult measureEdge(const std::vector<double>& t, const std::vector<double>& 
   const double start_rail = w.output_rising ? 0.0 : vdd, end_rail = w.output_rising ? vdd : 0.0;
   if (std::fabs(v0 - start_rail) > lv.settle * vdd)
     throw Error(where + ", " + edge + ": output at " + fmt(v0) + " V when the input edge starts (rail " + fmt(start_rail) + " V): not settled");
-  if (std::fabs(v1 - end_rail) > lv.settle * vdd)
+  if (lv.end_level >= 0) {
+    // Past the stop level toward the final rail (a tolerance of 1e-3 of the supply for the
+    // sample on which the run stopped).
+    const double level = lv.end_level * vdd;
+    const bool past = w.output_rising ? v1 >= level - 1e-3 * vdd : v1 <= level + 1e-3 * vdd;
+    if (!past)
+      throw Error(where + ", " + edge + ": output at " + fmt(v1) + " V at the end of the run, short of its stop level " + fmt(level) + " V: the edge is incomplete");
+  } else if (std::fabs(v1 - end_rail) > lv.settle * vdd) {
     throw Error(where + ", " + edge + ": output at " + fmt(v1) + " V at the end of the edge's window (rail " + fmt(end_rail) + " V): not settled");
+  }
   double tin = 0, tout = 0, ta = 0, tb = 0;
   if (!crossing(t, vin, lv.input_threshold * vdd, w.input_rising, w.t_from, w.t_to, Interp::linear, &tin))
     throw Error(where + ", " + edge + ": input never crossed its threshold " + fmt(lv.input_threshold * vdd) + " V");

@@ -28,7 +28,12 @@ struct EdgeLevels {
   double slew_lower, slew_upper;       // fractions
   double derate;                       // slew_derate_from_library
   double settle = 0.02;                // the output must be within this fraction of its rail at
-                                       // both ends of the window
+                                       // the start of the window, and at its end unless end_level
+                                       // is set
+  // A run that ends itself at the output's stop-level crossing (decks with autostop): the output
+  // must have passed this level (fraction of supply, toward its final rail) at the window's end,
+  // in place of the settled-rail check there. Negative: not set.
+  double end_level = -1;
 };
 
 struct EdgeResult {

@@ -178,7 +178,7 @@ void Session::loadDeck(const std::vector<std::string>& lines) {
   }
 }
 
-Waveforms Session::run(double tstop, bool background) {
+Waveforms Session::run(double tstop, bool background, const std::string& analysis, bool may_stop_early) {
   checkExit();
   {
     std::lock_guard<std::mutex> lk(mu_);
@@ -187,12 +187,12 @@ Waveforms Session::run(double tstop, bool background) {
   }
   const std::size_t before = output_.size();
   if (background) {
-    command("bg_run");
+    command(analysis.empty() ? std::string("bg_run") : "bg_" + analysis);
     std::unique_lock<std::mutex> lk(mu_);
     // Limits by count, never by seconds: the thread reports its end through the callback.
     cv_.wait(lk, [&] { return bg_done_ || exit_requested_; });
   } else {
-    command("run");
+    command(analysis.empty() ? std::string("run") : analysis);
   }
   checkExit();
   std::vector<std::string> errors;
@@ -208,9 +208,9 @@ Waveforms Session::run(double tstop, bool background) {
   const int t = wf.index("time");
   if (t < 0 || wf.columns[t].empty()) throw Error("transient failed: no time vector was sent");
   const double tend = wf.columns[t].back();
-  if (std::fabs(tend - tstop) > 1e-6 * tstop) {
+  if (tend > tstop * (1 + 1e-6) || (!may_stop_early && std::fabs(tend - tstop) > 1e-6 * tstop)) {
     char b[160];
-    std::snprintf(b, sizeof b, "transient failed: time vector ends at %.6g s, before tstop %.6g s", tend, tstop);
+    std::snprintf(b, sizeof b, "transient failed: time vector ends at %.6g s, tstop %.6g s", tend, tstop);
     throw Error(b);
   }
   for (const auto& c : wf.columns)

@@ -42,10 +42,13 @@ class Session {
   int deckLoads() const { return deck_loads_; }
 
   // Runs the loaded analysis in the foreground ("run") or in ngspice's background thread
-  // ("bg_run", waiting for the thread-state callback to report its end). Returns the vectors sent
-  // through SendData. Throws gbw::Error when the output text reports a failure or the `time`
-  // vector does not reach tstop (a failed transient calls no ControlledExit).
-  Waveforms run(double tstop, bool background);
+  // ("bg_run", waiting for the thread-state callback to report its end). `analysis`, when given,
+  // is run in its place ("tran 1p 4n 0 0.5p" as "tran ..." or "bg_tran ..."): the loaded circuit
+  // at other time-step settings, with no reload. Returns the vectors sent through SendData.
+  // Throws gbw::Error when the output text reports a failure, when the `time` vector goes beyond
+  // tstop, or when it ends before tstop unless `may_stop_early` (a deck with autostop, whose
+  // caller checks that every edge is complete); a failed transient calls no ControlledExit.
+  Waveforms run(double tstop, bool background, const std::string& analysis = "", bool may_stop_early = false);
 
   // Reads a real vector after a run or a `let`/`print`-able expression such as
   // "@m.x1.msky130_fd_pr__nfet_01v8[delvto]". Throws gbw::Error when absent.

@@ -1,6 +1,9 @@
 #include "spice/worker.h"
 
+#include <sys/resource.h>
 #include <unistd.h>
+
+#include <cerrno>
 
 #include <chrono>
 #include <cmath>
@@ -13,6 +16,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/text.h"
 #include "measure/crossing.h"
 #include "spice/session.h"
 #include "stats/samples.h"
@@ -20,23 +24,9 @@
 namespace gbw::spice {
 namespace {
 
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.17g", v);
-  return b;
-}
+std::string num(double v) { return exactNumber(v); }
 
-double toDouble(const std::string& s, const std::string& what) {
-  std::size_t used = 0;
-  double v = 0;
-  try {
-    v = std::stod(s, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used != s.size() || !std::isfinite(v)) throw Error("job file: " + what + ": not a number '" + s + "'");
-  return v;
-}
+double toDouble(const std::string& s, const std::string& what) { return parseNumber(s, "job file: " + what); }
 
 std::vector<std::string> split(const std::string& line) {
   std::vector<std::string> out;
@@ -54,10 +44,8 @@ double secondsSince(std::chrono::steady_clock::time_point t0) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
 
-// copy: 0 = related pin rising (xr), 1 = falling (xf).
-std::string devicePath(int copy, std::size_t i, std::size_t j, const JobDevice& d) {
-  return std::string(copy == 0 ? "@m.xr" : "@m.xf") + std::to_string(i) + "_" + std::to_string(j) + "." + lower(d.name) + ".m" +
-         lower(d.model) + "[delvto]";
+std::string devicePath(const JobCopy& c, const JobDevice& d) {
+  return "@m.x" + c.tag() + "." + lower(d.name) + ".m" + lower(d.model) + "[delvto]";
 }
 
 double readParam(Session& s, const std::string& at) {
@@ -67,7 +55,29 @@ double readParam(Session& s, const std::string& at) {
   return v[0];
 }
 
+JobCopy parseCopyTag(const std::string& t, const std::string& path, int lineno) {
+  const auto us = t.find('_');
+  auto digits = [](const std::string& x) {
+    if (x.empty() || x.size() > 5) return false;
+    for (char ch : x)
+      if (ch < '0' || ch > '9') return false;
+    return true;
+  };
+  if (t.size() < 4 || (t[0] != 'r' && t[0] != 'f') || us == std::string::npos || !digits(t.substr(1, us - 1)) ||
+      !digits(t.substr(us + 1)))
+    throw Error(path + ":" + std::to_string(lineno) + ": '" + t + "' is not a copy name (r<i>_<j> or f<i>_<j>)");
+  return JobCopy{std::stoul(t.substr(1, us - 1)), std::stoul(t.substr(us + 1)), t[0] == 'r'};
+}
+
 }  // namespace
+
+std::string JobCopy::tag() const {
+  return std::string(input_rise ? "r" : "f") + std::to_string(i) + "_" + std::to_string(j);
+}
+
+std::string RunSettings::analysis(double tstop_ns) const {
+  return "tran " + num(tstep_ps) + "p " + num(tstop_ns) + "n 0 " + num(tmax_ps) + "p";
+}
 
 void writeJob(const std::string& path, const Job& j) {
   std::ofstream o(path);
@@ -81,6 +91,10 @@ void writeJob(const std::string& path, const Job& j) {
     << '\t' << num(j.out_rise) << '\t' << num(j.out_fall) << '\t' << num(j.lo_rise) << '\t'
     << num(j.up_rise) << '\t' << num(j.lo_fall) << '\t' << num(j.up_fall) << '\t' << num(j.derate)
     << "\ngrid\t" << j.n_slews << '\t' << j.n_loads << "\nbackground\t" << (j.background ? 1 : 0) << '\n';
+  if (j.has_settings)
+    o << "steps\t" << num(j.settings.tstep_ps) << '\t' << num(j.settings.tmax_ps) << '\t' << num(j.settings.reltol) << '\n';
+  if (j.autostop) o << "autostop\t" << num(j.stop_rise) << '\t' << num(j.stop_fall) << '\n';
+  for (const auto& c : j.copies) o << "copy\t" << c.tag() << '\n';
   for (std::size_t i = 0; i < j.stimulus.size(); ++i)
     o << "stimulus\t" << i << '\t' << num(j.stimulus[i].t1) << '\t' << num(j.stimulus[i].t2) << '\t'
       << num(j.stimulus[i].t3) << '\t' << num(j.stimulus[i].t4) << '\n';
@@ -127,6 +141,20 @@ Job readJob(const std::string& path) {
     } else if (k == "stimulus") {
       need(6);
       j.stimulus.push_back({toDouble(c[2], k), toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
+    } else if (k == "steps") {
+      need(4);
+      j.has_settings = true;
+      j.settings = RunSettings{toDouble(c[1], k), toDouble(c[2], k), toDouble(c[3], k)};
+      if (!(j.settings.tstep_ps > 0) || !(j.settings.tmax_ps > 0) || !(j.settings.reltol > 0))
+        throw Error(path + ":" + std::to_string(lineno) + ": time-step settings must be positive");
+    } else if (k == "autostop") {
+      need(3);
+      j.autostop = true;
+      j.stop_rise = toDouble(c[1], k);
+      j.stop_fall = toDouble(c[2], k);
+    } else if (k == "copy") {
+      need(2);
+      j.copies.push_back(parseCopyTag(c[1], path, lineno));
     } else if (k == "device") {
       need(6);
       j.devices.push_back({c[1], c[2], toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
@@ -144,6 +172,19 @@ Job readJob(const std::string& path) {
   for (std::string* f : {&j.deck, &j.samples})
     if (!f->empty() && (*f)[0] != '/') *f = base + "/" + *f;
   if (j.devices.empty()) throw Error(path + ": no devices");
+  if (j.copies.empty()) {
+    for (std::size_t i = 0; i < j.n_slews; ++i)
+      for (std::size_t jj = 0; jj < j.n_loads; ++jj) {
+        j.copies.push_back({i, jj, true});
+        j.copies.push_back({i, jj, false});
+      }
+  }
+  for (std::size_t a = 0; a < j.copies.size(); ++a) {
+    if (j.copies[a].i >= j.n_slews || j.copies[a].j >= j.n_loads)
+      throw Error(path + ": copy " + j.copies[a].tag() + " is outside the grid");
+    for (std::size_t b = 0; b < a; ++b)
+      if (j.copies[a] == j.copies[b]) throw Error(path + ": copy " + j.copies[a].tag() + " given twice");
+  }
   return j;
 }
 
@@ -218,7 +259,7 @@ WorkerBench::~WorkerBench() = default;
 std::size_t WorkerBench::sampleCount() const { return samples_->size(); }
 
 std::string WorkerBench::delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t d) const {
-  return devicePath(copy, i, j, job_.devices.at(d));
+  return devicePath(job_.copies[copyIndex(copy, i, j)], job_.devices.at(d));
 }
 
 double WorkerBench::readDelvto(int copy, std::size_t i, std::size_t j, std::size_t d) {
@@ -226,7 +267,10 @@ double WorkerBench::readDelvto(int copy, std::size_t i, std::size_t j, std::size
 }
 
 std::size_t WorkerBench::copyIndex(int copy, std::size_t i, std::size_t j) const {
-  return (static_cast<std::size_t>(copy) * job_.n_slews + i) * job_.n_loads + j;
+  const JobCopy want{i, j, copy == 0};
+  for (std::size_t c = 0; c < job_.copies.size(); ++c)
+    if (job_.copies[c] == want) return c;
+  throw Error("copy " + want.tag() + " is not in this deck");
 }
 
 double WorkerBench::load() {
@@ -238,12 +282,11 @@ double WorkerBench::load() {
   }
   auto t0 = std::chrono::steady_clock::now();
   session_->loadDeck(lines);
-  // Nominal delvto of every device in every grid-point copy, as the loaded section computed it.
-  nominal_.assign(2 * job_.n_slews * job_.n_loads, std::vector<double>(job_.devices.size()));
-  for (int copy = 0; copy < 2; ++copy)
-    for (std::size_t i = 0; i < job_.n_slews; ++i)
-      for (std::size_t j = 0; j < job_.n_loads; ++j)
-        for (std::size_t d = 0; d < job_.devices.size(); ++d) nominal_[copyIndex(copy, i, j)][d] = readDelvto(copy, i, j, d);
+  // Nominal delvto of every device in every copy, as the loaded section computed it.
+  nominal_.assign(job_.copies.size(), std::vector<double>(job_.devices.size()));
+  for (std::size_t c = 0; c < job_.copies.size(); ++c)
+    for (std::size_t d = 0; d < job_.devices.size(); ++d)
+      nominal_[c][d] = readParam(*session_, devicePath(job_.copies[c], job_.devices[d]));
   return secondsSince(t0);
 }
 
@@ -255,67 +298,83 @@ void WorkerBench::probe() {
     if (!pf && d.model == "sky130_fd_pr__pfet_01v8_hvt") pf = &d;
   }
   if (!nf || !pf) throw Error("the corner probe needs one nfet_01v8 and one pfet_01v8_hvt in the cell");
-  cornerProbe(*session_, job_, devicePath(0, 0, 0, *nf), devicePath(0, 0, 0, *pf));
+  if (job_.copies.empty()) throw Error("the deck holds no copy");
+  cornerProbe(*session_, job_, devicePath(job_.copies[0], *nf), devicePath(job_.copies[0], *pf));
 }
 
 double WorkerBench::applySample(std::size_t k) {
   if (k >= samples_->size()) throw Error("sample " + std::to_string(k) + " is not in the sample set");
+  return applyZ(&samples_->z[k]);
+}
+
+double WorkerBench::applyNominal() { return applyZ(nullptr); }
+
+double WorkerBench::applyZ(const std::vector<double>* z) {
   if (nominal_.empty()) throw Error("no deck loaded");
   auto ta = std::chrono::steady_clock::now();
-  // The same z of a device in every grid-point copy, through the kit's expression (its
-  // coefficient per unit draw), on top of the nominal value the loaded section computed.
-  for (int copy = 0; copy < 2; ++copy)
-    for (std::size_t i = 0; i < job_.n_slews; ++i)
-      for (std::size_t j = 0; j < job_.n_loads; ++j)
-        for (std::size_t d = 0; d < job_.devices.size(); ++d) {
-          const double v = nominal_[copyIndex(copy, i, j)][d] + job_.devices[d].coefficient * samples_->z[k][d];
-          session_->command("alter " + devicePath(copy, i, j, job_.devices[d]) + "=" + num(v));
-        }
+  // The same z of a device in every copy, through the kit's expression (its coefficient per unit
+  // draw), on top of the nominal value the loaded section computed.
+  for (std::size_t c = 0; c < job_.copies.size(); ++c)
+    for (std::size_t d = 0; d < job_.devices.size(); ++d) {
+      const double v = nominal_[c][d] + (z ? job_.devices[d].coefficient * (*z)[d] : 0.0);
+      session_->command("alter " + devicePath(job_.copies[c], job_.devices[d]) + "=" + num(v));
+    }
   return secondsSince(ta);
 }
 
-std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points) {
+std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points,
+                                               const RunSettings* at) {
   const bool pos = job_.timing_sense == "positive_unate";
   if (!pos && job_.timing_sense != "negative_unate") throw Error("job: unsupported timing_sense " + job_.timing_sense);
+  if (at && !job_.has_settings) throw Error("job: a run at other settings needs a job with a `steps` line");
+  const RunSettings* rs = at ? at : (job_.has_settings ? &job_.settings : nullptr);
   auto tt = std::chrono::steady_clock::now();
   Waveforms wf;
   try {
-    wf = session_->run(job_.tstop_ns * 1e-9, job_.background);
+    std::string analysis;
+    if (rs) {
+      session_->command("option reltol=" + num(rs->reltol));
+      analysis = rs->analysis(job_.tstop_ns);
+    }
+    wf = session_->run(job_.tstop_ns * 1e-9, job_.background, analysis, job_.autostop);
   } catch (const ControlledExit&) {
     throw;
   } catch (const Error& e) {
     throw Error("sample " + std::to_string(k) + ": " + e.what());
   }
+  // The run's plots are not needed after the data callbacks: free them.
+  session_->command("destroy all");
   if (transient_s) *transient_s = secondsSince(tt);
   auto tm = std::chrono::steady_clock::now();
   const auto& time = wf.column("time");
   if (points) *points = time.size();
   std::vector<PointResult> out;
-  for (std::size_t i = 0; i < job_.n_slews; ++i) {
-    for (std::size_t j = 0; j < job_.n_loads; ++j) {
-      const std::string where = "sample " + std::to_string(k) + ", grid point (" + std::to_string(i) + ", " + std::to_string(j) + ")";
-      for (int e = 0; e < 2; ++e) {
-        const bool in_rise = e == 0;
-        const bool out_rise = pos ? in_rise : !in_rise;
-        const std::string tag = in_rise ? "r" : "f";
-        const auto& vin = wf.column("in" + tag + std::to_string(i));
-        const auto& vout = wf.column("out" + tag + std::to_string(i) + "_" + std::to_string(j));
-        measure::EdgeWindow w;
-        w.t_from = (in_rise ? job_.stimulus[i].t1 : job_.stimulus[i].t3) * 1e-9;
-        w.t_to = job_.tstop_ns * 1e-9;
-        w.input_rising = in_rise;
-        w.output_rising = out_rise;
-        measure::EdgeLevels lv;
-        lv.supply = job_.supply_v;
-        lv.input_threshold = in_rise ? job_.in_rise : job_.in_fall;
-        lv.output_threshold = out_rise ? job_.out_rise : job_.out_fall;
-        lv.slew_lower = out_rise ? job_.lo_rise : job_.lo_fall;
-        lv.slew_upper = out_rise ? job_.up_rise : job_.up_fall;
-        lv.derate = job_.derate;
-        const auto r = measure::measureEdge(time, vin, vout, w, lv, where);
-        out.push_back({k, i, j, out_rise, r.delay_ns, r.transition_ns});
-      }
-    }
+  for (const auto& c : job_.copies) {
+    const std::string where = "sample " + std::to_string(k) + ", grid point (" + std::to_string(c.i) + ", " + std::to_string(c.j) + ")";
+    const bool in_rise = c.input_rise;
+    const bool out_rise = pos ? in_rise : !in_rise;
+    const std::string tag = in_rise ? "r" : "f";
+    const auto& vin = wf.column("in" + tag + std::to_string(c.i));
+    const auto& vout = wf.column("out" + c.tag());
+    measure::EdgeWindow w;
+    w.t_from = (in_rise ? job_.stimulus[c.i].t1 : job_.stimulus[c.i].t3) * 1e-9;
+    w.t_to = time.back();
+    w.input_rising = in_rise;
+    w.output_rising = out_rise;
+    measure::EdgeLevels lv;
+    lv.supply = job_.supply_v;
+    lv.input_threshold = in_rise ? job_.in_rise : job_.in_fall;
+    lv.output_threshold = out_rise ? job_.out_rise : job_.out_fall;
+    lv.slew_lower = out_rise ? job_.lo_rise : job_.lo_fall;
+    lv.slew_upper = out_rise ? job_.up_rise : job_.up_fall;
+    lv.derate = job_.derate;
+    const double stop_level = out_rise ? job_.stop_rise : job_.stop_fall;
+    if (job_.autostop) lv.end_level = stop_level;
+    const auto r = measure::measureEdge(time, vin, vout, w, lv, where);
+    double stop_at = 0;
+    if (!measure::crossing(time, vout, stop_level * job_.supply_v, out_rise, w.t_from, w.t_to, measure::Interp::linear, &stop_at))
+      stop_at = time.back();  // a run to tstop whose output stays short of the stop level (measured above)
+    out.push_back({k, c.i, c.j, out_rise, r.delay_ns, r.transition_ns, stop_at * 1e9});
   }
   if (measure_s) *measure_s = secondsSince(tm);
   return out;
@@ -356,6 +415,113 @@ int runWorker(const std::string& job_path, const std::string& run_dir, std::size
     if (verbose) std::cerr << "worker " << offset << ": sample " << k << " done (" << tran_s << " s)\n";
   }
   return kExitOk;
+}
+
+namespace {
+
+double processCpuSeconds() {
+  rusage r{};
+  getrusage(RUSAGE_SELF, &r);
+  return static_cast<double>(r.ru_utime.tv_sec + r.ru_stime.tv_sec) + 1e-6 * static_cast<double>(r.ru_utime.tv_usec + r.ru_stime.tv_usec);
+}
+
+// Line-wise reading and writing on raw file descriptors (the pipes of `gbw worker --serve`).
+bool readLine(int fd, std::string* line) {
+  line->clear();
+  char ch;
+  while (true) {
+    const ssize_t n = ::read(fd, &ch, 1);
+    if (n == 0) return !line->empty();
+    if (n < 0) {
+      if (errno == EINTR) continue;
+      return false;
+    }
+    if (ch == '\n') return true;
+    *line += ch;
+  }
+}
+
+void writeAll(int fd, const std::string& text) {
+  std::size_t done = 0;
+  while (done < text.size()) {
+    const ssize_t n = ::write(fd, text.data() + done, text.size() - done);
+    if (n < 0) {
+      if (errno == EINTR) continue;
+      throw Error("cannot answer on the serve pipe");
+    }
+    done += static_cast<std::size_t>(n);
+  }
+}
+
+}  // namespace
+
+int serveWorker(const std::string& job_path, const std::string& run_dir, int in_fd, int out_fd) {
+  try {
+    WorkerBench b(job_path, run_dir);
+    std::ofstream timing("timing.tsv", std::ios::app);
+    const double load_s = b.load();
+    timing << "deck_load\t" << num(load_s) << "\tloads\t" << b.session().deckLoads() << '\n';
+    timing.flush();
+    b.probe();
+    writeAll(out_fd, "ready " + std::to_string(b.copyCount()) + "\n");
+    std::size_t current = 0;  // the sample named in messages; nominal runs are named by the count
+    for (std::string line; readLine(in_fd, &line);) {
+      std::istringstream f(line);
+      std::string cmd;
+      f >> cmd;
+      if (cmd == "quit") return kExitOk;
+      if (cmd == "nominal") {
+        b.applyNominal();
+        current = b.sampleCount();
+        writeAll(out_fd, "ok\n");
+      } else if (cmd == "sample") {
+        std::size_t k = 0;
+        if (!(f >> k)) throw Error("serve: 'sample' needs a sample number");
+        b.applySample(k);
+        current = k;
+        writeAll(out_fd, "ok\n");
+      } else if (cmd == "run") {
+        RunSettings rs;
+        const RunSettings* at = nullptr;
+        std::string a, m, r;
+        if (f >> a) {
+          if (!(f >> m >> r)) throw Error("serve: 'run' needs no value or three (tstep_ps tmax_ps reltol)");
+          rs = RunSettings{toDouble(a, "tstep_ps"), toDouble(m, "tmax_ps"), toDouble(r, "reltol")};
+          at = &rs;
+        }
+        const double c0 = processCpuSeconds();
+        std::size_t points = 0;
+        const auto res = b.simulate(current, nullptr, nullptr, &points, at);
+        const double cpu = processCpuSeconds() - c0;
+        std::ostringstream o;
+        for (const auto& p : res)
+          o << "copy\t" << JobCopy{p.i, p.j, b.job().timing_sense == "positive_unate" ? p.output_rising : !p.output_rising}.tag()
+            << '\t' << num(p.delay_ns) << '\t' << num(p.transition_ns) << '\t' << num(p.stop_ns) << '\n';
+        o << "done\t" << num(cpu) << '\t' << points << '\n';
+        writeAll(out_fd, o.str());
+        timing << "run\t" << current << "\tcpu\t" << num(cpu) << "\tpoints\t" << points << '\n';
+        timing.flush();
+      } else {
+        throw Error("serve: unknown command '" + line + "'");
+      }
+    }
+    return kExitOk;  // the parent closed the pipe
+  } catch (const ControlledExit& e) {
+    // The message on the worker's stderr first, then the answer on one line.
+    std::cerr << "error: " << e.what() << std::endl;
+    std::string m = e.what();
+    for (auto& ch : m)
+      if (ch == '\n') ch = ' ';
+    try { writeAll(out_fd, "error " + m + "\n"); } catch (...) {}
+    return kExitControlled;
+  } catch (const std::exception& e) {
+    std::cerr << "error: " << e.what() << std::endl;
+    std::string m = e.what();
+    for (auto& ch : m)
+      if (ch == '\n') ch = ' ';
+    try { writeAll(out_fd, "error " + m + "\n"); } catch (...) {}
+    return kExitFailed;
+  }
 }
 
 }  // namespace gbw::spice

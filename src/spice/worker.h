@@ -29,6 +29,21 @@ struct JobStimulus {
   double t1, t2, t3, t4;  // ns: rising ramp t1..t2 (copies xr), falling ramp t3..t4 (copies xf)
 };
 
+// One copy of the cell in the deck: grid point (i, j), related pin rising (instance xr<i>_<j>)
+// or falling (xf<i>_<j>).
+struct JobCopy {
+  std::size_t i = 0, j = 0;
+  bool input_rise = true;
+  std::string tag() const;  // "r3_4"
+  bool operator==(const JobCopy& o) const { return i == o.i && j == o.j && input_rise == o.input_rise; }
+};
+
+// The time-step settings of one transient: ngspice's print step, the largest step, reltol.
+struct RunSettings {
+  double tstep_ps = 1, tmax_ps = 2, reltol = 1e-4;
+  std::string analysis(double tstop_ns) const;  // "tran 1p 4.2n 0 0.5p"
+};
+
 // Everything a worker needs, written by the parent as text (job.tsv).
 struct Job {
   std::string deck;      // path of the rendered deck (relative: to the job file's folder)
@@ -37,13 +52,23 @@ struct Job {
   double temperature_c = 0, supply_v = 0;
   double probe_nfet_delvto = 0, probe_pfet_delvto = 0;  // expected nominal values (kit expression)
   double tstop_ns = 0;
+  // The deck's own settings (`steps` line). Without one the worker runs the deck's own .tran;
+  // with one, every transient is run as `tran` at these settings after `option reltol`, and a
+  // caller may run the loaded deck at other settings (the convergence reference, the pilot).
+  bool has_settings = false;
+  RunSettings settings;
+  // A deck whose copies stop the run at their stop levels (fractions of supply).
+  bool autostop = false;
+  double stop_rise = 0.9, stop_fall = 0.1;
   std::string timing_sense;
   double in_rise = 0.5, in_fall = 0.5, out_rise = 0.5, out_fall = 0.5;
   double lo_rise = 0.2, up_rise = 0.8, lo_fall = 0.2, up_fall = 0.8, derate = 1.0;
   std::size_t n_slews = 0, n_loads = 0;
   std::vector<JobStimulus> stimulus;
+  // The copies in the deck; without `copy` lines, every copy of the grid (both edges).
+  std::vector<JobCopy> copies;
   std::vector<JobDevice> devices;
-  bool background = true;  // run each transient with bg_run
+  bool background = true;  // run each transient with bg_run / bg_tran
 };
 
 void writeJob(const std::string& path, const Job& job);
@@ -54,6 +79,7 @@ struct PointResult {
   std::size_t sample, i, j;
   bool output_rising;
   double delay_ns, transition_ns;
+  double stop_ns = 0;  // when the output crossed its stop level (the copy's end of run)
 };
 
 class Session;
@@ -66,23 +92,30 @@ class WorkerBench {
   WorkerBench(const std::string& job_path, const std::string& run_dir);
   ~WorkerBench();
   // Loads the deck (once per worker) and reads back every device's nominal delvto in every
-  // grid-point copy. Returns the seconds it took.
+  // copy. Returns the seconds it took.
   double load();
   // The corner probe of the specification, section 3, on the loaded deck.
   void probe();
-  // Applies sample k's draws to every device in every grid-point copy. Returns the seconds taken.
+  // Applies sample k's draws to every device in every copy of the deck. Returns the seconds.
   double applySample(std::size_t k);
-  // Runs the transient and measures every grid point, both edges.
-  std::vector<PointResult> simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points);
-  // copy 0: the grid point's copy whose related pin rises (xr); 1: falls (xf).
+  // Puts every device of every copy back at its nominal delvto (all z = 0).
+  double applyNominal();
+  // Runs the transient and measures every copy of the deck. `k` names the sample in messages and
+  // results. `at`: other time-step settings than the job's (needs a job with a `steps` line).
+  std::vector<PointResult> simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points,
+                                    const RunSettings* at = nullptr);
+  // copy 0: the grid point's copy whose related pin rises (xr); 1: falls (xf). Throws when the
+  // copy is not in this deck.
   double readDelvto(int copy, std::size_t i, std::size_t j, std::size_t device);
   std::string delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t device) const;
   std::size_t copyIndex(int copy, std::size_t i, std::size_t j) const;
+  std::size_t copyCount() const { return job_.copies.size(); }
   std::size_t sampleCount() const;
   const Job& job() const { return job_; }
   Session& session() { return *session_; }
 
  private:
+  double applyZ(const std::vector<double>* z);
   Job job_;
   std::unique_ptr<stats::SampleSet> samples_;
   std::unique_ptr<Session> session_;
@@ -94,9 +127,21 @@ class WorkerBench {
 int runWorker(const std::string& job_path, const std::string& run_dir, std::size_t offset,
               std::size_t stride, bool verbose);
 
+// The worker as a server of its loaded deck (`gbw worker --serve`), for the pilot of the grouping
+// rule, the convergence test and the benchmark: it loads the deck once, runs the corner probe,
+// then reads commands, one per line, from `in` and answers on `out`:
+//   nominal                        -> "ok"            (every device at z = 0)
+//   sample K                       -> "ok"            (sample K's draws)
+//   run TSTEP_PS TMAX_PS RELTOL    -> one line per copy "copy TAG DELAY_NS TRANSITION_NS STOP_NS",
+//                                     then "done CPU_S POINTS" (the transient's CPU seconds of
+//                                     this process and its time-point count)
+//   run                            -> the same at the job's own settings
+//   quit                           -> the worker exits 0
+// A failure answers "error MESSAGE" and the worker exits with kExitFailed.
+int serveWorker(const std::string& job_path, const std::string& run_dir, int in_fd, int out_fd);
+
 // Reads a worker's results file (sample, i, j, edge, delay_ns, transition_ns).
 std::vector<PointResult> readResults(const std::string& path);
-
 // The corner probe of the specification, section 3, run on every deck load: values read back
 // from the loaded deck (the nominal delvto of one nfet and one pfet_hvt instance, which depend on
 // the section's parameters; the circuit temperature; the supply) compared with the corner table.

@@ -1,6 +1,11 @@
 // Deck template renderer and the arc deck.
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <set>
+#include <string>
+#include <vector>
+
 #include "core/error.h"
 #include "decks/arc_deck.h"
 #include "decks/template.h"
@@ -46,7 +51,7 @@ TEST(ArcDeck, EveryGridPointOneDeckRampsPerSpecification) {
   gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
   auto a = tinyArc();
   a.thr.derate = 0.75;
-  const auto d = buildArcDeck(a, tinyNetlist(), "/kit/sky130.lib.spice", c, benchTimeSteps());
+  const auto d = buildArcDeck(a, tinyNetlist(), "/kit/sky130.lib.spice", c, singleDeckTimeSteps());
   std::string text;
   for (const auto& l : d.lines) text += l + "\n";
   EXPECT_NE(text.find(".lib \"/kit/sky130.lib.spice\" tt"), std::string::npos);
@@ -67,19 +72,19 @@ TEST(ArcDeck, UnassignedPortOrBadSenseThrows) {
   gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
   auto a = tinyArc();
   a.side_inputs.clear();
-  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, benchTimeSteps()), gbw::Error);
+  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, singleDeckTimeSteps()), gbw::Error);
   a = tinyArc();
   a.timing_sense = "non_unate";
-  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, benchTimeSteps()), gbw::Error);
+  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, singleDeckTimeSteps()), gbw::Error);
   a = tinyArc();
   a.side_inputs["Q"] = 1;
-  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, benchTimeSteps()), gbw::Error);
+  EXPECT_THROW(buildArcDeck(a, tinyNetlist(), "/k", c, singleDeckTimeSteps()), gbw::Error);
 }
 
 TEST(ArcDeck, FastRampsAreWrittenAsEqualPiecesOfOneStraightRamp) {
   gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
   auto a = tinyArc();
-  const auto ts = benchTimeSteps();
+  const auto ts = singleDeckTimeSteps();
   const auto d = buildArcDeck(a, tinyNetlist(), "/k", c, ts);
   std::string fast, slow;
   for (const auto& l : d.lines) {
@@ -99,4 +104,228 @@ TEST(ArcDeck, FastRampsAreWrittenAsEqualPiecesOfOneStraightRamp) {
   EXPECT_EQ(corners(slow), 2u) << slow;
   // Every corner of the fast ramp lies on the straight line: the middle one is at half supply.
   EXPECT_NE(fast.find(" 0.9 "), std::string::npos) << fast;
+}
+
+namespace {
+const gbw::kit::Corner kTT{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
+
+// The deck's lines that start with `prefix`.
+std::vector<std::string> linesStarting(const ArcDeck& d, const std::string& prefix) {
+  std::vector<std::string> out;
+  for (const auto& l : d.lines)
+    if (l.rfind(prefix, 0) == 0) out.push_back(l);
+  return out;
+}
+std::string deckText(const ArcDeck& d) {
+  std::string text;
+  for (const auto& l : d.lines) text += l + "\n";
+  return text;
+}
+// First word of each line starting with `prefix` ("Xr0_1", "Vinf2", ...), sorted.
+std::set<std::string> namesStarting(const ArcDeck& d, const std::string& prefix) {
+  std::set<std::string> out;
+  for (const auto& l : linesStarting(d, prefix)) out.insert(l.substr(0, l.find(' ')));
+  return out;
+}
+}  // namespace
+
+TEST(ArcDeck, SingleDeckAndPilotSettings) {
+  const TimeSteps s = singleDeckTimeSteps();
+  EXPECT_EQ(s.tmax_ps, 2.0);
+  EXPECT_EQ(s.reltol, 1e-4);
+  EXPECT_EQ(s.ramp_segments, 32);
+  const TimeSteps p = pilotTimeSteps();
+  EXPECT_EQ(p.tmax_ps, 4.0);
+  EXPECT_EQ(p.reltol, 1e-4);
+  EXPECT_EQ(p.ramp_segments, 8);
+  // The settings reach the deck: .option reltol and the .tran's largest step.
+  const auto d = buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, p);
+  EXPECT_EQ(linesStarting(d, ".tran").at(0).substr(0, 6), ".tran ");
+  EXPECT_NE(linesStarting(d, ".tran").at(0).find(" 0 4p"), std::string::npos) << deckText(d);
+  EXPECT_NE(linesStarting(d, ".option").at(0).find("reltol=0.0001"), std::string::npos) << deckText(d);
+}
+
+TEST(ArcDeck, NoCopiesGivenMeansEveryCopyOfTheGrid) {
+  const auto a = tinyArc();
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{});
+  EXPECT_EQ(d.copies, allCopies(3, 2));
+  EXPECT_EQ(linesStarting(d, "X").size(), 12u);
+  EXPECT_EQ(linesStarting(d, "Cload").size(), 12u);
+  EXPECT_EQ(namesStarting(d, "Vin"), (std::set<std::string>{"Vinr0", "Vinf0", "Vinr1", "Vinf1", "Vinr2", "Vinf2"}));
+}
+
+// A deck of some copies holds exactly their instances and loads, and only the input sources they
+// use (each edge of a slew only where a copy uses it).
+TEST(ArcDeck, SubsetDeckHoldsExactlyItsCopiesAndTheSourcesTheyUse) {
+  const auto a = tinyArc();
+  const std::vector<Copy> some = {Copy{2, 0, false}, Copy{0, 1, true}};
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, some, DeckEnd{}, "group 1 of 2");
+  EXPECT_EQ(d.copies, some);
+  EXPECT_EQ(namesStarting(d, "X"), (std::set<std::string>{"Xf2_0", "Xr0_1"})) << deckText(d);
+  EXPECT_EQ(namesStarting(d, "Cload"), (std::set<std::string>{"Cloadf2_0", "Cloadr0_1"})) << deckText(d);
+  EXPECT_EQ(namesStarting(d, "V"), (std::set<std::string>{"Vsupply", "Vinf2", "Vinr0"})) << deckText(d);
+  const std::string text = deckText(d);
+  EXPECT_NE(text.find("Xr0_1 inr0 0 0 0 vsupply vsupply outr0_1 tiny_or2"), std::string::npos) << text;
+  EXPECT_NE(text.find("Xf2_0 inf2 0 0 0 vsupply vsupply outf2_0 tiny_or2"), std::string::npos) << text;
+  EXPECT_NE(text.find("Cloadr0_1 outr0_1 0 0.01p"), std::string::npos) << text;
+  EXPECT_NE(text.find("Cloadf2_0 outf2_0 0 0.001p"), std::string::npos) << text;
+  EXPECT_NE(text.find("* group 1 of 2\n"), std::string::npos) << text;
+  // .save names the used inputs and the copies' outputs only.
+  const auto save = linesStarting(d, ".save");
+  ASSERT_EQ(save.size(), 1u);
+  for (const char* v : {"v(inr0)", "v(inf2)", "v(outr0_1)", "v(outf2_0)"})
+    EXPECT_NE(save[0].find(v), std::string::npos) << save[0];
+  for (const char* v : {"v(inf0)", "v(inr2)", "v(inr1)", "v(outr0_0)", "v(outf2_1)"})
+    EXPECT_EQ(save[0].find(v), std::string::npos) << save[0];
+  // The stimulus is still given per slew index of the whole grid.
+  EXPECT_EQ(d.stimulus.size(), 3u);
+  // The default stop time covers the longest ramp of the deck's own copies plus settle_ns.
+  EXPECT_NEAR(d.tstop_ns, d.stimulus[2].t4 + DeckEnd{}.settle_ns, 1e-12);
+  const auto fast = buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{0, 1, true}});
+  EXPECT_NEAR(fast.tstop_ns, fast.stimulus[0].t2 + DeckEnd{}.settle_ns, 1e-12);
+  EXPECT_LT(fast.tstop_ns, d.tstop_ns);
+  EXPECT_EQ(namesStarting(fast, "V"), (std::set<std::string>{"Vsupply", "Vinr0"}));
+}
+
+TEST(ArcDeck, StopLevelIsPastTheLastSlewThresholdByHalfTheRestToTheRail) {
+  Thresholds t;  // 20/80 %
+  EXPECT_NEAR(stopLevel(t, true), 0.9, 1e-15);
+  EXPECT_NEAR(stopLevel(t, false), 0.1, 1e-15);
+  // Unequal thresholds per edge: each level follows its own edge's last threshold.
+  t.slew_lower_rise = 0.1;
+  t.slew_upper_rise = 0.7;
+  t.slew_lower_fall = 0.3;
+  t.slew_upper_fall = 0.9;
+  EXPECT_NEAR(stopLevel(t, true), 0.85, 1e-15);
+  EXPECT_NEAR(stopLevel(t, false), 0.15, 1e-15);
+  std::swap(t.slew_upper_rise, t.slew_upper_fall);
+  std::swap(t.slew_lower_rise, t.slew_lower_fall);
+  EXPECT_NEAR(stopLevel(t, true), 0.95, 1e-15);
+  EXPECT_NEAR(stopLevel(t, false), 0.05, 1e-15);
+}
+
+// Autostop: one `.meas tran stop_<tag> when v(out<tag>)=<level> rise|fall=1` per copy, the level
+// from stopLevel in volts and the direction of the copy's output edge; `autostop` on .option.
+TEST(ArcDeck, AutostopMeasuresEachCopysStopLevelInItsOutputDirection) {
+  for (const std::string sense : {"positive_unate", "negative_unate"}) {
+    auto a = tinyArc();
+    a.timing_sense = sense;
+    const std::vector<Copy> some = {Copy{1, 0, true}, Copy{1, 0, false}, Copy{2, 1, true}};
+    DeckEnd end;
+    end.autostop = true;
+    const auto d = buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, some, end);
+    EXPECT_TRUE(d.autostop);
+    EXPECT_NEAR(d.stop_rise, 0.9, 1e-15);
+    EXPECT_NEAR(d.stop_fall, 0.1, 1e-15);
+    const auto meas = linesStarting(d, ".meas");
+    ASSERT_EQ(meas.size(), some.size()) << deckText(d);
+    const bool pos = sense == "positive_unate";
+    // Input rise: output rise for positive_unate (0.9 x 1.8 V), output fall for negative_unate.
+    const std::string up = "=1.62 rise=1", down = "=0.18 fall=1";
+    EXPECT_EQ(meas[0], ".meas tran stop_r1_0 when v(outr1_0)" + (pos ? up : down)) << sense;
+    EXPECT_EQ(meas[1], ".meas tran stop_f1_0 when v(outf1_0)" + (pos ? down : up)) << sense;
+    EXPECT_EQ(meas[2], ".meas tran stop_r2_1 when v(outr2_1)" + (pos ? up : down)) << sense;
+    const auto opt = linesStarting(d, ".option");
+    ASSERT_EQ(opt.size(), 1u);
+    EXPECT_EQ(opt[0], ".option klu reltol=0.0001 autostop") << sense;
+  }
+  // Other thresholds and supply: the level follows both.
+  auto a = tinyArc();
+  a.thr.slew_upper_rise = 0.7;
+  a.thr.slew_lower_fall = 0.3;
+  const gbw::kit::Corner ss{"ss", "ss", -40, 1.6, "ss_n40C_1v60"};
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", ss, TimeSteps{}, {Copy{0, 0, true}, Copy{0, 0, false}});
+  const auto meas = linesStarting(d, ".meas");
+  ASSERT_EQ(meas.size(), 2u);
+  EXPECT_EQ(meas[0], ".meas tran stop_r0_0 when v(outr0_0)=1.36 rise=1");   // 0.85 x 1.6
+  EXPECT_EQ(meas[1], ".meas tran stop_f0_0 when v(outf0_0)=0.24 fall=1");   // 0.15 x 1.6
+}
+
+TEST(ArcDeck, WithoutAutostopNoMeasAndNoAutostopOption) {
+  DeckEnd end;
+  end.autostop = false;
+  const auto d = buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}, {}, end);
+  EXPECT_FALSE(d.autostop);
+  EXPECT_TRUE(linesStarting(d, ".meas").empty()) << deckText(d);
+  const auto opt = linesStarting(d, ".option");
+  ASSERT_EQ(opt.size(), 1u);
+  EXPECT_EQ(opt[0].find("autostop"), std::string::npos) << opt[0];
+  EXPECT_EQ(deckText(d).find("autostop"), std::string::npos) << deckText(d);
+  // A given stop time is the deck's; one before the end of a used ramp is refused.
+  end.tstop_ns = 7.5;
+  EXPECT_NEAR(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}, {}, end).tstop_ns, 7.5, 1e-15);
+  EXPECT_NE(deckText(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}, {}, end)).find(" 7.5n "),
+            std::string::npos);
+  end.tstop_ns = 1.0;  // the 1.5 ns slew's ramp ends after 2.5 ns
+  EXPECT_THROW(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}, {}, end), gbw::Error);
+  // ... but a deck of the fast slew's copies only ends after its own ramps.
+  EXPECT_NO_THROW(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{0, 0, true}}, end));
+}
+
+TEST(ArcDeck, CopyOutsideTheGridOrGivenTwiceThrows) {
+  const auto a = tinyArc();  // 3 slews x 2 loads
+  for (const Copy& bad : {Copy{3, 0, true}, Copy{0, 2, false}, Copy{7, 9, true}}) {
+    try {
+      buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{0, 0, true}, bad});
+      ADD_FAILURE() << "copy " << bad.tag() << " outside the grid was rendered";
+    } catch (const gbw::Error& e) {
+      EXPECT_NE(std::string(e.what()).find(bad.tag()), std::string::npos) << e.what();
+      EXPECT_NE(std::string(e.what()).find("outside"), std::string::npos) << e.what();
+    }
+  }
+  // The last inside copy of each axis is accepted.
+  EXPECT_NO_THROW(buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{2, 1, false}}));
+  try {
+    buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{1, 1, false}, Copy{0, 0, true}, Copy{1, 1, false}});
+    ADD_FAILURE() << "a copy given twice was rendered";
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("f1_1 given twice"), std::string::npos) << e.what();
+  }
+  // The same grid point with both edges is two copies, not one twice.
+  EXPECT_NO_THROW(buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, {Copy{1, 1, false}, Copy{1, 1, true}}));
+}
+
+TEST(Copy, TagsOrderAndEveryCopyOfAGrid) {
+  EXPECT_EQ((Copy{3, 4, true}).tag(), "r3_4");
+  EXPECT_EQ((Copy{0, 6, false}).tag(), "f0_6");
+  EXPECT_EQ((Copy{12, 345, true}).tag(), "r12_345");
+  // Order: slew index, then load index, then rise before fall; tested both ways round.
+  const Copy a{1, 5, false}, b{2, 0, true};
+  EXPECT_TRUE(a < b);
+  EXPECT_FALSE(b < a);
+  const Copy c{1, 2, false}, d{1, 3, true};
+  EXPECT_TRUE(c < d);
+  EXPECT_FALSE(d < c);
+  const Copy r{1, 2, true}, f{1, 2, false};
+  EXPECT_TRUE(r < f);
+  EXPECT_FALSE(f < r);
+  EXPECT_FALSE(r < r);
+  EXPECT_FALSE(r == f);
+  EXPECT_TRUE(r == (Copy{1, 2, true}));
+  const auto all = allCopies(2, 3);
+  ASSERT_EQ(all.size(), 12u);
+  EXPECT_EQ(all.front(), (Copy{0, 0, true}));
+  EXPECT_EQ(all[1], (Copy{0, 0, false}));
+  EXPECT_EQ(all[2], (Copy{0, 1, true}));
+  EXPECT_EQ(all.back(), (Copy{1, 2, false}));
+  EXPECT_TRUE(std::is_sorted(all.begin(), all.end()));
+  EXPECT_EQ(std::set<Copy>(all.begin(), all.end()).size(), all.size());
+  EXPECT_TRUE(allCopies(0, 3).empty());
+}
+
+TEST(Copy, ParseGoodTagsAndRefuseGarbledOnes) {
+  EXPECT_EQ(parseCopy("r3_4"), (Copy{3, 4, true}));
+  EXPECT_EQ(parseCopy("f4_3"), (Copy{4, 3, false}));
+  EXPECT_EQ(parseCopy("f0_0"), (Copy{0, 0, false}));
+  EXPECT_EQ(parseCopy("r12_345"), (Copy{12, 345, true}));
+  for (const auto& c : allCopies(3, 4)) EXPECT_EQ(parseCopy(c.tag()), c) << c.tag();
+  for (const std::string bad : {"x3_4", "r3", "r_4", "r3_4x", "", "R3_4", "r3_", "r3-4", "r3_4_5", " r3_4", "r3_ 4", "r-1_2",
+                                "r+1_2", "rr3_4", "r3_4\t", "r1234567_1"}) {
+    try {
+      const Copy c = parseCopy(bad);
+      ADD_FAILURE() << "'" << bad << "' parsed as " << c.tag();
+    } catch (const gbw::Error& e) {
+      EXPECT_NE(std::string(e.what()).find("'" + bad + "'"), std::string::npos) << e.what();
+    }
+  }
 }

@@ -62,6 +62,8 @@ TEST(Limits, AccuracyLimitsEqualTheSpecification) {
   EXPECT_DOUBLE_EQ(kL5FloorPs, num(m, "kit_median_floor"));
   EXPECT_DOUBLE_EQ(kZ1NearZeroPs, num(m, "near_zero_denominator"));
   EXPECT_DOUBLE_EQ(kA1ConvergencePs, num(m, "convergence_max"));
+  EXPECT_DOUBLE_EQ(kA1StepRatio, num(m, "convergence_step_ratio"));
+  EXPECT_DOUBLE_EQ(kA1ReltolRatio, num(m, "convergence_reltol_ratio"));
   EXPECT_DOUBLE_EQ(static_cast<double>(gbw::bench::kCiSamples), num(m, "ci_samples"));
 }
 
@@ -114,4 +116,28 @@ TEST(Limits, ShippedDeratesEqualTheSpecification) {
   }
   const auto hdll = gbw::liberty::readLibraryFile(kit.liberty(gbw::kit::CellLibrary::hdll, gbw::kit::corner("tt")));
   EXPECT_DOUBLE_EQ(*hdll.number("slew_derate_from_library"), num(m, "slew_derate_hdll"));
+}
+
+// R1: every corner's wire RC in timed paths is the specification's pair ("none": wires ideal).
+TEST(Limits, CornerRcPairsEqualTheSpecification) {
+  const auto m = limits();
+  ASSERT_TRUE(m.count("corner_rc_pairs"));
+  std::map<std::string, std::string> spec;
+  std::istringstream f(m.at("corner_rc_pairs"));
+  for (std::string item; std::getline(f, item, ';');) {
+    const auto colon = item.find(':');
+    ASSERT_NE(colon, std::string::npos) << item;
+    spec[item.substr(0, colon)] = item.substr(colon + 1);
+  }
+  ASSERT_EQ(spec.size(), gbw::kit::corners().size());
+  for (const auto& c : gbw::kit::corners()) {
+    ASSERT_TRUE(spec.count(c.name)) << c.name;
+    EXPECT_EQ(c.wire_rc, spec.at(c.name)) << c.name;
+  }
+}
+
+// S6: the CI wall-time limit the benchmark projects against.
+TEST(Limits, CiMinutesEqualTheSpecification) {
+  const auto m = limits();
+  EXPECT_DOUBLE_EQ(gbw::bench::kCiMinutes, num(m, "ci_minutes"));
 }

@@ -70,3 +70,98 @@ TEST(MeasureEdge, MissingCrossingOrUnsettledOutputThrowsNamingWhere) {
   // Wrong direction: the output never falls.
   EXPECT_THROW(measureEdge(t2, vin2, vout2, EdgeWindow{0.5e-9, 6e-9, true, false}, levels(1.0), "x"), gbw::Error);
 }
+
+namespace {
+// An autostopped run: input ramp 1..2 ns (rising or falling), output edge 1.8..2.2 ns in the
+// direction asked, the waveform ending at t_end (the run stopped there). 1 ps points.
+void cutEdge(std::vector<double>& t, std::vector<double>& vin, std::vector<double>& vout, bool in_rise, bool out_rise,
+             double t_end) {
+  for (int k = 0; k * 1e-12 <= t_end + 1e-18; ++k) {
+    const double x = k * 1e-12;
+    const double fin = x < 1e-9 ? 0 : x > 2e-9 ? 1 : (x - 1e-9) / 1e-9;
+    const double fout = x < 1.8e-9 ? 0 : x > 2.2e-9 ? 1 : (x - 1.8e-9) / 0.4e-9;
+    t.push_back(x);
+    vin.push_back(1.8 * (in_rise ? fin : 1 - fin));
+    vout.push_back(1.8 * (out_rise ? fout : 1 - fout));
+  }
+}
+}  // namespace
+
+// With end_level set the output must be past its stop level at the window's end (not at its
+// rail): 0.9 of the supply rising is reached at 2.16 ns, 0.1 falling likewise.
+TEST(MeasureEdge, EndLevelRisingPastItsStopLevelMeasuresShortOfItThrows) {
+  EdgeLevels lv = levels(1.0);
+  lv.end_level = 0.9;
+  {
+    std::vector<double> t, vin, vout;
+    cutEdge(t, vin, vout, true, true, 2.17e-9);
+    const EdgeWindow w{0.5e-9, t.back(), true, true};
+    const auto r = measureEdge(t, vin, vout, w, lv, "sample 3, grid point (1, 2)");
+    EXPECT_NEAR(r.delay_ns, 2.0 - 1.5, 1e-6);
+    EXPECT_NEAR(r.transition_ns, 0.24, 1e-6);
+    // The same waveform without end_level: the rail check refuses the unsettled end.
+    try {
+      measureEdge(t, vin, vout, w, levels(1.0), "sample 3, grid point (1, 2)");
+      ADD_FAILURE() << "an autostopped edge passed the settled-rail check";
+    } catch (const gbw::Error& e) {
+      EXPECT_NE(std::string(e.what()).find("not settled"), std::string::npos) << e.what();
+    }
+  }
+  {
+    // Stopped at 2.14 ns: 1.53 V, short of 1.62 V (the 80 % threshold, 2.12 ns, is passed).
+    std::vector<double> t, vin, vout;
+    cutEdge(t, vin, vout, true, true, 2.14e-9);
+    try {
+      measureEdge(t, vin, vout, EdgeWindow{0.5e-9, t.back(), true, true}, lv, "sample 3, grid point (1, 2)");
+      ADD_FAILURE() << "an edge short of its stop level was measured";
+    } catch (const gbw::Error& e) {
+      const std::string m = e.what();
+      EXPECT_NE(m.find("incomplete"), std::string::npos) << m;
+      EXPECT_NE(m.find("sample 3, grid point (1, 2)"), std::string::npos) << m;
+      EXPECT_NE(m.find("rise edge"), std::string::npos) << m;
+    }
+  }
+}
+
+TEST(MeasureEdge, EndLevelFallingPastItsStopLevelMeasuresShortOfItThrows) {
+  EdgeLevels lv = levels(1.0);
+  lv.end_level = 0.1;
+  for (const bool in_rise : {true, false}) {  // negative and positive unate
+    std::vector<double> t, vin, vout;
+    cutEdge(t, vin, vout, in_rise, false, 2.17e-9);
+    const auto r = measureEdge(t, vin, vout, EdgeWindow{0.5e-9, t.back(), in_rise, false}, lv, "sample 4, grid point (0, 1)");
+    EXPECT_NEAR(r.delay_ns, 0.5, 1e-6) << in_rise;
+    EXPECT_NEAR(r.transition_ns, 0.24, 1e-6) << in_rise;
+    std::vector<double> t2, vin2, vout2;
+    cutEdge(t2, vin2, vout2, in_rise, false, 2.14e-9);  // 0.27 V, above 0.18 V
+    try {
+      measureEdge(t2, vin2, vout2, EdgeWindow{0.5e-9, t2.back(), in_rise, false}, lv, "sample 4, grid point (0, 1)");
+      ADD_FAILURE() << "a falling edge short of its stop level was measured";
+    } catch (const gbw::Error& e) {
+      const std::string m = e.what();
+      EXPECT_NE(m.find("incomplete"), std::string::npos) << m;
+      EXPECT_NE(m.find("sample 4, grid point (0, 1)"), std::string::npos) << m;
+      EXPECT_NE(m.find("fall edge"), std::string::npos) << m;
+    }
+  }
+  // The level is the falling edge's own: a rising-edge level (0.9) on a falling output that
+  // stopped at 0.27 V counts as past it, a level of 0.1 does not (tested above).
+  std::vector<double> t, vin, vout;
+  cutEdge(t, vin, vout, true, false, 2.14e-9);
+  EdgeLevels lv9 = levels(1.0);
+  lv9.end_level = 0.9;
+  EXPECT_NO_THROW(measureEdge(t, vin, vout, EdgeWindow{0.5e-9, t.back(), true, false}, lv9, "x"));
+}
+
+// The tolerance at the stop sample: 1e-3 of the supply short of the level passes, more does not.
+TEST(MeasureEdge, EndLevelToleranceIsAThousandthOfTheSupply) {
+  std::vector<double> t, vin, vout;
+  cutEdge(t, vin, vout, true, true, 2.5e-9);
+  EdgeLevels lv = levels(1.0);
+  // At 2.16 ns the output is at 1.62 V = 0.9 x 1.8 V.
+  const double t_end = 2.16e-9;
+  lv.end_level = 0.9 + 0.9e-3;
+  EXPECT_NO_THROW(measureEdge(t, vin, vout, EdgeWindow{0.5e-9, t_end, true, true}, lv, "x"));
+  lv.end_level = 0.9 + 1.2e-3;
+  EXPECT_THROW(measureEdge(t, vin, vout, EdgeWindow{0.5e-9, t_end, true, true}, lv, "x"), gbw::Error);
+}

@@ -46,8 +46,8 @@ case $fault in
   F1) kind=writer; require="L1:sigma L3:sigma" ;;
   F2) kind=writer; require="L1:sigma L3:sigma" ;;
   F6) kind=writer; require="L1:sigma L2:nldm L3:nldm L3:sigma" ;;
-  control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
-  F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyHoldsTheSameDraw" ;;
+  control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
+  F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw" ;;
   spread_x2) kind=tests; tests="test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
   *) die "unknown fault '$fault' (control, F1, F2, F6, control_tests, F11, spread_x2)" ;;
 esac
@@ -122,31 +122,37 @@ if [[ $kind == writer ]]; then
   for f in samples.tsv job.tsv deck.sp; do [[ -f $ci_run/$f ]] || die "the CI run folder $ci_run has no $f"; done
   [[ -s $indep ]] || die "the CI run folder has no independent results $indep (its sign-off has not run)"
   samples=$(awk '!/^#/ && $1 != "sample" && NF' "$ci_run/samples.tsv" | wc -l)
-  workers=$(find "$ci_run" -maxdepth 1 -type d -name 'worker_*' | wc -l)
-  [[ $samples -ge 2 && $workers -ge 1 ]] || die "the CI run folder holds $samples samples and $workers worker folders"
-  # Resuming needs the CI run's own split of samples among workers: worker k holds k, k+W, ...
-  for ((k = 0; k < workers; k++)); do
-    r=$ci_run/worker_$k/results.tsv
+  [[ -f $ci_run/tasks.tsv && -f $ci_run/groups.tsv ]] || die "the CI run folder has no tasks.tsv or groups.tsv"
+  # The CI run's own split of samples among its worker tasks (tasks.tsv: job, folder relative to the
+  # run folder, offset, stride, label); a resumed run reuses it. Every task must be complete.
+  tasks=0
+  while IFS=$'\t' read -r job dir off stride label; do
+    [[ $job == \#* || $job == job ]] && continue
+    r=$ci_run/$dir/results.tsv
     [[ -f $r ]] || die "the CI run folder has no $r"
-    mine=$(( (samples - k + workers - 1) / workers ))
+    mine=$(( (samples - off + stride - 1) / stride ))
     have=$(cut -f1 "$r" | sort -u | wc -l)
-    [[ $have -ge $mine ]] || die "the CI run is incomplete: $r holds $have of worker $k's $mine samples"
-  done
+    [[ $have -ge $mine ]] || die "the CI run is incomplete: $r holds $have of task $label's $mine samples"
+    tasks=$((tasks + 1))
+  done <"$ci_run/tasks.tsv"
+  [[ $samples -ge 2 && $tasks -ge 1 ]] || die "the CI run folder holds $samples samples and $tasks worker tasks"
+  workers=2
   run=$out/run
   # The CI run folder without its sign-off, its written Liberty and its report: this run writes its own.
   rsync -a --exclude=/signoff/ --exclude='/*.lib' --exclude=/report.tsv "$ci_run"/ "$run"/ || die "copying $ci_run failed"
-  (cd "$run" && md5sum worker_*/results.tsv) >"$out/results.md5" || die "cannot checksum the copied results"
+  (cd "$run" && md5sum group_*/worker_*/results.tsv) >"$out/results.md5" || die "cannot checksum the copied results"
   cmd=("$build/bin/gbw" run --samples "$samples" --workers "$workers" --run-dir "$run"
        --independent "$indep" --report "$run/report.tsv")
   say "run: ${cmd[*]}"
-  say "     ($samples samples in $workers worker folders copied from $ci_run; --workers matches the CI run's split so no sample is simulated again)"
+  say "     ($samples samples in $tasks worker tasks copied from $ci_run; the run reuses its plan and its task split, so no sample is simulated again)"
   t0=$SECONDS
   "${cmd[@]}" >"$out/gbw.log" 2>&1
   status=$?
   say "gbw exit status $status after $((SECONDS - t0)) s (log $out/gbw.log)"
   (cd "$run" && md5sum --quiet -c "$out/results.md5") >/dev/null 2>&1 ||
     die "the run changed the copied worker results: it simulated again instead of re-aggregating the CI run's samples"
-  if grep -q 'samples done' "$out/gbw.log"; then die "the run started workers: the CI run's samples were not reused"; fi
+  if grep -q 'deck runs done' "$out/gbw.log"; then die "the run started workers: the CI run's samples were not reused"; fi
+  grep -q 'group decks read back' "$out/gbw.log" || die "the run did not read the CI run's plan back"
   [[ -f $run/report.tsv ]] || { tail -20 "$out/gbw.log" >&2; die "the run wrote no report $run/report.tsv"; }
   report_rows "$run/report.tsv" >"$out/rows.tsv" || die "the report $run/report.tsv holds an unparsed line"
   [[ -s $out/rows.tsv ]] || die "the report $run/report.tsv holds no verdict"

@@ -144,6 +144,57 @@ TEST(IndependentDeck, OnePointDeckHoldsOnlyThatPoint) {
                gbw::Error);
 }
 
+// The run's decks hold one input edge each: the rise deck only the instances of a rising input
+// (their delay and transition), the fall deck only those of a falling input.
+TEST(IndependentDeck, EdgeDeckHoldsOnlyThatInputEdge) {
+  const auto cell = tinyCell();
+  const auto s = tinySamples();
+  const auto pts = tinyPoints();
+  const auto o = tinyOptions();  // negative_unate: input rise -> output fall
+  const auto rise = writeDeck(cell, s, 0, 2, pts, {1}, o, 0, "", {}, {Edge::rise});
+  const auto fall = writeDeck(cell, s, 0, 2, pts, {1}, o, 0, "", {}, {Edge::fall});
+  ASSERT_EQ(rise.meas.size(), 2u * 2u);  // 2 samples x (delay, transition)
+  ASSERT_EQ(fall.meas.size(), 2u * 2u);
+  for (const auto& k : rise.meas) {
+    EXPECT_EQ(k.edge, Edge::rise) << k.name;
+    EXPECT_TRUE(k.table == Table::cell_fall || k.table == Table::fall_transition) << k.name;
+    EXPECT_EQ(k.point, 1u);
+  }
+  for (const auto& k : fall.meas) {
+    EXPECT_EQ(k.edge, Edge::fall) << k.name;
+    EXPECT_TRUE(k.table == Table::cell_rise || k.table == Table::rise_transition) << k.name;
+  }
+  EXPECT_EQ(rise.edges, std::vector<Edge>{Edge::rise});
+  EXPECT_EQ(fall.edges, std::vector<Edge>{Edge::fall});
+  EXPECT_NE(rise.text.find("\nXs0_p1_r "), std::string::npos) << rise.text;
+  EXPECT_NE(rise.text.find("\nXs1_p1_r "), std::string::npos) << rise.text;
+  EXPECT_EQ(rise.text.find("_p1_f"), std::string::npos) << rise.text;
+  EXPECT_NE(fall.text.find("\nXs1_p1_f "), std::string::npos) << fall.text;
+  EXPECT_EQ(fall.text.find("_p1_r"), std::string::npos) << fall.text;
+  EXPECT_NE(rise.text.find("point o1 (slew 0.12 ns, load 0.0073 pF), input rise only (the rise "
+                           "deck)\n"),
+            std::string::npos)
+      << rise.text;
+  EXPECT_NE(fall.text.find(", input fall only (the fall deck)\n"), std::string::npos);
+  // Every sample's subcircuit is still there (each instance of the deck uses its own).
+  EXPECT_FALSE(subcktBody(rise.text, "tiny_cell__s0").empty());
+  EXPECT_FALSE(subcktBody(fall.text, "tiny_cell__s1").empty());
+  // The default deck holds both edges; an edge twice or none throws.
+  const auto both = writeDeck(cell, s, 0, 2, pts, {1}, o);
+  EXPECT_EQ(both.edges, (std::vector<Edge>{Edge::rise, Edge::fall}));
+  EXPECT_NE(both.text.find(", both edges\n"), std::string::npos);
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, pts, {1}, o, 0, "", {}, {}), gbw::Error);
+  EXPECT_THROW(writeDeck(cell, s, 0, 2, pts, {1}, o, 0, "", {}, {Edge::fall, Edge::fall}),
+               gbw::Error);
+  // The tables of an edge follow the sense.
+  EXPECT_EQ(delayTableOf(Edge::rise, Sense::positive_unate), Table::cell_rise);
+  EXPECT_EQ(transitionTableOf(Edge::rise, Sense::positive_unate), Table::rise_transition);
+  EXPECT_EQ(delayTableOf(Edge::fall, Sense::positive_unate), Table::cell_fall);
+  EXPECT_EQ(transitionTableOf(Edge::fall, Sense::negative_unate), Table::rise_transition);
+  EXPECT_EQ(std::string(edgeName(Edge::rise)), "rise");
+  EXPECT_EQ(std::string(edgeName(Edge::fall)), "fall");
+}
+
 // The stop time of a one-point deck is that point's own: ramp start + its ramp + 3 ns + 15 ns/pF x
 // its load; a deck of several points takes the longest ramp and the largest load, which may come
 // from different points.
@@ -172,7 +223,7 @@ TEST(IndependentDeck, StopTimePerPoint) {
   // The .tran line carries the deck's own stop time.
   auto tranStop = [](const std::string& text) -> double {
     std::smatch m;
-    if (!std::regex_search(text, m, std::regex("\n\\.tran 1p (\\S+)n 0 2p\n"))) return NAN;
+    if (!std::regex_search(text, m, std::regex("\n\\.tran 0.25p (\\S+)n 0 0.5p\n"))) return NAN;
     return std::stod(m[1]);
   };
   EXPECT_NEAR(tranStop(dSlow.text), tSlow, 1e-12) << dSlow.text;
@@ -203,44 +254,53 @@ TEST(IndependentDeck, StopTimePerPoint) {
   og.tstop_ns = 0.15;
   EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {0}, og).tstop_ns, 0.15);
   EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {1}, og).tstop_ns, 0.15);
-  EXPECT_NE(writeDeck(cell, s, 0, 2, pts, {1}, og).text.find("\n.tran 1p 0.15n 0 2p\n"),
+  EXPECT_NE(writeDeck(cell, s, 0, 2, pts, {1}, og).text.find("\n.tran 0.25p 0.15n 0 0.5p\n"),
             std::string::npos);
   EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {1}, og, 1.5, "pilot").tstop_ns, 0.15);
 }
 
 TEST(IndependentDeck, PlansByPointAndBySample) {
-  // By point, all samples per deck: one deck per point.
+  // By point, all samples per deck: a rise deck and a fall deck per point.
   auto plan = planDecks(3, 2, Grouping::by_point, 0);
-  ASSERT_EQ(plan.size(), 2u);
-  for (std::size_t p = 0; p < 2; ++p) {
-    EXPECT_EQ(plan[p].first, 0u);
-    EXPECT_EQ(plan[p].count, 3u);
-    EXPECT_EQ(plan[p].points, std::vector<std::size_t>{p});
-  }
-  // By point, 2 samples per deck: samples 0-1 and 2 at each point.
-  plan = planDecks(3, 2, Grouping::by_point, 2);
   ASSERT_EQ(plan.size(), 4u);
-  const std::size_t first[4] = {0, 2, 0, 2}, count[4] = {2, 1, 2, 1}, point[4] = {0, 0, 1, 1};
   for (std::size_t k = 0; k < 4; ++k) {
+    EXPECT_EQ(plan[k].first, 0u);
+    EXPECT_EQ(plan[k].count, 3u);
+    EXPECT_EQ(plan[k].points, std::vector<std::size_t>{k / 2});
+    EXPECT_EQ(plan[k].edge, k % 2 == 0 ? Edge::rise : Edge::fall) << k;
+  }
+  // By point, 2 samples per deck: samples 0-1 and 2 at each point, rise decks first.
+  plan = planDecks(3, 2, Grouping::by_point, 2);
+  ASSERT_EQ(plan.size(), 8u);
+  const std::size_t first[8] = {0, 2, 0, 2, 0, 2, 0, 2}, count[8] = {2, 1, 2, 1, 2, 1, 2, 1},
+                    point[8] = {0, 0, 0, 0, 1, 1, 1, 1};
+  const Edge edge[8] = {Edge::rise, Edge::rise, Edge::fall, Edge::fall,
+                        Edge::rise, Edge::rise, Edge::fall, Edge::fall};
+  for (std::size_t k = 0; k < 8; ++k) {
     EXPECT_EQ(plan[k].first, first[k]) << k;
     EXPECT_EQ(plan[k].count, count[k]) << k;
     EXPECT_EQ(plan[k].points, std::vector<std::size_t>{point[k]}) << k;
+    EXPECT_EQ(plan[k].edge, edge[k]) << k;
   }
-  // By sample: every point in each deck of `batch` samples.
+  // By sample: every point in each deck of `batch` samples, a rise and a fall deck per batch.
   plan = planDecks(3, 2, Grouping::by_sample, 2);
-  ASSERT_EQ(plan.size(), 2u);
+  ASSERT_EQ(plan.size(), 4u);
   EXPECT_EQ(plan[0].count, 2u);
-  EXPECT_EQ(plan[1].first, 2u);
-  EXPECT_EQ(plan[1].count, 1u);
-  EXPECT_EQ(plan[1].points, (std::vector<std::size_t>{0, 1}));
-  EXPECT_EQ(planDecks(3, 2, Grouping::by_sample, 0).size(), 1u);
-  // Every (sample, point) once, whatever the grouping and batch.
+  EXPECT_EQ(plan[0].edge, Edge::rise);
+  EXPECT_EQ(plan[1].count, 2u);
+  EXPECT_EQ(plan[1].edge, Edge::fall);
+  EXPECT_EQ(plan[2].first, 2u);
+  EXPECT_EQ(plan[2].count, 1u);
+  EXPECT_EQ(plan[3].edge, Edge::fall);
+  EXPECT_EQ(plan[3].points, (std::vector<std::size_t>{0, 1}));
+  EXPECT_EQ(planDecks(3, 2, Grouping::by_sample, 0).size(), 2u);
+  // Every (sample, point, edge) once, whatever the grouping and batch.
   for (Grouping g : {Grouping::by_point, Grouping::by_sample}) {
     for (std::size_t batch : {0, 1, 2, 3, 7}) {
-      std::vector<int> seen(5 * 3, 0);
+      std::vector<int> seen(5 * 3 * 2, 0);
       for (const auto& d : planDecks(5, 3, g, batch))
         for (std::size_t s = d.first; s < d.first + d.count; ++s)
-          for (auto p : d.points) ++seen[s * 3 + p];
+          for (auto p : d.points) ++seen[(s * 3 + p) * 2 + (d.edge == Edge::rise ? 0 : 1)];
       for (int x : seen) EXPECT_EQ(x, 1) << groupingName(g) << " batch " << batch;
     }
   }
@@ -318,10 +378,17 @@ TEST(IndependentDeck, MeasuresFollowTheSense) {
                            "TARG v(o_s0_p1_f) VAL=1.08 FALL=1\n"),
             std::string::npos);
   int tables[4] = {0, 0, 0, 0};
-  for (const auto& k : deck.meas) ++tables[static_cast<int>(k.table)];
+  for (const auto& k : deck.meas) {
+    ++tables[static_cast<int>(k.table)];
+    // Each key carries its instance's input edge: positive_unate, so a rising output on a
+    // rising input.
+    const bool outRise = k.table == Table::cell_rise || k.table == Table::rise_transition;
+    EXPECT_EQ(k.edge, outRise ? Edge::rise : Edge::fall) << k.name;
+  }
   for (int t : tables) EXPECT_EQ(t, 2);  // 2 points, each table once per point
-  EXPECT_NE(deck.text.find("\n.options reltol=1e-4\n.tran 1p "), std::string::npos);
-  EXPECT_NE(deck.text.find(" 0 2p\n.end\n"), std::string::npos);
+  // Without settings per point: the fixed 0.5 ps and reltol 1e-5 (no pilot).
+  EXPECT_NE(deck.text.find("\n.options reltol=1e-05\n.tran 0.25p "), std::string::npos);
+  EXPECT_NE(deck.text.find(" 0 0.5p\n.end\n"), std::string::npos);
 }
 
 TEST(IndependentDeck, BadPinsSectionsAndSamplesThrow) {

@@ -225,12 +225,13 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   const std::string samples = (dir / "samples.tsv").string();
   writeText(samples, samplesText(in.devices, z, "std::mt19937_64 normal, seed 20240611"));
   const std::string out = (dir / "independent.tsv").string();
-  // Grouped by point (the default): one deck per point holding all 3 samples.
+  // Grouped by point (the default): a rise deck and a fall deck per point, each holding all 3
+  // samples.
   const auto r = runCli(dir, in.netlist, samples, in.points,
                         "--jobs 2 --run-dir " + (dir / "run").string() + " --out " + out);
   ASSERT_EQ(r.status, 0) << r.log;
-  EXPECT_NE(r.log.find("decks done 1/2"), std::string::npos) << r.log;
-  EXPECT_NE(r.log.find("decks done 2/2"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find("decks done 1/4"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find("decks done 4/4"), std::string::npos) << r.log;
   EXPECT_NE(r.log.find("last output crossing"), std::string::npos) << r.log;
   // Each job folder's .spiceinit was read (ngspice notes the compatibility mode it sets).
   for (const char* job : {"job0", "job1"}) {
@@ -243,6 +244,27 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   }
   const auto rows = readResults(out);
   ASSERT_EQ(rows.size(), 8u);
+  // Each point's time step on each input edge from the pilot, in steps.tsv, the log and
+  // independent.tsv's header; without --bench-groups the check against the bench is not made,
+  // and the log says so.
+  const std::string steps = readText((dir / "run/steps.tsv").string());
+  std::cout << steps;
+  for (const char* p : {"g0_3", "o1"}) {
+    for (const char* e : {"rise", "fall"}) {
+      const std::string pe = std::string(p) + " " + e;
+      std::smatch m;
+      ASSERT_TRUE(std::regex_search(steps, m, std::regex(std::string("\n") + p + "\t" + e +
+                                                         "\t(\\S+)\t1e-05\t(\\S+)\n")))
+          << steps;
+      const double tmax = std::stod(m[1]), edge = std::stod(m[2]);
+      EXPECT_EQ(tmax, stepOfTransitionPs(edge * 1e-3)) << pe;
+      EXPECT_GT(edge, 5.0) << pe;  // ps: a plausible output transition of or4_2
+      EXPECT_LT(edge, 200.0) << pe;
+      EXPECT_NE(r.log.find("time step of " + pe + ": largest step "), std::string::npos);
+      EXPECT_NE(readText(out).find("# step " + pe + ": largest step "), std::string::npos);
+    }
+  }
+  EXPECT_NE(r.log.find("no --bench-groups given"), std::string::npos) << r.log;
   const char* tables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
   for (std::size_t i = 0; i < rows.size(); ++i) {
     EXPECT_EQ(rows[i].point, i < 4 ? "g0_3" : "o1");
@@ -267,8 +289,9 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
 }
 
 namespace {
-// The deck (deck<k>.sp) of `dir`/run that holds point index `p` (decks of one point each).
-std::string deckOfPoint(const fs::path& runDir, std::size_t p) {
+// The deck (deck<k>.sp) of `dir`/run that holds point index `p` on input edge `edge` ('r' or 'f';
+// decks of one point and edge each).
+std::string deckOfPoint(const fs::path& runDir, std::size_t p, char edge) {
   std::string found;
   for (const auto& j : fs::directory_iterator(runDir)) {
     if (!j.is_directory()) continue;
@@ -276,8 +299,8 @@ std::string deckOfPoint(const fs::path& runDir, std::size_t p) {
       if (e.path().extension() != ".sp" || e.path().filename().string().rfind("deck", 0) != 0)
         continue;  // the pilot deck holds every point
       const std::string t = readText(e.path().string());
-      if (t.find("_p" + std::to_string(p) + "_r ") != std::string::npos) {
-        EXPECT_TRUE(found.empty()) << "point " << p << " in two decks";
+      if (t.find("_p" + std::to_string(p) + "_" + edge + " ") != std::string::npos) {
+        EXPECT_TRUE(found.empty()) << "point " << p << " edge " << edge << " in two decks";
         found = t;
       }
     }
@@ -295,9 +318,10 @@ std::vector<std::vector<double>> zDraws(std::size_t n, std::size_t devices) {
 }
 }  // namespace
 
-// Decks grouped by point against the former run (grouped by sample: one deck of all 3 samples at
-// both points, stop time from the longest ramp and the largest load), and the stop time from the
-// pilot against the explicit one of each point and against one long stop time for every deck.
+// Decks grouped by point against the former run (grouped by sample: per input edge one deck of all
+// 3 samples at both points, stop time from the longest ramp and the largest load), the explicit
+// stop time of each point against one long stop time for every deck, and the pilot's stop times
+// and time steps (per point and input edge) against the explicit stop times at the fixed step.
 TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
   const fs::path dir = freshDir("or4_2_grouping");
   const Inputs in = or4Inputs(dir);
@@ -328,63 +352,118 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
     std::cout << v.name << ": " << r.seconds << " s wall\n" << r.log;
   }
   EXPECT_NE(logs["point"].find("pilot deck done 1/1"), std::string::npos) << logs["point"];
-  EXPECT_EQ(logs["formula"].find("pilot"), std::string::npos) << logs["formula"];
-  EXPECT_EQ(logs["long"].find("pilot"), std::string::npos) << logs["long"];
-  EXPECT_NE(logs["sample"].find("decks done 1/1"), std::string::npos) << logs["sample"];
-  // Each point deck holds that point only and stops at its own time: from the pilot's last output
-  // crossing (as the log reports it) or ramp start + its ramp + 3 ns + 15 ns/pF x its load.
-  auto tranStop = [](const std::string& deck) -> double {
+  EXPECT_EQ(logs["formula"].find("pilot deck"), std::string::npos) << logs["formula"];
+  EXPECT_EQ(logs["long"].find("pilot deck"), std::string::npos) << logs["long"];
+  EXPECT_NE(logs["sample"].find("decks done 2/2"), std::string::npos) << logs["sample"];
+  // Each point deck holds that point on one input edge only and stops at its own time: from the
+  // pilot's last output crossing of that point and edge (as the log reports it) or ramp start +
+  // its ramp + 3 ns + 15 ns/pF x its load; its largest step is the point's own on that edge: from
+  // the pilot's transition (steps.tsv), else 0.5 ps.
+  auto tran = [](const std::string& deck) -> std::pair<double, double> {
     std::smatch m;
-    if (!std::regex_search(deck, m, std::regex("\n\\.tran 1p (\\S+)n 0 2p\n"))) return NAN;
-    return std::stod(m[1]);
+    if (!std::regex_search(deck, m, std::regex("\n\\.tran \\S+p (\\S+)n 0 (\\S+)p\n")))
+      return {NAN, NAN};
+    return {std::stod(m[1]), std::stod(m[2])};
   };
-  for (std::size_t p = 0; p < pts.size(); ++p) {
-    for (const char* v : {"point", "formula"}) {
-      const std::string deck = deckOfPoint(dir / v / "run", p);
-      ASSERT_FALSE(deck.empty()) << v << ": no deck of point " << p;
-      EXPECT_EQ(deck.find("_p" + std::to_string(1 - p) + "_"), std::string::npos) << deck;
-      double t = kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf;
-      if (std::string(v) == "point") {
-        std::smatch m;
-        ASSERT_TRUE(std::regex_search(logs["point"], m,
-                                      std::regex(" " + pts[p].name + " ([0-9.]+) ns")))
-            << logs["point"];
-        t = std::stod(m[1]);
-        // The pilot's stop time is shorter than the explicit one here.
-        EXPECT_LT(t, kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf);
-        EXPECT_GT(t, 0.5);
-      }
-      EXPECT_NEAR(tranStop(deck), t, 1e-12) << v << " point " << pts[p].name;
+  auto tranStop = [&](const std::string& deck) { return tran(deck).first; };
+  // steps.tsv of the pilot's run: point, edge, tmax_ps, reltol, pilot_transition_ps.
+  std::map<std::string, double> pilotStep;  // "<point> <edge>" -> tmax_ps
+  {
+    std::istringstream in(readText((dir / "point/run/steps.tsv").string()));
+    std::string line;
+    while (std::getline(in, line)) {
+      if (line.empty() || line[0] == '#' || line.rfind("point\t", 0) == 0) continue;
+      std::istringstream f(line);
+      std::string name, edge, tmax, reltol, transition;
+      std::getline(f, name, '\t');
+      std::getline(f, edge, '\t');
+      std::getline(f, tmax, '\t');
+      std::getline(f, reltol, '\t');
+      std::getline(f, transition, '\t');
+      EXPECT_TRUE(edge == "rise" || edge == "fall") << line;
+      pilotStep[name + " " + edge] = std::stod(tmax);
+      EXPECT_EQ(reltol, "1e-05") << line;
+      EXPECT_EQ(std::stod(tmax), stepOfTransitionPs(std::stod(transition) * 1e-3)) << line;
+      std::cout << "pilot step of " << name << " " << edge << ": " << tmax
+                << " ps (output transition " << transition << " ps)\n";
     }
   }
-  const auto& a = rows["point"];
+  ASSERT_EQ(pilotStep.size(), 4u);
+  for (std::size_t p = 0; p < pts.size(); ++p) {
+    for (const char* v : {"point", "formula"}) {
+      for (const char edge : {'r', 'f'}) {
+        const std::string what = std::string(v) + " point " + pts[p].name + " edge " + edge;
+        const std::string deck = deckOfPoint(dir / v / "run", p, edge);
+        ASSERT_FALSE(deck.empty()) << what << ": no deck";
+        EXPECT_EQ(deck.find("_p" + std::to_string(1 - p) + "_"), std::string::npos) << deck;
+        EXPECT_EQ(deck.find(std::string("_p") + std::to_string(p) + "_" + (edge == 'r' ? 'f' : 'r')),
+                  std::string::npos)
+            << deck;
+        double t = kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf;
+        if (std::string(v) == "point") {
+          std::smatch m;
+          ASSERT_TRUE(std::regex_search(logs["point"], m,
+                                        std::regex(" " + pts[p].name + " ([0-9.]+) / ([0-9.]+) ns")))
+              << logs["point"];
+          t = std::stod(m[edge == 'r' ? 1 : 2]);
+          // The pilot's stop time is shorter than the explicit one here.
+          EXPECT_LT(t, kRampStartNs + pts[p].slew_ns / 0.6 + 3.0 + 15.0 * pts[p].load_pf);
+          EXPECT_GT(t, 0.3);
+        }
+        EXPECT_NEAR(tranStop(deck), t, 1e-12) << what;
+        EXPECT_EQ(tran(deck).second,
+                  std::string(v) == "point"
+                      ? pilotStep[pts[p].name + (edge == 'r' ? " rise" : " fall")]
+                      : 0.5)
+            << what;
+        EXPECT_NE(deck.find("\n.options reltol=1e-05\n"), std::string::npos) << deck;
+      }
+    }
+  }
+  const auto& a = rows["formula"];
   const auto& b = rows["sample"];
-  double worst = 0;
+  const auto& c = rows["point"];
+  double worst = 0, worstStep = 0;
   for (std::size_t i = 0; i < a.size(); ++i) {
     EXPECT_EQ(a[i].point, b[i].point);
     EXPECT_EQ(a[i].table, b[i].table);
     EXPECT_EQ(a[i].n, b[i].n);
+    EXPECT_EQ(a[i].point, c[i].point);
+    EXPECT_EQ(a[i].table, c[i].table);
     // The stop time only ends the run earlier: the same time points up to the last crossing, so
-    // the same numbers to the last digit with the pilot's, the explicit and a 10.3 ns stop time.
-    for (const char* v : {"formula", "long"}) {
-      EXPECT_EQ(a[i].mean, rows[v][i].mean) << v << " " << a[i].point << " " << a[i].table;
-      EXPECT_EQ(a[i].sigma, rows[v][i].sigma) << v << " " << a[i].point << " " << a[i].table;
-    }
+    // the same numbers to the last digit with the explicit and a 10.3 ns stop time (both at the
+    // fixed step).
+    EXPECT_EQ(a[i].mean, rows["long"][i].mean) << a[i].point << " " << a[i].table;
+    EXPECT_EQ(a[i].sigma, rows["long"][i].sigma) << a[i].point << " " << a[i].table;
     // Against the grouping by sample (the same decks as before the grouping by point, at the
-    // same reltol): ngspice steps the whole deck at once, so the other point's instances (its ramp
-    // end, a PWL breakpoint, and its output edges) change the time points. Largest difference
-    // on this test's draws: 3.5e-6 ns; on the first 3 samples of an or4_2 sign-off set: 3.9e-6 ns
-    // (o1 cell_fall mean), the same size as between decks of 1 and of 3 samples grouped by point
-    // (3.1e-6 ns), and 1.5e-5 ns at ngspice's default reltol (1e-3). Bound: 1e-5 ns (0.01 ps).
-    for (const auto& [x, y, what] :
-         {std::tuple{a[i].mean, b[i].mean, "mean"}, std::tuple{a[i].sigma, b[i].sigma, "sigma"}}) {
+    // same step and reltol): ngspice steps the whole deck at once, so the other point's instances
+    // (its ramp end, a PWL breakpoint, and its output edges) change the time points. At the former
+    // 2 ps and reltol 1e-4 the largest difference on this test's draws was 3.5e-6 ns; on the first
+    // 3 samples of an or4_2 sign-off set 3.9e-6 ns (o1 cell_fall mean), the same size as between
+    // decks of 1 and of 3 samples grouped by point (3.1e-6 ns), and 1.5e-5 ns at ngspice's default
+    // reltol (1e-3); at the fixed 0.5 ps and reltol 1e-5 on this test's draws: 3.8e-7 ns (3.7e-7 ns
+    // with a deck per input edge in both groupings).
+    // Bound: 1e-5 ns (0.01 ps).
+    // The pilot's steps (here 2 ps at both points and edges: output transitions 67 / 119 ps at
+    // g0_3, 109 / 146 ps at o1, rise / fall deck) against the fixed 0.5 ps, both at reltol 1e-5:
+    // 2.4e-5 ns on this test's draws with both edges in one deck, 2.2e-5 ns with a deck per edge
+    // (2026-12-17); bound: the A1 figure of the specification, section 5 (0.05 ps = 5e-5 ns).
+    for (const auto& [x, y, z, what] :
+         {std::tuple{a[i].mean, b[i].mean, c[i].mean, "mean"},
+          std::tuple{a[i].sigma, b[i].sigma, c[i].sigma, "sigma"}}) {
       const double d = std::fabs(std::stod(x) - std::stod(y));
+      const double ds = std::fabs(std::stod(x) - std::stod(z));
       worst = std::max(worst, d);
+      worstStep = std::max(worstStep, ds);
       EXPECT_LE(d, 1e-5) << a[i].point << " " << a[i].table << " " << what << ": " << x
                          << " (by point) against " << y << " (by sample)";
+      EXPECT_LE(ds, 5e-5) << a[i].point << " " << a[i].table << " " << what << ": " << x
+                          << " (fixed 0.5 ps) against " << z << " (the pilot's step)";
     }
   }
-  std::cout << "largest difference, grouping by point against by sample: " << worst << " ns\n";
+  std::cout << "largest difference, grouping by point against by sample: " << worst << " ns\n"
+            << "largest difference, fixed 0.5 ps against the pilot's steps: " << worstStep
+            << " ns\n";
 }
 
 // One planted sample far slower than the rest (z = -20 on the four series pfets): with the stop

@@ -60,4 +60,19 @@ inline std::string writeMiniJob(const std::string& dir, const std::string& extra
   return job;
 }
 
+// writeMiniJob with a `steps` line: the worker runs every transient as `tran` at these settings
+// (the deck's own .tran stays for a job without one). The job holds no copy lines (every copy).
+inline std::string writeMiniJobWithSteps(const std::string& dir, const spice::RunSettings& rs,
+                                         const std::string& extra_line = "") {
+  const std::string job = writeMiniJob(dir, extra_line);
+  spice::Job j = spice::readJob(job);
+  j.deck = "deck.sp";
+  j.samples = "samples.tsv";
+  j.copies.clear();
+  j.has_settings = true;
+  j.settings = rs;
+  spice::writeJob(job, j);
+  return job;
+}
+
 }  // namespace gbw::testing

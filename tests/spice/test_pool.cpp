@@ -9,6 +9,7 @@
 #include <set>
 #include <string>
 #include <tuple>
+#include <vector>
 
 #include "core/error.h"
 #include "mini_job.h"
@@ -100,6 +101,96 @@ TEST(Pool, MissingProgramFails) {
   EXPECT_THROW(runPool(o), gbw::Error);
 }
 
+namespace {
+// The fake worker with one task per mode: task k has its own job file (a deck of its own) and
+// folder <dir>/group_<k>, all samples (offset 0, stride 1), label "group <k>".
+PoolOptions fakeTasks(const std::string& dir, const std::vector<std::string>& modes, std::size_t samples,
+                      std::size_t parallel) {
+  PoolOptions o = fakePool(dir, "unused", samples, 1);
+  o.job.clear();
+  o.run_dir.clear();
+  o.parallel = parallel;
+  for (std::size_t k = 0; k < modes.size(); ++k) {
+    const std::string job = dir + "/job_" + std::to_string(k) + ".txt";
+    std::ofstream(job) << modes[k] << ' ' << samples << '\n';
+    o.tasks.push_back({job, dir + "/group_" + std::to_string(k), 0, 1, "group " + std::to_string(k)});
+  }
+  return o;
+}
+std::size_t lineCount(const std::string& path) {
+  std::ifstream in(path);
+  std::size_t n = 0;
+  for (std::string l; std::getline(in, l);) ++n;
+  return n;
+}
+}  // namespace
+
+// Tasks run `parallel` at a time: with one at a time three tasks run one after the other (no
+// overlap), each once; with three at a time they overlap (the fake worker's check works).
+TEST(Pool, TasksRunParallelAtATimeAndEachIsStartedOnce) {
+  const std::string dir = freshDir("pool_tasks_1");
+  const PoolReport rep = runPool(fakeTasks(dir, {"ok", "ok", "ok"}, 2, 1));
+  EXPECT_EQ(rep.tasks_started, 3u);
+  EXPECT_EQ(rep.replacements, 0);
+  EXPECT_EQ(rep.results.size(), 3u * 2 * 2);
+  EXPECT_EQ(rep.deck_loads, 3);
+  EXPECT_EQ(rep.most_loads_in_a_worker, 1);
+  for (int k = 0; k < 3; ++k) EXPECT_EQ(lineCount(dir + "/group_" + std::to_string(k) + "/results.tsv"), 4u) << k;
+  EXPECT_FALSE(std::filesystem::exists(dir + "/overlap")) << "two tasks ran at a time with parallel 1";
+
+  const std::string dir3 = freshDir("pool_tasks_3");
+  const PoolReport rep3 = runPool(fakeTasks(dir3, {"ok", "ok", "ok"}, 2, 3));
+  EXPECT_EQ(rep3.tasks_started, 3u);
+  EXPECT_EQ(rep3.results.size(), 3u * 2 * 2);
+  EXPECT_EQ(lineCount(dir3 + "/overlap"), 2u) << "three tasks did not run at a time with parallel 3";
+}
+
+// A task whose results file holds all its samples already is not started (a resumed run); its
+// results are still reported. One that holds only some of them is started.
+TEST(Pool, TaskWithAllItsSamplesDoneIsNotStarted) {
+  const std::string dir = freshDir("pool_tasks_done");
+  PoolOptions o = fakeTasks(dir, {"ok", "ok", "ok"}, 2, 1);
+  std::filesystem::create_directories(dir + "/group_1");
+  std::filesystem::create_directories(dir + "/group_2");
+  std::ofstream(dir + "/group_1/results.tsv") << "0\t0\t0\trise\t0.5\t0.05\n0\t0\t0\tfall\t0.6\t0.06\n"
+                                              << "1\t0\t0\trise\t0.7\t0.05\n1\t0\t0\tfall\t0.8\t0.06\n";
+  std::ofstream(dir + "/group_2/results.tsv") << "0\t0\t0\trise\t0.5\t0.05\n0\t0\t0\tfall\t0.6\t0.06\n";
+  const PoolReport rep = runPool(o);
+  EXPECT_EQ(rep.tasks_started, 2u);
+  EXPECT_EQ(lineCount(dir + "/group_1/results.tsv"), 4u) << "the finished task was run again";
+  EXPECT_FALSE(std::filesystem::exists(dir + "/group_1/timing.tsv")) << "the finished task was started";
+  EXPECT_TRUE(std::filesystem::exists(dir + "/group_2/timing.tsv")) << "the half-done task was not started";
+  EXPECT_EQ(rep.deck_loads, 2);
+  // The finished task's own results are part of the report.
+  std::size_t from_group_1 = 0;
+  for (const auto& r : rep.results) from_group_1 += r.delay_ns == 0.7 || r.delay_ns == 0.8;
+  EXPECT_EQ(from_group_1, 2u);
+  // A task with no sample of its own (offset past the sample count) is not started either.
+  const std::string dir2 = freshDir("pool_tasks_none");
+  PoolOptions o2 = fakeTasks(dir2, {"ok", "ok"}, 2, 2);
+  o2.tasks[1].offset = 2;
+  o2.tasks[1].stride = 3;
+  EXPECT_EQ(runPool(o2).tasks_started, 1u);
+}
+
+// A failed task stops the run; the message names its label and its worker's error.
+TEST(Pool, FailedTaskMessageNamesItsLabel) {
+  const std::string dir = freshDir("pool_tasks_fail");
+  PoolOptions o = fakeTasks(dir, {"ok", "fail", "ok"}, 2, 1);
+  o.tasks[1].label = "group 7, samples 0 mod 1";
+  try {
+    runPool(o);
+    ADD_FAILURE() << "runPool returned for a failed task";
+  } catch (const gbw::Error& e) {
+    const std::string m = e.what();
+    EXPECT_NE(m.find("worker group 7, samples 0 mod 1 failed (exit code 2)"), std::string::npos) << m;
+    EXPECT_NE(m.find("transient failed: fake worker"), std::string::npos) << m;
+    EXPECT_EQ(m.find("group 0"), std::string::npos) << m;
+  }
+  // The task after the failed one was never started (one at a time).
+  EXPECT_FALSE(std::filesystem::exists(dir + "/group_2/results.tsv"));
+}
+
 // The real worker program on the small job: two workers, every sample once, one load each.
 TEST(Pool, GbwWorkersOnSmallJobGiveEverySample) {
   const std::string dir = freshDir("pool_gbw");
@@ -160,4 +251,15 @@ TEST(Pool, GbwWorkerControlledExitIsReplacedThenStops) {
     EXPECT_NE(m.find("exit code 3"), std::string::npos) << m;
     EXPECT_NE(m.find("rload_nowhere"), std::string::npos) << m;
   }
+}
+
+// The deck-load count of every worker's session comes back in the report: one load per worker is
+// the rule (specification, section 8), and a worker whose session counted two is seen.
+TEST(Pool, DeckLoadCountOfEachWorkerIsReported) {
+  const std::string dir = freshDir("pool_loads");
+  const PoolReport one = runPool(fakeTasks(dir, {"ok", "ok"}, 2, 2));
+  EXPECT_EQ(one.most_loads_in_a_worker, 1);
+  const std::string dir2 = freshDir("pool_loads2");
+  const PoolReport two = runPool(fakeTasks(dir2, {"ok", "twoloads"}, 2, 2));
+  EXPECT_EQ(two.most_loads_in_a_worker, 2);
 }

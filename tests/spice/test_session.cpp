@@ -3,6 +3,7 @@
 // leaves the library unusable); a child that crashes or ends with a nonzero code fails the test.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <string>
@@ -207,7 +208,7 @@ TEST(Session, TransientEndingBeforeTstopThrowsFromRun) {
   });
   ASSERT_TRUE(r.exited) << r.describe();
   EXPECT_EQ(r.code, gbw::testing::kChildError) << r.describe();
-  EXPECT_NE(r.out.find("ends at 3e-09 s, before tstop 5e-09 s"), std::string::npos) << r.describe();
+  EXPECT_NE(r.out.find("ends at 3e-09 s, tstop 5e-09 s"), std::string::npos) << r.describe();
 }
 
 TEST(Session, VectorAndPrintValueReadBackOrNameTheMissingVector) {
@@ -233,6 +234,102 @@ TEST(Session, VectorAndPrintValueReadBackOrNameTheMissingVector) {
     }
   });
   expectClean(r);
+}
+
+// An explicit analysis replaces the deck's .tran on the loaded circuit, with no reload, in both
+// run modes ("tran ..." in the foreground, "bg_tran ..." in the background thread).
+TEST(Session, ExplicitAnalysisRunsInPlaceOfTheDecksTran) {
+  for (bool bg : {false, true}) {
+    const ChildResult r = runInChild([bg](std::ostream& rep) {
+      Session s;
+      s.loadDeck(deckLines("rc.sp"));  // .tran 10p 5n
+      const auto a = s.run(4e-9, bg, "tran 10p 4n 0 5p");
+      const auto& t = a.column("time");
+      const auto& out = a.column("out");
+      if (std::fabs(t.back() - 4e-9) > 1e-15) rep << "FAIL the run at 4 ns ends at " << t.back() << "\n";
+      // The largest step 5 ps: no two points further apart.
+      double widest = 0;
+      for (std::size_t k = 1; k < t.size(); ++k) widest = std::max(widest, t[k] - t[k - 1]);
+      if (widest > 5e-12 * (1 + 1e-9)) rep << "FAIL a step of " << widest << " s under a largest step of 5 ps\n";
+      if (std::fabs(out.back() - (1 - std::exp(-2.95))) > 0.02) rep << "FAIL v(out) at 4 ns is " << out.back() << "\n";
+      // Another analysis on the same loaded deck, then the deck's own .tran again.
+      const auto b = s.run(3e-9, bg, "tran 10p 3n");
+      if (std::fabs(b.column("time").back() - 3e-9) > 1e-15) rep << "FAIL the run at 3 ns ends at " << b.column("time").back() << "\n";
+      const auto c = s.run(5e-9, bg);
+      if (std::fabs(c.column("time").back() - 5e-9) > 1e-15) rep << "FAIL the deck's own run ends at " << c.column("time").back() << "\n";
+      if (s.deckLoads() != 1) rep << "FAIL deckLoads " << s.deckLoads() << "\n";
+      const auto& st = s.threadStates();
+      if (bg && st.size() != 6) rep << "FAIL " << st.size() << " thread states for three background runs\n";
+      if (!bg && !st.empty()) rep << "FAIL foreground runs reported thread states\n";
+      rep << "points " << t.size() << " widest " << widest << "\n";
+    });
+    expectClean(r);
+  }
+}
+
+// An explicit analysis whose end differs from the tstop the caller names is refused like the
+// deck's own .tran: short of it, or beyond it.
+TEST(Session, ExplicitAnalysisEndingElsewhereThanTstopThrows) {
+  for (const double tstop : {5e-9, 3e-9}) {
+    const ChildResult r = runInChild([tstop](std::ostream& rep) {
+      Session s;
+      s.loadDeck(deckLines("rc.sp"));
+      s.run(tstop, false, "tran 10p 4n");
+      rep << "FAIL run() returned\n";
+    });
+    ASSERT_TRUE(r.exited) << r.describe();
+    EXPECT_EQ(r.code, gbw::testing::kChildError) << r.describe();
+    EXPECT_NE(r.out.find("ends at 4e-09 s"), std::string::npos) << r.describe();
+  }
+}
+
+// A deck with `.option autostop` and a .meas ends at the measured crossing, before its tstop:
+// accepted only when the caller says the run may stop early, in both run modes.
+TEST(Session, EarlyStopAcceptedOnlyWhenMayStopEarly) {
+  for (bool bg : {false, true}) {
+    const ChildResult ok = runInChild([bg](std::ostream& rep) {
+      Session s;
+      s.loadDeck(deckLines("rc_autostop.sp"));
+      const auto wf = s.run(5e-9, bg, "", true);
+      const auto& t = wf.column("time");
+      const auto& out = wf.column("out");
+      rep << "ends at " << t.back() << " with v(out) " << out.back() << "\n";
+      // 0.5 V rising at 1.05 ns + ln 2 x 1 ns (the ramp's midpoint as its start, roughly).
+      if (!(t.back() > 1.6e-9 && t.back() < 2.0e-9)) rep << "FAIL the autostopped run ends at " << t.back() << "\n";
+      if (!(out.back() >= 0.5 - 1e-3)) rep << "FAIL v(out) at the end is " << out.back() << ", short of 0.5 V\n";
+      // With an explicit analysis too (the loaded deck's autostop holds).
+      const auto wf2 = s.run(5e-9, bg, "tran 10p 5n 0 5p", true);
+      const auto& t2 = wf2.column("time");
+      if (!(t2.back() > 1.6e-9 && t2.back() < 2.0e-9)) rep << "FAIL the autostopped explicit run ends at " << t2.back() << "\n";
+    });
+    expectClean(ok);
+    const ChildResult refused = runInChild([bg](std::ostream& rep) {
+      Session s;
+      s.loadDeck(deckLines("rc_autostop.sp"));
+      s.run(5e-9, bg);
+      rep << "FAIL run() returned for a run that stopped early\n";
+    });
+    ASSERT_TRUE(refused.exited) << refused.describe();
+    EXPECT_EQ(refused.code, gbw::testing::kChildError) << refused.describe();
+    EXPECT_NE(refused.out.find("tstop 5e-09 s"), std::string::npos) << refused.describe();
+  }
+  // A run that goes beyond tstop is refused even when it may stop early.
+  const ChildResult beyond = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("rc.sp"));
+    s.run(4e-9, false, "", true);
+    rep << "FAIL run() returned for a run beyond tstop\n";
+  });
+  ASSERT_TRUE(beyond.exited) << beyond.describe();
+  EXPECT_EQ(beyond.code, gbw::testing::kChildError) << beyond.describe();
+  EXPECT_NE(beyond.out.find("ends at 5e-09 s, tstop 4e-09 s"), std::string::npos) << beyond.describe();
+  // A run that reaches tstop is accepted with may_stop_early too.
+  expectClean(runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("rc.sp"));
+    const auto wf = s.run(5e-9, true, "", true);
+    if (std::fabs(wf.column("time").back() - 5e-9) > 1e-15) rep << "FAIL ends at " << wf.column("time").back() << "\n";
+  }));
 }
 
 TEST(ChildHelper, CrashingChildIsNotAPass) {

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <iomanip>
 #include <map>
 #include <set>
 #include <sstream>
@@ -278,4 +279,269 @@ TEST(JobFile, RoundTripAndGarbledFilesThrow) {
     }
     EXPECT_THROW(readJob(p), gbw::Error) << "with line: " << bad;
   }
+}
+
+namespace {
+// A job with every optional line: steps, autostop, copy lines (grid 2 x 3, four of its copies).
+Job fullJob() {
+  Job j;
+  j.deck = "deck_g1.sp";
+  j.samples = "samples.tsv";
+  j.corner = "ss";
+  j.section = "ss";
+  j.temperature_c = -40;
+  j.supply_v = 1.6;
+  j.probe_nfet_delvto = 0.0123;
+  j.probe_pfet_delvto = -0.0045;
+  j.tstop_ns = 7.25;
+  j.has_settings = true;
+  j.settings = RunSettings{0.5, 1.5, 1e-5};
+  j.autostop = true;
+  j.stop_rise = 0.85;
+  j.stop_fall = 0.15;
+  j.timing_sense = "positive_unate";
+  j.in_rise = 0.5;
+  j.in_fall = 0.45;
+  j.out_rise = 0.55;
+  j.out_fall = 0.5;
+  j.lo_rise = 0.1;
+  j.up_rise = 0.9;
+  j.lo_fall = 0.2;
+  j.up_fall = 0.8;
+  j.derate = 0.75;
+  j.n_slews = 2;
+  j.n_loads = 3;
+  j.stimulus = {{0.05, 0.1, 0.05, 0.11}, {0.05, 1.05, 0.05, 1.2}};
+  j.copies = {{1, 2, false}, {0, 0, true}, {1, 0, true}, {0, 2, false}};
+  j.devices = {{"XMMN0", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 0.0322}, {"XMMP0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.0142}};
+  j.background = false;
+  return j;
+}
+
+// The job file's lines with `line` added (or, with replace_key, in place of that key's lines).
+std::string jobWith(const std::string& dir, const Job& j, const std::string& line, const std::string& replace_key = "") {
+  const std::string base = dir + "/base.tsv";
+  writeJob(base, j);
+  std::ifstream in(base);
+  std::ostringstream o;
+  for (std::string l; std::getline(in, l);)
+    if (replace_key.empty() || l.rfind(replace_key + "\t", 0) != 0) o << l << '\n';
+  o << line << '\n';
+  const std::string p = dir + "/edited.tsv";
+  std::ofstream(p) << o.str();
+  return p;
+}
+}  // namespace
+
+TEST(JobFile, StepsAutostopAndCopiesWriteAndReadBackEqual) {
+  const std::string dir = freshDir("jobfile_full");
+  const Job j = fullJob();
+  writeJob(dir + "/job.tsv", j);
+  const Job b = readJob(dir + "/job.tsv");
+  EXPECT_EQ(b.deck, dir + "/deck_g1.sp");
+  EXPECT_EQ(b.samples, dir + "/samples.tsv");
+  EXPECT_EQ(b.corner, j.corner);
+  EXPECT_EQ(b.section, j.section);
+  EXPECT_EQ(b.temperature_c, j.temperature_c);
+  EXPECT_EQ(b.supply_v, j.supply_v);
+  EXPECT_EQ(b.probe_nfet_delvto, j.probe_nfet_delvto);
+  EXPECT_EQ(b.probe_pfet_delvto, j.probe_pfet_delvto);
+  EXPECT_EQ(b.tstop_ns, j.tstop_ns);
+  EXPECT_TRUE(b.has_settings);
+  EXPECT_EQ(b.settings.tstep_ps, 0.5);
+  EXPECT_EQ(b.settings.tmax_ps, 1.5);
+  EXPECT_EQ(b.settings.reltol, 1e-5);
+  EXPECT_TRUE(b.autostop);
+  EXPECT_EQ(b.stop_rise, 0.85);
+  EXPECT_EQ(b.stop_fall, 0.15);
+  EXPECT_EQ(b.timing_sense, j.timing_sense);
+  EXPECT_EQ(b.in_fall, 0.45);
+  EXPECT_EQ(b.out_rise, 0.55);
+  EXPECT_EQ(b.lo_rise, 0.1);
+  EXPECT_EQ(b.up_rise, 0.9);
+  EXPECT_EQ(b.derate, 0.75);
+  EXPECT_EQ(b.n_slews, 2u);
+  EXPECT_EQ(b.n_loads, 3u);
+  ASSERT_EQ(b.stimulus.size(), 2u);
+  EXPECT_EQ(b.stimulus[1].t4, 1.2);
+  EXPECT_EQ(b.copies, j.copies);  // in the order given
+  ASSERT_EQ(b.devices.size(), 2u);
+  EXPECT_EQ(b.devices[1].name, "XMMP0");
+  EXPECT_EQ(b.devices[0].coefficient, 0.0322);
+  EXPECT_FALSE(b.background);
+  // The analysis at the job's settings and tstop.
+  EXPECT_EQ(b.settings.analysis(b.tstop_ns), "tran 0.5p 7.25n 0 1.5p");
+  EXPECT_EQ((RunSettings{1, 2, 1e-4}).analysis(4.5), "tran 1p 4.5n 0 2p");
+
+  // Without the optional lines: no settings, no autostop, every copy of the grid in grid order.
+  Job plain = fullJob();
+  plain.has_settings = false;
+  plain.autostop = false;
+  plain.copies.clear();
+  writeJob(dir + "/plain.tsv", plain);
+  {
+    std::ifstream in(dir + "/plain.tsv");
+    for (std::string l; std::getline(in, l);)
+      for (const char* k : {"steps\t", "autostop\t", "copy\t"}) EXPECT_NE(l.rfind(k, 0), 0u) << "written: " << l;
+  }
+  const Job p = readJob(dir + "/plain.tsv");
+  EXPECT_FALSE(p.has_settings);
+  EXPECT_FALSE(p.autostop);
+  const std::vector<JobCopy> every = {{0, 0, true}, {0, 0, false}, {0, 1, true}, {0, 1, false}, {0, 2, true}, {0, 2, false},
+                                      {1, 0, true}, {1, 0, false}, {1, 1, true}, {1, 1, false}, {1, 2, true}, {1, 2, false}};
+  EXPECT_EQ(p.copies, every);
+}
+
+TEST(JobFile, CopyTags) {
+  EXPECT_EQ((JobCopy{3, 4, true}).tag(), "r3_4");
+  EXPECT_EQ((JobCopy{0, 12, false}).tag(), "f0_12");
+  EXPECT_TRUE((JobCopy{1, 2, true}) == (JobCopy{1, 2, true}));
+  EXPECT_FALSE((JobCopy{1, 2, true}) == (JobCopy{1, 2, false}));
+  EXPECT_FALSE((JobCopy{1, 2, true}) == (JobCopy{2, 1, true}));
+}
+
+// Garbled copy tags, copies outside the grid, a copy given twice and non-positive or missing
+// steps each make the reader throw, naming what is wrong.
+TEST(JobFile, BadCopyAndStepLinesThrow) {
+  const std::string dir = freshDir("jobfile_bad");
+  const Job j = fullJob();  // grid 2 x 3
+  const std::vector<std::tuple<std::string, std::string, std::string>> bad = {
+      {"copy\tx0_1", "", "'x0_1' is not a copy name"},
+      {"copy\tr0", "", "'r0' is not a copy name"},
+      {"copy\tr_1", "", "'r_1' is not a copy name"},
+      {"copy\tr0_1x", "", "'r0_1x' is not a copy name"},
+      {"copy\t", "", "needs 1 fields"},
+      {"copy\tr0_1\tf0_1", "", "needs 1 fields"},
+      {"copy\tr2_0", "", "copy r2_0 is outside the grid"},
+      {"copy\tf0_3", "", "copy f0_3 is outside the grid"},
+      {"copy\tr1_0", "", "copy r1_0 given twice"},
+      {"steps\t0\t1.5\t1e-5", "steps", "must be positive"},
+      {"steps\t0.5\t-1.5\t1e-5", "steps", "must be positive"},
+      {"steps\t0.5\t1.5\t0", "steps", "must be positive"},
+      {"steps\t0.5\t1.5", "steps", "needs 3 fields"},
+      {"steps\t0.5\tfine\t1e-5", "steps", "not a number 'fine'"},
+      {"autostop\t0.9", "autostop", "needs 2 fields"},
+      {"autostop\t0.9\tlow", "autostop", "not a number 'low'"},
+  };
+  for (const auto& [line, replace, named] : bad) {
+    const std::string p = jobWith(dir, j, line, replace);
+    try {
+      readJob(p);
+      ADD_FAILURE() << "read with line: " << line;
+    } catch (const gbw::Error& e) {
+      EXPECT_NE(std::string(e.what()).find(named), std::string::npos) << line << ": " << e.what();
+    }
+  }
+  // The edits themselves are sound: a good copy line added, or steps replaced by good ones, read.
+  EXPECT_EQ(readJob(jobWith(dir, j, "copy\tr1_1")).copies.size(), 5u);
+  EXPECT_EQ(readJob(jobWith(dir, j, "steps\t2\t4\t1e-4", "steps")).settings.tmax_ps, 4.0);
+  // A copy outside the grid of a job without copy lines: only the grid's own.
+  Job plain = j;
+  plain.copies.clear();
+  const std::string p = jobWith(dir, plain, "copy\tf1_3");
+  EXPECT_THROW(readJob(p), gbw::Error);
+}
+
+namespace {
+// The mini job at fixed settings; with autostop, the deck carries `.option autostop` and the
+// stop-level .meas of the copies named in `measured` (negative_unate: copies r fall, f rise).
+std::string miniJobAutostop(const std::string& dir, bool autostop, const std::vector<std::string>& measured) {
+  std::string extra;
+  if (autostop) {
+    extra = ".option autostop";
+    for (const auto& t : measured)
+      extra += "\n.meas tran stop_" + t + " when v(out" + t + ")=" + (t[0] == 'r' ? "0.18 fall=1" : "1.62 rise=1");
+  }
+  const std::string job = gbw::testing::writeMiniJobWithSteps(dir, RunSettings{1, 2, 1e-4}, extra);
+  if (autostop) {
+    Job j = readJob(job);
+    j.deck = "deck.sp";
+    j.samples = "samples.tsv";
+    j.copies.clear();
+    j.autostop = true;
+    j.stop_rise = 0.9;
+    j.stop_fall = 0.1;
+    writeJob(job, j);
+  }
+  return job;
+}
+}  // namespace
+
+// A job with autostop: the run ends at the last copy's stop-level crossing, before tstop, with
+// fewer time points; every edge measures as in the run to tstop, and each copy's stop time is
+// its own crossing.
+TEST(WorkerBench, AutostopRunEndsAtTheLastStopCrossingAndMeasuresAsTheFullRun) {
+  const std::string dir_full = freshDir("bench_full");
+  const std::string dir_auto = freshDir("bench_autostop");
+  const std::string job_full = miniJobAutostop(dir_full, false, {});
+  const std::string job_auto = miniJobAutostop(dir_auto, true, {"r0_0", "f0_0", "r0_1", "f0_1"});
+  auto runOne = [](const std::string& job, const std::string& dir) {
+    return runInChild([job, dir](std::ostream& rep) {
+      WorkerBench b(job, dir);
+      b.load();
+      b.applySample(2);
+      std::size_t points = 0;
+      for (const auto& p : b.simulate(2, nullptr, nullptr, &points))
+        rep << "copy " << JobCopy{p.i, p.j, !p.output_rising}.tag() << " " << std::setprecision(17) << p.delay_ns << " "
+            << p.transition_ns << " " << p.stop_ns << "\n";
+      rep << "points " << points << "\n";
+    });
+  };
+  const ChildResult full = runOne(job_full, dir_full);
+  const ChildResult autos = runOne(job_auto, dir_auto);
+  ASSERT_TRUE(full.ok()) << full.describe();
+  ASSERT_TRUE(autos.ok()) << autos.describe();
+  auto parse = [](const std::string& out, std::size_t* points) {
+    std::map<std::string, std::tuple<double, double, double>> m;
+    std::istringstream in(out);
+    for (std::string w; in >> w;) {
+      if (w == "copy") {
+        std::string tag;
+        double d, t, s;
+        in >> tag >> d >> t >> s;
+        m[tag] = {d, t, s};
+      } else if (w == "points") {
+        in >> *points;
+      }
+    }
+    return m;
+  };
+  std::size_t pf = 0, pa = 0;
+  const auto f = parse(full.out, &pf);
+  const auto a = parse(autos.out, &pa);
+  ASSERT_EQ(f.size(), 4u) << full.out;
+  ASSERT_EQ(a.size(), 4u) << autos.out;
+  EXPECT_LT(pa, pf) << "the autostopped run did not end early";
+  double last_stop = 0;
+  for (const auto& [tag, v] : a) {
+    const auto& [d, t, s] = v;
+    const auto& [fd, ft, fs] = f.at(tag);
+    EXPECT_NEAR(d, fd, 1e-6) << tag;
+    EXPECT_NEAR(t, ft, 1e-6) << tag;
+    EXPECT_NEAR(s, fs, 1e-3) << tag;  // its own stop-level crossing, as in the full run
+    EXPECT_LT(s, 2.2) << tag;
+    last_stop = std::max(last_stop, s);
+  }
+  // The f copies (input falling at 1.1 ns) end last, the r copies (0.1 ns) long before.
+  EXPECT_GT(last_stop, 1.1);
+  EXPECT_LT(std::get<2>(a.at("r0_1")), 1.0);
+}
+
+// A job with autostop whose deck stops the run before a copy's edge is complete: that copy is a
+// failed measurement naming the sample and grid point, never a cut-off edge.
+TEST(WorkerBench, AutostopBeforeACopysEdgeIsAnIncompleteEdge) {
+  const std::string dir = freshDir("bench_autostop_short");
+  // Only the r copies (input rising at 0.1 ns) stop the run; the f copies' edges come at 1.1 ns.
+  const std::string job = miniJobAutostop(dir, true, {"r0_0", "r0_1"});
+  const ChildResult r = runInChild([&](std::ostream& rep) {
+    WorkerBench b(job, dir);
+    b.load();
+    b.applySample(1);
+    b.simulate(1, nullptr, nullptr, nullptr);
+    rep << "FAIL simulate returned\n";
+  });
+  ASSERT_TRUE(r.exited) << r.describe();
+  EXPECT_EQ(r.code, gbw::testing::kChildError) << r.describe();
+  EXPECT_NE(r.out.find("sample 1, grid point (0, 0), rise edge"), std::string::npos) << r.describe();
+  EXPECT_NE(r.out.find("incomplete"), std::string::npos) << r.describe();
 }

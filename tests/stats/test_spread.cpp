@@ -68,6 +68,9 @@ std::string onePointJob(const bench::Prepared& pr, const std::string& dir) {
       ++kept;
     }
     if (l.rfind(".save", 0) == 0) continue;
+    // The stop measurements of the copies left out go with them.
+    if (l.rfind(".meas tran stop_", 0) == 0 && l.rfind(".meas tran stop_r0_0 ", 0) != 0 && l.rfind(".meas tran stop_f0_0 ", 0) != 0)
+      continue;
     out << l << '\n';
   }
   if (kept != 4) throw Error("the prepared deck does not hold the copies of grid point (0, 0)");
@@ -78,6 +81,7 @@ std::string onePointJob(const bench::Prepared& pr, const std::string& dir) {
   j.n_slews = 1;
   j.n_loads = 1;
   j.stimulus.resize(1);
+  j.copies = {{0, 0, true}, {0, 0, false}};
   spice::writeJob(dir + "/job.tsv", j);
   return dir + "/job.tsv";
 }

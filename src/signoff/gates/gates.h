@@ -41,10 +41,13 @@ Verdict gateL3Sigma(const std::string& item, double written_sigma_ns, double ind
 // with shipped values within 10 ps of zero using 10 ps. An empty population fails.
 Verdict gateL5(const std::string& item, const std::vector<std::pair<double, double>>& written_and_shipped_ns);
 
-// A1 (specification, section 5): a written value at the bench's time step vs the same value with
-// the largest allowed step halved. Values in ns; limit 0.05 ps.
-constexpr double kA1ConvergencePs = 0.05;
-Verdict gateA1(const std::string& item, double value_ns, double halved_step_value_ns);
+// A1 (specification, section 5): a value of a run at the bench's settings vs the same value of
+// the reference run, whose largest step is kA1StepRatio and whose reltol is kA1ReltolRatio of the
+// bench's. Values in ns; limit 0.05 ps.
+constexpr double kA1ConvergencePs = 0.05;   // A1 convergence_max
+constexpr double kA1StepRatio = 0.25;       // A1 convergence_step_ratio
+constexpr double kA1ReltolRatio = 0.1;      // A1 convergence_reltol_ratio
+Verdict gateA1(const std::string& item, double value_ns, double reference_value_ns);
 
 // Check points of the specification, section 7 (S2, S3), from a table's index grids.
 struct CheckPoint {

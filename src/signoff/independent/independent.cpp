@@ -8,6 +8,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <array>
 #include <cerrno>
 #include <chrono>
 #include <cmath>
@@ -20,6 +21,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "core/error.h"
 
@@ -252,7 +254,7 @@ SampleSet parseSamples(const std::string& text, const std::string& source) {
 
 std::vector<Point> parsePoints(const std::string& text, const std::string& source) {
   std::vector<Point> pts;
-  int c_point = -1, c_kind = -1, c_slew = -1, c_load = -1;
+  int c_point = -1, c_kind = -1, c_slew = -1, c_load = -1, c_i = -1, c_j = -1;
   std::size_t ncol = 0;
   bool header = false;
   int no = 0;
@@ -268,6 +270,8 @@ std::vector<Point> parsePoints(const std::string& text, const std::string& sourc
         if (h == "kind") c_kind = static_cast<int>(i);
         if (h == "slew_ns") c_slew = static_cast<int>(i);
         if (h == "load_pf") c_load = static_cast<int>(i);
+        if (h == "i") c_i = static_cast<int>(i);
+        if (h == "j") c_j = static_cast<int>(i);
       }
       if (c_point < 0 || c_slew < 0 || c_load < 0)
         throw Error(where + ": header with columns point, slew_ns and load_pf expected");
@@ -288,6 +292,20 @@ std::vector<Point> parsePoints(const std::string& text, const std::string& sourc
     p.load_pf = parseNumber(f[c_load], where + " point " + p.name + " load_pf");
     if (!(p.slew_ns > 0)) throw Error(where + ": point " + p.name + " slew_ns must be > 0");
     if (p.load_pf < 0) throw Error(where + ": point " + p.name + " load_pf must be >= 0");
+    // Grid indexes: a whole number >= 0, or "-" (an off-grid point).
+    auto index = [&](int c, const char* what) {
+      if (c < 0) return -1;
+      const std::string t = trim(f[c]);
+      if (t == "-") return -1;
+      if (t.empty() || t.size() > 4 || t.find_first_not_of("0123456789") != std::string::npos)
+        throw Error(where + ": point " + p.name + " " + what + " '" + t +
+                    "' is not a grid index or '-'");
+      return std::stoi(t);
+    };
+    p.i = index(c_i, "i");
+    p.j = index(c_j, "j");
+    if ((p.i < 0) != (p.j < 0))
+      throw Error(where + ": point " + p.name + " has one grid index only");
     pts.push_back(p);
   }
   if (!header) throw Error(source + ": no header line with point, slew_ns, load_pf");
@@ -366,6 +384,19 @@ const char* tableName(Table t) {
   return "?";
 }
 
+const char* edgeName(Edge e) { return e == Edge::rise ? "rise" : "fall"; }
+
+namespace {
+// The output rises on a rising input of a positive-unate arc and on a falling input of a
+// negative-unate one.
+bool outputRises(Edge e, Sense s) { return (s == Sense::positive_unate) == (e == Edge::rise); }
+}  // namespace
+
+Table delayTableOf(Edge e, Sense s) { return outputRises(e, s) ? Table::cell_rise : Table::cell_fall; }
+Table transitionTableOf(Edge e, Sense s) {
+  return outputRises(e, s) ? Table::rise_transition : Table::fall_transition;
+}
+
 namespace {
 const char* tableTag(Table t) {
   switch (t) {
@@ -409,6 +440,99 @@ double pilotStopTimeNs(double crossing_ns) {
   return crossing_ns + kPilotMarginFactor * (crossing_ns - kRampStartNs) + kPilotMarginNs;
 }
 
+double stepOfTransitionPs(double transition_ns) {
+  if (!(transition_ns > 0) || !std::isfinite(transition_ns))
+    throw Error("output transition " + num(transition_ns) +
+                " ns: a time step needs a finite transition > 0");
+  const double raw = transition_ns * 1e3 / kEdgeOverStep;
+  // Rounded down to whole kStepResolutionPs: k / 1000 is the double nearest the decimal, so it
+  // prints short; the min keeps it at or below `raw` where raw x 1000 rounded up to k.
+  const double perPs = std::round(1.0 / kStepResolutionPs);
+  const double down = std::min(std::floor(raw * perPs) / perPs, raw);
+  return std::clamp(down, kStepMinPs, kStepMaxPs);
+}
+
+StepSetting stepFromTransition(double transition_ns) {
+  StepSetting s;
+  s.tmax_ps = stepOfTransitionPs(transition_ns);
+  s.reltol = kStepReltol;
+  s.source = StepSource::pilot_transition;
+  s.transition_ns = transition_ns;
+  return s;
+}
+
+StepSetting fixedStep() {
+  StepSetting s;
+  s.tmax_ps = kFixedStepPs;
+  s.reltol = kStepReltol;
+  s.source = StepSource::fixed;
+  return s;
+}
+
+PointSteps bothEdges(const StepSetting& s) { return PointSteps{s, s}; }
+
+StepSetting pilotDeckStep() {
+  StepSetting s;
+  s.tmax_ps = kPilotDeckStepPs;
+  s.reltol = kPilotDeckReltol;
+  s.source = StepSource::pilot_deck;
+  return s;
+}
+
+namespace {
+// A transition in ps for the reader: 7 significant digits, as ngspice prints its .meas results.
+std::string ps7(double ns) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.7g", ns * 1e3);
+  return b;
+}
+}  // namespace
+
+std::string describeStep(const StepSetting& s) {
+  const std::string set = "largest step " + num(s.tmax_ps) + " ps, reltol " + num(s.reltol);
+  switch (s.source) {
+    case StepSource::pilot_transition: {
+      const double raw = s.transition_ns * 1e3 / kEdgeOverStep;
+      return set + " (the pilot's output transition " + ps7(s.transition_ns) +
+             " ps / " + num(kEdgeOverStep) +
+             (raw < kStepMinPs   ? ", clamped to " + num(kStepMinPs) + " ps"
+              : raw > kStepMaxPs ? ", clamped to " + num(kStepMaxPs) + " ps"
+                                 : std::string()) +
+             ")";
+    }
+    case StepSource::fixed:
+      return set + " (fixed: no pilot)";
+    case StepSource::pilot_deck:
+      return set + " (the pilot deck's own)";
+  }
+  return set;
+}
+
+std::string formatSteps(const std::vector<Point>& points, const std::vector<PointSteps>& steps) {
+  if (steps.size() != points.size())
+    throw Error("time steps: " + std::to_string(steps.size()) + " settings for " +
+                std::to_string(points.size()) + " points");
+  std::ostringstream o;
+  o << "# GuardbandWatch independent check: time step and tolerance of each point and input "
+       "edge (the point's rise deck and fall deck)\n"
+    << "# rule: largest step = clamp(t / " << num(kEdgeOverStep) << ", " << num(kStepMinPs)
+    << " ps, " << num(kStepMaxPs) << " ps), reltol " << num(kStepReltol)
+    << ", t = the pilot's output transition of the point on that input edge (between the slew "
+       "thresholds, as measured); without the pilot "
+    << num(kFixedStepPs) << " ps and reltol " << num(kStepReltol)
+    << "; the step rounded down to whole " << num(kStepResolutionPs) << " ps\n"
+    << "point\tedge\ttmax_ps\treltol\tpilot_transition_ps\n";
+  for (std::size_t p = 0; p < points.size(); ++p)
+    for (const Edge e : {Edge::rise, Edge::fall}) {
+      const StepSetting& st = steps[p].of(e);
+      o << points[p].name << "\t" << edgeName(e) << "\t" << num(st.tmax_ps) << "\t"
+        << num(st.reltol) << "\t"
+        << (st.source == StepSource::pilot_transition ? ps7(st.transition_ns) : std::string("-"))
+        << "\n";
+    }
+  return o.str();
+}
+
 Grouping parseGrouping(const std::string& s) {
   if (s == "point") return Grouping::by_point;
   if (s == "sample") return Grouping::by_sample;
@@ -425,13 +549,15 @@ std::vector<DeckPlan> planDecks(std::size_t n_samples, std::size_t n_points, Gro
   std::vector<DeckPlan> plan;
   if (g == Grouping::by_point) {
     for (std::size_t p = 0; p < n_points; ++p)
-      for (std::size_t first = 0; first < n_samples; first += k)
-        plan.push_back({first, std::min(k, n_samples - first), {p}});
+      for (const Edge e : {Edge::rise, Edge::fall})
+        for (std::size_t first = 0; first < n_samples; first += k)
+          plan.push_back({first, std::min(k, n_samples - first), {p}, e});
   } else {
     std::vector<std::size_t> all(n_points);
     for (std::size_t p = 0; p < n_points; ++p) all[p] = p;
     for (std::size_t first = 0; first < n_samples; first += k)
-      plan.push_back({first, std::min(k, n_samples - first), all});
+      for (const Edge e : {Edge::rise, Edge::fall})
+        plan.push_back({first, std::min(k, n_samples - first), all, e});
   }
   return plan;
 }
@@ -446,7 +572,8 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
 Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
                std::size_t count, const std::vector<Point>& points,
                const std::vector<std::size_t>& which, const DeckOptions& o, double stop_ns,
-               const std::string& stop_rule) {
+               const std::string& stop_rule, const std::vector<PointSteps>& steps,
+               const std::vector<Edge>& edges) {
   if (count == 0 || first + count > samples.ids.size())
     throw Error("deck of samples " + std::to_string(first) + ".." +
                 std::to_string(first + count) + " outside the sample set of " +
@@ -460,6 +587,34 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
     for (std::size_t j = 0; j < i; ++j)
       if (which[j] == which[i]) throw Error("deck holds point " + points[which[i]].name + " twice");
     here.push_back(points[which[i]]);
+  }
+  if (edges.empty()) throw Error("deck with no input edge");
+  if (edges.size() > 2 || (edges.size() == 2 && edges[0] == edges[1]))
+    throw Error("deck holds an input edge twice");
+  if (!steps.empty() && steps.size() != points.size())
+    throw Error("deck time steps: " + std::to_string(steps.size()) + " settings for " +
+                std::to_string(points.size()) + " points");
+  // The deck's setting: the finest of its points' on its edges.
+  struct Here {
+    std::size_t point;
+    Edge edge;
+    StepSetting step;
+  };
+  std::vector<Here> stepOf;
+  std::vector<StepSetting> stepHere;
+  for (const std::size_t p : which)
+    for (const Edge e : edges) {
+      stepOf.push_back({p, e, steps.empty() ? fixedStep() : steps[p].of(e)});
+      stepHere.push_back(stepOf.back().step);
+    }
+  double tmax = stepHere[0].tmax_ps, reltol = stepHere[0].reltol;
+  for (const auto& st : stepHere) {
+    if (!(st.tmax_ps > 0) || !std::isfinite(st.tmax_ps) || !(st.reltol > 0) ||
+        !std::isfinite(st.reltol))
+      throw Error("deck time step " + num(st.tmax_ps) + " ps, reltol " + num(st.reltol) +
+                  ": both must be finite and > 0");
+    tmax = std::min(tmax, st.tmax_ps);
+    reltol = std::min(reltol, st.reltol);
   }
   if (!(o.vdd > 0)) throw Error("supply must be > 0 V");
   for (double th : {o.input_threshold, o.output_threshold})
@@ -535,9 +690,26 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
       << num(here[0].load_pf) << " pF)";
   else
     d << here.size() << " points";
-  d << ", both edges\n";
-  d << "* Time step: .tran 1p <tstop> 0 2p (print step 1 ps, largest internal step 2 ps); Newton\n"
-       "* tolerance .options reltol=1e-4.\n";
+  if (edges.size() == 2)
+    d << ", both edges\n";
+  else
+    d << ", input " << edgeName(edges[0]) << " only (the " << edgeName(edges[0]) << " deck)\n";
+  deck.tmax_ps = tmax;
+  deck.reltol = reltol;
+  deck.edges = edges;
+  d << "* Time step: .tran " << num(tmax / 2) << "p <tstop> 0 " << num(tmax)
+    << "p (print step half the largest internal step " << num(tmax)
+    << " ps); Newton tolerance .options reltol=" << num(reltol) << ".\n";
+  if (stepHere.size() > 1)
+    d << "* The deck takes the finest setting of its points" << (edges.size() == 2 ? " and edges" : "")
+      << ":\n";
+  for (const auto& h : stepOf)
+    d << "*   point " << points[h.point].name << ", input " << edgeName(h.edge) << ": "
+      << describeStep(h.step) << "\n";
+  if (stepOf[0].step.source == StepSource::pilot_transition)
+    d << "* Step rule: largest step = clamp(t / " << num(kEdgeOverStep) << ", " << num(kStepMinPs)
+      << " ps, " << num(kStepMaxPs) << " ps), t = the pilot's output transition of the point on "
+      << "the input edge; reltol " << num(kStepReltol) << ".\n";
   if (o.tstop_ns > 0)
     d << "* Stop time: " << num(deck.tstop_ns) << " ns, given (--tstop-ns).\n";
   else if (stop_ns > 0 && stop_rule == "pilot")
@@ -587,7 +759,8 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   for (std::size_t s = first; s < first + count; ++s) {
     for (const std::size_t p : which) {
       const double ramp = rampTimeNs(points[p].slew_ns, o.derate, o.slew_lower, o.slew_upper);
-      for (int inRise = 1; inRise >= 0; --inRise) {
+      for (const Edge edge : edges) {
+        const int inRise = edge == Edge::rise ? 1 : 0;
         const std::string tag = "s" + std::to_string(s) + "_p" + std::to_string(p) + "_" +
                                 (inRise ? "r" : "f");
         const std::string in = "i_" + tag, out = "o_" + tag;
@@ -602,9 +775,9 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
           << "n " << num(v0) << " " << num(kRampStartNs + ramp) << "n " << num(v1) << ")\n";
         d << "C" << tag << " " << out << " 0 " << num(points[p].load_pf) << "p\n";
         saves << ".save v(" << in << ") v(" << out << ")\n";
-        const bool outRise = (o.sense == Sense::positive_unate) == (inRise == 1);
-        const Table delay = outRise ? Table::cell_rise : Table::cell_fall;
-        const Table trans = outRise ? Table::rise_transition : Table::fall_transition;
+        const bool outRise = outputRises(edge, o.sense);
+        const Table delay = delayTableOf(edge, o.sense);
+        const Table trans = transitionTableOf(edge, o.sense);
         const std::string ie = inRise ? "RISE=1" : "FALL=1", oe = outRise ? "RISE=1" : "FALL=1";
         const std::string base = "_s" + std::to_string(s) + "_p" + std::to_string(p);
         const std::string dn = std::string(tableTag(delay)) + base;
@@ -614,14 +787,16 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
         meas << ".meas tran " << tn << " TRIG v(" << out << ") VAL=" << num(outRise ? vlo : vhi)
              << " " << oe << " TARG v(" << out << ") VAL=" << num(outRise ? vhi : vlo) << " " << oe
              << "\n";
-        deck.meas.push_back({dn, s, p, delay});
-        deck.meas.push_back({tn, s, p, trans});
+        deck.meas.push_back({dn, s, p, delay, edge});
+        deck.meas.push_back({tn, s, p, trans, edge});
       }
     }
   }
   d << "\n" << saves.str() << "\n" << meas.str() << "\n";
-  // Time step: .tran 1p <tstop> 0 2p (largest internal step 2 ps; hd or4_2 tt took about
-  // tstop / 2 ps steps). Against .tran 0.25p <tstop> 0 0.5p on or4_2 A->X (2 samples, slews
+  // Time step: the points' setting (StepSetting; the rule at kEdgeOverStep). Before the rule, every
+  // deck ran .tran 1p <tstop> 0 2p (largest internal step 2 ps; hd or4_2 tt took about
+  // tstop / 2 ps steps) at reltol 1e-4, as the pilot deck still does; the figures below are of
+  // those settings. Against .tran 0.25p <tstop> 0 0.5p on or4_2 A->X (2 samples, slews
   // 0.0123 and 1.5 ns) every delay and transition was within 0.37 ps (cell_fall at 1.5 ns), and the
   // two samples' errors differed by 0.055 ps. One deck of 10 samples x 12 points (or4_2, tt, tstop
   // 10.3 ns) took 269 s on one core and 1.9 GB: about 2.2 s per sample per point.
@@ -631,8 +806,9 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   // reference run (reltol 1e-6, .tran 0.25p <tstop> 0 0.5p); with reltol 1e-4 every delay and
   // transition of 10 samples at those points was within 0.004 ps of it, as in decks of every point
   // at reltol 1e-3, for 7 % more Newton iterations at the same time points.
-  d << ".options reltol=1e-4\n";
-  d << ".tran 1p " << num(deck.tstop_ns) << "n 0 2p\n.end\n";
+  d << ".options reltol=" << num(reltol) << "\n";
+  d << ".tran " << num(tmax / 2) << "p " << num(deck.tstop_ns) << "n 0 " << num(tmax)
+    << "p\n.end\n";
   deck.text = d.str();
   return deck;
 }
@@ -758,6 +934,188 @@ std::string formatResults(const std::vector<Row>& rows) {
   return o.str();
 }
 
+// ---- Finer than the bench ----------------------------------------------------------------------
+
+std::string BenchCopy::tag() const {
+  return std::string(rise ? "r" : "f") + std::to_string(i) + "_" + std::to_string(j);
+}
+
+namespace {
+
+// "r<i>_<j>" or "f<i>_<j>", indexes whole numbers of at most 4 digits; throws naming `where`.
+BenchCopy parseBenchCopy(const std::string& tag, const std::string& where) {
+  const std::string t = trim(tag);
+  const auto us = t.find('_');
+  auto digits = [](const std::string& x) {
+    return !x.empty() && x.size() <= 4 && x.find_first_not_of("0123456789") == std::string::npos;
+  };
+  if (t.size() < 4 || (t[0] != 'r' && t[0] != 'f') || us == std::string::npos ||
+      !digits(t.substr(1, us - 1)) || !digits(t.substr(us + 1)))
+    throw Error(where + ": '" + t + "' is not a copy tag r<i>_<j> or f<i>_<j>");
+  BenchCopy c;
+  c.rise = t[0] == 'r';
+  c.i = std::stoi(t.substr(1, us - 1));
+  c.j = std::stoi(t.substr(us + 1));
+  return c;
+}
+
+}  // namespace
+
+std::vector<BenchGroup> parseBenchGroups(const std::string& text, const std::string& source) {
+  std::vector<BenchGroup> out;
+  int c_group = -1, c_tmax = -1, c_reltol = -1, c_copies = -1;
+  std::size_t ncol = 0;
+  bool header = false;
+  std::set<std::string> seen;
+  int no = 0;
+  for (const auto& l : lines(text)) {
+    ++no;
+    if (isComment(l)) continue;
+    const auto f = splitChar(l, '\t');
+    const std::string where = source + " line " + std::to_string(no);
+    if (!header) {
+      for (std::size_t i = 0; i < f.size(); ++i) {
+        const std::string h = trim(f[i]);
+        int* c = h == "group" ? &c_group : h == "tmax_ps" ? &c_tmax : h == "reltol" ? &c_reltol
+                 : h == "copies" ? &c_copies : nullptr;
+        if (!c) continue;
+        if (*c >= 0) throw Error(where + ": column " + h + " twice");
+        *c = static_cast<int>(i);
+      }
+      if (c_group < 0 || c_tmax < 0 || c_reltol < 0 || c_copies < 0)
+        throw Error(where + ": header with columns group, tmax_ps, reltol and copies expected");
+      ncol = f.size();
+      header = true;
+      continue;
+    }
+    if (f.size() != ncol)
+      throw Error(where + ": " + std::to_string(f.size()) + " fields, expected " +
+                  std::to_string(ncol));
+    BenchGroup g;
+    g.id = trim(f[c_group]);
+    if (g.id.empty()) throw Error(where + ": empty group name");
+    for (const auto& o : out)
+      if (o.id == g.id) throw Error(where + ": group " + g.id + " twice");
+    g.tmax_ps = parseNumber(f[c_tmax], where + " group " + g.id + " tmax_ps");
+    g.reltol = parseNumber(f[c_reltol], where + " group " + g.id + " reltol");
+    if (!(g.tmax_ps > 0) || !(g.reltol > 0))
+      throw Error(where + ": group " + g.id + ": tmax_ps and reltol must be > 0");
+    for (const auto& t : splitChar(f[c_copies], ',')) {
+      const BenchCopy c = parseBenchCopy(t, where + " group " + g.id);
+      if (!seen.insert(c.tag()).second)
+        throw Error(where + ": copy " + c.tag() + " is in two groups");
+      g.copies.push_back(c);
+    }
+    out.push_back(std::move(g));
+  }
+  if (!header) throw Error(source + ": no header line with group, tmax_ps, reltol, copies");
+  if (out.empty()) throw Error(source + ": no groups");
+  return out;
+}
+
+std::vector<BenchGroup> readBenchGroups(const std::string& path) {
+  return parseBenchGroups(readFile(path, "bench groups (--bench-groups)"), path);
+}
+
+std::vector<std::vector<BenchCopy>> benchCopiesOf(const std::vector<Point>& points) {
+  // The grid values known from the grid points: slew of index i, load of index j.
+  std::map<int, double> slew, load;
+  for (const auto& p : points) {
+    if (p.i < 0) continue;
+    for (auto [axis, k, v, what] : {std::tuple{&slew, p.i, p.slew_ns, "slew index"},
+                                    std::tuple{&load, p.j, p.load_pf, "load index"}}) {
+      const auto [it, fresh] = axis->emplace(k, v);
+      if (!fresh && it->second != v)
+        throw Error(std::string("check points: ") + what + " " + std::to_string(k) + " is " +
+                    num(it->second) + " and " + num(v) + " (point " + p.name + ")");
+    }
+  }
+  // The lower index of the two neighbouring known grid values around v.
+  auto bracket = [](const std::map<int, double>& axis, double v, const Point& p,
+                    const char* what) {
+    for (auto it = axis.begin(); it != axis.end(); ++it) {
+      const auto nx = std::next(it);
+      if (nx == axis.end()) break;
+      if (it->second < v && v < nx->second) {
+        if (nx->first != it->first + 1)
+          throw Error("off-grid point " + p.name + ": its " + what + " " + num(v) +
+                      " lies between grid indexes " + std::to_string(it->first) + " and " +
+                      std::to_string(nx->first) + ", which are not neighbours (the grid points "
+                      "of the points file do not give the indexes between)");
+        return it->first;
+      }
+    }
+    throw Error("off-grid point " + p.name + ": its " + what + " " + num(v) +
+                " does not lie strictly between two grid values of the points file");
+  };
+  std::vector<std::vector<BenchCopy>> out;
+  for (const auto& p : points) {
+    std::vector<BenchCopy> c;
+    if (p.i >= 0) {
+      c = {{p.i, p.j, true}, {p.i, p.j, false}};
+    } else {
+      const int i = bracket(slew, p.slew_ns, p, "slew");
+      const int j = bracket(load, p.load_pf, p, "load");
+      for (int di = 0; di <= 1; ++di)
+        for (int dj = 0; dj <= 1; ++dj)
+          for (bool rise : {true, false}) c.push_back({i + di, j + dj, rise});
+    }
+    out.push_back(std::move(c));
+  }
+  return out;
+}
+
+std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
+                                            const std::vector<PointSteps>& steps,
+                                            const std::vector<BenchGroup>& groups) {
+  if (steps.size() != points.size())
+    throw Error("finer-than-bench check: " + std::to_string(steps.size()) + " settings for " +
+                std::to_string(points.size()) + " points");
+  std::map<std::string, const BenchGroup*> groupOf;
+  for (const auto& g : groups)
+    for (const auto& c : g.copies) groupOf[c.tag()] = &g;
+  const auto copies = benchCopiesOf(points);
+  std::vector<BenchCheck> out;
+  for (std::size_t p = 0; p < points.size(); ++p) {
+    for (const Edge e : {Edge::rise, Edge::fall}) {
+      BenchCheck k;
+      k.point = points[p].name;
+      k.edge = e;
+      for (const auto& c : copies[p])
+        if (c.rise == (e == Edge::rise)) k.copies.push_back(c);
+      if (k.copies.empty())
+        throw Error("finer-than-bench check: point " + k.point + ": no bench copy of input " +
+                    edgeName(e));
+      k.tmax_ps = steps[p].of(e).tmax_ps;
+      k.reltol = steps[p].of(e).reltol;
+      bool first = true;
+      for (const auto& c : k.copies) {
+        const auto it = groupOf.find(c.tag());
+        if (it == groupOf.end())
+          throw Error("finer-than-bench check: point " + k.point + ": bench copy " + c.tag() +
+                      " is in no group of the bench's groups file");
+        k.bench_tmax_ps =
+            first ? it->second->tmax_ps : std::min(k.bench_tmax_ps, it->second->tmax_ps);
+        k.bench_reltol = first ? it->second->reltol : std::min(k.bench_reltol, it->second->reltol);
+        first = false;
+      }
+      k.pass = k.tmax_ps < k.bench_tmax_ps && k.reltol <= k.bench_reltol;
+      out.push_back(std::move(k));
+    }
+  }
+  return out;
+}
+
+std::string formatBenchCheck(const BenchCheck& c) {
+  std::string copies;
+  for (const auto& x : c.copies) copies += (copies.empty() ? "" : ",") + x.tag();
+  return "point " + c.point + ", " + edgeName(c.edge) + " deck: independent largest step " +
+         num(c.tmax_ps) + " ps, reltol " +
+         num(c.reltol) + "; bench (" + copies + ") smallest largest step " +
+         num(c.bench_tmax_ps) + " ps, smallest reltol " + num(c.bench_reltol) + ": " +
+         (c.pass ? "finer" : "NOT finer (needs a step < the bench's and a reltol <= the bench's)");
+}
+
 // ---- The run -----------------------------------------------------------------------------------
 
 namespace {
@@ -804,6 +1162,18 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
   const std::vector<Point> points = parsePoints(readFile(c.points, "check points"), c.points);
   if (!fs::is_regular_file(c.deck.model_lib))
     throw Error("model library '" + c.deck.model_lib + "' not found");
+  // The bench's plan is read before any run (a missing or garbled file, or a check point whose
+  // copies are in no group, fails here); it is compared only after the run.
+  std::vector<BenchGroup> bench;
+  if (!c.bench_groups.empty()) {
+    bench = readBenchGroups(c.bench_groups);
+    checkFinerThanBench(points, std::vector<PointSteps>(points.size(), bothEdges(fixedStep())),
+                        bench);
+  } else {
+    progress << "gbw-independent: no --bench-groups given: the check that every point's time "
+                "step and reltol are finer than the bench's is not made\n"
+             << std::flush;
+  }
 
   fs::create_directories(c.run_dir);
   const fs::path root = fs::absolute(c.run_dir);
@@ -823,8 +1193,12 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
   const std::vector<DeckPlan> plan = planDecks(n, points.size(), c.grouping, c.batch);
   std::vector<Deck> decks;
   for (const auto& pl : plan)
-    decks.push_back(writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o));
+    decks.push_back(
+        writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o, 0, "", {}, {pl.edge}));
   const bool pilot = o.tstop_ns <= 0 && c.stop == StopRule::pilot;
+  // Time step and reltol of each point and input edge: from the pilot's output transition of
+  // that edge, else fixed.
+  std::vector<PointSteps> steps(points.size(), bothEdges(fixedStep()));
 
   const std::size_t slots = std::min<std::size_t>(static_cast<std::size_t>(c.jobs), decks.size());
   std::vector<fs::path> slotDir(slots);
@@ -899,8 +1273,11 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
                                           : "signal " + std::to_string(WTERMSIG(st));
           if (WIFEXITED(st) && WEXITSTATUS(st) == 127)
             why += " (program '" + c.ngspice + "' not found)";
+          std::string edges;
+          for (const Edge e : dk.edges) edges += std::string(" ") + edgeName(e);
           throw Error("independent run: ngspice -b " + base.string() + ".sp (samples" + scope +
-                      ", points" + pts + ") ended with " + why + "; see " + base.string() + ".err");
+                      ", points" + pts + ", input" + edges + ") ended with " + why + "; see " +
+                      base.string() + ".err");
         }
         // ngspice notes the compatibility mode set by the job folder's .spiceinit.
         if (lower(errText + outText).find("compatibility modes selected: hs a") == std::string::npos)
@@ -942,34 +1319,67 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
 
   if (pilot) {
     // The pilot: the devices at z = 0 at every point, one instance per point and edge, the
-    // explicit stop time. Its values go into no result: only its last output crossing at each
-    // point, which sets that point's stop time (pilotStopTimeNs).
+    // explicit stop time, its own settings (pilotDeckStep). Its values go into no result: only
+    // its last output crossing of each point and input edge, which sets the stop time of that
+    // point's deck of that edge (pilotStopTimeNs), and its output transition of each point and
+    // input edge, which sets that deck's time step (stepFromTransition).
     SampleSet nominal;
     nominal.devices = samples.devices;
     nominal.ids = {"nominal"};
     nominal.z = {std::vector<double>(samples.devices.size(), 0.0)};
-    const std::vector<Deck> pd = {writeDeck(cell, nominal, 0, 1, points, o)};
-    std::vector<double> stopOf(points.size(), 0);
+    std::vector<std::size_t> all(points.size());
+    for (std::size_t p = 0; p < points.size(); ++p) all[p] = p;
+    const std::vector<Deck> pd = {
+        writeDeck(cell, nominal, 0, 1, points, all, o, 0, "",
+                  std::vector<PointSteps>(points.size(), bothEdges(pilotDeckStep())))};
+    // stopOf[point][edge]
+    std::vector<std::array<double, 2>> stopOf(points.size(), {0, 0});
     runDecks(pd, nominal, [](std::size_t) { return std::string("pilot"); }, "pilot deck",
-             [&](std::size_t, const std::string& out, const std::vector<double>&) {
+             [&](std::size_t, const std::string& out, const std::vector<double>& v) {
                for (std::size_t p = 0; p < points.size(); ++p) {
-                 std::vector<MeasKey> keys;
-                 for (const auto& k : pd[0].meas)
-                   if (k.point == p) keys.push_back(k);
-                 stopOf[p] = pilotStopTimeNs(latestTargetS(out, keys) * 1e9);
+                 for (const Edge e : {Edge::rise, Edge::fall}) {
+                   std::vector<MeasKey> keys;
+                   double transition = 0;
+                   int found = 0;
+                   for (std::size_t k = 0; k < pd[0].meas.size(); ++k) {
+                     const auto& key = pd[0].meas[k];
+                     if (key.point != p || key.edge != e) continue;
+                     keys.push_back(key);
+                     if (key.table == transitionTableOf(e, o.sense)) {
+                       transition = v[k];
+                       ++found;
+                     }
+                   }
+                   const std::string where =
+                       "point " + points[p].name + ", input " + edgeName(e);
+                   if (found != 1) throw Error("pilot: no output transition at " + where);
+                   stopOf[p][static_cast<int>(e)] = pilotStopTimeNs(latestTargetS(out, keys) * 1e9);
+                   try {
+                     steps[p].of(e) = stepFromTransition(transition * 1e9);
+                   } catch (const Error& ex) {
+                     throw Error("pilot: " + where + ": " + ex.what());
+                   }
+                 }
                }
              });
-    std::string note = "gbw-independent: stop times from the pilot:";
-    for (std::size_t p = 0; p < points.size(); ++p) note += " " + points[p].name + " " + num(stopOf[p]) + " ns";
+    std::string note = "gbw-independent: stop times from the pilot (rise deck / fall deck):";
+    for (std::size_t p = 0; p < points.size(); ++p)
+      note += " " + points[p].name + " " + num(stopOf[p][0]) + " / " + num(stopOf[p][1]) + " ns";
     progress << note << "\n" << std::flush;
     decks.clear();
     for (const auto& pl : plan) {
       double stop = 0;
-      for (auto p : pl.points) stop = std::max(stop, stopOf[p]);
+      for (auto p : pl.points) stop = std::max(stop, stopOf[p][static_cast<int>(pl.edge)]);
       decks.push_back(writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o, stop,
-                                "pilot"));
+                                "pilot", steps, {pl.edge}));
     }
   }
+  writeFile((root / "steps.tsv").string(), formatSteps(points, steps));
+  for (std::size_t p = 0; p < points.size(); ++p)
+    for (const Edge e : {Edge::rise, Edge::fall})
+      progress << "gbw-independent: time step of " << points[p].name << " " << edgeName(e)
+               << ": " << describeStep(steps[p].of(e)) << "\n";
+  progress << std::flush;
 
   // values[sample][point][table]
   std::vector<std::vector<std::vector<double>>> values(
@@ -1002,6 +1412,20 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
       rows.push_back({points[p].name, t, n, m, sd});
     }
   }
+  // Finer than the bench: every point's setting on each edge against its bench copies' groups
+  // of that edge.
+  if (!bench.empty()) {
+    std::string failed;
+    for (const auto& k : checkFinerThanBench(points, steps, bench)) {
+      progress << "gbw-independent: finer than the bench: " << formatBenchCheck(k) << "\n";
+      if (!k.pass) failed += (failed.empty() ? "" : "; ") + formatBenchCheck(k);
+    }
+    progress << std::flush;
+    if (!failed.empty())
+      throw Error("the independent check is not finer than the bench (" + c.bench_groups +
+                  "): " + failed + "; no results written");
+  }
+
   std::string text = "# GuardbandWatch independent results\n# cell: " + cell.name + " " +
                      o.related + "->" + o.output + " " +
                      (o.sense == Sense::positive_unate ? "positive_unate" : "negative_unate") +
@@ -1009,8 +1433,32 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
                      " V, derate " + num(o.derate) +
                      (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n# decks: " +
                      std::to_string(decks.size()) + ", grouped by " + groupingName(c.grouping) +
-                     ", stop times " +
+                     " and input edge (a rise deck and a fall deck), " +
+                     (c.batch == 0 ? std::string("all samples") : std::to_string(c.batch) + " samples") +
+                     " per deck, stop times " +
                      (o.tstop_ns > 0 ? "given" : pilot ? "from the pilot" : "ramp + margin") + "\n";
+  text += "# time steps (steps.tsv of the run folder): ";
+  text += pilot ? "largest step = clamp(t / " + num(kEdgeOverStep) + ", " + num(kStepMinPs) +
+                      " ps, " + num(kStepMaxPs) + " ps), t = the pilot's output transition of "
+                      "the point on the deck's input edge; reltol " + num(kStepReltol) + "\n"
+                : "fixed " + num(kFixedStepPs) + " ps, reltol " + num(kStepReltol) +
+                      " (no pilot)\n";
+  for (std::size_t p = 0; p < points.size(); ++p)
+    for (const Edge e : {Edge::rise, Edge::fall})
+      text += "# step " + points[p].name + " " + edgeName(e) + ": " + describeStep(steps[p].of(e)) +
+              "\n";
+  for (std::size_t k = 0; k < decks.size(); ++k) {
+    std::string pts;
+    for (auto p : plan[k].points) pts += (pts.empty() ? "" : ",") + points[p].name;
+    text += "# deck" + std::to_string(k) + ": samples " + samples.ids[plan[k].first] + ".." +
+            samples.ids[plan[k].first + plan[k].count - 1] + ", point" +
+            (plan[k].points.size() > 1 ? "s " : " ") + pts + ", input " + edgeName(plan[k].edge) +
+            ", largest step " + num(decks[k].tmax_ps) + " ps, reltol " + num(decks[k].reltol) +
+            ", stop time " + num(decks[k].tstop_ns) + " ns (" + decks[k].stop_rule + ")\n";
+  }
+  text += bench.empty() ? "# finer-than-bench check: not made (no --bench-groups)\n"
+                        : "# finer-than-bench check: passed at every point and edge against " +
+                              c.bench_groups + "\n";
   writeFile(c.out, text + formatResults(rows));
   return rows;
 }

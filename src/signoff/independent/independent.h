@@ -51,6 +51,9 @@ SampleSet parseSamples(const std::string& text, const std::string& source);
 
 struct Point {
   std::string name, kind;
+  // Grid indexes of a grid point (optional columns i and j; "-" for an off-grid point), -1 when
+  // not given.
+  int i = -1, j = -1;
   double slew_ns = 0, load_pf = 0;
 };
 std::vector<Point> parsePoints(const std::string& text, const std::string& source);
@@ -71,6 +74,16 @@ Sense parseSense(const std::string& s);
 
 enum class Table { cell_rise, cell_fall, rise_transition, fall_transition };
 const char* tableName(Table t);
+
+// The related pin's (input's) edge of an instance. The run writes one deck per input edge: the
+// rise deck of a point holds its instances of a rising input, the fall deck those of a falling
+// input, each with its own time step and stop time (the two output edges of a cell differ in
+// speed: hd or4_2 A->X at slew 0.01 ns, load 0.0005 pF: rising output 14 ps, falling 66 ps).
+enum class Edge { rise, fall };
+const char* edgeName(Edge e);  // "rise", "fall"
+// The tables measured on an instance of input edge `e`: its delay and its output transition.
+Table delayTableOf(Edge e, Sense s);
+Table transitionTableOf(Edge e, Sense s);
 
 struct DeckOptions {
   std::string model_lib;  // the kit's combined sky130.lib.spice
@@ -105,8 +118,9 @@ double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o);
 
 // How a run sets the stop time of its decks when none is given (--tstop-ns):
 //  pilot (default): a pilot deck of the devices at z = 0, one instance per point and edge, runs
-//    first with the explicit stop time (deckStopTimeNs of all points); each point's deck then
-//    stops at pilotStopTimeNs of the pilot's last output crossing at that point;
+//    first with the explicit stop time (deckStopTimeNs of all points); each point's rise deck
+//    then stops at pilotStopTimeNs of the pilot's last output crossing of the point's rising-input
+//    instance, its fall deck at that of its falling-input instance;
 //  formula: each deck stops at deckStopTimeNs of its own points.
 // The stop time only ends the run: ngspice's time points up to it do not depend on it, and the
 // measured values were the same to the last printed digit with stop times of 3.3 and 10.3 ns.
@@ -119,11 +133,77 @@ inline constexpr double kPilotMarginFactor = 0.5;
 inline constexpr double kPilotMarginNs = 0.2;
 double pilotStopTimeNs(double crossing_ns);
 
+// ---- Time step and tolerance ------------------------------------------------------------------
+
+// The independent check's own rule for the largest internal time step and reltol of its decks,
+// set per check point and input edge from its own pilot (stop rule `pilot`): the pilot's `.meas`
+// of the output transition of the point's instance of that input edge (between the slew
+// thresholds as ngspice measures it, not divided by the derate), t:
+//   largest step = clamp(t / kEdgeOverStep, kStepMinPs, kStepMaxPs), reltol kStepReltol,
+// t / kEdgeOverStep rounded down to a whole kStepResolutionPs first (at most 1 fs finer than the
+// rule, never coarser; the decks, steps.tsv and the check then carry the same short number).
+// At most 2 ps everywhere and a tenth of the bench's reltol (1e-4), so that the independent check
+// stays finer than the bench's group decks (their steps come from a ladder of 8 ... 0.25 ps;
+// hd or4_2 A->X at tt: 1.5 ps at the fastest rising outputs, up to 6 ps), which --bench-groups
+// checks after the run. Cost on hd or4_2 A->X at tt (sign-off run, 100 samples, 120 decks,
+// 2026-12-17): against the former 2 ps and reltol 1e-4 everywhere, the first deck of each point
+// took 17294 transient time points instead of 14197 (+22 %; 3.4x at g0_0, step 0.572 ps) and
+// 34 s of analysis instead of 28 s, while the run's CPU time stayed 1027 s: each deck's loading of
+// the kit's library (about 7 s) dominates. The largest change of a value was 0.107 ps
+// (g0_0 rise_transition mean). Until 2026-12-17 one deck held both input edges of a point at the
+// finer edge's step and the later edge's stop time; split by edge (a rise deck and a fall deck
+// per point), the slower edge runs at its own step and stop time (or4_2 A->X g0_0: the fall deck
+// at 2 ps instead of 0.572 ps, the rise deck stops at 0.41 ns instead of 1.06 ns). Same run
+// folder (100 samples, seed 20261217), 2026-12-17, CPU s (user + sys) of the whole check, side
+// by side at --jobs 2 each: both edges per deck at --batch 10 1085 and 1042, a deck per edge at
+// --batch 50 683 and 676; largest change of a value 0.016 ps (g0_0 cell_fall mean, its fall
+// deck now at 2 ps), of a sigma 0.0004 ps.
+inline constexpr double kEdgeOverStep = 25.0;  // time steps per fastest output transition
+inline constexpr double kStepMinPs = 0.25;     // smallest largest step
+inline constexpr double kStepMaxPs = 2.0;      // largest largest step
+inline constexpr double kStepReltol = 1e-5;    // reltol of every point
+inline constexpr double kStepResolutionPs = 0.001;
+// Without the pilot (--stop formula or --tstop-ns): every point at kFixedStepPs and kStepReltol.
+inline constexpr double kFixedStepPs = 0.5;
+// The pilot deck itself keeps the former settings (2 ps, reltol 1e-4): its values go into no
+// result, only into the stop times (unchanged by this rule) and the step of each point.
+inline constexpr double kPilotDeckStepPs = 2.0;
+inline constexpr double kPilotDeckReltol = 1e-4;
+
+enum class StepSource { pilot_transition, fixed, pilot_deck };
+struct StepSetting {
+  double tmax_ps = kFixedStepPs;  // largest internal step
+  double reltol = kStepReltol;
+  StepSource source = StepSource::fixed;
+  double transition_ns = 0;  // the pilot's output transition of the edge (pilot_transition only)
+};
+// The settings of one point: of its rise deck (rising input) and of its fall deck.
+struct PointSteps {
+  StepSetting rise, fall;
+  const StepSetting& of(Edge e) const { return e == Edge::rise ? rise : fall; }
+  StepSetting& of(Edge e) { return e == Edge::rise ? rise : fall; }
+};
+// The same setting on both edges.
+PointSteps bothEdges(const StepSetting& s);
+// The rule above for the pilot's output transition t (ns) of one edge; throws for t not > 0 or
+// not finite.
+double stepOfTransitionPs(double transition_ns);
+StepSetting stepFromTransition(double transition_ns);
+StepSetting fixedStep();
+StepSetting pilotDeckStep();
+// One line of text stating a setting and where it comes from.
+std::string describeStep(const StepSetting& s);
+// steps.tsv of the run folder: comment lines with the rule, then point, edge (the input edge of
+// the deck: rise, fall), tmax_ps, reltol, pilot_transition_ps ("-" without the pilot), two rows
+// per point (rise, then fall).
+std::string formatSteps(const std::vector<Point>& points, const std::vector<PointSteps>& steps);
+
 struct MeasKey {
   std::string name;  // lower case, as ngspice prints it
   std::size_t sample = 0;  // index into SampleSet
   std::size_t point = 0;   // index into the points
   Table table = Table::cell_rise;
+  Edge edge = Edge::rise;  // the input edge of the instance measured
 };
 
 struct Deck {
@@ -131,24 +211,35 @@ struct Deck {
   std::vector<MeasKey> meas;
   double tstop_ns = 0;
   std::string stop_rule;  // how tstop_ns was set, for messages
+  double tmax_ps = 0, reltol = 0;  // the deck's .tran largest step and .options reltol
+  std::vector<Edge> edges;         // the input edges of its instances
 };
 
 // One deck holding samples [first, first + count) at the points `which` (indices into `points`,
-// each once), both edges. Its stop time: the --tstop-ns value of `o` when given, else `stop_ns`
-// when > 0 (set by `stop_rule`, named in the deck's comment), else deckStopTimeNs of those points.
+// each once), on the input edges `edges` (each once; the run's decks one edge each, the pilot
+// both). Its stop time: the --tstop-ns value of `o` when given, else `stop_ns` when > 0 (set by
+// `stop_rule`, named in the deck's comment), else deckStopTimeNs of those points. Its time step:
+// `steps` holds one setting per point of `points` and edge (empty: fixedStep() everywhere); the
+// deck takes the smallest largest step and the smallest reltol of its points on its edges, and
+// its comment states each of those settings.
 Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
                std::size_t count, const std::vector<Point>& points,
                const std::vector<std::size_t>& which, const DeckOptions& o, double stop_ns = 0,
-               const std::string& stop_rule = "");
-// The same at every point.
+               const std::string& stop_rule = "", const std::vector<PointSteps>& steps = {},
+               const std::vector<Edge>& edges = {Edge::rise, Edge::fall});
+// The same at every point, both edges.
 Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t first,
                std::size_t count, const std::vector<Point>& points, const DeckOptions& o);
 
-// How the run splits the sample set and the points into decks.
-//  by_point: one deck per check point (every instance of a deck has the same slew and load, so
-//            the input edges of all instances coincide in time and the stop time is the point's
-//            own), each holding `batch` samples (0: all of them);
-//  by_sample: one deck per `batch` samples holding every point (0: all samples).
+// How the run splits the sample set, the points and the input edges into decks. Every deck holds
+// one input edge (a rise deck and a fall deck), so that each edge runs at its own time step and
+// stop time.
+//  by_point: per check point a rise deck and a fall deck (every instance of a deck has the same
+//            slew, load and input edge, so the input edges of all instances coincide in time and
+//            the stop time is the point's own on that edge), each holding `batch` samples (0: all
+//            of them);
+//  by_sample: per `batch` samples (0: all samples) a rise deck and a fall deck holding every
+//            point.
 enum class Grouping { by_point, by_sample };
 Grouping parseGrouping(const std::string& s);
 const char* groupingName(Grouping g);
@@ -156,9 +247,11 @@ const char* groupingName(Grouping g);
 struct DeckPlan {
   std::size_t first = 0, count = 0;  // samples [first, first + count)
   std::vector<std::size_t> points;   // indices into the points
+  Edge edge = Edge::rise;            // the input edge of every instance of the deck
 };
-// Decks in the order of the points (by_point) or of the samples (by_sample). Throws for no
-// samples or no points.
+// Decks in the order of the points, each point's rise decks before its fall decks (by_point), or
+// of the samples, each batch's rise deck before its fall deck (by_sample). Throws for no samples
+// or no points.
 std::vector<DeckPlan> planDecks(std::size_t n_samples, std::size_t n_points, Grouping g,
                                 std::size_t batch);
 
@@ -186,6 +279,57 @@ struct Row {
 std::pair<double, double> meanSigma(const std::vector<double>& v);
 std::string formatResults(const std::vector<Row>& rows);
 
+// ---- Finer than the bench ----------------------------------------------------------------------
+
+// The bench's groups.tsv (the grouping rule's plan of the characterization's run folder), read
+// by this code alone: comment lines (#), a header naming at least the columns group, tmax_ps,
+// reltol and copies, then one row per group deck with its largest step (ps), its reltol and its
+// grid-point copies, comma-separated tags r<i>_<j> / f<i>_<j> (slew index i, load index j,
+// related pin rising / falling). Every copy in one group only.
+struct BenchCopy {
+  int i = 0, j = 0;
+  bool rise = true;
+  std::string tag() const;
+};
+struct BenchGroup {
+  std::string id;
+  double tmax_ps = 0, reltol = 0;
+  std::vector<BenchCopy> copies;
+};
+// Throws gbw::Error naming `source` and the line for a missing header or column, a wrong field
+// count, a setting that is not a finite number > 0, a garbled or repeated copy, or no groups.
+std::vector<BenchGroup> parseBenchGroups(const std::string& text, const std::string& source);
+// The file at `path`; a missing file throws.
+std::vector<BenchGroup> readBenchGroups(const std::string& path);
+
+// The bench copies behind each check point: a grid point (i, j) -> r<i>_<j> and f<i>_<j>; an
+// off-grid point -> both copies of the four grid points (i, j), (i+1, j), (i, j+1), (i+1, j+1)
+// around it (the r copies are behind the point's rise deck, the f copies behind its fall deck), where slew index i and i+1 bracket its slew and load index j and j+1 its load. The
+// grid values are read from the grid points of `points` (a grid point's slew is that of slew
+// index i, its load that of load index j): the points file gives the off-grid points by value
+// only. Throws when an off-grid point cannot be placed between two neighbouring known grid values
+// on each axis, or a grid index holds two values.
+std::vector<std::vector<BenchCopy>> benchCopiesOf(const std::vector<Point>& points);
+
+struct BenchCheck {
+  std::string point;
+  Edge edge = Edge::rise;          // the point's deck checked: its rise or its fall deck
+  std::vector<BenchCopy> copies;   // the copies of that edge behind the point
+  double tmax_ps = 0, reltol = 0;              // the independent setting of the point and edge
+  double bench_tmax_ps = 0, bench_reltol = 0;  // smallest among the copies' groups
+  bool pass = false;
+};
+// For every point and input edge (two checks per point: rise, then fall): pass when the
+// setting of the point's deck of that edge has a largest step strictly smaller than the smallest
+// bench largest step among the point's copies of the same edge (r copies for the rise deck, f
+// copies for the fall deck) and a reltol at most the smallest bench reltol among them. Throws
+// when a copy is in no bench group or `steps` does not hold one setting per point.
+std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
+                                            const std::vector<PointSteps>& steps,
+                                            const std::vector<BenchGroup>& groups);
+// One line: the point and edge, both settings, the copies and the verdict.
+std::string formatBenchCheck(const BenchCheck& c);
+
 // ---- The run -----------------------------------------------------------------------------------
 
 struct Config {
@@ -196,13 +340,18 @@ struct Config {
   std::size_t batch = 0;  // samples per deck; 0: all samples
   StopRule stop = StopRule::pilot;
   std::string ngspice = "ngspice";
+  std::string bench_groups;  // the bench's groups.tsv (--bench-groups); empty: no check
 };
 
 // Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks
-// (planDecks), runs the pilot when the stop rule asks for it, runs the decks with `jobs` parallel
-// `ngspice -b`, the longest stop time first, measures, writes `out`, and returns the rows.
-// Progress (decks done / total, each deck's last output crossing against its stop time) goes to
-// `progress`.
+// (planDecks), runs the pilot when the stop rule asks for it (stop times and time steps of the
+// points on each input edge), writes steps.tsv, runs the decks with `jobs` parallel `ngspice -b`, the longest stop
+// time first, measures, checks the settings against the bench's groups.tsv when given (a point
+// not finer than the bench throws, naming it and both settings, and no `out` is written), writes
+// `out` (its comment lines: each point's setting on each edge and each deck's samples, points,
+// edge, step, reltol and stop time), and returns the rows. Progress (decks done / total, each
+// deck's last output crossing against its stop time, the step of every point and edge, the
+// check's line per point and edge) goes to `progress`.
 std::vector<Row> run(const Config& c, std::ostream& progress);
 
 }  // namespace gbw::independent

@@ -20,10 +20,21 @@ const char* kUsage =
     "  --output-threshold 0.5 --slew-lower 0.2 --slew-upper 0.8 --derate 1.0\n"
     "  [--jobs N] [--group point|sample] [--batch K] --run-dir DIR --out independent.tsv\n"
     "  [--stop pilot|formula] [--tstop-ns T] [--kit-devices] [--ngspice PROGRAM]\n"
-    "  --group point (default): one deck per check point, K samples per deck (default: all);\n"
-    "  --group sample: one deck per K samples (default 10) holding every point.\n"
-    "  --stop pilot (default): each point's stop time from a pilot run at z = 0;\n"
-    "  --stop formula: ramp start + ramp + 3 ns + 15 ns/pF x load; --tstop-ns T: T for all.\n";
+    "  [--bench-groups groups.tsv]\n"
+    "  Every deck holds one input edge of the related pin: a rise deck and a fall deck.\n"
+    "  --group point (default): per check point a rise and a fall deck of K samples each\n"
+    "  (default: all samples);\n"
+    "  --group sample: per K samples (default 10) a rise and a fall deck holding every point.\n"
+    "  --stop pilot (default): each deck's stop time from a pilot run at z = 0 (the last output\n"
+    "  crossing of its points on its input edge);\n"
+    "  --stop formula: ramp start + ramp + 3 ns + 15 ns/pF x load; --tstop-ns T: T for all.\n"
+    "  Time step per point and input edge: with the pilot, largest step = clamp(t / 25, 0.25 ps,\n"
+    "  2 ps), t the pilot's output transition at the point on that edge, reltol 1e-5; without it\n"
+    "  0.5 ps, 1e-5 (written to steps.tsv of the run folder).\n"
+    "  --bench-groups: the bench's groups.tsv; after the run the largest step of every point's\n"
+    "  rise deck must be smaller than, and its reltol at most, the smallest of the bench's r copies\n"
+    "  behind the point, and its fall deck's those of the f copies, else the program fails naming\n"
+    "  the point and edge. Without it the check is not made (said on stderr).\n";
 
 double number(const std::string& opt, const std::string& v) {
   char* end = nullptr;
@@ -59,7 +70,8 @@ int main(int argc, char** argv) {
         "--netlist", "--cell", "--samples", "--points", "--model-lib", "--models-fet",
         "--section", "--temp", "--vdd", "--related", "--output", "--sense", "--power",
         "--ground", "--input-threshold", "--output-threshold", "--slew-lower", "--slew-upper",
-        "--derate", "--jobs", "--group", "--stop", "--batch", "--run-dir", "--out", "--tstop-ns", "--ngspice"};
+        "--derate", "--jobs", "--group", "--stop", "--batch", "--run-dir", "--out", "--tstop-ns", "--ngspice",
+        "--bench-groups"};
     for (int i = 1; i < argc; ++i) {
       const std::string a = argv[i];
       if (a == "--help" || a == "-h") {
@@ -133,6 +145,10 @@ int main(int argc, char** argv) {
       c.batch = c.grouping == Grouping::by_point ? 0 : 10;
     }
     if (one.count("--ngspice")) c.ngspice = one["--ngspice"];
+    if (one.count("--bench-groups")) {
+      c.bench_groups = one["--bench-groups"];
+      if (c.bench_groups.empty()) throw gbw::Error("option --bench-groups: empty path");
+    }
     run(c, std::cerr);
     return 0;
   } catch (const std::exception& e) {

@@ -7,6 +7,12 @@
 #             row per edge for each of its samples (grid 1 x 1) and exits 0.
 #   fail    : exits with the failed code (2) after writing an error naming a sample.
 #   always3 : always exits with the controlled-exit code.
+#   twoloads: as once without the controlled exit, but its timing record says its session loaded
+#             a deck twice (the count the characterization refuses).
+#   ok      : writes one result row per edge for each of its samples (grid 1 x 1) and a timing
+#             record, taking half a second; a worker that starts while another `ok` worker of
+#             the run is running (a lock folder next to the worker folders) appends its offset
+#             and folder to ../overlap, so a test can tell how many ran at a time.
 job=""; dir=""; off=0; stride=1
 while [ $# -gt 0 ]; do
   case "$1" in
@@ -30,6 +36,25 @@ case "$mode" in
       k=$((k + stride))
     done
     printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
+    exit 0 ;;
+  ok)
+    if mkdir "$dir/../ok_running" 2>/dev/null; then mine=1; else mine=0; echo "$off $dir" >> "$dir/../overlap"; fi
+    sleep 0.5
+    k=$off
+    while [ "$k" -lt "$n" ]; do
+      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      k=$((k + stride))
+    done
+    printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
+    if [ "$mine" = 1 ]; then rmdir "$dir/../ok_running"; fi
+    exit 0 ;;
+  twoloads)
+    k=$off
+    while [ "$k" -lt "$n" ]; do
+      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      k=$((k + stride))
+    done
+    printf 'deck_load\t0.5\tloads\t2\n' >> "$dir/timing.tsv"
     exit 0 ;;
   fail)
     echo "error: sample $off, grid point (0, 0): transient failed: fake worker" >&2

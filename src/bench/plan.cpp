@@ -1,0 +1,233 @@
+#include "bench/plan.h"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <mutex>
+#include <thread>
+
+#include "core/error.h"
+#include "core/fs.h"
+#include "signoff/gates/gates.h"
+#include "spice/serve.h"
+
+namespace gbw::bench {
+namespace {
+
+std::string fmt(double v) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.6g", v);
+  return b;
+}
+
+decks::TimeSteps stepsOf(const decks::LadderStep& s) {
+  decks::TimeSteps ts;
+  ts.tstep_ps = s.tmax_ps;
+  ts.tmax_ps = s.tmax_ps;
+  ts.reltol = s.reltol;
+  return ts;
+}
+
+spice::RunSettings runOf(const decks::LadderStep& s) { return spice::RunSettings{s.tmax_ps, s.tmax_ps, s.reltol}; }
+
+// Largest difference in ps between two runs of the same deck, over every copy's delay and
+// transition. Throws when the runs do not hold the same copies.
+double largestDiffPs(const spice::ServedRun& a, const spice::ServedRun& b, std::string* where = nullptr) {
+  if (a.copies.size() != b.copies.size()) throw Error("two runs of one deck measured different copies");
+  double worst = -1;
+  for (std::size_t k = 0; k < a.copies.size(); ++k) {
+    if (a.copies[k].tag != b.copies[k].tag) throw Error("two runs of one deck measured different copies");
+    for (const auto& [x, y, name] : {std::tuple<double, double, const char*>{a.copies[k].delay_ns, b.copies[k].delay_ns, "delay"},
+                                     std::tuple<double, double, const char*>{a.copies[k].transition_ns, b.copies[k].transition_ns, "transition"}}) {
+      const double d = std::fabs(x - y) * 1e3;
+      if (!std::isfinite(d)) throw Error("a run gave a value that is not finite");
+      if (d > worst) {
+        worst = d;
+        if (where) *where = a.copies[k].tag + " " + name;
+      }
+    }
+  }
+  return worst;
+}
+
+}  // namespace
+
+// Runs `work(k)` for k in [0, n) on `parallel` threads; the first exception is rethrown after
+// every thread has ended.
+void parallelFor(std::size_t n, std::size_t parallel, const std::function<void(std::size_t)>& work) {
+  std::atomic<std::size_t> next{0};
+  std::mutex mu;
+  std::string failure;
+  std::vector<std::thread> threads;
+  for (std::size_t t = 0; t < std::max<std::size_t>(1, std::min(parallel, n)); ++t)
+    threads.emplace_back([&] {
+      while (true) {
+        const std::size_t k = next++;
+        if (k >= n) return;
+        {
+          std::lock_guard<std::mutex> lk(mu);
+          if (!failure.empty()) return;
+        }
+        try {
+          work(k);
+        } catch (const std::exception& e) {
+          std::lock_guard<std::mutex> lk(mu);
+          if (failure.empty()) failure = e.what();
+        }
+      }
+    });
+  for (auto& t : threads) t.join();
+  if (!failure.empty()) throw Error(failure);
+}
+
+double searchMarginPs() { return 0.5 * signoff::kA1ConvergencePs; }
+
+Plan planGroups(const Prepared& pr, std::size_t parallel) {
+  const auto t0 = std::chrono::steady_clock::now();
+  const std::string run = pr.options.run_dir;
+  Plan plan;
+  plan.groups_path = run + "/groups.tsv";
+  const double ramp_start = pr.job.stimulus.empty() ? 0.0 : std::min(pr.job.stimulus[0].t1, pr.job.stimulus[0].t3);
+  {
+    // A resumed run folder: the plan it made is read back (the rule is deterministic, and the
+    // group jobs there are checked against freshly rendered ones).
+    std::ifstream old(plan.groups_path);
+    if (old) {
+      plan.groups = decks::readGroups(plan.groups_path);
+      for (const auto& g : plan.groups) {
+        decks::DeckEnd end;
+        end.tstop_ns = g.tstop_ns;
+        plan.job_paths.push_back(writeDeckJob(pr, run + "/group_" + std::to_string(g.id), g.copies, stepsOf(g.setting), end,
+                                              "Group " + std::to_string(g.id) + " of the grouping rule (groups.tsv)."));
+      }
+      plan.reused = true;
+      std::cerr << "plan: " << plan.groups.size() << " group decks read back from " << plan.groups_path << "\n";
+      return plan;
+    }
+  }
+
+  // 1. The pilot: the single deck, nominal.
+  std::cerr << "plan: pilot run of the single deck (" << pr.job.n_slews * pr.job.n_loads * 2 << " copies, nominal)\n";
+  std::vector<decks::PilotCopy> pilot;
+  {
+    spice::ServedWorker w(pr.options.program, pr.job_path, run + "/pilot");
+    w.nominal();
+    const spice::ServedRun r = w.run();
+    std::ofstream f(run + "/pilot/pilot.tsv");
+    f << "# Pilot of the grouping rule: the single deck at z = 0, its own settings\n";
+    f << "copy\tdelay_ns\ttransition_ns\tstop_ns\n";
+    for (const auto& c : r.copies) {
+      // The threshold-to-threshold time of the edge (the written transition times the derate).
+      pilot.push_back({decks::parseCopy(c.tag), c.transition_ns * pr.arc.thr.derate, c.stop_ns});
+      f << c.tag << '\t' << fmt(c.delay_ns) << '\t' << fmt(c.transition_ns) << '\t' << fmt(c.stop_ns) << '\n';
+    }
+  }
+  // 2. Clusters.
+  const auto clusters = decks::clusterCopies(pilot, pr.options.max_groups, ramp_start);
+  std::map<std::string, decks::PilotCopy> by_tag;
+  for (const auto& p : pilot) by_tag[p.copy.tag()] = p;
+  plan.groups.resize(clusters.size());
+  for (std::size_t g = 0; g < clusters.size(); ++g) {
+    auto& gp = plan.groups[g];
+    gp.id = g;
+    gp.copies = clusters[g];
+    gp.pilot_edge_ns = 1e9;
+    for (const auto& c : gp.copies) {
+      const auto& p = by_tag.at(c.tag());
+      gp.pilot_stop_ns = std::max(gp.pilot_stop_ns, p.stop_ns);
+      gp.pilot_edge_ns = std::min(gp.pilot_edge_ns, p.transition_ns);
+    }
+    gp.tstop_ns = decks::groupStopBoundNs(gp.pilot_stop_ns, ramp_start);
+  }
+  // 3. Each group's setting: the ladder search against its own A1 reference.
+  const double margin = searchMarginPs();
+  const double sr = signoff::kA1StepRatio, rr = signoff::kA1ReltolRatio;  // A1's reference
+  std::mutex io;
+  parallelFor(plan.groups.size(), parallel, [&](std::size_t g) {
+    auto& gp = plan.groups[g];
+    const std::string folder = run + "/group_" + std::to_string(gp.id);
+    const std::size_t start = decks::ladderStart(gp.pilot_edge_ns);
+    decks::DeckEnd end;
+    end.tstop_ns = gp.tstop_ns;
+    const std::string search_job = writeDeckJob(pr, folder + "/search", gp.copies, stepsOf(decks::stepLadder()[start]), end,
+                                                "Group " + std::to_string(gp.id) + ", step search of the grouping rule.");
+    spice::ServedWorker w(pr.options.program, search_job, folder + "/search/worker");
+    w.nominal();
+    std::map<std::pair<double, double>, spice::ServedRun> runs;
+    auto at = [&](const decks::LadderStep& s) -> const spice::ServedRun& {
+      const auto key = std::make_pair(s.tmax_ps, s.reltol);
+      auto it = runs.find(key);
+      if (it == runs.end()) {
+        const spice::RunSettings rs = runOf(s);
+        it = runs.emplace(key, w.run(&rs)).first;
+      }
+      return it->second;
+    };
+    const std::size_t chosen = decks::searchLadder(
+        start,
+        [&](std::size_t k) {
+          const auto& s = decks::stepLadder()[k];
+          return largestDiffPs(at(s), at(decks::referenceOf(s, sr, rr)));
+        },
+        margin, &gp.trials);
+    gp.setting = decks::stepLadder()[chosen];
+    const auto& r = at(gp.setting);
+    gp.cost = static_cast<double>(r.points) * static_cast<double>(gp.copies.size());
+    std::lock_guard<std::mutex> lk(io);
+    std::cerr << "plan: group " << gp.id << " (" << gp.copies.size() << " copies, fastest edge " << fmt(gp.pilot_edge_ns * 1e3)
+              << " ps, ends by " << fmt(gp.pilot_stop_ns) << " ns): largest step " << fmt(gp.setting.tmax_ps) << " ps, reltol "
+              << fmt(gp.setting.reltol) << " after " << gp.trials.size() << " trials\n";
+  });
+  for (const auto& gp : plan.groups) {
+    decks::DeckEnd end;
+    end.tstop_ns = gp.tstop_ns;
+    plan.job_paths.push_back(writeDeckJob(pr, run + "/group_" + std::to_string(gp.id), gp.copies, stepsOf(gp.setting), end,
+                                          "Group " + std::to_string(gp.id) + " of the grouping rule (groups.tsv)."));
+  }
+  decks::writeGroups(plan.groups_path, plan.groups,
+                     "Group decks of " + pr.cell + " " + pr.arc.related_pin + "->" + pr.arc.output_pin + " at " + pr.corner.name +
+                         " (the grouping rule: docs/grouping.md).\n"
+                         "Columns: the group's largest step and reltol, its stop-time bound, the pilot's latest stop crossing\n"
+                         "and fastest edge of its copies, its cost estimate (time points x copies), the search's trials\n"
+                         "(largest step/reltol:largest difference from the A1 reference in ps:verdict at margin " +
+                         fmt(margin) + " ps), its copies.");
+  plan.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return plan;
+}
+
+std::vector<spice::PoolTask> planTasks(const Plan& plan, const std::string& run_dir, std::size_t samples, std::size_t parallel) {
+  if (plan.groups.size() != plan.job_paths.size()) throw Error("plan: groups and job files disagree");
+  double total = 0;
+  for (const auto& g : plan.groups) total += g.cost;
+  const double share = total / static_cast<double>(std::max<std::size_t>(1, parallel));
+  struct Chunk {
+    spice::PoolTask task;
+    double cost;
+  };
+  std::vector<Chunk> chunks;
+  for (std::size_t g = 0; g < plan.groups.size(); ++g) {
+    const auto& gp = plan.groups[g];
+    std::size_t n = share > 0 ? static_cast<std::size_t>(std::ceil(gp.cost / share - 0.25)) : 1;
+    n = std::max<std::size_t>(1, std::min(n, samples));
+    for (std::size_t k = 0; k < n; ++k) {
+      spice::PoolTask t;
+      t.job = plan.job_paths[g];
+      t.dir = run_dir + "/group_" + std::to_string(gp.id) + "/worker_" + std::to_string(k);
+      t.offset = k;
+      t.stride = n;
+      t.label = "group " + std::to_string(gp.id) + (n > 1 ? "." + std::to_string(k) : "");
+      chunks.push_back({t, gp.cost / static_cast<double>(n)});
+    }
+  }
+  std::stable_sort(chunks.begin(), chunks.end(), [](const Chunk& a, const Chunk& b) { return a.cost > b.cost; });
+  std::vector<spice::PoolTask> out;
+  for (auto& c : chunks) out.push_back(std::move(c.task));
+  return out;
+}
+
+}  // namespace gbw::bench
