@@ -38,7 +38,10 @@ all group decks in the CI run below; it is not in the figures above.
 Run: `.ci/run` on a clean clone with an empty `HOME`, 2026-12-17 about 16:46 UTC (the tree of this
 record), on this machine while two independent-check measurements used about 4 more cores (load
 average up to 12 on 8 cores). 298 tests, all passed; wall time 13.9 min, CPU 47.4 min user +
-2.3 min system. An earlier clean-clone run the same day (295 tests, before the independent check
+2.3 min system. The same tree, committed and cloned, ran `.ci/run` again at about 17:07 UTC on
+the otherwise idle machine: 298 tests passed in 10.6 min, 46.1 + 2.2 CPU-minutes (`mainjob.ci_run`
+266 s: plan 62 s, 4.84 s of transient per sample, characterization 144 s; A1 runs 26 s, largest
+difference 0.028 ps). An earlier clean-clone run the same day (295 tests, before the independent check
 was split by edge) took 14.0 min and 53.5 + 2.6 CPU-minutes.
 
 `mainjob.ci_run` (`gbw run --samples 100 --workers 8 --run-dir build/run/ci`, seed 20261217):
@@ -81,4 +84,4 @@ is hd or4_2 A→X at tt and ss, hdll xor2_1 A→X (two `when` groups) at tt and 
 three-state groups) at tt: six timing groups, about 6 × 14 = 84 minutes on 2 cores, before the
 build (about 5), the other tests (about 5) and the fault harness (about 8): about 100 minutes
 against the 60 of S6. This projection stands on `unmet.tsv`. The CI as it runs today (one arc) used
-50 to 56 CPU-minutes, at least 25 to 28 minutes on 2 cores. Not measured on a 2-core machine.
+48 to 56 CPU-minutes, at least 24 to 28 minutes on 2 cores. Not measured on a 2-core machine.
