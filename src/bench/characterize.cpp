@@ -18,6 +18,7 @@
 #include "core/fs.h"
 #include "liberty/boolexpr.h"
 #include "bench/plan.h"
+#include "signoff/gates/gates.h"
 #include "spice/pool.h"
 #include "spice/worker.h"
 #include "stats/estimates.h"
@@ -394,8 +395,10 @@ Result characterize(const Options& opts) {
   const spice::PoolReport rep = spice::runPool(po);
   // Models are parsed once per worker and deck (specification, section 8): every worker's
   // session counted one deck load.
-  if (rep.most_loads_in_a_worker > 1)
-    throw Error("a worker loaded its deck " + std::to_string(rep.most_loads_in_a_worker) + " times; one load per worker is the rule");
+  {
+    const auto v = signoff::gateDeckLoads(cell + " deck loads", rep.most_loads_in_a_worker, rep.deck_loads);
+    if (!v.pass) throw Error(v.text());
+  }
 
   // Estimates per grid point and edge; every sample must be present.
   const std::size_t ns = arc.slews_ns.size(), nl = arc.loads_pf.size();

@@ -138,3 +138,16 @@ TEST(GateA1, EachSide) {
   EXPECT_FALSE(gateA1("x", 0.5, 0.5 - 0.051 * ps).pass);
   EXPECT_FALSE(gateA1("x", NAN, 0.5).pass);
 }
+
+// The deck-load count (specification, section 8): one load per worker passes; two in one worker
+// fail; no record at all (the count could not be made) fails.
+TEST(GateDeckLoads, OneLoadPerWorkerOnly) {
+  EXPECT_TRUE(gateDeckLoads("x", 1, 18).pass);
+  EXPECT_TRUE(gateDeckLoads("x", 1, 1).pass);
+  EXPECT_FALSE(gateDeckLoads("x", 2, 18).pass);
+  EXPECT_FALSE(gateDeckLoads("x", 0, 18).pass);
+  EXPECT_FALSE(gateDeckLoads("x", 0, 0).pass);
+  EXPECT_FALSE(gateDeckLoads("x", 1, 0).pass);
+  EXPECT_NE(gateDeckLoads("x", 2, 18).text().find("2 loads in one worker"), std::string::npos);
+  EXPECT_NE(gateDeckLoads("x", 0, 0).text().find("no deck-load record"), std::string::npos);
+}

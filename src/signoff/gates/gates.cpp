@@ -86,6 +86,14 @@ Verdict gateA1(const std::string& item, double v, double h) {
               ps(kA1ConvergencePs));
 }
 
+Verdict gateDeckLoads(const std::string& item, int most, int records) {
+  const bool pass = records >= 1 && most == 1;
+  return make("S8", item, pass,
+              records < 1 ? std::string("no deck-load record") :
+                            std::to_string(most) + " loads in one worker (" + std::to_string(records) + " workers recorded)",
+              "1 load per worker");
+}
+
 std::vector<CheckPoint> checkPoints(const std::vector<double>& s, const std::vector<double>& c) {
   if (s.size() != 7 || c.size() != 7)
     throw Error("check points need 7x7 index grids, got " + std::to_string(s.size()) + "x" + std::to_string(c.size()));

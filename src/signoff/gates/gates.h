@@ -49,6 +49,12 @@ constexpr double kA1StepRatio = 0.25;       // A1 convergence_step_ratio
 constexpr double kA1ReltolRatio = 0.1;      // A1 convergence_reltol_ratio
 Verdict gateA1(const std::string& item, double value_ns, double reference_value_ns);
 
+// The deck-load count of the specification, section 8: models are parsed at most once per worker
+// and deck. `records` deck-load records of the run's workers, the largest load count a worker's
+// session reported among them. Passes only when there is at least one record and every worker
+// loaded its deck exactly once; no record means the count could not be made, and fails.
+Verdict gateDeckLoads(const std::string& item, int most_loads_in_a_worker, int records);
+
 // Check points of the specification, section 7 (S2, S3), from a table's index grids.
 struct CheckPoint {
   std::string name;   // "g3_3", "o1"
