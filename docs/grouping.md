@@ -18,7 +18,7 @@ the sample set, through the kit's expression, to every copy of its deck, and eve
 the arc runs every sample. The test `SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw`
 reads every copy's threshold shift back from three group decks and finds one value per device and
 sample. Each worker process loads one deck, once, and runs all its samples on it (its session
-counts its loads; the characterization stops if a worker counted more than one). One deck per
+counts its loads; the gate `signoff::gateDeckLoads` stops the characterization when a worker counted other than one load, or when no worker left a load record). One deck per
 ngspice instance: loading further decks into one session made each load slower (tool facts).
 
 Measured side by side (`gbw bench`, 2026-12-17, sample 0 of seed 20261217, three repetitions;
