@@ -2,17 +2,21 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "core/error.h"
 #include "core/fs.h"
+#include "core/text.h"
 #include "kit/kit.h"
+#include "liberty/axes.h"
 #include "liberty/model.h"
 #include "signoff/gates/gates.h"
 #include "signoff/header/l9.h"
@@ -44,74 +48,367 @@ std::string num(double v) {
 }  // namespace
 
 
-// Reads independent.tsv: point, table, n, mean_ns, sigma_ns.
-IndependentRows readIndependent(const std::string& path) {
+const char* const kRunFields[6] = {"cell", "arc", "corner", "samples", "seed", "sample_set"};
+
+namespace {
+
+std::vector<std::string> tabFields(const std::string& l) {
+  std::vector<std::string> c;
+  std::size_t a = 0;
+  for (;;) {
+    const auto b = l.find('\t', a);
+    c.push_back(l.substr(a, b == std::string::npos ? std::string::npos : b - a));
+    if (b == std::string::npos) break;
+    a = b + 1;
+  }
+  return c;
+}
+
+// A non-negative integer written in decimal digits only; false otherwise.
+bool wholeNumber(const std::string& s, unsigned long long& v) {
+  if (s.empty() || s.size() > 19) return false;
+  v = 0;
+  for (const char c : s) {
+    if (c < '0' || c > '9') return false;
+    v = v * 10 + static_cast<unsigned long long>(c - '0');
+  }
+  return true;
+}
+
+}  // namespace
+
+IndependentResults readIndependent(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("cannot read the independent results " + path);
-  IndependentRows out;
+  IndependentResults out;
+  out.path = path;
+  std::map<std::string, int> run_line;
   bool header = false;
   int lineno = 0;
   for (std::string l; std::getline(in, l);) {
     ++lineno;
+    if (!l.empty() && l.back() == '\r') l.pop_back();
     if (l.empty() || l[0] == '#') continue;
-    std::istringstream f(l);
-    std::vector<std::string> c;
-    for (std::string t; std::getline(f, t, '\t');) c.push_back(t);
+    const std::string where = path + ":" + std::to_string(lineno);
+    const auto c = tabFields(l);
+    if (c[0] == "run") {
+      if (header) throw Error(where + ": a run row after the point header");
+      if (c.size() != 3 || c[1].empty()) throw Error(where + ": a run row is 'run<TAB>key<TAB>value'");
+      if (run_line.count(c[1]))
+        throw Error(where + ": run key '" + c[1] + "' given again (first at line " + std::to_string(run_line[c[1]]) + ")");
+      run_line[c[1]] = lineno;
+      out.run[c[1]] = c[2];
+      continue;
+    }
     if (!header) {
-      if (c.size() != 5 || c[0] != "point") throw Error(path + ": no header row 'point table n mean_ns sigma_ns'");
+      if (c.size() != 5 || c[0] != "point" || c[1] != "table" || c[2] != "n" || c[3] != "mean_ns" || c[4] != "sigma_ns")
+        throw Error(where + ": no header row 'point table n mean_ns sigma_ns'");
       header = true;
       continue;
     }
-    if (c.size() != 5) throw Error(path + ":" + std::to_string(lineno) + ": unparsed line");
+    if (c.size() != 5) throw Error(where + ": unparsed line (5 fields expected, " + std::to_string(c.size()) + " found)");
     IndependentRow r;
-    try {
-      std::size_t u1 = 0, u2 = 0, u3 = 0;
-      r.n = std::stoul(c[2], &u1);
-      r.mean_ns = std::stod(c[3], &u2);
-      r.sigma_ns = std::stod(c[4], &u3);
-      if (u1 != c[2].size() || u2 != c[3].size() || u3 != c[4].size()) throw Error("");
-    } catch (const std::exception&) {
-      throw Error(path + ":" + std::to_string(lineno) + ": unparsed line");
-    }
-    out[{c[0], c[1]}] = r;
+    unsigned long long n = 0;
+    if (!wholeNumber(c[2], n)) throw Error(where + ": unparsed line (n '" + c[2] + "' is not a count)");
+    r.n = static_cast<std::size_t>(n);
+    r.mean_ns = parseNumber(c[3], where + ": mean_ns");
+    r.sigma_ns = parseNumber(c[4], where + ": sigma_ns");
+    if (!out.rows.emplace(std::make_pair(c[0], c[1]), r).second)
+      throw Error(where + ": point " + c[0] + " table " + c[1] + " given twice");
   }
-  if (!header) throw Error(path + ": empty");
+  if (!header) throw Error(path + ": no header row 'point table n mean_ns sigma_ns'");
+  if (out.rows.empty()) throw Error(path + ": no point rows");
   return out;
 }
 
-
-std::vector<Verdict> independentVerdicts(const std::string& item, const liberty::TimingGroup& wg,
-                                         const std::vector<signoff::CheckPoint>& pts, const IndependentRows& rows) {
+std::vector<Verdict> independentRunVerdicts(const std::string& item, const IndependentResults& ind,
+                                            const signoff::RunRecord& record, const std::string& cell,
+                                            const std::string& arc, const std::string& corner) {
   std::vector<Verdict> v;
-  const std::map<std::string, std::string> sigma_of = {{"cell_rise", "ocv_sigma_cell_rise"},
-                                                       {"cell_fall", "ocv_sigma_cell_fall"},
-                                                       {"rise_transition", "ocv_sigma_rise_transition"},
-                                                       {"fall_transition", "ocv_sigma_fall_transition"}};
-  if (pts.empty()) v.push_back(failed("L1", item, "no check points"));
+  const std::string limit = "the run record " + record.path.substr(record.path.rfind('/') + 1) + " of the written library's run";
+  auto refuse = [&](const std::string& what, const std::string& measured) {
+    for (const char* g : {"L1", "L2", "L3"}) v.push_back(signoff::makeVerdict(g, item + " " + what, false, measured, limit));
+  };
+  // The run record is of this sign-off's cell, arc and corner.
+  const std::pair<const char*, std::string> own[] = {{"cell", cell}, {"arc", arc}, {"corner", corner}};
+  for (const auto& [k, want] : own) {
+    const auto r = record.get(k);
+    if (!r || *r != want)
+      refuse(std::string("run record ") + k, std::string("run record ") + k + " " + (r ? *r : std::string("(missing)")) + ", sign-off " + want);
+  }
+  for (const char* k : kRunFields) {
+    const auto it = ind.run.find(k);
+    const auto r = record.get(k);
+    const std::string iv = it == ind.run.end() ? "(missing)" : it->second;
+    const std::string rv = r ? *r : "(missing)";
+    bool same = it != ind.run.end() && r.has_value();
+    if (same) {
+      unsigned long long a = 0, b = 0;
+      if (std::string(k) == "samples" || std::string(k) == "seed")
+        same = wholeNumber(it->second, a) && wholeNumber(*r, b) && a == b;
+      else
+        same = it->second == *r;
+    }
+    if (!same) refuse(std::string("independent ") + k, std::string("independent ") + k + " " + iv + ", run " + rv);
+  }
+  return v;
+}
+
+std::vector<signoff::CheckPoint> writtenCheckPoints(const liberty::Library& lib, const liberty::TimingGroup& g) {
+  const liberty::Table* ref = g.table("cell_rise");
+  if (!ref) throw Error("the written group has no cell_rise table");
+  const liberty::TimingTable t(lib, *ref);
+  return signoff::checkPoints(t.slewsNs(), t.loadsPf());
+}
+
+std::vector<Verdict> independentVerdicts(const std::string& item, const liberty::Library& lib, const liberty::TimingGroup& wg,
+                                         const std::vector<signoff::CheckPoint>& pts, const IndependentRows& rows,
+                                         std::size_t samples) {
+  std::vector<Verdict> v;
+  const std::pair<const char*, const char*> sigma_of[] = {{"cell_rise", "ocv_sigma_cell_rise"},
+                                                          {"cell_fall", "ocv_sigma_cell_fall"},
+                                                          {"rise_transition", "ocv_sigma_rise_transition"},
+                                                          {"fall_transition", "ocv_sigma_fall_transition"}};
+  if (pts.empty()) {
+    v.push_back(failed("L1", item, "no check points"));
+    v.push_back(failed("L2", item, "no check points"));
+    v.push_back(failed("L3", item, "no check points"));
+  }
   for (const auto& [mean_name, sigma_name] : sigma_of) {
-    const liberty::Table* tm = wg.table(mean_name);
-    const liberty::Table* ts = wg.table(sigma_name);
+    // Each table through its own template and the written file's units.
+    std::optional<liberty::TimingTable> tm, ts;
+    std::string why_m, why_s;
+    try {
+      const liberty::Table* t = wg.table(mean_name);
+      if (!t) throw Error(std::string("no written ") + mean_name + " table");
+      tm.emplace(lib, *t);
+    } catch (const std::exception& e) {
+      why_m = e.what();
+    }
+    try {
+      const liberty::Table* t = wg.table(sigma_name);
+      if (!t) throw Error(std::string("no written ") + sigma_name + " table");
+      ts.emplace(lib, *t);
+    } catch (const std::exception& e) {
+      why_s = e.what();
+    }
     for (const auto& c : pts) {
       const std::string it = item + " " + mean_name + " " + c.name;
       const std::string is = item + " " + sigma_name + " " + c.name;
       const bool grid = c.kind == "grid";
+      const char* gm = grid ? "L3" : "L2";
+      const char* gs = grid ? "L3" : "L1";
+      // The independent file gives mean and sigma of a point on the mean table's row.
       auto r = rows.find({c.name, mean_name});
-      if (r == rows.end() || !tm || !ts) {
-        const std::string why = r == rows.end() ? "no independent result for this point and table" : "no written table";
-        v.push_back(failed(grid ? "L3" : "L2", it, why));
-        v.push_back(failed(grid ? "L3" : "L1", is, why));
-        continue;
+      const IndependentRow* mrow = r == rows.end() ? nullptr : &r->second;
+      const IndependentRow* srow = mrow;
+      const std::string none = "no independent result for this point and table";
+      if (!mrow) v.push_back(failed(gm, it, none));
+      else if (mrow->n != samples)
+        v.push_back(signoff::makeVerdict(gm, it, false, "independent n " + std::to_string(mrow->n) + ", run " + std::to_string(samples),
+                                         "n equal to the run's samples (run record)"));
+      else if (!tm) v.push_back(failed(gm, it, why_m));
+      else {
+        try {
+          if (grid)
+            v.push_back(signoff::gateL3Mean(it, tm->valueNs(c.i, c.j), mrow->mean_ns));
+          else
+            v.push_back(signoff::gateL2(it, tm->interpolateNs(c.slew_ns, c.load_pf), mrow->mean_ns));
+        } catch (const std::exception& e) {
+          v.push_back(failed(gm, it, e.what()));
+        }
       }
-      if (grid) {
-        v.push_back(signoff::gateL3Mean(it, tm->at(c.i, c.j), r->second.mean_ns));
-        v.push_back(signoff::gateL3Sigma(is, ts->at(c.i, c.j), r->second.sigma_ns));
-      } else {
-        v.push_back(signoff::gateL2(it, liberty::interpolate(*tm, c.slew_ns, c.load_pf), r->second.mean_ns));
-        v.push_back(signoff::gateL1(is, liberty::interpolate(*ts, c.slew_ns, c.load_pf), r->second.sigma_ns));
+      if (!srow) v.push_back(failed(gs, is, none));
+      else if (srow->n != samples)
+        v.push_back(signoff::makeVerdict(gs, is, false, "independent n " + std::to_string(srow->n) + ", run " + std::to_string(samples),
+                                         "n equal to the run's samples (run record)"));
+      else if (!ts) v.push_back(failed(gs, is, why_s));
+      else {
+        try {
+          if (grid)
+            v.push_back(signoff::gateL3Sigma(is, ts->valueNs(c.i, c.j), srow->sigma_ns));
+          else
+            v.push_back(signoff::gateL1(is, ts->interpolateNs(c.slew_ns, c.load_pf), srow->sigma_ns));
+        } catch (const std::exception& e) {
+          v.push_back(failed(gs, is, e.what()));
+        }
       }
     }
   }
   return v;
+}
+
+std::vector<signoff::CheckPoint> readPoints(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read the points of the independent run " + path);
+  std::vector<signoff::CheckPoint> out;
+  bool header = false;
+  int lineno = 0;
+  for (std::string l; std::getline(in, l);) {
+    ++lineno;
+    if (!l.empty() && l.back() == '\r') l.pop_back();
+    if (l.empty() || l[0] == '#') continue;
+    const std::string where = path + ":" + std::to_string(lineno);
+    const auto c = tabFields(l);
+    if (!header) {
+      if (l != "point\tkind\ti\tj\tslew_ns\tload_pf") throw Error(where + ": no header row 'point kind i j slew_ns load_pf'");
+      header = true;
+      continue;
+    }
+    if (c.size() != 6) throw Error(where + ": unparsed line (6 fields expected, " + std::to_string(c.size()) + " found)");
+    signoff::CheckPoint p;
+    p.name = c[0];
+    p.kind = c[1];
+    if (p.kind != "grid" && p.kind != "offgrid") throw Error(where + ": unknown kind '" + p.kind + "'");
+    for (int k = 0; k < 2; ++k) {
+      const std::string& f = c[2 + k];
+      unsigned long long x = 0;
+      if (f == "-" && p.kind == "offgrid") continue;
+      if (p.kind != "grid" || !wholeNumber(f, x)) throw Error(where + ": grid index '" + f + "' does not fit the kind " + p.kind);
+      (k == 0 ? p.i : p.j) = static_cast<int>(x);
+    }
+    p.slew_ns = parseNumber(c[4], where + ": slew_ns");
+    p.load_pf = parseNumber(c[5], where + ": load_pf");
+    for (const auto& q : out)
+      if (q.name == p.name) throw Error(where + ": point " + p.name + " given twice");
+    out.push_back(p);
+  }
+  if (!header) throw Error(path + ": no header row 'point kind i j slew_ns load_pf'");
+  if (out.empty()) throw Error(path + ": no points");
+  return out;
+}
+
+std::vector<Verdict> pointVerdicts(const std::string& item, const std::vector<signoff::CheckPoint>& written,
+                                   const std::vector<signoff::CheckPoint>& ran) {
+  std::vector<Verdict> v;
+  auto close = [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)); };
+  auto where = [](const signoff::CheckPoint& p) {
+    char b[160];
+    std::snprintf(b, sizeof b, "slew %.9g ns, load %.9g pF", p.slew_ns, p.load_pf);
+    return p.kind + (p.kind == "grid" ? " (" + std::to_string(p.i) + ", " + std::to_string(p.j) + ")" : std::string()) + " " + b;
+  };
+  for (const auto& w : written) {
+    const char* gate = w.kind == "grid" ? "L3" : "L2";
+    const signoff::CheckPoint* r = nullptr;
+    for (const auto& x : ran)
+      if (x.name == w.name) r = &x;
+    const std::string it = item + " point " + w.name;
+    const std::string limit = "the point the independent check ran (its points.tsv), slew and load to 1e-9 relative";
+    if (!r) {
+      v.push_back(signoff::makeVerdict(gate, it, false, "written " + where(w) + "; the independent check ran no point " + w.name, limit));
+      continue;
+    }
+    const bool same = r->kind == w.kind && r->i == w.i && r->j == w.j && close(r->slew_ns, w.slew_ns) && close(r->load_pf, w.load_pf);
+    v.push_back(signoff::makeVerdict(gate, it, same, "written " + where(w) + "; independent ran at " + where(*r), limit));
+  }
+  return v;
+}
+
+std::vector<Verdict> independentGates(const std::string& item, const liberty::Library& lib, const liberty::TimingGroup& wg,
+                                      const std::vector<signoff::CheckPoint>& pts, const std::vector<signoff::CheckPoint>& ran,
+                                      const IndependentResults& ind, const signoff::RunRecord& record, const std::string& cell,
+                                      const std::string& arc, const std::string& corner) {
+  auto v = independentRunVerdicts(item, ind, record, cell, arc, corner);
+  if (!v.empty()) return v;  // refused: the values are of another run
+  unsigned long long samples = 0;
+  wholeNumber(record.need("samples"), samples);  // equal to the file's, checked above
+  v = pointVerdicts(item, pts, ran);
+  for (auto& x : independentVerdicts(item, lib, wg, pts, ind.rows, static_cast<std::size_t>(samples))) v.push_back(x);
+  return v;
+}
+
+Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const liberty::TimingGroup& wg,
+                  const liberty::Library& slib, const liberty::TimingGroup& sg) {
+  try {
+    std::vector<std::pair<double, double>> pairs;
+    std::vector<std::string> labels;
+    auto sameGrid = [](const std::vector<double>& a, const std::vector<double>& b) {
+      if (a.size() != b.size()) return false;
+      for (std::size_t k = 0; k < a.size(); ++k)
+        if (!(std::fabs(a[k] - b[k]) <= 1e-9 * std::fabs(b[k]))) return false;
+      return true;
+    };
+    for (const char* name : {"cell_rise", "cell_fall"}) {
+      const liberty::Table* wt = wg.table(name);
+      const liberty::Table* st = sg.table(name);
+      if (!wt) throw Error(std::string("no written ") + name + " table");
+      if (!st) throw Error(std::string("no shipped ") + name + " table");
+      const liberty::TimingTable w(wlib, *wt), s(slib, *st);
+      const auto ws = w.slewsNs(), wc = w.loadsPf(), ss = s.slewsNs(), sc = s.loadsPf();
+      if (!sameGrid(ws, ss) || !sameGrid(wc, sc))
+        throw Error(std::string(name) + ": the written grid (" + std::to_string(ws.size()) + " slews, " + std::to_string(wc.size()) +
+                    " loads, in ns and pF by the written units) is not the shipped one");
+      for (std::size_t i = 0; i < ws.size(); ++i)
+        for (std::size_t j = 0; j < wc.size(); ++j) {
+          pairs.emplace_back(w.valueNs(i, j), s.valueNs(i, j));
+          labels.push_back(std::string(name) + " g" + std::to_string(i) + "_" + std::to_string(j));
+        }
+    }
+    return signoff::gateL5(item, pairs, labels);
+  } catch (const std::exception& e) {
+    return failed("L5", item, e.what());
+  }
+}
+
+std::vector<Verdict> senseVerdicts(const liberty::Cell& wc, const std::string& corner, const signoff::RunRecord& record) {
+  std::vector<Verdict> v;
+  const std::string limit = "the sense the bench's own simulation shows (run record observed_sense; specification, section 11, F8)";
+  const auto obs = record.get("observed_sense");
+  const auto evidence = record.get("observed_sense_evidence");
+  for (const auto& p : wc.pins)
+    for (const auto& g : p.timing) {
+      const std::string arc = g.related_pin + ">" + p.name;
+      const std::string item = wc.name + " " + arc + " " + corner + " timing_sense";
+      const std::string written = g.timing_sense.empty() ? "(none)" : g.timing_sense;
+      if (!obs) {
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; no observed_sense in " + record.path, limit));
+        continue;
+      }
+      std::string seen;
+      bool named = false;
+      try {
+        named = signoff::observedSenseOf(*obs, arc, &seen);
+      } catch (const std::exception& e) {
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; " + record.path + ": " + e.what(), limit));
+        continue;
+      }
+      if (!named) {
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false,
+                                         "written " + written + "; the run record's observed_sense names another arc (" + *obs + ")", limit));
+        continue;
+      }
+      v.push_back(signoff::makeVerdict(kSenseGate, item, written == seen,
+                                       "written " + written + ", simulated " + seen + (evidence ? " (" + *evidence + ")" : std::string()),
+                                       limit));
+    }
+  if (v.empty()) v.push_back(signoff::makeVerdict(kSenseGate, wc.name + " " + corner, false, "no timing group written", limit));
+  return v;
+}
+
+Verdict l10OnRunNetlist(const std::string& lvs_dir, const kit::Kit& kt, kit::CellLibrary cl, const std::string& cell,
+                        const std::string& run_dir, const signoff::RunRecord& record) {
+  std::string item = cell + " layout vs simulated netlist";
+  try {
+    item = kt.fullCellName(cl, cell) + " layout vs simulated netlist";
+    const std::string name = record.need("netlist");
+    item += " " + name;
+    if (name.empty() || name[0] == '/' || name.find("..") != std::string::npos)
+      throw Error("the run record's netlist '" + name + "' is not a file name relative to the run folder");
+    const std::string path = run_dir + "/" + name;
+    const std::string want = record.need("netlist_hash");
+    std::string got;
+    try {
+      got = signoff::fnv1a64File(path);
+    } catch (const std::exception& e) {
+      throw Error("the simulated netlist " + path + " cannot be read");
+    }
+    if (got != want)
+      return signoff::makeVerdict("L10", item, false, "netlist " + name + " hashes to " + got + ", run record netlist_hash " + want,
+                                  "the file the bench simulated (its run record hash), unique match, no property errors");
+    return signoff::lvs::runLvsOnFile(lvs_dir, kt, cl, cell, path);
+  } catch (const std::exception& e) {
+    return failed("L10", item, e.what());
+  }
 }
 
 liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vector<Verdict>& verdicts,
@@ -147,7 +444,8 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   const kit::Corner& corner = kit::corner(o.corner);
   const std::string cell = kt.fullCellName(cl, o.cell);
   const std::string shipped_path = kt.liberty(cl, corner);
-  const std::string item = cell + " " + o.related_pin + ">" + o.output_pin + " " + corner.name;
+  const std::string arc = o.related_pin + ">" + o.output_pin;
+  const std::string item = cell + " " + arc + " " + corner.name;
   const liberty::Library shipped = liberty::readLibraryFile(shipped_path);
   liberty::Library lib;
   try {
@@ -163,13 +461,22 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
     for (const auto& g : wp->timing)
       if (g.related_pin == o.related_pin) wg = &g;
   if (!wg) {
-    v.push_back(failed("read", item, "the written library has no timing group " + o.related_pin + "->" + o.output_pin + " of " + cell));
+    v.push_back(failed("read", item, "the written library has no timing group " + arc + " of " + cell));
     return v;
   }
-  const std::string sign_dir = absolutePath(in.run_dir) + "/signoff";
+  const std::string sign_dir = in.run_dir + "/signoff";
   for (const char* sub : {"", "/sta", "/yosys", "/lvs", "/independent"}) makeDirs(sign_dir + sub);
 
-  // L9: header match.
+  // The bench's run record: what the run simulated. Every gate that ties to the run fails without it.
+  std::optional<signoff::RunRecord> record;
+  std::string record_error;
+  try {
+    record = signoff::readRunRecord(in.run_dir + "/run.tsv");
+  } catch (const std::exception& e) {
+    record_error = e.what();
+  }
+
+  // L9: header match, templates included.
   for (auto& x : signoff::checkHeaderFile(in.liberty_path, shipped)) v.push_back(x);
 
   // L4: OpenSTA with POCV on.
@@ -195,25 +502,22 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
     v.push_back(failed("Yosys", item, e.what()));
   }
 
-  // L10: LVS of the converted netlist against the kit's layout.
-  try {
-    const kit::Netlist net = kit::convertCdl(kt, cl, o.cell, o.rules);
-    v.push_back(signoff::lvs::runLvs(sign_dir + "/lvs", kt, cl, cell, net));
-  } catch (const std::exception& e) {
-    v.push_back(failed("L10", item, e.what()));
-  }
+  // L10: LVS of the netlist the bench simulated (named in the run record) against the kit's layout.
+  if (record)
+    v.push_back(l10OnRunNetlist(sign_dir + "/lvs", kt, cl, o.cell, in.run_dir, *record));
+  else
+    v.push_back(failed("L10", cell + " layout vs simulated netlist", record_error));
 
-  // L1-L3: the independent Monte Carlo on the same sample set.
-  const liberty::Table* ref = wg->table("cell_rise");
+  // L1-L3: the independent Monte Carlo on the same sample set, tied to the run.
   std::vector<signoff::CheckPoint> pts;
   try {
-    if (!ref) throw Error("no cell_rise table");
-    pts = signoff::checkPoints(ref->index1, ref->index2);
+    pts = writtenCheckPoints(lib, *wg);
   } catch (const std::exception& e) {
-    v.push_back(failed("L1", item, e.what()));
+    for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
   }
   if (!pts.empty()) {
     try {
+      if (!record) throw Error(record_error);
       std::string indep = in.independent_tsv;
       if (indep.empty()) {
         const std::string dir = sign_dir + "/independent";
@@ -224,85 +528,65 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
             << (c.j < 0 ? "-" : std::to_string(c.j)) << '\t' << num(c.slew_ns) << '\t' << num(c.load_pf) << '\n';
         signoff::writeTextFile(dir + "/points.tsv", p.str());
         indep = dir + "/independent.tsv";
-        auto pct = [&](const char* k) { return num(*lib.number(k) / 100.0); };
-        for (const char* k : {"input_threshold_pct_rise", "output_threshold_pct_rise", "slew_lower_threshold_pct_rise",
-                              "slew_upper_threshold_pct_rise", "slew_derate_from_library"})
-          if (!lib.number(k)) throw Error(std::string("the written library has no ") + k);
         char self[4096];
         const ssize_t n = readlink("/proc/self/exe", self, sizeof self - 1);
         if (n <= 0) throw Error("cannot find this program's folder");
         self[n] = 0;
         const std::string program = dirOf(self) + "/gbw-independent";
-        std::vector<std::string> args = {
-            "--netlist", in.run_dir + "/" + cell + ".sp", "--cell", cell, "--samples", in.run_dir + "/samples.tsv",
-            "--points", dir + "/points.tsv", "--model-lib", kt.combinedModelLibrary(), "--models-fet",
-            kt.modelFile("continuous/models_fet.spice"), "--section", corner.section, "--temp", num(corner.temperature_c),
-            "--vdd", num(corner.supply_v), "--related", o.related_pin, "--output", o.output_pin, "--sense",
-            wg->timing_sense, "--power", "VPWR,VPB", "--ground", "VGND,VNB", "--input-threshold",
-            pct("input_threshold_pct_rise"), "--output-threshold", pct("output_threshold_pct_rise"), "--slew-lower",
-            pct("slew_lower_threshold_pct_rise"), "--slew-upper", pct("slew_upper_threshold_pct_rise"), "--derate",
-            num(*lib.number("slew_derate_from_library")), "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
-            "--batch", "50", "--run-dir", dir, "--out", indep};
-        // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
-        // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's analysis
-        // grows faster than its sample count (each sample's device copies hold every model bin:
-        // about 8 MB per sample, 424 MB at 50 samples, 814 MB at 100). hd or4_2 A->X at tt, 100
-        // samples, 2026-12-17, CPU seconds (user + sys) of the whole check at --jobs 4, one run
-        // after another: batch 10 1734, 25 883, 50 858 / 897 / 1085, 100 827 / 989 / 808; 50 and
-        // 100 side by side at --jobs 2 each, twice: 796 against 823 and 872 against 895.
         // The bench's group plan: gbw-independent checks that every point runs finer than the
         // bench copies behind it. A characterization writes it; without it the sign-off fails.
         const std::string groups = in.run_dir + "/groups.tsv";
         if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
-        args.push_back("--bench-groups");
-        args.push_back(groups);
-        // Side inputs: the vector named beside the written group ("side inputs: B=0 C=0 D=0 ...").
-        bool got_side = false;
-        for (const auto& c : wg->comments) {
-          const auto p0 = c.find("side inputs: ");
-          if (p0 == std::string::npos) continue;
-          std::istringstream f(c.substr(p0 + 13));
-          for (std::string t; f >> t;) {
-            if (t.find('=') == std::string::npos) break;
-            args.push_back("--tie");
-            args.push_back(t);
-          }
-          got_side = true;
-        }
-        if (!got_side) throw Error("the written group names no side-input vector");
+        // The interfaces of issue 6, section 4: gbw-independent finds the kit, converts the CDL,
+        // reads the shipped Liberty and chooses side inputs, sense and thresholds itself; it is
+        // given only what names the arc and the files of this run.
+        const std::vector<std::string> args = {
+            "--library", o.library, "--cell", o.cell, "--corner", corner.name, "--related", o.related_pin, "--output",
+            o.output_pin, "--samples", in.run_dir + "/samples.tsv", "--points", dir + "/points.tsv", "--run-dir", dir, "--out", indep,
+            "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
+            // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
+            // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's
+            // analysis grows faster than its sample count (each sample's device copies hold every
+            // model bin: about 8 MB per sample, 424 MB at 50 samples, 814 MB at 100). hd or4_2
+            // A->X at tt, 100 samples, 2026-12-17, CPU seconds (user + sys) of the whole check at
+            // --jobs 4, one run after another: batch 10 1734, 25 883, 50 858 / 897 / 1085, 100
+            // 827 / 989 / 808; 50 and 100 side by side at --jobs 2 each, twice: 796 against 823
+            // and 872 against 895.
+            "--batch", "50", "--bench-groups", groups};
         std::cerr << "independent check: " << program << " (" << pts.size() << " points)\n";
         const auto run = signoff::runTool(program, args, dir, {}, "independent.log");
         if (!run.ok()) throw Error("gbw-independent " + run.status() + ": " + run.output.substr(run.output.size() > 600 ? run.output.size() - 600 : 0));
       }
-      for (auto& x : independentVerdicts(item, *wg, pts, readIndependent(indep))) v.push_back(x);
+      // The points the independent results were run at: points.tsv beside them (written above for
+      // a fresh run; the reused run's own for writer faults).
+      const std::string ran = dirOf(indep) + "/points.tsv";
+      for (auto& x : independentGates(item, lib, *wg, pts, readPoints(ran), readIndependent(indep), *record, cell, arc, corner.name))
+        v.push_back(x);
     } catch (const std::exception& e) {
-      v.push_back(failed("L1", item, e.what()));
-      v.push_back(failed("L2", item, e.what()));
-      v.push_back(failed("L3", item, e.what()));
+      for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
     }
   }
 
   // L5: written mean delays against the shipped tables, all 49 points of cell_rise and cell_fall.
-  try {
+  {
+    const std::string item5 = o.library + " " + corner.name + " (" + cell + " " + arc + ")";
     const liberty::Cell* sc = shipped.cell(cell);
     const liberty::Pin* sp = sc ? sc->pin(o.output_pin) : nullptr;
     const liberty::TimingGroup* sg = nullptr;
     if (sp)
       for (const auto& g : sp->timing)
         if (g.related_pin == o.related_pin) sg = &g;
-    if (!sg) throw Error("shipped library has no " + o.related_pin + "->" + o.output_pin + " group");
-    std::vector<std::pair<double, double>> pairs;
-    for (const char* t : {"cell_rise", "cell_fall"}) {
-      const liberty::Table* w = wg->table(t);
-      const liberty::Table* s = sg->table(t);
-      if (!w || !s || w->values.size() != s->values.size() || w->index1 != s->index1 || w->index2 != s->index2)
-        throw Error(std::string(t) + ": written and shipped tables differ in shape or grid");
-      for (std::size_t k = 0; k < w->values.size(); ++k) pairs.emplace_back(w->values[k], s->values[k]);
-    }
-    v.push_back(signoff::gateL5(o.library + " " + corner.name + " (" + cell + " " + o.related_pin + ">" + o.output_pin + ")", pairs));
-  } catch (const std::exception& e) {
-    v.push_back(failed("L5", item, e.what()));
+    if (!sg)
+      v.push_back(failed("L5", item5, "shipped library has no " + arc + " group"));
+    else
+      v.push_back(l5Verdict(item5, lib, *wg, shipped, *sg));
   }
+
+  // F8sense: the written timing_sense against the sense the bench's own simulation showed.
+  if (record)
+    for (auto& x : senseVerdicts(*wc, corner.name, *record)) v.push_back(x);
+  else
+    v.push_back(failed(kSenseGate, item + " timing_sense", record_error));
 
   std::size_t fails = 0;
   for (const auto& x : v) {

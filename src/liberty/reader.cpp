@@ -213,10 +213,15 @@ class Reader {
         else
           tg.other_attrs[s.name] = v;
       } else if (s.kind == LibStatement::Kind::Group) {
-        bool has_values = false;
-        for (const auto& c : s.group->children)
-          if (c.kind == LibStatement::Kind::Complex && c.name == "values") has_values = true;
-        if (has_values) tg.tables.push_back(readTable(*s.group, lib));
+        // Every group of a timing group is a table (cell_rise, ocv_sigma_cell_rise,
+        // rise_constraint, ...; the shipped hd and hdll files hold no other kind): one without
+        // `values` is an error (readTable), and so is a second table of the same name in one
+        // timing group, which would leave a reader to pick one of the two.
+        for (const auto& t : tg.tables)
+          if (t.name == s.name)
+            fail(s.group->line, "table " + s.name + " given twice in one timing group (first at line " +
+                                    std::to_string(t.line) + ")");
+        tg.tables.push_back(readTable(*s.group, lib));
       }
     }
     // Comments inside the timing group and outside its tables are the comments beside it.

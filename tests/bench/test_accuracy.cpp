@@ -42,6 +42,28 @@ liberty::TimingGroup group(std::vector<double>& s, std::vector<double>& c) {
   return g;
 }
 
+// The group in a library that names its units (1 ns, 1 pF) and its template (index_1 the input
+// transition, index_2 the output load), as sign-off reads every written table.
+liberty::Library libraryOf(liberty::TimingGroup& g) {
+  liberty::Library lib;
+  lib.name = "accuracy_test";
+  lib.attrs = {{"time_unit", "1ns"}};
+  lib.complex_attrs = {{"capacitive_load_unit", {"1", "pf"}}};
+  liberty::TableTemplate t;
+  t.name = "t7";
+  t.variable_1 = "input_net_transition";
+  t.variable_2 = "total_output_net_capacitance";
+  lib.templates = {t};
+  for (auto& x : g.tables) x.template_name = "t7";
+  return lib;
+}
+
+std::vector<signoff::Verdict> verdicts(const std::string& item, liberty::TimingGroup g,
+                                       const std::vector<signoff::CheckPoint>& pts, const bench::IndependentRows& rows) {
+  const liberty::Library lib = libraryOf(g);
+  return bench::independentVerdicts(item, lib, g, pts, rows, 100);
+}
+
 bench::IndependentRows exactRows(const liberty::TimingGroup& g, const std::vector<signoff::CheckPoint>& pts) {
   bench::IndependentRows r;
   for (const char* t : kTables)
@@ -69,7 +91,7 @@ TEST(Accuracy, AllPassOnExactRows) {
   std::vector<double> s, c;
   const auto g = group(s, c);
   const auto pts = signoff::checkPoints(s, c);
-  const auto v = bench::independentVerdicts("x", g, pts, exactRows(g, pts));
+  const auto v = verdicts("x", g, pts, exactRows(g, pts));
   EXPECT_EQ(v.size(), 4u * 12u * 2u);
   EXPECT_EQ(failures(v), 0);
 }
@@ -84,7 +106,7 @@ TEST(Accuracy, OneOffGridSigmaJustPastL1FailsAloneEachSide) {
     // independent sigma chosen so that the written value is 25.2 % away (the relative term).
     r.sigma_ns = r.sigma_ns / (1 + sign * 0.252);
     std::string which;
-    const auto v = bench::independentVerdicts("x", g, pts, rows);
+    const auto v = verdicts("x", g, pts, rows);
     EXPECT_EQ(failures(v, &which), 1) << sign;
     EXPECT_NE(which.find("L1 x ocv_sigma_fall_transition o2"), std::string::npos) << which;
   }
@@ -100,7 +122,7 @@ TEST(Accuracy, OneGridMeanJustPastL3FailsAloneEachSide) {
     const double lim = std::max(1e-3, 0.002 * std::fabs(r.mean_ns));
     r.mean_ns += sign * lim * 1.01;
     std::string which;
-    EXPECT_EQ(failures(bench::independentVerdicts("x", g, pts, rows), &which), 1);
+    EXPECT_EQ(failures(verdicts("x", g, pts, rows), &which), 1);
     EXPECT_NE(which.find("L3 x cell_rise g4_4"), std::string::npos) << which;
   }
 }
@@ -114,7 +136,7 @@ TEST(Accuracy, OneOffGridMeanJustPastL2FailsAlone) {
   const double lim = std::max(2e-3, 0.02 * std::fabs(r.mean_ns));
   r.mean_ns -= lim * 1.01;
   std::string which;
-  EXPECT_EQ(failures(bench::independentVerdicts("x", g, pts, rows), &which), 1);
+  EXPECT_EQ(failures(verdicts("x", g, pts, rows), &which), 1);
   EXPECT_NE(which.find("L2 x cell_fall o3"), std::string::npos) << which;
 }
 
@@ -127,7 +149,7 @@ TEST(Accuracy, OneGridSigmaJustPastTheAbsoluteTermFails) {
   // the 1 ps absolute term decides.
   rows[{"g6_6", "cell_fall"}].sigma_ns += 1.01e-3;
   std::string which;
-  EXPECT_EQ(failures(bench::independentVerdicts("x", g, pts, rows), &which), 1);
+  EXPECT_EQ(failures(verdicts("x", g, pts, rows), &which), 1);
   EXPECT_NE(which.find("L3 x ocv_sigma_cell_fall g6_6"), std::string::npos) << which;
 }
 
@@ -137,11 +159,11 @@ TEST(Accuracy, MissingRowOrTableFails) {
   const auto pts = signoff::checkPoints(s, c);
   auto rows = exactRows(g, pts);
   rows.erase({"g2_2", "rise_transition"});
-  EXPECT_EQ(failures(bench::independentVerdicts("x", g, pts, rows)), 2);
+  EXPECT_EQ(failures(verdicts("x", g, pts, rows)), 2);
   rows = exactRows(g, pts);
   g.tables.erase(g.tables.begin());  // cell_rise removed
-  EXPECT_EQ(failures(bench::independentVerdicts("x", g, pts, rows)), 24);
-  EXPECT_EQ(failures(bench::independentVerdicts("x", g, {}, rows)), 1);
+  EXPECT_EQ(failures(verdicts("x", g, pts, rows)), 12);  // the 12 cell_rise verdicts; its sigma table stands alone
+  EXPECT_EQ(failures(verdicts("x", g, {}, rows)), 3);
 }
 
 TEST(Accuracy, GarbledOrMissingIndependentFileThrows) {
@@ -154,7 +176,7 @@ TEST(Accuracy, GarbledOrMissingIndependentFileThrows) {
   }
   std::ofstream(p) << "point\ttable\tn\tmean_ns\tsigma_ns\ng0_0\tcell_rise\t100\t0.1\t0.01\n";
   const auto r = bench::readIndependent(p);
-  EXPECT_DOUBLE_EQ(r.at({"g0_0", "cell_rise"}).sigma_ns, 0.01);
+  EXPECT_DOUBLE_EQ(r.rows.at({"g0_0", "cell_rise"}).sigma_ns, 0.01);
 }
 
 TEST(LeaveOut, ACellThatMissesALimitIsLeftOutWhole) {

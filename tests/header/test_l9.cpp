@@ -354,3 +354,91 @@ TEST(HeaderL9, RelDiff) {
   EXPECT_DOUBLE_EQ(gbw::signoff::headerRelDiff(1.5, 1.0), 0.5);
   EXPECT_DOUBLE_EQ(gbw::signoff::headerRelDiff(-1.5, -1.0), 0.5);
 }
+
+
+// ---- lu_table_template (issue 6, item 4) -------------------------------------------------------
+
+namespace {
+
+TableTemplate& templateNamed(Library& l, const std::string& name) {
+  for (auto& t : l.templates)
+    if (t.name == name) return t;
+  throw gbw::Error("no template " + name);
+}
+
+}  // namespace
+
+// The written template's variable_1 and variable_2 swapped (tables, indexes and values kept):
+// one failure, on the template, naming both variables in their written and shipped order.
+TEST(HeaderL9, SwappedTemplateVariablesFail) {
+  Library w = writtenFrom(shippedHd(), kOr4);
+  TableTemplate& t = templateNamed(w, "del_1_7_7");
+  std::swap(t.variable_1, t.variable_2);
+  const auto v = judge(w, shippedHd(), "template_swapped");
+  expectSingleFailure(v, "lu_table_template del_1_7_7");
+  const auto f = failures(v)[0];
+  EXPECT_NE(f.measured.find("variable_1 \"total_output_net_capacitance\", variable_2 \"input_net_transition\""),
+            std::string::npos) << f.text();
+  EXPECT_NE(f.limit.find("variable_1 \"input_net_transition\", variable_2 \"total_output_net_capacitance\""),
+            std::string::npos) << f.text();
+}
+
+// One variable changed, or an index length of the template changed: one failure on the template.
+TEST(HeaderL9, ChangedTemplateVariableOrIndexLengthFails) {
+  Library w = writtenFrom(shippedHd(), kOr4);
+  templateNamed(w, "del_1_7_7").variable_2 = "total_output_net_capacitance_x";
+  expectSingleFailure(judge(w, shippedHd(), "template_var"), "lu_table_template del_1_7_7");
+  for (int which = 1; which <= 2; ++which) {
+    Library w2 = writtenFrom(shippedHd(), kOr4);
+    auto& idx = which == 1 ? templateNamed(w2, "del_1_7_7").index1 : templateNamed(w2, "del_1_7_7").index2;
+    idx.pop_back();
+    const auto v = judge(w2, shippedHd(), "template_len");
+    expectSingleFailure(v, "lu_table_template del_1_7_7");
+    EXPECT_NE(failures(v)[0].measured.find(which == 1 ? "index_1 6 values" : "index_2 6 values"), std::string::npos)
+        << failures(v)[0].text();
+  }
+}
+
+// A written table whose template is not in the written file: that table fails, naming it.
+TEST(HeaderL9, TableWithoutItsTemplateFails) {
+  Library w = writtenFrom(shippedHd(), kOr4);
+  std::vector<TableTemplate> kept;
+  for (const auto& t : w.templates)
+    if (t.name != "del_1_7_7") kept.push_back(t);
+  w.templates = kept;
+  const auto f = failures(judge(w, shippedHd(), "template_missing"));
+  // Every table of the four timing groups of or4_2's X uses del_1_7_7: 4 x 8 tables fail.
+  ASSERT_EQ(f.size(), 32u);
+  for (const auto& x : f) {
+    EXPECT_NE(x.item.find(" lu_table_template"), std::string::npos) << x.text();
+    EXPECT_NE(x.measured.find("\"del_1_7_7\", not an lu_table_template of the written library"), std::string::npos) << x.text();
+  }
+  // One table naming a template that is nowhere: only that table fails.
+  Library w2 = writtenFrom(shippedHd(), kOr4);
+  arcOf(w2, "X", "C").table("ocv_sigma_cell_fall")->template_name = "gbw_no_such_template";
+  expectSingleFailure(judge(w2, shippedHd(), "template_unknown"), "C>X combinational positive_unate ocv_sigma_cell_fall lu_table_template");
+}
+
+// A written template of another name than the shipped table's (a copy of del_1_7_7 renamed): the
+// tables that use it fail, and so does the template, which the shipped library does not hold.
+TEST(HeaderL9, TemplateOfAnotherNameFails) {
+  Library w = writtenFrom(shippedHd(), kOr4);
+  TableTemplate copy = templateNamed(w, "del_1_7_7");
+  copy.name = "gbw_del_7_7";
+  w.templates.push_back(copy);
+  arcOf(w, "X", "B").table("cell_rise")->template_name = "gbw_del_7_7";
+  const auto f = failures(judge(w, shippedHd(), "template_renamed"));
+  ASSERT_EQ(f.size(), 2u) << texts(f);
+  EXPECT_NE(f[0].item.find("B>X combinational positive_unate cell_rise lu_table_template"), std::string::npos) << texts(f);
+  EXPECT_NE(f[0].limit.find("\"del_1_7_7\" as the shipped cell_rise table"), std::string::npos) << texts(f);
+  EXPECT_NE(f[1].item.find("lu_table_template gbw_del_7_7"), std::string::npos) << texts(f);
+  EXPECT_NE(f[1].limit.find("0 groups of this name in the shipped library"), std::string::npos) << texts(f);
+}
+
+// F12: the written time_unit "1ps" (values left in ns) fails L9 on time_unit, and nothing else
+// of the header.
+TEST(HeaderL9, TimeUnitPsFails) {
+  Library w = writtenFrom(shippedHd(), kOr4);
+  setAttr(w, "time_unit", "1ps");
+  expectSingleFailure(judge(w, shippedHd(), "f12_time_unit"), "time_unit");
+}

@@ -306,3 +306,155 @@ TEST(Lvs, OnePlantedFailureAmongTheHdSetIsTheOnlyFailure) {
   }
   EXPECT_FALSE(signoff::allPass(all));
 }
+
+// ---- L10 on the netlist file the bench simulated (issue 6, items 3 and 7) ----------------------
+//
+// netgen's property tolerance for the two devices of the cells: `property "-circuit1 $dev"
+// tolerance {w 0.01} {l 0.01}` (and the same for -circuit2) in the MOS transistor block of the
+// kit's libs.tech/netgen/sky130A_setup.tcl, which lists sky130_fd_pr__nfet_01v8 and
+// sky130_fd_pr__pfet_01v8_hvt. netgen reports the difference against the mean of the two values
+// ("w circuit1: 0.42 circuit2: 0.63 (delta=40%, cutoff=1%)": 0.21 / 0.525). The rules below move
+// MMN0's 0.42 um width 1.2 % (just past, each side) and 0.8 % (just inside, each side).
+
+namespace {
+
+// The converted netlist with `rules`, written as the bench writes its simulated netlist, into a
+// fresh run folder; returns the file's path.
+std::string simulatedFile(const std::string& dir, const kit::Netlist& net) {
+  const std::string p = dir + "/" + net.cell + ".sp";
+  std::ofstream(p, std::ios::binary) << net.spice();
+  return p;
+}
+
+kit::Netlist or4WithRule(const kit::Kit& k, const std::string& rule_file) {
+  return kit::convertCdl(k, CellLibrary::hd, "or4_2",
+                         kit::readNetlistRules(std::string(GBW_CASES_DIR) + "/lvs/" + rule_file));
+}
+
+}  // namespace
+
+TEST(LvsOnFile, SimulatedNetlistFilePasses) {
+  const auto k = theKit();
+  const std::string dir = runDir("file_hd_or4_2");
+  const std::string path = simulatedFile(dir, kit::convertCdl(k, CellLibrary::hd, "or4_2"));
+  const auto v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", path);
+  std::cout << v.text() << "\n";
+  EXPECT_TRUE(v.pass) << v.text();
+  EXPECT_EQ(v.item, "sky130_fd_sc_hd__or4_2 layout vs simulated netlist sky130_fd_sc_hd__or4_2.sp");
+  // netgen was given the file itself, byte for byte.
+  EXPECT_EQ(readText(fs::path(dir) / "lvs" / "ref.spice"), readText(path));
+}
+
+TEST(LvsOnFile, WidthJustPastTheToleranceFailsOnEachSide) {
+  const auto k = theKit();
+  for (const char* rule : {"width_scale_mmn0_up_past.rule", "width_scale_mmn0_down_past.rule"}) {
+    const std::string dir = runDir(std::string("file_") + rule);
+    const auto v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", simulatedFile(dir, or4WithRule(k, rule)));
+    std::cout << v.text() << "\n";
+    EXPECT_FALSE(v.pass) << rule << ": " << v.text();
+    EXPECT_TRUE(has(v.measured, "with property errors")) << v.text();
+    EXPECT_TRUE(has(v.measured, "cutoff=1%")) << v.text();
+  }
+}
+
+TEST(LvsOnFile, WidthJustInsideTheTolerancePassesOnEachSide) {
+  const auto k = theKit();
+  for (const char* rule : {"width_scale_mmn0_up_inside.rule", "width_scale_mmn0_down_inside.rule"}) {
+    const std::string dir = runDir(std::string("file_") + rule);
+    const auto v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", simulatedFile(dir, or4WithRule(k, rule)));
+    std::cout << v.text() << "\n";
+    EXPECT_TRUE(v.pass) << rule << ": " << v.text();
+  }
+}
+
+// A length change: MMN0's length doubled (F13's change, on or4_2's first pull-down nMOS) and
+// 1.2 % longer (just past the 1 % tolerance). The netlist rules know only widths, so the test
+// changes the converted device in code before writing the file.
+TEST(LvsOnFile, LengthChangeFails) {
+  const auto k = theKit();
+  for (const double f : {2.0, 1.012}) {
+    auto net = kit::convertCdl(k, CellLibrary::hd, "or4_2");
+    bool found = false;
+    for (auto& d : net.devices)
+      if (d.cdl_name == "MMN0") {
+        d.l *= f;
+        found = true;
+      }
+    ASSERT_TRUE(found);
+    const std::string dir = runDir("file_length_" + std::to_string(f));
+    const auto v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", simulatedFile(dir, net));
+    std::cout << v.text() << "\n";
+    EXPECT_FALSE(v.pass) << f << ": " << v.text();
+    EXPECT_TRUE(has(v.measured, "with property errors")) << v.text();
+    EXPECT_TRUE(has(v.measured, " l circuit1: 0.15")) << v.text();
+  }
+}
+
+TEST(LvsOnFile, MissingEmptyOrGarbledFileFailsWithoutRunning) {
+  const auto k = theKit();
+  const std::string dir = runDir("file_bad");
+  auto v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", dir + "/no_such.sp");
+  EXPECT_FALSE(v.pass);
+  EXPECT_TRUE(has(v.measured, "not run: the simulated netlist")) << v.text();
+  const std::string good = kit::convertCdl(k, CellLibrary::hd, "or4_2").spice();
+  const std::pair<std::string, std::string> bad[] = {
+      {"", "no .subckt"},
+      {good.substr(0, good.rfind(".ends")), "has no .ends"},  // the last line gone
+      {good + "XEXTRA a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "unparsed line outside the subcircuit"},
+      {"* comment\n.include models.spice\n" + good, "unparsed line outside"},
+  };
+  for (const auto& [text, why] : bad) {
+    const std::string p = dir + "/sky130_fd_sc_hd__or4_2.sp";
+    std::ofstream(p, std::ios::binary) << text;
+    v = signoff::lvs::runLvsOnFile(dir + "/lvs", k, CellLibrary::hd, "or4_2", p);
+    EXPECT_FALSE(v.pass) << why;
+    EXPECT_TRUE(has(v.measured, "not run: ")) << v.text();
+    EXPECT_TRUE(has(v.measured, why)) << v.text();
+  }
+}
+
+TEST(SimulatedNetlist, ParsesTheBenchFormat) {
+  const std::string text =
+      "* a netlist as the bench writes it\n"
+      ".subckt sky130_fd_sc_hd__gbw A VGND VNB VPB VPWR Y\n"
+      "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 sa=0.265 sb=0.265 sd=0.28\n"
+      "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt\n"
+      "+ w=650000u l=150000u\n"
+      ".ends sky130_fd_sc_hd__gbw\n";
+  const auto n = signoff::lvs::parseSimulatedNetlist(text, "t.sp", "sky130_fd_sc_hd__gbw");
+  EXPECT_EQ(n.cell, "sky130_fd_sc_hd__gbw");
+  ASSERT_EQ(n.ports.size(), 6u);
+  EXPECT_EQ(n.ports[5], "Y");
+  ASSERT_EQ(n.devices.size(), 2u);
+  EXPECT_DOUBLE_EQ(n.devices[0].sd, 0.28);
+  EXPECT_EQ(n.devices[1].model, "sky130_fd_pr__pfet_01v8_hvt");
+  EXPECT_NEAR(n.devices[1].w, 0.65, 1e-15);  // 650000u
+  EXPECT_NEAR(n.devices[1].l, 0.15, 1e-15);
+}
+
+TEST(SimulatedNetlist, GarbledLinesNameTheLine) {
+  const std::string head = ".subckt C A Y\n";
+  const std::string dev = "XM1 Y A 0 0 nmos w=1 l=1\n";
+  const std::pair<std::string, std::string> bad[] = {
+      {head + "XM1 Y A 0 nmos w=1 l=1\n.ends\n", "t.sp:2: device XM1 has 4 nodes"},
+      {head + "XM1 Y A 0 0 nmos w=1\n.ends\n", "t.sp:2: device XM1 has no l"},
+      {head + "XM1 Y A 0 0 nmos w=1 l=x\n.ends\n", "t.sp:2: device XM1: parameter l=x is not a number"},
+      {head + "XM1 Y A 0 0 nmos w=1 l=1 w=2\n.ends\n", "parameter w given twice"},
+      {head + dev + dev + ".ends\n", "t.sp:3: device XM1 given twice"},
+      {head + "R1 Y A 1k\n.ends\n", "t.sp:2: unparsed line"},
+      {head + dev + ".ends D\n", "does not end C"},
+      {head + dev + ".ends\n.subckt C A Y\n" + dev + ".ends\n", "t.sp:4: a second subcircuit"},
+      {".subckt D A Y\n" + dev + ".ends\n", "t.sp:1: subcircuit D, not C"},
+      {head + ".ends\n", "holds no device"},
+      {"+ w=1\n", "t.sp:1: continuation line"},
+      {head + "XM1 Y A 0 0 nmos w=0 l=1\n.ends\n", "w or l not above zero"},
+  };
+  for (const auto& [text, want] : bad) {
+    try {
+      signoff::lvs::parseSimulatedNetlist(text, "t.sp", "C");
+      ADD_FAILURE() << "read: " << text;
+    } catch (const Error& e) {
+      EXPECT_TRUE(has(e.what(), want)) << e.what() << "\n(want " << want << ")";
+    }
+  }
+}

@@ -5,6 +5,7 @@
 // The ConvergenceFile tests run the reader and the verdicts on made-up files.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -70,12 +71,10 @@ TEST(Convergence, EveryValueOfTheCiRunsGroupDecksWithinA1) {
       ADD_FAILURE() << x.text();
     }
   }
-  for (const auto& r : rows) {
-    const double d = std::abs(r.value_ns - r.reference_ns) * 1e3;
-    if (d > worst) {
-      worst = d;
-      worst_item = "group " + r.group + " " + r.run + " " + r.copy + " " + r.quantity;
-    }
+  {
+    const auto& r = rows[gbw::signoff::largestDifference(rows)];
+    worst = std::abs(r.value_ns - r.reference_ns) * 1e3;
+    worst_item = "group " + r.group + " " + r.run + " " + r.copy + " " + r.quantity;
   }
   EXPECT_EQ(rows.size(), kCopies * 4);
   std::cout << "A1: " << rows.size() << " values compared, " << failed << " failed verdicts; largest difference " << worst << " ps ("
@@ -135,4 +134,66 @@ TEST(ConvergenceFile, MissingOrGarbledFileThrows) {
   bad.insert(bad.find('\n', bad.find('\n') + 1), "\textra");
   EXPECT_THROW(readConvergence(tempFile("fields", bad)), gbw::Error);
   EXPECT_THROW(readConvergence(tempFile("truncated", t.substr(0, t.rfind('\t')) + "\n")), gbw::Error);
+}
+
+// The failing verdict names the value that missed (group, run, copy, quantity) and carries both
+// values; in the nominal run and in the Monte-Carlo sample, on a delay and on a transition.
+TEST(ConvergenceFile, TheFailingVerdictNamesItsValue) {
+  // Rows in file order: nominal r0_0 delay (row 0), r0_0 transition (1), r0_1 delay (2), ...;
+  // then "sample 0" from row 2 x copies.
+  struct Case {
+    std::size_t row;
+    const char* item;
+  };
+  const std::size_t copies = 5;
+  for (const Case& c : {Case{7, "group 0 nominal r0_3 transition"}, Case{4, "group 2 nominal r0_2 delay"},
+                        Case{2 * copies + 2, "group 1 sample 0 r0_1 delay"},
+                        Case{2 * copies + 9, "group 1 sample 0 r0_4 transition"}}) {
+    const auto v = gbw::signoff::convergenceVerdicts(gbw::signoff::readConvergence(tempFile("named", complete(copies, 0.0505, c.row))), copies);
+    std::vector<gbw::signoff::Verdict> f;
+    for (const auto& x : v)
+      if (!x.pass) f.push_back(x);
+    ASSERT_EQ(f.size(), 1u) << c.item;
+    EXPECT_EQ(f[0].gate, "A1");
+    EXPECT_EQ(f[0].item.rfind(c.item, 0), 0u) << f[0].text();
+    EXPECT_NE(f[0].measured.find("= 0.0505 ps"), std::string::npos) << f[0].text();
+    EXPECT_NE(f[0].limit.find("0.0500 ps"), std::string::npos) << f[0].text();
+  }
+}
+
+// Values that are not finite numbers are garbled input, never a pass.
+TEST(ConvergenceFile, NonFiniteValuesThrow) {
+  const std::string t = complete(2);
+  for (const char* bad : {"nan", "inf", "-inf", "", "0.1.2"}) {
+    std::string g = t;
+    const auto line2 = g.find('\n') + 1;  // the first data row
+    const auto f4 = [&] {
+      std::size_t p = line2;
+      for (int k = 0; k < 4; ++k) p = g.find('\t', p) + 1;
+      return p;
+    }();
+    g.replace(f4, g.find('\t', f4) - f4, bad);
+    EXPECT_THROW(gbw::signoff::readConvergence(tempFile("nonfinite", g)), gbw::Error) << bad;
+  }
+}
+
+// The largest difference, reported by the coverage verdict, on unequal differences in both orders.
+TEST(ConvergenceFile, LargestDifferenceInBothOrders) {
+  using gbw::signoff::ConvergenceRow;
+  std::vector<ConvergenceRow> rows(3);
+  for (std::size_t k = 0; k < 3; ++k) {
+    rows[k].copy = "r0_" + std::to_string(k);
+    rows[k].value_ns = 0.1;
+  }
+  rows[0].reference_ns = 0.1 + 0.01e-3;
+  rows[1].reference_ns = 0.1 - 0.04e-3;  // the largest, below its value
+  rows[2].reference_ns = 0.1 + 0.02e-3;
+  EXPECT_EQ(gbw::signoff::largestDifference(rows), 1u);
+  std::reverse(rows.begin(), rows.end());
+  EXPECT_EQ(gbw::signoff::largestDifference(rows), 1u);
+  std::swap(rows[1], rows[2]);
+  EXPECT_EQ(gbw::signoff::largestDifference(rows), 2u);
+  EXPECT_THROW(gbw::signoff::largestDifference({}), gbw::Error);
+  const auto v = gbw::signoff::convergenceVerdicts(gbw::signoff::readConvergence(tempFile("largest", complete(5, 0.03, 6))), 5);
+  EXPECT_NE(v.back().measured.find("largest difference 0.03 ps (group 0 nominal r0_3 delay)"), std::string::npos) << v.back().text();
 }

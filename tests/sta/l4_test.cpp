@@ -95,8 +95,8 @@ EdgeResult& edgeOf(TimeArcResult& r, const std::string& e) {
 
 }  // namespace
 
-TEST(StaL4, BenchValueByHand) {
-  const ArcSetup s = or2Setup("gbw_test_or2.lib", "by_hand");
+TEST(StaL4, BenchValueIsTheBilinearFormula) {
+  const ArcSetup s = or2Setup("gbw_test_or2.lib", "bilinear_formula");
   // Off the grid in both axes, in the last interval of both: t = 0.2, u = 0.25.
   EXPECT_NEAR(benchValue(refLib(), s, "cell_rise"),
               0.8 * 0.75 * 0.146 + 0.8 * 0.25 * 0.268 + 0.2 * 0.75 * 0.189 + 0.2 * 0.25 * 0.317,

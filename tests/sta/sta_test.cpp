@@ -234,8 +234,8 @@ TEST(StaRun, ReportsReferenceValues) {
   const TimeArcResult r = runTimeArc(s);
   const EdgeResult* rise = r.edge("rise");
   ASSERT_TRUE(rise);
-  // cell_rise at (0.08 ns, 0.02 pF) by hand: 0.8*0.75*0.146 + 0.8*0.25*0.268 + 0.2*0.75*0.189
-  // + 0.2*0.25*0.317 = 0.1854 ns.
+  // cell_rise at (0.08 ns, 0.02 pF), the bilinear formula written out:
+  // 0.8*0.75*0.146 + 0.8*0.25*0.268 + 0.2*0.75*0.189 + 0.2*0.25*0.317 = 0.1854 ns.
   EXPECT_NEAR(rise->delay_mean, 0.1854, 1e-8);
   EXPECT_EQ(rise->from_edge, "rise");
 }

@@ -97,3 +97,76 @@ TEST(CornerProbe, JobAskingForSsWhileDeckLoadsTtThrowsNamingTheMismatch) {
   ASSERT_NE(mss.delvto("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 0), mtt.delvto("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 0));
   EXPECT_NE(r.out.find("sky130_fd_pr__nfet_01v8[delvto] (section " + ss.section + ") reads"), std::string::npos) << r.out;
 }
+
+// One quantity just past its tolerance at a time (issue 6, item 7): on the loaded tt deck, the
+// probe's comparison is run against copies of the job that each ask for one quantity 1.5 times its
+// tolerance away, on each side (the section's parameter as the nominal delvto of the nfet and of
+// the pfet_hvt, 1e-9 V; the supply, 1e-9 V; the temperature, 1e-6 degC): each throws naming that
+// quantity and no other. At half the tolerance on each side, each passes. One deck load serves all.
+TEST(CornerProbe, OneQuantityJustPastItsToleranceAtATime) {
+  const std::string dir = gbw::testing::freshDir("probe_one_at_a_time");
+  const bench::Prepared pr = gbw::testing::prepareOr4(dir, 2);
+  const auto r = gbw::testing::runInChild([&](std::ostream& rep) {
+    spice::WorkerBench b(pr.job_path, dir);
+    b.load();
+    const spice::Job& job = b.job();
+    // The devices and copy the probe reads (WorkerBench::probe(): copy 0, first nfet, first pfet).
+    std::size_t nf = job.devices.size(), pf = job.devices.size();
+    for (std::size_t d = 0; d < job.devices.size(); ++d) {
+      if (nf == job.devices.size() && job.devices[d].model == "sky130_fd_pr__nfet_01v8") nf = d;
+      if (pf == job.devices.size() && job.devices[d].model == "sky130_fd_pr__pfet_01v8_hvt") pf = d;
+    }
+    if (nf == job.devices.size() || pf == job.devices.size() || job.copies.empty()) {
+      rep << "FAIL the job has no nfet, pfet or copy\n";
+      return;
+    }
+    const auto& c0 = job.copies[0];
+    const int copy = c0.input_rise ? 0 : 1;
+    const std::string nfet = b.delvtoPath(copy, c0.i, c0.j, nf), pfet = b.delvtoPath(copy, c0.i, c0.j, pf);
+    rep << "nfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, nf)) << ", job " << num(job.probe_nfet_delvto) << "\n";
+    rep << "pfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, pf)) << ", job " << num(job.probe_pfet_delvto) << "\n";
+    spice::cornerProbe(b.session(), job, nfet, pfet);  // as asked: passes
+    rep << "as asked: passed\n";
+    struct Quantity {
+      const char* name;
+      double spice::Job::*field;
+      double tol;
+      std::string message;  // what the probe's message names
+    };
+    const Quantity qs[] = {
+        {"nfet delvto", &spice::Job::probe_nfet_delvto, 1e-9, "nominal delvto of " + nfet},
+        {"pfet delvto", &spice::Job::probe_pfet_delvto, 1e-9, "nominal delvto of " + pfet},
+        {"supply", &spice::Job::supply_v, 1e-9, "supply @vsupply[dc]"},
+        {"temperature", &spice::Job::temperature_c, 1e-6, "circuit temperature"},
+    };
+    for (const auto& q : qs)
+      for (const double sign : {+1.0, -1.0}) {
+        spice::Job past = job;
+        past.*q.field += sign * 1.5 * q.tol;
+        try {
+          spice::cornerProbe(b.session(), past, nfet, pfet);
+          rep << "FAIL " << q.name << " " << sign * 1.5 << " x tolerance passed\n";
+        } catch (const Error& e) {
+          const std::string m = e.what();
+          std::size_t named = 0;
+          for (const auto& other : qs) named += m.find(other.message) != std::string::npos;
+          if (m.find(q.message) == std::string::npos || named != 1)
+            rep << "FAIL " << q.name << " " << sign * 1.5 << " x tolerance: the message names " << named
+                << " quantities: " << m << "\n";
+          else
+            rep << q.name << " " << sign * 1.5 << " x tolerance: " << m << "\n";
+        }
+        spice::Job inside = job;
+        inside.*q.field += sign * 0.5 * q.tol;
+        try {
+          spice::cornerProbe(b.session(), inside, nfet, pfet);
+        } catch (const Error& e) {
+          rep << "FAIL " << q.name << " " << sign * 0.5 << " x tolerance failed: " << e.what() << "\n";
+        }
+      }
+  });
+  std::cout << r.out;
+  EXPECT_TRUE(r.ok()) << r.describe();
+  EXPECT_EQ(gbw::testing::failures(r.out), "") << r.out;
+  EXPECT_NE(r.out.find("as asked: passed\n"), std::string::npos) << r.out;
+}

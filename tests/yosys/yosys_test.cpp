@@ -7,6 +7,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 
 #include "core/error.h"
 #include "signoff/sta/process.h"
@@ -123,4 +125,24 @@ TEST(YosysParse, ReadsTotalAndOneInstance) {
   EXPECT_THROW(parseStatJson(bad, "gbw_test_or2"), gbw::Error);
   EXPECT_THROW(parseStatJson(json.substr(0, json.find("\"design\"")), "gbw_test_or2"), gbw::Error);
   EXPECT_THROW(parseStatJson("", "gbw_test_or2"), gbw::Error);
+}
+
+// The area tolerance is a gating constant: it stands beside the specification's L9 figure
+// (header numbers to 1e-9 relative), limits.tsv row L9 header_num_rel.
+TEST(YosysArea, ToleranceIsTheL9FigureOfTheLimitsTable) {
+  std::ifstream f(std::string(GBW_SOURCE_DIR) + "/tests/fixtures/limits.tsv");
+  ASSERT_TRUE(f);
+  bool found = false;
+  for (std::string line; std::getline(f, line);) {
+    std::istringstream is(line);
+    std::string id, key, value;
+    std::getline(is, id, '\t');
+    std::getline(is, key, '\t');
+    std::getline(is, value, '\t');
+    if (id == "L9" && key == "header_num_rel") {
+      EXPECT_EQ(std::stod(value), gbw::signoff::yosys::kAreaRel);
+      found = true;
+    }
+  }
+  EXPECT_TRUE(found);
 }

@@ -65,6 +65,21 @@ std::vector<ConvergenceRow> readConvergence(const std::string& path) {
   return out;
 }
 
+std::size_t largestDifference(const std::vector<ConvergenceRow>& rows) {
+  if (rows.empty()) throw Error("no convergence rows");
+  std::size_t at = 0;
+  double worst = -1;
+  for (std::size_t k = 0; k < rows.size(); ++k) {
+    const double d = std::fabs(rows[k].value_ns - rows[k].reference_ns);
+    if (std::isnan(d)) return k;
+    if (d > worst) {
+      worst = d;
+      at = k;
+    }
+  }
+  return at;
+}
+
 std::vector<Verdict> convergenceVerdicts(const std::vector<ConvergenceRow>& rows, std::size_t copies) {
   std::vector<Verdict> v;
   std::set<std::tuple<std::string, std::string, std::string>> seen;
@@ -84,12 +99,18 @@ std::vector<Verdict> convergenceVerdicts(const std::vector<ConvergenceRow>& rows
     runs.insert(r.run);
     copy_names.insert(r.copy);
   }
+  std::string largest;
+  if (!rows.empty()) {
+    const auto& r = rows[largestDifference(rows)];
+    largest = "; largest difference " + g(std::fabs(r.value_ns - r.reference_ns) * 1e3) + " ps (group " + r.group + " " + r.run + " " +
+              r.copy + " " + r.quantity + ")";
+  }
   const std::size_t want = copies * 2 * 2;
   const bool complete = repeated == 0 && runs.size() == 2 && runs.count("nominal") == 1 && copy_names.size() == copies &&
                         seen.size() == want;
   v.push_back(makeVerdict("A1", "coverage of the convergence runs", complete,
                           std::to_string(seen.size()) + " values of " + std::to_string(copy_names.size()) + " copies in " +
-                              std::to_string(runs.size()) + " runs, " + std::to_string(repeated) + " repeated",
+                              std::to_string(runs.size()) + " runs, " + std::to_string(repeated) + " repeated" + largest,
                           std::to_string(want) + " values: " + std::to_string(copies) +
                               " copies x {nominal, one sample} x {delay, transition}, each once"));
   return v;

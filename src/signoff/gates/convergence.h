@@ -22,9 +22,14 @@ struct ConvergenceRow {
 // a line with the wrong field count, an unparsed number, an unknown run or quantity, or no rows.
 std::vector<ConvergenceRow> readConvergence(const std::string& path);
 
+// The index of the row whose |value - reference| is the largest (the first of equal ones; a row
+// that is not a number counts as the largest). Throws gbw::Error on no rows.
+std::size_t largestDifference(const std::vector<ConvergenceRow>& rows);
+
 // One A1 verdict per row (gateA1), plus one failed verdict per row whose reference settings are
-// not kA1StepRatio and kA1ReltolRatio of the bench's, and one failed verdict when the rows do not
-// cover exactly `copies` copies x {nominal, one sample} x {delay, transition} (each once).
+// not kA1StepRatio and kA1ReltolRatio of the bench's, and one coverage verdict that fails when the
+// rows do not cover exactly `copies` copies x {nominal, one sample} x {delay, transition} (each
+// once); its measured text also names the largest difference and its row.
 std::vector<Verdict> convergenceVerdicts(const std::vector<ConvergenceRow>& rows, std::size_t copies);
 
 }  // namespace gbw::signoff

@@ -64,20 +64,29 @@ Verdict gateL3Sigma(const std::string& item, double w, double ind) {
               ps(kL3SigmaAbsPs) + " and " + pct(kL3SigmaRel) + ", both");
 }
 
-Verdict gateL5(const std::string& item, const std::vector<std::pair<double, double>>& pairs) {
+Verdict gateL5(const std::string& item, const std::vector<std::pair<double, double>>& pairs,
+               const std::vector<std::string>& labels) {
   if (pairs.empty()) return make("L5", item, false, "no values", pct(kL5MedianRel));
-  std::vector<double> err;
-  for (const auto& [w, s] : pairs) {
-    if (!finite(w, s)) return make("L5", item, false, "a value is not a number", pct(kL5MedianRel));
+  const bool named = labels.size() == pairs.size();
+  std::vector<std::pair<double, std::size_t>> err;  // error, index of the pair
+  for (std::size_t k = 0; k < pairs.size(); ++k) {
+    const auto& [w, s] = pairs[k];
+    if (!finite(w, s))
+      return make("L5", item, false, "a value is not a number" + (named ? " (" + labels[k] + ")" : std::string()), pct(kL5MedianRel));
     const double den = std::max(std::fabs(s) * 1e3, kL5FloorPs);
-    err.push_back(std::fabs(w - s) * 1e3 / den);
+    err.emplace_back(std::fabs(w - s) * 1e3 / den, k);
   }
   std::sort(err.begin(), err.end());
   const std::size_t n = err.size();
-  const double med = n % 2 ? err[n / 2] : 0.5 * (err[n / 2 - 1] + err[n / 2]);
-  return make("L5", item, med <= kL5MedianRel,
-              "median " + pct(med) + " over " + std::to_string(n) + " values (least " + pct(err.front()) + ", greatest " + pct(err.back()) + ")",
-              pct(kL5MedianRel));
+  const double med = n % 2 ? err[n / 2].first : 0.5 * (err[n / 2 - 1].first + err[n / 2].first);
+  auto at = [&](const std::pair<double, std::size_t>& e) {
+    return pct(e.first) + (named ? " (" + labels[e.second] + ")" : std::string());
+  };
+  std::string m = "median " + pct(med) + " over " + std::to_string(n) + " values";
+  if (n % 2 == 0 && n >= 2)
+    m += " (mean of the middle two, " + pct(err[n / 2 - 1].first) + " and " + pct(err[n / 2].first) + ")";
+  m += " (least " + at(err.front()) + ", greatest " + at(err.back()) + ")";
+  return make("L5", item, med <= kL5MedianRel, m, pct(kL5MedianRel));
 }
 
 Verdict gateA1(const std::string& item, double v, double h) {

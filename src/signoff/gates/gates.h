@@ -38,8 +38,12 @@ Verdict gateL3Mean(const std::string& item, double written_mean_ns, double indep
 Verdict gateL3Sigma(const std::string& item, double written_sigma_ns, double independent_sigma_ns);
 
 // L5: median over all pairs (written mean, shipped value) of |written - shipped| / denominator,
-// with shipped values within 10 ps of zero using 10 ps. An empty population fails.
-Verdict gateL5(const std::string& item, const std::vector<std::pair<double, double>>& written_and_shipped_ns);
+// with shipped values within 10 ps of zero using 10 ps. For an even count (98 in production: 49
+// cell_rise and 49 cell_fall points) the median is the mean of the two middle values. An empty
+// population or a value that is not a number fails. `labels`, when given one per pair, name the
+// point of the least and the greatest error in the measured text ("cell_fall g6_0").
+Verdict gateL5(const std::string& item, const std::vector<std::pair<double, double>>& written_and_shipped_ns,
+               const std::vector<std::string>& labels = {});
 
 // A1 (specification, section 5): a value of a run at the bench's settings vs the same value of
 // the reference run, whose largest step is kA1StepRatio and whose reltol is kA1ReltolRatio of the

@@ -190,7 +190,28 @@ std::string arcName(const liberty::TimingGroup& g, const std::string& pin) {
   return s;
 }
 
-void checkTiming(Checker& ck, const std::string& where, const std::string& pin_name,
+// The lu_table_template groups of a library with this name (normally one).
+std::vector<const liberty::TableTemplate*> templatesNamed(const Library& lib, const std::string& name) {
+  std::vector<const liberty::TableTemplate*> out;
+  for (const auto& t : lib.templates)
+    if (t.name == name) out.push_back(&t);
+  return out;
+}
+
+std::string templateText(const liberty::TableTemplate& t) {
+  return "variable_1 \"" + t.variable_1 + "\", variable_2 \"" + t.variable_2 + "\", index_1 " +
+         std::to_string(t.index1.size()) + " values, index_2 " + std::to_string(t.index2.size()) +
+         " values";
+}
+
+// Libraries and the template names the written tables use, for the template verdicts.
+struct Context {
+  const Library& written;
+  const Library& shipped;
+  std::set<std::string> used_templates;
+};
+
+void checkTiming(Checker& ck, Context& cx, const std::string& where, const std::string& pin_name,
                  const liberty::TimingGroup& w, const liberty::Pin& sp,
                  std::set<const liberty::TimingGroup*>& used) {
   const std::string item = where + " timing " + arcName(w, pin_name);
@@ -243,10 +264,26 @@ void checkTiming(Checker& ck, const std::string& where, const std::string& pin_n
     }
     ck.index(titem + " index_1 (shipped " + base + ")", t.index1, st->index1);
     ck.index(titem + " index_2 (shipped " + base + ")", t.index2, st->index2);
+    // The table's lu_table_template: a group of the written library, and the one the shipped
+    // table of the same kind uses (the GuardbandWatch specification, section 6: sigma tables on
+    // the same lu_table_template as the NLDM tables). The template itself is compared with the
+    // shipped one of the same name once per library (checkHeader).
+    const std::string named = t.template_name.empty() ? "(none)" : "\"" + t.template_name + "\"";
+    const auto wt = templatesNamed(cx.written, t.template_name);
+    if (t.template_name.empty() || wt.empty()) {
+      ck.add(titem + " lu_table_template", false,
+             named + ", not an lu_table_template of the written library",
+             "\"" + st->template_name + "\" as shipped, defined in the written library");
+      continue;
+    }
+    cx.used_templates.insert(t.template_name);
+    ck.add(titem + " lu_table_template", t.template_name == st->template_name, named,
+           "\"" + st->template_name + "\" as the shipped " + base + " table");
   }
 }
 
-void checkPin(Checker& ck, const std::string& where, const liberty::Pin& w, const liberty::Pin& s) {
+void checkPin(Checker& ck, Context& cx, const std::string& where, const liberty::Pin& w,
+              const liberty::Pin& s) {
   const std::string item = where + " pin " + w.name;
   ck.text(item + " direction", optText(w.direction), optText(s.direction));
   ck.text(item + " function", w.function, s.function);
@@ -256,10 +293,10 @@ void checkPin(Checker& ck, const std::string& where, const liberty::Pin& w, cons
   ck.number(item + " max_transition", w.max_transition, s.max_transition);
   ck.number(item + " max_capacitance", w.max_capacitance, s.max_capacitance);
   std::set<const liberty::TimingGroup*> used;
-  for (const auto& t : w.timing) checkTiming(ck, where, w.name, t, s, used);
+  for (const auto& t : w.timing) checkTiming(ck, cx, where, w.name, t, s, used);
 }
 
-void checkCell(Checker& ck, const liberty::Cell& w, const liberty::Cell& s) {
+void checkCell(Checker& ck, Context& cx, const liberty::Cell& w, const liberty::Cell& s) {
   const std::string where = w.name;
   // pg_pin groups: every one of either side, every attribute.
   std::set<std::string> pg_names;
@@ -294,7 +331,7 @@ void checkCell(Checker& ck, const liberty::Cell& w, const liberty::Cell& s) {
       ck.add(where + " pin " + wp.name, false, "present in written", "absent in shipped");
       continue;
     }
-    checkPin(ck, where, wp, *sp);
+    checkPin(ck, cx, where, wp, *sp);
   }
 }
 
@@ -302,6 +339,7 @@ void checkCell(Checker& ck, const liberty::Cell& w, const liberty::Cell& s) {
 
 std::vector<Verdict> checkHeader(const Library& written, const Library& shipped) {
   Checker ck;
+  Context cx{written, shipped, {}};
   const std::string lib = written.name;
   static const char* simple[] = {"time_unit",
                                  "voltage_unit",
@@ -373,7 +411,31 @@ std::vector<Verdict> checkHeader(const Library& written, const Library& shipped)
       ck.add(c.name, false, "written", "no cell of this name in the shipped library");
       continue;
     }
-    checkCell(ck, c, *s);
+    checkCell(ck, cx, c, *s);
+  }
+
+  // Every lu_table_template a written table uses, against the shipped one of the same name:
+  // variable_1 and variable_2 in order and the index lengths. A swap of the variables moves
+  // OpenSTA's delay (issue 6 reports hd or4_2 A->X rise at 0.080 ns, 0.020 pF going from 157 to
+  // 326 ps) while every index and value stays where it was, so only this comparison sees it.
+  for (const auto& name : cx.used_templates) {
+    const std::string item = lib + " lu_table_template " + name;
+    const auto w = templatesNamed(written, name);
+    const auto s = templatesNamed(shipped, name);
+    if (w.size() != 1) {
+      ck.add(item, false, std::to_string(w.size()) + " groups of this name in the written library",
+             "one, as shipped");
+      continue;
+    }
+    if (s.size() != 1) {
+      ck.add(item, false, templateText(*w[0]),
+             std::to_string(s.size()) + " groups of this name in the shipped library (one expected)");
+      continue;
+    }
+    const bool same = w[0]->variable_1 == s[0]->variable_1 && w[0]->variable_2 == s[0]->variable_2 &&
+                      w[0]->index1.size() == s[0]->index1.size() &&
+                      w[0]->index2.size() == s[0]->index2.size();
+    ck.add(item, same, templateText(*w[0]), templateText(*s[0]) + " as shipped");
   }
   return ck.out;
 }

@@ -19,7 +19,10 @@ constexpr double kHeaderNumRel = 1e-9;
 // infinity when only the shipped value is zero.
 double headerRelDiff(double written, double shipped);
 
-// One verdict per compared attribute per group (gate "L9"). `written` is the written library as
+// One verdict per compared attribute per group (gate "L9"); per written table also its
+// lu_table_template name (defined in the written library, the same as the shipped table's), and
+// per template a written table uses one verdict comparing it with the shipped template of the same
+// name (variable_1, variable_2 in order, index lengths). `written` is the written library as
 // read back from its file.
 std::vector<Verdict> checkHeader(const liberty::Library& written, const liberty::Library& shipped);
 

@@ -6,8 +6,11 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cctype>
 #include <cerrno>
+#include <cmath>
 #include <cstdlib>
+#include <map>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -168,13 +171,151 @@ NetgenResult parseNetgenOutput(const std::string& stdout_text, const std::string
   return r;
 }
 
-Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
-               const std::string& cell, const kit::Netlist& netlist, const Options& opt) {
+namespace {
+
+// One SPICE number: a decimal number and an optional scale suffix (f p n u m k meg g t, any case),
+// the whole text. False when it is not one.
+bool spiceNumber(const std::string& text, double& out) {
+  const char* b = text.c_str();
+  char* end = nullptr;
+  errno = 0;
+  const double v = std::strtod(b, &end);
+  if (end == b || errno == ERANGE || !std::isfinite(v)) return false;
+  std::string rest(end);
+  for (auto& c : rest) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  double scale = 1;
+  if (rest.empty()) scale = 1;
+  else if (rest == "f") scale = 1e-15;
+  else if (rest == "p") scale = 1e-12;
+  else if (rest == "n") scale = 1e-9;
+  else if (rest == "u") scale = 1e-6;
+  else if (rest == "m") scale = 1e-3;
+  else if (rest == "k") scale = 1e3;
+  else if (rest == "meg") scale = 1e6;
+  else if (rest == "g") scale = 1e9;
+  else if (rest == "t") scale = 1e12;
+  else return false;
+  out = v * scale;
+  return true;
+}
+
+std::vector<std::string> words(const std::string& line) {
+  std::vector<std::string> w;
+  std::istringstream in(line);
+  for (std::string x; in >> x;) w.push_back(x);
+  return w;
+}
+
+std::string lowerCase(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+}  // namespace
+
+kit::Netlist parseSimulatedNetlist(const std::string& text, const std::string& source,
+                                   const std::string& full_cell) {
+  // Logical lines with their first physical line number ('+' continues the line before it).
+  std::vector<std::pair<int, std::string>> logical;
+  {
+    std::istringstream in(text);
+    int n = 0;
+    for (std::string l; std::getline(in, l);) {
+      ++n;
+      if (!l.empty() && l.back() == '\r') l.pop_back();
+      const std::string t = trim(l);
+      if (t.empty() || t[0] == '*') continue;
+      if (t[0] == '+') {
+        if (logical.empty())
+          throw Error(source + ":" + std::to_string(n) + ": continuation line '+' with no line before it");
+        logical.back().second += " " + t.substr(1);
+        continue;
+      }
+      logical.emplace_back(n, t);
+    }
+  }
+  kit::Netlist net;
+  bool in_sub = false, done = false;
+  for (const auto& [n, line] : logical) {
+    const std::string where = source + ":" + std::to_string(n);
+    const auto w = words(line);
+    const std::string head = lowerCase(w[0]);
+    if (head == ".subckt") {
+      if (in_sub) throw Error(where + ": .subckt inside the subcircuit " + net.cell);
+      if (done) throw Error(where + ": a second subcircuit (" + (w.size() > 1 ? w[1] : "") + ") after " + net.cell);
+      if (w.size() < 3) throw Error(where + ": .subckt without a name and ports");
+      if (w[1] != full_cell) throw Error(where + ": subcircuit " + w[1] + ", not " + full_cell);
+      net.cell = w[1];
+      for (std::size_t k = 2; k < w.size(); ++k) {
+        if (w[k].find('=') != std::string::npos) throw Error(where + ": subcircuit parameter '" + w[k] + "' is not read");
+        net.ports.push_back(w[k]);
+      }
+      in_sub = true;
+      continue;
+    }
+    if (head == ".ends") {
+      if (!in_sub) throw Error(where + ": .ends without .subckt");
+      if (w.size() > 2 || (w.size() == 2 && w[1] != net.cell)) throw Error(where + ": '" + line + "' does not end " + net.cell);
+      in_sub = false;
+      done = true;
+      continue;
+    }
+    if (!in_sub) throw Error(where + ": unparsed line outside the subcircuit: " + line);
+    if (head[0] != 'x') throw Error(where + ": unparsed line (a device instance 'X...' expected): " + line);
+    kit::Device d;
+    d.name = w[0];
+    std::size_t k = 1;
+    std::vector<std::string> pos;
+    for (; k < w.size() && w[k].find('=') == std::string::npos; ++k) pos.push_back(w[k]);
+    if (pos.size() != 5)
+      throw Error(where + ": device " + d.name + " has " + std::to_string(pos.size()) +
+                  " nodes and model before its parameters, 5 expected (d g s b model)");
+    d.d = pos[0];
+    d.g = pos[1];
+    d.s = pos[2];
+    d.b = pos[3];
+    d.model = pos[4];
+    std::map<std::string, double> params;
+    for (; k < w.size(); ++k) {
+      const auto eq = w[k].find('=');
+      if (eq == std::string::npos || eq == 0 || eq + 1 == w[k].size())
+        throw Error(where + ": device " + d.name + ": parameter '" + w[k] + "' is not key=value");
+      const std::string key = lowerCase(w[k].substr(0, eq));
+      double v = 0;
+      if (!spiceNumber(w[k].substr(eq + 1), v))
+        throw Error(where + ": device " + d.name + ": parameter " + w[k] + " is not a number");
+      if (!params.emplace(key, v).second) throw Error(where + ": device " + d.name + ": parameter " + key + " given twice");
+    }
+    for (const char* need : {"w", "l"})
+      if (!params.count(need)) throw Error(where + ": device " + d.name + " has no " + need);
+    d.w = params["w"];
+    d.l = params["l"];
+    d.sa = params.count("sa") ? params["sa"] : 0;
+    d.sb = params.count("sb") ? params["sb"] : 0;
+    d.sd = params.count("sd") ? params["sd"] : 0;
+    if (!(d.w > 0) || !(d.l > 0)) throw Error(where + ": device " + d.name + " has w or l not above zero");
+    for (const auto& other : net.devices)
+      if (lowerCase(other.name) == lowerCase(d.name)) throw Error(where + ": device " + d.name + " given twice");
+    net.devices.push_back(d);
+  }
+  if (in_sub) throw Error(source + ": subcircuit " + net.cell + " has no .ends");
+  if (!done) throw Error(source + ": no .subckt " + full_cell);
+  if (net.devices.empty()) throw Error(source + ": subcircuit " + full_cell + " holds no device");
+  return net;
+}
+
+namespace {
+
+// L10 with the netlist's reference text given (the simulated file's own bytes, or the converted
+// netlist's spice()).
+Verdict runLvsWith(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
+                   const std::string& cell, const kit::Netlist& netlist,
+                   const std::string& ref_text, const std::string& what, const Options& opt) {
   Verdict v;
   v.gate = "L10";
   v.limit = kLimit;
   v.pass = false;
-  v.item = cell + " (" + kit::libraryName(lib) + ") layout vs converted netlist";
+  v.item = cell + " (" + kit::libraryName(lib) + ") layout vs " + what;
   auto fail = [&](const std::string& why) {
     v.pass = false;
     v.measured = why;
@@ -184,7 +325,7 @@ Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary
   std::string full, layout, rc, setup;
   try {
     full = kit.fullCellName(lib, cell);
-    v.item = full + " layout vs converted netlist";
+    v.item = full + " layout vs " + what;
     layout = opt.layout.empty() ? kit.layout(lib, cell) : opt.layout;
     rc = kit.magicRc();
     setup = kit.netgenSetup();
@@ -264,7 +405,7 @@ Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary
   const fs::path script = dir / "script.tcl";
   try {
     writeFile(script, tcl.str());
-    writeFile(ref_spice, netlist.spice());
+    writeFile(ref_spice, ref_text);
   } catch (const Error& e) {
     return fail(std::string("not run: ") + e.what());
   }
@@ -323,6 +464,45 @@ Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary
   v.measured = measured;
   v.pass = r.unique_match && !r.property_errors && r.detail.empty();
   return v;
+}
+
+}  // namespace
+
+Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
+               const std::string& cell, const kit::Netlist& netlist, const Options& opt) {
+  return runLvsWith(run_dir, kit, lib, cell, netlist, netlist.spice(), "converted netlist", opt);
+}
+
+Verdict runLvsOnFile(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
+                     const std::string& cell, const std::string& netlist_path, const Options& opt) {
+  const std::string what = "simulated netlist " + fs::path(netlist_path).filename().string();
+  Verdict v;
+  v.gate = "L10";
+  v.limit = kLimit;
+  v.pass = false;
+  std::string full;
+  try {
+    full = kit.fullCellName(lib, cell);
+  } catch (const std::exception& e) {
+    v.item = cell + " (" + kit::libraryName(lib) + ") layout vs " + what;
+    v.measured = std::string("not run: ") + e.what();
+    return v;
+  }
+  v.item = full + " layout vs " + what;
+  std::string text;
+  std::error_code ec;
+  if (!fs::is_regular_file(netlist_path, ec) || !readFile(netlist_path, text)) {
+    v.measured = "not run: the simulated netlist " + netlist_path + " cannot be read";
+    return v;
+  }
+  kit::Netlist net;
+  try {
+    net = parseSimulatedNetlist(text, netlist_path, full);
+  } catch (const std::exception& e) {
+    v.measured = std::string("not run: ") + e.what();
+    return v;
+  }
+  return runLvsWith(run_dir, kit, lib, cell, net, text, what, opt);
 }
 
 }  // namespace gbw::signoff::lvs

@@ -36,4 +36,21 @@ NetgenResult parseNetgenOutput(const std::string& stdout_text, const std::string
 Verdict runLvs(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
                const std::string& cell, const kit::Netlist& netlist, const Options& opt = {});
 
+// The netlist the bench simulated, read from its text: the subcircuit of `full_cell` (its ports in
+// order and its devices). Accepted: comment lines ('*'), blank lines, '+' continuations, one
+// `.subckt <full_cell> <ports>` and its `.ends`, and inside it device lines
+// `X<name> <d> <g> <s> <b> <model> key=value ...` with numeric values (SPICE scale suffixes
+// allowed), `w` and `l` required, each key once. Anything else, a second subcircuit, a missing
+// `.ends` or no device throws gbw::Error naming the source and line.
+kit::Netlist parseSimulatedNetlist(const std::string& text, const std::string& source,
+                                   const std::string& full_cell);
+
+// L10 on the netlist file the bench simulated (the GuardbandWatch specification, section 7: the
+// netlist that was simulated, not a fresh conversion). The file is read by parseSimulatedNetlist
+// and handed to netgen byte for byte (ref.spice is a copy of it). A missing, empty or garbled file
+// fails the verdict with "not run: ..." and the reason, never a pass.
+Verdict runLvsOnFile(const std::string& run_dir, const kit::Kit& kit, kit::CellLibrary lib,
+                     const std::string& cell, const std::string& netlist_path,
+                     const Options& opt = {});
+
 }  // namespace gbw::signoff::lvs

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "liberty/axes.h"
 #include "signoff/sta/sta.h"
 
 namespace gbw::signoff::sta {
@@ -69,28 +70,7 @@ static const TimingGroup& arcGroup(const Library& lib, const ArcSetup& s) {
   return *found;
 }
 
-static void checkUnits(const Library& lib, const std::string& path) {
-  const auto tu = lib.attr("time_unit");
-  if (!tu || *tu != "1ns")
-    throw Error("Liberty " + path + ": time_unit is '" + (tu ? *tu : std::string("missing")) +
-                "', the L4 bench needs \"1ns\"");
-  bool cap_ok = false;
-  for (const auto& ca : lib.complex_attrs) {
-    if (ca.first != "capacitive_load_unit") continue;
-    if (ca.second.size() == 2) {
-      std::string u = ca.second[1];
-      for (auto& ch : u) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-      char* end = nullptr;
-      const double f = std::strtod(ca.second[0].c_str(), &end);
-      cap_ok = end && *end == '\0' && f == 1.0 && u == "pf";
-    }
-  }
-  if (!cap_ok)
-    throw Error("Liberty " + path + ": capacitive_load_unit is not (1, pf), the L4 bench needs it");
-}
-
 double benchValue(const Library& lib, const ArcSetup& s, const std::string& table) {
-  checkUnits(lib, s.liberty_path);
   const TimingGroup& g = arcGroup(lib, s);
   int count = 0;
   for (const auto& t : g.tables)
@@ -104,23 +84,10 @@ double benchValue(const Library& lib, const ArcSetup& s, const std::string& tabl
   if (table.rfind("ocv_sigma_", 0) == 0 && t.sigma_type != "early_and_late")
     throw Error("Liberty " + s.liberty_path + ": " + table + " of " + arcName(s) +
                 " has sigma_type '" + t.sigma_type + "', not early_and_late");
-  const liberty::TableTemplate* tmpl = nullptr;
-  for (const auto& tt : lib.templates)
-    if (tt.name == t.template_name) tmpl = &tt;
-  if (!tmpl)
-    throw Error("Liberty " + s.liberty_path + ": " + table + " of " + arcName(s) +
-                " uses template '" + t.template_name + "', not an lu_table_template of the library");
-  const double slew = s.conditions.input_transition_ns;
-  const double load = s.conditions.output_load_pf;
-  if (tmpl->variable_1 == "input_net_transition" &&
-      tmpl->variable_2 == "total_output_net_capacitance")
-    return liberty::interpolate(t, slew, load);
-  if (tmpl->variable_1 == "total_output_net_capacitance" &&
-      tmpl->variable_2 == "input_net_transition")
-    return liberty::interpolate(t, load, slew);
-  throw Error("Liberty " + s.liberty_path + ": template " + tmpl->name + " has variables '" +
-              tmpl->variable_1 + "', '" + tmpl->variable_2 +
-              "', not input_net_transition and total_output_net_capacitance");
+  // Read by the table's own lu_table_template and the file's units, as OpenSTA reads it (its
+  // script reports in ns and pF: "GBW units time ns capacitance pF").
+  const liberty::TimingTable tt(lib, t);
+  return tt.interpolateNs(s.conditions.input_transition_ns, s.conditions.output_load_pf);
 }
 
 static std::string ps(double ns) {

@@ -93,7 +93,9 @@ ArcSetup arcSetupFromLibrary(const liberty::Library& lib, const std::string& lib
                              const std::string& cell, const std::string& related_pin,
                              const std::string& output_pin, const std::string& run_dir);
 
-// The bench's value of one table of the arc at the setup's input transition and output load (ns).
+// The bench's value of one table of the arc at the setup's input transition and output load (ns),
+// read by the table's own lu_table_template and the library's time and capacitance units
+// (liberty::TimingTable).
 double benchValue(const liberty::Library& lib, const ArcSetup& setup, const std::string& table);
 
 // One verdict per edge (rise, fall) x quantity (delay_mean, delay_sigma, slew_mean, slew_sigma),

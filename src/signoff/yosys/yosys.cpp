@@ -178,7 +178,7 @@ AreaResult runYosysArea(const AreaSetup& s) {
     throw Error("Yosys stat counts " + std::to_string(r.count) + " instances of " + s.cell +
                 ", the netlist holds " + std::to_string(want) + where);
   // The one-instance module's six-decimal area must be the per-cell area, rounded.
-  if (std::fabs(r.one_instance_area - r.area()) > 5.01e-7)
+  if (std::fabs(r.one_instance_area - r.area()) > kOneInstanceRoundingAbs)
     throw Error("Yosys stat: one instance of " + s.cell + " has area " +
                 std::to_string(r.one_instance_area) + ", the copies " + std::to_string(r.area()) +
                 " each" + where);

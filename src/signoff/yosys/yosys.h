@@ -9,8 +9,17 @@
 
 namespace gbw::signoff::yosys {
 
-// Relative limit of the area comparison (limits table row L9, header numbers).
+// Relative limit of the area comparison: a gating constant. It stands beside the GuardbandWatch
+// specification, section 7, row L9 (header match: numbers to 1e-9 relative; limits.tsv row L9
+// header_num_rel): the area a written cell carries is a header number of section 5 taken from the
+// shipped Liberty, so Yosys's `stat -liberty` area of it is held to the same figure.
 inline constexpr double kAreaRel = 1e-9;
+
+// Largest difference between the one-instance module's area as `stat` prints it (six decimals)
+// and the per-cell area of the 10^kAreaLevels copies: half of the last printed digit (5e-7), with
+// 1e-9 for the printing's own rounding. A check of Yosys's output, not a limit of the
+// specification.
+inline constexpr double kOneInstanceRoundingAbs = 5.01e-7;
 
 // `stat` prints areas with six decimals. The netlist holds the one-instance module of the cell
 // and kAreaLevels levels of ten copies each above it, so the total carries
