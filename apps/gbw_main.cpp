@@ -1,8 +1,15 @@
-// gbw: the GuardbandWatch main job.
+// gbw: the GuardbandWatch main job. Options are parsed with CLI11; every subcommand has its own
+// --help, and a bad value is refused with a message that names the option.
 //   gbw [run] [options]        characterize the embedded default (hd or4_2 A->X at tt) and sign off
 //   gbw characterize [options] characterize only
-//   gbw worker --job F --dir D --offset K --stride W   (started by the main job)
+//   gbw check --lib FILE ...   sign off a written library against its run folder
+//   gbw converge ...           A1 runs of a characterized run folder's group decks
+//   gbw bench ...              the benchmark of the cost per sample
+//   gbw worker --job F --dir D --offset K --stride W [--serve]   (started by the main job)
+// `gbw` alone, or with options but no subcommand, runs `run`.
 #include <unistd.h>
+
+#include <CLI/CLI.hpp>
 
 #include <climits>
 #include <cstdio>
@@ -17,6 +24,9 @@
 #include "bench/convergence.h"
 #include "bench/signoff.h"
 #include "core/error.h"
+#include "core/fs.h"
+#include "core/paths.h"
+#include "kit/kit.h"
 #include "liberty/model.h"
 #include "spice/session.h"
 #include "spice/worker.h"
@@ -33,51 +43,196 @@ std::string selfPath(const char* argv0) {
   return argv0;
 }
 
-void usage() {
-  std::cerr << "usage: gbw [run|characterize] [--library hd] [--cell or4_2] [--corner tt] [--related A] [--output X]\n"
-               "           [--samples N] [--seed N] [--workers N] [--run-dir DIR] [--out FILE.lib] [--report FILE]\n"
-               "           [--max-groups N]           the grouping rule's largest group count (default 16)\n"
-               "           [--independent FILE.tsv]   reuse independent results of the same sample set\n"
-               "       gbw check --lib FILE.lib --run-dir DIR [--workers N] [--report FILE]\n"
-               "       gbw converge --run-dir DIR [--sample K] [--workers N] [--tsv a1.tsv]\n"
-               "           A1 runs of a characterized run folder's group decks (nominal and sample K, own settings\n"
-               "           and reference); the values go to DIR/a1.tsv\n"
-               "       gbw bench [--run-dir run/bench] [--repeats 3] [--sample 0] [--workers N] [--tsv FILE] [cell options]\n"
-               "           CPU per sample: (a) the single deck, (b) the group decks, (c) ngspice -b per grid point\n";
+// Largest sample count the command line takes: the sample table (samples x devices) is held in
+// memory by every worker; the specification asks for 100 (CI) and at least 400 (moment format).
+constexpr long long kMaxSamples = 100000;
+constexpr long long kMaxWorkers = 256;
+constexpr long long kMaxGroups = 1000;
+
+// The options every characterizing subcommand shares (cell, arc, corner, samples, ...).
+struct CellOptions {
+  std::string library = "hd", cell = "or4_2", corner = "tt", related = "A", output = "X";
+  long long samples = static_cast<long long>(gbw::bench::kCiSamples);
+  std::uint64_t seed = gbw::bench::kCiSeed;
+  long long workers = 2, max_groups = 16;
+  std::string run_dir;
+};
+
+const CLI::Validator& libraryName() {
+  static const CLI::Validator v(
+      [](std::string& s) -> std::string {
+        try {
+          gbw::kit::parseLibrary(s);
+          return "";
+        } catch (const std::exception&) {
+          return "'" + s + "' is not a cell library (hd or hdll)";
+        }
+      },
+      "hd|hdll");
+  return v;
+}
+
+// A whole number from lo to hi, checked before conversion so that the message says what was
+// wrong: "--samples: 'abc' is not a whole number", "--samples: -5 is below the least value 2".
+CLI::Validator count(long long lo, long long hi) {
+  return CLI::Validator(
+      [lo, hi](std::string& s) -> std::string {
+        std::size_t used = 0;
+        long long v = 0;
+        try {
+          v = std::stoll(s, &used, 10);
+        } catch (const std::out_of_range&) {
+          return "'" + s + "' is out of range (" + std::to_string(lo) + " to " + std::to_string(hi) + ")";
+        } catch (const std::exception&) {
+          used = 0;
+        }
+        if (s.empty() || used != s.size()) return "'" + s + "' is not a whole number";
+        if (v < lo) return s + " is below the least value " + std::to_string(lo);
+        if (v > hi) return s + " is above the largest value " + std::to_string(hi);
+        return "";
+      },
+      "INT in " + std::to_string(lo) + ".." + std::to_string(hi));
+}
+
+std::vector<std::string> cornerNames() {
+  std::vector<std::string> n;
+  for (const auto& c : gbw::kit::corners()) n.push_back(c.name);
+  return n;
+}
+
+void addCellOptions(CLI::App* a, CellOptions& c, bool with_samples, bool with_workers = true) {
+  a->add_option("--library", c.library, "cell library")->check(libraryName())->capture_default_str();
+  a->add_option("--cell", c.cell, "cell (short name, e.g. or4_2)")->capture_default_str();
+  a->add_option("--corner", c.corner, "corner of the specification, section 3")->check(CLI::IsMember(cornerNames()))->capture_default_str();
+  a->add_option("--related", c.related, "related (input) pin of the arc")->capture_default_str();
+  a->add_option("--output", c.output, "output pin of the arc")->capture_default_str();
+  if (with_samples) {
+    a->add_option("--samples", c.samples, "Monte-Carlo samples (2 to 100000)")->check(count(2LL, kMaxSamples))->capture_default_str();
+    a->add_option("--seed", c.seed, "seed of the sample set")->capture_default_str();
+    a->add_option("--max-groups", c.max_groups, "the grouping rule's largest group count")->check(count(1LL, kMaxGroups))->capture_default_str();
+  }
+  if (with_workers)
+    a->add_option("--workers", c.workers, "worker processes at a time (1 to 256)")->check(count(1LL, kMaxWorkers))->capture_default_str();
+}
+
+gbw::bench::Options benchOptions(const CellOptions& c, const std::string& program, const std::string& cmdline) {
+  gbw::bench::Options o;
+  o.program = program;
+  o.command_line = cmdline;
+  o.library = c.library;
+  o.cell = c.cell;
+  o.corner = c.corner;
+  o.related_pin = c.related;
+  o.output_pin = c.output;
+  o.samples = static_cast<std::size_t>(c.samples);
+  o.seed = c.seed;
+  o.workers = static_cast<std::size_t>(c.workers);
+  o.max_groups = static_cast<std::size_t>(c.max_groups);
+  o.run_dir = c.run_dir;
+  return o;
+}
+
+void printPerformance(const gbw::bench::Result& r) {
+  const auto& p = r.perf;
+  std::printf("performance: %zu samples, %zu group decks, %zu worker tasks, %zu at a time, %d deck loads (%.2f s each, at most %d per worker), "
+              "plan %.1f s; per sample over every group deck: draw application %.3f s, transient %.2f s, measurement %.3f s; whole run %.1f s\n",
+              p.samples, p.groups, p.tasks, p.workers, p.deck_loads, p.deck_load_s, p.most_loads_in_a_worker, p.plan_s, p.alter_s,
+              p.transient_s, p.measure_s, p.wall_s);
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
-  std::vector<std::string> a(argv + 1, argv + argc);
-  std::string cmd = "run";
-  if (!a.empty() && a[0].rfind("--", 0) != 0) {
-    cmd = a[0];
-    a.erase(a.begin());
-  }
+  std::vector<std::string> args(argv + 1, argv + argc);
+  // `gbw` alone, or options without a subcommand, is the main job: `gbw run ...`.
+  if (args.empty() || (args[0].size() > 1 && args[0][0] == '-' && args[0] != "-h" && args[0] != "--help"))
+    args.insert(args.begin(), "run");
   std::string cmdline = "gbw";
   for (int i = 1; i < argc; ++i) cmdline += std::string(" ") + argv[i];
+
+  CLI::App app{"gbw: GuardbandWatch, statistical timing (LVF sigma) of sky130 standard cells with ngspice.\n"
+               "Without a subcommand it runs `gbw run` on the embedded default (hd or4_2 A->X at tt)."};
+  app.name("gbw");
+  app.require_subcommand(1, 1);
+
+  CellOptions run_c, char_c, check_c, bench_c;
+  std::string run_out, run_report, run_independent, char_out;
+  run_c.run_dir = "run/main";
+  char_c.run_dir = "run/main";
+  check_c.run_dir = "run/main";
+  bench_c.run_dir = "run/bench";
+
+  CLI::App* run = app.add_subcommand("run", "characterize the arc and sign the written library off (the main job)");
+  addCellOptions(run, run_c, true);
+  run->add_option("--run-dir", run_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
+  run->add_option("--out", run_out, "the written Liberty (default: in the run folder)");
+  run->add_option("--report", run_report, "the sign-off report to write");
+  run->add_option("--independent", run_independent, "reuse independent results of the same sample set")->check(CLI::ExistingFile);
+
+  CLI::App* chr = app.add_subcommand("characterize", "characterize the arc only (no sign-off)");
+  addCellOptions(chr, char_c, true);
+  chr->add_option("--run-dir", char_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
+  chr->add_option("--out", char_out, "the written Liberty (default: in the run folder)");
+
+  std::string check_lib, check_report, check_independent;
+  CLI::App* chk = app.add_subcommand("check", "sign off a written library against its characterization's run folder");
+  addCellOptions(chk, check_c, false);
+  chk->add_option("--lib", check_lib, "the written Liberty to check")->required()->check(CLI::ExistingFile);
+  chk->add_option("--run-dir", check_c.run_dir, "the characterization's run folder")->check(CLI::ExistingDirectory)->capture_default_str();
+  chk->add_option("--report", check_report, "the sign-off report to write");
+  chk->add_option("--independent", check_independent, "reuse independent results of the same sample set")->check(CLI::ExistingFile);
+
+  std::string conv_dir = "run/main", conv_tsv;
+  long long conv_sample = 0, conv_workers = 2;
+  CLI::App* conv = app.add_subcommand("converge", "A1 runs of a characterized run folder's group decks (nominal and one sample, own settings and reference)");
+  conv->add_option("--run-dir", conv_dir, "a characterized run folder (its groups.tsv)")->check(CLI::ExistingDirectory)->capture_default_str();
+  conv->add_option("--sample", conv_sample, "the Monte-Carlo sample run beside the nominal run")->check(count(0LL, kMaxSamples - 1))->capture_default_str();
+  conv->add_option("--workers", conv_workers, "group decks at a time (1 to 256)")->check(count(1LL, kMaxWorkers))->capture_default_str();
+  conv->add_option("--tsv", conv_tsv, "the values (default: <run folder>/a1.tsv)");
+
+  gbw::bench::BenchOptions bo;
+  long long bench_repeats = 3, bench_sample = 0;
+  CLI::App* bench = app.add_subcommand("bench", "CPU per sample: (a) the single deck, (b) the group decks, (c) ngspice -b per grid point");
+  addCellOptions(bench, bench_c, true);
+  bench->add_option("--run-dir", bench_c.run_dir, "run folder of the benchmark")->capture_default_str();
+  bench->add_option("--repeats", bench_repeats, "repetitions (3 to 1000)")->check(count(3LL, 1000LL))->capture_default_str();
+  bench->add_option("--sample", bench_sample, "the sample simulated in every repetition")->check(count(0LL, kMaxSamples - 1))->capture_default_str();
+  bench->add_option("--tsv", bo.out_tsv, "the figures (default: <run folder>/bench.tsv)");
+
+  std::string wjob, wdir;
+  long long woffset = 0, wstride = 1;
+  bool wserve = false;
+  CLI::App* worker = app.add_subcommand("worker", "one worker process (started by the main job)");
+  worker->add_option("--job", wjob, "the job file")->required()->check(CLI::ExistingFile);
+  worker->add_option("--dir", wdir, "the worker's own run folder")->required();
+  worker->add_option("--offset", woffset, "its samples k with k % stride == offset")->check(count(0LL, kMaxSamples - 1))->capture_default_str();
+  worker->add_option("--stride", wstride, "see --offset")->check(count(1LL, kMaxSamples))->capture_default_str();
+  worker->add_flag("--serve", wserve, "serve the loaded deck on command (stdin; answers on descriptor 3)");
+
+  if (!args.empty() && args[0][0] != '-' && [&] { for (auto* sc : app.get_subcommands({})) if (sc->get_name() == args[0]) return false; return true; }()) {
+    std::cerr << "gbw: unknown subcommand '" << args[0] << "' (run, characterize, check, converge, bench, worker; gbw --help)\n";
+    return 2;
+  }
+  {
+    std::vector<char*> av;
+    av.push_back(argv[0]);
+    for (auto& s : args) av.push_back(s.data());
+    try {
+      app.parse(static_cast<int>(av.size()), av.data());
+      if (*worker && woffset >= wstride)
+        throw CLI::ValidationError("--offset", "must be less than --stride (" + std::to_string(woffset) + " >= " + std::to_string(wstride) + ")");
+    } catch (const CLI::ParseError& e) {
+      return app.exit(e);
+    }
+  }
+
+  const std::string program = selfPath(argv[0]);
   try {
-    auto value = [&](std::size_t& i) -> std::string {
-      if (i + 1 >= a.size()) throw gbw::Error("option " + a[i] + " needs a value");
-      return a[++i];
-    };
-    if (cmd == "worker") {
-      std::string job, dir;
-      std::size_t offset = 0, stride = 1;
-      bool serve = false;
-      for (std::size_t i = 0; i < a.size(); ++i) {
-        if (a[i] == "--serve") serve = true;
-        else if (a[i] == "--job") job = value(i);
-        else if (a[i] == "--dir") dir = value(i);
-        else if (a[i] == "--offset") offset = std::stoul(value(i));
-        else if (a[i] == "--stride") stride = std::stoul(value(i));
-        else throw gbw::Error("unknown worker option " + a[i]);
-      }
+    if (*worker) {
       // Served: commands on stdin, answers on file descriptor 3 (see spice/serve.h).
-      if (serve) return gbw::spice::serveWorker(job, dir, 0, 3);
+      if (wserve) return gbw::spice::serveWorker(wjob, wdir, 0, 3);
       try {
-        return gbw::spice::runWorker(job, dir, offset, stride, false);
+        return gbw::spice::runWorker(wjob, wdir, static_cast<std::size_t>(woffset), static_cast<std::size_t>(wstride), false);
       } catch (const gbw::spice::ControlledExit& e) {
         std::cerr << "error: " << e.what() << "\n";
         return gbw::spice::kExitControlled;
@@ -86,81 +241,63 @@ int main(int argc, char** argv) {
         return gbw::spice::kExitFailed;
       }
     }
-    gbw::bench::Options o;
-    o.program = selfPath(argv[0]);
-    o.command_line = cmdline;
-    o.run_dir = "run/main";
-    std::string report;
-    std::string lib_in, independent, out_tsv;
-    gbw::bench::BenchOptions bo;
-    std::size_t sample = 0;
-    if (cmd == "bench") o.run_dir = "run/bench";
-    for (std::size_t i = 0; i < a.size(); ++i) {
-      if (a[i] == "--library") o.library = value(i);
-      else if (a[i] == "--cell") o.cell = value(i);
-      else if (a[i] == "--corner") o.corner = value(i);
-      else if (a[i] == "--related") o.related_pin = value(i);
-      else if (a[i] == "--output") o.output_pin = value(i);
-      else if (a[i] == "--samples") o.samples = std::stoul(value(i));
-      else if (a[i] == "--seed") o.seed = std::stoull(value(i));
-      else if (a[i] == "--workers") o.workers = std::stoul(value(i));
-      else if (a[i] == "--run-dir") o.run_dir = value(i);
-      else if (a[i] == "--out") o.out_lib = value(i);
-      else if (a[i] == "--report") report = value(i);
-      else if (a[i] == "--max-groups") o.max_groups = std::stoul(value(i));
-      else if (a[i] == "--lib") lib_in = value(i);
-      else if (a[i] == "--independent") independent = value(i);
-      else if (a[i] == "--sample") sample = bo.sample = std::stoul(value(i));
-      else if (a[i] == "--repeats") bo.repeats = std::stoul(value(i));
-      else if (a[i] == "--tsv") out_tsv = bo.out_tsv = value(i);
-      else if (a[i] == "--help" || a[i] == "-h") {
-        usage();
-        return 0;
-      } else
-        throw gbw::Error("unknown option " + a[i]);
-    }
-    if (cmd == "characterize" || cmd == "run") {
+    if (*chr) {
+      gbw::bench::Options o = benchOptions(char_c, program, cmdline);
+      o.out_lib = char_out;
       const auto r = gbw::bench::characterize(o);
       std::cout << "wrote " << r.liberty_path << "\n";
-      const auto& p = r.perf;
-      std::printf("performance: %zu samples, %zu group decks, %zu worker tasks, %zu at a time, %d deck loads (%.2f s each, at most %d per worker), "
-                  "plan %.1f s; per sample over every group deck: draw application %.3f s, transient %.2f s, measurement %.3f s; whole run %.1f s\n",
-                  p.samples, p.groups, p.tasks, p.workers, p.deck_loads, p.deck_load_s, p.most_loads_in_a_worker, p.plan_s, p.alter_s,
-                  p.transient_s, p.measure_s, p.wall_s);
-      if (cmd == "characterize") return 0;
-      gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, independent};
-      const auto verdicts = gbw::bench::signOff(o, in, report);
+      printPerformance(r);
+      return 0;
+    }
+    if (*run) {
+      gbw::bench::Options o = benchOptions(run_c, program, cmdline);
+      o.out_lib = run_out;
+      const auto r = gbw::bench::characterize(o);
+      std::cout << "wrote " << r.liberty_path << "\n";
+      printPerformance(r);
+      gbw::bench::SignOffInputs in{r.liberty_path, o.run_dir, run_independent};
+      const auto verdicts = gbw::bench::signOff(o, in, run_report);
       if (gbw::signoff::allPass(verdicts)) return 0;
       // Specification, section 6: a cell that misses a limit is left out of the written library
-      // whole; the library as characterized is kept beside it for inspection.
+      // whole; the library as characterized is kept beside it for inspection. Paths written into
+      // these files are relative to the run folder or the repository (core/paths.h).
       const auto lib = gbw::liberty::readLibraryFile(r.liberty_path);
       std::vector<std::string> left_out;
       const auto kept = gbw::bench::withoutFailedCells(lib, verdicts, &left_out);
       if (kept.cells.size() != lib.cells.size()) {
+        const std::string run_abs = gbw::absolutePath(o.run_dir);
         std::rename(r.liberty_path.c_str(), (r.liberty_path + ".failed").c_str());
-        gbw::liberty::writeLibraryFile(r.liberty_path, kept,
-                                       {"GuardbandWatch library with the cells that missed a limit left out (specification, section 6).",
-                                        "Left out: see " + o.run_dir + "/left_out.tsv; the library as characterized is " + r.liberty_path + ".failed."});
+        gbw::liberty::writeLibraryFile(
+            r.liberty_path, kept,
+            {"GuardbandWatch library with the cells that missed a limit left out (specification, section 6).",
+             "Left out: see " + gbw::portablePath(run_abs + "/left_out.tsv", run_abs) + "; the library as characterized is " +
+                 gbw::portablePath(r.liberty_path + ".failed", run_abs) + "."});
         std::ofstream f(o.run_dir + "/left_out.tsv");
         f << "cell\tgate\titem\tmeasured\tlimit\n";
-        for (const auto& l : left_out) f << l << "\n";
+        for (const auto& l : left_out) f << gbw::portableText(l, run_abs) << "\n";
         std::cerr << "left out of " << r.liberty_path << ": " << left_out.size() << " failed verdicts; see " << o.run_dir << "/left_out.tsv\n";
       }
       return 1;
     }
-    if (cmd == "converge") {
-      const std::string out = out_tsv.empty() ? o.run_dir + "/a1.tsv" : out_tsv;
-      const std::size_t rows = gbw::bench::convergenceRuns(o.program, o.run_dir, sample, std::max<std::size_t>(1, o.workers), out);
+    if (*conv) {
+      const std::string out = conv_tsv.empty() ? conv_dir + "/a1.tsv" : conv_tsv;
+      const std::size_t rows = gbw::bench::convergenceRuns(program, conv_dir, static_cast<std::size_t>(conv_sample),
+                                                           static_cast<std::size_t>(conv_workers), out);
       std::cout << "wrote " << rows << " convergence values to " << out << "\n";
       return 0;
     }
-    if (cmd == "bench") return gbw::bench::runBenchmark(o, bo);
-    if (cmd == "check") {
-      if (lib_in.empty()) throw gbw::Error("check needs --lib");
-      gbw::bench::SignOffInputs in{lib_in, o.run_dir, independent};
-      return gbw::signoff::allPass(gbw::bench::signOff(o, in, report)) ? 0 : 1;
+    if (*bench) {
+      gbw::bench::Options o = benchOptions(bench_c, program, cmdline);
+      bo.repeats = static_cast<std::size_t>(bench_repeats);
+      bo.sample = static_cast<std::size_t>(bench_sample);
+      return gbw::bench::runBenchmark(o, bo);
     }
-    usage();
+    if (*chk) {
+      gbw::bench::Options o = benchOptions(check_c, program, cmdline);
+      gbw::bench::SignOffInputs in{check_lib, o.run_dir, check_independent};
+      return gbw::signoff::allPass(gbw::bench::signOff(o, in, check_report)) ? 0 : 1;
+    }
+    std::cerr << "error: no subcommand\n";
     return 2;
   } catch (const std::exception& e) {
     std::cerr << "error: " << e.what() << "\n";

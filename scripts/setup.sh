@@ -3,7 +3,7 @@
 # Fails with a clear message when something it cannot install is missing.
 set -euo pipefail
 
-need_pkgs=(cmake g++ make libgtest-dev libeigen3-dev flex bison zlib1g-dev)
+need_pkgs=(cmake g++ make libgtest-dev libeigen3-dev flex bison zlib1g-dev libcli11-dev)
 if [ "${1:-}" = --install ]; then
   # CI: refresh the package lists and install (or confirm) every package the build uses.
   apt-get update -q

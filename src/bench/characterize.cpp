@@ -8,6 +8,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <iterator>
 #include <iostream>
@@ -16,8 +17,12 @@
 
 #include "core/error.h"
 #include "core/fs.h"
+#include "core/hash.h"
+#include "core/paths.h"
+#include "core/record.h"
 #include "liberty/boolexpr.h"
 #include "bench/plan.h"
+#include "decks/groups.h"
 #include "signoff/gates/gates.h"
 #include "spice/pool.h"
 #include "spice/worker.h"
@@ -87,21 +92,153 @@ std::vector<spice::PoolTask> taskList(const Plan& plan, const std::string& run_d
   return tasks;
 }
 
-// A command line as written into a library's header: the run folder's absolute path replaced by
-// "<run folder>" and any other absolute path by its file name, so that no path of the machine is
-// written into a file that may be committed.
-std::string machineFree(const std::string& cmd, const std::string& run_dir) {
+// A deck's text with the model library's absolute path written as $PDK_ROOT/...: decks are
+// compared and hashed in this form, so a run folder resumed where the kit lies elsewhere is the
+// same run.
+std::string portableDeck(std::string text, const std::string& model_lib) {
+  const std::string to = portablePath(model_lib);
+  if (model_lib.empty() || to == model_lib) return text;
+  for (std::size_t at = 0; (at = text.find(model_lib, at)) != std::string::npos; at += to.size()) text.replace(at, model_lib.size(), to);
+  return text;
+}
+
+bool fileExists(const std::string& path) {
+  struct stat st {};
+  return stat(path.c_str(), &st) == 0;
+}
+
+std::string joined(const std::vector<std::string>& v, const std::string& sep) {
   std::string out;
-  std::istringstream in(cmd);
-  for (std::string w; in >> w;) {
-    if (!run_dir.empty() && w.rfind(run_dir, 0) == 0) w = "<run folder>" + w.substr(run_dir.size());
-    else if (!w.empty() && w[0] == '/') w = w.substr(w.rfind('/') + 1);
-    out += (out.empty() ? "" : " ") + w;
-  }
+  for (const auto& x : v) out += (out.empty() ? "" : sep) + x;
   return out;
 }
 
+std::string listOf(const std::vector<double>& v) {
+  std::vector<std::string> t;
+  for (double x : v) t.push_back(recordNumber(x));
+  return joined(t, ",");
+}
+
+// What the written library does not carry of the shipped cell, said plainly for its header:
+// the shipped timing arcs not characterized, the input pin capacitance, the power groups and
+// the shipped attributes the writer does not carry.
+std::string lacking(const liberty::Library& shipped, const std::string& cell, const ArcTables& arc) {
+  const liberty::Cell* sc = shipped.cell(cell);
+  if (!sc) return "";
+  std::vector<std::string> arcs, caps, pin_attrs;
+  for (const auto& p : sc->pins) {
+    for (const auto& t : p.timing) {
+      if (p.name == arc.output_pin && t.related_pin == arc.related_pin) continue;
+      std::string a = t.related_pin + ">" + p.name;
+      if (t.timing_type != "combinational" && !t.timing_type.empty()) a += " (" + t.timing_type + ")";
+      if (!t.when.empty()) a += " when " + t.when;
+      arcs.push_back(a);
+    }
+    if (p.direction == "input" && (p.capacitance || p.rise_capacitance || p.fall_capacitance)) caps.push_back(p.name);
+    for (const auto& [k, v] : p.other_attrs) {
+      const std::string a = "pin " + k;
+      if (std::find(pin_attrs.begin(), pin_attrs.end(), a) == pin_attrs.end()) pin_attrs.push_back(a);
+    }
+  }
+  std::vector<std::string> parts;
+  parts.push_back(arcs.empty() ? "no other timing arc" : "timing arcs " + joined(arcs, ", "));
+  if (!caps.empty())
+    parts.push_back("input pin capacitance (capacitance, rise_capacitance, fall_capacitance) of " + joined(caps, ", "));
+  parts.push_back("power (cell_leakage_power, leakage_power and internal_power groups: not characterized)");
+  std::vector<std::string> cell_attrs;
+  for (const auto& [k, v] : sc->other_attrs)
+    if (k != "cell_leakage_power") cell_attrs.push_back(k);
+  for (const auto& a : pin_attrs) cell_attrs.push_back(a);
+  if (!cell_attrs.empty()) parts.push_back("the shipped attributes " + joined(cell_attrs, ", "));
+  return "Not in this library (the cell still lacks them; see unmet.tsv): " + joined(parts, "; ") + ".";
+}
+
 }  // namespace
+
+std::string recordNumber(double v) {
+  if (!std::isfinite(v)) throw Error("run record: a number that is not finite");
+  char b[48];
+  const bool sci = v != 0 && std::fabs(v) < 1e-3;
+  for (int p = 1; p <= 17; ++p) {
+    std::snprintf(b, sizeof b, sci ? "%.*e" : "%.*g", sci ? p - 1 : p, v);
+    // Plain digits for magnitudes from 1e-3 up ("100", not "1e+02").
+    if (std::strtod(b, nullptr) == v && (sci || std::fabs(v) >= 1e16 || !std::strchr(b, 'e'))) break;
+  }
+  std::string t = b;
+  // "1e-04" -> "1e-4", "2.5e+06" -> "2.5e6"
+  const auto e = t.find_first_of("eE");
+  if (e != std::string::npos) {
+    std::string mant = t.substr(0, e), ex = t.substr(e + 1);
+    std::string sign;
+    if (!ex.empty() && (ex[0] == '+' || ex[0] == '-')) {
+      if (ex[0] == '-') sign = "-";
+      ex.erase(0, 1);
+    }
+    while (ex.size() > 1 && ex[0] == '0') ex.erase(0, 1);
+    t = mant + "e" + sign + ex;
+  }
+  return t;
+}
+
+void checkResume(const KeyValueRecord& before, const KeyValueRecord& now, const std::vector<std::string>& keys,
+                 const std::string& run_dir) {
+  std::vector<std::string> diffs;
+  for (const auto& k : keys) {
+    const auto n = now.get(k);
+    if (!n) continue;
+    const auto b = before.get(k);
+    if (!b) diffs.push_back(k + ": not recorded in " + kRunRecordFile + ", this run has '" + *n + "'");
+    else if (*b != *n) diffs.push_back(k + ": '" + *b + "' in " + kRunRecordFile + ", this run has '" + *n + "'");
+  }
+  if (diffs.empty()) return;
+  std::string msg = "run folder " + run_dir + " holds a run made with other settings; a resumed run folder keeps every setting of its run record (" +
+                    std::string(kRunRecordFile) + "), so this run is refused (use a new run folder, or the recorded settings):";
+  for (const auto& d : diffs) msg += "\n  " + d;
+  throw Error(msg);
+}
+
+ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>& copies, double supply_v) {
+  if (!(supply_v > 0)) throw Error("observed sense: the supply must be positive");
+  if (copies.empty()) throw Error("observed sense of " + arc + ": no copies");
+  const double mid = 0.5 * supply_v;
+  std::size_t pos = 0, neg = 0, rises = 0, falls = 0;
+  const SenseCopy* first_rise = nullptr;
+  const SenseCopy* first_fall = nullptr;
+  decks::Copy best_rise{}, best_fall{};
+  for (const auto& c : copies) {
+    const decks::Copy cp = decks::parseCopy(c.tag);
+    const bool out_up = c.out_start_v < mid && c.out_end_v > mid;
+    const bool out_down = c.out_start_v > mid && c.out_end_v < mid;
+    if (!out_up && !out_down) {
+      char b[200];
+      std::snprintf(b, sizeof b, "observed sense of %s: copy %s shows no output edge (output %.4f V -> %.4f V, half the supply %.4f V)",
+                    arc.c_str(), c.tag.c_str(), c.out_start_v, c.out_end_v, mid);
+      throw Error(b);
+    }
+    ((out_up == cp.input_rise) ? pos : neg) += 1;
+    if (cp.input_rise) {
+      ++rises;
+      if (!first_rise || cp < best_rise) first_rise = &c, best_rise = cp;
+    } else {
+      ++falls;
+      if (!first_fall || cp < best_fall) first_fall = &c, best_fall = cp;
+    }
+  }
+  if (pos && neg)
+    throw Error("observed sense of " + arc + ": the copies disagree (" + std::to_string(pos) + " show a positive-unate edge, " +
+                std::to_string(neg) + " a negative-unate one)");
+  if (!first_rise || !first_fall) throw Error("observed sense of " + arc + ": needs copies of both input edges");
+  ObservedSense o;
+  o.sense = pos ? "positive_unate" : "negative_unate";
+  char b[240];
+  std::snprintf(b, sizeof b, "%s input rise: output %.4f V -> %.4f V; input fall: output %.4f V -> %.4f V", arc.c_str(),
+                first_rise->out_start_v, first_rise->out_end_v, first_fall->out_start_v, first_fall->out_end_v);
+  o.evidence = b;
+  o.copies = std::to_string(pos + neg) + " of " + std::to_string(copies.size()) + " pilot copies (" + std::to_string(rises) +
+             " input rise, " + std::to_string(falls) + " input fall) show " + o.sense + "; the evidence is copies " +
+             first_rise->tag + " and " + first_fall->tag;
+  return o;
+}
 
 std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& function, const std::string& related,
                                                            const std::vector<std::string>& inputs) {
@@ -254,7 +391,7 @@ Prepared prepare(const Options& opts) {
   Prepared pr;
   Result& res = pr.result;
   res.netlist_path = o.run_dir + "/" + cell + ".sp";
-  { std::ofstream f(res.netlist_path); f << net.spice(); if (!f) throw Error("cannot write " + res.netlist_path); }
+  const std::string netlist_text = net.spice();
   const std::string model_lib = kt.combinedModelLibrary();
   const stats::MismatchModel mm = stats::MismatchModel::load(model_lib, corner.section);
   std::vector<std::string> names;
@@ -265,17 +402,100 @@ Prepared prepare(const Options& opts) {
   }
   const stats::SampleSet ss = stats::drawSamples(o.seed, o.samples, names, cell);
   res.samples_path = o.run_dir + "/samples.tsv";
+  res.run_record_path = o.run_dir + "/" + kRunRecordFile;
+  // The sample set as it will be stored, hashed before anything in the run folder changes.
+  const std::string fresh_samples = res.samples_path + ".new";
+  stats::writeSamples(fresh_samples, ss);
+  const std::string samples_bytes = fileBytes(fresh_samples);
+
+  // The run record's settings (issue 6 interfaces, section 2).
+  KeyValueRecord rec;
   {
-    // A run folder holds one run: resuming it with other samples would mix two sample sets.
-    std::ifstream old(res.samples_path);
-    if (old) {
-      const stats::SampleSet prev = stats::readSamples(res.samples_path);
-      if (prev.z != ss.z || prev.devices != ss.devices)
-        throw Error("run folder " + o.run_dir + " holds another sample set (seed " + std::to_string(prev.seed) +
-                    ", " + std::to_string(prev.size()) + " samples); use a new run folder");
-    }
+    std::string side;
+    for (const auto& [p, v] : arc.side_inputs) side += (side.empty() ? "" : " ") + p + "=" + std::to_string(v);
+    std::string rules;
+    for (const auto& r : o.rules) rules += (rules.empty() ? "" : "; ") + std::string("device ") + r.device + " width_scale " + recordNumber(r.width_scale);
+    std::string ladder;
+    for (const auto& l : decks::stepLadder()) ladder += (ladder.empty() ? "" : " ") + recordNumber(l.tmax_ps) + "/" + recordNumber(l.reltol);
+    const auto& th = arc.thr;
+    rec.set("cell", cell);
+    rec.set("library", o.library);
+    rec.set("corner", corner.name);
+    rec.set("arc", o.related_pin + ">" + o.output_pin);
+    rec.set("samples", std::to_string(o.samples));
+    rec.set("seed", std::to_string(o.seed));
+    rec.set("sample_set", textHash(samples_bytes));
+    rec.set("netlist", cell + ".sp");
+    rec.set("netlist_hash", textHash(netlist_text));
+    rec.set("side_inputs", side.empty() ? "none" : side);
+    rec.set("pilot_tmax_ps", recordNumber(o.pilot_steps.tmax_ps));
+    rec.set("pilot_reltol", recordNumber(o.pilot_steps.reltol));
+    rec.set("template_hash", textHash(decks::arcDeckTemplate()));
+    rec.set("model_lib", portablePath(model_lib));
+    rec.set("model_lib_hash", fileHash(model_lib));
+    rec.set("kit", kt.name());
+    rec.set("section", corner.section);
+    rec.set("temperature_c", recordNumber(corner.temperature_c));
+    rec.set("supply_v", recordNumber(corner.supply_v));
+    rec.set("shipped_liberty", portablePath(kt.liberty(cl, corner)));
+    rec.set("shipped_liberty_hash", fileHash(kt.liberty(cl, corner)));
+    rec.set("shipped_timing_sense", sg.timing_sense);
+    rec.set("timing_type", sg.timing_type);
+    rec.set("thresholds", "input rise " + recordNumber(th.input_rise) + " fall " + recordNumber(th.input_fall) + "; output rise " +
+                              recordNumber(th.output_rise) + " fall " + recordNumber(th.output_fall) + "; slew rise " +
+                              recordNumber(th.slew_lower_rise) + "-" + recordNumber(th.slew_upper_rise) + " fall " +
+                              recordNumber(th.slew_lower_fall) + "-" + recordNumber(th.slew_upper_fall));
+    rec.set("slew_derate", recordNumber(th.derate));
+    rec.set("slews_ns", listOf(arc.slews_ns));
+    rec.set("loads_pf", listOf(arc.loads_pf));
+    rec.set("generator", stats::kGeneratorName);
+    rec.set("netlist_rules", rules.empty() ? "none" : rules);
+    rec.set("pilot_tstep_ps", recordNumber(o.pilot_steps.tstep_ps));
+    rec.set("pilot_fine_ramp_ps", recordNumber(o.pilot_steps.fine_ramp_ps));
+    rec.set("pilot_ramp_segments", std::to_string(o.pilot_steps.ramp_segments));
+    rec.set("pilot_settle_ns", recordNumber(decks::DeckEnd{}.settle_ns));
+    rec.set("max_groups", std::to_string(o.max_groups));
+    rec.set("search_margin_ps", recordNumber(searchMarginPs()));
+    rec.set("a1_step_ratio", recordNumber(signoff::kA1StepRatio));
+    rec.set("a1_reltol_ratio", recordNumber(signoff::kA1ReltolRatio));
+    rec.set("ladder_start_edge_over_step", recordNumber(decks::kStartEdgeOverStep));
+    rec.set("step_ladder", ladder);
   }
-  stats::writeSamples(res.samples_path, ss);
+  std::vector<std::string> setting_keys;
+  for (const auto& [k, v] : rec.rows()) setting_keys.push_back(k);
+  const bool had_record = fileExists(res.run_record_path);
+  try {
+    if (had_record) {
+      // A resumed run folder: every setting as recorded, and the plan it made unchanged.
+      const KeyValueRecord before = KeyValueRecord::read(res.run_record_path);
+      checkResume(before, rec, setting_keys, o.run_dir);
+      const std::string groups = o.run_dir + "/groups.tsv";
+      if (const auto gh = before.get("groups_hash"); gh && fileExists(groups) && fileHash(groups) != *gh)
+        throw Error("run folder " + o.run_dir + ": groups.tsv changed since the run record was written (groups_hash '" + *gh +
+                    "' in " + kRunRecordFile + ", the file now '" + fileHash(groups) + "'); use a new run folder");
+    } else if (fileExists(res.samples_path)) {
+      // A run folder made before run records: resumed only on byte-identical inputs.
+      if (fileBytes(res.samples_path) != samples_bytes) {
+        const stats::SampleSet prev = stats::readSamples(res.samples_path);
+        throw Error("run folder " + o.run_dir + " holds another sample set (seed " + std::to_string(prev.seed) + ", " +
+                    std::to_string(prev.size()) + " samples; this run: seed " + std::to_string(o.seed) + ", " +
+                    std::to_string(o.samples) + " samples) and no run record; use a new run folder");
+      }
+      if (fileExists(res.netlist_path) && fileBytes(res.netlist_path) != netlist_text)
+        throw Error("run folder " + o.run_dir + " holds another netlist " + cell + ".sp and no run record; use a new run folder");
+    }
+  } catch (...) {
+    std::remove(fresh_samples.c_str());
+    throw;
+  }
+  if (std::rename(fresh_samples.c_str(), res.samples_path.c_str()) != 0) throw Error("cannot write " + res.samples_path);
+  { std::ofstream f(res.netlist_path); f << netlist_text; if (!f) throw Error("cannot write " + res.netlist_path); }
+  if (!had_record)
+    rec.write(res.run_record_path,
+              {"GuardbandWatch run record (issue 6 interfaces, section 2): the settings this run folder was made with,",
+               "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
+               "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."});
+  pr.settings = rec;
   job.samples = "samples.tsv";
   job.corner = corner.name;
   job.section = corner.section;
@@ -326,9 +546,16 @@ std::string writeDeckJob(const Prepared& pr, const std::string& folder, const st
   makeDirs(folder);
   const decks::ArcDeck deck = decks::buildArcDeck(pr.arc, pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
   {
-    std::ofstream f(folder + "/deck.sp");
-    for (const auto& l : deck.lines) f << l << '\n';
-    if (!f) throw Error("cannot write " + folder + "/deck.sp");
+    std::string text;
+    for (const auto& l : deck.lines) text += l + '\n';
+    const std::string path = folder + "/deck.sp";
+    // A run folder holds one run: a deck that differs from the one there (template, netlist,
+    // model library, corner, copies or settings) is refused, never mixed.
+    if (fileExists(path) && portableDeck(fileBytes(path), pr.model_lib) != portableDeck(text, pr.model_lib))
+      throw Error("run folder " + folder + " holds another deck (deck.sp: template, netlist, model library, corner, copies or settings differ); use a new run folder");
+    std::ofstream f(path);
+    f << text;
+    if (!f) throw Error("cannot write " + path);
   }
   spice::Job job = pr.job;
   job.deck = "deck.sp";  // relative to the job's folder
@@ -385,6 +612,81 @@ Result characterize(const Options& opts) {
   const std::size_t parallel = std::max<std::size_t>(1, o.workers);
   const Plan plan = planGroups(pr, parallel);
   res.groups_path = plan.groups_path;
+  // The sense the bench's own nominal simulation shows: the pilot's output levels (a resumed run
+  // folder's pilot.tsv; one written before the levels were recorded is run again, and must give
+  // the same figures).
+  std::vector<PilotRow> pilot = plan.pilot;
+  if (pilot.empty()) {
+    const std::string path = o.run_dir + "/pilot/pilot.tsv";
+    bool levels = false;
+    std::vector<PilotRow> old;
+    if (fileExists(path)) old = readPilot(path, &levels);
+    if (levels) {
+      pilot = old;
+    } else {
+      pilot = runPilot(pr);
+      if (!old.empty()) {
+        if (old.size() != pilot.size()) throw Error(path + ": the pilot run again measured another set of copies");
+        // Equal to the six significant digits pilot.tsv holds.
+        auto six = [](double v) {
+          char b[40];
+          std::snprintf(b, sizeof b, "%.6g", v);
+          return std::string(b);
+        };
+        for (std::size_t k = 0; k < old.size(); ++k)
+          if (old[k].tag != pilot[k].tag || six(old[k].delay_ns) != six(pilot[k].delay_ns) ||
+              six(old[k].transition_ns) != six(pilot[k].transition_ns) || six(old[k].stop_ns) != six(pilot[k].stop_ns))
+            throw Error(path + ": the pilot run again differs from the recorded one at copy " + old[k].tag +
+                        " (delay " + six(old[k].delay_ns) + " against " + six(pilot[k].delay_ns) + " ns)");
+      }
+    }
+  }
+  const std::string arc_name = o.related_pin + ">" + o.output_pin;
+  ObservedSense observed;
+  {
+    std::vector<SenseCopy> sc;
+    for (const auto& p : pilot) sc.push_back({p.tag, p.out_start_v, p.out_end_v});
+    observed = observeSense(arc_name, sc, corner.supply_v);
+  }
+  // The run record: the plan and the observed sense, checked against a resumed folder's record.
+  KeyValueRecord record = KeyValueRecord::read(res.run_record_path);
+  checkResume(record, pr.settings, [&] {
+    std::vector<std::string> k;
+    for (const auto& [key, v] : pr.settings.rows()) k.push_back(key);
+    return k;
+  }(), o.run_dir);
+  {
+    KeyValueRecord plan_rec;
+    std::string settings;
+    std::string decks_bytes;
+    for (std::size_t g = 0; g < plan.groups.size(); ++g) {
+      const auto& gp = plan.groups[g];
+      settings += (settings.empty() ? "" : " ") + std::to_string(gp.id) + ":" + recordNumber(gp.setting.tmax_ps) + "/" +
+                  recordNumber(gp.setting.reltol);
+      decks_bytes += portableDeck(fileBytes(o.run_dir + "/group_" + std::to_string(gp.id) + "/deck.sp"), pr.model_lib);
+    }
+    plan_rec.set("observed_sense", arc_name + " " + observed.sense);
+    plan_rec.set("observed_sense_evidence", observed.evidence);
+    plan_rec.set("observed_sense_copies", observed.copies);
+    plan_rec.set("groups", std::to_string(plan.groups.size()));
+    plan_rec.set("groups_hash", fileHash(plan.groups_path));
+    plan_rec.set("group_settings", settings);
+    plan_rec.set("group_decks_hash", textHash(decks_bytes));  // model library as $PDK_ROOT/...
+    std::vector<std::string> keys;
+    for (const auto& [k, v] : plan_rec.rows()) keys.push_back(k);
+    // Only keys the earlier run recorded are compared (a folder whose run stopped before its plan
+    // has none).
+    std::vector<std::string> recorded;
+    for (const auto& k : keys)
+      if (record.get(k)) recorded.push_back(k);
+    checkResume(record, plan_rec, recorded, o.run_dir);
+    for (const auto& [k, v] : plan_rec.rows()) record.set(k, v);
+  }
+  const std::vector<std::string> record_comments = {
+      "GuardbandWatch run record (issue 6 interfaces, section 2): the settings this run folder was made with,",
+      "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
+      "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
+  record.write(res.run_record_path, record_comments);
   spice::PoolOptions po;
   po.program = o.program;
   po.samples = o.samples;
@@ -452,18 +754,28 @@ Result characterize(const Options& opts) {
   std::strftime(date, sizeof date, "%Y-%m-%d", std::gmtime(&now));
   char cond[96];
   std::snprintf(cond, sizeof cond, "section %s, %g C, %g V", corner.section.c_str(), corner.temperature_c, corner.supply_v);
+  const std::string sample_set = record.need("sample_set");
   std::vector<std::string> header = {
       "GuardbandWatch library: " + cell + " " + o.related_pin + "->" + o.output_pin + " at corner " + corner.name +
           " (" + cond + ")",
       "NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.",
-      "Made by: " + machineFree(o.command_line.empty() ? std::string("gbw characterize") : o.command_line, o.run_dir),
+      "Made by: " + portableText(o.command_line.empty() ? std::string("gbw characterize") : o.command_line, o.run_dir),
       "Run: " + std::string(date) + ", " + std::to_string(o.samples) + " samples, seed " + std::to_string(o.seed) +
           ", generator " + stats::kGeneratorName + "; " + std::to_string(plan.groups.size()) +
           " group decks (each sample's draws applied to every copy of every group deck), " + std::to_string(po.tasks.size()) +
           " worker tasks, " + std::to_string(parallel) + " at a time.",
+      "Sample set: " + sample_set + " (FNV-1a 64 of the run folder's samples.tsv); run record: the run folder's " + kRunRecordFile +
+          " (observed sense " + observed.sense + ").",
       "Header attributes, index grids and pin attributes follow the shipped " + shipped.name + ".",
-      "Input pin capacitance is not written (not built; see unmet.tsv)."};
+      lacking(shipped, cell, at)};
   liberty::writeLibraryFile(res.liberty_path, lib, header);
+  {
+    // The written library in the run record (relative to the run folder when it is there).
+    std::string rel = portablePath(res.liberty_path, o.run_dir);
+    if (rel.rfind("<run folder>/", 0) == 0) rel = rel.substr(13);
+    record.set("liberty", rel);
+    record.write(res.run_record_path, record_comments);
+  }
 
   PerfRecord& pf = res.perf;
   pf.workers = parallel;

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "core/record.h"
 #include "decks/arc_deck.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
@@ -67,10 +68,46 @@ struct Result {
   ArcTables arc;
   PerfRecord perf;
   std::string samples_path, netlist_path, deck_path, liberty_path, groups_path;
+  std::string run_record_path;  // <run>/run.tsv
 };
 
+// The run record of a run folder, <run>/run.tsv (issue 6 interfaces, section 2): what the run
+// was made from (cell, library, corner, arc, samples, seed, the sample set's hash, the simulated
+// netlist and its hash, side inputs, the pilot's and the groups' settings, the deck template's
+// hash, the model library as $PDK_ROOT/..., ...) and the sense the bench's own nominal
+// simulation shows. Its settings are written before anything is simulated; a run folder that
+// holds a record is resumed only with the same settings (see checkResume).
+constexpr const char* kRunRecordFile = "run.tsv";
+// Numbers as the record writes them: the shortest text that reads back as the same double, with
+// an exponent for magnitudes below 1e-3 ("1e-4").
+std::string recordNumber(double v);
+// Compares the settings of a run with the record an earlier run left in the same folder: every
+// key of `keys` in `now` must be in `before` with the same value. Throws gbw::Error naming each
+// setting that differs (or is not recorded) with both values.
+void checkResume(const KeyValueRecord& before, const KeyValueRecord& now, const std::vector<std::string>& keys,
+                 const std::string& run_dir);
+
+// The sense the bench's own nominal simulation shows (output edge against input edge), from each
+// copy's output level at the run's first and last time point: a copy whose output crosses half
+// the supply in the direction of its input edge is positive unate, in the other direction
+// negative unate. Every copy must show an edge and all must agree; throws gbw::Error otherwise.
+struct SenseCopy {
+  std::string tag;  // "r3_4"
+  double out_start_v = 0, out_end_v = 0;
+};
+struct ObservedSense {
+  std::string sense;     // "positive_unate" or "negative_unate"
+  std::string evidence;  // "A>X input rise: output 0.0000 V -> 1.8000 V; input fall: output ..."
+  std::string copies;    // how many copies agree, and which gave the evidence
+};
+ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>& copies, double supply_v);
+
 // Everything up to the workers: run folder, netlist, sample set, the arc's single deck (every
-// copy, at the pilot's settings, autostopped) and its job file.
+// copy, at the pilot's settings, autostopped) and its job file. The run record's settings are
+// compared with the record already in the run folder (a resumed run) before any file is
+// written: a different setting is refused, naming it and both values. A run folder made before
+// run records existed is resumed only when its sample set and netlist are byte-identical to this
+// run's (and, through writeDeckJob, every deck and job file); its record is then written.
 struct Prepared {
   Options options;       // with the run folder made absolute
   Result result;         // paths filled in
@@ -83,12 +120,14 @@ struct Prepared {
   kit::Netlist netlist;
   std::string model_lib;
   spice::Job job;        // the single deck's job (the template of every group's job)
+  KeyValueRecord settings;  // the run record's settings (written or checked by prepare)
 };
 Prepared prepare(const Options& o);
 
 // Renders one deck of `copies` at `ts` (autostopped, stop bound tstop_ns) and its job into
 // `folder` (deck.sp, job.tsv, the sample set referred to by a path relative to the folder).
-// Returns the job path.
+// A deck.sp or job.tsv already there that differs from the rendered one is refused (a run folder
+// holds one run). Returns the job path.
 std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
                          const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents);
 

@@ -34,14 +34,15 @@ std::size_t convergenceRuns(const std::string& program, const std::string& run_d
     const spice::RunSettings ref{rt, rt, gp.setting.reltol * signoff::kA1ReltolRatio};
     spice::ServedWorker w(program, run_dir + "/group_" + id + "/job.tsv", run_dir + "/a1/group_" + id);
     std::ostringstream o;
-    for (int pass = 0; pass < 2; ++pass) {
+    for (std::size_t pass = 0; pass <= kA1MonteCarloSamples; ++pass) {
       std::string run;
       if (pass == 0) {
         w.nominal();
         run = "nominal";
       } else {
-        w.sample(sample);
-        run = "sample " + std::to_string(sample);
+        const std::size_t k = sample + pass - 1;
+        w.sample(k);
+        run = "sample " + std::to_string(k);
       }
       const spice::ServedRun a = w.run(&own);
       const spice::ServedRun b = w.run(&ref);
@@ -60,8 +61,8 @@ std::size_t convergenceRuns(const std::string& program, const std::string& run_d
     std::cerr << "convergence: group " << id << " (" << gp.copies.size() << " copies) done\n";
   });
   std::ofstream f(out_tsv);
-  f << "# A1 convergence runs (specification, section 5) of " << run_dir << "/groups.tsv: each group deck's nominal run and\n"
-    << "# sample " << sample << ", at its own settings and at the reference (largest step x " << signoff::kA1StepRatio
+  f << "# A1 convergence runs (specification, section 5) of the run folder's groups.tsv: each group deck's nominal run and\n"
+    << "# " << kA1MonteCarloSamples << " Monte-Carlo sample(s) from sample " << sample << ", at its own settings and at the reference (largest step x " << signoff::kA1StepRatio
     << ", reltol x " << signoff::kA1ReltolRatio << ").\n";
   f << "group\trun\tcopy\tquantity\tvalue_ns\treference_ns\ttmax_ps\treltol\tref_tmax_ps\tref_reltol\n";
   std::size_t rows = 0;

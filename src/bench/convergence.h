@@ -9,7 +9,12 @@
 
 namespace gbw::bench {
 
-// Returns the number of rows written. `parallel` group decks run at a time.
+// A1 compares "the nominal run or one Monte-Carlo sample" (specification, section 5): the
+// Monte-Carlo samples run beside the nominal one (tests/cases/bench/project_limits.tsv).
+constexpr std::size_t kA1MonteCarloSamples = 1;
+
+// Runs the nominal draws and kA1MonteCarloSamples samples from `sample` on. Returns the number of
+// rows written. `parallel` group decks run at a time.
 std::size_t convergenceRuns(const std::string& program, const std::string& run_dir, std::size_t sample,
                             std::size_t parallel, const std::string& out_tsv);
 

@@ -9,10 +9,12 @@
 #include <iostream>
 #include <map>
 #include <mutex>
+#include <sstream>
 #include <thread>
 
 #include "core/error.h"
 #include "core/fs.h"
+#include "core/text.h"
 #include "signoff/gates/gates.h"
 #include "spice/serve.h"
 
@@ -87,6 +89,65 @@ void parallelFor(std::size_t n, std::size_t parallel, const std::function<void(s
 
 double searchMarginPs() { return 0.5 * signoff::kA1ConvergencePs; }
 
+std::vector<PilotRow> runPilot(const Prepared& pr) {
+  const std::string run = pr.options.run_dir;
+  std::cerr << "plan: pilot run of the single deck (" << pr.job.n_slews * pr.job.n_loads * 2 << " copies, nominal)\n";
+  std::vector<PilotRow> rows;
+  spice::ServedWorker w(pr.options.program, pr.job_path, run + "/pilot");
+  w.nominal();
+  const spice::ServedRun r = w.run();
+  const std::string path = run + "/pilot/pilot.tsv";
+  std::ofstream f(path);
+  f << "# Pilot of the grouping rule: the single deck at z = 0, its own settings; the output's level at the\n"
+       "# run's first and last time point (V) show the edge each copy made (the run record's observed sense).\n";
+  f << "copy\tdelay_ns\ttransition_ns\tstop_ns\tout_start_v\tout_end_v\n";
+  for (const auto& c : r.copies) {
+    rows.push_back({c.tag, c.delay_ns, c.transition_ns, c.stop_ns, c.out_start_v, c.out_end_v});
+    f << c.tag << '\t' << fmt(c.delay_ns) << '\t' << fmt(c.transition_ns) << '\t' << fmt(c.stop_ns) << '\t' << fmt(c.out_start_v)
+      << '\t' << fmt(c.out_end_v) << '\n';
+  }
+  if (!f) throw Error("cannot write " + path);
+  return rows;
+}
+
+std::vector<PilotRow> readPilot(const std::string& path, bool* has_levels) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read the pilot " + path);
+  std::vector<PilotRow> rows;
+  bool header = false, levels = false;
+  int lineno = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++lineno;
+    if (line.empty() || line[0] == '#') continue;
+    const std::string where = path + ":" + std::to_string(lineno);
+    std::vector<std::string> c;
+    std::istringstream fl(line);
+    for (std::string t; std::getline(fl, t, '\t');) c.push_back(t);
+    if (!header) {
+      if (line == "copy\tdelay_ns\ttransition_ns\tstop_ns\tout_start_v\tout_end_v") levels = true;
+      else if (line != "copy\tdelay_ns\ttransition_ns\tstop_ns") throw Error(where + ": not a pilot header");
+      header = true;
+      continue;
+    }
+    if (c.size() != (levels ? 6u : 4u)) throw Error(where + ": " + std::to_string(levels ? 6 : 4) + " fields expected");
+    decks::parseCopy(c[0]);
+    PilotRow r;
+    r.tag = c[0];
+    r.delay_ns = parseNumber(c[1], where);
+    r.transition_ns = parseNumber(c[2], where);
+    r.stop_ns = parseNumber(c[3], where);
+    if (levels) {
+      r.out_start_v = parseNumber(c[4], where);
+      r.out_end_v = parseNumber(c[5], where);
+    }
+    rows.push_back(r);
+  }
+  if (!header) throw Error(path + ": no pilot header");
+  if (rows.empty()) throw Error(path + ": no copies");
+  if (has_levels) *has_levels = levels;
+  return rows;
+}
+
 Plan planGroups(const Prepared& pr, std::size_t parallel) {
   const auto t0 = std::chrono::steady_clock::now();
   const std::string run = pr.options.run_dir;
@@ -112,36 +173,21 @@ Plan planGroups(const Prepared& pr, std::size_t parallel) {
   }
 
   // 1. The pilot: the single deck, nominal.
-  std::cerr << "plan: pilot run of the single deck (" << pr.job.n_slews * pr.job.n_loads * 2 << " copies, nominal)\n";
+  plan.pilot = runPilot(pr);
   std::vector<decks::PilotCopy> pilot;
-  {
-    spice::ServedWorker w(pr.options.program, pr.job_path, run + "/pilot");
-    w.nominal();
-    const spice::ServedRun r = w.run();
-    std::ofstream f(run + "/pilot/pilot.tsv");
-    f << "# Pilot of the grouping rule: the single deck at z = 0, its own settings\n";
-    f << "copy\tdelay_ns\ttransition_ns\tstop_ns\n";
-    for (const auto& c : r.copies) {
-      // The threshold-to-threshold time of the edge (the written transition times the derate).
-      pilot.push_back({decks::parseCopy(c.tag), c.transition_ns * pr.arc.thr.derate, c.stop_ns});
-      f << c.tag << '\t' << fmt(c.delay_ns) << '\t' << fmt(c.transition_ns) << '\t' << fmt(c.stop_ns) << '\n';
-    }
-  }
+  for (const auto& c : plan.pilot)
+    // The threshold-to-threshold time of the edge (the written transition times the derate).
+    pilot.push_back({decks::parseCopy(c.tag), c.transition_ns * pr.arc.thr.derate, c.stop_ns});
   // 2. Clusters.
   const auto clusters = decks::clusterCopies(pilot, pr.options.max_groups, ramp_start);
-  std::map<std::string, decks::PilotCopy> by_tag;
-  for (const auto& p : pilot) by_tag[p.copy.tag()] = p;
   plan.groups.resize(clusters.size());
   for (std::size_t g = 0; g < clusters.size(); ++g) {
     auto& gp = plan.groups[g];
     gp.id = g;
     gp.copies = clusters[g];
-    gp.pilot_edge_ns = 1e9;
-    for (const auto& c : gp.copies) {
-      const auto& p = by_tag.at(c.tag());
-      gp.pilot_stop_ns = std::max(gp.pilot_stop_ns, p.stop_ns);
-      gp.pilot_edge_ns = std::min(gp.pilot_edge_ns, p.transition_ns);
-    }
+    const auto fig = decks::groupPilotFigures(gp.copies, pilot);
+    gp.pilot_stop_ns = fig.latest_stop_ns;
+    gp.pilot_edge_ns = fig.fastest_edge_ns;
     gp.tstop_ns = decks::groupStopBoundNs(gp.pilot_stop_ns, ramp_start);
   }
   // 3. Each group's setting: the ladder search against its own A1 reference.

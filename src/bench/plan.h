@@ -20,8 +20,22 @@ double searchMarginPs();
 // process); the first exception is rethrown after every thread has ended.
 void parallelFor(std::size_t n, std::size_t parallel, const std::function<void(std::size_t)>& work);
 
+// One copy of the pilot (pilot/pilot.tsv): the single deck's nominal run.
+struct PilotRow {
+  std::string tag;                  // "r3_4"
+  double delay_ns = 0, transition_ns = 0, stop_ns = 0;
+  double out_start_v = 0, out_end_v = 0;  // the output's level at the run's first and last point
+};
+// Runs the pilot (the arc's single deck at z = 0, its own settings) in a served worker in
+// <run>/pilot and writes <run>/pilot/pilot.tsv.
+std::vector<PilotRow> runPilot(const Prepared& pr);
+// Reads pilot.tsv; throws gbw::Error naming the file and line on a malformed one. A file of the
+// four-column form (written before the output levels were recorded) reads with has_levels false.
+std::vector<PilotRow> readPilot(const std::string& path, bool* has_levels);
+
 struct Plan {
   std::vector<decks::GroupPlan> groups;
+  std::vector<PilotRow> pilot;           // the pilot's copies (empty when the plan was read back)
   std::vector<std::string> job_paths;    // per group
   std::string groups_path;               // <run>/groups.tsv
   bool reused = false;                   // read back from a resumed run folder

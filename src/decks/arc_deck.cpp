@@ -78,6 +78,15 @@ Copy parseCopy(const std::string& tag) {
   return Copy{std::stoul(tag.substr(1, us - 1)), std::stoul(tag.substr(us + 1)), tag[0] == 'r'};
 }
 
+double latestRampEndNs(const std::vector<Stimulus>& stimulus, const std::vector<Copy>& copies, double floor_ns) {
+  double end = floor_ns;
+  for (const auto& c : copies) {
+    if (c.i >= stimulus.size()) throw Error("ramp end: copy " + c.tag() + " has no stimulus");
+    end = std::max(end, c.input_rise ? stimulus[c.i].t2 : stimulus[c.i].t4);
+  }
+  return end;
+}
+
 double stopLevel(const Thresholds& t, bool output_rising) {
   return output_rising ? t.slew_upper_rise + 0.5 * (1.0 - t.slew_upper_rise) : 0.5 * t.slew_lower_fall;
 }
@@ -154,8 +163,7 @@ ArcDeck buildArcDeck(const ArcSpec& arc, const kit::Netlist& netlist, const std:
     s.t4 = t1 + arc.slews_ns[i] * t.derate / frac_f;
     deck.stimulus.push_back(s);
   }
-  double ramp_end = t1;
-  for (const auto& c : copies) ramp_end = std::max(ramp_end, c.input_rise ? deck.stimulus[c.i].t2 : deck.stimulus[c.i].t4);
+  const double ramp_end = latestRampEndNs(deck.stimulus, copies, t1);
   deck.tstop_ns = end.tstop_ns > 0 ? end.tstop_ns : ramp_end + end.settle_ns;
   if (!(deck.tstop_ns > ramp_end)) throw Error("arc deck: stop time before the end of an input ramp");
   deck.autostop = end.autostop;

@@ -69,6 +69,11 @@ std::vector<Copy> allCopies(std::size_t n_slews, std::size_t n_loads);
 // Parses a tag ("r3_4"); throws gbw::Error on anything else.
 Copy parseCopy(const std::string& tag);
 
+// The end of the latest input ramp among `copies` (ns): the largest of their ramp ends (t2 for a
+// rising related pin, t4 for a falling one), never less than `floor_ns`. A deck's stop time must
+// lie beyond it, so the largest is taken, whatever the order of the copies.
+double latestRampEndNs(const std::vector<Stimulus>& stimulus, const std::vector<Copy>& copies, double floor_ns);
+
 // The level (fraction of supply) at which a copy's run may stop: past the output's last slew
 // threshold by half the distance left to the rail (0.9 for a rising output with 20/80 % slew
 // thresholds, 0.1 for a falling one), so that the measured edge is complete with time points

@@ -132,6 +132,21 @@ std::size_t searchLadder(std::size_t start, const std::function<double(std::size
   throw Error(b);
 }
 
+GroupPilotFigures groupPilotFigures(const std::vector<Copy>& copies, const std::vector<PilotCopy>& pilot) {
+  if (copies.empty()) throw Error("grouping: a group without copies");
+  GroupPilotFigures f;
+  f.fastest_edge_ns = std::numeric_limits<double>::infinity();
+  for (const auto& c : copies) {
+    const PilotCopy* p = nullptr;
+    for (const auto& q : pilot)
+      if (q.copy == c) p = &q;
+    if (!p) throw Error("grouping: copy " + c.tag() + " has no pilot row");
+    f.latest_stop_ns = std::max(f.latest_stop_ns, p->stop_ns);
+    f.fastest_edge_ns = std::min(f.fastest_edge_ns, p->transition_ns);
+  }
+  return f;
+}
+
 double groupStopBoundNs(double pilot_stop_ns, double ramp_start_ns) {
   return ramp_start_ns + 2.0 * (pilot_stop_ns - ramp_start_ns) + 1.0;
 }

@@ -78,6 +78,14 @@ struct GroupPlan {
   double cost = 0;            // its nominal run's time points x copies at its setting
   std::vector<LadderTrial> trials;
 };
+// A group's pilot figures: the latest stop-level crossing (the largest stop_ns) and the fastest
+// output transition (the smallest transition_ns) over its copies, whatever their order. Throws
+// when a copy has no pilot row.
+struct GroupPilotFigures {
+  double latest_stop_ns = 0, fastest_edge_ns = 0;
+};
+GroupPilotFigures groupPilotFigures(const std::vector<Copy>& copies, const std::vector<PilotCopy>& pilot);
+
 // The stop time bound of a group from its pilot: ramp start + 2 x (latest stop crossing - ramp
 // start) + 1 ns. The run ends at its own last crossing (autostop); this only bounds it, and a
 // copy that has not crossed by then is a failed measurement, never a cut-off edge.

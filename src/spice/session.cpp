@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "spice/bgwait.h"
 
 extern "C" int ngSpice_Reset(void);  // exported by libngspice-45, not declared in its header
 
@@ -78,6 +79,7 @@ Session::Session() {
   Session* expected = nullptr;
   if (!g_session.compare_exchange_strong(expected, this))
     throw Error("one ngspice session per process: a session exists already");
+  wait_ = std::make_shared<BackgroundWait>();
   const int rc = ngSpice_Init(cbChar, cbStat, cbExit, cbData, cbInit, cbThread, this);
   if (rc != 0) throw Error("ngSpice_Init failed with code " + std::to_string(rc));
   // One thread per ngspice run (the default OpenMP team is 2).
@@ -102,7 +104,7 @@ void Session::onExit(int status, bool, bool quit) {
   exit_status_ = status;
   output_.emplace_back(std::string("controlled exit requested by ngspice, status ") +
                        std::to_string(status) + (quit ? " (quit)" : " (error)"));
-  cv_.notify_all();  // a background run waiting for its thread's end sees the request too
+  wait_->exitRequested();  // a background run waiting for its thread's end sees the request too
 }
 
 void Session::onInitData(void* p) {
@@ -118,18 +120,24 @@ void Session::onInitData(void* p) {
 void Session::onData(void* p, int) {
   auto* all = static_cast<pvecvaluesall>(p);
   ++data_calls_;
+  // Counted for the run's bound; beyond it nothing more is kept (the run fails).
+  const bool keep = wait_->point();
   std::lock_guard<std::mutex> lk(mu_);
+  if (!keep) collecting_ = false;
+  if (!collecting_) return;
   if (static_cast<std::size_t>(all->veccount) != wf_.names.size()) return;  // checked after run
   for (int i = 0; i < all->veccount; ++i) wf_.columns[i].push_back(all->vecsa[i]->creal);
 }
 
 void Session::onThread(bool ended) {
-  std::lock_guard<std::mutex> lk(mu_);
-  thread_states_.push_back(ended);
-  if (ended) {
-    bg_done_ = true;
-    cv_.notify_all();
+  {
+    std::lock_guard<std::mutex> lk(mu_);
+    thread_states_.push_back(ended);
   }
+  // Called on the background thread itself: the start report arms the guard that reports the
+  // thread's exit (spice/bgwait.h).
+  if (ended) wait_->ended();
+  else wait_->started(wait_);
 }
 
 void Session::checkExit() {
@@ -167,6 +175,11 @@ void Session::loadDeck(const std::vector<std::string>& lines) {
     ptrs.push_back(store.back().data());
   }
   ptrs.push_back(nullptr);
+  deck_tran_.clear();
+  for (const auto& l : lines) {
+    std::size_t a = l.find_first_not_of(" \t");
+    if (a != std::string::npos && lower(l.substr(a, 5)) == ".tran") deck_tran_.assign(1, l.substr(a));
+  }
   const std::size_t before = output_.size();
   ngSpice_Circ(ptrs.data());
   ++deck_loads_;
@@ -180,24 +193,80 @@ void Session::loadDeck(const std::vector<std::string>& lines) {
 
 Waveforms Session::run(double tstop, bool background, const std::string& analysis, bool may_stop_early) {
   checkExit();
+  // The bound of this run's accepted time points, from the analysis that runs.
+  std::string tran_words = analysis;
+  if (tran_words.empty()) {
+    if (deck_tran_.empty()) throw Error("no .tran in the loaded deck and no analysis given: the run's bound of time points cannot be derived");
+    tran_words = deck_tran_[0];
+  }
+  const TranSpan span = parseTran(tran_words);
+  const std::size_t bound = pointBound(span.span_s, span.tmax_s);
   {
     std::lock_guard<std::mutex> lk(mu_);
     wf_ = Waveforms{};
-    bg_done_ = false;
+    collecting_ = true;
   }
+  wait_->begin(bound);
+  last_bound_ = bound;
+  last_points_ = 0;
+  auto overBound = [&](std::size_t points, const char* what) {
+    char b[320];
+    std::snprintf(b, sizeof b,
+                  "transient %s: %zu accepted time points reported by the data callback, beyond the bound of %zu "
+                  "(%.6g s over the largest step %.6g s, x %zu, + %zu; spice/bgwait.h)",
+                  what, points, bound, span.span_s, span.tmax_s, kPointsPerLargestStep, kPointAllowance);
+    return Error(b);
+  };
   const std::size_t before = output_.size();
   if (background) {
     command(analysis.empty() ? std::string("bg_run") : "bg_" + analysis);
-    std::unique_lock<std::mutex> lk(mu_);
-    // Limits by count, never by seconds: the thread reports its end through the callback.
-    cv_.wait(lk, [&] { return bg_done_ || exit_requested_; });
+    // ngspice refuses a background command while its thread runs ("cannot execute"): no thread
+    // was started, so no report will come.
+    {
+      std::lock_guard<std::mutex> lk(mu_);
+      for (std::size_t i = before; i < output_.size(); ++i)
+        if (lower(output_[i]).find("cannot execute") != std::string::npos)
+          throw Error("ngspice refused the background run: " + output_[i]);
+    }
+    // Limits by count, never by seconds: the thread reports its end through the callback; the
+    // count of accepted points bounds the run; the thread's own exit ends the wait when its end
+    // report is missing.
+    const BackgroundWait::Outcome how = wait_->wait();
+    last_points_ = wait_->points();
+    switch (how) {
+      case BackgroundWait::Outcome::ended:
+        // Ended before the wait saw its count pass the bound: still beyond it.
+        if (last_points_ > bound) throw overBound(last_points_, "failed");
+        break;
+      case BackgroundWait::Outcome::exit_requested:
+        checkExit();
+        throw Error("ngspice requested a controlled exit during a background run");
+      case BackgroundWait::Outcome::over_bound: {
+        ngSpice_Command(const_cast<char*>("bg_halt"));
+        const bool reported = wait_->waitForEnd();
+        last_points_ = wait_->points();
+        checkExit();
+        Error e = overBound(last_points_, "halted (bg_halt)");
+        if (!reported) throw Error(std::string(e.what()) + "; its thread then ended without reporting its end");
+        throw e;
+      }
+      case BackgroundWait::Outcome::gone_without_report:
+        throw Error(std::string("the background thread ended without reporting its end (") +
+                    (wait_->startReported() ? "its start was reported" : "not even its start was reported") + ", " +
+                    std::to_string(last_points_) + " accepted time points): the run is not complete");
+    }
   } else {
     command(analysis.empty() ? std::string("run") : analysis);
+    last_points_ = wait_->points();
+    if (last_points_ > bound) throw overBound(last_points_, "failed");
   }
   checkExit();
   std::vector<std::string> errors;
-  for (std::size_t i = before; i < output_.size(); ++i)
-    if (isErrorLine(output_[i])) errors.push_back(output_[i]);
+  {
+    std::lock_guard<std::mutex> lk(mu_);
+    for (std::size_t i = before; i < output_.size(); ++i)
+      if (isErrorLine(output_[i])) errors.push_back(output_[i]);
+  }
   Waveforms wf;
   {
     std::lock_guard<std::mutex> lk(mu_);
@@ -217,6 +286,53 @@ Waveforms Session::run(double tstop, bool background, const std::string& analysi
     if (c.size() != wf.columns[t].size())
       throw Error("transient data incomplete: vectors of unequal length");
   return wf;
+}
+
+double parseSpiceNumber(const std::string& word) {
+  const char* b = word.c_str();
+  char* end = nullptr;
+  const double v = std::strtod(b, &end);
+  if (end == b || !std::isfinite(v)) throw Error("'" + word + "' is not a SPICE number");
+  const std::string suf = lower(std::string(end));
+  double scale = 1;
+  if (suf.rfind("meg", 0) == 0) scale = 1e6;
+  else if (!suf.empty()) {
+    switch (suf[0]) {
+      case 'f': scale = 1e-15; break;
+      case 'p': scale = 1e-12; break;
+      case 'n': scale = 1e-9; break;
+      case 'u': scale = 1e-6; break;
+      case 'm': scale = 1e-3; break;
+      case 'k': scale = 1e3; break;
+      case 'g': scale = 1e9; break;
+      case 't': scale = 1e12; break;
+      case 's': scale = 1; break;  // a unit alone ("5s")
+      default: throw Error("'" + word + "' is not a SPICE number");
+    }
+  }
+  for (char c : suf)
+    if (!std::isalpha(static_cast<unsigned char>(c))) throw Error("'" + word + "' is not a SPICE number");
+  return v * scale;
+}
+
+TranSpan parseTran(const std::string& text) {
+  std::istringstream in(text);
+  std::vector<std::string> w;
+  for (std::string x; in >> x;) w.push_back(x);
+  if (w.empty() || (lower(w[0]) != "tran" && lower(w[0]) != ".tran"))
+    throw Error("'" + text + "' is not a transient analysis");
+  std::vector<double> v;
+  for (std::size_t i = 1; i < w.size(); ++i) {
+    if (lower(w[i]) == "uic") continue;
+    v.push_back(parseSpiceNumber(w[i]));
+  }
+  if (v.size() < 2 || v.size() > 4) throw Error("'" + text + "': a transient needs tstep tstop [tstart [tmax]]");
+  const double tstep = v[0], tstop = v[1], tstart = v.size() > 2 ? v[2] : 0.0;
+  if (!(tstep > 0) || !(tstop > tstart) || tstart < 0) throw Error("'" + text + "': tstep, tstop or tstart out of order");
+  TranSpan s;
+  s.span_s = tstop;  // every point from 0 is computed, even those before tstart
+  s.tmax_s = v.size() > 3 && v[3] > 0 ? v[3] : std::min(tstep, (tstop - tstart) / 50.0);
+  return s;
 }
 
 std::vector<double> Session::vector(const std::string& name) {

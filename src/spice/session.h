@@ -2,14 +2,16 @@
 // registers every callback of the shared API: output text, status (progress), controlled exit,
 // init data and per-point vector data, and background-thread state.
 #pragma once
-#include <condition_variable>
 #include <functional>
 #include <map>
+#include <memory>
 #include <mutex>
 #include <string>
 #include <vector>
 
 namespace gbw::spice {
+
+class BackgroundWait;
 
 // Thrown when ngspice asked for a controlled exit: the library is unusable from then on and the
 // worker process must exit with an error (its parent starts a new one).
@@ -48,7 +50,15 @@ class Session {
   // Throws gbw::Error when the output text reports a failure, when the `time` vector goes beyond
   // tstop, or when it ends before tstop unless `may_stop_early` (a deck with autostop, whose
   // caller checks that every edge is complete); a failed transient calls no ControlledExit.
+  // Every run is bounded by a count of accepted time points, pointBound(tstop - tstart, tmax) of
+  // the analysis that runs (the explicit one, or the loaded deck's .tran; spice/bgwait.h): a
+  // background run beyond it is halted (bg_halt) and fails naming the count; a foreground run
+  // beyond it fails after it returns. A background run also fails when ngspice refuses the
+  // background command, and when its thread ends without reporting its end.
   Waveforms run(double tstop, bool background, const std::string& analysis = "", bool may_stop_early = false);
+  // The bound and the accepted time points of the last run.
+  std::size_t lastPointBound() const { return last_bound_; }
+  std::size_t lastPoints() const { return last_points_; }
 
   // Reads a real vector after a run or a `let`/`print`-able expression such as
   // "@m.x1.msky130_fd_pr__nfet_01v8[delvto]". Throws gbw::Error when absent.
@@ -86,8 +96,20 @@ class Session {
   int exit_status_ = 0;
   Waveforms wf_;
   std::mutex mu_;
-  std::condition_variable cv_;
-  bool bg_done_ = false;
+  std::shared_ptr<BackgroundWait> wait_;
+  std::vector<std::string> deck_tran_;   // the loaded deck's .tran line, as words
+  bool collecting_ = true;              // false once a run passed its bound of points
+  std::size_t run_points_ = 0, run_bound_ = 0, last_points_ = 0, last_bound_ = 0;
 };
+
+// The span (tstop - tstart) and the largest step in seconds of a transient analysis, from its
+// words ("tran 1p 4n 0 0.5p", ".tran 10p 5n"); without a largest step, ngspice's own: the smaller
+// of tstep and span / 50. Throws gbw::Error on anything else.
+struct TranSpan {
+  double span_s = 0, tmax_s = 0;
+};
+TranSpan parseTran(const std::string& words);
+// A SPICE number with its scale suffix (f p n u m k meg g t, any unit letters after it).
+double parseSpiceNumber(const std::string& word);
 
 }  // namespace gbw::spice

@@ -374,7 +374,7 @@ std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_
     double stop_at = 0;
     if (!measure::crossing(time, vout, stop_level * job_.supply_v, out_rise, w.t_from, w.t_to, measure::Interp::linear, &stop_at))
       stop_at = time.back();  // a run to tstop whose output stays short of the stop level (measured above)
-    out.push_back({k, c.i, c.j, out_rise, r.delay_ns, r.transition_ns, stop_at * 1e9});
+    out.push_back({k, c.i, c.j, out_rise, r.delay_ns, r.transition_ns, stop_at * 1e9, vout.front(), vout.back()});
   }
   if (measure_s) *measure_s = secondsSince(tm);
   return out;
@@ -496,7 +496,8 @@ int serveWorker(const std::string& job_path, const std::string& run_dir, int in_
         std::ostringstream o;
         for (const auto& p : res)
           o << "copy\t" << JobCopy{p.i, p.j, b.job().timing_sense == "positive_unate" ? p.output_rising : !p.output_rising}.tag()
-            << '\t' << num(p.delay_ns) << '\t' << num(p.transition_ns) << '\t' << num(p.stop_ns) << '\n';
+            << '\t' << num(p.delay_ns) << '\t' << num(p.transition_ns) << '\t' << num(p.stop_ns) << '\t' << num(p.out_start_v)
+            << '\t' << num(p.out_end_v) << '\n';
         o << "done\t" << num(cpu) << '\t' << points << '\n';
         writeAll(out_fd, o.str());
         timing << "run\t" << current << "\tcpu\t" << num(cpu) << "\tpoints\t" << points << '\n';

@@ -80,6 +80,9 @@ struct PointResult {
   bool output_rising;
   double delay_ns, transition_ns;
   double stop_ns = 0;  // when the output crossed its stop level (the copy's end of run)
+  // The output's level at the first and at the last time point of the run (V): the edge the copy
+  // shows, whatever sense it was measured for (the run record's observed sense).
+  double out_start_v = 0, out_end_v = 0;
 };
 
 class Session;
@@ -132,7 +135,8 @@ int runWorker(const std::string& job_path, const std::string& run_dir, std::size
 // then reads commands, one per line, from `in` and answers on `out`:
 //   nominal                        -> "ok"            (every device at z = 0)
 //   sample K                       -> "ok"            (sample K's draws)
-//   run TSTEP_PS TMAX_PS RELTOL    -> one line per copy "copy TAG DELAY_NS TRANSITION_NS STOP_NS",
+//   run TSTEP_PS TMAX_PS RELTOL    -> one line per copy
+//                                     "copy TAG DELAY_NS TRANSITION_NS STOP_NS OUT_START_V OUT_END_V",
 //                                     then "done CPU_S POINTS" (the transient's CPU seconds of
 //                                     this process and its time-point count)
 //   run                            -> the same at the job's own settings

@@ -329,3 +329,31 @@ TEST(Copy, ParseGoodTagsAndRefuseGarbledOnes) {
     }
   }
 }
+
+// The ramp stop time is the largest ramp end over the deck's copies, whatever their order: on
+// unequal ramps in both orders the later end is taken (a min would give the earlier one). Input
+// fall and input rise ramps differ when the slew thresholds differ per edge.
+TEST(ArcDeck, LatestRampEndIsTheLargestOverCopiesInBothOrders) {
+  const std::vector<Stimulus> st = {
+      {0.1, 0.05, 0.15, 0.05, 0.25},   // slew 0: rise ends 0.15, fall 0.25
+      {2.0, 0.05, 2.05, 0.05, 1.05}};  // slew 1: rise ends 2.05, fall 1.05
+  const Copy slow_rise{1, 0, true}, fast_rise{0, 0, true}, slow_fall{1, 0, false}, fast_fall{0, 0, false};
+  for (const auto& order : {std::vector<Copy>{fast_rise, slow_rise}, std::vector<Copy>{slow_rise, fast_rise}})
+    EXPECT_DOUBLE_EQ(latestRampEndNs(st, order, 0.05), 2.05) << order[0].tag() << "," << order[1].tag();
+  for (const auto& order : {std::vector<Copy>{fast_fall, slow_fall}, std::vector<Copy>{slow_fall, fast_fall}})
+    EXPECT_DOUBLE_EQ(latestRampEndNs(st, order, 0.05), 1.05) << order[0].tag() << "," << order[1].tag();
+  // A falling edge of slew 0 ends after the rising edge of slew 0 (edge chosen per copy).
+  for (const auto& order : {std::vector<Copy>{fast_rise, fast_fall}, std::vector<Copy>{fast_fall, fast_rise}})
+    EXPECT_DOUBLE_EQ(latestRampEndNs(st, order, 0.05), 0.25);
+  // The floor holds when every ramp ends before it; a copy without a stimulus is an error.
+  EXPECT_DOUBLE_EQ(latestRampEndNs(st, {fast_rise}, 0.5), 0.5);
+  EXPECT_THROW(latestRampEndNs(st, {Copy{2, 0, true}}, 0.0), gbw::Error);
+
+  // Through the deck: the default stop time follows the latest ramp in both orders.
+  auto a = tinyArc();  // slews 0.01, 0.1, 1.5 ns
+  for (const auto& order : {std::vector<Copy>{Copy{0, 0, true}, Copy{2, 1, true}}, std::vector<Copy>{Copy{2, 1, true}, Copy{0, 0, true}}}) {
+    const auto d = buildArcDeck(a, tinyNetlist(), "/k", kTT, TimeSteps{}, order);
+    EXPECT_NEAR(d.tstop_ns, d.stimulus[2].t2 + DeckEnd{}.settle_ns, 1e-12) << order[0].tag();
+    EXPECT_GT(d.tstop_ns, d.stimulus[0].t2 + DeckEnd{}.settle_ns + 1.0) << order[0].tag();
+  }
+}

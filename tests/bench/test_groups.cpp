@@ -435,3 +435,21 @@ TEST(GroupsFile, GarbledFilesThrow) {
   }
   std::filesystem::remove(p);
 }
+
+// A group's pilot figures: the latest stop (max) and the fastest edge (min) over its copies, on
+// unequal inputs in both orders (a min taken for the stop, or a max for the edge, fails).
+TEST(GroupPilotFigures, LatestStopAndFastestEdgeInBothOrders) {
+  const Copy a{0, 0, true}, b{3, 2, false};
+  const std::vector<PilotCopy> pilot = {{a, 0.020, 0.30}, {b, 0.150, 2.10}, {Copy{1, 1, true}, 0.001, 9.0}};
+  for (const auto& order : {std::vector<Copy>{a, b}, std::vector<Copy>{b, a}}) {
+    const auto f = groupPilotFigures(order, pilot);
+    EXPECT_DOUBLE_EQ(f.latest_stop_ns, 2.10) << order[0].tag();
+    EXPECT_DOUBLE_EQ(f.fastest_edge_ns, 0.020) << order[0].tag();
+    EXPECT_DOUBLE_EQ(groupStopBoundNs(f.latest_stop_ns, 0.05), 0.05 + 2.0 * (2.10 - 0.05) + 1.0);
+  }
+  // The pilot's own order does not matter either.
+  std::vector<PilotCopy> reversed(pilot.rbegin(), pilot.rend());
+  EXPECT_DOUBLE_EQ(groupPilotFigures({a, b}, reversed).latest_stop_ns, 2.10);
+  EXPECT_THROW(groupPilotFigures({Copy{5, 5, true}}, pilot), gbw::Error);
+  EXPECT_THROW(groupPilotFigures({}, pilot), gbw::Error);
+}

@@ -6,14 +6,20 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
+#include <vector>
 #include <sstream>
 
 #include "bench/characterize.h"
+#include "bench/convergence.h"
+#include "bench/plan.h"
 #include "decks/arc_deck.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
 #include "signoff/gates/gates.h"
 #include "signoff/sta/sta.h"
+#include "signoff/yosys/yosys.h"
+#include "spice/bgwait.h"
 
 namespace {
 
@@ -140,4 +146,58 @@ TEST(Limits, CornerRcPairsEqualTheSpecification) {
 TEST(Limits, CiMinutesEqualTheSpecification) {
   const auto m = limits();
   EXPECT_DOUBLE_EQ(gbw::bench::kCiMinutes, num(m, "ci_minutes"));
+}
+
+// Item 9 of issue 6: every constant that gates or bounds a run stands in the project's table
+// tests/cases/bench/project_limits.tsv beside a specification row (limits.tsv) or section; the
+// code's values equal the table's, and a row beside limits.tsv equals factor x that row's value.
+TEST(Limits, ProjectConstantsEqualTheirTableAndTheSpecification) {
+  const auto m = limits();
+  const std::map<std::string, double> code = {
+      {"bench::kCiSamples", static_cast<double>(gbw::bench::kCiSamples)},
+      {"bench::kCiMinutes", gbw::bench::kCiMinutes},
+      {"bench::kCiSeed", static_cast<double>(gbw::bench::kCiSeed)},
+      {"bench::kA1MonteCarloSamples", static_cast<double>(gbw::bench::kA1MonteCarloSamples)},
+      {"bench::searchMarginPs()", gbw::bench::searchMarginPs()},
+      {"signoff::yosys::kAreaRel", gbw::signoff::yosys::kAreaRel},
+      {"spice::kPointsPerLargestStep", static_cast<double>(gbw::spice::kPointsPerLargestStep)},
+      {"spice::kPointAllowance", static_cast<double>(gbw::spice::kPointAllowance)}};
+  std::ifstream in(std::string(GBW_SOURCE_DIR) + "/tests/cases/bench/project_limits.tsv");
+  ASSERT_TRUE(in.good()) << "tests/cases/bench/project_limits.tsv missing";
+  std::set<std::string> seen;
+  bool header = false;
+  for (std::string line; std::getline(in, line);) {
+    if (line.empty() || line[0] == '#') continue;
+    std::vector<std::string> c;
+    std::istringstream f(line);
+    for (std::string t; std::getline(f, t, '\t');) c.push_back(t);
+    ASSERT_EQ(c.size(), 5u) << line;
+    if (!header) {
+      EXPECT_EQ(line, "constant\tvalue\tbeside\tfactor\tmeaning");
+      header = true;
+      continue;
+    }
+    const std::string& name = c[0];
+    EXPECT_TRUE(seen.insert(name).second) << name << " twice in the table";
+    auto it = code.find(name);
+    ASSERT_NE(it, code.end()) << "the table names " << name << ", which this test does not read from the code";
+    const double table = std::stod(c[1]);
+    EXPECT_DOUBLE_EQ(it->second, table) << name << ": the code has " << it->second << ", the table " << c[1];
+    if (c[2].rfind("limits.tsv:", 0) == 0) {
+      const double factor = std::stod(c[3]);
+      EXPECT_DOUBLE_EQ(table, factor * num(m, c[2].substr(11))) << name << " beside " << c[2];
+    } else {
+      EXPECT_EQ(c[2].rfind("specification, section ", 0), 0u) << name << ": beside neither limits.tsv nor a section";
+      EXPECT_EQ(c[3], "-") << name;
+    }
+    EXPECT_FALSE(c[4].empty()) << name << " has no meaning written";
+  }
+  EXPECT_TRUE(header);
+  for (const auto& [name, v] : code) EXPECT_TRUE(seen.count(name)) << name << " is not in the project's table";
+  // The CI run takes its sample count from S1 itself, not from a number of its own.
+  std::ifstream ci(std::string(GBW_SOURCE_DIR) + "/tests/mainjob/ci_run.sh");
+  std::ostringstream text;
+  text << ci.rdbuf();
+  EXPECT_NE(text.str().find("ci_samples"), std::string::npos) << "ci_run.sh does not read S1 ci_samples";
+  EXPECT_EQ(text.str().find("--samples 100"), std::string::npos) << "ci_run.sh carries its own sample count";
 }

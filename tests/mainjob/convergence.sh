@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # A1 (specification, section 5) on the CI run's group decks: every group deck of the CI run
-# folder runs the nominal draws and sample 0 at its own settings and at its reference (a quarter
-# of the largest step, a tenth of reltol); test_convergence judges every value of a1.tsv.
+# folder runs the nominal draws and its Monte-Carlo sample(s) from sample 0
+# (bench::kA1MonteCarloSamples) at its own settings and at its reference (a quarter of the
+# largest step, a tenth of reltol); test_convergence judges every value of a1.tsv.
 set -euo pipefail
 gbw=$1
 run_dir=$2

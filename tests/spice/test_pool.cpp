@@ -126,7 +126,8 @@ std::size_t lineCount(const std::string& path) {
 }  // namespace
 
 // Tasks run `parallel` at a time: with one at a time three tasks run one after the other (no
-// overlap), each once; with three at a time they overlap (the fake worker's check works).
+// overlap), each once; with three at a time all three are running together (each fake worker
+// waits until three have arrived: a count, never a time, decides).
 TEST(Pool, TasksRunParallelAtATimeAndEachIsStartedOnce) {
   const std::string dir = freshDir("pool_tasks_1");
   const PoolReport rep = runPool(fakeTasks(dir, {"ok", "ok", "ok"}, 2, 1));
@@ -139,10 +140,10 @@ TEST(Pool, TasksRunParallelAtATimeAndEachIsStartedOnce) {
   EXPECT_FALSE(std::filesystem::exists(dir + "/overlap")) << "two tasks ran at a time with parallel 1";
 
   const std::string dir3 = freshDir("pool_tasks_3");
-  const PoolReport rep3 = runPool(fakeTasks(dir3, {"ok", "ok", "ok"}, 2, 3));
+  const PoolReport rep3 = runPool(fakeTasks(dir3, {"barrier3", "barrier3", "barrier3"}, 2, 3));
   EXPECT_EQ(rep3.tasks_started, 3u);
   EXPECT_EQ(rep3.results.size(), 3u * 2 * 2);
-  EXPECT_EQ(lineCount(dir3 + "/overlap"), 2u) << "three tasks did not run at a time with parallel 3";
+  EXPECT_EQ(lineCount(dir3 + "/arrived"), 3u) << "three tasks did not run at a time with parallel 3";
 }
 
 // A task whose results file holds all its samples already is not started (a resumed run); its

@@ -6,11 +6,15 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <future>
+#include <memory>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "child.h"
 #include "core/error.h"
+#include "spice/bgwait.h"
 #include "spice/session.h"
 
 using gbw::testing::ChildResult;
@@ -339,4 +343,181 @@ TEST(ChildHelper, CrashingChildIsNotAPass) {
   const ChildResult e = runInChild([](std::ostream&) { throw gbw::Error("planted"); });
   EXPECT_FALSE(e.ok());
   EXPECT_EQ(e.code, gbw::testing::kChildError);
+}
+
+// ---- The bounded wait for the background thread (spice/bgwait.h): limits by count, never by
+// seconds; every way the wait can end is tested, on real ngspice runs where ngspice can produce
+// it and on threads of this test where it cannot (a lost end report).
+
+TEST(PointBound, CountFromSpanAndLargestStep) {
+  using gbw::spice::pointBound;
+  EXPECT_EQ(pointBound(100e-9, 1e-9), 100u * 20u + 2000u);
+  EXPECT_EQ(pointBound(5e-9, 10e-12), 500u * 20u + 2000u);
+  EXPECT_EQ(pointBound(1e-9, 3e-10), 4u * 20u + 2000u);  // ceil(3.33) = 4
+  EXPECT_THROW(pointBound(0, 1e-9), gbw::Error);
+  EXPECT_THROW(pointBound(1e-9, 0), gbw::Error);
+  EXPECT_THROW(pointBound(1.0, 1e-15), gbw::Error);  // 1e15 steps: beyond any run of the bench
+}
+
+TEST(PointBound, ParseTranAsNgspiceDefaultsItsLargestStep) {
+  using gbw::spice::parseTran;
+  auto t = parseTran("tran 1p 4n 0 0.5p");
+  EXPECT_DOUBLE_EQ(t.span_s, 4e-9);
+  EXPECT_DOUBLE_EQ(t.tmax_s, 0.5e-12);
+  t = parseTran(".tran 10p 5n");  // tmax = min(tstep, span / 50) = 10 ps
+  EXPECT_DOUBLE_EQ(t.tmax_s, 10e-12);
+  t = parseTran(".TRAN 1n 100n");  // min(1 ns, 2 ns)
+  EXPECT_DOUBLE_EQ(t.tmax_s, 1e-9);
+  t = parseTran(".tran 10n 100n 0");  // min(10 ns, 2 ns)
+  EXPECT_DOUBLE_EQ(t.tmax_s, 2e-9);
+  t = parseTran("tran 0.001n 2.5ns 0 4ps uic");
+  EXPECT_DOUBLE_EQ(t.span_s, 2.5e-9);
+  EXPECT_DOUBLE_EQ(t.tmax_s, 4e-12);
+  EXPECT_DOUBLE_EQ(gbw::spice::parseSpiceNumber("2meg"), 2e6);
+  for (const char* bad : {"op", "tran", "tran 1p", "tran 1p 2n 3n 4p 5p", "tran 1x 2n", "tran 1p 0", "tran 1p abc"})
+    EXPECT_THROW(parseTran(bad), gbw::Error) << bad;
+}
+
+TEST(BackgroundWait, EndReportEndsTheWait) {
+  auto w = std::make_shared<gbw::spice::BackgroundWait>();
+  w->begin(10);
+  std::thread t([w] {
+    w->started(w);
+    for (int k = 0; k < 10; ++k) EXPECT_TRUE(w->point());
+    w->ended();
+  });
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::ended);
+  t.join();
+  EXPECT_EQ(w->points(), 10u);
+}
+
+// The thread ends without its end report: the guard its start report made ends the wait.
+TEST(BackgroundWait, ThreadEndingWithoutItsEndReportEndsTheWaitAsAFailure) {
+  auto w = std::make_shared<gbw::spice::BackgroundWait>();
+  w->begin(100);
+  std::thread t([w] {
+    w->started(w);
+    w->point();
+  });  // no ended()
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::gone_without_report);
+  t.join();
+  EXPECT_TRUE(w->startReported());
+}
+
+// More accepted points than the bound: the wait ends at the first point past it; the halted
+// thread's end (here without its report) ends the second wait.
+TEST(BackgroundWait, PointsBeyondTheBoundEndTheWait) {
+  auto w = std::make_shared<gbw::spice::BackgroundWait>();
+  w->begin(5);
+  std::promise<void> go_on;
+  auto go = go_on.get_future();
+  std::thread t([w, &go] {
+    w->started(w);
+    for (int k = 0; k < 5; ++k) EXPECT_TRUE(w->point());
+    EXPECT_FALSE(w->point());  // the sixth
+    go.wait();                 // the caller's halt
+  });
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::over_bound);
+  EXPECT_EQ(w->points(), 6u);
+  go_on.set_value();
+  EXPECT_FALSE(w->waitForEnd());  // the thread ended without its end report
+  t.join();
+}
+
+TEST(BackgroundWait, ExitRequestEndsTheWait) {
+  auto w = std::make_shared<gbw::spice::BackgroundWait>();
+  w->begin(5);
+  std::thread t([w] { w->exitRequested(); });
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::exit_requested);
+  t.join();
+}
+
+// A thread of an earlier run that exits after the next run began is not the next run's thread.
+TEST(BackgroundWait, AnEarlierRunsThreadExitingLaterDoesNotEndTheNextWait) {
+  auto w = std::make_shared<gbw::spice::BackgroundWait>();
+  w->begin(5);
+  std::promise<void> release;
+  auto hold = release.get_future();
+  std::thread first([w, &hold] {
+    w->started(w);
+    w->ended();
+    hold.wait();
+  });
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::ended);
+  w->begin(5);
+  release.set_value();
+  first.join();  // its guard fires now, for the earlier run
+  std::thread second([w] {
+    w->started(w);
+    w->point();
+    w->ended();
+  });
+  EXPECT_EQ(w->wait(), gbw::spice::BackgroundWait::Outcome::ended);
+  second.join();
+}
+
+// A real background run past its bound: halted with bg_halt, failing with a message that names
+// the count and the bound; the foreground run of the same deck fails after it returns.
+TEST(Session, BackgroundRunBeyondItsPointBoundIsHaltedAndFailsNamingTheCount) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("pulse_train.sp"));
+    try {
+      s.run(100e-9, true);
+      rep << "FAIL the run past its bound returned\n";
+    } catch (const gbw::Error& e) {
+      rep << "message: " << e.what() << "\n";
+      const std::string m = e.what();
+      if (m.find("halted") == std::string::npos) rep << "FAIL the message does not say the run was halted\n";
+      if (m.find("beyond the bound of 4000") == std::string::npos) rep << "FAIL the message does not name the bound\n";
+      if (m.find(std::to_string(s.lastPoints()) + " accepted time points") == std::string::npos)
+        rep << "FAIL the message does not name the count " << s.lastPoints() << "\n";
+    }
+    if (s.lastPointBound() != 4000u) rep << "FAIL bound " << s.lastPointBound() << "\n";
+    if (!(s.lastPoints() > 4000u)) rep << "FAIL only " << s.lastPoints() << " points counted\n";
+    // Halted long before its end (about 88000 points).
+    if (!(s.lastPoints() < 40000u)) rep << "FAIL the halt came after " << s.lastPoints() << " points\n";
+    const auto& st = s.threadStates();
+    if (st.size() != 2 || st[0] || !st[1]) rep << "FAIL thread states are not (start, end)\n";
+  });
+  expectClean(r);
+  const ChildResult fg = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("pulse_train.sp"));
+    s.run(100e-9, false);
+    rep << "FAIL the foreground run past its bound returned\n";
+  });
+  ASSERT_TRUE(fg.exited) << fg.describe();
+  EXPECT_EQ(fg.code, gbw::testing::kChildError) << fg.describe();
+  EXPECT_NE(fg.out.find("beyond the bound of 4000"), std::string::npos) << fg.describe();
+}
+
+// A background command sent while ngspice's thread still runs is refused by ngspice ("cannot
+// execute"): no thread starts, so no report would ever come; the run fails at once.
+TEST(Session, BackgroundRunRefusedWhileAThreadRunsFailsAtOnce) {
+  const ChildResult r = runInChild([](std::ostream& rep) {
+    Session s;
+    s.loadDeck(deckLines("pulse_train_long.sp"));
+    s.command("bg_run");  // a thread the session does not wait for
+    // Until its start is reported (a count of polls, not a time).
+    std::size_t polls = 0;
+    while (s.threadStates().empty() && polls < 1000000000u) {
+      ++polls;
+      std::this_thread::yield();
+    }
+    if (s.threadStates().empty()) {
+      rep << "FAIL the first background thread never reported its start\n";
+      return;
+    }
+    try {
+      s.run(4000e-9, true);
+      rep << "FAIL a refused background run returned\n";
+    } catch (const gbw::Error& e) {
+      rep << "message: " << e.what() << "\n";
+      if (std::string(e.what()).find("refused the background run") == std::string::npos) rep << "FAIL message\n";
+    }
+    // The first thread is halted before the child ends.
+    s.command("bg_halt");
+  });
+  expectClean(r);
 }

@@ -13,6 +13,9 @@
 #             record, taking half a second; a worker that starts while another `ok` worker of
 #             the run is running (a lock folder next to the worker folders) appends its offset
 #             and folder to ../overlap, so a test can tell how many ran at a time.
+#   barrierN: appends its folder to ../arrived, then waits until N workers of the run have
+#             arrived (so N tasks must run at a time), then works as ok. The wait is bounded by a
+#             count of polls (100000); a worker that gives up exits with the failed code (2).
 job=""; dir=""; off=0; stride=1
 while [ $# -gt 0 ]; do
   case "$1" in
@@ -47,6 +50,25 @@ case "$mode" in
     done
     printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
     if [ "$mine" = 1 ]; then rmdir "$dir/../ok_running"; fi
+    exit 0 ;;
+  barrier*)
+    want=${mode#barrier}
+    echo "$dir" >> "$dir/../arrived"
+    polls=0
+    while [ "$(wc -l < "$dir/../arrived")" -lt "$want" ]; do
+      polls=$((polls + 1))
+      if [ "$polls" -gt 100000 ]; then
+        echo "error: fake worker $off: only $(wc -l < "$dir/../arrived") of $want workers arrived after $polls polls" >&2
+        exit 2
+      fi
+      sleep 0.01
+    done
+    k=$off
+    while [ "$k" -lt "$n" ]; do
+      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      k=$((k + stride))
+    done
+    printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
     exit 0 ;;
   twoloads)
     k=$off

@@ -13,7 +13,8 @@ scale (`docs/grouping.md`). Everything else of the specification is listed, with
 ## On a fresh machine
 The kit is found through `$PDK_ROOT` (the folder holding `sky130A`); ngspice with libngspice,
 OpenSTA (`sta`), Yosys, Magic and netgen must be on the machine. The scripts install the Debian
-packages the build needs (as root) and stop with a clear message when a tool is missing.
+packages the build needs (as root; among them `libcli11-dev` for the command line) and stop with
+a clear message when a tool is missing.
 
 Main job on its embedded default (hd or4_2 A→X at tt; writes `run/main/`):
 
@@ -39,11 +40,13 @@ CPU seconds of one sample by (a) the spine's single deck, (b) the group decks an
    copies (one per grid point and input edge), each copy ending the run at its output's stop level
    (`.option autostop`). The grouping rule (`groups.h`, run by `src/bench/plan.cpp`) spreads the
    copies over group decks by time scale from a nominal pilot run and picks each deck's largest
-   step and reltol against its own A1 reference (`docs/grouping.md`).
+   step and reltol against its own A1 reference (`docs/grouping.md`). The stop time of a deck lies
+   beyond the latest (largest) ramp end of its copies.
 3. **stats** (`src/stats`): the sample set (`std::mt19937_64`, Box–Muller, fixed seed) written to
    the run folder; the kit's own mismatch expression read from its model files.
 4. **spice** (`src/spice`): one libngspice session per worker process (all callbacks registered;
-   transients run in the background thread with `bg_tran`), one group deck loaded once per worker
+   transients run in the background thread with `bg_tran`; the wait for that thread is bounded by
+   a count of accepted time points, `spice/bgwait.h`), one group deck loaded once per worker
    at the corner's nominal section, the corner probe, then per sample an `alter` of every device's
    `delvto` in every copy of the deck and one transient. Workers ending on a controlled exit are
    replaced. `gbw worker --serve` runs a loaded deck on command (the pilot, A1, the benchmark).
@@ -53,5 +56,33 @@ CPU seconds of one sample by (a) the spine's single deck, (b) the group decks an
    (L10), the independent `ngspice -b` check (`gbw-independent`, separate code) for L1–L3, and L5
    against the shipped tables.
 
-`gbw --help` lists the options. File formats between the parts: `docs/formats.md`. Performance
-record: `docs/performance.md`. A written library sample: `results/`.
+## The command line
+`gbw` takes a subcommand: `run` (characterize and sign off; the default when none is given, so
+`gbw` alone is the main job on its embedded default), `characterize`, `check`, `converge`, `bench`
+and `worker` (started by the main job). Options are parsed with CLI11 (Debian `libcli11-dev`,
+installed by `scripts/setup.sh`); `gbw --help` lists the subcommands and `gbw run --help` (or any
+other subcommand's `--help`) its options with their defaults. A bad value is refused with a
+non-zero exit status and a message naming the option, for example
+`--samples: -5 is below the least value 2` or `--samples: 'abc' is not a whole number`
+(`tests/repo/cli.sh`, ctest label `cli`).
+
+## The run record
+Every run folder holds `run.tsv` (`key<TAB>value` rows after `#` comments): what the run was made
+from (cell, library, corner, arc, samples, seed, `sample_set` = FNV-1a 64 of `samples.tsv`'s bytes,
+the simulated netlist's file name and hash, side inputs, the pilot's and the groups' settings, the
+deck template's hash, the model library as `$PDK_ROOT/...`, the shipped Liberty, thresholds, grids,
+the step ladder and the A1 ratios) and `observed_sense`, the sense the bench's own nominal pilot
+run shows (each copy's output level at the run's first and last time point, against its input
+edge), with its evidence. The settings are written before anything is simulated. A run folder is
+resumed (its `groups.tsv`, `tasks.tsv` and worker results reused) only with the same settings: a
+run with any other setting is refused, naming each setting and both values. The written library's
+header names the sample-set hash and says which arcs and attributes the cell still lacks.
+
+Paths written into files that may be committed (the library header, `left_out.tsv`, the run
+record) are relative to the run folder or the repository, or written as `$PDK_ROOT/...`
+(`src/core/paths.h`); `tests/repo` (ctest label `repo`) fails when a committed file holds a path
+of the machine (the source tree's, the build folder's, `$PDK_ROOT`'s or `$HOME`'s value, or one in
+`/tmp` or `/work`).
+
+File formats between the parts: `docs/formats.md`. Performance record: `docs/performance.md`. A
+written library sample: `results/`.
