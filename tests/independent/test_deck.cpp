@@ -3,14 +3,16 @@
 
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
 #include <functional>
 #include <regex>
 #include <sstream>
 #include <string>
 
-#include "cdl_convert.h"
 #include "core/error.h"
+#include "signoff/independent/cdl.h"
 #include "signoff/independent/independent.h"
+#include "test_util.h"
 
 using namespace gbw::independent;
 using gbw::independent::test::readText;
@@ -19,8 +21,11 @@ namespace {
 
 const std::string kCases = GBW_CASES_DIR;
 
+const std::string kTiny = "sky130_fd_sc_hd__tiny_cell";
+
+// The made-up two-input NAND of tiny_cell.cdl: XMP0, XMP1, XMN0_1, XMN0_2 (m=2), XMN1.
 CellNetlist tinyCell() {
-  return parseCellNetlist(readText(kCases + "/tiny_cell.sp"), "tiny_cell.sp");
+  return convertCdlCell(readText(kCases + "/tiny_cell.cdl"), kTiny, "tiny_cell.cdl");
 }
 SampleSet tinySamples() {
   return parseSamples(readText(kCases + "/tiny_samples.tsv"), "tiny_samples.tsv");
@@ -69,17 +74,20 @@ TEST(IndependentDeck, EachDeviceOfEachSampleGetsItsOwnMmz) {
   const auto s = tinySamples();
   const auto deck = writeDeck(cell, s, 0, 2, tinyPoints(), tinyOptions());
   // Sample 7 (index 0) and 9 (index 1), each a subcircuit with its own z per device.
-  const std::string body[2] = {subcktBody(deck.text, "tiny_cell__s0"),
-                               subcktBody(deck.text, "tiny_cell__s1")};
-  const char* prefix[3] = {
+  const std::string body[2] = {subcktBody(deck.text, kTiny + "__s0"),
+                               subcktBody(deck.text, kTiny + "__s1")};
+  const char* prefix[5] = {
       "XMP0 Y A VPWR VPB indep_pfet_01v8_hvt w=0.42 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
+      "XMP1 Y B VPWR VPB indep_pfet_01v8_hvt w=0.42 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
       "XMN0_1 Y A mid VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
-      "XMN0_2 mid B VGND VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz="};
-  const double z[2][3] = {{0.12345678901234568, -1.5, 2.0000000000000004},
-                          {-0.33333333333333331, 0, 1e-05}};
+      "XMN0_2 Y A mid VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 mmz=",
+      "XMN1 mid B VGND VNB indep_nfet_01v8 w=0.65 l=0.15 sa=0.3 sb=0.265 sd=0.28 mmz="};
+  // In the cell's device order (the sample set's columns are in another order).
+  const double z[2][5] = {{0.12345678901234568, 0.5, -1.5, 2.0000000000000004, -0.25},
+                          {-0.33333333333333331, 1.25, 0, 1e-05, -2}};
   for (int k = 0; k < 2; ++k) {
     ASSERT_FALSE(body[k].empty()) << deck.text;
-    for (int i = 0; i < 3; ++i) {
+    for (int i = 0; i < 5; ++i) {
       const auto p = body[k].find(std::string("\n") + prefix[i]);
       ASSERT_NE(p, std::string::npos) << body[k];
       const auto v0 = p + 1 + std::string(prefix[i]).size();
@@ -87,11 +95,11 @@ TEST(IndependentDeck, EachDeviceOfEachSampleGetsItsOwnMmz) {
       EXPECT_EQ(std::stod(value), z[k][i]) << "sample " << k << " device " << i << ": " << value;
     }
   }
-  // 3 devices x 2 samples, no kit device names on device lines, copies included after the .lib.
+  // 5 devices x 2 samples, no kit device names on device lines, copies included after the .lib.
   std::size_t count = 0;
   for (auto p = deck.text.find("mmz="); p != std::string::npos; p = deck.text.find("mmz=", p + 1))
     ++count;
-  EXPECT_EQ(count, 6u);
+  EXPECT_EQ(count, 10u);
   EXPECT_EQ(deck.text.find(" sky130_fd_pr__nfet_01v8 "), std::string::npos);
   EXPECT_EQ(deck.text.find(" sky130_fd_pr__pfet_01v8_hvt "), std::string::npos);
   const auto lib = deck.text.find(".lib /kit/libs.tech/combined/sky130.lib.spice tt\n");
@@ -101,7 +109,7 @@ TEST(IndependentDeck, EachDeviceOfEachSampleGetsItsOwnMmz) {
   EXPECT_LT(lib, inc);
   EXPECT_NE(deck.text.find(".include /run/indep_pfet_01v8_hvt.spice\n"), std::string::npos);
   // Instance of sample 1 at point 1, input fall; the tie of B to the supply.
-  EXPECT_NE(deck.text.find("\nXs1_p1_f i_s1_p1_f vdd 0 0 vdd vdd o_s1_p1_f tiny_cell__s1\n"),
+  EXPECT_NE(deck.text.find("\nXs1_p1_f i_s1_p1_f vdd 0 0 vdd vdd o_s1_p1_f " + kTiny + "__s1\n"),
             std::string::npos)
       << deck.text;
   EXPECT_NE(deck.text.find("\nCs1_p1_f o_s1_p1_f 0 0.0073p\n"), std::string::npos) << deck.text;
@@ -111,8 +119,8 @@ TEST(IndependentDeck, EachDeviceOfEachSampleGetsItsOwnMmz) {
 
 TEST(IndependentDeck, OneSampleWindowOfTheSet) {
   const auto deck = writeDeck(tinyCell(), tinySamples(), 1, 1, tinyPoints(), tinyOptions());
-  EXPECT_TRUE(subcktBody(deck.text, "tiny_cell__s0").empty());
-  EXPECT_FALSE(subcktBody(deck.text, "tiny_cell__s1").empty());
+  EXPECT_TRUE(subcktBody(deck.text, kTiny + "__s0").empty());
+  EXPECT_FALSE(subcktBody(deck.text, kTiny + "__s1").empty());
   EXPECT_EQ(deck.meas.size(), 2u * 2u * 2u);  // 2 points x 2 edges x (delay, transition)
   for (const auto& k : deck.meas) EXPECT_EQ(k.sample, 1u);
   EXPECT_THROW(writeDeck(tinyCell(), tinySamples(), 1, 2, tinyPoints(), tinyOptions()), gbw::Error);
@@ -177,8 +185,8 @@ TEST(IndependentDeck, EdgeDeckHoldsOnlyThatInputEdge) {
       << rise.text;
   EXPECT_NE(fall.text.find(", input fall only (the fall deck)\n"), std::string::npos);
   // Every sample's subcircuit is still there (each instance of the deck uses its own).
-  EXPECT_FALSE(subcktBody(rise.text, "tiny_cell__s0").empty());
-  EXPECT_FALSE(subcktBody(fall.text, "tiny_cell__s1").empty());
+  EXPECT_FALSE(subcktBody(rise.text, kTiny + "__s0").empty());
+  EXPECT_FALSE(subcktBody(fall.text, kTiny + "__s1").empty());
   // The default deck holds both edges; an edge twice or none throws.
   const auto both = writeDeck(cell, s, 0, 2, pts, {1}, o);
   EXPECT_EQ(both.edges, (std::vector<Edge>{Edge::rise, Edge::fall}));
@@ -257,6 +265,53 @@ TEST(IndependentDeck, StopTimePerPoint) {
   EXPECT_NE(writeDeck(cell, s, 0, 2, pts, {1}, og).text.find("\n.tran 0.25p 0.15n 0 0.5p\n"),
             std::string::npos);
   EXPECT_EQ(writeDeck(cell, s, 0, 2, pts, {1}, og, 1.5, "pilot").tstop_ns, 0.15);
+}
+
+// The review's missing test (issue 6, item 7): the stop time of a deck of several points is taken
+// as the max over its points, of the ramp and of the load, each from whichever point has the
+// larger, in every order of the points; taking the min (or the first or last point's) fails here.
+TEST(IndependentDeck, StopTimeTakesTheMaxInEveryOrder) {
+  // pRamp: the longest ramp, the smallest load; pLoad: the largest load, the shortest ramp; pMid
+  // in between on both.
+  const auto pts = parsePoints(
+      "point\tslew_ns\tload_pf\npRamp\t1.2\t0.001\npLoad\t0.03\t0.2\npMid\t0.6\t0.05\n", "stop.tsv");
+  auto o = tinyOptions();
+  o.thresholds.rise.slew_lower = 0.2;
+  o.thresholds.rise.slew_upper = 0.8;
+  o.thresholds.fall.slew_lower = 0.2;
+  o.thresholds.fall.slew_upper = 0.8;
+  const double tMax = kRampStartNs + 1.2 / 0.6 + 3.0 + 15.0 * 0.2;    // 8.1 ns
+  const double tMin = kRampStartNs + 0.03 / 0.6 + 3.0 + 15.0 * 0.001;  // 3.165 ns
+  std::vector<std::size_t> order = {0, 1, 2};
+  int orders = 0;
+  do {
+    std::vector<Point> here;
+    for (auto k : order) here.push_back(pts[k]);
+    const double t = deckStopTimeNs(here, o);
+    EXPECT_NEAR(t, tMax, 1e-12) << "order " << here[0].name << "," << here[1].name << "," << here[2].name;
+    EXPECT_GT(t, tMin + 4.0);
+    for (const auto& p : here) EXPECT_GT(t, deckStopTimeNs({p}, o)) << p.name;
+    // The deck written for these points in this order carries the same stop time.
+    EXPECT_NEAR(writeDeck(tinyCell(), tinySamples(), 0, 2, pts, order, o).tstop_ns, tMax, 1e-12);
+    ++orders;
+  } while (std::next_permutation(order.begin(), order.end()));
+  EXPECT_EQ(orders, 6);
+  // Two points only, both orders.
+  EXPECT_NEAR(deckStopTimeNs({pts[0], pts[1]}, o), tMax, 1e-12);
+  EXPECT_NEAR(deckStopTimeNs({pts[1], pts[0]}, o), tMax, 1e-12);
+  // The ramp of a point is the longer of its two edges: the fall thresholds 30-70 % make the
+  // falling ramp 1.2 / 0.4 = 3 ns, longer than the rising one (2 ns), in either order of the
+  // threshold sets.
+  auto narrowFall = o;
+  narrowFall.thresholds.fall.slew_lower = 0.3;
+  narrowFall.thresholds.fall.slew_upper = 0.7;
+  auto narrowRise = o;
+  narrowRise.thresholds.rise.slew_lower = 0.3;
+  narrowRise.thresholds.rise.slew_upper = 0.7;
+  const double tNarrow = kRampStartNs + 1.2 / 0.4 + 3.0 + 15.0 * 0.2;  // 9.1 ns
+  EXPECT_NEAR(deckStopTimeNs(pts, narrowFall), tNarrow, 1e-12);
+  EXPECT_NEAR(deckStopTimeNs(pts, narrowRise), tNarrow, 1e-12);
+  EXPECT_NEAR(deckStopTimeNs({pts[1], pts[0]}, narrowFall), tNarrow, 1e-12);
 }
 
 TEST(IndependentDeck, PlansByPointAndBySample) {
@@ -366,17 +421,50 @@ TEST(IndependentDeck, MeasuresFollowTheSense) {
   EXPECT_NE(deck.text.find(".meas tran rt_s0_p0 TRIG v(o_s0_p0_f) VAL=0.36000000000000004 RISE=1 "
                            "TARG v(o_s0_p0_f) VAL=1.4400000000000002 RISE=1\n"),
             std::string::npos);
+  // Each edge its own thresholds: a rising input and a rising output use the _rise ones, a falling
+  // input and a falling output the _fall ones (the delay crossings, the output transition's slew
+  // thresholds and the input ramp).
   o.sense = Sense::positive_unate;
-  o.input_threshold = 0.4;
-  o.output_threshold = 0.6;
+  o.thresholds.rise = {0.4, 0.6, 0.2, 0.8};
+  o.thresholds.fall = {0.45, 0.55, 0.1, 0.9};
   deck = writeDeck(tinyCell(), tinySamples(), 0, 1, tinyPoints(), o);
-  EXPECT_NE(deck.text.find(".meas tran cr_s0_p1 TRIG v(i_s0_p1_r) VAL=0.7200000000000001 RISE=1 "
-                           "TARG v(o_s0_p1_r) VAL=1.08 RISE=1\n"),
+  struct Want {
+    const char* name;
+    const char* trig;
+    double trigVal;
+    const char* trigEdge;
+    const char* targ;
+    double targVal;
+    const char* targEdge;
+  };
+  const Want want[] = {
+      {"cr_s0_p1", "i_s0_p1_r", 0.4 * 1.8, "RISE=1", "o_s0_p1_r", 0.6 * 1.8, "RISE=1"},
+      {"rt_s0_p1", "o_s0_p1_r", 0.2 * 1.8, "RISE=1", "o_s0_p1_r", 0.8 * 1.8, "RISE=1"},
+      {"cf_s0_p1", "i_s0_p1_f", 0.45 * 1.8, "FALL=1", "o_s0_p1_f", 0.55 * 1.8, "FALL=1"},
+      {"ft_s0_p1", "o_s0_p1_f", 0.9 * 1.8, "FALL=1", "o_s0_p1_f", 0.1 * 1.8, "FALL=1"},
+  };
+  for (const auto& w : want) {
+    std::smatch m;
+    ASSERT_TRUE(std::regex_search(deck.text, m,
+                                  std::regex(std::string("\n\\.meas tran ") + w.name +
+                                             " TRIG v\\((\\S+)\\) VAL=(\\S+) (\\S+) TARG v\\((\\S+)\\) "
+                                             "VAL=(\\S+) (\\S+)\n")))
+        << w.name << "\n" << deck.text;
+    EXPECT_EQ(m[1], w.trig) << w.name;
+    EXPECT_DOUBLE_EQ(std::stod(m[2]), w.trigVal) << w.name;
+    EXPECT_EQ(m[3], w.trigEdge) << w.name;
+    EXPECT_EQ(m[4], w.targ) << w.name;
+    EXPECT_DOUBLE_EQ(std::stod(m[5]), w.targVal) << w.name;
+    EXPECT_EQ(m[6], w.targEdge) << w.name;
+  }
+  // The rising input ramps over slew / (0.8 - 0.2), the falling one over slew / (0.9 - 0.1).
+  EXPECT_NEAR(pwlTimes(deck.text, "s0_p1_r").second - kRampStartNs, 0.12 / 0.6, 1e-13);
+  EXPECT_NEAR(pwlTimes(deck.text, "s0_p1_f").second - kRampStartNs, 0.12 / 0.8, 1e-13);
+  EXPECT_NE(deck.text.find("* Thresholds (% of the supply; a rising edge uses the _rise ones, a "
+                           "falling edge the _fall ones): rise: input 40, output 60, slew 20-80; "
+                           "fall: input 45, output 55, slew 10-90; slew derate 1.\n"),
             std::string::npos)
       << deck.text;
-  EXPECT_NE(deck.text.find(".meas tran cf_s0_p1 TRIG v(i_s0_p1_f) VAL=0.7200000000000001 FALL=1 "
-                           "TARG v(o_s0_p1_f) VAL=1.08 FALL=1\n"),
-            std::string::npos);
   int tables[4] = {0, 0, 0, 0};
   for (const auto& k : deck.meas) {
     ++tables[static_cast<int>(k.table)];
@@ -386,8 +474,8 @@ TEST(IndependentDeck, MeasuresFollowTheSense) {
     EXPECT_EQ(k.edge, outRise ? Edge::rise : Edge::fall) << k.name;
   }
   for (int t : tables) EXPECT_EQ(t, 2);  // 2 points, each table once per point
-  // Without settings per point: the fixed 0.5 ps and reltol 1e-5 (no pilot).
-  EXPECT_NE(deck.text.find("\n.options reltol=1e-05\n.tran 0.25p "), std::string::npos);
+  // Without settings per point: the fixed 0.5 ps and reltol 5e-6 (no pilot).
+  EXPECT_NE(deck.text.find("\n.options reltol=5e-06\n.tran 0.25p "), std::string::npos);
   EXPECT_NE(deck.text.find(" 0 0.5p\n.end\n"), std::string::npos);
 }
 
@@ -416,28 +504,19 @@ TEST(IndependentDeck, BadPinsSectionsAndSamplesThrow) {
   o.model_lib = "/a path/sky130.lib.spice";
   EXPECT_THROW(writeDeck(cell, s, 0, 2, p, o), gbw::Error);
   // A sample set missing one device's column, or with one extra.
-  auto missing = parseSamples("sample\tXMP0\tXMN0_1\n0\t1\t2\n", "m.tsv");
+  auto missing = parseSamples("sample\tXMP0\tXMN0_1\tXMN0_2\tXMN1\n0\t1\t2\t3\t4\n", "m.tsv");
   EXPECT_THROW(writeDeck(cell, missing, 0, 1, p, tinyOptions()), gbw::Error);
-  auto extra = parseSamples("sample\tXMP0\tXMN0_1\tXMN0_2\tXMN9\n0\t1\t2\t3\t4\n", "e.tsv");
+  auto extra = parseSamples(
+      "sample\tXMP0\tXMP1\tXMN0_1\tXMN0_2\tXMN1\tXMN9\n0\t1\t2\t3\t4\t5\t6\n", "e.tsv");
   EXPECT_THROW(writeDeck(cell, extra, 0, 1, p, tinyOptions()), gbw::Error);
   try {
     writeDeck(cell, missing, 0, 1, p, tinyOptions());
   } catch (const gbw::Error& e) {
-    EXPECT_NE(std::string(e.what()).find("XMN0_2"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("XMP1"), std::string::npos) << e.what();
   }
 }
 
 TEST(IndependentInputs, GarbledInputsThrow) {
-  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n",
-                                "lvt.sp"),
-               gbw::Error);
-  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nR1 A Y 1k\n.ends\n", "r.sp"), gbw::Error);
-  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n", "open.sp"),
-               gbw::Error);
-  EXPECT_THROW(parseCellNetlist("", "empty.sp"), gbw::Error);
-  EXPECT_THROW(parseCellNetlist(".subckt c A Y\nXM0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 mmz=1\n.ends\n",
-                                "mmz.sp"),
-               gbw::Error);
   EXPECT_THROW(parseSamples("sample\tX1\n0\t0.5x\n", "s.tsv"), gbw::Error);
   EXPECT_THROW(parseSamples("sample\tX1\n0\t0.5\t1\n", "s.tsv"), gbw::Error);
   EXPECT_THROW(parseSamples("sample\tX1\n", "s.tsv"), gbw::Error);
@@ -454,9 +533,17 @@ TEST(IndependentInputs, GarbledInputsThrow) {
   EXPECT_DOUBLE_EQ(pts[1].slew_ns, 0.12);
   EXPECT_DOUBLE_EQ(pts[1].load_pf, 0.0073);
   const auto cell = tinyCell();
-  EXPECT_EQ(cell.name, "tiny_cell");
-  ASSERT_EQ(cell.devices.size(), 3u);
+  EXPECT_EQ(cell.name, kTiny);
+  ASSERT_EQ(cell.devices.size(), 5u);
   EXPECT_EQ(cell.devices[1].params.back().first, "sd");  // continuation line joined
+  // The seed of the generator line; a generator line without a whole seed throws.
+  EXPECT_EQ(tinySamples().seed, "0");
+  EXPECT_EQ(parseSamples("# generator: x, seed 20261217\nsample\tX1\n0\t1\n1\t2\n", "s").seed, "20261217");
+  EXPECT_EQ(parseSamples("# generator: a, seed 3, b, seed 12\nsample\tX1\n0\t1\n", "s").seed, "12");
+  EXPECT_EQ(parseSamples("sample\tX1\n0\t1\n", "s").seed, "");
+  EXPECT_THROW(parseSamples("# generator: x\nsample\tX1\n0\t1\n", "s"), gbw::Error);
+  EXPECT_THROW(parseSamples("# generator: x, seed 12a\nsample\tX1\n0\t1\n", "s"), gbw::Error);
+  EXPECT_THROW(parseSamples("# generator: x, seed -1\nsample\tX1\n0\t1\n", "s"), gbw::Error);
 }
 
 // ---- Device copies -----------------------------------------------------------------------------

@@ -15,8 +15,11 @@
 #include <tuple>
 #include <vector>
 
-#include "cdl_convert.h"
+#include "fake_run.h"
+#include "signoff/independent/cdl.h"
 #include "signoff/independent/independent.h"
+#include "signoff/independent/kit_files.h"
+#include "test_util.h"
 
 namespace fs = std::filesystem;
 using namespace gbw::independent;
@@ -39,18 +42,21 @@ fs::path freshDir(const std::string& name) {
 }
 
 struct Inputs {
-  std::string netlist, points;
+  std::string points, groups;
   std::vector<std::string> devices;
 };
 
+// The devices of hd or4_2 (the independent check's own conversion of the kit's CDL: the columns of
+// the sample set), the made-up check points and a made-up bench plan at 8 ps and reltol 1e-4 for
+// every copy (coarse: every setting of the check is finer).
 Inputs or4Inputs(const fs::path& dir) {
-  const std::string cdl = readText(pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl");
-  const Converted c = convertCdlCell(cdl, kCell);
+  const auto files = findKitFiles(pdkRoot(), "hd", cornerOf("tt"));
+  const CellNetlist c = convertCdlCell(readText(files.cdl), kCell, files.cdl);
   Inputs in;
-  in.netlist = (dir / "or4_2.sp").string();
-  writeText(in.netlist, c.text);
+  for (const auto& d : c.devices) in.devices.push_back(d.name);
   in.points = kCases + "/or4_2_points.tsv";
-  in.devices = c.devices;
+  in.groups = (dir / "groups.tsv").string();
+  writeText(in.groups, benchGroupsText([](const std::string&) { return std::pair{8.0, 1e-4}; }));
   return in;
 }
 
@@ -79,17 +85,11 @@ struct CliResult {
   double seconds = 0;
 };
 
-CliResult runCli(const fs::path& dir, const std::string& netlist, const std::string& samples,
-                 const std::string& points, const std::string& extra) {
-  const std::string L = combined();
-  const std::string cmd = kBin + " --netlist " + netlist + " --cell " + kCell + " --samples " +
-                          samples + " --points " + points + " --model-lib " + L +
-                          "/sky130.lib.spice --models-fet " + L +
-                          "/continuous/models_fet.spice --section tt --temp 25 --vdd 1.8"
-                          " --related A --output X --sense positive_unate --tie B=0 --tie C=0"
-                          " --tie D=0 --power VPWR,VPB --ground VGND,VNB --input-threshold 0.5"
-                          " --output-threshold 0.5 --slew-lower 0.2 --slew-upper 0.8 --derate 1.0 " +
-                          extra + " > " + (dir / "log.txt").string() + " 2>&1";
+CliResult runCli(const fs::path& dir, const Inputs& in, const std::string& samples,
+                 const std::string& extra) {
+  const std::string cmd = kBin + " --library hd --cell or4_2 --corner tt --related A --output X"
+                          " --samples " + samples + " --points " + in.points + " --bench-groups " +
+                          in.groups + " " + extra + " > " + (dir / "log.txt").string() + " 2>&1";
   const auto t0 = std::chrono::steady_clock::now();
   CliResult r;
   r.status = std::system(cmd.c_str());
@@ -110,6 +110,10 @@ std::vector<ResultRow> readResults(const std::string& path) {
   bool header = false;
   while (std::getline(in, line)) {
     if (line.empty() || line[0] == '#') continue;
+    if (line.rfind("run\t", 0) == 0) {
+      EXPECT_FALSE(header) << "a run row after the header: " << line;
+      continue;
+    }
     if (!header) {
       EXPECT_EQ(line, "point\ttable\tn\tmean_ns\tsigma_ns");
       header = true;
@@ -227,7 +231,7 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   const std::string out = (dir / "independent.tsv").string();
   // Grouped by point (the default): a rise deck and a fall deck per point, each holding all 3
   // samples.
-  const auto r = runCli(dir, in.netlist, samples, in.points,
+  const auto r = runCli(dir, in, samples,
                         "--jobs 2 --run-dir " + (dir / "run").string() + " --out " + out);
   ASSERT_EQ(r.status, 0) << r.log;
   EXPECT_NE(r.log.find("decks done 1/4"), std::string::npos) << r.log;
@@ -249,12 +253,12 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
   // and the log says so.
   const std::string steps = readText((dir / "run/steps.tsv").string());
   std::cout << steps;
-  for (const char* p : {"g0_3", "o1"}) {
+  for (const char* p : {"g0_3", "g1_4"}) {
     for (const char* e : {"rise", "fall"}) {
       const std::string pe = std::string(p) + " " + e;
       std::smatch m;
       ASSERT_TRUE(std::regex_search(steps, m, std::regex(std::string("\n") + p + "\t" + e +
-                                                         "\t(\\S+)\t1e-05\t(\\S+)\n")))
+                                                         "\t(\\S+)\t5e-06\t(\\S+)\n")))
           << steps;
       const double tmax = std::stod(m[1]), edge = std::stod(m[2]);
       EXPECT_EQ(tmax, stepOfTransitionPs(edge * 1e-3)) << pe;
@@ -264,10 +268,29 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
       EXPECT_NE(readText(out).find("# step " + pe + ": largest step "), std::string::npos);
     }
   }
-  EXPECT_NE(r.log.find("no --bench-groups given"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find("finer than the bench: point g0_3, rise deck: "), std::string::npos) << r.log;
+  // Its own choice from the shipped Liberty's function, and the run rows of its results.
+  EXPECT_NE(r.log.find("12 devices converted from the CDL $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/"
+                       "cdl/sky130_fd_sc_hd.cdl; side inputs B=0 C=0 D=0"),
+            std::string::npos)
+      << r.log;
+  {
+    std::uint64_t h = 0xcbf29ce484222325ull;  // FNV-1a 64 of the file's bytes, written out here
+    for (unsigned char ch : readText(samples)) h = (h ^ ch) * 0x100000001b3ull;
+    char hex[40];
+    std::snprintf(hex, sizeof hex, "fnv1a64:%016llx", static_cast<unsigned long long>(h));
+    const std::string text = readText(out);
+    const auto head = text.find("\npoint\ttable\t");
+    EXPECT_NE(text.find("\nrun\tcell\tsky130_fd_sc_hd__or4_2\nrun\tarc\tA>X\nrun\tcorner\ttt\n"
+                        "run\tsamples\t3\nrun\tseed\t20240611\nrun\tsample_set\t" + std::string(hex) +
+                        "\nrun\tside_inputs\tB=0 C=0 D=0\nrun\tsense\tpositive_unate\npoint\t"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(head, std::string::npos);
+  }
   const char* tables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
   for (std::size_t i = 0; i < rows.size(); ++i) {
-    EXPECT_EQ(rows[i].point, i < 4 ? "g0_3" : "o1");
+    EXPECT_EQ(rows[i].point, i < 4 ? "g0_3" : "g1_4");
     EXPECT_EQ(rows[i].table, tables[i % 4]);
     EXPECT_EQ(rows[i].n, "3");
     const double m = std::stod(rows[i].mean), s = std::stod(rows[i].sigma);
@@ -342,7 +365,7 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
   for (const auto& v : variants) {
     const fs::path d = dir / v.name;
     fs::create_directories(d);
-    const auto r = runCli(d, in.netlist, samples, in.points,
+    const auto r = runCli(d, in, samples,
                           v.options + " --run-dir " + (d / "run").string() + " --out " +
                               (d / "independent.tsv").string());
     ASSERT_EQ(r.status, 0) << v.name << "\n" << r.log;
@@ -382,7 +405,7 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
       std::getline(f, transition, '\t');
       EXPECT_TRUE(edge == "rise" || edge == "fall") << line;
       pilotStep[name + " " + edge] = std::stod(tmax);
-      EXPECT_EQ(reltol, "1e-05") << line;
+      EXPECT_EQ(reltol, "5e-06") << line;
       EXPECT_EQ(std::stod(tmax), stepOfTransitionPs(std::stod(transition) * 1e-3)) << line;
       std::cout << "pilot step of " << name << " " << edge << ": " << tmax
                 << " ps (output transition " << transition << " ps)\n";
@@ -416,7 +439,7 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
                       ? pilotStep[pts[p].name + (edge == 'r' ? " rise" : " fall")]
                       : 0.5)
             << what;
-        EXPECT_NE(deck.find("\n.options reltol=1e-05\n"), std::string::npos) << deck;
+        EXPECT_NE(deck.find("\n.options reltol=5e-06\n"), std::string::npos) << deck;
       }
     }
   }
@@ -439,15 +462,17 @@ TEST(IndependentRun, GroupingByPointMatchesGroupingBySample) {
     // same step and reltol): ngspice steps the whole deck at once, so the other point's instances
     // (its ramp end, a PWL breakpoint, and its output edges) change the time points. At the former
     // 2 ps and reltol 1e-4 the largest difference on this test's draws was 3.5e-6 ns; on the first
-    // 3 samples of an or4_2 sign-off set 3.9e-6 ns (o1 cell_fall mean), the same size as between
-    // decks of 1 and of 3 samples grouped by point (3.1e-6 ns), and 1.5e-5 ns at ngspice's default
-    // reltol (1e-3); at the fixed 0.5 ps and reltol 1e-5 on this test's draws: 3.8e-7 ns (3.7e-7 ns
-    // with a deck per input edge in both groupings).
+    // 3 samples of an or4_2 sign-off set 3.9e-6 ns (an off-grid point's cell_fall mean), the same
+    // size as between decks of 1 and of 3 samples grouped by point (3.1e-6 ns), and 1.5e-5 ns at
+    // ngspice's default reltol (1e-3); at the fixed 0.5 ps and reltol 1e-5 on this test's draws:
+    // 3.8e-7 ns (3.7e-7 ns with a deck per input edge in both groupings); at 0.5 ps and reltol
+    // 5e-6: 3.8e-7 ns (2026-12-17).
     // Bound: 1e-5 ns (0.01 ps).
-    // The pilot's steps (here 2 ps at both points and edges: output transitions 67 / 119 ps at
-    // g0_3, 109 / 146 ps at o1, rise / fall deck) against the fixed 0.5 ps, both at reltol 1e-5:
-    // 2.4e-5 ns on this test's draws with both edges in one deck, 2.2e-5 ns with a deck per edge
-    // (2026-12-17); bound: the A1 figure of the specification, section 5 (0.05 ps = 5e-5 ns).
+    // The pilot's steps (here 0.75 ps at both points and edges, the rule's largest: output
+    // transitions 67 / 119 ps at g0_3, 109 / 146 ps at g1_4, rise / fall deck) against the fixed
+    // 0.5 ps, both at reltol 5e-6: 1.8e-6 ns on this test's draws (2026-12-17; at the former rule's
+    // 2 ps and reltol 1e-5, 2.2e-5 ns); bound: the A1 figure of the specification, section 5
+    // (0.05 ps = 5e-5 ns).
     for (const auto& [x, y, z, what] :
          {std::tuple{a[i].mean, b[i].mean, c[i].mean, "mean"},
           std::tuple{a[i].sigma, b[i].sigma, c[i].sigma, "sigma"}}) {
@@ -482,21 +507,21 @@ TEST(IndependentRun, PilotStopFailsOnAPlantedSlowSample) {
       }
   ASSERT_EQ(planted, 4);
   const std::string samples = (dir / "samples.tsv").string();
-  writeText(samples, samplesText(in.devices, z, "seed 20240611, sample 1 planted"));
+  writeText(samples, samplesText(in.devices, z, "std::mt19937_64 normal, sample 1 planted (z = -20), seed 20240611"));
   const fs::path dp = dir / "pilot", df = dir / "formula";
   fs::create_directories(dp);
   fs::create_directories(df);
-  const auto rp = runCli(dp, in.netlist, samples, in.points,
+  const auto rp = runCli(dp, in, samples,
                          "--jobs 2 --run-dir " + (dp / "run").string() + " --out " +
                              (dp / "independent.tsv").string());
   EXPECT_NE(rp.status, 0) << rp.log;
   EXPECT_TRUE(rp.log.find("sample 1, point g0_3, cell_fall") != std::string::npos ||
-              rp.log.find("sample 1, point o1, cell_fall") != std::string::npos)
+              rp.log.find("sample 1, point g1_4, cell_fall") != std::string::npos)
       << rp.log;
   EXPECT_NE(rp.log.find("(pilot); an output that has not crossed by then fails"), std::string::npos)
       << rp.log;
   EXPECT_FALSE(fs::exists(dp / "independent.tsv"));
-  const auto rf = runCli(df, in.netlist, samples, in.points,
+  const auto rf = runCli(df, in, samples,
                          "--jobs 2 --stop formula --run-dir " + (df / "run").string() + " --out " +
                              (df / "independent.tsv").string());
   ASSERT_EQ(rf.status, 0) << rf.log;
@@ -513,15 +538,15 @@ TEST(IndependentRun, CopiesAtZeroEqualTheKitDevices) {
   const std::string samples = (dir / "zero.tsv").string();
   writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
                                                  3, std::vector<double>(in.devices.size(), 0.0)),
-                                 "all zero"));
+                                 "all zero, seed 0"));
   const fs::path dc = dir / "copies", dk = dir / "kit";
   fs::create_directories(dc);
   fs::create_directories(dk);
-  const auto rc = runCli(dc, in.netlist, samples, in.points,
+  const auto rc = runCli(dc, in, samples,
                          "--jobs 1 --batch 3 --run-dir " + (dc / "run").string() + " --out " +
                              (dc / "independent.tsv").string());
   ASSERT_EQ(rc.status, 0) << rc.log;
-  const auto rk = runCli(dk, in.netlist, samples, in.points,
+  const auto rk = runCli(dk, in, samples,
                          "--kit-devices --jobs 1 --batch 3 --run-dir " + (dk / "run").string() +
                              " --out " + (dk / "independent.tsv").string());
   ASSERT_EQ(rk.status, 0) << rk.log;
@@ -550,9 +575,9 @@ TEST(IndependentRun, UnfinishedOutputFailsNamingSampleAndPoint) {
   const std::string samples = (dir / "zero.tsv").string();
   writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
                                                  2, std::vector<double>(in.devices.size(), 0.0)),
-                                 "all zero"));
+                                 "all zero, seed 0"));
   const std::string out = (dir / "independent.tsv").string();
-  const auto r = runCli(dir, in.netlist, samples, in.points,
+  const auto r = runCli(dir, in, samples,
                         "--tstop-ns 0.15 --jobs 1 --batch 2 --run-dir " + (dir / "run").string() +
                             " --out " + out);
   EXPECT_NE(r.status, 0);
@@ -566,27 +591,23 @@ TEST(IndependentRun, MissingProgramOrKitFails) {
   const std::string samples = (dir / "zero.tsv").string();
   writeText(samples, samplesText(in.devices, std::vector<std::vector<double>>(
                                                  2, std::vector<double>(in.devices.size(), 0.0)),
-                                 "all zero"));
+                                 "all zero, seed 0"));
   const std::string out = (dir / "independent.tsv").string();
-  auto r = runCli(dir, in.netlist, samples, in.points,
+  auto r = runCli(dir, in, samples,
                   "--ngspice nosuchprogram-gbw --run-dir " + (dir / "run").string() + " --out " + out);
   EXPECT_NE(r.status, 0);
   EXPECT_NE(r.log.find("not found"), std::string::npos) << r.log;
   EXPECT_FALSE(fs::exists(out));
-  // A made-up kit name: the library is not there.
-  const std::string cmd = kBin + " --netlist " + in.netlist + " --cell " + kCell + " --samples " +
-                          samples + " --points " + in.points + " --model-lib " + pdkRoot() +
-                          "/nokit/libs.tech/combined/sky130.lib.spice --models-fet " + pdkRoot() +
-                          "/nokit/libs.tech/combined/continuous/models_fet.spice --section tt"
-                          " --temp 25 --vdd 1.8 --related A --output X --sense positive_unate"
-                          " --tie B=0 --tie C=0 --tie D=0 --power VPWR,VPB --ground VGND,VNB"
-                          " --input-threshold 0.5 --output-threshold 0.5 --slew-lower 0.2"
-                          " --slew-upper 0.8 --derate 1.0 --run-dir " +
-                          (dir / "run2").string() + " --out " + out + " > " +
-                          (dir / "log2.txt").string() + " 2>&1";
-  EXPECT_NE(std::system(cmd.c_str()), 0);
-  EXPECT_NE(readText((dir / "log2.txt").string()).find("nokit"), std::string::npos);
+  // A made-up kit root (no sky130A folder in it).
+  fs::create_directories(dir / "nokit");
+  r = runCli(dir, in, samples,
+             "--pdk-root " + (dir / "nokit").string() + " --run-dir " + (dir / "run2").string() +
+                 " --out " + out);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.log.find("kit sky130A not found: no folder " + (dir / "nokit" / "sky130A").string()),
+            std::string::npos)
+      << r.log;
   EXPECT_FALSE(fs::exists(out));
   // A missing option.
-  EXPECT_NE(std::system((kBin + " --netlist " + in.netlist + " > /dev/null 2>&1").c_str()), 0);
+  EXPECT_NE(std::system((kBin + " --library hd > /dev/null 2>&1").c_str()), 0);
 }

@@ -1,8 +1,8 @@
-// The independent check's own time-step rule (clamp of the pilot's output transition / 25, per
+// The independent check's own time-step rule (clamp of the pilot's output transition / 50, per
 // point and input edge: each point has a rise deck and a fall deck) and its check against the
-// bench's groups.tsv (--bench-groups), per edge: unit tests, and runs of
-// gbw-independent with a stand-in for ngspice (a shell script printing `.meas` results), so that
-// neither the kit nor ngspice is needed and nothing depends on time.
+// bench's groups.tsv (--bench-groups: at most half of the bench's step and reltol), per edge: unit
+// tests, and runs of gbw-independent with a stand-in for ngspice (fake_run.h), so that neither the
+// kit nor ngspice is needed and nothing depends on time.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -17,14 +17,15 @@
 #include <tuple>
 #include <vector>
 
-#include "cdl_convert.h"
 #include "core/error.h"
+#include "signoff/independent/cdl.h"
 #include "signoff/independent/independent.h"
+#include "fake_run.h"
+#include "test_util.h"
 
 namespace fs = std::filesystem;
 using namespace gbw::independent;
-using gbw::independent::test::readText;
-using gbw::independent::test::writeText;
+using namespace gbw::independent::test;
 
 namespace {
 
@@ -41,62 +42,9 @@ std::string whatOf(const std::function<void()>& f) {
   return "";
 }
 
-fs::path freshDir(const std::string& name) {
-  const fs::path d = fs::path(kRunRoot) / name;
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d;
-}
-
-// A 7x7 grid like the sign-off's: its check points (the diagonal, the corners (0, 6) and (6, 0),
-// and the off-grid points of the specification, section 7) in the sign-off's points.tsv format.
-const double kSlews[7] = {0.01, 0.023, 0.0531, 0.1223, 0.282, 0.6502, 1.5};
-const double kLoads[7] = {0.0005, 0.0013, 0.0035, 0.0094, 0.0249, 0.0662, 0.1758};
-
-std::string gridPointsText() {
-  std::ostringstream o;
-  o.precision(17);
-  o << "point\tkind\ti\tj\tslew_ns\tload_pf\n";
-  auto grid = [&](int i, int j) {
-    o << "g" << i << "_" << j << "\tgrid\t" << i << "\t" << j << "\t" << kSlews[i] << "\t"
-      << kLoads[j] << "\n";
-  };
-  for (int k = 0; k < 7; ++k) grid(k, k);
-  grid(0, 6);
-  grid(6, 0);
-  const int off[3][2] = {{1, 2}, {3, 4}, {5, 5}};  // lower slew index, lower load index
-  for (int k = 0; k < 3; ++k) {
-    const int i = off[k][0], j = off[k][1];
-    o << "o" << k + 1 << "\toffgrid\t-\t-\t" << std::sqrt(kSlews[i] * kSlews[i + 1]) << "\t"
-      << std::sqrt(kLoads[j] * kLoads[j + 1]) << "\n";
-  }
-  return o.str();
-}
+fs::path freshDir(const std::string& name) { return freshRunDir(name); }
 
 std::vector<Point> gridPoints() { return parsePoints(gridPointsText(), "grid_points.tsv"); }
-
-// groups.tsv in the bench's format (decks::writeGroups): one group per copy of the 7x7 grid,
-// its setting from `setting(copy tag)`.
-std::string benchGroupsText(const std::function<std::pair<double, double>(const std::string&)>& setting,
-                            const std::string& leave_out = "") {
-  std::ostringstream o;
-  o << "# Group decks of a made-up arc (the grouping rule: docs/grouping.md).\n"
-    << "# Columns: ...\n"
-    << "group\ttmax_ps\treltol\ttstop_ns\tpilot_stop_ns\tpilot_edge_ns\tcost\ttrials\tcopies\n";
-  int id = 0;
-  for (int i = 0; i < 7; ++i)
-    for (int j = 0; j < 7; ++j)
-      for (const char* e : {"r", "f"}) {
-        const std::string tag = e + std::to_string(i) + "_" + std::to_string(j);
-        if (tag == leave_out) continue;
-        const auto [tmax, reltol] = setting(tag);
-        char b[200];
-        std::snprintf(b, sizeof b, "%d\t%.17g\t%.17g\t1.5\t0.27\t0.014\t2304\t-\t%s\n", id++, tmax,
-                      reltol, tag.c_str());
-        o << b;
-      }
-  return o.str();
-}
 
 std::vector<PointSteps> uniformSteps(std::size_t n, double tmax, double reltol) {
   StepSetting s;
@@ -126,55 +74,55 @@ std::size_t indexOf(const std::vector<Point>& pts, const std::string& name) {
 
 TEST(IndependentSteps, TransitionToStepAtAndBeyondTheClamps) {
   // The named constants of the rule.
-  EXPECT_EQ(kEdgeOverStep, 25.0);
-  EXPECT_EQ(kStepMinPs, 0.25);
-  EXPECT_EQ(kStepMaxPs, 2.0);
-  EXPECT_EQ(kStepReltol, 1e-5);
+  EXPECT_EQ(kEdgeOverStep, 50.0);
+  EXPECT_EQ(kStepMinPs, 0.1);
+  EXPECT_EQ(kStepMaxPs, 0.75);
+  EXPECT_EQ(kStepReltol, 5e-6);
   EXPECT_EQ(kFixedStepPs, 0.5);
-  // Inside the clamps: t / 25 (t in ns, the step in ps).
-  EXPECT_EQ(stepOfTransitionPs(0.0142), 0.568);
-  EXPECT_EQ(stepOfTransitionPs(0.03), 1.2);
-  // Rounded down to whole femtoseconds (never coarser than t / 25): 12.34567 ps / 25 = 0.4938 ps.
+  // Inside the clamps: t / 50 (t in ns, the step in ps).
+  EXPECT_EQ(stepOfTransitionPs(0.0142), 0.284);
+  EXPECT_EQ(stepOfTransitionPs(0.03), 0.6);
+  // Rounded down to whole femtoseconds (never coarser than t / 50): 12.34567 ps / 50 = 0.2469 ps.
   EXPECT_EQ(kStepResolutionPs, 0.001);
-  EXPECT_EQ(stepOfTransitionPs(0.01234567), 0.493);
-  EXPECT_EQ(stepOfTransitionPs(0.0249999), 0.999);
-  for (double t = 0.00625; t <= 0.05; t *= 1.0137) {
-    EXPECT_LE(stepOfTransitionPs(t), t * 1e3 / 25.0) << t;
-    EXPECT_GT(stepOfTransitionPs(t), t * 1e3 / 25.0 - 0.001) << t;
+  EXPECT_EQ(stepOfTransitionPs(0.01234567), 0.246);
+  EXPECT_EQ(stepOfTransitionPs(0.0249999), 0.499);
+  for (double t = 0.005; t <= 0.0375; t *= 1.0137) {
+    EXPECT_LE(stepOfTransitionPs(t), t * 1e3 / 50.0) << t;
+    EXPECT_GT(stepOfTransitionPs(t), t * 1e3 / 50.0 - 0.001) << t;
   }
-  // At and beyond the lower clamp (t = 25 x 0.25 ps = 6.25 ps).
-  EXPECT_EQ(stepOfTransitionPs(0.0064), 0.256);
-  EXPECT_DOUBLE_EQ(stepOfTransitionPs(0.00625), 0.25);
-  EXPECT_EQ(stepOfTransitionPs(0.0062), 0.25);
-  EXPECT_EQ(stepOfTransitionPs(1e-6), 0.25);
-  // At and beyond the upper clamp (t = 25 x 2 ps = 50 ps).
-  EXPECT_EQ(stepOfTransitionPs(0.0499), 1.996);
-  EXPECT_DOUBLE_EQ(stepOfTransitionPs(0.05), 2.0);
-  EXPECT_EQ(stepOfTransitionPs(0.0501), 2.0);
-  EXPECT_EQ(stepOfTransitionPs(1.5), 2.0);
+  // At and beyond the lower clamp (t = 50 x 0.1 ps = 5 ps).
+  EXPECT_EQ(stepOfTransitionPs(0.0051), 0.102);
+  EXPECT_DOUBLE_EQ(stepOfTransitionPs(0.005), 0.1);
+  EXPECT_EQ(stepOfTransitionPs(0.0049), 0.1);
+  EXPECT_EQ(stepOfTransitionPs(1e-6), 0.1);
+  // At and beyond the upper clamp (t = 50 x 0.75 ps = 37.5 ps).
+  EXPECT_EQ(stepOfTransitionPs(0.0374), 0.748);
+  EXPECT_DOUBLE_EQ(stepOfTransitionPs(0.0375), 0.75);
+  EXPECT_EQ(stepOfTransitionPs(0.0376), 0.75);
+  EXPECT_EQ(stepOfTransitionPs(1.5), 0.75);
   // No transition, or not a number.
   for (double bad : {0.0, -0.01, std::nan(""), std::numeric_limits<double>::infinity()})
     EXPECT_THROW(stepOfTransitionPs(bad), gbw::Error) << bad;
   // The settings and their descriptions.
   const auto s = stepFromTransition(0.0142);
-  EXPECT_EQ(s.tmax_ps, 0.568);
-  EXPECT_EQ(s.reltol, 1e-5);
+  EXPECT_EQ(s.tmax_ps, 0.284);
+  EXPECT_EQ(s.reltol, 5e-6);
   EXPECT_EQ(s.source, StepSource::pilot_transition);
-  EXPECT_NE(describeStep(s).find("the pilot's output transition 14.2 ps / 25)"),
-            std::string::npos)
+  EXPECT_NE(describeStep(s).find("the pilot's output transition 14.2 ps / 50)"), std::string::npos)
       << describeStep(s);
-  EXPECT_NE(describeStep(stepFromTransition(0.001)).find("clamped to 0.25 ps"), std::string::npos);
-  EXPECT_NE(describeStep(stepFromTransition(0.3)).find("clamped to 2 ps"), std::string::npos);
+  EXPECT_NE(describeStep(stepFromTransition(0.001)).find("clamped to 0.1 ps"), std::string::npos);
+  EXPECT_NE(describeStep(stepFromTransition(0.3)).find("clamped to 0.75 ps"), std::string::npos);
   EXPECT_EQ(fixedStep().tmax_ps, 0.5);
-  EXPECT_EQ(fixedStep().reltol, 1e-5);
-  EXPECT_EQ(describeStep(fixedStep()), "largest step 0.5 ps, reltol 1e-05 (fixed: no pilot)");
-  // Finer than the bench's at every transition: at most 2 ps and reltol 1e-5.
-  EXPECT_LE(stepFromTransition(10.0).tmax_ps, 2.0);
-  EXPECT_LT(stepFromTransition(10.0).reltol, 1e-4);
+  EXPECT_EQ(fixedStep().reltol, 5e-6);
+  EXPECT_EQ(describeStep(fixedStep()), "largest step 0.5 ps, reltol 5e-06 (fixed: no pilot)");
+  // At most half of the bench's ladder's 1.5 ps and of its reltol 1e-5 at every transition.
+  EXPECT_LE(2 * stepFromTransition(10.0).tmax_ps, 1.5);
+  EXPECT_LE(2 * stepFromTransition(10.0).reltol, 1e-5);
 }
 
 TEST(IndependentSteps, DecksAndStepsFileCarryEachPointsSetting) {
-  const auto cell = parseCellNetlist(readText(kCases + "/tiny_cell.sp"), "tiny_cell.sp");
+  const auto cell = convertCdlCell(readText(kCases + "/tiny_cell.cdl"), "sky130_fd_sc_hd__tiny_cell",
+                                   "tiny_cell.cdl");
   const auto samples = parseSamples(readText(kCases + "/tiny_samples.tsv"), "tiny_samples.tsv");
   const auto pts = parsePoints(readText(kCases + "/tiny_points.tsv"), "tiny_points.tsv");
   DeckOptions o;
@@ -188,8 +136,8 @@ TEST(IndependentSteps, DecksAndStepsFileCarryEachPointsSetting) {
   o.ground = {"VGND", "VNB"};
   o.nfet_copy_path = "/run/n.spice";
   o.pfet_copy_path = "/run/p.spice";
-  // g0_0: rise deck from a 14.2 ps output transition (0.568 ps), fall deck from 60 ps (2 ps);
-  // o1: rise deck from 100 ps (2 ps), fall deck from 30 ps (1.2 ps).
+  // g0_0: rise deck from a 14.2 ps output transition (0.284 ps), fall deck from 60 ps (0.75 ps);
+  // o1: rise deck from 100 ps (0.75 ps), fall deck from 30 ps (0.6 ps).
   const std::vector<PointSteps> steps = {{stepFromTransition(0.0142), stepFromTransition(0.06)},
                                          {stepFromTransition(0.1), stepFromTransition(0.03)}};
   auto tran = [](const std::string& text) {
@@ -204,49 +152,49 @@ TEST(IndependentSteps, DecksAndStepsFileCarryEachPointsSetting) {
   const auto d1r = writeDeck(cell, samples, 0, 2, pts, {1}, o, 1.5, "pilot", steps, {Edge::rise});
   const auto d1f = writeDeck(cell, samples, 0, 2, pts, {1}, o, 1.5, "pilot", steps, {Edge::fall});
   ASSERT_EQ(tran(d0r.text).size(), 3u) << d0r.text;
-  EXPECT_NEAR(tran(d0r.text)[2], 0.568, 1e-12);
-  EXPECT_NEAR(tran(d0r.text)[0], 0.284, 1e-12);  // print step: half the largest step
+  EXPECT_NEAR(tran(d0r.text)[2], 0.284, 1e-12);
+  EXPECT_NEAR(tran(d0r.text)[0], 0.142, 1e-12);  // print step: half the largest step
   EXPECT_NEAR(tran(d0r.text)[1], 1.5, 1e-12);
-  EXPECT_NEAR(d0r.tmax_ps, 0.568, 1e-12);
-  EXPECT_EQ(d0r.reltol, 1e-5);
-  EXPECT_NE(d0r.text.find("\n.options reltol=1e-05\n.tran "), std::string::npos) << d0r.text;
-  EXPECT_NE(d0r.text.find("\n*   point g0_0, input rise: largest step 0.56"), std::string::npos)
+  EXPECT_NEAR(d0r.tmax_ps, 0.284, 1e-12);
+  EXPECT_EQ(d0r.reltol, 5e-6);
+  EXPECT_NE(d0r.text.find("\n.options reltol=5e-06\n.tran "), std::string::npos) << d0r.text;
+  EXPECT_NE(d0r.text.find("\n*   point g0_0, input rise: largest step 0.284 ps"), std::string::npos)
       << d0r.text;
   EXPECT_EQ(d0r.text.find("input fall:"), std::string::npos) << d0r.text;
-  EXPECT_NE(d0r.text.find("* Step rule: largest step = clamp(t / 25, 0.25 ps, 2 ps)"),
+  EXPECT_NE(d0r.text.find("* Step rule: largest step = clamp(t / 50, 0.1 ps, 0.75 ps)"),
             std::string::npos)
       << d0r.text;
   // The fall deck of the same point is not dragged along at the rise deck's step.
-  EXPECT_EQ(d0f.tmax_ps, 2.0);
-  EXPECT_EQ(tran(d0f.text)[2], 2.0);
-  EXPECT_NE(d0f.text.find("*   point g0_0, input fall: largest step 2 ps, reltol 1e-05 (the pilot's "
-                          "output transition 60 ps / 25, clamped to 2 ps)\n"),
+  EXPECT_EQ(d0f.tmax_ps, 0.75);
+  EXPECT_EQ(tran(d0f.text)[2], 0.75);
+  EXPECT_NE(d0f.text.find("*   point g0_0, input fall: largest step 0.75 ps, reltol 5e-06 (the "
+                          "pilot's output transition 60 ps / 50, clamped to 0.75 ps)\n"),
             std::string::npos)
       << d0f.text;
-  EXPECT_EQ(d1r.tmax_ps, 2.0);
-  EXPECT_NE(d1r.text.find("*   point o1, input rise: largest step 2 ps, reltol 1e-05 (the pilot's "
-                          "output transition 100 ps / 25, clamped to 2 ps)\n"),
+  EXPECT_EQ(d1r.tmax_ps, 0.75);
+  EXPECT_NE(d1r.text.find("*   point o1, input rise: largest step 0.75 ps, reltol 5e-06 (the "
+                          "pilot's output transition 100 ps / 50, clamped to 0.75 ps)\n"),
             std::string::npos)
       << d1r.text;
-  EXPECT_NEAR(d1f.tmax_ps, 1.2, 1e-12);
-  EXPECT_NEAR(tran(d1f.text)[2], 1.2, 1e-12);
+  EXPECT_NEAR(d1f.tmax_ps, 0.6, 1e-12);
+  EXPECT_NEAR(tran(d1f.text)[2], 0.6, 1e-12);
   // Both points in one deck of one edge: the finer setting of that edge, each point named.
   const auto bothRise = writeDeck(cell, samples, 0, 2, pts, {0, 1}, o, 1.5, "pilot", steps, {Edge::rise});
-  EXPECT_NEAR(bothRise.tmax_ps, 0.568, 1e-12);
+  EXPECT_NEAR(bothRise.tmax_ps, 0.284, 1e-12);
   EXPECT_NE(bothRise.text.find("* The deck takes the finest setting of its points:\n"), std::string::npos);
   EXPECT_NE(bothRise.text.find("*   point o1, input rise: "), std::string::npos);
   const auto bothFall = writeDeck(cell, samples, 0, 2, pts, {0, 1}, o, 1.5, "pilot", steps, {Edge::fall});
-  EXPECT_NEAR(bothFall.tmax_ps, 1.2, 1e-12);
+  EXPECT_NEAR(bothFall.tmax_ps, 0.6, 1e-12);
   // Both edges in one deck (as the pilot deck): the finest of the point's two settings.
   const auto bothEdgesDeck = writeDeck(cell, samples, 0, 2, pts, {1}, o, 1.5, "pilot", steps);
-  EXPECT_NEAR(bothEdgesDeck.tmax_ps, 1.2, 1e-12);
+  EXPECT_NEAR(bothEdgesDeck.tmax_ps, 0.6, 1e-12);
   EXPECT_NE(bothEdgesDeck.text.find("* The deck takes the finest setting of its points and edges:\n"),
             std::string::npos)
       << bothEdgesDeck.text;
   // No settings: the fixed rule.
   const auto fx = writeDeck(cell, samples, 0, 2, pts, {0}, o);
   EXPECT_EQ(fx.tmax_ps, 0.5);
-  EXPECT_NE(fx.text.find("\n.options reltol=1e-05\n.tran 0.25p "), std::string::npos) << fx.text;
+  EXPECT_NE(fx.text.find("\n.options reltol=5e-06\n.tran 0.25p "), std::string::npos) << fx.text;
   EXPECT_NE(fx.text.find(" 0 0.5p\n.end\n"), std::string::npos);
   EXPECT_NE(fx.text.find("(fixed: no pilot)"), std::string::npos);
   // A setting per point or none.
@@ -255,14 +203,14 @@ TEST(IndependentSteps, DecksAndStepsFileCarryEachPointsSetting) {
   const std::string table =
       formatSteps(pts, {{stepFromTransition(0.0142), stepFromTransition(0.06)}, bothEdges(fixedStep())});
   EXPECT_EQ(table.rfind("# GuardbandWatch independent check: time step", 0), 0u) << table;
-  EXPECT_NE(table.find("# rule: largest step = clamp(t / 25, 0.25 ps, 2 ps), reltol 1e-05"),
+  EXPECT_NE(table.find("# rule: largest step = clamp(t / 50, 0.1 ps, 0.75 ps), reltol 5e-06"),
             std::string::npos)
       << table;
   EXPECT_NE(table.find("\npoint\tedge\ttmax_ps\treltol\tpilot_transition_ps\n"
-                       "g0_0\trise\t0.568\t1e-05\t14.2\n"
-                       "g0_0\tfall\t2\t1e-05\t60\n"
-                       "o1\trise\t0.5\t1e-05\t-\n"
-                       "o1\tfall\t0.5\t1e-05\t-\n"),
+                       "g0_0\trise\t0.284\t5e-06\t14.2\n"
+                       "g0_0\tfall\t0.75\t5e-06\t60\n"
+                       "o1\trise\t0.5\t5e-06\t-\n"
+                       "o1\tfall\t0.5\t5e-06\t-\n"),
             std::string::npos)
       << table;
   EXPECT_EQ(table.back(), '\n');
@@ -395,7 +343,7 @@ TEST(IndependentBenchCheck, PassesWhenFinerEverywhere) {
   const auto pts = gridPoints();
   const auto groups = parseBenchGroups(
       benchGroupsText([](const std::string&) { return std::pair{1.5, 1e-4}; }), "g.tsv");
-  const auto checks = checkFinerThanBench(pts, uniformSteps(pts.size(), 1.0, 1e-5), groups);
+  const auto checks = checkFinerThanBench(pts, uniformSteps(pts.size(), 0.7, 1e-5), groups);
   // Two checks per point: its rise deck against its r copies, its fall deck against its f copies.
   ASSERT_EQ(checks.size(), 2 * pts.size());
   for (std::size_t k = 0; k < checks.size(); ++k) {
@@ -409,41 +357,51 @@ TEST(IndependentBenchCheck, PassesWhenFinerEverywhere) {
     for (const auto& x : c.copies) EXPECT_EQ(x.rise, c.edge == Edge::rise) << formatBenchCheck(c);
   }
   EXPECT_EQ(formatBenchCheck(checks[0]),
-            "point g0_0, rise deck: independent largest step 1 ps, reltol 1e-05; bench (r0_0) "
+            "point g0_0, rise deck: independent largest step 0.7 ps, reltol 1e-05; bench (r0_0) "
             "smallest largest step 1.5 ps, smallest reltol 0.0001: finer");
   EXPECT_EQ(formatBenchCheck(checks[1]),
-            "point g0_0, fall deck: independent largest step 1 ps, reltol 1e-05; bench (f0_0) "
+            "point g0_0, fall deck: independent largest step 0.7 ps, reltol 1e-05; bench (f0_0) "
             "smallest largest step 1.5 ps, smallest reltol 0.0001: finer");
   const auto o1 = 2 * indexOf(pts, "o1");
-  EXPECT_NE(formatBenchCheck(checks[o1]).find("point o1, rise deck: independent largest step 1 ps, "
-                                              "reltol 1e-05; bench (r1_2,r1_3,r2_2,r2_3) "),
+  EXPECT_NE(formatBenchCheck(checks[o1]).find("point o1, rise deck: independent largest step 0.7 "
+                                              "ps, reltol 1e-05; bench (r1_2,r1_3,r2_2,r2_3) "),
             std::string::npos)
       << formatBenchCheck(checks[o1]);
-  EXPECT_NE(formatBenchCheck(checks[o1 + 1]).find("point o1, fall deck: independent largest step 1 "
-                                                  "ps, reltol 1e-05; bench (f1_2,f1_3,f2_2,f2_3) "),
+  EXPECT_NE(formatBenchCheck(checks[o1 + 1]).find("point o1, fall deck: independent largest step "
+                                                  "0.7 ps, reltol 1e-05; bench (f1_2,f1_3,f2_2,f2_3) "),
             std::string::npos)
       << formatBenchCheck(checks[o1 + 1]);
-  // The equal reltol is allowed (at most the bench's).
-  for (const auto& c : checkFinerThanBench(pts, uniformSteps(pts.size(), 1.0, 1e-4), groups))
+  // Exactly half of each is allowed ("at most half").
+  for (const auto& c : checkFinerThanBench(pts, uniformSteps(pts.size(), 0.75, 5e-5), groups))
     EXPECT_TRUE(c.pass) << formatBenchCheck(c);
+  // The former criterion's passes fail now: a step below the bench's but above its half, a reltol
+  // equal to the bench's.
+  for (const auto& c : checkFinerThanBench(pts, uniformSteps(pts.size(), 1.0, 1e-5), groups))
+    EXPECT_FALSE(c.pass) << formatBenchCheck(c);
+  for (const auto& c : checkFinerThanBench(pts, uniformSteps(pts.size(), 0.7, 1e-4), groups)) {
+    EXPECT_FALSE(c.pass) << formatBenchCheck(c);
+    EXPECT_NE(formatBenchCheck(c).find("NOT finer (needs a largest step and a reltol each at most "
+                                       "half of the bench's)"),
+              std::string::npos);
+  }
   // A copy in no group of the file.
   const auto some = parseBenchGroups(
       benchGroupsText([](const std::string&) { return std::pair{1.5, 1e-4}; }, "f2_3"),
       "partial.tsv");
   const std::string w =
-      whatOf([&] { checkFinerThanBench(pts, uniformSteps(pts.size(), 1.0, 1e-5), some); });
+      whatOf([&] { checkFinerThanBench(pts, uniformSteps(pts.size(), 0.7, 1e-5), some); });
   EXPECT_NE(w.find("point o1: bench copy f2_3 is in no group"), std::string::npos) << w;
-  EXPECT_THROW(checkFinerThanBench(pts, uniformSteps(3, 1.0, 1e-5), groups), gbw::Error);
+  EXPECT_THROW(checkFinerThanBench(pts, uniformSteps(3, 0.7, 1e-5), groups), gbw::Error);
 }
 
 // Just past the limit on each side, at a grid point and at an off-grid point, on each input edge,
 // one point and one edge failing while the others pass: the step of a point's deck of one edge
-// must be strictly smaller than the smallest bench step of the point's copies of that edge (equal
-// fails), its reltol at most the smallest bench reltol among them (a smaller bench reltol fails).
+// must be at most half of the smallest bench step of the point's copies of that edge (exactly half
+// passes, a bench step just below twice the independent one fails), and likewise its reltol.
 TEST(IndependentBenchCheck, FailsJustPastTheLimitAtOnePointOnly) {
   const auto pts = gridPoints();
   const double step = 0.8, reltol = 1e-5;
-  const double below = std::nextafter(step, 0.0), relBelow = std::nextafter(reltol, 0.0);
+  const double twice = 2 * step, relTwice = 2 * reltol;  // exact in floating point
   struct Case {
     std::string what, copy;  // the copy whose group gets the setting
     double bench_tmax, bench_reltol;
@@ -458,10 +416,15 @@ TEST(IndependentBenchCheck, FailsJustPastTheLimitAtOnePointOnly) {
     for (const Edge e : {Edge::rise, Edge::fall}) {
       const std::string x = e == Edge::rise ? "r" : "f";
       const std::string w = std::string(kind) + " " + edgeName(e) + ": ";
-      cases.push_back({w + "equal step", x + stepCopy, step, 1e-4, point, e});
-      cases.push_back({w + "step just above", x + stepCopy, std::nextafter(step, 9.0), 1e-4, "", e});
-      cases.push_back({w + "bench reltol smaller", x + relCopy, 3.0, relBelow, point, e});
-      cases.push_back({w + "bench reltol equal", x + relCopy, 3.0, reltol, "", e});
+      cases.push_back({w + "bench step just below twice", x + stepCopy, std::nextafter(twice, 0.0),
+                       1e-4, point, e});
+      cases.push_back({w + "bench step twice", x + stepCopy, twice, 1e-4, "", e});
+      cases.push_back({w + "bench step equal (the former criterion's fail)", x + stepCopy, step, 1e-4,
+                       point, e});
+      cases.push_back({w + "bench reltol just below twice", x + relCopy, 3.0,
+                       std::nextafter(relTwice, 0.0), point, e});
+      cases.push_back({w + "bench reltol twice", x + relCopy, 3.0, relTwice, "", e});
+      cases.push_back({w + "bench reltol equal", x + relCopy, 3.0, reltol, point, e});
     }
   }
   for (const auto& k : cases) {
@@ -491,19 +454,9 @@ TEST(IndependentBenchCheck, FailsJustPastTheLimitAtOnePointOnly) {
     }
     EXPECT_EQ(failed, k.failing.empty() ? 0u : 1u) << k.what;
   }
-  // The step just below the bench's passes at both points, on both edges.
-  const auto groups = parseBenchGroups(benchGroupsText([&](const std::string& tag) {
-                                         return tag == "f3_3" || tag == "f4_5" || tag == "r3_3" ||
-                                                        tag == "r4_5"
-                                                    ? std::pair{step, 1e-4}
-                                                    : std::pair{3.0, 1e-4};
-                                       }),
-                                       "g.tsv");
-  for (const auto& c : checkFinerThanBench(pts, uniformSteps(pts.size(), below, reltol), groups))
-    EXPECT_TRUE(c.pass) << formatBenchCheck(c);
-  // The independent setting of one point and edge only, past the bench's there.
-  auto steps = uniformSteps(pts.size(), 1.0, 1e-5);
-  steps[indexOf(pts, "o1")].fall.tmax_ps = 1.5;
+  // The independent setting of one point and edge only, just past half of the bench's there.
+  auto steps = uniformSteps(pts.size(), 0.7, 1e-5);
+  steps[indexOf(pts, "o1")].fall.tmax_ps = std::nextafter(0.75, 1.0);
   const auto g15 = parseBenchGroups(
       benchGroupsText([](const std::string&) { return std::pair{1.5, 1e-4}; }), "g.tsv");
   for (const auto& c : checkFinerThanBench(pts, steps, g15))
@@ -514,20 +467,20 @@ TEST(IndependentBenchCheck, FailsJustPastTheLimitAtOnePointOnly) {
 // r copies passes, and the same fall deck behind finer f copies fails while the rise decks pass.
 TEST(IndependentBenchCheck, EachEdgeAgainstItsOwnCopies) {
   const auto pts = gridPoints();
-  const auto steps = edgeSteps(pts.size(), 1.0, 2.0, 1e-5);
+  const auto steps = edgeSteps(pts.size(), 0.5, 1.0, 1e-5);
   const auto riseFine = parseBenchGroups(benchGroupsText([](const std::string& tag) {
-                                           return tag[0] == 'r' ? std::pair{1.5, 1e-4}
-                                                                : std::pair{2.5, 1e-4};
+                                           return tag[0] == 'r' ? std::pair{1.0, 1e-4}
+                                                                : std::pair{2.0, 1e-4};
                                          }),
                                          "g.tsv");
   for (const auto& c : checkFinerThanBench(pts, steps, riseFine)) {
     EXPECT_TRUE(c.pass) << formatBenchCheck(c);
-    EXPECT_EQ(c.tmax_ps, c.edge == Edge::rise ? 1.0 : 2.0);
-    EXPECT_EQ(c.bench_tmax_ps, c.edge == Edge::rise ? 1.5 : 2.5);
+    EXPECT_EQ(c.tmax_ps, c.edge == Edge::rise ? 0.5 : 1.0);
+    EXPECT_EQ(c.bench_tmax_ps, c.edge == Edge::rise ? 1.0 : 2.0);
   }
   const auto fallFine = parseBenchGroups(benchGroupsText([](const std::string& tag) {
-                                           return tag[0] == 'r' ? std::pair{2.5, 1e-4}
-                                                                : std::pair{1.5, 1e-4};
+                                           return tag[0] == 'r' ? std::pair{2.0, 1e-4}
+                                                                : std::pair{1.0, 1e-4};
                                          }),
                                          "g.tsv");
   for (const auto& c : checkFinerThanBench(pts, steps, fallFine))
@@ -536,94 +489,40 @@ TEST(IndependentBenchCheck, EachEdgeAgainstItsOwnCopies) {
 
 // ---- gbw-independent with a stand-in for ngspice ------------------------------------------------
 
-namespace {
-
-// Prints, for every `.meas tran` of the deck, a result line as ngspice does: delays 50 ps;
-// output transitions at point index p: rising 10 x (p + 1) ps, falling 5 ps more (the runs here
-// are negative_unate: the fall deck, a rising output, gets 0.4 x (p + 1) ps, the rise deck
-// (p + 1.5) x 0.4 ps, each at most 2 ps); every output crossing at 0.2 ns.
-const char* kFakeNgspice =
-    "#!/bin/sh\n"
-    "# stand-in for ngspice -b DECK (tests of gbw-independent)\n"
-    "echo 'Note: Compatibility modes selected: hs a' >&2\n"
-    "awk '/^\\.meas tran /{ n=$3; split(n, a, \"_p\"); p=a[2]+0; v=5e-11;\n"
-    "  if (n ~ /^rt_/) v=(p+1)*1e-11; if (n ~ /^ft_/) v=(p+1)*1e-11+5e-12;\n"
-    "  printf \"%s = %e targ= %e trig= %e\\n\", n, v, 2e-10, 1e-10 }' \"$2\"\n";
-
-struct Cli {
-  int status = -1;
-  std::string log;
-};
-
-struct FakeRun {
-  fs::path dir, points, fake, lib;
-};
-
-FakeRun fakeSetup(const std::string& name) {
-  FakeRun f;
-  f.dir = freshDir(name);
-  f.points = f.dir / "points.tsv";
-  writeText(f.points.string(), gridPointsText());
-  f.fake = f.dir / "fake-ngspice";
-  writeText(f.fake.string(), kFakeNgspice);
-  fs::permissions(f.fake, fs::perms::owner_all);
-  f.lib = f.dir / "sky130.lib.spice";  // never read: ngspice is the stand-in
-  writeText(f.lib.string(), "* stand-in\n");
-  return f;
-}
-
-Cli runFake(const FakeRun& f, const std::string& extra) {
-  const std::string cmd =
-      kBin + " --netlist " + kCases + "/tiny_cell.sp --cell tiny_cell --samples " + kCases +
-      "/tiny_samples.tsv --points " + f.points.string() + " --model-lib " + f.lib.string() +
-      " --models-fet " + f.lib.string() +
-      " --section tt --temp 25 --vdd 1.8 --related A --output Y --sense negative_unate --tie B=1"
-      " --power VPWR,VPB --ground VGND,VNB --input-threshold 0.5 --output-threshold 0.5"
-      " --slew-lower 0.2 --slew-upper 0.8 --derate 1.0 --kit-devices --jobs 2 --ngspice " +
-      f.fake.string() + " --run-dir " + (f.dir / "run").string() + " --out " +
-      (f.dir / "independent.tsv").string() + " " + extra + " > " + (f.dir / "log.txt").string() +
-      " 2>&1";
-  Cli r;
-  r.status = std::system(cmd.c_str());
-  r.log = readText((f.dir / "log.txt").string());
-  return r;
-}
-
-}  // namespace
-
-TEST(IndependentStepsCli, StepsFromThePilotWithoutBenchGroups) {
+TEST(IndependentStepsCli, StepsFromThePilot) {
   const FakeRun f = fakeSetup("fake_steps");
   const auto r = runFake(f, "");
   ASSERT_EQ(r.status, 0) << r.log;
-  EXPECT_NE(r.log.find("no --bench-groups given: the check that every point's time step and "
-                       "reltol are finer than the bench's is not made"),
-            std::string::npos)
-      << r.log;
   // steps.tsv: point index p has the output transitions 10 x (p + 1) ps (fall deck: rising
-  // output) and 10 x (p + 1) + 5 ps (rise deck: falling output).
+  // output) and 10 x (p + 1) + 5 ps (rise deck: falling output); the step t / 50, at most 0.75 ps.
   const std::string steps = readText((f.dir / "run/steps.tsv").string());
   EXPECT_NE(steps.find("\npoint\tedge\ttmax_ps\treltol\tpilot_transition_ps\n"
-                       "g0_0\trise\t0.6\t1e-05\t15\n"
-                       "g0_0\tfall\t0.4\t1e-05\t10\n"
-                       "g1_1\trise\t1\t1e-05\t25\n"
-                       "g1_1\tfall\t0.8\t1e-05\t20\n"),
+                       "g0_0\trise\t0.3\t5e-06\t15\n"
+                       "g0_0\tfall\t0.2\t5e-06\t10\n"
+                       "g1_1\trise\t0.5\t5e-06\t25\n"
+                       "g1_1\tfall\t0.4\t5e-06\t20\n"
+                       "g2_2\trise\t0.7\t5e-06\t35\n"
+                       "g2_2\tfall\t0.6\t5e-06\t30\n"
+                       "g3_3\trise\t0.75\t5e-06\t45\n"
+                       "g3_3\tfall\t0.75\t5e-06\t40\n"),
             std::string::npos)
       << steps;
-  EXPECT_NE(steps.find("\ng4_4\trise\t2\t1e-05\t55\ng4_4\tfall\t2\t1e-05\t50\n"),
-            std::string::npos)
-      << steps;
-  EXPECT_NE(steps.find("\no3\trise\t2\t1e-05\t125\no3\tfall\t2\t1e-05\t120\n"),
+  EXPECT_NE(steps.find("\no3\trise\t0.75\t5e-06\t125\no3\tfall\t0.75\t5e-06\t120\n"),
             std::string::npos)
       << steps;
   // independent.tsv's header (each point's setting on each edge, each deck's settings) and each
   // deck's comment and .tran line.
   const std::string out = readText((f.dir / "independent.tsv").string());
-  EXPECT_NE(out.find("# step g0_0 fall: largest step 0.4 ps, reltol 1e-05 (the pilot's output "
-                     "transition 10 ps / 25)\n"),
+  EXPECT_NE(out.find("# step g0_0 fall: largest step 0.2 ps, reltol 5e-06 (the pilot's output "
+                     "transition 10 ps / 50)\n"),
             std::string::npos)
       << out;
-  EXPECT_NE(out.find("# step g0_0 rise: largest step 0.6 ps, reltol 1e-05 (the pilot's output "
-                     "transition 15 ps / 25)\n"),
+  EXPECT_NE(out.find("# step g0_0 rise: largest step 0.3 ps, reltol 5e-06 (the pilot's output "
+                     "transition 15 ps / 50)\n"),
+            std::string::npos)
+      << out;
+  EXPECT_NE(out.find("# step g4_4 rise: largest step 0.75 ps, reltol 5e-06 (the pilot's output "
+                     "transition 55 ps / 50, clamped to 0.75 ps)\n"),
             std::string::npos)
       << out;
   EXPECT_NE(out.find("# decks: 24, grouped by point and input edge (a rise deck and a fall deck), "
@@ -634,13 +533,16 @@ TEST(IndependentStepsCli, StepsFromThePilotWithoutBenchGroups) {
   for (auto p = out.find("\n# deck"); p != std::string::npos; p = out.find("\n# deck", p + 1))
     if (out.compare(p, 9, "\n# decks:") != 0) ++deckLines;
   EXPECT_EQ(deckLines, 24u) << out;
-  EXPECT_NE(out.find(", point g1_1, input fall, largest step 0.8 ps, reltol 1e-05, stop time "),
+  EXPECT_NE(out.find(", point g1_1, input fall, largest step 0.4 ps, reltol 5e-06, stop time "),
             std::string::npos)
       << out;
-  EXPECT_NE(out.find(", point g1_1, input rise, largest step 1 ps, reltol 1e-05, stop time "),
+  EXPECT_NE(out.find(", point g1_1, input rise, largest step 0.5 ps, reltol 5e-06, stop time "),
             std::string::npos)
       << out;
-  EXPECT_NE(out.find("# finer-than-bench check: not made (no --bench-groups)\n"), std::string::npos);
+  EXPECT_NE(out.find("# finer-than-bench check: passed at every point and edge (largest step and "
+                     "reltol each at most half of the bench's) against groups.tsv (--bench-groups)\n"),
+            std::string::npos)
+      << out;
   int decks = 0;
   for (const auto& j : fs::directory_iterator(f.dir / "run")) {
     if (!j.is_directory()) continue;
@@ -651,19 +553,19 @@ TEST(IndependentStepsCli, StepsFromThePilotWithoutBenchGroups) {
       if (t.find("point g1_1 (") == std::string::npos) continue;
       ++decks;
       if (t.find("input rise only") != std::string::npos) {
-        EXPECT_NE(t.find("*   point g1_1, input rise: largest step 1 ps, reltol 1e-05"),
+        EXPECT_NE(t.find("*   point g1_1, input rise: largest step 0.5 ps, reltol 5e-06"),
                   std::string::npos)
             << t;
-        EXPECT_NE(t.find("\n.options reltol=1e-05\n.tran 0.5p "), std::string::npos) << t;
-        EXPECT_NE(t.find(" 0 1p\n.end\n"), std::string::npos) << t;
+        EXPECT_NE(t.find("\n.options reltol=5e-06\n.tran 0.25p "), std::string::npos) << t;
+        EXPECT_NE(t.find(" 0 0.5p\n.end\n"), std::string::npos) << t;
         EXPECT_EQ(t.find("_f "), std::string::npos) << t;
       } else {
         EXPECT_NE(t.find("input fall only"), std::string::npos) << t;
-        EXPECT_NE(t.find("*   point g1_1, input fall: largest step 0.8 ps, reltol 1e-05"),
+        EXPECT_NE(t.find("*   point g1_1, input fall: largest step 0.4 ps, reltol 5e-06"),
                   std::string::npos)
             << t;
-        EXPECT_NE(t.find("\n.options reltol=1e-05\n.tran 0.4p "), std::string::npos) << t;
-        EXPECT_NE(t.find(" 0 0.8p\n.end\n"), std::string::npos) << t;
+        EXPECT_NE(t.find("\n.options reltol=5e-06\n.tran 0.2p "), std::string::npos) << t;
+        EXPECT_NE(t.find(" 0 0.4p\n.end\n"), std::string::npos) << t;
         EXPECT_EQ(t.find("_r "), std::string::npos) << t;
       }
     }
@@ -675,15 +577,16 @@ TEST(IndependentStepsCli, StepsFromThePilotWithoutBenchGroups) {
     if (fs::exists(f.dir / "run" / j / "pilot.sp")) pilot = readText((f.dir / "run" / j / "pilot.sp").string());
   EXPECT_NE(pilot.find("\n.options reltol=0.0001\n.tran 1p "), std::string::npos) << pilot;
   EXPECT_NE(pilot.find(" 0 2p\n.end\n"), std::string::npos) << pilot;
+  EXPECT_EQ(fakeCalls(f), 25);  // the pilot and 24 decks
   // Without the pilot: the fixed 0.5 ps.
   const FakeRun g = fakeSetup("fake_steps_formula");
   ASSERT_EQ(runFake(g, "--stop formula").status, 0);
   const std::string fixed = readText((g.dir / "run/steps.tsv").string());
-  EXPECT_NE(fixed.find("\ng0_0\trise\t0.5\t1e-05\t-\ng0_0\tfall\t0.5\t1e-05\t-\n"),
+  EXPECT_NE(fixed.find("\ng0_0\trise\t0.5\t5e-06\t-\ng0_0\tfall\t0.5\t5e-06\t-\n"),
             std::string::npos)
       << fixed;
   EXPECT_NE(readText((g.dir / "independent.tsv").string())
-                .find("# time steps (steps.tsv of the run folder): fixed 0.5 ps, reltol 1e-05 (no pilot)\n"),
+                .find("# time steps (steps.tsv of the run folder): fixed 0.5 ps, reltol 5e-06 (no pilot)\n"),
             std::string::npos);
 }
 
@@ -691,50 +594,46 @@ TEST(IndependentStepsCli, BenchGroupsCheckPassesAndFailsNamingThePoint) {
   // Passing: the bench at 3 ps and 1e-4 everywhere; one line per point and edge.
   {
     const FakeRun f = fakeSetup("fake_bench_pass");
-    writeText((f.dir / "groups.tsv").string(),
-              benchGroupsText([](const std::string&) { return std::pair{3.0, 1e-4}; }));
-    const auto r = runFake(f, "--bench-groups " + (f.dir / "groups.tsv").string());
+    const auto r = runFake(f, "");
     ASSERT_EQ(r.status, 0) << r.log;
     std::size_t lines = 0;
     for (auto p = r.log.find("finer than the bench: point "); p != std::string::npos;
          p = r.log.find("finer than the bench: point ", p + 1))
       ++lines;
     EXPECT_EQ(lines, 24u) << r.log;
-    EXPECT_NE(r.log.find("finer than the bench: point g1_1, rise deck: independent largest step 1 "
-                         "ps, reltol 1e-05; bench (r1_1) smallest largest step 3 ps, smallest "
+    EXPECT_NE(r.log.find("finer than the bench: point g1_1, rise deck: independent largest step 0.5 "
+                         "ps, reltol 5e-06; bench (r1_1) smallest largest step 3 ps, smallest "
                          "reltol 0.0001: finer\n"),
               std::string::npos)
         << r.log;
     EXPECT_NE(r.log.find("finer than the bench: point g1_1, fall deck: independent largest step "
-                         "0.8 ps, reltol 1e-05; bench (f1_1) smallest largest step 3 ps, smallest "
+                         "0.4 ps, reltol 5e-06; bench (f1_1) smallest largest step 3 ps, smallest "
                          "reltol 0.0001: finer\n"),
               std::string::npos)
         << r.log;
     EXPECT_EQ(r.log.find("NOT finer"), std::string::npos) << r.log;
-    EXPECT_NE(readText((f.dir / "independent.tsv").string()).find("# finer-than-bench check: passed"),
-              std::string::npos);
   }
-  // Failing at the grid point g1_1 (its fall deck at 0.8 ps with the bench's f1_1 at 0.8 ps; its
-  // rise deck at 1 ps with r1_1 at 1 ps) and at the off-grid point o1 (a copy r2_3, or f2_3, at
-  // reltol 1e-6): non-zero exit naming the point, the edge and both settings, every other point
-  // and edge passing, no results written.
+  // Failing at the grid point g1_1 (its fall deck at 0.4 ps with the bench's f1_1 at 0.79 ps; its
+  // rise deck at 0.5 ps with r1_1 at 0.99 ps) and at the off-grid point o1 (a copy r2_3, or f2_3,
+  // at reltol 9e-6, less than twice 5e-6): non-zero exit naming the point, the edge and both
+  // settings, every other point and edge passing, no results written.
   struct Case {
     std::string name, copy, failing, bench;
     double tmax, reltol;
   };
   for (const Case& k : {Case{"fake_bench_grid_fall", "f1_1", "g1_1, fall deck",
-                             "smallest largest step 0.8 ps", 0.8, 1e-4},
+                             "smallest largest step 0.79 ps", 0.79, 1e-4},
                         Case{"fake_bench_grid_rise", "r1_1", "g1_1, rise deck",
-                             "smallest largest step 1 ps", 1.0, 1e-4},
+                             "smallest largest step 0.99 ps", 0.99, 1e-4},
                         Case{"fake_bench_offgrid_rise", "r2_3", "o1, rise deck",
-                             "smallest reltol 1e-06", 3.0, 1e-6},
+                             "smallest reltol 9e-06", 3.0, 9e-6},
                         Case{"fake_bench_offgrid_fall", "f2_3", "o1, fall deck",
-                             "smallest reltol 1e-06", 3.0, 1e-6}}) {
+                             "smallest reltol 9e-06", 3.0, 9e-6}}) {
     const FakeRun f = fakeSetup(k.name);
-    writeText((f.dir / "groups.tsv").string(), benchGroupsText([&](const std::string& tag) {
+    writeText(f.groups.string(), benchGroupsText([&](const std::string& tag) {
                 return tag == k.copy ? std::pair{k.tmax, k.reltol} : std::pair{3.0, 1e-4};
               }));
-    const auto r = runFake(f, "--bench-groups " + (f.dir / "groups.tsv").string());
+    const auto r = runFake(f, "");
     EXPECT_NE(r.status, 0) << r.log;
     EXPECT_NE(r.log.find("gbw-independent: error: the independent check is not finer than the bench"),
               std::string::npos)
@@ -760,23 +659,28 @@ TEST(IndependentStepsCli, BenchGroupsCheckPassesAndFailsNamingThePoint) {
 
 TEST(IndependentStepsCli, MissingOrGarbledBenchGroupsFailBeforeAnyRun) {
   const FakeRun f = fakeSetup("fake_bench_missing");
-  const std::string missing = (f.dir / "no-such-groups.tsv").string();
-  auto r = runFake(f, "--bench-groups " + missing);
+  fs::remove(f.groups);
+  auto r = runFake(f, "");
   EXPECT_NE(r.status, 0) << r.log;
-  EXPECT_NE(r.log.find(missing), std::string::npos) << r.log;
-  EXPECT_EQ(r.log.find("pilot deck done"), std::string::npos) << r.log;
+  EXPECT_NE(r.log.find(f.groups.string()), std::string::npos) << r.log;
+  EXPECT_EQ(fakeCalls(f), 0) << r.log;
   EXPECT_FALSE(fs::exists(f.dir / "independent.tsv"));
-  writeText((f.dir / "garbled.tsv").string(),
-            "group\ttmax_ps\treltol\tcopies\n0\t1.5\t1e-4\tr0_0,q1_1\n");
-  r = runFake(f, "--bench-groups " + (f.dir / "garbled.tsv").string());
+  writeText(f.groups.string(), "group\ttmax_ps\treltol\tcopies\n0\t1.5\t1e-4\tr0_0,q1_1\n");
+  r = runFake(f, "");
   EXPECT_NE(r.status, 0) << r.log;
   EXPECT_NE(r.log.find("q1_1"), std::string::npos) << r.log;
-  EXPECT_EQ(r.log.find("pilot deck done"), std::string::npos) << r.log;
+  EXPECT_EQ(fakeCalls(f), 0) << r.log;
   // A file that lacks a copy behind a check point.
-  writeText((f.dir / "partial.tsv").string(),
-            "group\ttmax_ps\treltol\tcopies\n0\t1.5\t1e-4\tr0_0,f0_0\n");
-  r = runFake(f, "--bench-groups " + (f.dir / "partial.tsv").string());
+  writeText(f.groups.string(), "group\ttmax_ps\treltol\tcopies\n0\t1.5\t1e-4\tr0_0,f0_0\n");
+  r = runFake(f, "");
   EXPECT_NE(r.status, 0) << r.log;
   EXPECT_NE(r.log.find("is in no group"), std::string::npos) << r.log;
-  EXPECT_EQ(r.log.find("pilot deck done"), std::string::npos) << r.log;
+  EXPECT_EQ(fakeCalls(f), 0) << r.log;
+  // No --bench-groups at all: the option is required.
+  std::string args = fakeArgs(f);
+  args.erase(args.find(" --bench-groups "));
+  r = runIndependent(f, args);
+  EXPECT_NE(r.status, 0) << r.log;
+  EXPECT_NE(r.log.find("--bench-groups is required"), std::string::npos) << r.log;
+  EXPECT_EQ(fakeCalls(f), 0) << r.log;
 }

@@ -24,6 +24,8 @@
 #include <tuple>
 
 #include "core/error.h"
+#include "signoff/independent/cdl.h"
+#include "signoff/independent/liberty_scan.h"
 
 namespace gbw::independent {
 
@@ -118,6 +120,13 @@ void writeFile(const std::string& path, const std::string& text) {
   if (!out) throw Error("cannot write '" + path + "'");
 }
 
+// A fraction as a percentage for the reader (10 significant digits: 0.55 prints 55).
+std::string pct(double fraction) {
+  char buf[40];
+  std::snprintf(buf, sizeof buf, "%.10g", fraction * 100);
+  return buf;
+}
+
 bool isComment(const std::string& line) {
   const std::string t = trim(line);
   return t.empty() || t[0] == '#';
@@ -127,97 +136,24 @@ bool isComment(const std::string& line) {
 
 // ---- Inputs ------------------------------------------------------------------------------------
 
-CellNetlist parseCellNetlist(const std::string& text, const std::string& source) {
-  // Join continuation lines; keep each logical line's first physical line number for messages.
-  std::vector<std::pair<int, std::string>> logical;
-  int no = 0;
-  for (const auto& raw : lines(text)) {
-    ++no;
-    const std::string t = trim(raw);
-    if (t.empty() || t[0] == '*') continue;
-    if (t[0] == '+') {
-      if (logical.empty())
-        throw Error(source + " line " + std::to_string(no) + ": continuation with no line before");
-      logical.back().second += " " + t.substr(1);
-      continue;
-    }
-    logical.emplace_back(no, t);
-  }
-  CellNetlist cell;
-  bool open = false, closed = false;
-  for (auto& [ln, l] : logical) {
-    // "k = v" -> "k=v"
-    std::string norm;
-    for (std::size_t i = 0; i < l.size(); ++i) {
-      if (l[i] == '=') {
-        while (!norm.empty() && (norm.back() == ' ' || norm.back() == '\t')) norm.pop_back();
-        norm += '=';
-        while (i + 1 < l.size() && (l[i + 1] == ' ' || l[i + 1] == '\t')) ++i;
-      } else {
-        norm += l[i];
-      }
-    }
-    const auto tok = splitWs(norm);
-    const std::string where = source + " line " + std::to_string(ln);
-    const std::string head = lower(tok[0]);
-    if (head == ".subckt") {
-      if (open || closed) throw Error(where + ": a second .subckt (one cell per netlist)");
-      if (tok.size() < 2) throw Error(where + ": .subckt with no name");
-      cell.name = tok[1];
-      for (std::size_t i = 2; i < tok.size(); ++i) {
-        if (tok[i].find('=') != std::string::npos)
-          throw Error(where + ": parameter '" + tok[i] + "' on the .subckt line");
-        cell.ports.push_back(tok[i]);
-      }
-      open = true;
-    } else if (head == ".ends") {
-      if (!open) throw Error(where + ": .ends with no .subckt");
-      open = false;
-      closed = true;
-    } else if (head == ".end" && closed) {
-      // allowed after the cell
-    } else if (head[0] == 'x' && open) {
-      if (tok.size() < 6) throw Error(where + ": device line with fewer than 4 pins and a model");
-      CellDevice d;
-      d.name = tok[0];
-      d.d = tok[1];
-      d.g = tok[2];
-      d.s = tok[3];
-      d.b = tok[4];
-      const std::string m = lower(tok[5]);
-      if (m == kNfet)
-        d.model = kNfet;
-      else if (m == kPfetHvt)
-        d.model = kPfetHvt;
-      else
-        throw Error(where + ": device model '" + tok[5] + "' is not " + kNfet + " or " + kPfetHvt);
-      for (std::size_t i = 6; i < tok.size(); ++i) {
-        const auto eq = tok[i].find('=');
-        if (eq == std::string::npos || eq == 0 || eq + 1 == tok[i].size())
-          throw Error(where + ": '" + tok[i] + "' is not a key=value parameter");
-        const std::string k = lower(tok[i].substr(0, eq));
-        if (k == "mmz") throw Error(where + ": the netlist already sets mmz");
-        d.params.emplace_back(tok[i].substr(0, eq), tok[i].substr(eq + 1));
-      }
-      for (const auto& o : cell.devices)
-        if (lower(o.name) == lower(d.name)) throw Error(where + ": device " + d.name + " twice");
-      cell.devices.push_back(d);
-    } else {
-      throw Error(where + ": unexpected line '" + l + "'");
-    }
-  }
-  if (cell.name.empty()) throw Error(source + ": no .subckt found");
-  if (open) throw Error(source + ": .subckt " + cell.name + " has no .ends");
-  if (cell.devices.empty()) throw Error(source + ": .subckt " + cell.name + " has no devices");
-  return cell;
-}
-
 SampleSet parseSamples(const std::string& text, const std::string& source) {
   SampleSet s;
   bool header = false;
   int no = 0;
   for (const auto& l : lines(text)) {
     ++no;
+    if (l.rfind("# generator:", 0) == 0) {
+      // "# generator: <name and parameters>, seed <N>": the digits after the last ", seed ".
+      const auto k = l.rfind(", seed ");
+      const std::string where = source + " line " + std::to_string(no);
+      if (k == std::string::npos) throw Error(where + ": the generator line names no seed (', seed N')");
+      const std::string n = trim(l.substr(k + 7));
+      if (n.empty() || n.size() > 20 || n.find_first_not_of("0123456789") != std::string::npos)
+        throw Error(where + ": the seed '" + n + "' is not a whole number");
+      if (!s.seed.empty()) throw Error(where + ": a second generator line");
+      s.seed = n;
+      continue;
+    }
     if (isComment(l)) continue;
     const auto f = splitChar(l, '\t');
     const std::string where = source + " line " + std::to_string(no);
@@ -250,6 +186,17 @@ SampleSet parseSamples(const std::string& text, const std::string& source) {
   if (!header) throw Error(source + ": no header line 'sample<TAB>...'");
   if (s.ids.empty()) throw Error(source + ": no samples");
   return s;
+}
+
+std::string fnv1a64(const std::string& bytes) {
+  std::uint64_t h = 0xcbf29ce484222325ull;
+  for (const char c : bytes) {
+    h ^= static_cast<std::uint64_t>(static_cast<unsigned char>(c));
+    h *= 0x100000001b3ull;
+  }
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "fnv1a64:%016llx", static_cast<unsigned long long>(h));
+  return buf;
 }
 
 std::vector<Point> parsePoints(const std::string& text, const std::string& source) {
@@ -421,7 +368,8 @@ double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o) {
   if (o.tstop_ns > 0) return o.tstop_ns;
   double ramp = 0, load = 0;
   for (const auto& p : points) {
-    ramp = std::max(ramp, rampTimeNs(p.slew_ns, o.derate, o.slew_lower, o.slew_upper));
+    for (const EdgeThresholds* e : {&o.thresholds.rise, &o.thresholds.fall})
+      ramp = std::max(ramp, rampTimeNs(p.slew_ns, o.derate, e->slew_lower, e->slew_upper));
     load = std::max(load, p.load_pf);
   }
   return kRampStartNs + ramp + kStopMarginNs + kStopMarginNsPerPf * load;
@@ -617,8 +565,11 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
     reltol = std::min(reltol, st.reltol);
   }
   if (!(o.vdd > 0)) throw Error("supply must be > 0 V");
-  for (double th : {o.input_threshold, o.output_threshold})
-    if (!(th > 0 && th < 1)) throw Error("delay threshold " + num(th) + " outside (0, 1)");
+  for (const EdgeThresholds* e : {&o.thresholds.rise, &o.thresholds.fall}) {
+    for (double th : {e->input, e->output})
+      if (!(th > 0 && th < 1)) throw Error("delay threshold " + num(th) + " outside (0, 1)");
+    rampTimeNs(1.0, o.derate, e->slew_lower, e->slew_upper);  // throws for bad slew thresholds
+  }
   const std::string sec = lower(o.section);
   if (sec.empty() || sec.find("_mm") != std::string::npos || sec == "mc")
     throw Error("model section '" + o.section + "' is not a nominal section of the kit's library");
@@ -731,6 +682,17 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
   } else {
     d << "* The kit's own device subcircuits, no mismatch draw (test of the copies at z = 0).\n";
   }
+  {
+    auto pc = [](double x) { return pct(x); };
+    const auto& r = o.thresholds.rise;
+    const auto& f = o.thresholds.fall;
+    d << "* Thresholds (% of the supply; a rising edge uses the _rise ones, a falling edge the _fall "
+         "ones): rise: input "
+      << pc(r.input) << ", output " << pc(r.output) << ", slew " << pc(r.slew_lower) << "-"
+      << pc(r.slew_upper) << "; fall: input " << pc(f.input) << ", output " << pc(f.output)
+      << ", slew " << pc(f.slew_lower) << "-" << pc(f.slew_upper) << "; slew derate "
+      << num(o.derate) << ".\n";
+  }
   d << ".temp " << num(o.temp_c) << "\n";
   d << "Vdd vdd 0 " << num(o.vdd) << "\n";
 
@@ -751,16 +713,21 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
     d << ".ends " << cell.name << "__s" << s << "\n";
   }
 
-  const double vin = o.input_threshold * o.vdd, vout = o.output_threshold * o.vdd;
-  const double vlo = o.slew_lower * o.vdd, vhi = o.slew_upper * o.vdd;
   std::ostringstream saves, meas;
   d << "\n* One instance per sample, point and input edge; ideal PWL ramp from "
     << num(kRampStartNs) << " ns, load capacitor at the output.\n";
   for (std::size_t s = first; s < first + count; ++s) {
     for (const std::size_t p : which) {
-      const double ramp = rampTimeNs(points[p].slew_ns, o.derate, o.slew_lower, o.slew_upper);
       for (const Edge edge : edges) {
         const int inRise = edge == Edge::rise ? 1 : 0;
+        // The input edge's own thresholds (its ramp and its delay crossing) and the output edge's
+        // (its delay crossing and its transition).
+        const bool outRising = outputRises(edge, o.sense);
+        const EdgeThresholds& ti = o.thresholds.of(inRise != 0);
+        const EdgeThresholds& to = o.thresholds.of(outRising);
+        const double ramp = rampTimeNs(points[p].slew_ns, o.derate, ti.slew_lower, ti.slew_upper);
+        const double vin = ti.input * o.vdd, vout = to.output * o.vdd;
+        const double vlo = to.slew_lower * o.vdd, vhi = to.slew_upper * o.vdd;
         const std::string tag = "s" + std::to_string(s) + "_p" + std::to_string(p) + "_" +
                                 (inRise ? "r" : "f");
         const std::string in = "i_" + tag, out = "o_" + tag;
@@ -1099,7 +1066,8 @@ std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
         k.bench_reltol = first ? it->second->reltol : std::min(k.bench_reltol, it->second->reltol);
         first = false;
       }
-      k.pass = k.tmax_ps < k.bench_tmax_ps && k.reltol <= k.bench_reltol;
+      // At most half of each (doubling is exact in floating point).
+      k.pass = 2 * k.tmax_ps <= k.bench_tmax_ps && 2 * k.reltol <= k.bench_reltol;
       out.push_back(std::move(k));
     }
   }
@@ -1113,7 +1081,9 @@ std::string formatBenchCheck(const BenchCheck& c) {
          num(c.tmax_ps) + " ps, reltol " +
          num(c.reltol) + "; bench (" + copies + ") smallest largest step " +
          num(c.bench_tmax_ps) + " ps, smallest reltol " + num(c.bench_reltol) + ": " +
-         (c.pass ? "finer" : "NOT finer (needs a step < the bench's and a reltol <= the bench's)");
+         (c.pass ? "finer"
+                 : "NOT finer (needs a largest step and a reltol each at most half of the "
+                   "bench's)");
 }
 
 // ---- The run -----------------------------------------------------------------------------------
@@ -1148,39 +1118,102 @@ pid_t startNgspice(const std::string& program, const std::string& dir, const std
 
 }  // namespace
 
+Prepared prepare(const Config& c) {
+  Prepared p;
+  const IndepCorner& corner = cornerOf(c.corner);
+  p.corner = corner.name;
+  p.full_cell = fullCellName(c.library, c.cell);
+  p.files = findKitFiles(c.pdk_root, c.library, corner, c.cdl, c.liberty);
+  p.cell = convertCdlCell(readFile(p.files.cdl, "CDL"), p.full_cell, p.files.cdl);
+  const ShippedArc arc = scanShippedLiberty(readLibertyFile(p.files.liberty), p.files.liberty,
+                                            p.full_cell, c.related, c.output);
+  const SideChoice side = chooseSideInputs(arc);
+  p.arc = c.related + ">" + c.output;
+  p.side_inputs = side.text();
+  p.side_reason = side.reason;
+  for (const auto& t : arc.timing) p.shipped_sense += (p.shipped_sense.empty() ? "" : ",") + t.timing_sense;
+  p.time_unit = arc.time_unit;
+  p.cap_unit = arc.cap_unit;
+  DeckOptions& o = p.deck;
+  o.model_lib = p.files.model_lib;
+  o.section = corner.section;
+  o.temp_c = corner.temp_c;
+  o.vdd = corner.vdd;
+  o.related = c.related;
+  o.output = c.output;
+  o.sense = side.sense;
+  o.ties = side.ties;
+  // Supply pins by the shipped pg_type: the supply and the n-well to vdd, ground and p-well to 0.
+  for (const auto& [pin, type] : arc.pg_pins) {
+    if (type == "primary_power" || type == "nwell")
+      o.power.push_back(pin);
+    else if (type == "primary_ground" || type == "pwell")
+      o.ground.push_back(pin);
+    else
+      throw Error(p.files.liberty + ": pg_pin " + pin + " of " + p.full_cell + " has pg_type '" +
+                  type + "' (known: primary_power, nwell, primary_ground, pwell)");
+  }
+  o.thresholds = arc.thresholds;
+  o.derate = arc.derate;
+  o.kit_devices = c.kit_devices;
+  o.tstop_ns = c.tstop_ns;
+  const std::string bytes = readFile(c.samples, "sample set (--samples)");
+  p.sample_set_hash = fnv1a64(bytes);
+  p.samples = parseSamples(bytes, c.samples);
+  if (p.samples.seed.empty())
+    throw Error("sample set " + c.samples +
+                " has no comment line '# generator: ..., seed N': the results name the seed");
+  if (p.samples.ids.size() < 2)
+    throw Error("sample set " + c.samples + " has " + std::to_string(p.samples.ids.size()) +
+                " sample(s); a sigma needs at least 2");
+  p.points = parsePoints(readFile(c.points, "check points (--points)"), c.points);
+  return p;
+}
+
+std::string formatRunRows(const Prepared& p) {
+  std::string t;
+  for (const auto& [k, v] : std::vector<std::pair<std::string, std::string>>{
+           {"cell", p.full_cell},
+           {"arc", p.arc},
+           {"corner", p.corner},
+           {"samples", std::to_string(p.samples.ids.size())},
+           {"seed", p.samples.seed},
+           {"sample_set", p.sample_set_hash},
+           {"side_inputs", p.side_inputs},
+           {"sense", p.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate"}})
+    t += "run\t" + k + "\t" + v + "\n";
+  return t;
+}
+
 std::vector<Row> run(const Config& c, std::ostream& progress) {
   if (c.jobs < 1) throw Error("--jobs must be at least 1");
   if (c.run_dir.empty()) throw Error("no run folder given (--run-dir)");
   if (c.out.empty()) throw Error("no output file given (--out)");
-  const CellNetlist cell = parseCellNetlist(readFile(c.netlist, "netlist"), c.netlist);
-  if (cell.name != c.cell)
-    throw Error("netlist " + c.netlist + " holds cell '" + cell.name + "', expected '" + c.cell + "'");
-  const SampleSet samples = parseSamples(readFile(c.samples, "sample set"), c.samples);
-  if (samples.ids.size() < 2)
-    throw Error("sample set " + c.samples + " has " + std::to_string(samples.ids.size()) +
-                " sample(s); a sigma needs at least 2");
-  const std::vector<Point> points = parsePoints(readFile(c.points, "check points"), c.points);
-  if (!fs::is_regular_file(c.deck.model_lib))
-    throw Error("model library '" + c.deck.model_lib + "' not found");
+  if (c.bench_groups.empty())
+    throw Error("no bench groups given (--bench-groups): the check that every point runs finer "
+                "than the bench cannot be made");
+  const Prepared prep = prepare(c);
+  const CellNetlist& cell = prep.cell;
+  const SampleSet& samples = prep.samples;
+  const std::vector<Point>& points = prep.points;
+  progress << "gbw-independent: " << prep.full_cell << " " << c.related << "->" << c.output << " at "
+           << prep.corner << ": " << cell.devices.size() << " devices converted from the CDL "
+           << shownPath(prep.files.cdl, c.pdk_root) << "; side inputs " << prep.side_inputs
+           << " (" << prep.side_reason << "), "
+           << (prep.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate")
+           << " from the function of " << shownPath(prep.files.liberty, c.pdk_root) << "\n"
+           << std::flush;
   // The bench's plan is read before any run (a missing or garbled file, or a check point whose
   // copies are in no group, fails here); it is compared only after the run.
-  std::vector<BenchGroup> bench;
-  if (!c.bench_groups.empty()) {
-    bench = readBenchGroups(c.bench_groups);
-    checkFinerThanBench(points, std::vector<PointSteps>(points.size(), bothEdges(fixedStep())),
-                        bench);
-  } else {
-    progress << "gbw-independent: no --bench-groups given: the check that every point's time "
-                "step and reltol are finer than the bench's is not made\n"
-             << std::flush;
-  }
+  const std::vector<BenchGroup> bench = readBenchGroups(c.bench_groups);
+  checkFinerThanBench(points, std::vector<PointSteps>(points.size(), bothEdges(fixedStep())), bench);
 
   fs::create_directories(c.run_dir);
   const fs::path root = fs::absolute(c.run_dir);
-  DeckOptions o = c.deck;
+  DeckOptions o = prep.deck;
   o.model_lib = fs::absolute(o.model_lib).string();
   if (!o.kit_devices) {
-    const std::string models = readFile(c.models_fet, "kit device models");
+    const std::string models = readFile(prep.files.models_fet, "kit device models");
     o.nfet_copy_path = (root / (std::string(kNfetCopy) + ".spice")).string();
     o.pfet_copy_path = (root / (std::string(kPfetHvtCopy) + ".spice")).string();
     writeFile(o.nfet_copy_path, makeDeviceCopy(models, kNfet, kNfetCopy));
@@ -1414,7 +1447,7 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
   }
   // Finer than the bench: every point's setting on each edge against its bench copies' groups
   // of that edge.
-  if (!bench.empty()) {
+  {
     std::string failed;
     for (const auto& k : checkFinerThanBench(points, steps, bench)) {
       progress << "gbw-independent: finer than the bench: " << formatBenchCheck(k) << "\n";
@@ -1431,7 +1464,20 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
                      (o.sense == Sense::positive_unate ? "positive_unate" : "negative_unate") +
                      ", section " + o.section + ", " + num(o.temp_c) + " C, " + num(o.vdd) +
                      " V, derate " + num(o.derate) +
-                     (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n# decks: " +
+                     (o.kit_devices ? ", kit devices (no mismatch)" : "") + "\n" +
+                     "# kit: " + shownPath(prep.files.cdl, c.pdk_root) + " (converted by the "
+                     "independent check), " + shownPath(prep.files.liberty, c.pdk_root) +
+                     " (time_unit " + prep.time_unit + ", capacitive_load_unit " + prep.cap_unit +
+                     "), " + shownPath(prep.files.model_lib, c.pdk_root) + " section " + o.section +
+                     "\n# side inputs " + prep.side_inputs + ": " + prep.side_reason +
+                     "; the shipped timing_sense: " + (prep.shipped_sense.empty() ? "-" : prep.shipped_sense) +
+                     "\n# thresholds (% of the supply): rise: input " + pct(o.thresholds.rise.input) +
+                     ", output " + pct(o.thresholds.rise.output) + ", slew " +
+                     pct(o.thresholds.rise.slew_lower) + "-" + pct(o.thresholds.rise.slew_upper) +
+                     "; fall: input " + pct(o.thresholds.fall.input) + ", output " +
+                     pct(o.thresholds.fall.output) + ", slew " +
+                     pct(o.thresholds.fall.slew_lower) + "-" + pct(o.thresholds.fall.slew_upper) +
+                     "\n# decks: " +
                      std::to_string(decks.size()) + ", grouped by " + groupingName(c.grouping) +
                      " and input edge (a rise deck and a fall deck), " +
                      (c.batch == 0 ? std::string("all samples") : std::to_string(c.batch) + " samples") +
@@ -1456,10 +1502,10 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
             ", largest step " + num(decks[k].tmax_ps) + " ps, reltol " + num(decks[k].reltol) +
             ", stop time " + num(decks[k].tstop_ns) + " ns (" + decks[k].stop_rule + ")\n";
   }
-  text += bench.empty() ? "# finer-than-bench check: not made (no --bench-groups)\n"
-                        : "# finer-than-bench check: passed at every point and edge against " +
-                              c.bench_groups + "\n";
-  writeFile(c.out, text + formatResults(rows));
+  text += "# finer-than-bench check: passed at every point and edge (largest step and reltol each "
+          "at most half of the bench's) against " + fs::path(c.bench_groups).filename().string() +
+          " (--bench-groups)\n";
+  writeFile(c.out, text + formatRunRows(prep) + formatResults(rows));
   return rows;
 }
 

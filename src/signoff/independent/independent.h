@@ -4,13 +4,20 @@
 // copies of the kit's device subcircuits take the mismatch draw as a subcircuit parameter `mmz`
 // in place of `MC_MM_SWITCH*AGAUSS(0,1.0,1)`, so ngspice evaluates the kit's own mismatch
 // expression at each device's z. Delays and transitions come from ngspice's own `.meas tran`.
-// This code links only gbw_core and the standard library: nothing of the bench.
+// It shares nothing with the bench: it converts the kit's CDL itself (cdl.h), reads the shipped
+// Liberty's thresholds, derate, units, `function` and `when` with its own scanner and chooses the
+// side inputs and the sense itself (liberty_scan.h), finds the kit itself (kit_files.h) and runs at
+// its own time steps, finer than the bench's. This code links only gbw_core, zlib (to read the
+// gzip Liberty of hdll) and the standard library (main.cpp adds CLI11): nothing of the bench.
 #pragma once
 #include <cstddef>
+#include <cstdint>
 #include <ostream>
 #include <string>
 #include <utility>
 #include <vector>
+
+#include "signoff/independent/kit_files.h"
 
 namespace gbw::independent {
 
@@ -27,6 +34,7 @@ inline const char* kMismatchTerm = "MC_MM_SWITCH*AGAUSS(0,1.0,1)";
 
 struct CellDevice {
   std::string name;   // "XMMN0", "XMMIN4_1"
+  std::string cdl_name;  // the CDL line's device name, "MMIN4"
   std::string model;  // kNfet or kPfetHvt
   std::string d, g, s, b;
   std::vector<std::pair<std::string, std::string>> params;  // w, l, sa, sb, sd as written
@@ -38,16 +46,20 @@ struct CellNetlist {
   std::vector<CellDevice> devices;
 };
 
-// Parses a converted netlist (one `.subckt`, X lines of the two kit devices, `.ends`). Throws
-// gbw::Error naming `source` and the line for anything else.
-CellNetlist parseCellNetlist(const std::string& text, const std::string& source);
-
 struct SampleSet {
   std::vector<std::string> devices;      // column names after `sample`
   std::vector<std::string> ids;          // first column of each row
   std::vector<std::vector<double>> z;    // z[sample][device column]
+  // The seed of the comment line `# generator: ..., seed N` (the digits N), "" when there is no
+  // such line; a generator line whose seed is not a whole number throws.
+  std::string seed;
 };
 SampleSet parseSamples(const std::string& text, const std::string& source);
+
+// 64-bit FNV-1a (offset basis 0xcbf29ce484222325, prime 0x100000001b3) over every byte of
+// `bytes`, written "fnv1a64:" and 16 lower-case hex digits (the sample-set hash of "Issue 6:
+// interfaces fixed between the three work branches", section 1).
+std::string fnv1a64(const std::string& bytes);
 
 struct Point {
   std::string name, kind;
@@ -85,6 +97,18 @@ const char* edgeName(Edge e);  // "rise", "fall"
 Table delayTableOf(Edge e, Sense s);
 Table transitionTableOf(Edge e, Sense s);
 
+// The shipped Liberty's thresholds of one edge, as fractions of the supply: a rising edge uses the
+// *_rise thresholds, a falling edge the *_fall ones (input_threshold_pct_*: the input's delay
+// crossing; output_threshold_pct_*: the output's; slew_lower/upper_threshold_pct_*: the slew of
+// the input ramp of that edge and of the output transition of that edge).
+struct EdgeThresholds {
+  double input = 0.5, output = 0.5, slew_lower = 0.2, slew_upper = 0.8;
+};
+struct Thresholds {
+  EdgeThresholds rise, fall;
+  const EdgeThresholds& of(bool rising) const { return rising ? rise : fall; }
+};
+
 struct DeckOptions {
   std::string model_lib;  // the kit's combined sky130.lib.spice
   std::string section;    // nominal section ("tt", "ss", "ff")
@@ -93,8 +117,7 @@ struct DeckOptions {
   Sense sense = Sense::positive_unate;
   std::vector<std::pair<std::string, int>> ties;  // pin, 0 or 1
   std::vector<std::string> power, ground;
-  double input_threshold = 0.5, output_threshold = 0.5;
-  double slew_lower = 0.2, slew_upper = 0.8;
+  Thresholds thresholds;
   double derate = 1.0;
   std::string nfet_copy_path, pfet_copy_path;  // included after the library
   // Test of the copies: the cell's devices keep the kit's names and get no `mmz` (the z of the
@@ -112,8 +135,10 @@ inline constexpr double kRampStartNs = 0.1;
 inline constexpr double kStopMarginNs = 3.0;
 inline constexpr double kStopMarginNsPerPf = 15.0;
 // Stop time of a deck holding `points`: ramp start + the longest ramp + 3 ns + 15 ns/pF × the
-// largest load (the --tstop-ns value of `o` instead when it is > 0). For a deck of one point, the
-// ramp and the load of that point.
+// largest load (the --tstop-ns value of `o` instead when it is > 0), the ramp of a point being the
+// longer of its rising ramp (rise slew thresholds) and its falling ramp (fall ones); the longest
+// ramp and the largest load may come from different points. For a deck of one point, the ramp and
+// the load of that point.
 double deckStopTimeNs(const std::vector<Point>& points, const DeckOptions& o);
 
 // How a run sets the stop time of its decks when none is given (--tstop-ns):
@@ -142,26 +167,37 @@ double pilotStopTimeNs(double crossing_ns);
 //   largest step = clamp(t / kEdgeOverStep, kStepMinPs, kStepMaxPs), reltol kStepReltol,
 // t / kEdgeOverStep rounded down to a whole kStepResolutionPs first (at most 1 fs finer than the
 // rule, never coarser; the decks, steps.tsv and the check then carry the same short number).
-// At most 2 ps everywhere and a tenth of the bench's reltol (1e-4), so that the independent check
-// stays finer than the bench's group decks (their steps come from a ladder of 8 ... 0.25 ps;
-// hd or4_2 A->X at tt: 1.5 ps at the fastest rising outputs, up to 6 ps), which --bench-groups
-// checks after the run. Cost on hd or4_2 A->X at tt (sign-off run, 100 samples, 120 decks,
-// 2026-12-17): against the former 2 ps and reltol 1e-4 everywhere, the first deck of each point
-// took 17294 transient time points instead of 14197 (+22 %; 3.4x at g0_0, step 0.572 ps) and
-// 34 s of analysis instead of 28 s, while the run's CPU time stayed 1027 s: each deck's loading of
-// the kit's library (about 7 s) dominates. The largest change of a value was 0.107 ps
-// (g0_0 rise_transition mean). Until 2026-12-17 one deck held both input edges of a point at the
-// finer edge's step and the later edge's stop time; split by edge (a rise deck and a fall deck
-// per point), the slower edge runs at its own step and stop time (or4_2 A->X g0_0: the fall deck
-// at 2 ps instead of 0.572 ps, the rise deck stops at 0.41 ns instead of 1.06 ns). Same run
-// folder (100 samples, seed 20261217), 2026-12-17, CPU s (user + sys) of the whole check, side
-// by side at --jobs 2 each: both edges per deck at --batch 10 1085 and 1042, a deck per edge at
-// --batch 50 683 and 676; largest change of a value 0.016 ps (g0_0 cell_fall mean, its fall
-// deck now at 2 ps), of a sigma 0.0004 ps.
-inline constexpr double kEdgeOverStep = 25.0;  // time steps per fastest output transition
-inline constexpr double kStepMinPs = 0.25;     // smallest largest step
-inline constexpr double kStepMaxPs = 2.0;      // largest largest step
-inline constexpr double kStepReltol = 1e-5;    // reltol of every point
+// The check against the bench (--bench-groups; "Issue 6: interfaces fixed between the three work
+// branches", section 5) asks, per point and input edge, for a largest step and a reltol each at
+// most half of the smallest among the bench's group decks holding a copy behind the point. The
+// bench's steps come from a ladder of 8 ... 0.25 ps, its reltol is 1e-4 or 1e-5. On hd or4_2 A->X
+// at tt (the CI run folder of 2026-12-17, seed 20261217) the bench's smallest steps behind the
+// check points were 1.5 ps (g0_0 and g1_1 rise: copies r0_0, r1_1, output transitions 14.3 and
+// 18.6 ps) and 2 ps (g2_2, g6_0 and o1 rise: output transitions 30.6, 41.0 and 43.7 ps), every
+// reltol 1e-4. The former rule (clamp(t / 25, 0.25 ps, 2 ps), reltol 1e-5) fails "at most half" at
+// g2_2, g6_0 and o1 rise (1.22, 1.64 and 1.75 ps against 1 ps). This rule (t / 50, at most 0.75 ps,
+// reltol 5e-6) passes every point and edge there, the closest g6_0 and o1 rise at 0.75 ps against
+// 1 ps and g1_1 rise at 0.371 ps against 0.75 ps; 5e-6 is half of the bench's smallest reltol on
+// its ladder (1e-5).
+// Cost of the whole check, measured (CPU s = user + sys by /usr/bin/time; the machine was shared
+// with another characterization run): hd or4_2 A->X at tt on the CI run folder's samples.tsv (100
+// samples, seed 20261217) and groups.tsv of 2026-12-17, the 12 check points of
+// tests/cases/independent/or4_2_tt_signoff_points.tsv, --jobs 3 --batch 50, one run after the
+// other:
+//   before: the former program (rule clamp(t / 25, 0.25 ps, 2 ps), reltol 1e-5, given the bench's
+//     netlist run/<cell>.sp and the former options), started 2026-12-17T17:54:59Z: 623.5 s
+//     (599.8 + 23.7; 219 s wall);
+//   after: `gbw-independent --library hd --cell or4_2 --corner tt --related A --output X
+//     --samples samples.tsv --points or4_2_tt_signoff_points.tsv --run-dir new
+//     --out new/independent.tsv --jobs 3 --batch 50 --bench-groups groups.tsv` (this rule, its own
+//     CDL conversion), started 2026-12-17T18:02:01Z: 875.4 s (852.8 + 22.6; 305 s wall), +40 %.
+// Against the former results the largest change of a mean was 0.031 ps (g0_6 cell_rise), of a
+// sigma 0.0012 ps (g6_0 rise_transition): the netlists were the same (the two converters agree
+// device by device, ConverterCompare.EveryCellOfSection2BothLibraries), the steps were not.
+inline constexpr double kEdgeOverStep = 50.0;  // time steps per output transition
+inline constexpr double kStepMinPs = 0.1;      // smallest largest step
+inline constexpr double kStepMaxPs = 0.75;     // largest largest step
+inline constexpr double kStepReltol = 5e-6;    // reltol of every point
 inline constexpr double kStepResolutionPs = 0.001;
 // Without the pilot (--stop formula or --tstop-ns): every point at kFixedStepPs and kStepReltol.
 inline constexpr double kFixedStepPs = 0.5;
@@ -320,10 +356,11 @@ struct BenchCheck {
   bool pass = false;
 };
 // For every point and input edge (two checks per point: rise, then fall): pass when the
-// setting of the point's deck of that edge has a largest step strictly smaller than the smallest
-// bench largest step among the point's copies of the same edge (r copies for the rise deck, f
-// copies for the fall deck) and a reltol at most the smallest bench reltol among them. Throws
-// when a copy is in no bench group or `steps` does not hold one setting per point.
+// setting of the point's deck of that edge has a largest step at most half of the smallest bench
+// largest step among the point's copies of the same edge (r copies for the rise deck, f copies for
+// the fall deck) and a reltol at most half of the smallest bench reltol among them ("Issue 6:
+// interfaces fixed between the three work branches", section 5). Throws when a copy is in no bench
+// group or `steps` does not hold one setting per point.
 std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
                                             const std::vector<PointSteps>& steps,
                                             const std::vector<BenchGroup>& groups);
@@ -332,26 +369,63 @@ std::string formatBenchCheck(const BenchCheck& c);
 
 // ---- The run -----------------------------------------------------------------------------------
 
+// What one run of the check is given (the command line of "Issue 6: interfaces fixed between the
+// three work branches", section 4).
 struct Config {
-  std::string netlist, cell, samples, points, models_fet, run_dir, out;
-  DeckOptions deck;
+  std::string library;  // "hd" or "hdll"
+  std::string cell;     // "or4_2" (or the full name)
+  std::string corner;   // "tt", "ss", "ff"
+  std::string related, output;
+  std::string samples, points, run_dir, out;
+  std::string bench_groups;  // the bench's groups.tsv: required
+  std::string pdk_root;      // the kit's root ($PDK_ROOT or --pdk-root)
+  std::string cdl, liberty;  // files instead of the kit's (tests); empty: the kit's
   int jobs = 1;
-  Grouping grouping = Grouping::by_point;
   std::size_t batch = 0;  // samples per deck; 0: all samples
   StopRule stop = StopRule::pilot;
   std::string ngspice = "ngspice";
-  std::string bench_groups;  // the bench's groups.tsv (--bench-groups); empty: no check
+  // Test settings (not in the sign-off's command line): how decks are grouped, one stop time for
+  // every deck (0: none), the kit's own devices without mismatch.
+  Grouping grouping = Grouping::by_point;
+  double tstop_ns = 0;
+  bool kit_devices = false;
 };
+
+// What the check reads and chooses before it simulates anything.
+struct Prepared {
+  std::string full_cell;  // "sky130_fd_sc_hd__or4_2"
+  std::string corner;     // "tt"
+  std::string arc;        // "A>X"
+  KitFiles files;        // the kit's files used (or --cdl / --liberty)
+  CellNetlist cell;      // its own conversion of the kit's CDL
+  std::string side_inputs;  // "B=0 C=0 D=0"
+  std::string side_reason;  // how the vector was chosen
+  std::string shipped_sense;  // the shipped timing group's timing_sense ("" where not given)
+  std::string time_unit, cap_unit;  // as the shipped Liberty writes them
+  DeckOptions deck;      // everything but the device-copy paths
+  SampleSet samples;
+  std::string sample_set_hash;  // fnv1a64 of samples.tsv's bytes
+  std::vector<Point> points;
+};
+// Reads and checks every input (kit files, CDL, shipped Liberty, samples, points) and makes the
+// choices (side inputs, sense, thresholds) of the run. Throws gbw::Error naming the file and what
+// is missing or garbled.
+Prepared prepare(const Config& c);
+
+// The `run` rows of independent.tsv (interfaces file, section 3): run<TAB>key<TAB>value for cell,
+// arc (related>output), corner, samples, seed, sample_set, side_inputs, sense, in that order.
+std::string formatRunRows(const Prepared& p);
 
 // Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks
 // (planDecks), runs the pilot when the stop rule asks for it (stop times and time steps of the
-// points on each input edge), writes steps.tsv, runs the decks with `jobs` parallel `ngspice -b`, the longest stop
-// time first, measures, checks the settings against the bench's groups.tsv when given (a point
-// not finer than the bench throws, naming it and both settings, and no `out` is written), writes
-// `out` (its comment lines: each point's setting on each edge and each deck's samples, points,
-// edge, step, reltol and stop time), and returns the rows. Progress (decks done / total, each
-// deck's last output crossing against its stop time, the step of every point and edge, the
-// check's line per point and edge) goes to `progress`.
+// points on each input edge), writes steps.tsv, runs the decks with `jobs` parallel `ngspice -b`,
+// the longest stop time first, measures, checks the settings against the bench's groups.tsv (a
+// point not finer than the bench throws, naming it and both settings, and no `out` is written),
+// writes `out` (its comment lines: the inputs, each point's setting on each edge and each deck's
+// samples, points, edge, step, reltol and stop time; then the `run` rows and the results), and
+// returns the rows. Progress (decks done / total, each deck's last output crossing against its
+// stop time, the step of every point and edge, the check's line per point and edge) goes to
+// `progress`.
 std::vector<Row> run(const Config& c, std::ostream& progress);
 
 }  // namespace gbw::independent

@@ -1,154 +1,166 @@
 // gbw-independent: the independent Monte Carlo check of the GuardbandWatch specification,
 // section 7 (batch-mode ngspice, the kit's full combined library, the sample set applied through
-// copies of the kit's device subcircuits, `.meas tran`). Usage: see usage() below.
+// copies of the kit's device subcircuits, `.meas tran`). Its command line is the one of "Issue 6:
+// interfaces fixed between the three work branches", section 4, parsed with CLI11; `--help`
+// prints it.
+#include <CLI/CLI.hpp>
+
+#include <cerrno>
 #include <cstdlib>
 #include <iostream>
-#include <map>
+#include <sstream>
 #include <string>
-#include <vector>
 
 #include "core/error.h"
 #include "signoff/independent/independent.h"
+#include "signoff/independent/kit_files.h"
 
 namespace {
 
-const char* kUsage =
-    "usage: gbw-independent --netlist cell.sp --cell FULLNAME --samples samples.tsv\n"
-    "  --points points.tsv --model-lib PATH/sky130.lib.spice --models-fet PATH/models_fet.spice\n"
-    "  --section tt --temp 25 --vdd 1.8 --related A --output X --sense positive_unate|negative_unate\n"
-    "  [--tie PIN=0|1 ...] --power VPWR,VPB --ground VGND,VNB --input-threshold 0.5\n"
-    "  --output-threshold 0.5 --slew-lower 0.2 --slew-upper 0.8 --derate 1.0\n"
-    "  [--jobs N] [--group point|sample] [--batch K] --run-dir DIR --out independent.tsv\n"
-    "  [--stop pilot|formula] [--tstop-ns T] [--kit-devices] [--ngspice PROGRAM]\n"
-    "  [--bench-groups groups.tsv]\n"
-    "  Every deck holds one input edge of the related pin: a rise deck and a fall deck.\n"
-    "  --group point (default): per check point a rise and a fall deck of K samples each\n"
-    "  (default: all samples);\n"
-    "  --group sample: per K samples (default 10) a rise and a fall deck holding every point.\n"
-    "  --stop pilot (default): each deck's stop time from a pilot run at z = 0 (the last output\n"
-    "  crossing of its points on its input edge);\n"
-    "  --stop formula: ramp start + ramp + 3 ns + 15 ns/pF x load; --tstop-ns T: T for all.\n"
-    "  Time step per point and input edge: with the pilot, largest step = clamp(t / 25, 0.25 ps,\n"
-    "  2 ps), t the pilot's output transition at the point on that edge, reltol 1e-5; without it\n"
-    "  0.5 ps, 1e-5 (written to steps.tsv of the run folder).\n"
-    "  --bench-groups: the bench's groups.tsv; after the run the largest step of every point's\n"
-    "  rise deck must be smaller than, and its reltol at most, the smallest of the bench's r copies\n"
-    "  behind the point, and its fall deck's those of the f copies, else the program fails naming\n"
-    "  the point and edge. Without it the check is not made (said on stderr).\n";
-
-double number(const std::string& opt, const std::string& v) {
+// A whole number from lo to hi that is the whole of `v`; else gbw::Error naming the option.
+long wholeNumber(const std::string& opt, const std::string& v, long lo, long hi) {
   char* end = nullptr;
-  const double x = std::strtod(v.c_str(), &end);
-  if (v.empty() || end != v.c_str() + v.size())
-    throw gbw::Error("option " + opt + ": '" + v + "' is not a number");
+  errno = 0;
+  const long x = std::strtol(v.c_str(), &end, 10);
+  if (v.empty() || end != v.c_str() + v.size() || errno == ERANGE || x < lo || x > hi)
+    throw gbw::Error("option " + opt + ": '" + v + "' is not a whole number from " +
+                     std::to_string(lo) + " to " + std::to_string(hi));
   return x;
 }
 
-std::vector<std::string> list(const std::string& v) {
-  std::vector<std::string> out;
-  std::string cur;
-  for (char c : v + ",") {
-    if (c == ',') {
-      if (!cur.empty()) out.push_back(cur);
-      cur.clear();
-    } else {
-      cur += c;
-    }
+double positiveNumber(const std::string& opt, const std::string& v) {
+  char* end = nullptr;
+  errno = 0;
+  const double x = std::strtod(v.c_str(), &end);
+  if (v.empty() || end != v.c_str() + v.size() || errno == ERANGE || !(x > 0) || x > 1e6)
+    throw gbw::Error("option " + opt + ": '" + v + "' is not a number > 0");
+  return x;
+}
+
+// `v` is one of `allowed`; else gbw::Error naming the option.
+void oneOf(const std::string& opt, const std::string& v, std::initializer_list<const char*> allowed) {
+  std::string list;
+  for (const char* a : allowed) {
+    if (v == a) return;
+    list += (list.empty() ? "" : ", ") + std::string(a);
   }
-  return out;
+  throw gbw::Error("option " + opt + ": '" + v + "' is not one of " + list);
+}
+
+void notEmpty(const std::string& opt, const std::string& v) {
+  if (v.empty()) throw gbw::Error("option " + opt + ": empty value");
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
   using namespace gbw::independent;
+  CLI::App app{
+      "gbw-independent: the independent Monte Carlo check of the GuardbandWatch specification,\n"
+      "section 7. It finds the kit through $PDK_ROOT (or --pdk-root), converts the cell from the\n"
+      "kit's CDL itself, reads thresholds, derate, units, function and when from the shipped\n"
+      "Liberty of the corner, chooses the side inputs and the sense itself, runs batch ngspice\n"
+      "(ngspice -b) on the sample set at its own time steps and writes the mean and sigma of\n"
+      "every check point and table. Exit status 0 only when every value was measured and every\n"
+      "point's time step and reltol are each at most half of the bench's (--bench-groups).",
+      "gbw-independent"};
+  app.set_help_flag("-h,--help", "print this help and exit");
+  app.get_formatter()->column_width(30);
+  Config c;
+  std::string jobs = "1", batch, stop = "pilot", group = "point", tstop;
+  app.add_option("--library", c.library, "cell library: hd or hdll")->required()->type_name("LIB");
+  app.add_option("--cell", c.cell, "cell, e.g. or4_2 (or sky130_fd_sc_<lib>__or4_2)")
+      ->required()
+      ->type_name("CELL");
+  app.add_option("--corner", c.corner, "corner: tt (tt, 25 C, 1.80 V), ss (ss, -40 C, 1.44 V), ff (ff, 100 C, 1.95 V)")
+      ->required()
+      ->type_name("CORNER");
+  app.add_option("--related", c.related, "related (input) pin of the arc, e.g. A")->required()->type_name("PIN");
+  app.add_option("--output", c.output, "output pin of the arc, e.g. X")->required()->type_name("PIN");
+  app.add_option("--samples", c.samples, "the bench's sample set (samples.tsv of its run folder)")
+      ->required()
+      ->type_name("FILE");
+  app.add_option("--points", c.points, "check points (points.tsv: point, kind, i, j, slew_ns, load_pf)")
+      ->required()
+      ->type_name("FILE");
+  app.add_option("--run-dir", c.run_dir, "folder for the decks and ngspice's output")->required()->type_name("DIR");
+  app.add_option("--out", c.out, "the results (independent.tsv)")->required()->type_name("FILE");
+  app.add_option("--bench-groups", c.bench_groups,
+                 "the bench's groups.tsv: every point's largest step and reltol must each be at most "
+                 "half of the smallest of the bench's group decks behind it")
+      ->required()
+      ->type_name("FILE");
+  app.add_option("--jobs", jobs, "parallel ngspice runs (default 1)")->type_name("N");
+  app.add_option("--batch", batch, "samples per deck (default: all)")->type_name("K");
+  app.add_option("--pdk-root", c.pdk_root, "the kit's root (default: $PDK_ROOT)")->type_name("DIR");
+  app.add_option("--cdl", c.cdl, "this CDL instead of the kit's (tests)")->type_name("FILE");
+  app.add_option("--liberty", c.liberty, "this Liberty (.lib or .lib.gz) instead of the kit's shipped one (tests)")
+      ->type_name("FILE");
+  app.add_option("--ngspice", c.ngspice, "the ngspice program (default: ngspice)")->type_name("PROGRAM");
+  app.add_option("--stop", stop,
+                 "pilot (default): each deck stops after the pilot's last output crossing of its "
+                 "point and edge, and each point's step comes from the pilot's output transition; "
+                 "formula: ramp + 3 ns + 15 ns/pF x load, fixed step")
+      ->type_name("RULE");
+  app.add_option("--group", group,
+                 "test setting: point (default): a rise and a fall deck per point and batch; "
+                 "sample: a rise and a fall deck of every point per batch")
+      ->type_name("HOW");
+  app.add_option("--tstop-ns", tstop, "test setting: this stop time for every deck (no pilot)")->type_name("T");
+  app.add_flag("--kit-devices", c.kit_devices,
+               "test setting: the kit's own device subcircuits, no mismatch (z ignored)");
+  {
+    std::ostringstream f;
+    f << "Time step per point and input edge (with the pilot): largest step = clamp(t / "
+      << kEdgeOverStep << ", " << kStepMinPs << " ps, " << kStepMaxPs
+      << " ps), t = the pilot's output transition of the point on that edge; reltol " << kStepReltol
+      << " (steps.tsv of the run folder). The kit's files: $PDK_ROOT/sky130A/libs.ref/<lib>/cdl, "
+         "/lib (else $PDK_ROOT/<lib>/cdl, /nldm), $PDK_ROOT/sky130A/libs.tech/combined.";
+    app.footer(f.str());
+  }
   try {
-    std::map<std::string, std::string> one;
-    std::vector<std::string> ties;
-    bool kitDevices = false;
-    const std::vector<std::string> valued = {
-        "--netlist", "--cell", "--samples", "--points", "--model-lib", "--models-fet",
-        "--section", "--temp", "--vdd", "--related", "--output", "--sense", "--power",
-        "--ground", "--input-threshold", "--output-threshold", "--slew-lower", "--slew-upper",
-        "--derate", "--jobs", "--group", "--stop", "--batch", "--run-dir", "--out", "--tstop-ns", "--ngspice",
-        "--bench-groups"};
-    for (int i = 1; i < argc; ++i) {
-      const std::string a = argv[i];
-      if (a == "--help" || a == "-h") {
-        std::cout << kUsage;
-        return 0;
-      }
-      if (a == "--kit-devices") {
-        kitDevices = true;
-        continue;
-      }
-      if (i + 1 >= argc) throw gbw::Error("option " + a + " needs a value");
-      const std::string v = argv[++i];
-      if (a == "--tie") {
-        ties.push_back(v);
-        continue;
-      }
-      bool known = false;
-      for (const auto& k : valued) known = known || k == a;
-      if (!known) throw gbw::Error("unknown option '" + a + "'");
-      if (!one.emplace(a, v).second) throw gbw::Error("option " + a + " given twice");
+    app.parse(argc, argv);
+  } catch (const CLI::CallForHelp& e) {
+    return app.exit(e);
+  } catch (const CLI::ParseError& e) {
+    std::cerr << "gbw-independent: error: " << e.what() << "\n(gbw-independent --help lists the options)\n";
+    return 2;
+  }
+  try {
+    oneOf("--library", c.library, {"hd", "hdll"});
+    oneOf("--corner", c.corner, {"tt", "ss", "ff"});
+    try {
+      fullCellName(c.library, c.cell);
+    } catch (const gbw::Error& e) {
+      throw gbw::Error(std::string("option --cell: ") + e.what());
     }
-    auto need = [&](const std::string& k) {
-      auto it = one.find(k);
-      if (it == one.end()) throw gbw::Error("missing option " + k + "\n" + kUsage);
-      return it->second;
-    };
-    Config c;
-    c.netlist = need("--netlist");
-    c.cell = need("--cell");
-    c.samples = need("--samples");
-    c.points = need("--points");
-    c.models_fet = need("--models-fet");
-    c.run_dir = need("--run-dir");
-    c.out = need("--out");
-    auto& d = c.deck;
-    d.model_lib = need("--model-lib");
-    d.section = need("--section");
-    d.temp_c = number("--temp", need("--temp"));
-    d.vdd = number("--vdd", need("--vdd"));
-    d.related = need("--related");
-    d.output = need("--output");
-    d.sense = parseSense(need("--sense"));
-    d.power = list(need("--power"));
-    d.ground = list(need("--ground"));
-    d.input_threshold = number("--input-threshold", need("--input-threshold"));
-    d.output_threshold = number("--output-threshold", need("--output-threshold"));
-    d.slew_lower = number("--slew-lower", need("--slew-lower"));
-    d.slew_upper = number("--slew-upper", need("--slew-upper"));
-    d.derate = number("--derate", need("--derate"));
-    d.kit_devices = kitDevices;
-    for (const auto& t : ties) {
-      const auto eq = t.find('=');
-      if (eq == std::string::npos || eq == 0 || (t.substr(eq + 1) != "0" && t.substr(eq + 1) != "1"))
-        throw gbw::Error("option --tie: '" + t + "' is not PIN=0 or PIN=1");
-      d.ties.emplace_back(t.substr(0, eq), t.substr(eq + 1) == "1" ? 1 : 0);
-    }
-    if (one.count("--tstop-ns")) d.tstop_ns = number("--tstop-ns", one["--tstop-ns"]);
-    if (one.count("--jobs")) {
-      const double j = number("--jobs", one["--jobs"]);
-      if (j < 1 || j != static_cast<int>(j)) throw gbw::Error("option --jobs must be a whole number >= 1");
-      c.jobs = static_cast<int>(j);
-    }
-    if (one.count("--group")) c.grouping = parseGrouping(one["--group"]);
-    if (one.count("--stop")) c.stop = parseStopRule(one["--stop"]);
-    if (one.count("--batch")) {
-      const double b = number("--batch", one["--batch"]);
-      if (b < 1 || b != static_cast<double>(static_cast<long>(b)))
-        throw gbw::Error("option --batch must be a whole number >= 1");
-      c.batch = static_cast<std::size_t>(b);
+    for (const auto& [opt, v] : {std::pair<const char*, const std::string*>{"--related", &c.related},
+                                 {"--output", &c.output},
+                                 {"--samples", &c.samples},
+                                 {"--points", &c.points},
+                                 {"--run-dir", &c.run_dir},
+                                 {"--out", &c.out},
+                                 {"--bench-groups", &c.bench_groups},
+                                 {"--ngspice", &c.ngspice}})
+      notEmpty(opt, *v);
+    if (c.related == c.output) throw gbw::Error("options --related and --output name the same pin " + c.related);
+    c.jobs = static_cast<int>(wholeNumber("--jobs", jobs, 1, 256));
+    if (!batch.empty()) c.batch = static_cast<std::size_t>(wholeNumber("--batch", batch, 1, 1000000));
+    oneOf("--stop", stop, {"pilot", "formula"});
+    c.stop = parseStopRule(stop);
+    oneOf("--group", group, {"point", "sample"});
+    c.grouping = parseGrouping(group);
+    if (!tstop.empty()) c.tstop_ns = positiveNumber("--tstop-ns", tstop);
+    if (app.count("--pdk-root")) {
+      notEmpty("--pdk-root", c.pdk_root);
     } else {
-      c.batch = c.grouping == Grouping::by_point ? 0 : 10;
+      const char* env = std::getenv("PDK_ROOT");
+      c.pdk_root = env ? env : "";
+      if (c.pdk_root.empty())
+        throw gbw::Error("the kit is found through $PDK_ROOT or --pdk-root: neither is set");
     }
-    if (one.count("--ngspice")) c.ngspice = one["--ngspice"];
-    if (one.count("--bench-groups")) {
-      c.bench_groups = one["--bench-groups"];
-      if (c.bench_groups.empty()) throw gbw::Error("option --bench-groups: empty path");
-    }
+    if (app.count("--cdl")) notEmpty("--cdl", c.cdl);
+    if (app.count("--liberty")) notEmpty("--liberty", c.liberty);
     run(c, std::cerr);
     return 0;
   } catch (const std::exception& e) {

@@ -1,0 +1,748 @@
+// The independent check's own reading of the shipped Liberty and its Boolean evaluator. See
+// liberty_scan.h.
+#include "signoff/independent/liberty_scan.h"
+
+#include <zlib.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <set>
+
+#include "core/error.h"
+
+namespace gbw::independent {
+
+// ---- Boolean expressions --------------------------------------------------------------------------
+
+namespace {
+
+class BoolParser {
+ public:
+  BoolParser(const std::string& t, const std::string& what) : t_(t), what_(what) {}
+
+  BoolExpr::Node all() {
+    BoolExpr::Node n = orExpr();
+    skip();
+    if (i_ != t_.size()) fail("unexpected '" + std::string(1, t_[i_]) + "'");
+    return n;
+  }
+
+ private:
+  const std::string& t_;
+  const std::string& what_;
+  std::size_t i_ = 0;
+
+  [[noreturn]] void fail(const std::string& why) const {
+    throw Error(what_ + ": cannot read the expression \"" + t_ + "\" at character " +
+                std::to_string(i_ + 1) + ": " + why);
+  }
+  void skip() {
+    while (i_ < t_.size() && (t_[i_] == ' ' || t_[i_] == '\t')) ++i_;
+  }
+  static bool nameChar(char c) {
+    return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']' || c == '.';
+  }
+  // Whether an operand starts here (for an `and` written as juxtaposition).
+  bool operandStarts() {
+    skip();
+    return i_ < t_.size() && (nameChar(t_[i_]) || t_[i_] == '(' || t_[i_] == '!');
+  }
+  static BoolExpr::Node binary(char op, BoolExpr::Node a, BoolExpr::Node b) {
+    BoolExpr::Node n;
+    n.op = op;
+    n.kids.push_back(std::move(a));
+    n.kids.push_back(std::move(b));
+    return n;
+  }
+  BoolExpr::Node orExpr() {
+    BoolExpr::Node n = andExpr();
+    for (;;) {
+      skip();
+      if (i_ < t_.size() && (t_[i_] == '|' || t_[i_] == '+')) {
+        ++i_;
+        n = binary('|', std::move(n), andExpr());
+      } else {
+        return n;
+      }
+    }
+  }
+  BoolExpr::Node andExpr() {
+    BoolExpr::Node n = xorExpr();
+    for (;;) {
+      skip();
+      if (i_ < t_.size() && (t_[i_] == '&' || t_[i_] == '*')) {
+        ++i_;
+        n = binary('&', std::move(n), xorExpr());
+      } else if (operandStarts()) {
+        n = binary('&', std::move(n), xorExpr());
+      } else {
+        return n;
+      }
+    }
+  }
+  BoolExpr::Node xorExpr() {
+    BoolExpr::Node n = unary();
+    for (;;) {
+      skip();
+      if (i_ < t_.size() && t_[i_] == '^') {
+        ++i_;
+        n = binary('^', std::move(n), unary());
+      } else {
+        return n;
+      }
+    }
+  }
+  BoolExpr::Node unary() {
+    skip();
+    if (i_ < t_.size() && t_[i_] == '!') {
+      ++i_;
+      BoolExpr::Node n;
+      n.op = '!';
+      n.kids.push_back(unary());
+      return n;
+    }
+    BoolExpr::Node n = primary();
+    for (;;) {
+      skip();
+      if (i_ < t_.size() && t_[i_] == '\'') {
+        ++i_;
+        BoolExpr::Node m;
+        m.op = '!';
+        m.kids.push_back(std::move(n));
+        n = std::move(m);
+      } else {
+        return n;
+      }
+    }
+  }
+  BoolExpr::Node primary() {
+    skip();
+    if (i_ == t_.size()) fail("an operand is missing at the end");
+    if (t_[i_] == '(') {
+      ++i_;
+      BoolExpr::Node n = orExpr();
+      skip();
+      if (i_ == t_.size() || t_[i_] != ')') fail("')' expected");
+      ++i_;
+      return n;
+    }
+    if (!nameChar(t_[i_])) fail("an operand expected, found '" + std::string(1, t_[i_]) + "'");
+    const std::size_t b = i_;
+    while (i_ < t_.size() && nameChar(t_[i_])) ++i_;
+    BoolExpr::Node n;
+    const std::string w = t_.substr(b, i_ - b);
+    if (w == "0" || w == "1") {
+      n.op = 'c';
+      n.value = w == "1";
+    } else {
+      if (std::isdigit(static_cast<unsigned char>(w[0]))) fail("'" + w + "' is not a pin name or 0 or 1");
+      n.op = 'v';
+      n.name = w;
+    }
+    return n;
+  }
+};
+
+bool evalNode(const BoolExpr::Node& n, const std::map<std::string, bool>& v, const std::string& text) {
+  switch (n.op) {
+    case 'c': return n.value;
+    case 'v': {
+      const auto it = v.find(n.name);
+      if (it == v.end())
+        throw Error("expression \"" + text + "\": no value for the pin '" + n.name + "'");
+      return it->second;
+    }
+    case '!': return !evalNode(n.kids[0], v, text);
+    case '&': return evalNode(n.kids[0], v, text) && evalNode(n.kids[1], v, text);
+    case '|': return evalNode(n.kids[0], v, text) || evalNode(n.kids[1], v, text);
+    case '^': return evalNode(n.kids[0], v, text) != evalNode(n.kids[1], v, text);
+  }
+  throw Error("expression \"" + text + "\": bad node");
+}
+
+void namesOf(const BoolExpr::Node& n, std::set<std::string>& out) {
+  if (n.op == 'v') out.insert(n.name);
+  for (const auto& k : n.kids) namesOf(k, out);
+}
+
+}  // namespace
+
+BoolExpr BoolExpr::parse(const std::string& text, const std::string& what) {
+  BoolExpr e;
+  e.text_ = text;
+  BoolParser p(e.text_, what);
+  e.root_ = p.all();
+  return e;
+}
+
+bool BoolExpr::eval(const std::map<std::string, bool>& values) const {
+  return evalNode(root_, values, text_);
+}
+
+std::vector<std::string> BoolExpr::variables() const {
+  std::set<std::string> s;
+  namesOf(root_, s);
+  return {s.begin(), s.end()};
+}
+
+// ---- Reading the file ------------------------------------------------------------------------------
+
+std::string readLibertyFile(const std::string& path) {
+  gzFile f = gzopen(path.c_str(), "rb");
+  if (!f) throw Error("cannot read the shipped Liberty '" + path + "'");
+  std::string out;
+  char buf[1 << 16];
+  for (;;) {
+    const int n = gzread(f, buf, sizeof buf);
+    if (n < 0) {
+      int code = 0;
+      const char* msg = gzerror(f, &code);
+      const std::string why = msg ? msg : "zlib error";
+      gzclose(f);
+      throw Error("cannot read the shipped Liberty '" + path + "': " + why);
+    }
+    if (n == 0) break;
+    out.append(buf, static_cast<std::size_t>(n));
+  }
+  // A cut gzip stream reads as an early end without an error from gzread: gzclose reports it.
+  const int rc = gzclose(f);
+  if (rc != Z_OK && rc != Z_BUF_ERROR)
+    throw Error("cannot read the shipped Liberty '" + path + "': zlib status " + std::to_string(rc));
+  if (rc == Z_BUF_ERROR)
+    throw Error("cannot read the shipped Liberty '" + path + "': the gzip stream is cut short");
+  return out;
+}
+
+// ---- The scanner -----------------------------------------------------------------------------------
+
+namespace {
+
+struct Tok {
+  enum Kind { word, str, punct, end } kind = end;
+  std::string text;
+  int line = 0;
+};
+
+class Lexer {
+ public:
+  Lexer(const std::string& s, const std::string& source) : s_(s), source_(source) {}
+  const Tok& peek() {
+    if (!have_) {
+      buf_ = read();
+      have_ = true;
+    }
+    return buf_;
+  }
+  Tok next() {
+    peek();
+    have_ = false;
+    return buf_;
+  }
+  [[noreturn]] void fail(int line, const std::string& why) const {
+    throw Error(source_ + " line " + std::to_string(line) + ": " + why);
+  }
+
+ private:
+  const std::string& s_;
+  const std::string& source_;
+  std::size_t i_ = 0;
+  int line_ = 1;
+  bool have_ = false;
+  Tok buf_;
+
+  static bool punctChar(char c) {
+    return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
+  }
+  Tok read() {
+    for (;;) {
+      while (i_ < s_.size() && (s_[i_] == ' ' || s_[i_] == '\t' || s_[i_] == '\r' || s_[i_] == '\n')) {
+        if (s_[i_] == '\n') ++line_;
+        ++i_;
+      }
+      if (i_ + 1 < s_.size() && s_[i_] == '/' && s_[i_ + 1] == '*') {
+        const int start = line_;
+        const std::size_t e = s_.find("*/", i_ + 2);
+        if (e == std::string::npos) fail(start, "a comment /* is not closed");
+        line_ += static_cast<int>(std::count(s_.begin() + static_cast<long>(i_), s_.begin() + static_cast<long>(e), '\n'));
+        i_ = e + 2;
+        continue;
+      }
+      if (i_ < s_.size() && s_[i_] == '\\') {  // line continuation outside a string
+        std::size_t k = i_ + 1;
+        while (k < s_.size() && (s_[k] == ' ' || s_[k] == '\t' || s_[k] == '\r')) ++k;
+        if (k < s_.size() && s_[k] == '\n') {
+          i_ = k;
+          continue;
+        }
+      }
+      break;
+    }
+    Tok t;
+    t.line = line_;
+    if (i_ >= s_.size()) return t;
+    const char c = s_[i_];
+    if (c == '"') {
+      t.kind = Tok::str;
+      ++i_;
+      for (;;) {
+        if (i_ >= s_.size()) fail(t.line, "a string is not closed");
+        const char d = s_[i_];
+        if (d == '"') {
+          ++i_;
+          break;
+        }
+        if (d == '\\' && i_ + 1 < s_.size()) {
+          std::size_t k = i_ + 1;
+          while (k < s_.size() && (s_[k] == '\r')) ++k;
+          if (k < s_.size() && s_[k] == '\n') {  // continued on the next line
+            ++line_;
+            i_ = k + 1;
+            continue;
+          }
+          t.text += s_[i_ + 1];
+          i_ += 2;
+          continue;
+        }
+        if (d == '\n') ++line_;
+        t.text += d;
+        ++i_;
+      }
+      return t;
+    }
+    if (punctChar(c)) {
+      t.kind = Tok::punct;
+      t.text = std::string(1, c);
+      ++i_;
+      return t;
+    }
+    t.kind = Tok::word;
+    while (i_ < s_.size()) {
+      const char d = s_[i_];
+      if (d == ' ' || d == '\t' || d == '\r' || d == '\n' || d == '"' || punctChar(d)) break;
+      if (d == '/' && i_ + 1 < s_.size() && s_[i_ + 1] == '*') break;
+      t.text += d;
+      ++i_;
+    }
+    return t;
+  }
+};
+
+struct Attr {
+  std::string name;
+  std::vector<std::string> values;  // a simple attribute: one value; a complex one: its arguments
+  bool complex = false;
+  int line = 0;
+};
+
+struct Group {
+  std::string name;
+  std::vector<std::string> args;
+  int line = 0;
+  std::vector<Attr> attrs;
+  std::vector<Group> groups;
+};
+
+// Reads the statements of a group body up to its closing brace (consumed) or, at the top, to the
+// end. `into` null: read and dropped. `keep(group name, args)` says whether a nested group is kept
+// (asked for the library's own groups only: nested groups of a kept group are all kept).
+class Parser {
+ public:
+  Parser(Lexer& lx, const std::string& cell) : lx_(lx), cell_(cell) {}
+
+  void body(Group* into, int depth, bool top) {
+    for (;;) {
+      Tok t = lx_.next();
+      if (t.kind == Tok::end) {
+        if (top) return;
+        lx_.fail(t.line, "the file ends inside a group (a '}' is missing)");
+      }
+      if (t.kind == Tok::punct && t.text == "}") {
+        if (top) lx_.fail(t.line, "a '}' closes no group");
+        return;
+      }
+      if (t.kind == Tok::punct && t.text == ";") continue;  // a stray ';'
+      if (t.kind != Tok::word) lx_.fail(t.line, "a name expected, found '" + t.text + "'");
+      const Tok sep = lx_.next();
+      if (sep.kind == Tok::punct && sep.text == ":") {
+        Attr a;
+        a.name = t.text;
+        a.line = t.line;
+        std::string v;
+        bool any = false;
+        for (;;) {
+          const Tok& p = lx_.peek();
+          if (p.kind == Tok::end || (p.kind == Tok::punct && (p.text == "}" || p.text == "{"))) break;
+          if (any && p.line != t.line && !(p.kind == Tok::punct && p.text == ";")) break;
+          const Tok q = lx_.next();
+          if (q.kind == Tok::punct && q.text == ";") break;
+          v += (any ? " " : "") + q.text;
+          any = true;
+        }
+        if (!any) lx_.fail(t.line, "the attribute " + t.text + " has no value");
+        a.values.push_back(v);
+        if (into) into->attrs.push_back(std::move(a));
+      } else if (sep.kind == Tok::punct && sep.text == "(") {
+        std::vector<std::string> args;
+        std::string cur;
+        bool curAny = false;
+        for (;;) {
+          const Tok q = lx_.next();
+          if (q.kind == Tok::end) lx_.fail(t.line, "'" + t.text + " (' is not closed");
+          if (q.kind == Tok::punct && q.text == ")") break;
+          if (q.kind == Tok::punct && q.text == ",") {
+            args.push_back(cur);
+            cur.clear();
+            curAny = false;
+            continue;
+          }
+          if (q.kind == Tok::punct) lx_.fail(q.line, "'" + q.text + "' inside '" + t.text + " (...)'");
+          cur += (curAny ? " " : "") + q.text;
+          curAny = true;
+        }
+        if (curAny || !args.empty()) args.push_back(cur);
+        const Tok& p = lx_.peek();
+        if (p.kind == Tok::punct && p.text == "{") {
+          lx_.next();
+          Group g;
+          g.name = t.text;
+          g.args = args;
+          g.line = t.line;
+          const bool keepIt = into && (depth > 1 || keep(g));
+          body(keepIt ? &g : nullptr, depth + 1, false);
+          if (keepIt) into->groups.push_back(std::move(g));
+        } else {
+          if (p.kind == Tok::punct && p.text == ";") lx_.next();
+          if (into) {
+            Attr a;
+            a.name = t.text;
+            a.values = args;
+            a.complex = true;
+            a.line = t.line;
+            into->attrs.push_back(std::move(a));
+          }
+        }
+      } else {
+        lx_.fail(t.line, "':' or '(' expected after '" + t.text + "', found '" + sep.text + "'");
+      }
+    }
+  }
+
+ private:
+  Lexer& lx_;
+  const std::string& cell_;
+  // At depth 1 (the library's own groups): the cell asked for, nothing else.
+  bool keep(const Group& g) const { return g.name == "cell" && g.args.size() == 1 && g.args[0] == cell_; }
+};
+
+const Attr* onlyAttr(const Group& g, const std::string& name, const std::string& where,
+                     const std::string& source, bool required) {
+  const Attr* found = nullptr;
+  for (const auto& a : g.attrs)
+    if (a.name == name) {
+      if (found)
+        throw Error(source + " lines " + std::to_string(found->line) + " and " +
+                    std::to_string(a.line) + ": " + where + " gives " + name + " twice");
+      found = &a;
+    }
+  if (!found && required) throw Error(source + ": " + where + " has no " + name);
+  return found;
+}
+
+double numberOf(const std::string& v, const std::string& what) {
+  char* end = nullptr;
+  errno = 0;
+  const double x = std::strtod(v.c_str(), &end);
+  if (v.empty() || end != v.c_str() + v.size() || errno == ERANGE || !std::isfinite(x))
+    throw Error(what + ": '" + v + "' is not a number");
+  return x;
+}
+
+std::string trimmed(const std::string& s) {
+  const auto b = s.find_first_not_of(" \t");
+  if (b == std::string::npos) return "";
+  return s.substr(b, s.find_last_not_of(" \t") - b + 1);
+}
+
+}  // namespace
+
+ShippedArc scanShippedLiberty(const std::string& text, const std::string& source,
+                              const std::string& full_cell_name, const std::string& related,
+                              const std::string& output) {
+  Lexer lx(text, source);
+  // The top: library (name) { ... }.
+  const Tok lib = lx.next();
+  if (lib.kind != Tok::word || lib.text != "library")
+    throw Error(source + " line " + std::to_string(lib.line) + ": the file does not start with a library group");
+  Group top;
+  Parser p(lx, full_cell_name);
+  {
+    const Tok open = lx.next();
+    if (open.kind != Tok::punct || open.text != "(") lx.fail(open.line, "'library (' expected");
+    std::string name;
+    for (Tok t = lx.next(); !(t.kind == Tok::punct && t.text == ")"); t = lx.next()) {
+      if (t.kind == Tok::end) lx.fail(open.line, "'library (' is not closed");
+      name += t.text;
+    }
+    const Tok brace = lx.next();
+    if (brace.kind != Tok::punct || brace.text != "{") lx.fail(brace.line, "'{' expected after library (...)");
+    top.name = "library";
+    top.args = {name};
+    p.body(&top, 1, false);
+    const Tok rest = lx.next();
+    if (rest.kind != Tok::end) lx.fail(rest.line, "text after the library group's closing '}'");
+  }
+  ShippedArc a;
+  a.source = source;
+  a.library = top.args[0];
+  a.cell = full_cell_name;
+  a.related = related;
+  a.output = output;
+  const std::string libWhere = "the library " + a.library;
+  auto pct = [&](const char* name) {
+    const Attr* x = onlyAttr(top, name, libWhere, source, true);
+    const double v = numberOf(trimmed(x->values[0]), source + " line " + std::to_string(x->line) + " " + name);
+    if (!(v > 0 && v < 100))
+      throw Error(source + " line " + std::to_string(x->line) + ": " + name + " " + x->values[0] + " is not between 0 and 100");
+    return v / 100.0;
+  };
+  a.thresholds.rise.input = pct("input_threshold_pct_rise");
+  a.thresholds.fall.input = pct("input_threshold_pct_fall");
+  a.thresholds.rise.output = pct("output_threshold_pct_rise");
+  a.thresholds.fall.output = pct("output_threshold_pct_fall");
+  a.thresholds.rise.slew_lower = pct("slew_lower_threshold_pct_rise");
+  a.thresholds.fall.slew_lower = pct("slew_lower_threshold_pct_fall");
+  a.thresholds.rise.slew_upper = pct("slew_upper_threshold_pct_rise");
+  a.thresholds.fall.slew_upper = pct("slew_upper_threshold_pct_fall");
+  for (const EdgeThresholds* e : {&a.thresholds.rise, &a.thresholds.fall})
+    if (!(e->slew_upper > e->slew_lower))
+      throw Error(source + ": " + libWhere + ": slew_upper_threshold_pct_" +
+                  (e == &a.thresholds.rise ? "rise" : "fall") + " is not above the lower one");
+  {
+    const Attr* d = onlyAttr(top, "slew_derate_from_library", libWhere, source, true);
+    a.derate = numberOf(trimmed(d->values[0]), source + " line " + std::to_string(d->line) + " slew_derate_from_library");
+    if (!(a.derate > 0 && a.derate <= 1))
+      throw Error(source + " line " + std::to_string(d->line) + ": slew_derate_from_library " + d->values[0] + " is not in (0, 1]");
+  }
+  {
+    const Attr* t = onlyAttr(top, "time_unit", libWhere, source, true);
+    a.time_unit = trimmed(t->values[0]);
+    const auto u = a.time_unit.find_first_not_of("0123456789.");
+    const std::string unit = u == std::string::npos ? "" : a.time_unit.substr(u);
+    const double n = numberOf(a.time_unit.substr(0, u), source + " line " + std::to_string(t->line) + " time_unit");
+    const double scale = unit == "ps" ? 1e-3 : unit == "ns" ? 1.0 : unit == "us" ? 1e3 : 0.0;
+    if (scale == 0 || !(n > 0))
+      throw Error(source + " line " + std::to_string(t->line) + ": time_unit '" + a.time_unit + "' is not a time in ps, ns or us");
+    a.time_unit_ns = n * scale;
+  }
+  {
+    const Attr* c = onlyAttr(top, "capacitive_load_unit", libWhere, source, true);
+    const std::string where = source + " line " + std::to_string(c->line) + " capacitive_load_unit";
+    if (!c->complex || c->values.size() != 2) throw Error(where + ": (number, unit) expected");
+    const double n = numberOf(trimmed(c->values[0]), where);
+    std::string unit = trimmed(c->values[1]);
+    for (auto& ch : unit) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    const double scale = unit == "ff" ? 1e-3 : unit == "pf" ? 1.0 : 0.0;
+    if (scale == 0 || !(n > 0)) throw Error(where + ": '" + c->values[1] + "' is not ff or pf");
+    a.cap_unit = trimmed(c->values[0]) + "," + trimmed(c->values[1]);
+    a.cap_unit_pf = n * scale;
+  }
+
+  // The cell.
+  const Group* cell = nullptr;
+  for (const auto& g : top.groups)
+    if (g.name == "cell") {
+      if (cell)
+        throw Error(source + " lines " + std::to_string(cell->line) + " and " + std::to_string(g.line) +
+                    ": cell " + full_cell_name + " given twice");
+      cell = &g;
+    }
+  if (!cell) throw Error("cell " + full_cell_name + " not found in the shipped Liberty " + source);
+  const std::string cellWhere = "cell " + full_cell_name;
+  const Group* out = nullptr;
+  for (const auto& g : cell->groups) {
+    if (g.args.size() != 1) continue;
+    if (g.name == "pg_pin") {
+      const Attr* t = onlyAttr(g, "pg_type", cellWhere + " pg_pin " + g.args[0], source, true);
+      a.pg_pins.emplace_back(g.args[0], trimmed(t->values[0]));
+    } else if (g.name == "pin") {
+      const Attr* d = onlyAttr(g, "direction", cellWhere + " pin " + g.args[0], source, true);
+      const std::string dir = trimmed(d->values[0]);
+      if (dir == "input") a.inputs.push_back(g.args[0]);
+      if (g.args[0] == output) {
+        if (out) throw Error(source + ": " + cellWhere + " has the pin " + output + " twice");
+        if (dir != "output")
+          throw Error(source + " line " + std::to_string(g.line) + ": pin " + output + " of " +
+                      full_cell_name + " has direction " + dir + ", not output");
+        out = &g;
+      }
+    }
+  }
+  if (!out) throw Error(source + ": " + cellWhere + " has no pin " + output);
+  const std::string outWhere = cellWhere + " pin " + output;
+  {
+    const Attr* f = onlyAttr(*out, "function", outWhere, source, false);
+    if (!f)
+      throw Error(source + " line " + std::to_string(out->line) + ": " + outWhere +
+                  " has no function (the independent check chooses its side inputs from it)");
+    a.function = trimmed(f->values[0]);
+    const Attr* ts = onlyAttr(*out, "three_state", outWhere, source, false);
+    if (ts) a.three_state = trimmed(ts->values[0]);
+  }
+  if (std::find(a.inputs.begin(), a.inputs.end(), related) == a.inputs.end())
+    throw Error(source + ": " + related + " is not an input pin of " + full_cell_name);
+  for (const auto& g : out->groups) {
+    if (g.name != "timing") continue;
+    const std::string where = outWhere + " timing group of line " + std::to_string(g.line);
+    const Attr* rp = onlyAttr(g, "related_pin", where, source, true);
+    bool mine = false;
+    for (const auto& w : [&] {
+           std::vector<std::string> v;
+           std::string cur;
+           for (char c : rp->values[0] + " ") {
+             if (c == ' ' || c == '\t') {
+               if (!cur.empty()) v.push_back(cur);
+               cur.clear();
+             } else {
+               cur += c;
+             }
+           }
+           return v;
+         }())
+      mine = mine || w == related;
+    if (!mine) continue;
+    ShippedTiming t;
+    t.line = g.line;
+    const Attr* ty = onlyAttr(g, "timing_type", where, source, false);
+    t.timing_type = ty ? trimmed(ty->values[0]) : "combinational";
+    const Attr* se = onlyAttr(g, "timing_sense", where, source, false);
+    t.timing_sense = se ? trimmed(se->values[0]) : "";
+    const Attr* wh = onlyAttr(g, "when", where, source, false);
+    t.has_when = wh != nullptr;
+    if (wh) t.when = trimmed(wh->values[0]);
+    a.timing.push_back(t);
+  }
+  if (a.timing.empty())
+    throw Error(source + ": " + outWhere + " has no timing group of the related pin " + related);
+  return a;
+}
+
+// ---- Side inputs and sense -------------------------------------------------------------------------
+
+std::string SideChoice::text() const {
+  if (ties.empty()) return "-";
+  std::string s;
+  for (const auto& [pin, v] : ties) s += (s.empty() ? "" : " ") + pin + "=" + std::to_string(v);
+  return s;
+}
+
+SideChoice chooseSideInputs(const ShippedArc& arc) {
+  const std::string what = arc.source + ": " + arc.cell + " " + arc.related + "->" + arc.output;
+  for (const auto& t : arc.timing)
+    if (t.timing_type != "combinational")
+      throw Error(what + ": the timing group of line " + std::to_string(t.line) + " has timing_type " +
+                  t.timing_type + ": only combinational arcs are built in the independent check");
+  std::vector<std::string> side;
+  for (const auto& p : arc.inputs)
+    if (p != arc.related) side.push_back(p);
+  if (side.size() > 16) throw Error(what + ": " + std::to_string(side.size()) + " side inputs (at most 16)");
+  auto known = [&](const BoolExpr& e, const std::string& role) {
+    for (const auto& v : e.variables())
+      if (std::find(arc.inputs.begin(), arc.inputs.end(), v) == arc.inputs.end())
+        throw Error(what + ": the " + role + " \"" + e.text() + "\" reads '" + v +
+                    "', which is not an input pin of the cell");
+  };
+  const BoolExpr f = BoolExpr::parse(arc.function, what + " function");
+  known(f, "function");
+  BoolExpr ts;
+  const bool hasTs = !arc.three_state.empty();
+  if (hasTs) {
+    ts = BoolExpr::parse(arc.three_state, what + " three_state");
+    known(ts, "three_state");
+  }
+  const std::size_t n = std::size_t{1} << side.size();
+  auto vectorOf = [&](std::size_t k) {
+    std::map<std::string, bool> v;
+    for (std::size_t b = 0; b < side.size(); ++b) v[side[b]] = ((k >> (side.size() - 1 - b)) & 1u) != 0;
+    return v;
+  };
+  auto textOf = [&](const std::map<std::string, bool>& v) {
+    if (side.empty()) return std::string("(no side input)");
+    std::string s;
+    for (const auto& p : side) s += (s.empty() ? "" : " ") + p + "=" + (v.at(p) ? "1" : "0");
+    return s;
+  };
+  auto sensitizes = [&](std::map<std::string, bool> v) {
+    v[arc.related] = false;
+    const bool f0 = f.eval(v);
+    const bool off0 = hasTs && ts.eval(v);
+    v[arc.related] = true;
+    const bool f1 = f.eval(v);
+    const bool off1 = hasTs && ts.eval(v);
+    return f0 != f1 && !off0 && !off1;
+  };
+  std::vector<std::size_t> chosen;
+  std::string when, reason;
+  bool anyWhen = false, allWhen = true;
+  for (const auto& t : arc.timing) {
+    anyWhen = anyWhen || t.has_when;
+    allWhen = allWhen && t.has_when;
+  }
+  if (anyWhen && !allWhen)
+    throw Error(what + ": some timing groups of the related pin carry `when` and some do not");
+  if (anyWhen) {
+    std::string whens;
+    for (const auto& t : arc.timing) {
+      const BoolExpr w = BoolExpr::parse(t.when, what + " when of line " + std::to_string(t.line));
+      known(w, "when");
+      for (const auto& v : w.variables())
+        if (v == arc.related)
+          throw Error(what + ": the when \"" + t.when + "\" reads the related pin " + arc.related);
+      for (std::size_t k = 0; k < n; ++k) {
+        auto v = vectorOf(k);
+        v[arc.related] = false;  // not read (checked above)
+        if (!w.eval(v)) continue;
+        if (!sensitizes(vectorOf(k)))
+          throw Error(what + ": the when \"" + t.when + "\" allows " + textOf(vectorOf(k)) +
+                      ", which does not sensitize " + arc.related + " (function \"" + arc.function + "\")");
+        if (std::find(chosen.begin(), chosen.end(), k) == chosen.end()) chosen.push_back(k);
+      }
+      whens += (whens.empty() ? "" : ", ") + std::string("\"") + t.when + "\"";
+      when = t.when;
+    }
+    if (chosen.size() > 1) {
+      std::string list;
+      for (auto k : chosen) list += (list.empty() ? "" : "; ") + textOf(vectorOf(k));
+      throw Error(what + ": several sensitizing vectors (" + list + ", allowed by the when of " +
+                  std::to_string(arc.timing.size()) + " timing group(s): " + whens +
+                  "): choosing among them is not built in the independent check");
+    }
+    reason = "the vector the timing group's when \"" + when + "\" allows";
+  } else {
+    for (std::size_t k = 0; k < n; ++k)
+      if (sensitizes(vectorOf(k))) chosen.push_back(k);
+    if (chosen.size() > 1) {
+      std::string list;
+      for (auto k : chosen) list += (list.empty() ? "" : "; ") + textOf(vectorOf(k));
+      throw Error(what + ": several sensitizing vectors (" + list +
+                  "): the worst-vector choice is not built in the independent check");
+    }
+    reason = side.empty() ? "no side input"
+                          : "the only vector that sensitizes " + arc.related + " in the function \"" +
+                                arc.function + "\" (no when)";
+  }
+  if (chosen.empty())
+    throw Error(what + ": no side-input vector sensitizes " + arc.related + " (function \"" +
+                arc.function + "\"" + (anyWhen ? ", when \"" + when + "\"" : std::string()) + ")");
+  SideChoice c;
+  auto v = vectorOf(chosen[0]);
+  for (const auto& p : side) c.ties.emplace_back(p, v[p] ? 1 : 0);
+  v[arc.related] = true;
+  c.sense = f.eval(v) ? Sense::positive_unate : Sense::negative_unate;
+  c.when = anyWhen ? when : "";
+  c.reason = reason;
+  return c;
+}
+
+}  // namespace gbw::independent

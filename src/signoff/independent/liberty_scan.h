@@ -1,0 +1,117 @@
+// The independent check's own small reading of the kit's shipped Liberty (plain or gzip) and its
+// own Boolean evaluation of `function` and `when`, written apart from the project's Liberty reader
+// (src/liberty) and the bench's side-input choice: the thresholds, the slew derate and the units
+// of the library, and of one cell its pins, its output pin's `function` (and `three_state`) and
+// the timing groups of one related pin; from these the side-input vector and the timing sense of
+// the arc (GuardbandWatch specification, section 5: side inputs per the group's `when`, else the
+// sensitizing vectors).
+#pragma once
+#include <map>
+#include <memory>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "signoff/independent/independent.h"
+
+namespace gbw::independent {
+
+// ---- Boolean expressions of Liberty (`function`, `when`, `three_state`) -------------------------
+
+// Operators, from the loosest: `|` or `+` (or), `&`, `*` or juxtaposition (and), `^` (xor), `!`
+// before and `'` after an operand (not); parentheses; the constants 0 and 1; pin names.
+class BoolExpr {
+ public:
+  // Throws gbw::Error naming `what` for an empty or garbled expression.
+  static BoolExpr parse(const std::string& text, const std::string& what);
+  // Throws gbw::Error for a variable not given in `values`.
+  bool eval(const std::map<std::string, bool>& values) const;
+  // The pin names it reads, sorted.
+  std::vector<std::string> variables() const;
+  const std::string& text() const { return text_; }
+
+  struct Node {
+    char op = 0;  // 'v' variable, 'c' constant, '!' not, '&' and, '|' or, '^' xor
+    std::string name;
+    bool value = false;
+    std::vector<Node> kids;
+  };
+
+ private:
+  std::string text_;
+  Node root_;
+};
+
+// ---- The shipped Liberty -------------------------------------------------------------------------
+
+struct ShippedTiming {
+  int line = 0;  // of the `timing ()` group in the file
+  std::string timing_type;   // "combinational" where the group gives none
+  std::string timing_sense;  // as written, "" where not given
+  bool has_when = false;
+  std::string when;
+};
+
+struct ShippedArc {
+  std::string source;       // the file read
+  std::string library;      // the library group's name
+  Thresholds thresholds;    // fractions (percent / 100)
+  double derate = 0;        // slew_derate_from_library
+  std::string time_unit;    // as written, "1ns"
+  double time_unit_ns = 0;  // its size in ns
+  std::string cap_unit;     // as written, "1.0000000000,pf"
+  double cap_unit_pf = 0;   // its size in pF
+  std::string cell;
+  std::vector<std::string> inputs;                            // signal pins of direction input
+  std::vector<std::pair<std::string, std::string>> pg_pins;   // name, pg_type
+  std::string related, output;
+  std::string function;     // of the output pin
+  std::string three_state;  // of the output pin, "" where not given
+  std::vector<ShippedTiming> timing;  // the output pin's timing groups of the related pin
+};
+
+// Reads the whole file, through zlib (a gzip file is decompressed, a plain file read as it is).
+// Throws gbw::Error naming the path when it cannot be read.
+std::string readLibertyFile(const std::string& path);
+
+// Scans the Liberty text for the library's thresholds (`input_threshold_pct_rise/fall`,
+// `output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`),
+// `slew_derate_from_library`, `time_unit` and `capacitive_load_unit`, and for the cell
+// `full_cell_name` its pins, its pin `output` (its `function`, `three_state`) and that pin's
+// `timing ()` groups whose `related_pin` is `related`. Throws gbw::Error naming `source` (and the
+// line) for a syntax error, a missing or repeated attribute, a cell missing or given twice, an
+// output pin that is missing, not an output or without a `function`, a related pin that is not an
+// input of the cell, or no timing group of the related pin.
+ShippedArc scanShippedLiberty(const std::string& text, const std::string& source,
+                              const std::string& full_cell_name, const std::string& related,
+                              const std::string& output);
+
+// ---- Side inputs and sense ------------------------------------------------------------------------
+
+struct SideChoice {
+  std::vector<std::pair<std::string, int>> ties;  // each side input and its level, in pin order
+  Sense sense = Sense::positive_unate;
+  std::string when;  // the `when` that allowed the vector, "" where the group has none
+  std::string text() const;  // "B=0 C=0 D=0" ("-" when the cell has no side input)
+  // How the vector was chosen, for the log and the results' comments.
+  std::string reason;
+};
+
+// The side-input vector of the arc related -> output and its sense:
+//  - the side inputs are the cell's input pins other than the related pin;
+//  - a vector sensitizes the related pin when the output's `function` differs between related = 1
+//    and related = 0 under it, and the output is enabled (its `three_state`, where given, is false
+//    at both);
+//  - groups with `when`: the vectors their `when` allows (each must sensitize); groups without:
+//    every sensitizing vector;
+//  - exactly one vector is used: several without `when` throw "several sensitizing vectors: the
+//    worst-vector choice is not built in the independent check", several allowed by the `when` of
+//    several groups throw likewise, none throws;
+//  - sense: positive_unate when the output is 1 at related = 1 under the vector, else
+//    negative_unate.
+// A timing group whose timing_type is not combinational throws (three-state and other arcs are not
+// built in the independent check), as do a function or `when` naming a pin that is not an input
+// of the cell and more than 16 side inputs.
+SideChoice chooseSideInputs(const ShippedArc& arc);
+
+}  // namespace gbw::independent

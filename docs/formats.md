@@ -34,24 +34,76 @@ neighbouring grid indexes (for its finer-than-bench check).
 
 ## Independent results (`independent.tsv`)
 ```
+# comment lines: the cell and corner, the kit's files used ($PDK_ROOT/...), the side inputs and
+# how they were chosen, the thresholds of each edge, the decks, the step rule, each point and
+# edge's `# step` line, each deck's `# deck` line, the finer-than-bench check
+run	cell	sky130_fd_sc_hd__or4_2
+run	arc	A>X
+run	corner	tt
+run	samples	100
+run	seed	20261217
+run	sample_set	fnv1a64:0123456789abcdef
+run	side_inputs	B=0 C=0 D=0
+run	sense	positive_unate
 point	table	n	mean_ns	sigma_ns
 g0_0	cell_rise	100	...	...
 ```
-`table` is one of `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`; transitions are
-divided by the derate, as written in Liberty; sigma is the sample standard deviation (n − 1).
-Comment lines before the header name the cell and corner, the decks (one per point, input edge and
-batch of samples), the step rule and each point and edge's `# step` and each deck's `# deck` line.
+Written by `gbw-independent` ("Issue 6: interfaces fixed between the three work branches",
+section 3). The eight `run` rows come after the comments and before the `point` header, each key
+once, in this order: `cell` (full name), `arc` (related`>`output), `corner`, `samples` (the number
+of sample rows run), `seed` (read from the sample set's `# generator: ..., seed N` line),
+`sample_set` (`fnv1a64:` and 16 lower-case hex digits: 64-bit FNV-1a over every byte of the
+`samples.tsv` read), `side_inputs` (the check's own choice, in the shipped Liberty's pin order,
+`-` for a cell without side inputs) and `sense` (the check's own, from the shipped `function` under
+that vector). `table` is one of `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`;
+transitions are divided by the derate, as written in Liberty; sigma is the sample standard
+deviation (n − 1). The file is written only when every value was measured and every point passed
+the finer-than-bench check.
 
 ## Independent time steps (`signoff/independent/steps.tsv`)
 ```
 # comment lines: the rule
 point	edge	tmax_ps	reltol	pilot_transition_ps
-g0_0	rise	0.572	1e-05	14.30153
+g0_0	rise	0.286	5e-06	14.30153
 ```
-The independent check's own setting of each point and input edge: largest step from its own pilot's
-output transition (`-` without a pilot) and reltol. `gbw-independent --bench-groups groups.tsv`
-checks each against the bench's groups of the copies behind the point and edge and fails when it
-is not finer.
+The independent check's own setting of each point and input edge: largest step = clamp(t / 50,
+0.1 ps, 0.75 ps) from its own pilot's output transition t of that point and edge (`-` without a
+pilot: 0.5 ps), reltol 5e-6. `gbw-independent --bench-groups groups.tsv` checks each against the
+bench's groups of the copies behind the point and edge (r copies for the rise deck, f copies for
+the fall deck; an off-grid point has the copies of the four grid points around it) and fails,
+naming the point, the edge and both settings, unless its largest step and its reltol are each at
+most half of the smallest among those groups.
+
+## The independent check's command line (`gbw-independent`)
+```
+gbw-independent --library hd --cell or4_2 --corner tt --related A --output X
+                --samples RUN/samples.tsv --points SIGN/points.tsv
+                --run-dir SIGN/independent --out SIGN/independent/independent.tsv
+                --jobs N --batch 50 --bench-groups RUN/groups.tsv
+               [--pdk-root DIR] [--cdl FILE] [--liberty FILE] [--ngspice PROGRAM] [--stop pilot|formula]
+```
+("Issue 6: interfaces fixed between the three work branches", section 4; `--help` lists every
+option.) Required: `--library` (hd, hdll), `--cell` (short name, or the full name of that
+library), `--corner` (tt, ss, ff), `--related`, `--output`, `--samples`, `--points`, `--run-dir`,
+`--out`, `--bench-groups`. `--jobs` (parallel ngspice runs, 1 to 256, default 1), `--batch` (samples
+per deck, default all). It finds the kit through `$PDK_ROOT` (or `--pdk-root`): the CDL at
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_<lib>/cdl/sky130_fd_sc_<lib>.cdl`, else
+`$PDK_ROOT/sky130_fd_sc_<lib>/cdl/` (where the kit holds hdll); the shipped Liberty
+`sky130_fd_sc_<lib>__<corner suffix>.lib` or `.lib.gz` in `$PDK_ROOT/sky130A/libs.ref/<lib>/lib`,
+else `$PDK_ROOT/sky130_fd_sc_<lib>/nldm` or `.../lib`; `libs.tech/combined/sky130.lib.spice` and
+`continuous/models_fet.spice`; its own corner table (tt: section tt, 25 C, 1.80 V; ss: ss, -40 C,
+1.44 V; ff: ff, 100 C, 1.95 V). `--cdl`/`--liberty` replace the kit's files (tests). It converts the
+CDL itself, reads thresholds (rising edges the `_rise` ones, falling edges the `_fall` ones),
+`slew_derate_from_library`, `time_unit`, `capacitive_load_unit`, the output pin's `function` (and
+`three_state`) and the related pin's timing groups (`when`) with its own scanner, and chooses the
+side-input vector and the sense itself: exactly one vector is used (the one a `when` allows, or the
+only sensitizing one); several fail ("several sensitizing vectors: the worst-vector choice is not
+built in the independent check"), as do timing types other than combinational. Supply pins by the
+shipped `pg_type` (primary_power and nwell to the supply, primary_ground and pwell to ground). Test
+settings beside these: `--group point|sample`, `--tstop-ns T`, `--kit-devices`. A bad value fails
+naming its option (`option --jobs: '-5' is not a whole number from 1 to 256`), exit status 1 (2
+for the parser's own errors: an unknown or repeated option, a missing value or required option).
+Exit status 0 only when every value was measured and the finer-than-bench check passed.
 
 ## Worker job (`job.tsv`)
 Written by the parent for each deck (the arc's single deck in the run folder, each group deck in
