@@ -5,11 +5,20 @@
 #
 # FAULT is one of
 #   control        the unpatched copy, run as the writer faults are run: every gate must pass
-#   F1 F2 F6       writer faults: the patched copy re-aggregates the CI run's simulated samples,
+#   F1 F2 F2_mean F6 F8 F12 template_swap
+#                  writer faults: the patched copy re-aggregates the CI run's simulated samples,
 #                  writes its Liberty and signs off against the CI run's independent results; the
-#                  run must exit non-zero with FAIL rows of the gates named for the fault
-#   control_tests  the unpatched copy's test_shared_draw and test_spread: the named tests must pass
-#   F11 spread_x2  test faults: the named test of the patched copy must fail as a test
+#                  run must exit non-zero and every value named for the fault must FAIL as a
+#                  measured value (gate, table, point) while the CI run passed the same item
+#   F13            a simulation fault: the patched copy characterizes the CI run's sample set from
+#                  scratch (same seed and count) and signs off against the CI run's independent
+#                  results, which the patch cannot touch (it may not change the independent check's
+#                  source); the named values must FAIL as above
+#   control_tests  the unpatched copy's named tests (those the test faults use) must pass
+#   F11 spread_x2 cdl_sa
+#                  test faults: the named test of the patched copy must fail as a test
+# A fault run that ends in an error instead of a value (a "could not run" verdict, a crash, a
+# simulator error) is a failure of this harness, never a catch.
 # The patch FAULT.patch beside this script is applied to a copy of the project's source tree
 # (the files git tracks plus untracked files git does not ignore), never to the project itself.
 # A patch that no longer applies, a copy that does not build, a missing or unparsed report, a
@@ -38,18 +47,28 @@ die() {
 }
 say() { echo "[$fault] $*"; }
 
-# What each fault is and what must catch it. Writer-fault requirements are GATE:TABLES, where
-# TABLES is "sigma" (items on ocv_sigma_* tables) or "nldm" (items on the NLDM tables).
+# What each fault is and what must catch it. A writer or simulation fault names the values that
+# must miss, one "GATE|ITEM" per entry: a FAIL row of gate GATE whose item ends with " ITEM" (the
+# table and the point for L1-L3, the attribute for L9 and F8sense; an empty ITEM is any item of the
+# gate), measured (not "could not run"), on an item the CI run's own report passed.
 patch_file=""
+require=()
+sim_workers=${GBW_FAULT_WORKERS:-2}
 case $fault in
-  control) kind=writer; require="" ;;
-  F1) kind=writer; require="L1:sigma L3:sigma" ;;
-  F2) kind=writer; require="L1:sigma L3:sigma" ;;
-  F6) kind=writer; require="L1:sigma L2:nldm L3:nldm L3:sigma" ;;
-  control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
+  control) kind=writer ;;
+  F1) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L1|ocv_sigma_fall_transition o3" "L3|ocv_sigma_cell_fall g3_3" "L3|ocv_sigma_rise_transition g6_6") ;;
+  F2) kind=writer; require=("L1|ocv_sigma_cell_rise o3" "L3|ocv_sigma_cell_fall g6_6") ;;
+  F2_mean) kind=writer; require=("L2|cell_rise o1" "L2|fall_transition o3" "L3|cell_fall g3_3" "L3|rise_transition g6_6") ;;
+  F6) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L2|cell_rise o1" "L3|cell_fall g3_3" "L3|ocv_sigma_cell_fall g3_3") ;;
+  F8) kind=writer; require=("L9|A>X timing_sense" "F8sense|A>X tt timing_sense") ;;
+  F12) kind=writer; require=("L9|time_unit" "L2|cell_rise o1" "L3|cell_fall g3_3") ;;
+  template_swap) kind=writer; require=("L9|lu_table_template" "L2|cell_rise o2") ;;
+  F13) kind=sim; require=("L3|cell_rise g3_3" "L10|") ;;
+  control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
   F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw" ;;
   spread_x2) kind=tests; tests="test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
-  *) die "unknown fault '$fault' (control, F1, F2, F6, control_tests, F11, spread_x2)" ;;
+  cdl_sa) kind=tests; tests="independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
+  *) die "unknown fault '$fault' (control, F1, F2, F2_mean, F6, F8, F12, template_swap, F13, control_tests, F11, spread_x2, cdl_sa)" ;;
 esac
 case $fault in control | control_tests) ;; *) patch_file=$here/$fault.patch ;; esac
 [[ -z $patch_file || -f $patch_file ]] || die "no patch file $patch_file"
@@ -94,7 +113,7 @@ if [[ -n $patch_file ]]; then
 fi
 
 # --- the build -------------------------------------------------------------------------------
-if [[ $kind == writer ]]; then targets="gbw gbw-independent"; else
+if [[ $kind == writer || $kind == sim ]]; then targets="gbw gbw-independent"; else
   targets=""
   for t in $tests; do targets="$targets ${t%%:*}"; done
 fi
@@ -115,7 +134,7 @@ report_rows() {  # report -> rows "gate<TAB>PASS|FAIL<TAB>item<TAB>measured<TAB>
     END { if (bad) { print "unparsed report line " bad > "/dev/stderr"; exit 1 } }' "$1"
 }
 
-if [[ $kind == writer ]]; then
+if [[ $kind == writer || $kind == sim ]]; then
   [[ -d $ci_run ]] || die "no CI run folder $ci_run (the fixture ci_run makes it; GBW_CI_RUN names another)"
   ci_run=$(cd "$ci_run" && pwd)
   indep=$ci_run/signoff/independent/independent.tsv
@@ -136,23 +155,43 @@ if [[ $kind == writer ]]; then
     tasks=$((tasks + 1))
   done <"$ci_run/tasks.tsv"
   [[ $samples -ge 2 && $tasks -ge 1 ]] || die "the CI run folder holds $samples samples and $tasks worker tasks"
-  workers=2
   run=$out/run
-  # The CI run folder without its sign-off, its written Liberty and its report: this run writes its own.
-  rsync -a --exclude=/signoff/ --exclude='/*.lib' --exclude=/report.tsv "$ci_run"/ "$run"/ || die "copying $ci_run failed"
-  (cd "$run" && md5sum group_*/worker_*/results.tsv) >"$out/results.md5" || die "cannot checksum the copied results"
-  cmd=("$build/bin/gbw" run --samples "$samples" --workers "$workers" --run-dir "$run"
-       --independent "$indep" --report "$run/report.tsv")
-  say "run: ${cmd[*]}"
-  say "     ($samples samples in $tasks worker tasks copied from $ci_run; the run reuses its plan and its task split, so no sample is simulated again)"
+  if [[ $kind == writer ]]; then
+    workers=2
+    # The CI run folder without its sign-off, its written Liberty and its report: this run writes its own.
+    rsync -a --exclude=/signoff/ --exclude='/*.lib' --exclude=/report.tsv "$ci_run"/ "$run"/ || die "copying $ci_run failed"
+    (cd "$run" && md5sum group_*/worker_*/results.tsv) >"$out/results.md5" || die "cannot checksum the copied results"
+    cmd=("$build/bin/gbw" run --samples "$samples" --workers "$workers" --run-dir "$run"
+         --independent "$indep" --report "$run/report.tsv")
+    say "run: ${cmd[*]}"
+    say "     ($samples samples in $tasks worker tasks copied from $ci_run; the run reuses its plan and its task split, so no sample is simulated again)"
+  else
+    # A simulation fault: the independent results of the CI run stand for those of the patched
+    # copy only when the patch leaves the independent check's source alone.
+    if grep -qE '^\+\+\+ b/src/signoff/independent/' "$patch_file"; then
+      die "$fault.patch changes the independent check's source: the CI run's independent results would not be the patched copy's"
+    fi
+    seed=$(sed -n 's/^# generator: .*, seed \([0-9][0-9]*\).*/\1/p' "$ci_run/samples.tsv" | head -1)
+    [[ -n $seed ]] || die "cannot read the seed from $ci_run/samples.tsv"
+    rm -rf "$run"
+    cmd=("$build/bin/gbw" run --samples "$samples" --seed "$seed" --workers "$sim_workers" --run-dir "$run"
+         --independent "$indep" --report "$run/report.tsv")
+    say "run: ${cmd[*]}"
+    say "     (the CI run's sample set, $samples samples of seed $seed, characterized again by the patched copy from scratch)"
+  fi
   t0=$SECONDS
   "${cmd[@]}" >"$out/gbw.log" 2>&1
   status=$?
   say "gbw exit status $status after $((SECONDS - t0)) s (log $out/gbw.log)"
-  (cd "$run" && md5sum --quiet -c "$out/results.md5") >/dev/null 2>&1 ||
-    die "the run changed the copied worker results: it simulated again instead of re-aggregating the CI run's samples"
-  if grep -q 'deck runs done' "$out/gbw.log"; then die "the run started workers: the CI run's samples were not reused"; fi
-  grep -q 'group decks read back' "$out/gbw.log" || die "the run did not read the CI run's plan back"
+  [[ $status -lt 128 ]] || die "gbw ended on a signal (exit status $status): a crash is never a catch"
+  if [[ $kind == writer ]]; then
+    (cd "$run" && md5sum --quiet -c "$out/results.md5") >/dev/null 2>&1 ||
+      die "the run changed the copied worker results: it simulated again instead of re-aggregating the CI run's samples"
+    if grep -q 'deck runs done' "$out/gbw.log"; then die "the run started workers: the CI run's samples were not reused"; fi
+    grep -q 'group decks read back' "$out/gbw.log" || die "the run did not read the CI run's plan back"
+  else
+    cmp -s "$run/samples.tsv" "$ci_run/samples.tsv" || die "the patched copy's sample set differs from the CI run's"
+  fi
   [[ -f $run/report.tsv ]] || { tail -20 "$out/gbw.log" >&2; die "the run wrote no report $run/report.tsv"; }
   report_rows "$run/report.tsv" >"$out/rows.tsv" || die "the report $run/report.tsv holds an unparsed line"
   [[ -s $out/rows.tsv ]] || die "the report $run/report.tsv holds no verdict"
@@ -175,23 +214,38 @@ if [[ $kind == writer ]]; then
   fi
 
   [[ $status -ne 0 ]] || die "NOT CAUGHT: gbw exited 0 with $fault planted"
-  missing=""
-  for req in $require; do
-    g=${req%%:*} tables=${req#*:}
-    sel='$1 == g && $2 == "FAIL" && $4 !~ /^could not run/ && (t == "sigma" ? $3 ~ / ocv_sigma_/ : $3 !~ / ocv_sigma_/)'
-    n=$(awk -F'\t' -v g="$g" -v t="$tables" "$sel" "$out/rows.tsv" | wc -l)
-    all=$(awk -F'\t' -v g="$g" -v t="$tables" '$1 == g && (t == "sigma" ? $3 ~ / ocv_sigma_/ : $3 !~ / ocv_sigma_/)' "$out/rows.tsv" | wc -l)
-    say "caught by $g on $tables tables: $n of $all measured rows FAIL; for example (with the CI run's verdict on the same item):"
-    awk -F'\t' -v g="$g" -v t="$tables" "$sel" "$out/rows.tsv" | head -3 |
-      while IFS=$'\t' read -r gg vv item meas lim; do
-        echo "    $gg FAIL $item: measured $meas, limit $lim"
-        [[ -f $ci_run/report.tsv ]] &&
-          awk -F'\t' -v g="$gg" -v i="$item" '$1 == g && $3 == i { print "      CI run: " $2 ", measured " $4 }' "$ci_run/report.tsv"
-      done
-    [[ $n -gt 0 ]] || missing="$missing $req"
+  # An error is never a catch: every verdict of the fault run must be a measured one.
+  errors=$(awk -F'\t' '$4 ~ /^could not run/' "$out/rows.tsv" | wc -l)
+  if [[ $errors -ne 0 ]]; then
+    awk -F'\t' '$4 ~ /^could not run/ { print "    " $1 " " $2 " " $3 ": " $4 }' "$out/rows.tsv" | head -10 >&2
+    die "the fault run holds $errors verdicts that could not run (an error, not a value): a harness failure, never a catch"
+  fi
+  [[ -f $ci_run/report.tsv ]] || die "the CI run folder has no report.tsv to hold the unpatched verdicts"
+  report_rows "$ci_run/report.tsv" >"$out/ci_rows.tsv" || die "the CI run's report holds an unparsed line"
+  [[ ${#require[@]} -gt 0 ]] || die "no value is named for $fault"
+  missing=0
+  for req in "${require[@]}"; do
+    g=${req%%|*} want=${req#*|}
+    sel='$1 == g && $2 == "FAIL" && (w == "" || $3 == w || substr($3, length($3) - length(w)) == " " w)'
+    row=$(awk -F'\t' -v g="$g" -v w="$want" "$sel" "$out/rows.tsv" | head -1)
+    if [[ -z $row ]]; then
+      say "NOT CAUGHT: no FAIL row of $g on '${want:-any item}'"
+      awk -F'\t' -v g="$g" -v w="$want" '$1 == g && (w == "" || $3 == w || substr($3, length($3) - length(w)) == " " w) { print "    " $1 " " $2 " " $3 ": measured " $4 ", limit " $5 }' "$out/rows.tsv" | head -3
+      missing=1
+      continue
+    fi
+    IFS=$'\t' read -r gg vv item meas lim <<<"$row"
+    ci=$(awk -F'\t' -v g="$gg" -v i="$item" '$1 == g && $3 == i { print $2 "\t" $4; exit }' "$out/ci_rows.tsv")
+    say "caught: $gg FAIL $item: measured $meas, limit $lim"
+    if [[ ${ci%%$'\t'*} != PASS ]]; then
+      say "NOT CAUGHT BY THE FAULT: the CI run's own verdict on '$item' is '${ci:-absent}', not PASS"
+      missing=1
+      continue
+    fi
+    say "       the CI run on the same item: PASS, measured ${ci#*$'\t'}"
   done
-  [[ -z $missing ]] || die "NOT CAUGHT by:$missing (exit status $status)"
-  say "CAUGHT: exit status $status, and every gate named for $fault ($require) has measured FAIL rows"
+  [[ $missing -eq 0 ]] || die "NOT CAUGHT: a value named for $fault did not miss (exit status $status)"
+  say "CAUGHT: exit status $status, every value named for $fault missed as a measured value, and the CI run passed each"
   say "took $((SECONDS - t_start)) s"
   exit 0
 fi

@@ -166,3 +166,39 @@ repetition	figure	cpu_s	decks	largest_diff_from_b_ps
 ```
 Per repetition, the CPU seconds of one sample by figure a (the single deck), b (the group decks)
 and c (one `ngspice -b` per grid point and edge), then the medians and the ratios b/a and c/b.
+
+## Sample-set and file hashes (`fnv1a64:`)
+`fnv1a64:` and 16 lower-case hex digits: the 64-bit FNV-1a hash (offset basis 0xcbf29ce484222325,
+prime 0x100000001b3) of every byte of a file as stored. The sample-set hash is that of the run
+folder's `samples.tsv`; the bench (`src/core/hash.h`), the sign-off's record reader
+(`src/signoff/record`) and the independent check (`src/signoff/independent`) each compute it with
+their own code.
+
+## Run record (`run.tsv`)
+Written by the bench into its run folder before anything is simulated, completed after the plan
+and the pilot; read by the sign-off (L1-L3 refusals, L10, F8sense) and by a resumed run, which
+refuses to go on when any setting differs (naming each setting and both values).
+```
+# comment lines
+key	value
+cell	sky130_fd_sc_hd__or4_2
+library	hd
+corner	tt
+arc	A>X
+samples	100
+seed	20261217
+sample_set	fnv1a64:...
+netlist	sky130_fd_sc_hd__or4_2.sp         (the simulated netlist, relative to the run folder)
+netlist_hash	fnv1a64:...
+side_inputs	B=0 C=0 D=0
+observed_sense	A>X positive_unate            (the bench's own nominal pilot: output edge against input edge)
+observed_sense_evidence	A>X input rise: output 0.0000 V -> 1.8000 V; input fall: ...
+...                                          (every setting that determines the results: the pilot's
+                                              steps, the template's hash, the model library and the
+                                              shipped Liberty as $PDK_ROOT/... with their hashes, the
+                                              thresholds, grids, generator, grouping rule settings,
+                                              the groups and their hash, the written library)
+```
+Each key once; a reader fails, naming the file and line, on a missing header, a row of other than
+two fields, a repeated key or a missing key it needs. Paths are relative to the run folder or
+written as `$PDK_ROOT/...`.
