@@ -180,17 +180,21 @@ double pilotStopTimeNs(double crossing_ns);
 // 1 ps and g1_1 rise at 0.371 ps against 0.75 ps; 5e-6 is half of the bench's smallest reltol on
 // its ladder (1e-5).
 // Cost of the whole check, measured (CPU s = user + sys by /usr/bin/time; the machine was shared
-// with another characterization run): hd or4_2 A->X at tt on the CI run folder's samples.tsv (100
-// samples, seed 20261217) and groups.tsv of 2026-12-17, the 12 check points of
-// tests/cases/independent/or4_2_tt_signoff_points.tsv, --jobs 3 --batch 50, one run after the
-// other:
+// with other runs, whose load changed between the runs): hd or4_2 A->X at tt on the CI run
+// folder's samples.tsv (100 samples, seed 20261217) and groups.tsv of 2026-12-17, the 12 check
+// points of tests/cases/independent/or4_2_tt_signoff_points.tsv, --jobs 3 --batch 50:
 //   before: the former program (rule clamp(t / 25, 0.25 ps, 2 ps), reltol 1e-5, given the bench's
-//     netlist run/<cell>.sp and the former options), started 2026-12-17T17:54:59Z: 623.5 s
-//     (599.8 + 23.7; 219 s wall);
+//     netlist run/<cell>.sp and the former options);
 //   after: `gbw-independent --library hd --cell or4_2 --corner tt --related A --output X
 //     --samples samples.tsv --points or4_2_tt_signoff_points.tsv --run-dir new
 //     --out new/independent.tsv --jobs 3 --batch 50 --bench-groups groups.tsv` (this rule, its own
-//     CDL conversion), started 2026-12-17T18:02:01Z: 875.4 s (852.8 + 22.6; 305 s wall), +40 %.
+//     CDL conversion).
+//   pair 1, before then after (started 2026-12-17T17:54:59Z and 18:02:01Z): 623.5 s (599.8 + 23.7,
+//     219 s wall) against 875.4 s (852.8 + 22.6, 305 s wall): x 1.40;
+//   pair 2, after then before (18:16:38Z and 18:21:37Z; the before run on a lighter machine):
+//     863.0 s (840.2 + 22.7, 300 s wall) against 466.5 s (446.7 + 19.8, 165 s wall): x 1.85;
+//   a third after run (18:25:43Z): 979.2 s (954.8 + 24.3, 342 s wall). The results of the runs of
+//   one program were the same to the last digit.
 // Against the former results the largest change of a mean was 0.031 ps (g0_6 cell_rise), of a
 // sigma 0.0012 ps (g6_0 rise_transition): the netlists were the same (the two converters agree
 // device by device, ConverterCompare.EveryCellOfSection2BothLibraries), the steps were not.
