@@ -408,7 +408,7 @@ Prepared prepare(const Options& opts) {
   stats::writeSamples(fresh_samples, ss);
   const std::string samples_bytes = fileBytes(fresh_samples);
 
-  // The run record's settings (issue 6 interfaces, section 2).
+  // The run record's settings (docs/formats.md, "Run record").
   KeyValueRecord rec;
   {
     std::string side;
@@ -492,7 +492,7 @@ Prepared prepare(const Options& opts) {
   { std::ofstream f(res.netlist_path); f << netlist_text; if (!f) throw Error("cannot write " + res.netlist_path); }
   if (!had_record)
     rec.write(res.run_record_path,
-              {"GuardbandWatch run record (issue 6 interfaces, section 2): the settings this run folder was made with,",
+              {"GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
                "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
                "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."});
   pr.settings = rec;
@@ -683,7 +683,7 @@ Result characterize(const Options& opts) {
     for (const auto& [k, v] : plan_rec.rows()) record.set(k, v);
   }
   const std::vector<std::string> record_comments = {
-      "GuardbandWatch run record (issue 6 interfaces, section 2): the settings this run folder was made with,",
+      "GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
       "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
       "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
   record.write(res.run_record_path, record_comments);

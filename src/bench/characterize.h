@@ -71,7 +71,7 @@ struct Result {
   std::string run_record_path;  // <run>/run.tsv
 };
 
-// The run record of a run folder, <run>/run.tsv (issue 6 interfaces, section 2): what the run
+// The run record of a run folder, <run>/run.tsv (docs/formats.md, "Run record"): what the run
 // was made from (cell, library, corner, arc, samples, seed, the sample set's hash, the simulated
 // netlist and its hash, side inputs, the pilot's and the groups' settings, the deck template's
 // hash, the model library as $PDK_ROOT/..., ...) and the sense the bench's own nominal

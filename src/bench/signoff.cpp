@@ -335,9 +335,29 @@ Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const l
       if (!st) throw Error(std::string("no shipped ") + name + " table");
       const liberty::TimingTable w(wlib, *wt), s(slib, *st);
       const auto ws = w.slewsNs(), wc = w.loadsPf(), ss = s.slewsNs(), sc = s.loadsPf();
-      if (!sameGrid(ws, ss) || !sameGrid(wc, sc))
-        throw Error(std::string(name) + ": the written grid (" + std::to_string(ws.size()) + " slews, " + std::to_string(wc.size()) +
-                    " loads, in ns and pF by the written units) is not the shipped one");
+      // L5's population is the written arc's points on the shipped grid (read in ns and pF by each
+      // file's own units and template). A written grid that is not the shipped one (L9 fails on it
+      // too) fails L5 by the values that differ, never as a check that cannot run.
+      auto g9 = [](double x) {
+        char b[32];
+        std::snprintf(b, sizeof b, "%.9g", x);
+        return std::string(b);
+      };
+      auto differ = [&](const char* axis, const char* unit, const std::vector<double>& a, const std::vector<double>& b) {
+        std::string d;
+        for (std::size_t k = 0; k < std::max(a.size(), b.size()) && d.empty(); ++k)
+          if (k >= a.size() || k >= b.size() || !(std::fabs(a[k] - b[k]) <= 1e-9 * std::fabs(b[k])))
+            d = std::string(name) + " " + axis + " index " + std::to_string(k) + ": written " +
+                (k < a.size() ? g9(a[k]) + " " + unit : std::string("none")) + ", shipped " +
+                (k < b.size() ? g9(b[k]) + " " + unit : std::string("none"));
+        return d;
+      };
+      if (!sameGrid(ws, ss) || !sameGrid(wc, sc)) {
+        std::string d = differ("slew", "ns", ws, ss);
+        if (d.empty()) d = differ("load", "pF", wc, sc);
+        return signoff::makeVerdict("L5", item, false, "the written grid is not the shipped one (" + d + ", read by each file's units and template)",
+                                    "the shipped grid, then a median of " + std::to_string(static_cast<int>(signoff::kL5MedianRel * 100)) + " %");
+      }
       for (std::size_t i = 0; i < ws.size(); ++i)
         for (std::size_t j = 0; j < wc.size(); ++j) {
           pairs.emplace_back(w.valueNs(i, j), s.valueNs(i, j));
@@ -537,7 +557,7 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
         // bench copies behind it. A characterization writes it; without it the sign-off fails.
         const std::string groups = in.run_dir + "/groups.tsv";
         if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
-        // The interfaces of issue 6, section 4: gbw-independent finds the kit, converts the CDL,
+        // docs/formats.md, "The independent check's command line": gbw-independent finds the kit, converts the CDL,
         // reads the shipped Liberty and chooses side inputs, sense and thresholds itself; it is
         // given only what names the arc and the files of this run.
         const std::vector<std::string> args = {

@@ -42,7 +42,7 @@ struct IndependentResults {
   IndependentRows rows;
 };
 
-// Reads independent.tsv (the interfaces of issue 6, section 3): comment lines, `run<TAB>key<TAB>
+// Reads independent.tsv (docs/formats.md, "Independent results"): comment lines, `run<TAB>key<TAB>
 // value` rows, then the header row `point table n mean_ns sigma_ns` and one row per point and
 // table. Throws gbw::Error naming the file and line on a missing file or header, a run row after
 // the header or with other than three fields, a key given twice, a point row that does not parse,

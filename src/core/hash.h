@@ -1,7 +1,6 @@
 // The project's content hash: 64-bit FNV-1a (offset basis 0xcbf29ce484222325, prime
 // 0x100000001b3) over bytes, written as "fnv1a64:" and 16 lower-case hex digits. The sample-set
-// hash of a run folder is this hash of samples.tsv exactly as stored on disk (issue 6 interfaces,
-// section 1); the run record (run.tsv) uses it for every file it names.
+// hash of a run folder is this hash of samples.tsv exactly as stored on disk (docs/formats.md, "Sample-set and file hashes"); the run record (run.tsv) uses it for every file it names.
 #pragma once
 #include <cstdint>
 #include <cstdio>

@@ -1,4 +1,4 @@
-// A key-value record file (the run record run.tsv; issue 6 interfaces, section 2): comment lines
+// A key-value record file (the run record run.tsv; docs/formats.md, "Run record"): comment lines
 // start with '#', then a header row "key<TAB>value", then one row per key. A key is given once.
 // Reading fails, naming the file and line, on a missing header, a row with other than two
 // fields or a repeated key; a missing key is an error of the reader that needs it.

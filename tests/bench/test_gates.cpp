@@ -474,7 +474,12 @@ TEST(SignoffCases, CapacitanceUnitFfWithLoadsInPfFails) {
   for (const auto& x : failuresOf(v)) o2 = o2 || (x.gate == "L2" && x.item == std::string(kItem) + " point o2");
   EXPECT_TRUE(o2) << texts(failuresOf(v));
   const auto base = readCase("base.lib");
-  EXPECT_FALSE(gbw::bench::l5Verdict("hd tt", lib, groupOf(lib), base, groupOf(base)).pass);
+  const auto l5 = gbw::bench::l5Verdict("hd tt", lib, groupOf(lib), base, groupOf(base));
+  EXPECT_FALSE(l5.pass);
+  // A grid that is not the shipped one fails by its values (the first load that differs), never as
+  // a check that could not run: the fault harness counts only measured values as catches.
+  EXPECT_EQ(l5.measured.rfind("could not run", 0), std::string::npos) << l5.text();
+  EXPECT_NE(l5.measured.find("load index 0: written 5e-07 pF, shipped 0.0005 pF"), std::string::npos) << l5.text();
 }
 
 // A time_unit no reader knows: no point can be placed and no table read; every table verdict
@@ -671,7 +676,7 @@ TEST(RunRecord, GarbledOrMissingFails) {
   EXPECT_THROW(readRunRecord(caseFile("no_such_run.tsv")), gbw::Error);
 }
 
-// FNV-1a 64 of the interfaces' sample-set hash: the published test values of the algorithm.
+// FNV-1a 64 of the sample-set hash (docs/formats.md): the published test values of the algorithm.
 TEST(RunRecord, Fnv1a64) {
   EXPECT_EQ(fnv1a64(""), "fnv1a64:cbf29ce484222325");
   EXPECT_EQ(fnv1a64("a"), "fnv1a64:af63dc4c8601ec8c");

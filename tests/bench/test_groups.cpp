@@ -106,12 +106,12 @@ void expectContiguousPartition(const std::vector<std::vector<Copy>>& groups, con
 
 }  // namespace
 
-// A case worked by hand (ramp start 0): A (edge 1, stop 10), B (2, 11), C (10, 100), D (11, 101).
+// A small case whose group costs are written out below (ramp start 0): A (edge 1, stop 10), B (2, 11), C (10, 100), D (11, 101).
 //   2 groups: {A}{BCD} 10 + 3*101/2 = 161.5; {AB}{CD} 2*11/1 + 2*101/10 = 42.2;
 //             {ABC}{D} 300 + 101/11 = 309.2                                    -> {AB}{CD}
 //   3 groups: {A}{B}{CD} 10 + 5.5 + 20.2 = 35.7; {AB}{C}{D} 22 + 10 + 9.18 = 41.2;
 //             {A}{BC}{D} 10 + 100 + 9.18 = 119.2                               -> {A}{B}{CD}
-TEST(ClusterCopies, HandWorkedCase) {
+TEST(ClusterCopies, CostsWrittenOutInTheComment) {
   const Copy A{0, 1, false}, B{0, 0, true}, C{1, 1, true}, D{1, 0, false};
   const std::vector<PilotCopy> pilot = {{D, 11, 101}, {B, 2, 11}, {C, 10, 100}, {A, 1, 10}};
   const auto two = clusterCopies(pilot, 2, 0.0);

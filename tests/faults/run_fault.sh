@@ -24,8 +24,9 @@
 # A patch that no longer applies, a copy that does not build, a missing or unparsed report, a
 # missing CI run and a crashed test all fail this script.
 #
-# Environment: GBW_FAULT_JOBS (build parallelism, default 2); GBW_CI_RUN (a complete CI run
-# folder to use instead of CI_RUN_DIR).
+# Environment: GBW_FAULT_JOBS (build parallelism, default 2); GBW_FAULT_WORKERS (workers of a
+# simulation fault, default half the cores); GBW_CI_RUN (a complete CI run folder to use instead
+# of CI_RUN_DIR).
 set -uo pipefail
 
 if [[ $# -ne 4 ]]; then
@@ -50,19 +51,23 @@ say() { echo "[$fault] $*"; }
 # What each fault is and what must catch it. A writer or simulation fault names the values that
 # must miss, one "GATE|ITEM" per entry: a FAIL row of gate GATE whose item ends with " ITEM" (the
 # table and the point for L1-L3, the attribute for L9 and F8sense; an empty ITEM is any item of the
-# gate), measured (not "could not run"), on an item the CI run's own report passed.
+# gate), measured (not "could not run"), on an item the CI run's own report passed; where the
+# item names the faulty value itself (L9's timing group key holds the written sense), a third
+# field "GATE|ITEM|CI_ITEM" names the whole item the CI run must have passed instead.
 patch_file=""
 require=()
-sim_workers=${GBW_FAULT_WORKERS:-2}
+# Workers of a simulation fault: half the machine's cores (at least one), or GBW_FAULT_WORKERS.
+half=$(( $(nproc) / 2 )); [[ $half -ge 1 ]] || half=1
+sim_workers=${GBW_FAULT_WORKERS:-$half}
 case $fault in
   control) kind=writer ;;
   F1) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L1|ocv_sigma_fall_transition o3" "L3|ocv_sigma_cell_fall g3_3" "L3|ocv_sigma_rise_transition g6_6") ;;
   F2) kind=writer; require=("L1|ocv_sigma_cell_rise o3" "L3|ocv_sigma_cell_fall g6_6") ;;
   F2_mean) kind=writer; require=("L2|cell_rise o1" "L2|fall_transition o3" "L3|cell_fall g3_3" "L3|rise_transition g6_6") ;;
   F6) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L2|cell_rise o1" "L3|cell_fall g3_3" "L3|ocv_sigma_cell_fall g3_3") ;;
-  F8) kind=writer; require=("L9|A>X timing_sense" "F8sense|A>X tt timing_sense") ;;
+  F8) kind=writer; require=("L9|timing A>X combinational negative_unate|sky130_fd_sc_hd__or4_2 timing A>X combinational positive_unate timing_sense" "F8sense|A>X tt timing_sense") ;;
   F12) kind=writer; require=("L9|time_unit" "L2|cell_rise o1" "L3|cell_fall g3_3") ;;
-  template_swap) kind=writer; require=("L9|lu_table_template" "L2|cell_rise o2") ;;
+  template_swap) kind=writer; require=("L9|lu_table_template del_1_7_7" "L2|cell_rise o2" "L3|cell_rise g0_6") ;;
   F13) kind=sim; require=("L3|cell_rise g3_3" "L10|") ;;
   control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
   F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw" ;;
@@ -225,7 +230,8 @@ if [[ $kind == writer || $kind == sim ]]; then
   [[ ${#require[@]} -gt 0 ]] || die "no value is named for $fault"
   missing=0
   for req in "${require[@]}"; do
-    g=${req%%|*} want=${req#*|}
+    g=${req%%|*} want=${req#*|} ci_item=""
+    if [[ $want == *"|"* ]]; then ci_item=${want#*|} want=${want%%|*}; fi
     sel='$1 == g && $2 == "FAIL" && (w == "" || $3 == w || substr($3, length($3) - length(w)) == " " w)'
     row=$(awk -F'\t' -v g="$g" -v w="$want" "$sel" "$out/rows.tsv" | head -1)
     if [[ -z $row ]]; then
@@ -235,14 +241,14 @@ if [[ $kind == writer || $kind == sim ]]; then
       continue
     fi
     IFS=$'\t' read -r gg vv item meas lim <<<"$row"
-    ci=$(awk -F'\t' -v g="$gg" -v i="$item" '$1 == g && $3 == i { print $2 "\t" $4; exit }' "$out/ci_rows.tsv")
+    ci=$(awk -F'\t' -v g="$gg" -v i="${ci_item:-$item}" '$1 == g && $3 == i { print $2 "\t" $4; exit }' "$out/ci_rows.tsv")
     say "caught: $gg FAIL $item: measured $meas, limit $lim"
     if [[ ${ci%%$'\t'*} != PASS ]]; then
-      say "NOT CAUGHT BY THE FAULT: the CI run's own verdict on '$item' is '${ci:-absent}', not PASS"
+      say "NOT CAUGHT BY THE FAULT: the CI run's own verdict on '${ci_item:-$item}' is '${ci:-absent}', not PASS"
       missing=1
       continue
     fi
-    say "       the CI run on the same item: PASS, measured ${ci#*$'\t'}"
+    say "       the CI run on ${ci_item:+the unfaulted item }'${ci_item:-the same item}': PASS, measured ${ci#*$'\t'}"
   done
   [[ $missing -eq 0 ]] || die "NOT CAUGHT: a value named for $fault did not miss (exit status $status)"
   say "CAUGHT: exit status $status, every value named for $fault missed as a measured value, and the CI run passed each"
@@ -277,6 +283,11 @@ for t in $tests; do
     inside && /<\/testcase>/ { inside = 0 }
     END { if (!found) print "absent"; else if (notrun) print "notrun"; else print (fails ? "failed (" fails " failure messages)" : "passed") }' "$xml")
   say "$name: $verdict"
+  # A test that ends in an exception has not judged a value: never a catch.
+  if grep -qE 'exception (with description .*)?thrown|Uncaught exception|unknown file: Failure' "$xml"; then
+    grep -oE '(C\+\+ )?exception[^&]*' "$xml" | head -3 | sed 's/^/    /' >&2
+    die "$name ended in an exception, not a failed expectation: a harness failure, never a catch"
+  fi
   case $verdict in
     absent) die "$exe has no test $name (renamed or removed?)" ;;
     notrun) die "$name did not run" ;;

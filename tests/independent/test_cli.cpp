@@ -1,5 +1,4 @@
-// The command line of gbw-independent ("Issue 6: interfaces fixed between the three work
-// branches", section 4) and its inputs removed or garbled: every bad value names its option, every
+// The command line of gbw-independent (docs/formats.md, "The independent check's command line") and its inputs removed or garbled: every bad value names its option, every
 // missing or garbled input fails with a message naming it, before any ngspice run (the stand-in for
 // ngspice of fake_run.h counts its runs), and no results are written. Also the run rows of
 // independent.tsv (section 3) of a stand-in run, and the sample-set hash.
@@ -171,7 +170,7 @@ TEST(IndependentCli, MissingOrGarbledInputsFailNamingThem) {
   expectInputError(f, r, "the kit is found through $PDK_ROOT or --pdk-root: neither is set", "no kit root");
 }
 
-// The run rows of a stand-in run (interfaces file, section 3): before the header, each key once,
+// The run rows of a stand-in run (docs/formats.md, "Independent results"): before the header, each key once,
 // in order; the sample set's hash is FNV-1a 64 of the file's bytes.
 TEST(IndependentCli, RunRowsTieTheResultsToTheirRun) {
   // The hash against published FNV-1a 64 test values.

@@ -191,7 +191,7 @@ TEST(IndependentRun, MmzReachesDelvto) {
     if (it == v.end()) throw std::runtime_error("not printed: " + k);
     return it->second;
   };
-  // The kit's expressions evaluated by hand at l = 0.15, w = 0.42 (tt: mismatch_factor 1, corner
+  // The kit's expressions evaluated in this test at l = 0.15, w = 0.42 (tt: mismatch_factor 1, corner
   // and process terms 0), with the coefficients read from the kit's models_global.spice.
   const std::string global = readText(L + "/continuous/models_global.spice");
   const double mmN = kitParam(global, "sw_mm_vth0_sky130_fd_pr__nfet_01v8");

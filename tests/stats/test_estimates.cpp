@@ -51,7 +51,7 @@ TEST(Estimates, TooFewValuesOrNoSpreadThrow) {
   EXPECT_THROW(skewness({3.0, 3.0, 3.0}), gbw::Error);
 }
 
-// The stated generator: the first draws of seed 1 from the Box-Muller formula by hand.
+// The stated generator: the first draws of seed 1, computed in the test from the Box-Muller formula.
 TEST(Samples, FirstDrawsFollowTheStatedGenerator) {
   std::mt19937_64 g(1);
   const double u1 = (static_cast<double>(g() >> 11) + 0.5) * 0x1.0p-53;

@@ -1,4 +1,4 @@
-// The run record of a run folder (run.tsv; issue 6 interfaces, sections 1 and 2) and the resume
+// The run record of a run folder (run.tsv; docs/formats.md, "Sample-set and file hashes" and "Run record") and the resume
 // rule: the record's hashes and format, the observed sense from output levels, and prepare() on
 // hd or4_2 A->X at tt (no simulation): a resume with the same settings proceeds, one with any
 // changed setting is refused naming the setting and both values.
@@ -51,7 +51,7 @@ bench::Options or4Options(const std::string& dir, std::size_t samples) {
 
 }  // namespace
 
-// FNV-1a 64 as the interfaces file fixes it (its published test vectors).
+// FNV-1a 64 as docs/formats.md fixes it (its published test vectors).
 TEST(RunRecord, Fnv1a64TestVectors) {
   EXPECT_EQ(textHash(""), "fnv1a64:cbf29ce484222325");
   EXPECT_EQ(textHash("a"), "fnv1a64:af63dc4c8601ec8c");
@@ -69,7 +69,7 @@ TEST(RunRecord, NumbersReadBackAndSmallOnesTakeAnExponent) {
     EXPECT_EQ(std::strtod(bench::recordNumber(v).c_str(), nullptr), v) << bench::recordNumber(v);
 }
 
-// The reader fails naming the file and line on each malformed form of the interfaces file.
+// The reader fails naming the file and line on each malformed form of docs/formats.md, "Run record".
 TEST(RunRecord, ReaderRefusesMissingHeaderBadRowsAndRepeatedKeys) {
   const auto ok = KeyValueRecord::parse("# c\nkey\tvalue\ncell\tx\nseed\t1\n", "r.tsv");
   EXPECT_EQ(ok.need("cell"), "x");
@@ -149,7 +149,7 @@ TEST(Resume, SameSettingsProceedAnyChangedSettingIsRefusedNamingIt) {
   const bench::Prepared pr = bench::prepare(o);
   const std::string rec_path = dir + "/run.tsv";
   const KeyValueRecord rec = KeyValueRecord::read(rec_path);
-  // Every key of the interfaces file that is known before the pilot, in its form.
+  // Every key of docs/formats.md, "Run record", that is known before the pilot, in its form.
   EXPECT_EQ(rec.need("cell"), "sky130_fd_sc_hd__or4_2");
   EXPECT_EQ(rec.need("library"), "hd");
   EXPECT_EQ(rec.need("corner"), "tt");

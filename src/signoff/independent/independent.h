@@ -57,8 +57,8 @@ struct SampleSet {
 SampleSet parseSamples(const std::string& text, const std::string& source);
 
 // 64-bit FNV-1a (offset basis 0xcbf29ce484222325, prime 0x100000001b3) over every byte of
-// `bytes`, written "fnv1a64:" and 16 lower-case hex digits (the sample-set hash of "Issue 6:
-// interfaces fixed between the three work branches", section 1).
+// `bytes`, written "fnv1a64:" and 16 lower-case hex digits (the sample-set hash of
+// docs/formats.md, "Sample-set and file hashes").
 std::string fnv1a64(const std::string& bytes);
 
 struct Point {
@@ -167,8 +167,7 @@ double pilotStopTimeNs(double crossing_ns);
 //   largest step = clamp(t / kEdgeOverStep, kStepMinPs, kStepMaxPs), reltol kStepReltol,
 // t / kEdgeOverStep rounded down to a whole kStepResolutionPs first (at most 1 fs finer than the
 // rule, never coarser; the decks, steps.tsv and the check then carry the same short number).
-// The check against the bench (--bench-groups; "Issue 6: interfaces fixed between the three work
-// branches", section 5) asks, per point and input edge, for a largest step and a reltol each at
+// The check against the bench (--bench-groups; docs/formats.md, "Independent time steps") asks, per point and input edge, for a largest step and a reltol each at
 // most half of the smallest among the bench's group decks holding a copy behind the point. The
 // bench's steps come from a ladder of 8 ... 0.25 ps, its reltol is 1e-4 or 1e-5. On hd or4_2 A->X
 // at tt (the CI run folder of 2026-12-17, seed 20261217) the bench's smallest steps behind the
@@ -362,9 +361,8 @@ struct BenchCheck {
 // For every point and input edge (two checks per point: rise, then fall): pass when the
 // setting of the point's deck of that edge has a largest step at most half of the smallest bench
 // largest step among the point's copies of the same edge (r copies for the rise deck, f copies for
-// the fall deck) and a reltol at most half of the smallest bench reltol among them ("Issue 6:
-// interfaces fixed between the three work branches", section 5). Throws when a copy is in no bench
-// group or `steps` does not hold one setting per point.
+// the fall deck) and a reltol at most half of the smallest bench reltol among them (issue 6,
+// item 1: each at most half the bench's). Throws when a copy is in no bench group or `steps` does not hold one setting per point.
 std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
                                             const std::vector<PointSteps>& steps,
                                             const std::vector<BenchGroup>& groups);
@@ -373,8 +371,8 @@ std::string formatBenchCheck(const BenchCheck& c);
 
 // ---- The run -----------------------------------------------------------------------------------
 
-// What one run of the check is given (the command line of "Issue 6: interfaces fixed between the
-// three work branches", section 4).
+// What one run of the check is given (the command line of
+// docs/formats.md, "The independent check's command line").
 struct Config {
   std::string library;  // "hd" or "hdll"
   std::string cell;     // "or4_2" (or the full name)
@@ -416,7 +414,7 @@ struct Prepared {
 // is missing or garbled.
 Prepared prepare(const Config& c);
 
-// The `run` rows of independent.tsv (interfaces file, section 3): run<TAB>key<TAB>value for cell,
+// The `run` rows of independent.tsv (docs/formats.md, "Independent results"): run<TAB>key<TAB>value for cell,
 // arc (related>output), corner, samples, seed, sample_set, side_inputs, sense, in that order.
 std::string formatRunRows(const Prepared& p);
 

@@ -1,7 +1,7 @@
 // gbw-independent: the independent Monte Carlo check of the GuardbandWatch specification,
 // section 7 (batch-mode ngspice, the kit's full combined library, the sample set applied through
-// copies of the kit's device subcircuits, `.meas tran`). Its command line is the one of "Issue 6:
-// interfaces fixed between the three work branches", section 4, parsed with CLI11; `--help`
+// copies of the kit's device subcircuits, `.meas tran`). Its command line is the one of docs/formats.md,
+// "The independent check's command line", parsed with CLI11; `--help`
 // prints it.
 #include <CLI/CLI.hpp>
 

@@ -48,8 +48,7 @@ run	sense	positive_unate
 point	table	n	mean_ns	sigma_ns
 g0_0	cell_rise	100	...	...
 ```
-Written by `gbw-independent` ("Issue 6: interfaces fixed between the three work branches",
-section 3). The eight `run` rows come after the comments and before the `point` header, each key
+Written by `gbw-independent` (docs/formats.md, "Independent results"). The eight `run` rows come after the comments and before the `point` header, each key
 once, in this order: `cell` (full name), `arc` (related`>`output), `corner`, `samples` (the number
 of sample rows run), `seed` (read from the sample set's `# generator: ..., seed N` line),
 `sample_set` (`fnv1a64:` and 16 lower-case hex digits: 64-bit FNV-1a over every byte of the
@@ -82,7 +81,7 @@ gbw-independent --library hd --cell or4_2 --corner tt --related A --output X
                 --jobs N --batch 50 --bench-groups RUN/groups.tsv
                [--pdk-root DIR] [--cdl FILE] [--liberty FILE] [--ngspice PROGRAM] [--stop pilot|formula]
 ```
-("Issue 6: interfaces fixed between the three work branches", section 4; `--help` lists every
+(docs/formats.md, "The independent check's command line"; `--help` lists every
 option.) Required: `--library` (hd, hdll), `--cell` (short name, or the full name of that
 library), `--corner` (tt, ss, ff), `--related`, `--output`, `--samples`, `--points`, `--run-dir`,
 `--out`, `--bench-groups`. `--jobs` (parallel ngspice runs, 1 to 256, default 1), `--batch` (samples
