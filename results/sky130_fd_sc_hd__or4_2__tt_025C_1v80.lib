@@ -3,8 +3,9 @@
  * NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.
  * Made by: gbw run --samples 100 --workers 8 --run-dir <run folder> --report <run folder>/report.tsv --out <run folder>/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib
  * Run: 2026-12-17, 100 samples, seed 20261217, generator std::mt19937_64, u = ((x >> 11) + 0.5) * 2^-53, Box-Muller (cos, sin) pairs, sample-major; 16 group decks (each sample's draws applied to every copy of every group deck), 18 worker tasks, 8 at a time.
+ * Sample set: fnv1a64:b9b0dcc15413d63c (FNV-1a 64 of the run folder's samples.tsv); run record: the run folder's run.tsv (observed sense positive_unate).
  * Header attributes, index grids and pin attributes follow the shipped sky130_fd_sc_hd__tt_025C_1v80.
- * Input pin capacitance is not written (not built; see unmet.tsv).
+ * Not in this library (the cell still lacks them; see unmet.tsv): timing arcs B>X, C>X, D>X; input pin capacitance (capacitance, rise_capacitance, fall_capacitance) of A, B, C, D; power (cell_leakage_power, leakage_power and internal_power groups: not characterized); the shipped attributes cell_footprint, driver_waveform_fall, driver_waveform_rise, pin clock, pin power_down_function.
  */
 library ("sky130_fd_sc_hd__tt_025C_1v80_gbw") {
     technology("cmos");

@@ -52,9 +52,12 @@ CPU seconds of one sample by (a) the spine's single deck, (b) the group decks an
    replaced. `gbw worker --serve` runs a loaded deck on command (the pilot, A1, the benchmark).
 5. **measure** (`src/measure`): delay and transition per the shipped thresholds and derate.
 6. **liberty** (`src/liberty`): flex/bison reader, typed model, writer.
-7. **signoff** (`src/signoff`): L9 header match, OpenSTA with POCV (L4), Yosys, Magic + netgen LVS
-   (L10), the independent `ngspice -b` check (`gbw-independent`, separate code) for L1–L3, and L5
-   against the shipped tables.
+7. **signoff** (`src/signoff`): L9 header match (templates included), OpenSTA with POCV (L4), Yosys,
+   Magic + netgen LVS of the netlist the bench simulated (L10), the independent `ngspice -b` check
+   for L1–L3 (`gbw-independent`: its own CDL conversion, side inputs, thresholds and settings, each
+   at most half the bench's; its results name their run and are refused for another), L5 against
+   the shipped tables, and F8sense (the written sense against the bench's own simulation). Every
+   table is read by its own template and units.
 
 ## The command line
 `gbw` takes a subcommand: `run` (characterize and sign off; the default when none is given, so

@@ -35,53 +35,60 @@ The draw application (`alter` of 1176 threshold shifts per sample) took 0.015 s 
 all group decks in the CI run below; it is not in the figures above.
 
 ## The CI run
-Run: `.ci/run` on a clean clone with an empty `HOME`, 2026-12-17 about 16:46 UTC (the tree of this
-record), on this machine while two independent-check measurements used about 4 more cores (load
-average up to 12 on 8 cores). 298 tests, all passed; wall time 13.9 min, CPU 47.4 min user +
-2.3 min system. The same tree, committed and cloned, ran `.ci/run` again at about 17:07 UTC on
-the otherwise idle machine: 298 tests passed in 10.6 min, 46.1 + 2.2 CPU-minutes (`mainjob.ci_run`
-266 s: plan 62 s, 4.84 s of transient per sample, characterization 144 s; A1 runs 26 s, largest
-difference 0.028 ps). An earlier clean-clone run the same day (295 tests, before the independent check
-was split by edge) took 14.0 min and 53.5 + 2.6 CPU-minutes.
+Run: `.ci/run` on a clean clone of the tree of this record with an empty `HOME`, 2026-12-17,
+started 18:54 UTC, on this machine while no other run used it: 394 tests, all passed; wall time
+1027 s (17.1 min), CPU 4014 s user + 172 s system (69.8 CPU-minutes), `apt-get update` and the
+build included.
 
-`mainjob.ci_run` (`gbw run --samples 100 --workers 8 --run-dir build/run/ci`, seed 20261217):
-370 s. Figures from its output and its workers' `timing.tsv`:
-
-| part | figure |
+| test or part | figure |
 |---|---|
-| plan: pilot of the single deck and the step search of 16 groups | 78 s wall; 17 deck loads (249 s) and 80 s of runs |
-| Monte Carlo: 18 worker tasks over 16 group decks, 8 at a time | 18 deck loads (8.4 s each; every worker's session counted one load), 6.55 s of transient per sample over all group decks (657 s for 100 samples) |
-| characterization, whole | 187 s wall |
-| sign-off (L9, L4, Yosys, L10, the independent check, L5): 196 verdicts, all passed | about 180 s wall, almost all the independent check (48 `ngspice -b` decks: 12 points x 2 edges x 2 batches of 50 samples, 8 at a time) |
-| `mainjob.convergence_runs` (A1: 16 group decks, nominal and sample 0, own settings and reference) | 41 s wall; 16 deck loads (199 s), 38 s of runs; largest difference 0.028 ps (group 15, sample 0, copy r3_6, delay; limit 0.05 ps); 392 values, none beyond |
-| the fault harness (control, control_tests, F1, F2, F6, F11, spread_x2) | 167 + 47 + 16 + 14 + 17 + 37 + 25 s wall |
+| `mainjob.ci_run` (`gbw run --samples 100 --workers 8 --run-dir build/run/ci`, seed 20261217) | 285 s wall |
+| its characterization | 119 s wall: plan 46.5 s; 18 worker tasks over 16 group decks, 8 at a time; 18 deck loads (6.33 s each, one per worker); 4.16 s of transient per sample over all group decks |
+| its sign-off (L9, L4, Yosys, L10 on the simulated netlist, the independent check, L5, F8sense): 218 verdicts, all passed | about 165 s wall, almost all the independent check (48 `ngspice -b` decks: 12 points x 2 edges x 2 batches of 50 samples, 8 at a time, at the settings of "The independent check" below) |
+| `mainjob.convergence_runs` (A1: 16 group decks, nominal and sample 0, own settings and reference) | 24 s wall; 392 values, largest difference 0.028 ps (group 15, sample 0, copy r3_6, delay; limit 0.05 ps) |
+| the fault harness, s wall each | control 157, control_tests 62, F1 15, F2 17, F2_mean 17, F6 20, F8 18, F12 16, template_swap 16, F13 251 (a characterization of the CI run's 100 samples by the patched copy, 4 workers), F11 26, spread_x2 25, cdl_sa 5 |
 
-The same figures in the earlier run, on a less loaded machine: plan 46 s, 4.97 s of transient per
-sample, deck loads 6.5 s, characterization 132 s, `mainjob.ci_run` 415 s (its independent check
-still ran 120 decks of 10 samples with both edges in each deck).
+Earlier clean-clone runs of the same day, before issue 6 (one arc, the former independent
+settings): 298 tests in 10.6 min and 46.1 + 2.2 CPU-minutes on the idle machine (started about
+17:07 UTC; `mainjob.ci_run` 266 s), and 13.9 min, 47.4 + 2.3 CPU-minutes while two other
+measurements used about 4 more cores (about 16:46 UTC).
 
 ## The independent check
-Its own time steps (each deck: the output transition of its point and edge in its own pilot over
-25, between 0.25 and 2 ps; reltol 1e-5) and, since this record, one deck per point, input edge and
-batch of 50 samples. On one characterized run folder (100 samples, seed 20261217), 2026-12-17, CPU
-seconds (user + system) of the whole check, the old and the new program run side by side at
-`--jobs 2` each, twice: both edges in one deck per point and batch of 10 samples, 1085 and 1042 s;
-one deck per edge and batch of 50, 683 and 676 s (36 % less). Batch 10 with the split took 1734 s
-at `--jobs 4` (240 kit loads of about 6 s), batch 25 883 s; batches 50 and 100 were within the
-machine's noise of each other, and 50 holds half the memory per ngspice (424 against 814 MB). The
-largest change of a value was 0.016 ps (g0_0 `cell_fall` mean: its fall deck now runs at 2 ps, not
-at the rising edge's 0.572 ps), of a sigma 0.0004 ps. Most of the remaining cost grows with a
-deck's size rather than its time points: a deck of one point and edge had the same 547 time points
-at 25 and at 100 samples and took 1.4 s against 18.4 s of analysis. The check still costs about as
-much as the bench's whole Monte Carlo.
+Since issue 6 the check shares nothing with the bench: its own CDL conversion, its own side inputs
+and thresholds from the shipped Liberty, and its own settings, each at most half the bench's per
+point and input edge (largest step: the output transition of its own pilot over 50, between 0.1 and
+0.75 ps; reltol 5e-6; the bench's group decks behind the check points of hd or4_2 A→X at tt use 1.5
+to 8 ps and reltol 1e-4). One deck per point, input edge and batch of 50 samples, as before.
+
+CPU seconds (user + system) of the whole check on hd or4_2 A→X at tt, 100 samples of seed
+20261217, `--jobs 3 --batch 50`, on this machine while it was shared with other runs (load average
+2 to 4 of 8), 2026-12-17:
+
+| run (UTC start) | program | CPU s | wall s |
+|---|---|---|---|
+| 17:54:59 | before issue 6 (2 ps at most, reltol 1e-5, the bench's netlist) | 623.5 | 219 |
+| 18:02:01 | since issue 6 | 875.4 | 305 |
+| 18:16:38 | since issue 6 | 863.0 | 300 |
+| 18:21:37 | before issue 6 | 466.5 | 165 |
+| 18:25:43 | since issue 6 | 979.2 | 342 |
+| 18:31 | since issue 6, inside `gbw check --workers 3` (figures of the whole sign-off of that run folder: L9, L4, Yosys, L10, the check, L5, F8sense; 218 verdicts, all passed) | 966.9 | 339 |
+
+The finer settings cost 1.4 to 1.85 times the former CPU time (pairs run one after the other on a
+shared machine). The largest change of a value against the former program was 0.031 ps (g0_6
+`cell_rise` mean), of a sigma 0.0012 ps (g6_0 `rise_transition`); the two converters agree device
+by device on every cell of section 2 (`ConverterCompare.EveryCellOfSection2BothLibraries`). The
+check costs more than the bench's whole Monte Carlo of the arc (about 415 CPU s in
+`gbw characterize --samples 100 --workers 3`, started 2026-12-17 17:50 UTC: 4.13 s of transient per
+sample and 16 deck loads of 5.3 s, 243 s wall).
 
 ## What it means for CI on 2 cores (S6)
-Per arc and corner characterized from scratch in CI, CPU seconds from the earlier, less loaded CI
-run and the side-by-side measurement of the independent check: plan about 170, Monte Carlo about
-615 (498 of transient, 117 of deck loads), independent check about 680, A1 about 205, the other
-gates about 20: about 1690 s, 28 CPU-minutes, 14 minutes on 2 cores. The CI set of section 13 (S5)
-is hd or4_2 A→X at tt and ss, hdll xor2_1 A→X (two `when` groups) at tt and hd ebufn_2 TE_B→Z (two
-three-state groups) at tt: six timing groups, about 6 × 14 = 84 minutes on 2 cores, before the
-build (about 5), the other tests (about 5) and the fault harness (about 8): about 100 minutes
-against the 60 of S6. This projection stands on `unmet.tsv`. The CI as it runs today (one arc) used
-48 to 56 CPU-minutes, at least 24 to 28 minutes on 2 cores. Not measured on a 2-core machine.
+Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
+about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
+independent check with the rest of the sign-off about 970 (the `gbw check --workers 3` run of
+18:31 UTC above), A1 about 205: about 1960 s, 33 CPU-minutes, 16 minutes on 2 cores. The CI set of
+section 13 (S5) is hd or4_2 A→X at tt and ss, hdll xor2_1 A→X (two `when` groups) at tt and hd
+ebufn_2 TE_B→Z (two three-state groups) at tt: six timing groups, about 6 × 16 = 98 minutes on
+2 cores, before the build (about 5), the other tests (about 5) and the fault harness (about 15 with
+F13's characterization): about 125 minutes against the 60 of S6. This projection stands on
+`unmet.tsv`. The CI as it runs today (one arc) used 70 CPU-minutes, at least 35 minutes on 2 cores.
+Not measured on a 2-core machine.
