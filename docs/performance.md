@@ -31,8 +31,10 @@ machine shared) gave medians of 39.86 s for (a) and 6.68 s for (b), a ratio of 0
 cheaper); 16 groups lowered the group decks' estimated cost (time points × copies) from 61 815 to
 49 715 and 24 groups to 44 331, for one more deck load (about 6 s) per extra group and worker.
 
-The draw application (`alter` of 1176 threshold shifts per sample) took 0.015 s per sample over
-all group decks in the CI run below; it is not in the figures above.
+The draw application, one `alter` of `delvto` per device and grid-point copy (12 devices of
+or4_2, `m=2` unfolded, × 98 copies = 1176 `alter` commands per sample over the 16 group decks),
+took 0.013 s per sample in `mainjob.ci_run` of the CI run below (its `performance:` line) and
+0.015 s in the CI run of about 17:07 UTC; it is not in the figures above.
 
 ## The CI run
 Run: `.ci/run` on a clean clone of the tree of this record with an empty `HOME`, 2026-12-17,
