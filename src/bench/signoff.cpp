@@ -203,36 +203,25 @@ std::vector<Verdict> independentVerdicts(const std::string& item, const liberty:
       const IndependentRow* mrow = r == rows.end() ? nullptr : &r->second;
       const IndependentRow* srow = mrow;
       const std::string none = "no independent result for this point and table";
-      if (!mrow) v.push_back(failed(gm, it, none));
-      else if (mrow->n != samples)
-        v.push_back(signoff::makeVerdict(gm, it, false, "independent n " + std::to_string(mrow->n) + ", run " + std::to_string(samples),
-                                         "n equal to the run's samples (run record)"));
-      else if (!tm) v.push_back(failed(gm, it, why_m));
-      else {
+      // One verdict of a table at this point: a missing result, a row of another sample count or a
+      // missing table fails; else the gate on the written value (grid: as written; off-grid:
+      // interpolated by the table's own template and units).
+      auto judge = [&](const char* gate, const std::string& what, const IndependentRow* row, const liberty::TimingTable* t,
+                       const std::string& why_not, double independent_ns, auto gate_grid, auto gate_off) {
+        if (!row) return v.push_back(failed(gate, what, none));
+        if (row->n != samples)
+          return v.push_back(signoff::makeVerdict(gate, what, false, "independent n " + std::to_string(row->n) + ", run " + std::to_string(samples),
+                                                  "n equal to the run's samples (run record)"));
+        if (!t) return v.push_back(failed(gate, what, why_not));
         try {
-          if (grid)
-            v.push_back(signoff::gateL3Mean(it, tm->valueNs(c.i, c.j), mrow->mean_ns));
-          else
-            v.push_back(signoff::gateL2(it, tm->interpolateNs(c.slew_ns, c.load_pf), mrow->mean_ns));
+          v.push_back(grid ? gate_grid(what, t->valueNs(c.i, c.j), independent_ns)
+                           : gate_off(what, t->interpolateNs(c.slew_ns, c.load_pf), independent_ns));
         } catch (const std::exception& e) {
-          v.push_back(failed(gm, it, e.what()));
+          v.push_back(failed(gate, what, e.what()));
         }
-      }
-      if (!srow) v.push_back(failed(gs, is, none));
-      else if (srow->n != samples)
-        v.push_back(signoff::makeVerdict(gs, is, false, "independent n " + std::to_string(srow->n) + ", run " + std::to_string(samples),
-                                         "n equal to the run's samples (run record)"));
-      else if (!ts) v.push_back(failed(gs, is, why_s));
-      else {
-        try {
-          if (grid)
-            v.push_back(signoff::gateL3Sigma(is, ts->valueNs(c.i, c.j), srow->sigma_ns));
-          else
-            v.push_back(signoff::gateL1(is, ts->interpolateNs(c.slew_ns, c.load_pf), srow->sigma_ns));
-        } catch (const std::exception& e) {
-          v.push_back(failed(gs, is, e.what()));
-        }
-      }
+      };
+      judge(gm, it, mrow, tm ? &*tm : nullptr, why_m, mrow ? mrow->mean_ns : 0.0, signoff::gateL3Mean, signoff::gateL2);
+      judge(gs, is, srow, ts ? &*ts : nullptr, why_s, srow ? srow->sigma_ns : 0.0, signoff::gateL3Sigma, signoff::gateL1);
     }
   }
   return v;

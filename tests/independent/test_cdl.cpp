@@ -14,20 +14,12 @@
 using namespace gbw::independent;
 using gbw::independent::test::pdkRoot;
 using gbw::independent::test::readText;
+using gbw::independent::test::whatOf;
 
 namespace {
 
 const std::string kCases = GBW_CASES_DIR;
 const std::string kTiny = "sky130_fd_sc_hd__tiny_cell";
-
-std::string whatOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const gbw::Error& e) {
-    return e.what();
-  }
-  return "";
-}
 
 std::string paramText(const CellDevice& d) {
   std::string s;

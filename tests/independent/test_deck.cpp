@@ -16,6 +16,7 @@
 
 using namespace gbw::independent;
 using gbw::independent::test::readText;
+using gbw::independent::test::whatOf;
 
 namespace {
 
@@ -608,14 +609,6 @@ std::vector<MeasKey> okKeys() {
           {"cf_s0_p0", 0, 0, Table::cell_fall},
           {"ft_s0_p0", 0, 0, Table::fall_transition},
           {"cr_s1_p1", 1, 1, Table::cell_rise}};
-}
-std::string whatOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const gbw::Error& e) {
-    return e.what();
-  }
-  return "";
 }
 }  // namespace
 

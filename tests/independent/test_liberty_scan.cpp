@@ -17,20 +17,12 @@
 using namespace gbw::independent;
 using gbw::independent::test::pdkRoot;
 using gbw::independent::test::readText;
+using gbw::independent::test::whatOf;
 
 namespace {
 
 const std::string kCases = GBW_CASES_DIR;
 const std::string kTiny = "sky130_fd_sc_hd__tiny_cell";
-
-std::string whatOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const gbw::Error& e) {
-    return e.what();
-  }
-  return "";
-}
 
 bool ev(const std::string& e, const std::map<std::string, bool>& v) {
   return BoolExpr::parse(e, "test").eval(v);

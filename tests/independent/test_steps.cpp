@@ -33,15 +33,6 @@ const std::string kCases = GBW_CASES_DIR;
 const std::string kRunRoot = GBW_TEST_RUN_DIR;
 const std::string kBin = GBW_INDEPENDENT_BIN;
 
-std::string whatOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const gbw::Error& e) {
-    return e.what();
-  }
-  return "";
-}
-
 fs::path freshDir(const std::string& name) { return freshRunDir(name); }
 
 std::vector<Point> gridPoints() { return parsePoints(gridPointsText(), "grid_points.tsv"); }

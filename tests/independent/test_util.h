@@ -2,9 +2,12 @@
 #pragma once
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+
+#include "core/error.h"
 
 namespace gbw::independent::test {
 
@@ -27,6 +30,16 @@ inline void writeText(const std::string& path, const std::string& text) {
   std::ofstream out(path, std::ios::binary);
   out << text;
   if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+// The message of the gbw::Error that `f` throws; empty when it throws none.
+inline std::string whatOf(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const gbw::Error& e) {
+    return e.what();
+  }
+  return "";
 }
 
 }  // namespace gbw::independent::test
