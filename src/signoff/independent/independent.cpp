@@ -1096,6 +1096,8 @@ struct Running {
   std::chrono::steady_clock::time_point start;
 };
 
+}  // namespace
+
 pid_t startNgspice(const std::string& program, const std::string& dir, const std::string& deck) {
   const std::string out = deck.substr(0, deck.size() - 3) + ".out";
   const std::string err = deck.substr(0, deck.size() - 3) + ".err";
@@ -1115,8 +1117,6 @@ pid_t startNgspice(const std::string& program, const std::string& dir, const std
   }
   return pid;
 }
-
-}  // namespace
 
 Prepared prepare(const Config& c) {
   Prepared p;

@@ -10,6 +10,8 @@
 // its own time steps, finer than the bench's. This code links only gbw_core, zlib (to read the
 // gzip Liberty of hdll) and the standard library (main.cpp adds CLI11): nothing of the bench.
 #pragma once
+#include <sys/types.h>
+
 #include <cstddef>
 #include <cstdint>
 #include <ostream>
@@ -370,6 +372,11 @@ std::vector<BenchCheck> checkFinerThanBench(const std::vector<Point>& points,
 std::string formatBenchCheck(const BenchCheck& c);
 
 // ---- The run -----------------------------------------------------------------------------------
+
+// Starts `program -b deck` in the folder `dir` (standard input /dev/null, standard output to the
+// deck's name with .out for .sp, standard error to .err); returns its process id (exit status 126:
+// the folder or a file could not be opened; 127: the program could not be started).
+pid_t startNgspice(const std::string& program, const std::string& dir, const std::string& deck);
 
 // What one run of the check is given (the command line of
 // docs/formats.md, "The independent check's command line").

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <set>
 
@@ -432,8 +433,12 @@ class Parser {
  private:
   Lexer& lx_;
   const std::string& cell_;
-  // At depth 1 (the library's own groups): the cell asked for, nothing else.
-  bool keep(const Group& g) const { return g.name == "cell" && g.args.size() == 1 && g.args[0] == cell_; }
+  // At depth 1 (the library's own groups): the cell asked for and the lu_table_templates (the
+  // variables of the cell's tables), nothing else.
+  bool keep(const Group& g) const {
+    return (g.name == "cell" && g.args.size() == 1 && g.args[0] == cell_) ||
+           (g.name == "lu_table_template" && g.args.size() == 1);
+  }
 };
 
 const Attr* onlyAttr(const Group& g, const std::string& name, const std::string& where,
@@ -467,9 +472,11 @@ std::string trimmed(const std::string& s) {
 
 }  // namespace
 
-ShippedArc scanShippedLiberty(const std::string& text, const std::string& source,
-                              const std::string& full_cell_name, const std::string& related,
-                              const std::string& output) {
+namespace {
+
+// The library group of `text` with the groups Parser::keep keeps; `top.args[0]` is the library's
+// name.
+Group parseTop(const std::string& text, const std::string& source, const std::string& full_cell_name) {
   Lexer lx(text, source);
   // The top: library (name) { ... }.
   const Tok lib = lx.next();
@@ -493,6 +500,52 @@ ShippedArc scanShippedLiberty(const std::string& text, const std::string& source
     const Tok rest = lx.next();
     if (rest.kind != Tok::end) lx.fail(rest.line, "text after the library group's closing '}'");
   }
+  return top;
+}
+
+// The cell group asked for; throws when it is missing or given twice.
+const Group& cellGroup(const Group& top, const std::string& source, const std::string& full_cell_name) {
+  const Group* cell = nullptr;
+  for (const auto& g : top.groups)
+    if (g.name == "cell") {
+      if (cell)
+        throw Error(source + " lines " + std::to_string(cell->line) + " and " + std::to_string(g.line) +
+                    ": cell " + full_cell_name + " given twice");
+      cell = &g;
+    }
+  if (!cell) throw Error("cell " + full_cell_name + " not found in the shipped Liberty " + source);
+  return *cell;
+}
+
+// An index_1 / index_2 complex attribute of `g`, where given: its arguments.
+void indexOf(const Group& g, const char* name, bool* has, std::vector<std::string>* out,
+             const std::string& where, const std::string& source) {
+  const Attr* a = onlyAttr(g, name, where, source, false);
+  *has = a != nullptr;
+  if (a) *out = a->values;
+}
+
+}  // namespace
+
+ShippedPins scanShippedPins(const std::string& text, const std::string& source,
+                            const std::string& full_cell_name) {
+  const Group top = parseTop(text, source, full_cell_name);
+  const Group& cell = cellGroup(top, source, full_cell_name);
+  ShippedPins p;
+  for (const auto& g : cell.groups) {
+    if (g.name != "pin" || g.args.size() != 1) continue;
+    const Attr* d = onlyAttr(g, "direction", "cell " + full_cell_name + " pin " + g.args[0], source, true);
+    const std::string dir = trimmed(d->values[0]);
+    if (dir == "input") p.inputs.push_back(g.args[0]);
+    if (dir == "output") p.outputs.push_back(g.args[0]);
+  }
+  return p;
+}
+
+ShippedArc scanShippedLiberty(const std::string& text, const std::string& source,
+                              const std::string& full_cell_name, const std::string& related,
+                              const std::string& output) {
+  const Group top = parseTop(text, source, full_cell_name);
   ShippedArc a;
   a.source = source;
   a.library = top.args[0];
@@ -549,16 +602,22 @@ ShippedArc scanShippedLiberty(const std::string& text, const std::string& source
     a.cap_unit_pf = n * scale;
   }
 
+  // The templates.
+  for (const auto& g : top.groups) {
+    if (g.name != "lu_table_template") continue;
+    ShippedTemplate t;
+    t.name = g.args[0];
+    t.line = g.line;
+    const std::string where = libWhere + " lu_table_template " + t.name;
+    if (const Attr* v = onlyAttr(g, "variable_1", where, source, false)) t.variable_1 = trimmed(v->values[0]);
+    if (const Attr* v = onlyAttr(g, "variable_2", where, source, false)) t.variable_2 = trimmed(v->values[0]);
+    indexOf(g, "index_1", &t.has_index_1, &t.index_1, where, source);
+    indexOf(g, "index_2", &t.has_index_2, &t.index_2, where, source);
+    a.templates.push_back(std::move(t));
+  }
+
   // The cell.
-  const Group* cell = nullptr;
-  for (const auto& g : top.groups)
-    if (g.name == "cell") {
-      if (cell)
-        throw Error(source + " lines " + std::to_string(cell->line) + " and " + std::to_string(g.line) +
-                    ": cell " + full_cell_name + " given twice");
-      cell = &g;
-    }
-  if (!cell) throw Error("cell " + full_cell_name + " not found in the shipped Liberty " + source);
+  const Group* cell = &cellGroup(top, source, full_cell_name);
   const std::string cellWhere = "cell " + full_cell_name;
   const Group* out = nullptr;
   for (const auto& g : cell->groups) {
@@ -621,11 +680,123 @@ ShippedArc scanShippedLiberty(const std::string& text, const std::string& source
     const Attr* wh = onlyAttr(g, "when", where, source, false);
     t.has_when = wh != nullptr;
     if (wh) t.when = trimmed(wh->values[0]);
+    for (const auto& tg : g.groups) {
+      if (tg.name != "cell_rise" && tg.name != "cell_fall" && tg.name != "rise_transition" &&
+          tg.name != "fall_transition")
+        continue;
+      ShippedTable tb;
+      tb.name = tg.name;
+      tb.template_name = tg.args.size() == 1 ? trimmed(tg.args[0]) : "";
+      tb.line = tg.line;
+      const std::string tw = where + " " + tg.name + " of line " + std::to_string(tg.line);
+      indexOf(tg, "index_1", &tb.has_index_1, &tb.index_1, tw, source);
+      indexOf(tg, "index_2", &tb.has_index_2, &tb.index_2, tw, source);
+      t.tables.push_back(std::move(tb));
+    }
     a.timing.push_back(t);
   }
   if (a.timing.empty())
     throw Error(source + ": " + outWhere + " has no timing group of the related pin " + related);
   return a;
+}
+
+// ---- Index grids -----------------------------------------------------------------------------------
+
+namespace {
+
+// The numbers of an index attribute's arguments ("0.01, 0.023, ..."; several arguments are read in
+// turn); throws naming `what` for no number or a text that is not a number.
+std::vector<double> indexNumbers(const std::vector<std::string>& args, const std::string& what) {
+  std::vector<double> out;
+  for (const auto& arg : args) {
+    std::string cur;
+    for (const char c : arg + ",") {
+      if (c == ',' || c == ' ' || c == '\t') {
+        if (!cur.empty()) out.push_back(numberOf(cur, what));
+        cur.clear();
+      } else {
+        cur += c;
+      }
+    }
+  }
+  if (out.empty()) throw Error(what + ": no values");
+  return out;
+}
+
+bool sameGrid(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (std::size_t k = 0; k < a.size(); ++k)
+    if (std::fabs(a[k] - b[k]) > 1e-9 * std::max(std::fabs(a[k]), std::fabs(b[k]))) return false;
+  return true;
+}
+
+std::string gridText(const std::vector<double>& v) {
+  std::string s;
+  char b[40];
+  for (double x : v) {
+    std::snprintf(b, sizeof b, "%.10g", x);
+    s += (s.empty() ? "" : ", ") + std::string(b);
+  }
+  return s;
+}
+
+}  // namespace
+
+ShippedGrid shippedGrid(const ShippedArc& arc) {
+  const std::string what = arc.source + ": " + arc.cell + " " + arc.related + "->" + arc.output;
+  if (!(arc.time_unit_ns > 0) || !(arc.cap_unit_pf > 0))
+    throw Error(what + ": the library's time_unit or capacitive_load_unit was not read");
+  ShippedGrid grid;
+  std::string firstFrom;
+  int count = 0;
+  for (const auto& t : arc.timing)
+    for (const auto& tb : t.tables) {
+      const std::string where = arc.source + " line " + std::to_string(tb.line) + ": " + arc.cell + " " +
+                                arc.related + "->" + arc.output + " " + tb.name;
+      const ShippedTemplate* tp = nullptr;
+      for (const auto& x : arc.templates)
+        if (x.name == tb.template_name) tp = &x;
+      if (tb.template_name.empty()) throw Error(where + " names no lu_table_template");
+      if (!tp) throw Error(where + ": the library has no lu_table_template " + tb.template_name);
+      bool slewFirst = true;
+      if (tp->variable_1 == "input_net_transition" && tp->variable_2 == "total_output_net_capacitance")
+        slewFirst = true;
+      else if (tp->variable_1 == "total_output_net_capacitance" && tp->variable_2 == "input_net_transition")
+        slewFirst = false;
+      else
+        throw Error(where + ": its template " + tp->name + " (line " + std::to_string(tp->line) +
+                    ") has variables '" + tp->variable_1 + "', '" + tp->variable_2 +
+                    "', not input_net_transition and total_output_net_capacitance");
+      auto index = [&](bool has, const std::vector<std::string>& own, bool tpHas,
+                       const std::vector<std::string>& tpOwn, const char* name) {
+        if (has) return indexNumbers(own, where + " " + name);
+        if (tpHas) return indexNumbers(tpOwn, where + " " + name + " (of the template " + tp->name + ")");
+        throw Error(where + ": no " + name + " in the table or its template " + tp->name);
+      };
+      const auto i1 = index(tb.has_index_1, tb.index_1, tp->has_index_1, tp->index_1, "index_1");
+      const auto i2 = index(tb.has_index_2, tb.index_2, tp->has_index_2, tp->index_2, "index_2");
+      std::vector<double> slews = slewFirst ? i1 : i2, loads = slewFirst ? i2 : i1;
+      for (auto& x : slews) x *= arc.time_unit_ns;
+      for (auto& x : loads) x *= arc.cap_unit_pf;
+      const std::string from = tb.name + " of line " + std::to_string(tb.line) + " (template " + tp->name + ")";
+      if (count == 0) {
+        grid.slews_ns = slews;
+        grid.loads_pf = loads;
+        firstFrom = from;
+      } else if (!sameGrid(grid.slews_ns, slews) || !sameGrid(grid.loads_pf, loads)) {
+        throw Error(where + ": its grids (slews " + gridText(slews) + " ns; loads " + gridText(loads) +
+                    " pF) differ from those of " + firstFrom + " (slews " + gridText(grid.slews_ns) +
+                    " ns; loads " + gridText(grid.loads_pf) + " pF)");
+      }
+      ++count;
+    }
+  if (count == 0)
+    throw Error(what + ": no cell_rise, cell_fall, rise_transition or fall_transition table in the "
+                       "related pin's timing groups (the index grids are read from them)");
+  grid.from = firstFrom + (count > 1 ? " and " + std::to_string(count - 1) + " other table" +
+                                           (count > 2 ? "s" : "") + " with the same grids"
+                                     : std::string());
+  return grid;
 }
 
 // ---- Side inputs and sense -------------------------------------------------------------------------

@@ -44,12 +44,33 @@ class BoolExpr {
 
 // ---- The shipped Liberty -------------------------------------------------------------------------
 
+// A delay or transition table of a timing group (cell_rise, cell_fall, rise_transition,
+// fall_transition) as written: its template's name and its own index_1 and index_2, where given
+// (each the arguments of the complex attribute, "0.01, 0.023, ..."). Only the grids are read.
+struct ShippedTable {
+  std::string name;
+  std::string template_name;
+  int line = 0;
+  bool has_index_1 = false, has_index_2 = false;
+  std::vector<std::string> index_1, index_2;
+};
+
+// A library-level lu_table_template: its variables and its own index_1 and index_2, where given.
+struct ShippedTemplate {
+  std::string name;
+  int line = 0;
+  std::string variable_1, variable_2;
+  bool has_index_1 = false, has_index_2 = false;
+  std::vector<std::string> index_1, index_2;
+};
+
 struct ShippedTiming {
   int line = 0;  // of the `timing ()` group in the file
   std::string timing_type;   // "combinational" where the group gives none
   std::string timing_sense;  // as written, "" where not given
   bool has_when = false;
   std::string when;
+  std::vector<ShippedTable> tables;  // its delay and transition tables, in file order
 };
 
 struct ShippedArc {
@@ -68,6 +89,7 @@ struct ShippedArc {
   std::string function;     // of the output pin
   std::string three_state;  // of the output pin, "" where not given
   std::vector<ShippedTiming> timing;  // the output pin's timing groups of the related pin
+  std::vector<ShippedTemplate> templates;  // the library's lu_table_template groups
 };
 
 // Reads the whole file, through zlib (a gzip file is decompressed, a plain file read as it is).
@@ -85,6 +107,29 @@ std::string readLibertyFile(const std::string& path);
 ShippedArc scanShippedLiberty(const std::string& text, const std::string& source,
                               const std::string& full_cell_name, const std::string& related,
                               const std::string& output);
+
+// The signal pins of a cell, in the file's order: those of direction input and those of direction
+// output. Throws gbw::Error naming `source` for a syntax error, a cell missing or given twice, or a
+// pin without a direction.
+struct ShippedPins {
+  std::vector<std::string> inputs, outputs;
+};
+ShippedPins scanShippedPins(const std::string& text, const std::string& source,
+                            const std::string& full_cell_name);
+
+// The index grids of the arc related -> output, in ns and pF: those of every delay and
+// transition table (cell_rise, cell_fall, rise_transition, fall_transition) of the related pin's
+// timing groups, each read by its own template (which of index_1 and index_2 is
+// input_net_transition and which total_output_net_capacitance; a table without its own index
+// takes the template's) and the library's time_unit and capacitive_load_unit. Every table must
+// give the same grids (to 1e-9 relative). Throws gbw::Error naming the source and the table's line
+// when there is no such table, a template is missing or has other variables, an index is empty
+// or not numbers, or two tables' grids differ.
+struct ShippedGrid {
+  std::vector<double> slews_ns, loads_pf;
+  std::string from;  // "cell_fall of line 146235 (template del_1_7_7) and 3 other tables"
+};
+ShippedGrid shippedGrid(const ShippedArc& arc);
 
 // ---- Side inputs and sense ------------------------------------------------------------------------
 

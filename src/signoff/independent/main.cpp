@@ -2,7 +2,8 @@
 // section 7 (batch-mode ngspice, the kit's full combined library, the sample set applied through
 // copies of the kit's device subcircuits, `.meas tran`). Its command line is the one of docs/formats.md,
 // "The independent check's command line", parsed with CLI11; `--help`
-// prints it.
+// prints it. With --pin-cap it measures input pin capacitance instead (pin_cap.h; docs/formats.md,
+// "The independent pin-capacitance command line"; `--pin-cap --help` prints that command line).
 #include <CLI/CLI.hpp>
 
 #include <cerrno>
@@ -14,6 +15,7 @@
 #include "core/error.h"
 #include "signoff/independent/independent.h"
 #include "signoff/independent/kit_files.h"
+#include "signoff/independent/pin_cap.h"
 
 namespace {
 
@@ -51,10 +53,127 @@ void notEmpty(const std::string& opt, const std::string& v) {
   if (v.empty()) throw gbw::Error("option " + opt + ": empty value");
 }
 
+// The kit's root: --pdk-root when given, else $PDK_ROOT.
+std::string kitRoot(const CLI::App& app, const std::string& given) {
+  if (app.count("--pdk-root")) {
+    notEmpty("--pdk-root", given);
+    return given;
+  }
+  const char* env = std::getenv("PDK_ROOT");
+  const std::string root = env ? env : "";
+  if (root.empty()) throw gbw::Error("the kit is found through $PDK_ROOT or --pdk-root: neither is set");
+  return root;
+}
+
+// The pin-capacitance mode (docs/formats.md, "The independent pin-capacitance command line"):
+// its own options, parsed apart from the delay check's.
+int pinCapMain(int argc, char** argv) {
+  using namespace gbw::independent;
+  CLI::App app{
+      "gbw-independent --pin-cap: the independent measurement of input pin capacitance (the\n"
+      "GuardbandWatch specification, sections 5 and 7, L11). For each input pin P it converts the\n"
+      "cell from the kit's CDL itself, chooses the side inputs of the arc P->output from the shipped\n"
+      "function, reads the shipped grids of that arc and runs batch ngspice (ngspice -b) on the\n"
+      "sample set: P driven through a zero-volt source by the characterization's ideal ramp at slew\n"
+      "index 3, the output loaded by load index 3; C = |Q| / supply, Q the source's charge from the\n"
+      "ramp's start to its end (.meas tran INTEG), per sample and input edge; mean and sigma in pF.\n"
+      "Exit status 0 only when every value was measured.",
+      "gbw-independent --pin-cap"};
+  app.set_help_flag("-h,--help", "print this help and exit");
+  app.get_formatter()->column_width(30);
+  PinCapConfig c;
+  bool mode = false;
+  std::string jobs = "1", batch, pins;
+  app.add_flag("--pin-cap", mode, "the pin-capacitance mode (this command line)")->required();
+  app.add_option("--library", c.library, "cell library: hd or hdll")->required()->type_name("LIB");
+  app.add_option("--cell", c.cell, "cell, e.g. or4_2 (or sky130_fd_sc_<lib>__or4_2)")->required()->type_name("CELL");
+  app.add_option("--corner", c.corner, "corner: tt (tt, 25 C, 1.80 V), ss (ss, -40 C, 1.44 V), ff (ff, 100 C, 1.95 V)")
+      ->required()
+      ->type_name("CORNER");
+  app.add_option("--samples", c.samples, "the bench's sample set (samples.tsv of its run folder)")
+      ->required()
+      ->type_name("FILE");
+  app.add_option("--run-dir", c.run_dir, "folder for the decks and ngspice's output")->required()->type_name("DIR");
+  app.add_option("--out", c.out, "the results (independent_pincap.tsv)")->required()->type_name("FILE");
+  app.add_option("--pins", pins, "input pins measured, comma-separated (default: every input pin of the cell)")
+      ->type_name("P,Q,...");
+  app.add_option("--output", c.output, "output pin of the arcs P->output (default: the cell's only output pin)")
+      ->type_name("PIN");
+  app.add_option("--jobs", jobs, "parallel ngspice runs (default 1)")->type_name("N");
+  app.add_option("--batch", batch, "samples per deck (default: all); one deck per pin and batch")->type_name("K");
+  app.add_option("--pdk-root", c.pdk_root, "the kit's root (default: $PDK_ROOT)")->type_name("DIR");
+  app.add_option("--cdl", c.cdl, "this CDL instead of the kit's (tests)")->type_name("FILE");
+  app.add_option("--liberty", c.liberty, "this Liberty (.lib or .lib.gz) instead of the kit's shipped one (tests)")
+      ->type_name("FILE");
+  app.add_option("--ngspice", c.ngspice, "the ngspice program (default: ngspice)")->type_name("PROGRAM");
+  app.add_flag("--kit-devices", c.kit_devices,
+               "test setting: the kit's own device subcircuits, no mismatch (z ignored)");
+  {
+    std::ostringstream f;
+    f << "Grid point: slew index " << kPinCapSlewIndex << ", load index " << kPinCapLoadIndex
+      << " of the shipped grids of each arc. Time step: largest step = clamp(shortest ramp / "
+      << kPinCapStepsPerRamp << ", " << kPinCapStepMinPs << " ps, " << kPinCapStepMaxPs
+      << " ps), reltol " << kPinCapReltol << ".";
+    app.footer(f.str());
+  }
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::CallForHelp& e) {
+    return app.exit(e);
+  } catch (const CLI::ParseError& e) {
+    std::cerr << "gbw-independent: error: " << e.what() << "\n(gbw-independent --pin-cap --help lists the options)\n";
+    return 2;
+  }
+  try {
+    oneOf("--library", c.library, {"hd", "hdll"});
+    oneOf("--corner", c.corner, {"tt", "ss", "ff"});
+    try {
+      fullCellName(c.library, c.cell);
+    } catch (const gbw::Error& e) {
+      throw gbw::Error(std::string("option --cell: ") + e.what());
+    }
+    for (const auto& [opt, v] : {std::pair<const char*, const std::string*>{"--samples", &c.samples},
+                                 {"--run-dir", &c.run_dir},
+                                 {"--out", &c.out},
+                                 {"--ngspice", &c.ngspice}})
+      notEmpty(opt, *v);
+    if (app.count("--output")) notEmpty("--output", c.output);
+    if (app.count("--pins")) {
+      notEmpty("--pins", pins);
+      std::string cur;
+      for (const char ch : pins + ",") {
+        if (ch == ',') {
+          if (cur.empty()) throw gbw::Error("option --pins: '" + pins + "' holds an empty pin name");
+          c.pins.push_back(cur);
+          cur.clear();
+        } else {
+          cur += ch;
+        }
+      }
+      if (!c.output.empty())
+        for (const auto& x : c.pins)
+          if (x == c.output) throw gbw::Error("options --pins and --output name the same pin " + x);
+    }
+    c.jobs = static_cast<int>(wholeNumber("--jobs", jobs, 1, 256));
+    if (!batch.empty()) c.batch = static_cast<std::size_t>(wholeNumber("--batch", batch, 1, 1000000));
+    c.pdk_root = kitRoot(app, c.pdk_root);
+    if (app.count("--cdl")) notEmpty("--cdl", c.cdl);
+    if (app.count("--liberty")) notEmpty("--liberty", c.liberty);
+    runPinCap(c, std::cerr);
+    return 0;
+  } catch (const std::exception& e) {
+    std::cerr << "gbw-independent: error: " << e.what() << "\n";
+    return 1;
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   using namespace gbw::independent;
+  // The pin-capacitance mode has its own command line.
+  for (int k = 1; k < argc; ++k)
+    if (std::string(argv[k]) == "--pin-cap") return pinCapMain(argc, argv);
   CLI::App app{
       "gbw-independent: the independent Monte Carlo check of the GuardbandWatch specification,\n"
       "section 7. It finds the kit through $PDK_ROOT (or --pdk-root), converts the cell from the\n"
@@ -109,6 +228,9 @@ int main(int argc, char** argv) {
   app.add_option("--tstop-ns", tstop, "test setting: this stop time for every deck (no pilot)")->type_name("T");
   app.add_flag("--kit-devices", c.kit_devices,
                "test setting: the kit's own device subcircuits, no mismatch (z ignored)");
+  bool pinCapMode = false;
+  app.add_flag("--pin-cap", pinCapMode,
+               "the input pin-capacitance mode, with its own options: gbw-independent --pin-cap --help");
   {
     std::ostringstream f;
     f << "Time step per point and input edge (with the pilot): largest step = clamp(t / "
@@ -151,14 +273,7 @@ int main(int argc, char** argv) {
     oneOf("--group", group, {"point", "sample"});
     c.grouping = parseGrouping(group);
     if (!tstop.empty()) c.tstop_ns = positiveNumber("--tstop-ns", tstop);
-    if (app.count("--pdk-root")) {
-      notEmpty("--pdk-root", c.pdk_root);
-    } else {
-      const char* env = std::getenv("PDK_ROOT");
-      c.pdk_root = env ? env : "";
-      if (c.pdk_root.empty())
-        throw gbw::Error("the kit is found through $PDK_ROOT or --pdk-root: neither is set");
-    }
+    c.pdk_root = kitRoot(app, c.pdk_root);
     if (app.count("--cdl")) notEmpty("--cdl", c.cdl);
     if (app.count("--liberty")) notEmpty("--liberty", c.liberty);
     run(c, std::cerr);

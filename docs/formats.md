@@ -103,6 +103,75 @@ settings beside these: `--group point|sample`, `--tstop-ns T`, `--kit-devices`. 
 naming its option (`option --jobs: '-5' is not a whole number from 1 to 256`), exit status 1 (2
 for the parser's own errors: an unknown or repeated option, a missing value or required option).
 Exit status 0 only when every value was measured and the finer-than-bench check passed.
+`--pin-cap` anywhere on the command line selects the pin-capacitance mode and its own options
+(below).
+
+## Independent pin capacitance (`independent_pincap.tsv`)
+```
+# comment lines: the cell, section, temperature, supply and derate, the kit's files used
+# ($PDK_ROOT/...), the method, the thresholds, the step rule, each pin's arc, side inputs, grid
+# point and ramps, each deck's samples, pin, step, reltol and stop time
+run	cell	sky130_fd_sc_hd__or4_2
+run	corner	tt
+run	samples	100
+run	seed	20261217
+run	sample_set	fnv1a64:0123456789abcdef
+pin	edge	n	mean_pf	sigma_pf	slew_ns	load_pf
+A	rise	100	...	...	0.122474	0.0124574
+A	fall	100	...	...	0.122474	0.0124574
+```
+Written by `gbw-independent --pin-cap` (issue 7's interfaces, sections 1 and 2). The five `run`
+rows come after the comments and before the header, each key once, in this order: `cell` (full
+name), `corner`, `samples` (the number of sample rows run), `seed` (from the sample set's
+`# generator: ..., seed N` line), `sample_set` (as in "Independent results"). Then one row per
+measured input pin and input edge, in the pins' order (the shipped Liberty's, or `--pins`), rise
+before fall: `edge` is the input's edge (`rise` gives `rise_capacitance`, `fall` gives
+`fall_capacitance`); `mean_pf` and `sigma_pf` the mean and sample standard deviation (n − 1) of
+C = |Q| / supply over the sample set, in pF; `slew_ns` and `load_pf` the grid point the pin was
+measured at. The file is written only when every value was measured.
+
+The method, per input pin P: the arc P→output (the cell's only output pin, or `--output`) with the
+side-input vector the check chooses itself from the shipped `function` (as for the delay check:
+the one sensitizing vector, or the one a `when` allows; hd or4_2: the other inputs low); the grid
+point slew index 3, load index 3 of that arc's shipped index grids (every delay and transition
+table of the related pin's timing groups, read by its template and the library's units, must give
+the same grids; hd or4_2 at tt: 0.122474 ns, 0.0124574 pF); P driven through a zero-volt source
+`Vs...` by an ideal PWL ramp from 0.1 ns whose 0–100 % time is slew × derate / (upper − lower slew
+threshold fraction), the input edge's own thresholds; the output loaded by the grid point's load;
+Q = `.meas tran q_... INTEG i(Vs...) FROM=<ramp start> TO=<ramp end>` (ngspice's own integral of
+the current into P over the ramp; a rising input's Q must be positive and a falling input's
+negative, and the printed `from=`/`to=` must be the window asked for, else the run fails naming
+the sample and the pin). One deck per pin and batch of samples holds one instance per sample and
+input edge, every device with its sample's z through the check's device copies (`mmz`), the
+kit's full combined library at the corner's nominal section. Largest step = clamp(shortest ramp
+of the deck / 400, 0.05 ps, 0.5 ps), reltol 5e-6; the deck stops 0.02 ns after its latest ramp
+end.
+
+The gate L11 (`src/signoff/gates/pincap.h`) reads this file: a missing header or run row, a run
+row after the header or given twice, a line of other than 7 fields, an edge other than rise and
+fall, an n that is not a whole number of at least 2, a number that does not parse (a mean, slew
+or load not > 0, a sigma < 0), a (pin, edge) given twice or no rows fail, naming the file and the
+line; a `cell`, `corner`, `samples`, `seed` or `sample_set` other than the bench's run record's is
+refused, naming the field.
+
+## The independent pin-capacitance command line (`gbw-independent --pin-cap`)
+```
+gbw-independent --pin-cap --library hd --cell or4_2 --corner tt --samples RUN/samples.tsv
+                --run-dir SIGN/pincap --out SIGN/pincap/independent_pincap.tsv --jobs N
+               [--pins A,B,C,D] [--output X] [--batch K] [--pdk-root DIR] [--cdl FILE]
+               [--liberty FILE] [--ngspice PROGRAM] [--kit-devices]
+```
+`--pin-cap` selects this mode, which has its own options (`gbw-independent --pin-cap --help` lists
+them). Required: `--library`, `--cell`, `--corner`, `--samples`, `--run-dir`, `--out`. `--pins`:
+the input pins measured, comma-separated (default every input pin of the cell in the shipped
+Liberty's order; a name that is not an input pin, or given twice, fails naming the option);
+`--output`: the arcs' output pin (default the cell's only output pin); `--jobs` (parallel `ngspice
+-b`, one thread each, 1 to 256, default 1); `--batch` (samples per deck, default all: one deck per
+pin). The kit's files, `--cdl`, `--liberty`, `--ngspice` and `--kit-devices` as for the delay
+check. Exit status 0 only when every value was measured; 1 for a bad value or input (naming its
+option or file) and for a failed run (naming the sample and the pin); 2 for the parser's own
+errors. Progress (decks done / total, each deck's samples, pin and seconds) goes to standard
+error.
 
 ## Worker job (`job.tsv`)
 Written by the parent for each deck (the arc's single deck in the run folder, each group deck in
