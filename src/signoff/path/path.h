@@ -52,7 +52,7 @@ struct PathSetup {
 
 // "or4_2x3": the cell's name after its library prefix ("sky130_fd_sc_hd__"), times the stages.
 std::string pathName(const PathSetup& s);
-// "path or4_2x3 A>X rise mean" (the interfaces file, section 4); term "mean" or "mean+3sigma".
+// "path or4_2x3 A>X rise mean"; term "mean" or "mean+3sigma".
 std::string verdictItem(const PathSetup& s, const std::string& edge, const std::string& term);
 
 // Texts written to a session's folder.

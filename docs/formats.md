@@ -120,7 +120,7 @@ pin	edge	n	mean_pf	sigma_pf	slew_ns	load_pf
 A	rise	100	...	...	0.122474	0.0124574
 A	fall	100	...	...	0.122474	0.0124574
 ```
-Written by `gbw-independent --pin-cap` (issue 7's interfaces, sections 1 and 2). The five `run`
+Written by `gbw-independent --pin-cap` (the method: "Input pin capacitance: the method" below). The five `run`
 rows come after the comments and before the header, each key once, in this order: `cell` (full
 name), `corner`, `samples` (the number of sample rows run), `seed` (from the sample set's
 `# generator: ..., seed N` line), `sample_set` (as in "Independent results"). Then one row per
@@ -270,3 +270,23 @@ observed_sense_evidence	A>X input rise: output 0.0000 V -> 1.8000 V; input fall:
 Each key once; a reader fails, naming the file and line, on a missing header, a row of other than
 two fields, a repeated key or a missing key it needs. Paths are relative to the run folder or
 written as `$PDK_ROOT/...`.
+
+## Input pin capacitance: the method
+For each input pin P of the cell (hd or4_2: A, B, C, D), the arc P->X with its side inputs (or4:
+the other inputs low), at the grid point (slew index 3, load index 3) of the arc's index grids (hd
+or4_2 at tt: slew 0.122474 ns, load 0.0124574 pF): the input is driven by the characterization's
+ideal linear ramp (0–100 % time = slew × derate / (upper − lower slew threshold)), rising for
+`rise_capacitance` and falling for `fall_capacitance`; the charge the input source delivers into P
+from the ramp's start to its end, divided by the supply, is the pin's capacitance for that edge (a
+falling input's charge is negative; its magnitude is used). Per sample, every device at its draw
+of the sample set; the mean over the sample set is written, `capacitance` = (rise + fall) / 2, in
+the library's `capacitive_load_unit`. The bench integrates the current of a zero-volt source in
+series with the copy's input with its own code; the independent check (`gbw-independent
+--pin-cap`) measures the same charge in its own deck with ngspice's own `.meas tran ... INTEG`.
+
+## Direct path results (`path_direct.tsv`, `gbw-path direct`)
+The direct transistor-level Monte Carlo of L12 (`src/signoff/path/README.md` states the method):
+comment lines, then `run` rows (`cell`, `path`, `stages`, `corner`, `input_transition_ns`,
+`load_pf`, `samples`, `seed`, `sample_set`), then `edge n mean_ns sigma_ns mean_plus_3sigma_ns
+nominal_ns` with a `rise` and a `fall` row (output edges). L12 refuses results of another cell,
+stage count, corner, transition, load or seed, and fewer than 400 samples.

@@ -58,8 +58,8 @@ started 19:35:42Z: 1255 s CPU (1224 s user + 31 s system by /usr/bin/time), 634 
 
 OpenSTA on a run-time copy (not committed) of the committed library
 `results/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib` (A->X only, 100 samples) with input pin
-capacitances added from a nominal ngspice run of this trial (the method of the issue-7 interfaces
-file, section 1; A rise 1.025 fF, fall 0.952 fF; the shipped A is 1.506 / 1.344 fF):
+capacitances added from a nominal ngspice run of this trial (the method of docs/formats.md, "Input pin capacitance: the method"; A rise 1.025 fF, fall 0.952 fF; the
+shipped A is 1.506 / 1.344 fF):
 
 | output edge | | mean (ns) | sigma (ps) | mean + 3 sigma (ns) |
 |---|---|---|---|---|
