@@ -1,6 +1,6 @@
 // gbw: the GuardbandWatch main job. Options are parsed with CLI11; every subcommand has its own
 // --help, and a bad value is refused with a message that names the option.
-//   gbw [run] [options]        characterize the embedded default (hd or4_2 A->X at tt) and sign off
+//   gbw [run] [options]        characterize the embedded default (hd or4_2, every arc, at tt) and sign off
 //   gbw characterize [options] characterize only
 //   gbw check --lib FILE ...   sign off a written library against its run folder
 //   gbw converge ...           A1 runs of a characterized run folder's group decks
@@ -51,10 +51,11 @@ constexpr long long kMaxGroups = 1000;
 
 // The options every characterizing subcommand shares (cell, arc, corner, samples, ...).
 struct CellOptions {
-  std::string library = "hd", cell = "or4_2", corner = "tt", related = "A", output = "X";
+  // related/output empty: every shipped arc of the cell (the main job).
+  std::string library = "hd", cell = "or4_2", corner = "tt", related, output;
   long long samples = static_cast<long long>(gbw::bench::kCiSamples);
   std::uint64_t seed = gbw::bench::kCiSeed;
-  long long workers = 2, max_groups = 16;
+  long long workers = 2, max_groups = static_cast<long long>(gbw::bench::Options{}.max_groups);
   std::string run_dir;
 };
 
@@ -104,8 +105,8 @@ void addCellOptions(CLI::App* a, CellOptions& c, bool with_samples, bool with_wo
   a->add_option("--library", c.library, "cell library")->check(libraryName())->capture_default_str();
   a->add_option("--cell", c.cell, "cell (short name, e.g. or4_2)")->capture_default_str();
   a->add_option("--corner", c.corner, "corner of the specification, section 3")->check(CLI::IsMember(cornerNames()))->capture_default_str();
-  a->add_option("--related", c.related, "related (input) pin of the arc")->capture_default_str();
-  a->add_option("--output", c.output, "output pin of the arc")->capture_default_str();
+  a->add_option("--related", c.related, "characterize only the arc(s) of this related (input) pin (default: every shipped arc)");
+  a->add_option("--output", c.output, "characterize only the arc(s) to this output pin (default: every output)");
   if (with_samples) {
     a->add_option("--samples", c.samples, "Monte-Carlo samples (2 to 100000)")->check(count(2LL, kMaxSamples))->capture_default_str();
     a->add_option("--seed", c.seed, "seed of the sample set")->capture_default_str();
@@ -151,7 +152,7 @@ int main(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) cmdline += std::string(" ") + argv[i];
 
   CLI::App app{"gbw: GuardbandWatch, statistical timing (LVF sigma) of sky130 standard cells with ngspice.\n"
-               "Without a subcommand it runs `gbw run` on the embedded default (hd or4_2 A->X at tt)."};
+               "Without a subcommand it runs `gbw run` on the embedded default (hd or4_2, every shipped arc, at tt)."};
   app.name("gbw");
   app.require_subcommand(1, 1);
 
@@ -162,14 +163,16 @@ int main(int argc, char** argv) {
   check_c.run_dir = "run/main";
   bench_c.run_dir = "run/bench";
 
-  CLI::App* run = app.add_subcommand("run", "characterize the arc and sign the written library off (the main job)");
+  CLI::App* run = app.add_subcommand("run", "characterize the cell's arcs and sign the written library off (the main job)");
   addCellOptions(run, run_c, true);
   run->add_option("--run-dir", run_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
   run->add_option("--out", run_out, "the written Liberty (default: in the run folder)");
   run->add_option("--report", run_report, "the sign-off report to write");
-  run->add_option("--independent", run_independent, "reuse independent results of the same sample set")->check(CLI::ExistingFile);
+  run->add_option("--independent", run_independent,
+                  "reuse the independent results of the same sample set: a folder such as a complete run's signoff/independent "
+                  "(<arc folder>/independent.tsv and points.tsv per arc)")->check(CLI::ExistingDirectory);
 
-  CLI::App* chr = app.add_subcommand("characterize", "characterize the arc only (no sign-off)");
+  CLI::App* chr = app.add_subcommand("characterize", "characterize the cell's arcs only (no sign-off)");
   addCellOptions(chr, char_c, true);
   chr->add_option("--run-dir", char_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
   chr->add_option("--out", char_out, "the written Liberty (default: in the run folder)");
@@ -180,7 +183,9 @@ int main(int argc, char** argv) {
   chk->add_option("--lib", check_lib, "the written Liberty to check")->required()->check(CLI::ExistingFile);
   chk->add_option("--run-dir", check_c.run_dir, "the characterization's run folder")->check(CLI::ExistingDirectory)->capture_default_str();
   chk->add_option("--report", check_report, "the sign-off report to write");
-  chk->add_option("--independent", check_independent, "reuse independent results of the same sample set")->check(CLI::ExistingFile);
+  chk->add_option("--independent", check_independent,
+                  "reuse the independent results of the same sample set: a folder such as a complete run's signoff/independent "
+                  "(<arc folder>/independent.tsv and points.tsv per arc)")->check(CLI::ExistingDirectory);
 
   std::string conv_dir = "run/main", conv_tsv;
   long long conv_sample = 0, conv_workers = 2;
@@ -192,12 +197,13 @@ int main(int argc, char** argv) {
 
   gbw::bench::BenchOptions bo;
   long long bench_repeats = 3, bench_sample = 0;
-  CLI::App* bench = app.add_subcommand("bench", "CPU per sample: (a) the single deck, (b) the group decks, (c) ngspice -b per grid point");
+  CLI::App* bench = app.add_subcommand("bench", "CPU per sample: (a) one arc's single deck, (b) the group decks of every arc, (c) ngspice -b per grid point");
   addCellOptions(bench, bench_c, true);
   bench->add_option("--run-dir", bench_c.run_dir, "run folder of the benchmark")->capture_default_str();
   bench->add_option("--repeats", bench_repeats, "repetitions (3 to 1000)")->check(count(3LL, 1000LL))->capture_default_str();
   bench->add_option("--sample", bench_sample, "the sample simulated in every repetition")->check(count(0LL, kMaxSamples - 1))->capture_default_str();
   bench->add_option("--tsv", bo.out_tsv, "the figures (default: <run folder>/bench.tsv)");
+  bench->add_option("--figures", bo.figures, "which figures run: letters of a, b, c with b among them")->capture_default_str();
 
   std::string wjob, wdir;
   long long woffset = 0, wstride = 1;

@@ -61,14 +61,15 @@ PerPointDeck writePerPointDeck(const Prepared& pr, const decks::GroupPlan& gp, c
   ts.reltol = gp.setting.reltol;
   decks::DeckEnd end;
   end.tstop_ns = gp.tstop_ns;
-  const auto deck = decks::buildArcDeck(pr.arc, pr.netlist, pr.model_lib, pr.corner, ts, {c}, end,
+  const auto deck = decks::buildArcDeck(pr.specs(), pr.netlist, pr.model_lib, pr.corner, ts, {c}, end,
                                         "Benchmark figure (c): one grid point and edge per ngspice process.");
-  const bool pos = pr.arc.timing_sense == "positive_unate";
+  const decks::ArcSpec& arc = pr.arcs.at(c.arc).spec;
+  const bool pos = arc.timing_sense == "positive_unate";
   const bool out_rise = pos ? c.input_rise : !c.input_rise;
   const double vdd = pr.corner.supply_v;
-  const auto& t = pr.arc.thr;
-  const std::string in = "v(in" + std::string(c.input_rise ? "r" : "f") + std::to_string(c.i) + ")";
-  const std::string out = "v(out" + c.tag() + ")";
+  const auto& t = arc.thr;
+  const std::string in = deck.inputVector(c);
+  const std::string out = deck.outputVector(c);
   const std::string ie = c.input_rise ? "RISE=1" : "FALL=1", oe = out_rise ? "RISE=1" : "FALL=1";
   const double lo = (out_rise ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
   const double hi = (out_rise ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
@@ -168,40 +169,49 @@ std::vector<ProcessRun> runPerPoint(const std::vector<PerPointDeck>& decks, cons
 
 int runBenchmark(const Options& opts, const BenchOptions& b) {
   if (b.repeats < 3) throw Error("the benchmark needs at least 3 repetitions for its medians");
+  const bool fa = b.figures.find('a') != std::string::npos, fc = b.figures.find('c') != std::string::npos;
+  if (b.figures.empty() || b.figures.find_first_not_of("abc") != std::string::npos || b.figures.find('b') == std::string::npos)
+    throw Error("--figures '" + b.figures + "': letters of a, b, c with b among them (every figure is compared with b)");
   Options o = opts;
   o.samples = std::max<std::size_t>(o.samples, b.sample + 1);
   const Prepared pr = prepare(o);
   const std::size_t parallel = std::max<std::size_t>(1, o.workers);
   const Plan plan = planGroups(pr, parallel);
   const std::string run = pr.options.run_dir;
-  // (a) the spine's single deck, run to its stop time.
+  // (a) the spine's single deck of the first arc, run to its stop time.
   decks::DeckEnd to_tstop;
   to_tstop.autostop = false;
-  const std::string single_job = writeDeckJob(pr, run + "/bench/single", {}, decks::singleDeckTimeSteps(), to_tstop,
-                                              "Benchmark figure (a): the spine's single deck.");
-  // (c) one deck per grid point and edge.
+  const ArcWork& first = pr.arcs.front();
+  const std::size_t ra_copies = 2 * first.spec.slews_ns.size() * first.spec.loads_pf.size();
+  std::string single_job;
+  if (fa)
+    single_job =
+        writeDeckJob(pr, run + "/bench/single", decks::allCopies(first.spec.slews_ns.size(), first.spec.loads_pf.size(), first.index),
+                     decks::singleDeckTimeSteps(), to_tstop, "Benchmark figure (a): the spine's single deck of arc " + first.name() + ".");
+  // (c) one deck per grid point, edge and arc.
   const stats::SampleSet ss = stats::readSamples(pr.result.samples_path);
   if (b.sample >= ss.size()) throw Error("sample " + std::to_string(b.sample) + " is not in the sample set");
   if (ss.devices.size() != pr.netlist.devices.size()) throw Error("sample set and netlist disagree on the device count");
   const stats::MismatchModel mm = stats::MismatchModel::load(pr.model_lib, pr.corner.section);
   std::vector<PerPointDeck> per_point;
-  std::map<std::string, std::size_t> group_of;
+  std::size_t all_copies = 0;
   for (std::size_t g = 0; g < plan.groups.size(); ++g)
     for (const auto& c : plan.groups[g].copies) {
-      group_of[c.tag()] = g;
-      per_point.push_back(writePerPointDeck(pr, plan.groups[g], c, run + "/bench/per_point/" + c.tag(), mm, ss.z[b.sample]));
+      ++all_copies;
+      if (fc) per_point.push_back(writePerPointDeck(pr, plan.groups[g], c, run + "/bench/per_point/" + c.tag(), mm, ss.z[b.sample]));
     }
 
   // Workers of (a) and (b), each loading its deck once.
-  std::cerr << "bench: loading the single deck and " << plan.groups.size() << " group decks\n";
+  std::cerr << "bench: loading " << (fa ? "the single deck and " : "") << plan.groups.size() << " group decks\n";
   std::unique_ptr<spice::ServedWorker> single;
   std::vector<std::unique_ptr<spice::ServedWorker>> group(plan.groups.size());
   parallelFor(plan.groups.size() + 1, parallel, [&](std::size_t k) {
-    if (k == 0)
-      single = std::make_unique<spice::ServedWorker>(o.program, single_job, run + "/bench/workers/single");
-    else
+    if (k == 0) {
+      if (fa) single = std::make_unique<spice::ServedWorker>(o.program, single_job, run + "/bench/workers/single");
+    } else {
       group[k - 1] = std::make_unique<spice::ServedWorker>(o.program, plan.job_paths[k - 1],
                                                            run + "/bench/workers/group_" + std::to_string(plan.groups[k - 1].id));
+    }
   });
 
   const auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
@@ -209,15 +219,22 @@ int runBenchmark(const Options& opts, const BenchOptions& b) {
   std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
   const std::string out_path = b.out_tsv.empty() ? run + "/bench.tsv" : b.out_tsv;
   std::ofstream tsv(out_path);
-  tsv << "# gbw bench: " << pr.cell << " " << pr.arc.related_pin << "->" << pr.arc.output_pin << " at " << pr.corner.name << ", sample "
-      << b.sample << " of seed " << pr.options.seed << ", " << b.repeats << " repetitions, " << date << "\n";
+  std::string arcs;
+  for (const auto& a : pr.arcs) arcs += (arcs.empty() ? "" : " ") + a.name();
+  tsv << "# gbw bench: " << pr.cell << " arcs " << arcs << " at " << pr.corner.name << ", sample " << b.sample << " of seed "
+      << pr.options.seed << ", " << b.repeats << " repetitions, " << date << ", max_groups " << pr.options.max_groups << ", "
+      << plan.groups.size() << " group decks; figure a: the single deck of arc " << first.name()
+      << " alone; b: the group decks of every arc; c: one ngspice -b per grid point, edge and arc; figures run: " << b.figures << "\n";
   tsv << "repetition\tfigure\tcpu_s\tdecks\tlargest_diff_from_b_ps\n";
   std::vector<double> ca, cb, cc;
   double diff_ab = 0, diff_cb = 0;
   for (std::size_t r = 0; r < b.repeats; ++r) {
     // (a)
-    single->sample(b.sample);
-    const spice::ServedRun ra = single->run();
+    spice::ServedRun ra;
+    if (fa) {
+      single->sample(b.sample);
+      ra = single->run();
+    }
     // (b)
     double cpu_b = 0;
     std::map<std::string, spice::ServedCopy> vb;
@@ -227,8 +244,10 @@ int runBenchmark(const Options& opts, const BenchOptions& b) {
       cpu_b += rb.cpu_s;
       for (const auto& c : rb.copies) vb[c.tag] = c;
     }
+    if (vb.size() != all_copies) throw Error("the group decks measured another set of copies than the plan's");
     // (c)
-    const auto rc = runPerPoint(per_point, b.ngspice, parallel);
+    std::vector<ProcessRun> rc;
+    if (fc) rc = runPerPoint(per_point, b.ngspice, parallel);
     double cpu_c = 0;
     for (const auto& x : rc) cpu_c += x.cpu_s;
     double dab = 0, dcb = 0;
@@ -240,39 +259,61 @@ int runBenchmark(const Options& opts, const BenchOptions& b) {
       const auto& y = vb.at(per_point[k].copy.tag());
       dcb = std::max({dcb, std::fabs(rc[k].delay_ns - y.delay_ns) * 1e3, std::fabs(rc[k].transition_ns - y.transition_ns) * 1e3});
     }
-    if (vb.size() != ra.copies.size() || rc.size() != ra.copies.size()) throw Error("the three figures measured different copies");
+    if ((fc && rc.size() != all_copies) || (fa && ra.copies.size() != ra_copies)) throw Error("the three figures measured different copies");
     diff_ab = std::max(diff_ab, dab);
     diff_cb = std::max(diff_cb, dcb);
-    ca.push_back(ra.cpu_s);
+    if (fa) {
+      ca.push_back(ra.cpu_s);
+      tsv << r + 1 << "\ta\t" << num(ra.cpu_s) << "\t1\t" << num(dab) << '\n';
+    }
     cb.push_back(cpu_b);
-    cc.push_back(cpu_c);
-    tsv << r + 1 << "\ta\t" << num(ra.cpu_s) << "\t1\t" << num(dab) << '\n';
     tsv << r + 1 << "\tb\t" << num(cpu_b) << '\t' << group.size() << "\t0\n";
-    tsv << r + 1 << "\tc\t" << num(cpu_c) << '\t' << rc.size() << '\t' << num(dcb) << '\n';
+    if (fc) {
+      cc.push_back(cpu_c);
+      tsv << r + 1 << "\tc\t" << num(cpu_c) << '\t' << rc.size() << '\t' << num(dcb) << '\n';
+    }
     tsv.flush();
-    std::printf("repetition %zu: (a) %.2f s, (b) %.2f s, (c) %.2f s of CPU per sample\n", r + 1, ra.cpu_s, cpu_b, cpu_c);
+    std::printf("repetition %zu:", r + 1);
+    if (fa) std::printf(" (a) %.2f s,", ra.cpu_s);
+    std::printf(" (b) %.2f s", cpu_b);
+    if (fc) std::printf(", (c) %.2f s", cpu_c);
+    std::printf(" of CPU per sample\n");
     std::fflush(stdout);
   }
-  const double ma = median(ca), mb = median(cb), mc = median(cc);
-  tsv << "median\ta\t" << num(ma) << "\t1\t-\nmedian\tb\t" << num(mb) << '\t' << group.size() << "\t-\nmedian\tc\t" << num(mc) << '\t'
-      << per_point.size() << "\t-\n";
-  tsv << "ratio\tb/a\t" << num(mb / ma) << "\t-\t-\nratio\tc/b\t" << num(mc / mb) << "\t-\t-\n";
-  std::printf("gbw bench: %s %s->%s at %s, sample %zu of seed %llu, %zu repetitions, %s\n", pr.cell.c_str(), pr.arc.related_pin.c_str(),
-              pr.arc.output_pin.c_str(), pr.corner.name.c_str(), b.sample, static_cast<unsigned long long>(pr.options.seed), b.repeats, date);
-  std::printf("  (a) the spine's single deck, %zu copies, one ngspice:       median %8.2f s of CPU per sample\n", per_point.size(), ma);
-  std::printf("  (b) %zu group decks, one ngspice each:                       median %8.2f s of CPU per sample\n", group.size(), mb);
-  std::printf("  (c) one ngspice -b per grid point and edge, %zu processes:  median %8.2f s of CPU per sample\n", per_point.size(), mc);
-  std::printf("  ratio (b)/(a) %.3f (b is %.1f times cheaper); ratio (c)/(b) %.2f\n", mb / ma, ma / mb, mc / mb);
-  std::string per_rep;
-  for (std::size_t r = 0; r < ca.size(); ++r) {
-    char t[64];
-    std::snprintf(t, sizeof t, "%s%.3f", r ? ", " : "", cb[r] / ca[r]);
-    per_rep += t;
+  const double n_arcs = static_cast<double>(pr.arcs.size());
+  const double mb = median(cb);
+  const double ma = fa ? median(ca) : 0, mc = fc ? median(cc) : 0;
+  if (fa) tsv << "median\ta\t" << num(ma) << "\t1\t-\n";
+  tsv << "median\tb\t" << num(mb) << '\t' << group.size() << "\t-\n";
+  if (fc) tsv << "median\tc\t" << num(mc) << '\t' << per_point.size() << "\t-\n";
+  if (fa) tsv << "ratio\tb/a\t" << num(mb / ma) << "\t-\t-\nratio\tb_per_arc/a\t" << num(mb / n_arcs / ma) << "\t-\t-\n";
+  if (fc) tsv << "ratio\tc/b\t" << num(mc / mb) << "\t-\t-\n";
+  std::printf("gbw bench: %s arcs %s at %s, sample %zu of seed %llu, %zu repetitions, %s, max_groups %zu\n", pr.cell.c_str(), arcs.c_str(),
+              pr.corner.name.c_str(), b.sample, static_cast<unsigned long long>(pr.options.seed), b.repeats, date, pr.options.max_groups);
+  if (fa)
+    std::printf("  (a) the spine's single deck of arc %s alone, %zu copies, one ngspice: median %8.2f s of CPU per sample\n",
+                first.name().c_str(), ra_copies, ma);
+  std::printf("  (b) %zu group decks of the %zu arcs (%zu copies), one ngspice each: median %8.2f s of CPU per sample (%.2f s per arc)\n",
+              group.size(), pr.arcs.size(), all_copies, mb, mb / n_arcs);
+  if (fc)
+    std::printf("  (c) one ngspice -b per grid point, edge and arc, %zu processes: median %8.2f s of CPU per sample\n", per_point.size(), mc);
+  if (fa) {
+    std::printf("  ratio (b)/(a): %.3f for %zu arcs against one; per arc %.3f (b per arc is %.1f times cheaper)\n", mb / ma,
+                pr.arcs.size(), mb / n_arcs / ma, ma * n_arcs / mb);
+    std::string per_rep;
+    for (std::size_t r = 0; r < ca.size(); ++r) {
+      char t[64];
+      std::snprintf(t, sizeof t, "%s%.3f", r ? ", " : "", cb[r] / ca[r]);
+      per_rep += t;
+    }
+    std::printf("  ratio (b)/(a) in each repetition: %s\n", per_rep.c_str());
   }
-  std::printf("  ratio (b)/(a) in each repetition: %s\n", per_rep.c_str());
-  std::printf("  largest difference of a delay or transition from (b): (a) %.3f ps, (c) %.3f ps (different settings and measurement)\n",
-              diff_ab, diff_cb);
-  std::printf("  deck loads: (a) 1, (b) %zu, each once for all repetitions; (c) loads the kit in each of its processes\n", group.size());
+  if (fc) std::printf("  ratio (c)/(b) %.2f\n", mc / mb);
+  std::printf("  largest difference of a delay or transition from (b): (a) %s (arc %s), (c) %s (different settings and measurement)\n",
+              fa ? (num(diff_ab) + " ps").c_str() : "not run", first.name().c_str(), fc ? (num(diff_cb) + " ps").c_str() : "not run");
+  std::printf("  deck loads: (a) %s, (b) %zu, each once for all repetitions; (c) loads the kit in each of its processes\n", fa ? "1" : "not run",
+              group.size());
+  std::printf("  plan (pilot of every arc and the step search of every group): %.1f s of wall time\n", plan.wall_s);
   std::printf("  figures: %s\n", out_path.c_str());
   return 0;
 }

@@ -12,6 +12,9 @@
 #include <fstream>
 #include <iterator>
 #include <iostream>
+#include <map>
+#include <optional>
+#include <tuple>
 #include <set>
 #include <sstream>
 
@@ -20,7 +23,9 @@
 #include "core/hash.h"
 #include "core/paths.h"
 #include "core/record.h"
+#include "liberty/axes.h"
 #include "liberty/boolexpr.h"
+#include "measure/charge.h"
 #include "bench/plan.h"
 #include "decks/groups.h"
 #include "signoff/gates/gates.h"
@@ -37,17 +42,6 @@ double pct(const liberty::Library& lib, const std::string& name) {
   const auto v = lib.number(name);
   if (!v) throw Error("shipped Liberty " + lib.name + " has no " + name);
   return *v / 100.0;
-}
-
-const liberty::TimingGroup& findArc(const liberty::Pin& out, const std::string& related, const std::string& cell) {
-  const liberty::TimingGroup* found = nullptr;
-  for (const auto& t : out.timing) {
-    if (t.related_pin != related) continue;
-    if (found) throw Error(cell + " " + related + "->" + out.name + ": more than one shipped timing group (split arcs are not built in this release)");
-    found = &t;
-  }
-  if (!found) throw Error(cell + ": no shipped timing group " + related + "->" + out.name);
-  return *found;
 }
 
 // The worker tasks of a run: the split written to <run>/tasks.tsv the first time (folders relative
@@ -120,30 +114,35 @@ std::string listOf(const std::vector<double>& v) {
 }
 
 // What the written library does not carry of the shipped cell, said plainly for its header:
-// the shipped timing arcs not characterized, the input pin capacitance, the power groups and
-// the shipped attributes the writer does not carry.
-std::string lacking(const liberty::Library& shipped, const std::string& cell, const ArcTables& arc) {
+// the shipped timing arcs not characterized, the input pin capacitance not measured, the power
+// groups and the shipped attributes the writer does not carry.
+std::string lacking(const liberty::Library& shipped, const std::string& cell, const std::vector<ArcTables>& arcs,
+                    const std::vector<PinCap>& caps) {
   const liberty::Cell* sc = shipped.cell(cell);
   if (!sc) return "";
-  std::vector<std::string> arcs, caps, pin_attrs;
+  std::vector<std::string> missing_arcs, missing_caps, pin_attrs;
   for (const auto& p : sc->pins) {
     for (const auto& t : p.timing) {
-      if (p.name == arc.output_pin && t.related_pin == arc.related_pin) continue;
+      bool done = false;
+      for (const auto& a : arcs) done = done || (p.name == a.output_pin && t.related_pin == a.related_pin);
+      if (done) continue;
       std::string a = t.related_pin + ">" + p.name;
       if (t.timing_type != "combinational" && !t.timing_type.empty()) a += " (" + t.timing_type + ")";
       if (!t.when.empty()) a += " when " + t.when;
-      arcs.push_back(a);
+      missing_arcs.push_back(a);
     }
-    if (p.direction == "input" && (p.capacitance || p.rise_capacitance || p.fall_capacitance)) caps.push_back(p.name);
+    bool measured = false;
+    for (const auto& c : caps) measured = measured || c.pin == p.name;
+    if (p.direction == "input" && !measured && (p.capacitance || p.rise_capacitance || p.fall_capacitance)) missing_caps.push_back(p.name);
     for (const auto& [k, v] : p.other_attrs) {
       const std::string a = "pin " + k;
       if (std::find(pin_attrs.begin(), pin_attrs.end(), a) == pin_attrs.end()) pin_attrs.push_back(a);
     }
   }
   std::vector<std::string> parts;
-  parts.push_back(arcs.empty() ? "no other timing arc" : "timing arcs " + joined(arcs, ", "));
-  if (!caps.empty())
-    parts.push_back("input pin capacitance (capacitance, rise_capacitance, fall_capacitance) of " + joined(caps, ", "));
+  if (!missing_arcs.empty()) parts.push_back("timing arcs " + joined(missing_arcs, ", "));
+  if (!missing_caps.empty())
+    parts.push_back("input pin capacitance (capacitance, rise_capacitance, fall_capacitance) of " + joined(missing_caps, ", "));
   parts.push_back("power (cell_leakage_power, leakage_power and internal_power groups: not characterized)");
   std::vector<std::string> cell_attrs;
   for (const auto& [k, v] : sc->other_attrs)
@@ -263,7 +262,7 @@ std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& fu
   return out;
 }
 
-liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& arc) {
+liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector<ArcTables>& arcs, const std::vector<PinCap>& caps) {
   liberty::Library lib;
   lib.name = shipped.name + "_gbw";
   // Header attributes: every simple attribute of the shipped header except those naming groups
@@ -274,16 +273,22 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& 
   for (const auto& [k, v] : shipped.complex_attrs)
     if (k == "capacitive_load_unit" || k == "voltage_map" || k == "technology") lib.complex_attrs.emplace_back(k, v);
   lib.operating_conditions = shipped.operating_conditions;
-  const liberty::Cell* sc = shipped.cell(arc.cell);
-  if (!sc) throw Error("shipped Liberty has no cell " + arc.cell);
-  const liberty::Pin* sp = sc->pin(arc.output_pin);
-  if (!sp) throw Error("shipped cell " + arc.cell + " has no pin " + arc.output_pin);
-  const liberty::TimingGroup& sg = findArc(*sp, arc.related_pin, arc.cell);
-  const liberty::Table* ref = sg.table("cell_rise");
-  if (!ref) throw Error("shipped arc has no cell_rise table");
-  for (const auto& t : shipped.templates)
-    if (t.name == ref->template_name) lib.templates.push_back(t);
-  if (lib.templates.empty()) throw Error("shipped Liberty has no lu_table_template " + ref->template_name);
+  if (arcs.empty()) throw Error("no characterized arc to write");
+  const std::string cell = arcs[0].cell;
+  const liberty::Cell* sc = shipped.cell(cell);
+  if (!sc) throw Error("shipped Liberty has no cell " + cell);
+  for (const auto& arc : arcs) {
+    if (arc.cell != cell) throw Error("the characterized arcs are of two cells (" + cell + ", " + arc.cell + ")");
+    bool have = false;
+    for (const auto& t : lib.templates) have = have || t.name == arc.template_name;
+    if (have) continue;
+    for (const auto& t : shipped.templates)
+      if (t.name == arc.template_name) lib.templates.push_back(t);
+    if (lib.templates.empty() || lib.templates.back().name != arc.template_name)
+      throw Error("shipped Liberty has no lu_table_template " + arc.template_name);
+  }
+  // The pin capacitance is written in the written library's own capacitive_load_unit.
+  const double pf_per_unit = caps.empty() ? 1.0 : liberty::readUnits(lib).pf_per_cap_unit;
 
   liberty::Cell c;
   c.name = sc->name;
@@ -299,9 +304,18 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& 
     np.related_ground_pin = p.related_ground_pin;
     np.max_transition = p.max_transition;
     np.max_capacitance = p.max_capacitance;
-    // Input pin capacitance is characterized from the project's own runs (specification,
-    // section 5); not built yet, so not written (listed in unmet.tsv).
-    if (p.name == arc.output_pin) {
+    // Input pin capacitance from the project's own runs (specification, section 5): the mean over
+    // the sample set of each edge, and their mean (docs/pincap.md).
+    for (const auto& pc : caps)
+      if (pc.pin == p.name) {
+        if (p.direction != "input") throw Error("pin capacitance measured on " + p.name + ", which is not an input of " + cell);
+        np.capacitance = pc.capacitancePf() / pf_per_unit;
+        np.rise_capacitance = pc.rise_pf / pf_per_unit;
+        np.fall_capacitance = pc.fall_pf / pf_per_unit;
+      }
+    for (const ArcTables& arc : arcs) {
+      if (p.name != arc.output_pin) continue;
+      const ArcTables* ref = &arc;  // the arc whose template the tables name
       liberty::TimingGroup g;
       g.related_pin = arc.related_pin;
       g.timing_sense = arc.timing_sense;
@@ -325,8 +339,24 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& 
     }
     c.pins.push_back(std::move(np));
   }
+  for (const auto& pc : caps)
+    if (!sc->pin(pc.pin)) throw Error("pin capacitance measured on " + pc.pin + ", which is not a pin of " + cell);
+  for (const auto& arc : arcs)
+    if (!sc->pin(arc.output_pin)) throw Error("arc " + arc.name() + ": " + cell + " has no pin " + arc.output_pin);
   lib.cells.push_back(std::move(c));
   return lib;
+}
+
+std::string ArcWork::sideVector() const {
+  std::string side;
+  for (const auto& [p, v] : spec.side_inputs) side += (side.empty() ? "" : " ") + p + "=" + std::to_string(v);
+  return side.empty() ? "none" : side;
+}
+
+std::vector<decks::ArcSpec> Prepared::specs() const {
+  std::vector<decks::ArcSpec> out;
+  for (const auto& a : arcs) out.push_back(a.spec);
+  return out;
 }
 
 Prepared prepare(const Options& opts) {
@@ -339,54 +369,30 @@ Prepared prepare(const Options& opts) {
   const kit::CellLibrary cl = kit::parseLibrary(o.library);
   const kit::Corner& corner = kit::corner(o.corner);
   const std::string cell = kt.fullCellName(cl, o.cell);
-  std::cerr << "characterization: " << cell << " " << o.related_pin << "->" << o.output_pin << " at " << corner.name
-            << ", " << o.samples << " samples, seed " << o.seed << ", " << o.workers << " workers\n";
 
   // Shipped Liberty: conditions, grids, arc attributes (compared against, never copied as tables).
   const liberty::Library shipped = liberty::readLibraryFile(kt.liberty(cl, corner));
-  const liberty::Cell* sc = shipped.cell(cell);
-  if (!sc) throw Error("shipped Liberty " + kt.liberty(cl, corner) + " has no cell " + cell);
-  const liberty::Pin* out = sc->pin(o.output_pin);
-  if (!out || !out->function) throw Error(cell + ": no output pin " + o.output_pin + " with a function");
-  const liberty::TimingGroup& sg = findArc(*out, o.related_pin, cell);
-  if (!sg.when.empty()) throw Error(cell + ": arcs with `when` are not built in this release");
-  if (sg.timing_type != "combinational") throw Error(cell + ": timing_type " + sg.timing_type + " is not built in this release");
-  const liberty::Table* cr = sg.table("cell_rise");
-  if (!cr || cr->index1.empty() || cr->index2.empty()) throw Error(cell + ": shipped arc has no 2-D cell_rise");
-  for (const char* n : {"cell_fall", "rise_transition", "fall_transition"}) {
-    const liberty::Table* t = sg.table(n);
-    if (!t || t->index1 != cr->index1 || t->index2 != cr->index2)
-      throw Error(cell + ": shipped " + n + " is missing or on another grid than cell_rise");
-  }
-
-  std::vector<std::string> inputs;
-  for (const auto& p : sc->pins)
-    if (p.direction == "input") inputs.push_back(p.name);
-  const auto vectors = sensitizingVectors(*out->function, o.related_pin, inputs);
-  if (vectors.empty()) throw Error(cell + ": " + o.related_pin + " does not sensitize " + o.output_pin);
-  if (vectors.size() > 1)
-    throw Error(cell + ": " + std::to_string(vectors.size()) + " sensitizing side-input vectors; the worst-vector search is not built in this release");
-
-  decks::ArcSpec arc;
-  arc.related_pin = o.related_pin;
-  arc.output_pin = o.output_pin;
-  arc.timing_sense = sg.timing_sense;
-  arc.side_inputs = vectors[0];
-  arc.slews_ns = cr->index1;
-  arc.loads_pf = cr->index2;
-  arc.thr.input_rise = pct(shipped, "input_threshold_pct_rise");
-  arc.thr.input_fall = pct(shipped, "input_threshold_pct_fall");
-  arc.thr.output_rise = pct(shipped, "output_threshold_pct_rise");
-  arc.thr.output_fall = pct(shipped, "output_threshold_pct_fall");
-  arc.thr.slew_lower_rise = pct(shipped, "slew_lower_threshold_pct_rise");
-  arc.thr.slew_upper_rise = pct(shipped, "slew_upper_threshold_pct_rise");
-  arc.thr.slew_lower_fall = pct(shipped, "slew_lower_threshold_pct_fall");
-  arc.thr.slew_upper_fall = pct(shipped, "slew_upper_threshold_pct_fall");
+  if (!shipped.cell(cell)) throw Error("shipped Liberty " + kt.liberty(cl, corner) + " has no cell " + cell);
+  decks::Thresholds thr;
+  thr.input_rise = pct(shipped, "input_threshold_pct_rise");
+  thr.input_fall = pct(shipped, "input_threshold_pct_fall");
+  thr.output_rise = pct(shipped, "output_threshold_pct_rise");
+  thr.output_fall = pct(shipped, "output_threshold_pct_fall");
+  thr.slew_lower_rise = pct(shipped, "slew_lower_threshold_pct_rise");
+  thr.slew_upper_rise = pct(shipped, "slew_upper_threshold_pct_rise");
+  thr.slew_lower_fall = pct(shipped, "slew_lower_threshold_pct_fall");
+  thr.slew_upper_fall = pct(shipped, "slew_upper_threshold_pct_fall");
   const auto derate = shipped.number("slew_derate_from_library");
   if (!derate) throw Error("shipped Liberty has no slew_derate_from_library");
-  arc.thr.derate = *derate;
+  thr.derate = *derate;
+  // The work of this cell and corner: every shipped arc with its side-input vector (plan.cpp).
+  const std::vector<ArcWork> arcs = planArcs(shipped, cell, o.related_pin, o.output_pin, thr);
+  std::string arc_names;
+  for (const auto& a : arcs) arc_names += (arc_names.empty() ? "" : " ") + a.name();
+  std::cerr << "characterization: " << cell << " arcs " << arc_names << " at " << corner.name << ", " << o.samples
+            << " samples, seed " << o.seed << ", " << o.workers << " workers\n";
 
-  // Netlist, mismatch expression, sample set, deck.
+  // Netlist, mismatch expression, sample set, decks.
   const kit::Netlist net = kit::convertCdl(kt, cl, o.cell, o.rules);
   Prepared pr;
   Result& res = pr.result;
@@ -408,26 +414,35 @@ Prepared prepare(const Options& opts) {
   stats::writeSamples(fresh_samples, ss);
   const std::string samples_bytes = fileBytes(fresh_samples);
 
-  // The run record's settings (docs/formats.md, "Run record").
+  // The run record's settings (docs/formats.md, "Run record"). Every arc's own settings are keys
+  // of their own ("side_inputs:A>X"), so a resumed run folder keeps every arc as recorded.
   KeyValueRecord rec;
   {
-    std::string side;
-    for (const auto& [p, v] : arc.side_inputs) side += (side.empty() ? "" : " ") + p + "=" + std::to_string(v);
     std::string rules;
     for (const auto& r : o.rules) rules += (rules.empty() ? "" : "; ") + std::string("device ") + r.device + " width_scale " + recordNumber(r.width_scale);
     std::string ladder;
     for (const auto& l : decks::stepLadder()) ladder += (ladder.empty() ? "" : " ") + recordNumber(l.tmax_ps) + "/" + recordNumber(l.reltol);
-    const auto& th = arc.thr;
+    const auto& th = thr;
     rec.set("cell", cell);
     rec.set("library", o.library);
     rec.set("corner", corner.name);
-    rec.set("arc", o.related_pin + ">" + o.output_pin);
+    rec.set("arcs", arc_names);
     rec.set("samples", std::to_string(o.samples));
     rec.set("seed", std::to_string(o.seed));
     rec.set("sample_set", textHash(samples_bytes));
     rec.set("netlist", cell + ".sp");
     rec.set("netlist_hash", textHash(netlist_text));
-    rec.set("side_inputs", side.empty() ? "none" : side);
+    for (const auto& a : arcs) {
+      const std::string k = ":" + a.name();
+      rec.set("copies" + k, "a" + std::to_string(a.index));
+      rec.set("side_inputs" + k, a.sideVector());
+      rec.set("shipped_timing_sense" + k, a.spec.timing_sense);
+      rec.set("timing_type" + k, a.timing_type);
+      rec.set("slews_ns" + k, listOf(a.spec.slews_ns));
+      rec.set("loads_pf" + k, listOf(a.spec.loads_pf));
+    }
+    rec.set("pincap_point", "slew index " + std::to_string(decks::kPinCapSlewIndex) + ", load index " +
+                                std::to_string(decks::kPinCapLoadIndex) + " of each arc; charge over the input ramp 0-100 % / supply");
     rec.set("pilot_tmax_ps", recordNumber(o.pilot_steps.tmax_ps));
     rec.set("pilot_reltol", recordNumber(o.pilot_steps.reltol));
     rec.set("template_hash", textHash(decks::arcDeckTemplate()));
@@ -439,15 +454,11 @@ Prepared prepare(const Options& opts) {
     rec.set("supply_v", recordNumber(corner.supply_v));
     rec.set("shipped_liberty", portablePath(kt.liberty(cl, corner)));
     rec.set("shipped_liberty_hash", fileHash(kt.liberty(cl, corner)));
-    rec.set("shipped_timing_sense", sg.timing_sense);
-    rec.set("timing_type", sg.timing_type);
     rec.set("thresholds", "input rise " + recordNumber(th.input_rise) + " fall " + recordNumber(th.input_fall) + "; output rise " +
                               recordNumber(th.output_rise) + " fall " + recordNumber(th.output_fall) + "; slew rise " +
                               recordNumber(th.slew_lower_rise) + "-" + recordNumber(th.slew_upper_rise) + " fall " +
                               recordNumber(th.slew_lower_fall) + "-" + recordNumber(th.slew_upper_fall));
     rec.set("slew_derate", recordNumber(th.derate));
-    rec.set("slews_ns", listOf(arc.slews_ns));
-    rec.set("loads_pf", listOf(arc.loads_pf));
     rec.set("generator", stats::kGeneratorName);
     rec.set("netlist_rules", rules.empty() ? "none" : rules);
     rec.set("pilot_tstep_ps", recordNumber(o.pilot_steps.tstep_ps));
@@ -493,8 +504,8 @@ Prepared prepare(const Options& opts) {
   if (!had_record)
     rec.write(res.run_record_path,
               {"GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
-               "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
-               "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."});
+               "then the plan and the sense the bench's own nominal simulation shows on each arc. Paths are relative",
+               "to the run folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."});
   pr.settings = rec;
   job.samples = "samples.tsv";
   job.corner = corner.name;
@@ -508,43 +519,42 @@ Prepared prepare(const Options& opts) {
       if (!p && d.model == "sky130_fd_pr__pfet_01v8_hvt") { job.probe_pfet_delvto = mm.delvto(d.model, d.w, d.l, 0.0); p = true; }
     }
   }
-  job.timing_sense = arc.timing_sense;
-  job.in_rise = arc.thr.input_rise;
-  job.in_fall = arc.thr.input_fall;
-  job.out_rise = arc.thr.output_rise;
-  job.out_fall = arc.thr.output_fall;
-  job.lo_rise = arc.thr.slew_lower_rise;
-  job.up_rise = arc.thr.slew_upper_rise;
-  job.lo_fall = arc.thr.slew_lower_fall;
-  job.up_fall = arc.thr.slew_upper_fall;
-  job.derate = arc.thr.derate;
-  job.n_slews = arc.slews_ns.size();
-  job.n_loads = arc.loads_pf.size();
+  job.in_rise = thr.input_rise;
+  job.in_fall = thr.input_fall;
+  job.out_rise = thr.output_rise;
+  job.out_fall = thr.output_fall;
+  job.lo_rise = thr.slew_lower_rise;
+  job.up_rise = thr.slew_upper_rise;
+  job.lo_fall = thr.slew_lower_fall;
+  job.up_fall = thr.slew_upper_fall;
+  job.derate = thr.derate;
   job.background = o.background;
 
   pr.options = o;
-  pr.arc = arc;
+  pr.arcs = arcs;
   pr.netlist = net;
   pr.model_lib = model_lib;
   pr.job = job;
   pr.corner = corner;
   pr.cell = cell;
-  // The arc's single deck: every copy, at the pilot's settings, each copy ending the run at its
-  // stop level.
-  const std::string job_path = writeDeckJob(pr, o.run_dir, {}, o.pilot_steps, decks::DeckEnd{},
-                                            "The arc's single deck: every grid point, both edges (the grouping rule's pilot).");
-  res.deck_path = o.run_dir + "/deck.sp";
-  pr.job_path = job_path;
-  pr.timing_sense = sg.timing_sense;
-  pr.timing_type = sg.timing_type;
   pr.shipped = shipped;
+  // Each arc's single deck: every copy of the arc, at the pilot's settings, each copy ending the
+  // run at its stop level (the grouping rule's pilot, docs/grouping.md).
+  for (const auto& a : arcs) {
+    const std::string folder = o.run_dir + "/pilot/a" + std::to_string(a.index);
+    pr.pilot_jobs.push_back(writeDeckJob(pr, folder, decks::allCopies(a.spec.slews_ns.size(), a.spec.loads_pf.size(), a.index),
+                                         o.pilot_steps, decks::DeckEnd{},
+                                         "The single deck of arc " + a.name() + ": every grid point, both edges (the grouping rule's pilot)."));
+  }
+  res.deck_path = o.run_dir + "/pilot/a0/deck.sp";
+  pr.job_path = pr.pilot_jobs.front();
   return pr;
 }
 
 std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
                          const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents) {
   makeDirs(folder);
-  const decks::ArcDeck deck = decks::buildArcDeck(pr.arc, pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
+  const decks::ArcDeck deck = decks::buildArcDeck(pr.specs(), pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
   {
     std::string text;
     for (const auto& l : deck.lines) text += l + '\n';
@@ -578,10 +588,23 @@ std::string writeDeckJob(const Prepared& pr, const std::string& folder, const st
   job.autostop = deck.autostop;
   job.stop_rise = deck.stop_rise;
   job.stop_fall = deck.stop_fall;
-  job.stimulus.clear();
-  for (const auto& st : deck.stimulus) job.stimulus.push_back({st.t1, st.t2, st.t3, st.t4});
+  // Every arc of the deck set (the copies' arc indexes are the set's), each with its ramps.
+  job.arcs.clear();
+  for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
+    spice::JobArc a;
+    a.name = pr.arcs[k].name();
+    a.timing_sense = pr.arcs[k].spec.timing_sense;
+    a.n_slews = pr.arcs[k].spec.slews_ns.size();
+    a.n_loads = pr.arcs[k].spec.loads_pf.size();
+    for (const auto& st : deck.stimulus.at(k)) a.stimulus.push_back({st.t1, st.t2, st.t3, st.t4});
+    job.arcs.push_back(a);
+  }
   job.copies.clear();
-  for (const auto& c : deck.copies) job.copies.push_back({c.i, c.j, c.input_rise});
+  job.pincap.clear();
+  for (const auto& c : deck.copies) {
+    job.copies.push_back({c.i, c.j, c.input_rise, c.arc});
+    if (decks::measuresPinCap(c)) job.pincap.push_back({c.i, c.j, c.input_rise, c.arc});
+  }
   const std::string job_path = folder + "/job.tsv";
   const std::string fresh = folder + "/job.tsv.new";
   spice::writeJob(fresh, job);
@@ -598,57 +621,174 @@ std::string writeDeckJob(const Prepared& pr, const std::string& folder, const st
   return job_path;
 }
 
+namespace {
+
+// The pilot's rows, from the plan or from a resumed run folder's pilot/pilot.tsv; one written
+// before the output levels were recorded is run again, and must give the same figures.
+std::vector<PilotRow> pilotRows(const Prepared& pr, const Plan& plan) {
+  if (!plan.pilot.empty()) return plan.pilot;
+  const std::string path = pr.options.run_dir + "/pilot/pilot.tsv";
+  bool levels = false;
+  std::vector<PilotRow> old;
+  if (fileExists(path)) old = readPilot(path, &levels);
+  if (levels) return old;
+  std::vector<PilotRow> pilot = runPilot(pr, std::max<std::size_t>(1, pr.options.workers));
+  if (!old.empty()) {
+    if (old.size() != pilot.size()) throw Error(path + ": the pilot run again measured another set of copies");
+    // Equal to the six significant digits pilot.tsv holds.
+    auto six = [](double v) {
+      char b[40];
+      std::snprintf(b, sizeof b, "%.6g", v);
+      return std::string(b);
+    };
+    for (std::size_t k = 0; k < old.size(); ++k)
+      if (old[k].tag != pilot[k].tag || six(old[k].delay_ns) != six(pilot[k].delay_ns) ||
+          six(old[k].transition_ns) != six(pilot[k].transition_ns) || six(old[k].stop_ns) != six(pilot[k].stop_ns))
+        throw Error(path + ": the pilot run again differs from the recorded one at copy " + old[k].tag + " (delay " +
+                    six(old[k].delay_ns) + " against " + six(pilot[k].delay_ns) + " ns)");
+  }
+  return pilot;
+}
+
+}  // namespace
+
+std::vector<ArcTables> arcTables(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples) {
+  // Estimates per arc, grid point and edge; every sample must be present.
+  std::vector<std::vector<std::vector<double>>> d[2], tr[2];  // [edge][arc][point]
+  for (int e = 0; e < 2; ++e) {
+    d[e].resize(pr.arcs.size());
+    tr[e].resize(pr.arcs.size());
+    for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
+      const std::size_t n = pr.arcs[k].spec.slews_ns.size() * pr.arcs[k].spec.loads_pf.size();
+      d[e][k].assign(n, {});
+      tr[e][k].assign(n, {});
+    }
+  }
+  std::set<std::tuple<std::size_t, std::size_t, std::size_t, std::size_t, bool>> seen;
+  for (const auto& r : results) {
+    if (r.arc >= pr.arcs.size()) throw Error("a worker result names arc " + std::to_string(r.arc) + ", which is not in the run");
+    const decks::ArcSpec& a = pr.arcs[r.arc].spec;
+    if (r.sample >= samples || r.i >= a.slews_ns.size() || r.j >= a.loads_pf.size())
+      throw Error("a worker result is outside the run's samples or the grid of arc " + a.name());
+    if (!seen.insert({r.sample, r.arc, r.i, r.j, r.output_rising}).second)
+      throw Error("sample " + std::to_string(r.sample) + " arc " + a.name() + " grid point (" + std::to_string(r.i) + ", " +
+                  std::to_string(r.j) + ") measured twice");
+    const int e = r.output_rising ? 0 : 1;
+    const std::size_t p = r.i * a.loads_pf.size() + r.j;
+    d[e][r.arc][p].push_back(r.delay_ns);
+    tr[e][r.arc][p].push_back(r.transition_ns);
+  }
+  std::vector<ArcTables> out;
+  const char* edge[2] = {"rise", "fall"};
+  for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
+    const ArcWork& w = pr.arcs[k];
+    const std::size_t nl = w.spec.loads_pf.size(), np = w.spec.slews_ns.size() * nl;
+    for (int e = 0; e < 2; ++e)
+      for (std::size_t p = 0; p < np; ++p)
+        if (d[e][k][p].size() != samples)
+          throw Error("arc " + w.name() + " grid point (" + std::to_string(p / nl) + ", " + std::to_string(p % nl) + ") " +
+                      (e ? "fall" : "rise") + ": " + std::to_string(d[e][k][p].size()) + " of " + std::to_string(samples) +
+                      " samples measured; no table is written");
+    ArcTables at;
+    at.cell = pr.cell;
+    at.related_pin = w.spec.related_pin;
+    at.output_pin = w.spec.output_pin;
+    at.timing_sense = w.spec.timing_sense;
+    at.timing_type = w.timing_type;
+    at.side_vector = w.sideVector();
+    at.slews_ns = w.spec.slews_ns;
+    at.loads_pf = w.spec.loads_pf;
+    at.samples = samples;
+    at.template_name = w.template_name;
+    for (int e = 0; e < 2; ++e) {
+      auto& cm = at.tables[std::string("cell_") + edge[e]];
+      auto& cs = at.tables[std::string("ocv_sigma_cell_") + edge[e]];
+      auto& tm = at.tables[std::string(edge[e]) + "_transition"];
+      auto& tsg = at.tables[std::string("ocv_sigma_") + edge[e] + "_transition"];
+      for (std::size_t p = 0; p < np; ++p) {
+        cm.push_back(stats::mean(d[e][k][p]));
+        cs.push_back(stats::stddev(d[e][k][p]));
+        tm.push_back(stats::mean(tr[e][k][p]));
+        tsg.push_back(stats::stddev(tr[e][k][p]));
+      }
+    }
+    out.push_back(std::move(at));
+  }
+  return out;
+}
+
+std::vector<PinCap> pinCaps(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples) {
+  // Per input pin, the first arc whose related pin it is (the arc P->X with its side inputs).
+  std::vector<PinCap> out;
+  std::map<std::size_t, std::size_t> of_arc;  // arc index -> entry of `out`
+  const liberty::Cell* sc = pr.shipped.cell(pr.cell);
+  if (!sc) throw Error("shipped Liberty has no cell " + pr.cell);
+  for (const auto& p : sc->pins) {
+    if (p.direction != "input") continue;
+    for (const auto& a : pr.arcs) {
+      if (a.spec.related_pin != p.name) continue;
+      if (a.spec.slews_ns.size() <= decks::kPinCapSlewIndex || a.spec.loads_pf.size() <= decks::kPinCapLoadIndex)
+        throw Error("arc " + a.name() + ": the pin-capacitance point (slew index " + std::to_string(decks::kPinCapSlewIndex) +
+                    ", load index " + std::to_string(decks::kPinCapLoadIndex) + ") is outside its grid");
+      PinCap c;
+      c.pin = p.name;
+      c.arc = a.name();
+      c.slew_ns = a.spec.slews_ns[decks::kPinCapSlewIndex];
+      c.load_pf = a.spec.loads_pf[decks::kPinCapLoadIndex];
+      of_arc[a.index] = out.size();
+      out.push_back(c);
+      break;
+    }
+  }
+  std::vector<std::vector<double>> rise(out.size()), fall(out.size());
+  std::set<std::tuple<std::size_t, std::size_t, bool>> seen;
+  for (const auto& r : results) {
+    if (!r.has_charge) continue;
+    const auto it = of_arc.find(r.arc);
+    if (it == of_arc.end()) continue;  // a second arc of a pin measured already
+    if (r.i != decks::kPinCapSlewIndex || r.j != decks::kPinCapLoadIndex)
+      throw Error("a worker result carries an input charge off the pin-capacitance point: " + r.copy().tag());
+    if (!seen.insert({r.sample, r.arc, r.input_rise}).second)
+      throw Error("sample " + std::to_string(r.sample) + ": the input charge of " + r.copy().tag() + " measured twice");
+    (r.input_rise ? rise : fall)[it->second].push_back(measure::capacitancePf(r.charge_fc * 1e-15, pr.corner.supply_v));
+  }
+  for (std::size_t q = 0; q < out.size(); ++q) {
+    for (const auto& [v, e] : {std::pair<const std::vector<double>*, const char*>{&rise[q], "rise"}, {&fall[q], "fall"}})
+      if (v->size() != samples)
+        throw Error("pin " + out[q].pin + " " + e + " capacitance (arc " + out[q].arc + "): " + std::to_string(v->size()) + " of " +
+                    std::to_string(samples) + " samples measured; no capacitance is written");
+    out[q].n = samples;
+    out[q].rise_pf = stats::mean(rise[q]);
+    out[q].fall_pf = stats::mean(fall[q]);
+    out[q].rise_sigma_pf = stats::stddev(rise[q]);
+    out[q].fall_sigma_pf = stats::stddev(fall[q]);
+  }
+  return out;
+}
+
 Result characterize(const Options& opts) {
   const auto t_start = std::chrono::steady_clock::now();
   Prepared pr = prepare(opts);
   const Options& o = pr.options;
   Result res = pr.result;
-  const decks::ArcSpec& arc = pr.arc;
   const kit::Corner& corner = pr.corner;
   const std::string& cell = pr.cell;
   const liberty::Library& shipped = pr.shipped;
-  struct { std::string timing_sense, timing_type; } sg{pr.timing_sense, pr.timing_type};
-  // The grouping rule, then one worker process per task (a group deck and a share of the samples).
+  // The grouping rule over every copy of every arc, then one worker process per task (a group
+  // deck and a share of the samples).
   const std::size_t parallel = std::max<std::size_t>(1, o.workers);
   const Plan plan = planGroups(pr, parallel);
   res.groups_path = plan.groups_path;
-  // The sense the bench's own nominal simulation shows: the pilot's output levels (a resumed run
-  // folder's pilot.tsv; one written before the levels were recorded is run again, and must give
-  // the same figures).
-  std::vector<PilotRow> pilot = plan.pilot;
-  if (pilot.empty()) {
-    const std::string path = o.run_dir + "/pilot/pilot.tsv";
-    bool levels = false;
-    std::vector<PilotRow> old;
-    if (fileExists(path)) old = readPilot(path, &levels);
-    if (levels) {
-      pilot = old;
-    } else {
-      pilot = runPilot(pr);
-      if (!old.empty()) {
-        if (old.size() != pilot.size()) throw Error(path + ": the pilot run again measured another set of copies");
-        // Equal to the six significant digits pilot.tsv holds.
-        auto six = [](double v) {
-          char b[40];
-          std::snprintf(b, sizeof b, "%.6g", v);
-          return std::string(b);
-        };
-        for (std::size_t k = 0; k < old.size(); ++k)
-          if (old[k].tag != pilot[k].tag || six(old[k].delay_ns) != six(pilot[k].delay_ns) ||
-              six(old[k].transition_ns) != six(pilot[k].transition_ns) || six(old[k].stop_ns) != six(pilot[k].stop_ns))
-            throw Error(path + ": the pilot run again differs from the recorded one at copy " + old[k].tag +
-                        " (delay " + six(old[k].delay_ns) + " against " + six(pilot[k].delay_ns) + " ns)");
-      }
-    }
-  }
-  const std::string arc_name = o.related_pin + ">" + o.output_pin;
-  ObservedSense observed;
-  {
+  // The sense the bench's own nominal simulation shows on each arc: the pilot's output levels.
+  const std::vector<PilotRow> pilot = pilotRows(pr, plan);
+  std::vector<ObservedSense> observed;
+  for (const auto& a : pr.arcs) {
     std::vector<SenseCopy> sc;
-    for (const auto& p : pilot) sc.push_back({p.tag, p.out_start_v, p.out_end_v});
-    observed = observeSense(arc_name, sc, corner.supply_v);
+    for (const auto& p : pilot)
+      if (decks::parseCopy(p.tag).arc == a.index) sc.push_back({p.tag, p.out_start_v, p.out_end_v});
+    observed.push_back(observeSense(a.name(), sc, corner.supply_v));
   }
-  // The run record: the plan and the observed sense, checked against a resumed folder's record.
+  // The run record: the plan and the observed senses, checked against a resumed folder's record.
   KeyValueRecord record = KeyValueRecord::read(res.run_record_path);
   checkResume(record, pr.settings, [&] {
     std::vector<std::string> k;
@@ -665,9 +805,12 @@ Result characterize(const Options& opts) {
                   recordNumber(gp.setting.reltol);
       decks_bytes += portableDeck(fileBytes(o.run_dir + "/group_" + std::to_string(gp.id) + "/deck.sp"), pr.model_lib);
     }
-    plan_rec.set("observed_sense", arc_name + " " + observed.sense);
-    plan_rec.set("observed_sense_evidence", observed.evidence);
-    plan_rec.set("observed_sense_copies", observed.copies);
+    for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
+      const std::string key = ":" + pr.arcs[k].name();
+      plan_rec.set("observed_sense" + key, observed[k].sense);
+      plan_rec.set("observed_sense_evidence" + key, observed[k].evidence);
+      plan_rec.set("observed_sense_copies" + key, observed[k].copies);
+    }
     plan_rec.set("groups", std::to_string(plan.groups.size()));
     plan_rec.set("groups_hash", fileHash(plan.groups_path));
     plan_rec.set("group_settings", settings);
@@ -684,8 +827,8 @@ Result characterize(const Options& opts) {
   }
   const std::vector<std::string> record_comments = {
       "GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
-      "then the plan and the sense the bench's own nominal simulation shows. Paths are relative to the run",
-      "folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
+      "then the plan and the sense the bench's own nominal simulation shows on each arc. Paths are relative",
+      "to the run folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
   record.write(res.run_record_path, record_comments);
   spice::PoolOptions po;
   po.program = o.program;
@@ -702,52 +845,27 @@ Result characterize(const Options& opts) {
     if (!v.pass) throw Error(v.text());
   }
 
-  // Estimates per grid point and edge; every sample must be present.
-  const std::size_t ns = arc.slews_ns.size(), nl = arc.loads_pf.size();
-  std::vector<std::vector<double>> d[2], tr[2];
-  for (int e = 0; e < 2; ++e) {
-    d[e].assign(ns * nl, {});
-    tr[e].assign(ns * nl, {});
-  }
-  std::set<std::tuple<std::size_t, std::size_t, std::size_t, bool>> seen;
-  for (const auto& r : rep.results) {
-    if (r.sample >= o.samples || r.i >= ns || r.j >= nl) throw Error("a worker result is outside the run's samples or grid");
-    if (!seen.insert({r.sample, r.i, r.j, r.output_rising}).second)
-      throw Error("sample " + std::to_string(r.sample) + " grid point (" + std::to_string(r.i) + ", " + std::to_string(r.j) + ") measured twice");
-    const int e = r.output_rising ? 0 : 1;
-    d[e][r.i * nl + r.j].push_back(r.delay_ns);
-    tr[e][r.i * nl + r.j].push_back(r.transition_ns);
-  }
-  for (int e = 0; e < 2; ++e)
-    for (std::size_t p = 0; p < ns * nl; ++p)
-      if (d[e][p].size() != o.samples)
-        throw Error("grid point (" + std::to_string(p / nl) + ", " + std::to_string(p % nl) + ") " + (e ? "fall" : "rise") +
-                    ": " + std::to_string(d[e][p].size()) + " of " + std::to_string(o.samples) + " samples measured; no table is written");
-  ArcTables& at = res.arc;
-  at.cell = cell;
-  at.related_pin = o.related_pin;
-  at.output_pin = o.output_pin;
-  at.timing_sense = sg.timing_sense;
-  at.timing_type = sg.timing_type;
-  for (const auto& [p, v] : arc.side_inputs) at.side_vector += (at.side_vector.empty() ? "" : " ") + p + "=" + std::to_string(v);
-  at.slews_ns = arc.slews_ns;
-  at.loads_pf = arc.loads_pf;
-  at.samples = o.samples;
-  const char* edge[2] = {"rise", "fall"};
-  for (int e = 0; e < 2; ++e) {
-    auto& cm = at.tables[std::string("cell_") + edge[e]];
-    auto& cs = at.tables[std::string("ocv_sigma_cell_") + edge[e]];
-    auto& tm = at.tables[std::string(edge[e]) + "_transition"];
-    auto& tsg = at.tables[std::string("ocv_sigma_") + edge[e] + "_transition"];
-    for (std::size_t p = 0; p < ns * nl; ++p) {
-      cm.push_back(stats::mean(d[e][p]));
-      cs.push_back(stats::stddev(d[e][p]));
-      tm.push_back(stats::mean(tr[e][p]));
-      tsg.push_back(stats::stddev(tr[e][p]));
+  res.arcs = arcTables(pr, rep.results, o.samples);
+  res.pincaps = pinCaps(pr, rep.results, o.samples);
+  // The pin capacitance of the run folder, with the shipped values beside it (not gated).
+  {
+    std::vector<std::string> shipped_lines;
+    const liberty::Cell* sc = shipped.cell(cell);
+    for (const auto& c : res.pincaps) {
+      const liberty::Pin* p = sc ? sc->pin(c.pin) : nullptr;
+      auto val = [](const std::optional<double>& v) { return v ? recordNumber(*v) : std::string("(none)"); };
+      char b[240];
+      std::snprintf(b, sizeof b, "pin %s: written capacitance %.6g pF, rise %.6g pF, fall %.6g pF; shipped %s, %s, %s (%s units)",
+                    c.pin.c_str(), c.capacitancePf(), c.rise_pf, c.fall_pf, p ? val(p->capacitance).c_str() : "-",
+                    p ? val(p->rise_capacitance).c_str() : "-", p ? val(p->fall_capacitance).c_str() : "-", shipped.name.c_str());
+      shipped_lines.push_back(b);
+      std::cout << "pin capacitance: " << b << "\n";
     }
+    res.pincap_path = o.run_dir + "/" + kPinCapFile;
+    writePinCaps(res.pincap_path, res.pincaps, shipped_lines);
   }
   // Liberty.
-  const liberty::Library lib = buildLibrary(shipped, at);
+  const liberty::Library lib = buildLibrary(shipped, res.arcs, res.pincaps);
   res.liberty_path = o.out_lib.empty() ? o.run_dir + "/" + cell + "__" + corner.lib_suffix + ".lib" : o.out_lib;
   const auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
   char date[32];
@@ -755,25 +873,39 @@ Result characterize(const Options& opts) {
   char cond[96];
   std::snprintf(cond, sizeof cond, "section %s, %g C, %g V", corner.section.c_str(), corner.temperature_c, corner.supply_v);
   const std::string sample_set = record.need("sample_set");
+  std::string arc_list, senses;
+  for (std::size_t k = 0; k < res.arcs.size(); ++k) {
+    arc_list += (arc_list.empty() ? "" : ", ") + res.arcs[k].related_pin + "->" + res.arcs[k].output_pin;
+    senses += (senses.empty() ? "" : ", ") + res.arcs[k].name() + " " + observed[k].sense;
+  }
+  std::string cap_pins;
+  for (const auto& c : res.pincaps) cap_pins += (cap_pins.empty() ? "" : ", ") + c.pin;
   std::vector<std::string> header = {
-      "GuardbandWatch library: " + cell + " " + o.related_pin + "->" + o.output_pin + " at corner " + corner.name +
-          " (" + cond + ")",
+      "GuardbandWatch library: " + cell + " " + arc_list + " at corner " + corner.name + " (" + cond + ")",
       "NLDM tables: sample mean; ocv_sigma tables: sample standard deviation (n - 1), sigma_type early_and_late.",
       "Made by: " + portableText(o.command_line.empty() ? std::string("gbw characterize") : o.command_line, o.run_dir),
       "Run: " + std::string(date) + ", " + std::to_string(o.samples) + " samples, seed " + std::to_string(o.seed) +
-          ", generator " + stats::kGeneratorName + "; " + std::to_string(plan.groups.size()) +
-          " group decks (each sample's draws applied to every copy of every group deck), " + std::to_string(po.tasks.size()) +
-          " worker tasks, " + std::to_string(parallel) + " at a time.",
+          ", generator " + stats::kGeneratorName + "; " + std::to_string(res.arcs.size()) + " arcs in " +
+          std::to_string(plan.groups.size()) +
+          " group decks (each sample's draws applied to every copy of every arc in every group deck), " +
+          std::to_string(po.tasks.size()) + " worker tasks, " + std::to_string(parallel) + " at a time.",
       "Sample set: " + sample_set + " (FNV-1a 64 of the run folder's samples.tsv); run record: the run folder's " + kRunRecordFile +
-          " (observed sense " + observed.sense + ").",
+          " (observed senses " + senses + ").",
+      "Input pin capacitance of " + (cap_pins.empty() ? std::string("no pin") : cap_pins) +
+          ": mean over the sample set of the charge the input source delivers over its ramp (0-100 %) divided by the supply, "
+          "at slew index " + std::to_string(decks::kPinCapSlewIndex) + " and load index " + std::to_string(decks::kPinCapLoadIndex) +
+          " of each pin's arc (docs/pincap.md); capacitance = (rise + fall) / 2.",
       "Header attributes, index grids and pin attributes follow the shipped " + shipped.name + ".",
-      lacking(shipped, cell, at)};
+      lacking(shipped, cell, res.arcs, res.pincaps)};
   liberty::writeLibraryFile(res.liberty_path, lib, header);
   {
-    // The written library in the run record (relative to the run folder when it is there).
+    // The written library and the pin capacitance in the run record (relative to the run folder
+    // when they are there).
     std::string rel = portablePath(res.liberty_path, o.run_dir);
     if (rel.rfind("<run folder>/", 0) == 0) rel = rel.substr(13);
     record.set("liberty", rel);
+    record.set("pincap", kPinCapFile);
+    record.set("pincap_hash", fileHash(res.pincap_path));
     record.write(res.run_record_path, record_comments);
   }
 

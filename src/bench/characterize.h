@@ -1,5 +1,6 @@
-// The main job's characterization of one arc of one cell at one corner: from the kit's CDL to the
-// written Liberty with NLDM means and LVF ocv_sigma tables (specification, sections 4 to 6).
+// The main job's characterization of one cell at one corner, every shipped arc of it in one deck
+// set per sample: from the kit's CDL to the written Liberty with NLDM means and LVF ocv_sigma
+// tables per arc and the input pin capacitance (specification, sections 4 to 6).
 #pragma once
 #include <cstdint>
 #include <map>
@@ -26,20 +27,35 @@ struct Options {
   std::string library = "hd";
   std::string cell = "or4_2";
   std::string corner = "tt";
-  std::string related_pin = "A";
-  std::string output_pin = "X";
+  // Empty: every shipped timing group of the cell (the main job). A pin names the one arc (or the
+  // arcs) of that related pin, or of that output pin, alone.
+  std::string related_pin;
+  std::string output_pin;
   std::size_t samples = kCiSamples;
   std::uint64_t seed = kCiSeed;
   std::size_t workers = 2;
   std::string run_dir;       // created if missing
   std::string out_lib;       // written Liberty
   std::string program;       // this executable (for the workers)
-  // The settings of the arc's single deck (the pilot of the grouping rule runs it once, nominal).
+  // The settings of each arc's single deck (the pilot of the grouping rule runs each once, nominal).
   decks::TimeSteps pilot_steps = decks::pilotTimeSteps();
-  std::size_t max_groups = 16;  // the grouping rule's largest group count (decks/groups.h)
+  // The grouping rule's largest group count (decks/groups.h); 32 for the 4 x 98 copies of hd or4_2
+  // (docs/grouping.md, "How many groups").
+  std::size_t max_groups = 32;
   std::vector<kit::NetlistRule> rules;
   bool background = true;    // run the transients with bg_run
   std::string command_line;  // the command that made the run, for the header comment
+};
+
+// One arc of the cell's deck set: the shipped timing group it characterizes, its side-input vector
+// (specification, section 5) and the index of its copies (a<index>r<i>_<j>).
+struct ArcWork {
+  std::size_t index = 0;
+  decks::ArcSpec spec;        // related and output pin, shipped sense, side inputs, grids, thresholds
+  std::string timing_type;    // the shipped group's
+  std::string template_name;  // the lu_table_template of the shipped group's cell_rise
+  std::string name() const { return spec.name(); }  // "A>X"
+  std::string sideVector() const;                   // "B=0 C=0 D=0", "none" without side inputs
 };
 
 // The characterized arc: the grids and, per table name, values on the grid (row-major).
@@ -50,7 +66,30 @@ struct ArcTables {
   std::vector<double> slews_ns, loads_pf;
   std::map<std::string, std::vector<double>> tables;  // "cell_rise", "ocv_sigma_cell_rise", ...
   std::size_t samples = 0;
+  std::string template_name;  // the shipped group's lu_table_template
+  std::string name() const { return related_pin + ">" + output_pin; }
 };
+
+// The input pin capacitance of one pin (docs/pincap.md; the issue 7 interfaces, section 1): the
+// charge its source delivers over the input ramp (0-100 %) divided by the supply, per sample, on
+// its arc's copies at slew index 3, load index 3; mean and sample standard deviation over the
+// sample set, in pF.
+struct PinCap {
+  std::string pin;
+  std::string arc;  // the arc it was measured on ("A>X")
+  std::size_t n = 0;
+  double rise_pf = 0, fall_pf = 0, rise_sigma_pf = 0, fall_sigma_pf = 0;
+  double slew_ns = 0, load_pf = 0;
+  double capacitancePf() const { return 0.5 * (rise_pf + fall_pf); }
+};
+// The bench's pin-capacitance file of the run folder (docs/formats.md, "Pin capacitance").
+constexpr const char* kPinCapFile = "pincap.tsv";
+// Writes pincap.tsv: comment lines (method, point, window, `comments`), the header
+// `pin edge n mean_pf sigma_pf slew_ns load_pf`, then a rise and a fall row per pin.
+void writePinCaps(const std::string& path, const std::vector<PinCap>& caps, const std::vector<std::string>& comments);
+// Reads it back; throws gbw::Error naming the file and line on a missing header, a row that does
+// not parse, a pin or edge given twice or a pin without both edges.
+std::vector<PinCap> readPinCaps(const std::string& path);
 
 struct PerfRecord {
   std::size_t workers = 0, samples = 0, groups = 0, tasks = 0;
@@ -65,17 +104,19 @@ struct PerfRecord {
 };
 
 struct Result {
-  ArcTables arc;
+  std::vector<ArcTables> arcs;  // in the order of the deck set's arcs
+  std::vector<PinCap> pincaps;  // per input pin, in the shipped pin order
+  std::string pincap_path;      // <run>/pincap.tsv
   PerfRecord perf;
   std::string samples_path, netlist_path, deck_path, liberty_path, groups_path;
   std::string run_record_path;  // <run>/run.tsv
 };
 
 // The run record of a run folder, <run>/run.tsv (docs/formats.md, "Run record"): what the run
-// was made from (cell, library, corner, arc, samples, seed, the sample set's hash, the simulated
-// netlist and its hash, side inputs, the pilot's and the groups' settings, the deck template's
-// hash, the model library as $PDK_ROOT/..., ...) and the sense the bench's own nominal
-// simulation shows. Its settings are written before anything is simulated; a run folder that
+// was made from (cell, library, corner, its arcs, samples, seed, the sample set's hash, the
+// simulated netlist and its hash, each arc's side inputs, sense and grids, the pilot's and the
+// groups' settings, the deck template's hash, the model library as $PDK_ROOT/..., ...) and the
+// sense the bench's own nominal simulation shows on each arc (`observed_sense:<arc>`). Its settings are written before anything is simulated; a run folder that
 // holds a record is resumed only with the same settings (see checkResume).
 constexpr const char* kRunRecordFile = "run.tsv";
 // Numbers as the record writes them: the shortest text that reads back as the same double, with
@@ -102,30 +143,34 @@ struct ObservedSense {
 };
 ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>& copies, double supply_v);
 
-// Everything up to the workers: run folder, netlist, sample set, the arc's single deck (every
-// copy, at the pilot's settings, autostopped) and its job file. The run record's settings are
+// Everything up to the workers: run folder, netlist, sample set, the arcs (planArcs), each arc's
+// single deck (every copy of that arc, at the pilot's settings, autostopped; <run>/pilot/a<k>/)
+// and its job file. The run record's settings are
 // compared with the record already in the run folder (a resumed run) before any file is
 // written: a different setting is refused, naming it and both values. A run folder made before
 // run records existed is resumed only when its sample set and netlist are byte-identical to this
 // run's (and, through writeDeckJob, every deck and job file); its record is then written.
 struct Prepared {
   Options options;       // with the run folder made absolute
-  Result result;         // paths filled in
-  std::string job_path;  // the single deck's job
-  decks::ArcSpec arc;
-  std::string timing_sense, timing_type;
+  Result result;         // paths filled in (deck_path: the first arc's single deck)
+  std::string job_path;  // the first arc's single deck's job
+  std::vector<std::string> pilot_jobs;  // each arc's single deck's job, <run>/pilot/a<k>/job.tsv
+  std::vector<ArcWork> arcs;
   kit::Corner corner;
   std::string cell;
   liberty::Library shipped;
   kit::Netlist netlist;
   std::string model_lib;
-  spice::Job job;        // the single deck's job (the template of every group's job)
+  spice::Job job;        // the template of every deck's job (devices, corner, thresholds, arcs)
   KeyValueRecord settings;  // the run record's settings (written or checked by prepare)
+  std::vector<decks::ArcSpec> specs() const;  // the arcs' specs, in order
 };
 Prepared prepare(const Options& o);
 
-// Renders one deck of `copies` at `ts` (autostopped, stop bound tstop_ns) and its job into
-// `folder` (deck.sp, job.tsv, the sample set referred to by a path relative to the folder).
+// Renders one deck of `copies` (of any of the arcs; empty: every copy of every arc) at `ts`
+// (autostopped, stop bound tstop_ns) and its job into `folder` (deck.sp, job.tsv, the sample set
+// referred to by a path relative to the folder). The copies at the pin-capacitance point carry
+// their sense source and are named in the job's `pincap` lines.
 // A deck.sp or job.tsv already there that differs from the rendered one is refused (a run folder
 // holds one run). Returns the job path.
 std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
@@ -133,14 +178,37 @@ std::string writeDeckJob(const Prepared& pr, const std::string& folder, const st
 
 Result characterize(const Options& o);
 
+// The workers' results of a run (every sample of every copy of every arc of `pr`) as the tables
+// of each arc: per grid point and output edge the sample mean and standard deviation (n - 1) of
+// delay and transition. Throws gbw::Error naming the arc, grid point and edge when a sample is
+// missing or given twice (no table is written from a partial set), or a result names an arc or
+// point outside the run.
+std::vector<ArcTables> arcTables(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples);
+// The input pin capacitance per input pin of the shipped cell that is the related pin of an arc
+// (its first arc): the charges of its rising and falling pin-capacitance copies, each as
+// |charge| / supply, mean and standard deviation over the samples. Throws gbw::Error naming the
+// pin and edge when a sample is missing, when a charge is given twice or off the point.
+std::vector<PinCap> pinCaps(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples);
+
 // The side-input vectors that sensitize `related` in `function` (the output depends on it), each
 // as pin -> 0/1 over the other inputs. Throws on a garbled function.
 std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& function,
                                                            const std::string& related,
                                                            const std::vector<std::string>& inputs);
 
-// Builds the one-cell library written for an arc: the header attributes of the specification,
-// section 5, taken from the shipped library; the NLDM means and the four ocv_sigma tables.
-liberty::Library buildLibrary(const liberty::Library& shipped, const ArcTables& arc);
+// Builds the one-cell library written for the cell's arcs: the header attributes of the
+// specification, section 5, taken from the shipped library; per arc a timing group with the NLDM
+// means and the four ocv_sigma tables; per input pin with a measured capacitance, `capacitance`,
+// `rise_capacitance` and `fall_capacitance` in the written library's capacitive_load_unit.
+liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector<ArcTables>& arcs,
+                              const std::vector<PinCap>& caps = {});
+
+// The arcs of a cell the deck set characterizes: every timing group of the shipped cell's output
+// pins, in file order (or those of `related_only` / `output_only` when given), each with its side
+// inputs per section 5 (its only sensitizing vector; several are refused: the worst-vector search
+// is not built), its shipped sense, timing_type and index grids, and `thr`. Throws gbw::Error for
+// a group with `when`, a timing_type other than combinational, tables off one grid, or no arc.
+std::vector<ArcWork> planArcs(const liberty::Library& shipped, const std::string& cell, const std::string& related_only,
+                              const std::string& output_only, const decks::Thresholds& thr);
 
 }  // namespace gbw::bench

@@ -87,25 +87,84 @@ void parallelFor(std::size_t n, std::size_t parallel, const std::function<void(s
   if (!failure.empty()) throw Error(failure);
 }
 
+std::vector<ArcWork> planArcs(const liberty::Library& shipped, const std::string& cell, const std::string& related_only,
+                              const std::string& output_only, const decks::Thresholds& thr) {
+  const liberty::Cell* sc = shipped.cell(cell);
+  if (!sc) throw Error("shipped Liberty " + shipped.name + " has no cell " + cell);
+  std::vector<std::string> inputs;
+  for (const auto& p : sc->pins)
+    if (p.direction == "input") inputs.push_back(p.name);
+  std::vector<ArcWork> out;
+  for (const auto& p : sc->pins) {
+    if (p.timing.empty() || (!output_only.empty() && p.name != output_only)) continue;
+    for (const auto& g : p.timing) {
+      if (!related_only.empty() && g.related_pin != related_only) continue;
+      const std::string name = cell + " " + g.related_pin + ">" + p.name;
+      if (!g.when.empty()) throw Error(name + ": arcs with `when` are not built in this release");
+      if (g.timing_type != "combinational") throw Error(name + ": timing_type " + g.timing_type + " is not built in this release");
+      if (!p.function) throw Error(name + ": the output pin has no function");
+      for (const auto& o : out)
+        if (o.spec.related_pin == g.related_pin && o.spec.output_pin == p.name)
+          throw Error(name + ": more than one shipped timing group (split arcs are not built in this release)");
+      const liberty::Table* cr = g.table("cell_rise");
+      if (!cr || cr->index1.empty() || cr->index2.empty()) throw Error(name + ": shipped arc has no 2-D cell_rise");
+      for (const char* n : {"cell_fall", "rise_transition", "fall_transition"}) {
+        const liberty::Table* t = g.table(n);
+        if (!t || t->index1 != cr->index1 || t->index2 != cr->index2)
+          throw Error(name + ": shipped " + n + " is missing or on another grid than cell_rise");
+      }
+      // Side inputs per section 5: a group without `when` takes its sensitizing vector; with
+      // several, the worst-vector search would choose (not built).
+      const auto vectors = sensitizingVectors(*p.function, g.related_pin, inputs);
+      if (vectors.empty()) throw Error(name + ": " + g.related_pin + " does not sensitize " + p.name);
+      if (vectors.size() > 1)
+        throw Error(name + ": " + std::to_string(vectors.size()) +
+                    " sensitizing side-input vectors; the worst-vector search is not built in this release");
+      ArcWork w;
+      w.index = out.size();
+      w.spec.related_pin = g.related_pin;
+      w.spec.output_pin = p.name;
+      w.spec.timing_sense = g.timing_sense;
+      w.spec.side_inputs = vectors[0];
+      w.spec.slews_ns = cr->index1;
+      w.spec.loads_pf = cr->index2;
+      w.spec.thr = thr;
+      w.timing_type = g.timing_type;
+      w.template_name = cr->template_name;
+      out.push_back(std::move(w));
+    }
+  }
+  if (out.empty())
+    throw Error(cell + ": no shipped timing group" + (related_only.empty() ? std::string() : " from " + related_only) +
+                (output_only.empty() ? std::string() : " to " + output_only));
+  return out;
+}
+
 double searchMarginPs() { return 0.5 * signoff::kA1ConvergencePs; }
 
-std::vector<PilotRow> runPilot(const Prepared& pr) {
+std::vector<PilotRow> runPilot(const Prepared& pr, std::size_t parallel) {
   const std::string run = pr.options.run_dir;
-  std::cerr << "plan: pilot run of the single deck (" << pr.job.n_slews * pr.job.n_loads * 2 << " copies, nominal)\n";
+  if (pr.pilot_jobs.size() != pr.arcs.size()) throw Error("plan: the arcs and their single decks disagree");
+  std::size_t copies = 0;
+  for (const auto& a : pr.arcs) copies += 2 * a.spec.slews_ns.size() * a.spec.loads_pf.size();
+  std::cerr << "plan: pilot runs of each arc's single deck (" << pr.arcs.size() << " arcs, " << copies << " copies, nominal)\n";
+  std::vector<std::vector<PilotRow>> per_arc(pr.arcs.size());
+  parallelFor(pr.arcs.size(), parallel, [&](std::size_t k) {
+    spice::ServedWorker w(pr.options.program, pr.pilot_jobs[k], run + "/pilot/a" + std::to_string(pr.arcs[k].index) + "/worker");
+    w.nominal();
+    const spice::ServedRun r = w.run();
+    for (const auto& c : r.copies) per_arc[k].push_back({c.tag, c.delay_ns, c.transition_ns, c.stop_ns, c.out_start_v, c.out_end_v});
+  });
   std::vector<PilotRow> rows;
-  spice::ServedWorker w(pr.options.program, pr.job_path, run + "/pilot");
-  w.nominal();
-  const spice::ServedRun r = w.run();
+  for (const auto& v : per_arc) rows.insert(rows.end(), v.begin(), v.end());
   const std::string path = run + "/pilot/pilot.tsv";
   std::ofstream f(path);
-  f << "# Pilot of the grouping rule: the single deck at z = 0, its own settings; the output's level at the\n"
+  f << "# Pilot of the grouping rule: each arc's single deck at z = 0, its own settings; the output's level at the\n"
        "# run's first and last time point (V) show the edge each copy made (the run record's observed sense).\n";
   f << "copy\tdelay_ns\ttransition_ns\tstop_ns\tout_start_v\tout_end_v\n";
-  for (const auto& c : r.copies) {
-    rows.push_back({c.tag, c.delay_ns, c.transition_ns, c.stop_ns, c.out_start_v, c.out_end_v});
+  for (const auto& c : rows)
     f << c.tag << '\t' << fmt(c.delay_ns) << '\t' << fmt(c.transition_ns) << '\t' << fmt(c.stop_ns) << '\t' << fmt(c.out_start_v)
       << '\t' << fmt(c.out_end_v) << '\n';
-  }
   if (!f) throw Error("cannot write " + path);
   return rows;
 }
@@ -153,7 +212,13 @@ Plan planGroups(const Prepared& pr, std::size_t parallel) {
   const std::string run = pr.options.run_dir;
   Plan plan;
   plan.groups_path = run + "/groups.tsv";
-  const double ramp_start = pr.job.stimulus.empty() ? 0.0 : std::min(pr.job.stimulus[0].t1, pr.job.stimulus[0].t3);
+  // The ramps of every arc start together (decks/arc_deck.cpp): the start of the first arc's.
+  double ramp_start = 0;
+  {
+    const auto first = spice::readJob(pr.pilot_jobs.at(0));
+    if (first.arcs.empty() || first.arcs[0].stimulus.empty()) throw Error("plan: the first arc's single deck has no stimulus");
+    ramp_start = std::min(first.arcs[0].stimulus[0].t1, first.arcs[0].stimulus[0].t3);
+  }
   {
     // A resumed run folder: the plan it made is read back (the rule is deterministic, and the
     // group jobs there are checked against freshly rendered ones).
@@ -172,13 +237,17 @@ Plan planGroups(const Prepared& pr, std::size_t parallel) {
     }
   }
 
-  // 1. The pilot: the single deck, nominal.
-  plan.pilot = runPilot(pr);
+  // 1. The pilot: each arc's single deck, nominal.
+  plan.pilot = runPilot(pr, parallel);
   std::vector<decks::PilotCopy> pilot;
-  for (const auto& c : plan.pilot)
+  for (const auto& c : plan.pilot) {
+    const decks::Copy cp = decks::parseCopy(c.tag);
+    if (cp.arc >= pr.arcs.size()) throw Error("plan: pilot copy " + c.tag + " names no arc of the run");
     // The threshold-to-threshold time of the edge (the written transition times the derate).
-    pilot.push_back({decks::parseCopy(c.tag), c.transition_ns * pr.arc.thr.derate, c.stop_ns});
-  // 2. Clusters.
+    pilot.push_back({cp, c.transition_ns * pr.arcs[cp.arc].spec.thr.derate, c.stop_ns});
+  }
+  // 2. Clusters of the copies of every arc together: copies of different arcs that need a like
+  // time scale share a group deck.
   const auto clusters = decks::clusterCopies(pilot, pr.options.max_groups, ramp_start);
   plan.groups.resize(clusters.size());
   for (std::size_t g = 0; g < clusters.size(); ++g) {
@@ -235,9 +304,11 @@ Plan planGroups(const Prepared& pr, std::size_t parallel) {
     plan.job_paths.push_back(writeDeckJob(pr, run + "/group_" + std::to_string(gp.id), gp.copies, stepsOf(gp.setting), end,
                                           "Group " + std::to_string(gp.id) + " of the grouping rule (groups.tsv)."));
   }
+  std::string arcs;
+  for (const auto& a : pr.arcs) arcs += (arcs.empty() ? "" : ", ") + std::string("a") + std::to_string(a.index) + " = " + a.name();
   decks::writeGroups(plan.groups_path, plan.groups,
-                     "Group decks of " + pr.cell + " " + pr.arc.related_pin + "->" + pr.arc.output_pin + " at " + pr.corner.name +
-                         " (the grouping rule: docs/grouping.md).\n"
+                     "Group decks of " + pr.cell + " at " + pr.corner.name + ", every copy of the arcs " + arcs +
+                         " (copy a<k>r<i>_<j>: arc k; the grouping rule: docs/grouping.md).\n"
                          "Columns: the group's largest step and reltol, its stop-time bound, the pilot's latest stop crossing\n"
                          "and fastest edge of its copies, its cost estimate (time points x copies), the search's trials\n"
                          "(largest step/reltol:largest difference from the A1 reference in ps:verdict at margin " +

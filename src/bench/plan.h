@@ -1,6 +1,8 @@
-// The plan of one arc's characterization at one corner: the grouping rule of decks/groups.h run
-// on the prepared arc (pilot, clusters, step search), the group decks and their jobs written to
-// the run folder, and the worker tasks that cover every group deck and every sample.
+// The plan of one cell's characterization at one corner, in one place: the arcs (every shipped
+// timing group with its side-input vector: planArcs, characterize.h) -> their copies (7 x 7 grid
+// points x 2 input edges each) -> the grouping rule of decks/groups.h over every copy of every arc
+// (each arc's pilot, clusters, step search) -> the group decks and their jobs written to the run
+// folder -> the worker tasks that cover every group deck and every sample.
 #pragma once
 #include <functional>
 #include <string>
@@ -20,15 +22,16 @@ double searchMarginPs();
 // process); the first exception is rethrown after every thread has ended.
 void parallelFor(std::size_t n, std::size_t parallel, const std::function<void(std::size_t)>& work);
 
-// One copy of the pilot (pilot/pilot.tsv): the single deck's nominal run.
+// One copy of the pilot (pilot/pilot.tsv): its arc's single deck's nominal run.
 struct PilotRow {
-  std::string tag;                  // "r3_4"
+  std::string tag;                  // "a0r3_4"
   double delay_ns = 0, transition_ns = 0, stop_ns = 0;
   double out_start_v = 0, out_end_v = 0;  // the output's level at the run's first and last point
 };
-// Runs the pilot (the arc's single deck at z = 0, its own settings) in a served worker in
-// <run>/pilot and writes <run>/pilot/pilot.tsv.
-std::vector<PilotRow> runPilot(const Prepared& pr);
+// Runs the pilot (each arc's single deck at z = 0, its own settings, in a served worker in
+// <run>/pilot/a<k>/worker, `parallel` at a time) and writes <run>/pilot/pilot.tsv (every arc's
+// copies, arc by arc).
+std::vector<PilotRow> runPilot(const Prepared& pr, std::size_t parallel);
 // Reads pilot.tsv; throws gbw::Error naming the file and line on a malformed one. A file of the
 // four-column form (written before the output levels were recorded) reads with has_levels false.
 std::vector<PilotRow> readPilot(const std::string& path, bool* has_levels);

@@ -15,6 +15,7 @@
 #include "core/error.h"
 #include "core/fs.h"
 #include "core/text.h"
+#include "decks/groups.h"
 #include "kit/kit.h"
 #include "liberty/axes.h"
 #include "liberty/model.h"
@@ -129,16 +130,30 @@ std::vector<Verdict> independentRunVerdicts(const std::string& item, const Indep
   auto refuse = [&](const std::string& what, const std::string& measured) {
     for (const char* g : {"L1", "L2", "L3"}) v.push_back(signoff::makeVerdict(g, item + " " + what, false, measured, limit));
   };
-  // The run record is of this sign-off's cell, arc and corner.
-  const std::pair<const char*, std::string> own[] = {{"cell", cell}, {"arc", arc}, {"corner", corner}};
+  // The run record is of this sign-off's cell and corner, and its arcs name the arc.
+  const std::pair<const char*, std::string> own[] = {{"cell", cell}, {"corner", corner}};
   for (const auto& [k, want] : own) {
     const auto r = record.get(k);
     if (!r || *r != want)
       refuse(std::string("run record ") + k, std::string("run record ") + k + " " + (r ? *r : std::string("(missing)")) + ", sign-off " + want);
   }
+  bool run_has_arc = false;
+  {
+    std::string arcs = "(missing)";
+    try {
+      const auto list = signoff::recordArcs(record);
+      arcs = record.need("arcs");
+      run_has_arc = std::find(list.begin(), list.end(), arc) != list.end();
+    } catch (const std::exception& e) {
+      arcs = e.what();
+    }
+    if (!run_has_arc) refuse("run record arcs", "run record arcs " + arcs + ", sign-off " + arc);
+  }
   for (const char* k : kRunFields) {
     const auto it = ind.run.find(k);
-    const auto r = record.get(k);
+    const bool is_arc = std::string(k) == "arc";
+    // The run's arc is the signed-off one when its record names it.
+    const auto r = is_arc ? (run_has_arc ? std::optional<std::string>(arc) : std::nullopt) : record.get(k);
     const std::string iv = it == ind.run.end() ? "(missing)" : it->second;
     const std::string rv = r ? *r : "(missing)";
     bool same = it != ind.run.end() && r.has_value();
@@ -308,7 +323,13 @@ std::vector<Verdict> independentGates(const std::string& item, const liberty::Li
 
 Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const liberty::TimingGroup& wg,
                   const liberty::Library& slib, const liberty::TimingGroup& sg) {
+  return l5Verdict(item, wlib, std::vector<L5Arc>{L5Arc{"", &wg, &sg}}, slib);
+}
+
+Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const std::vector<L5Arc>& arcs,
+                  const liberty::Library& slib) {
   try {
+    if (arcs.empty()) throw Error("no written arc");
     std::vector<std::pair<double, double>> pairs;
     std::vector<std::string> labels;
     auto sameGrid = [](const std::vector<double>& a, const std::vector<double>& b) {
@@ -317,41 +338,49 @@ Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const l
         if (!(std::fabs(a[k] - b[k]) <= 1e-9 * std::fabs(b[k]))) return false;
       return true;
     };
-    for (const char* name : {"cell_rise", "cell_fall"}) {
-      const liberty::Table* wt = wg.table(name);
-      const liberty::Table* st = sg.table(name);
-      if (!wt) throw Error(std::string("no written ") + name + " table");
-      if (!st) throw Error(std::string("no shipped ") + name + " table");
-      const liberty::TimingTable w(wlib, *wt), s(slib, *st);
-      const auto ws = w.slewsNs(), wc = w.loadsPf(), ss = s.slewsNs(), sc = s.loadsPf();
-      // L5's population is the written arc's points on the shipped grid (read in ns and pF by each
-      // file's own units and template). A written grid that is not the shipped one (L9 fails on it
-      // too) fails L5 by the values that differ, never as a check that cannot run.
-      auto g9 = [](double x) {
-        char b[32];
-        std::snprintf(b, sizeof b, "%.9g", x);
-        return std::string(b);
-      };
-      auto differ = [&](const char* axis, const char* unit, const std::vector<double>& a, const std::vector<double>& b) {
-        std::string d;
-        for (std::size_t k = 0; k < std::max(a.size(), b.size()) && d.empty(); ++k)
-          if (k >= a.size() || k >= b.size() || !(std::fabs(a[k] - b[k]) <= 1e-9 * std::fabs(b[k])))
-            d = std::string(name) + " " + axis + " index " + std::to_string(k) + ": written " +
-                (k < a.size() ? g9(a[k]) + " " + unit : std::string("none")) + ", shipped " +
-                (k < b.size() ? g9(b[k]) + " " + unit : std::string("none"));
-        return d;
-      };
-      if (!sameGrid(ws, ss) || !sameGrid(wc, sc)) {
-        std::string d = differ("slew", "ns", ws, ss);
-        if (d.empty()) d = differ("load", "pF", wc, sc);
-        return signoff::makeVerdict("L5", item, false, "the written grid is not the shipped one (" + d + ", read by each file's units and template)",
-                                    "the shipped grid, then a median of " + std::to_string(static_cast<int>(signoff::kL5MedianRel * 100)) + " %");
-      }
-      for (std::size_t i = 0; i < ws.size(); ++i)
-        for (std::size_t j = 0; j < wc.size(); ++j) {
-          pairs.emplace_back(w.valueNs(i, j), s.valueNs(i, j));
-          labels.push_back(std::string(name) + " g" + std::to_string(i) + "_" + std::to_string(j));
+    for (const auto& a : arcs) {
+      if (!a.written || !a.shipped) throw Error("arc " + a.arc + " without its written or shipped group");
+      const liberty::TimingGroup& wg = *a.written;
+      const liberty::TimingGroup& sg = *a.shipped;
+      // Labels name the arc ("B>X cell_rise g3_3") when it is given.
+      const std::string of = a.arc.empty() ? "" : " of " + a.arc;
+      for (const char* name : {"cell_rise", "cell_fall"}) {
+        const liberty::Table* wt = wg.table(name);
+        const liberty::Table* st = sg.table(name);
+        if (!wt) throw Error(std::string("no written ") + name + " table" + of);
+        if (!st) throw Error(std::string("no shipped ") + name + " table" + of);
+        const liberty::TimingTable w(wlib, *wt), s(slib, *st);
+        const auto ws = w.slewsNs(), wc = w.loadsPf(), ss = s.slewsNs(), sc = s.loadsPf();
+        // L5's population is the written arc's points on the shipped grid (read in ns and pF by
+        // each file's own units and template). A written grid that is not the shipped one (L9
+        // fails on it too) fails L5 by the values that differ, never as a check that cannot run.
+        auto g9 = [](double x) {
+          char b[32];
+          std::snprintf(b, sizeof b, "%.9g", x);
+          return std::string(b);
+        };
+        const std::string tname = (a.arc.empty() ? std::string() : a.arc + " ") + name;
+        auto differ = [&](const char* axis, const char* unit, const std::vector<double>& a, const std::vector<double>& b) {
+          std::string d;
+          for (std::size_t k = 0; k < std::max(a.size(), b.size()) && d.empty(); ++k)
+            if (k >= a.size() || k >= b.size() || !(std::fabs(a[k] - b[k]) <= 1e-9 * std::fabs(b[k])))
+              d = tname + " " + axis + " index " + std::to_string(k) + ": written " +
+                  (k < a.size() ? g9(a[k]) + " " + unit : std::string("none")) + ", shipped " +
+                  (k < b.size() ? g9(b[k]) + " " + unit : std::string("none"));
+          return d;
+        };
+        if (!sameGrid(ws, ss) || !sameGrid(wc, sc)) {
+          std::string d = differ("slew", "ns", ws, ss);
+          if (d.empty()) d = differ("load", "pF", wc, sc);
+          return signoff::makeVerdict("L5", item, false, "the written grid is not the shipped one (" + d + ", read by each file's units and template)",
+                                      "the shipped grid, then a median of " + std::to_string(static_cast<int>(signoff::kL5MedianRel * 100)) + " %");
         }
+        for (std::size_t i = 0; i < ws.size(); ++i)
+          for (std::size_t j = 0; j < wc.size(); ++j) {
+            pairs.emplace_back(w.valueNs(i, j), s.valueNs(i, j));
+            labels.push_back(tname + " g" + std::to_string(i) + "_" + std::to_string(j));
+          }
+      }
     }
     return signoff::gateL5(item, pairs, labels);
   } catch (const std::exception& e) {
@@ -361,31 +390,26 @@ Verdict l5Verdict(const std::string& item, const liberty::Library& wlib, const l
 
 std::vector<Verdict> senseVerdicts(const liberty::Cell& wc, const std::string& corner, const signoff::RunRecord& record) {
   std::vector<Verdict> v;
-  const std::string limit = "the sense the bench's own simulation shows (run record observed_sense; specification, section 11, F8)";
-  const auto obs = record.get("observed_sense");
-  const auto evidence = record.get("observed_sense_evidence");
+  const std::string limit = "the sense the bench's own simulation shows (run record observed_sense:<arc>; specification, section 11, F8)";
   for (const auto& p : wc.pins)
     for (const auto& g : p.timing) {
       const std::string arc = g.related_pin + ">" + p.name;
       const std::string item = wc.name + " " + arc + " " + corner + " timing_sense";
       const std::string written = g.timing_sense.empty() ? "(none)" : g.timing_sense;
-      if (!obs) {
-        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; no observed_sense in " + record.path, limit));
-        continue;
-      }
       std::string seen;
-      bool named = false;
+      bool recorded = false;
       try {
-        named = signoff::observedSenseOf(*obs, arc, &seen);
+        recorded = signoff::observedSense(record, arc, &seen);
       } catch (const std::exception& e) {
-        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; " + record.path + ": " + e.what(), limit));
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; " + e.what(), limit));
         continue;
       }
-      if (!named) {
-        v.push_back(signoff::makeVerdict(kSenseGate, item, false,
-                                         "written " + written + "; the run record's observed_sense names another arc (" + *obs + ")", limit));
+      if (!recorded) {
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false, "written " + written + "; no observed_sense:" + arc + " in " + record.path,
+                                         limit));
         continue;
       }
+      const auto evidence = record.get("observed_sense_evidence:" + arc);
       v.push_back(signoff::makeVerdict(kSenseGate, item, written == seen,
                                        "written " + written + ", simulated " + seen + (evidence ? " (" + *evidence + ")" : std::string()),
                                        limit));
@@ -444,17 +468,145 @@ liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vect
   return out;
 }
 
+std::string arcFolder(const std::string& arc) {
+  std::string f = arc;
+  for (auto& c : f)
+    if (c == '>') c = '-';
+  if (f.empty() || f.find('/') != std::string::npos || f == "." || f == "..") throw Error("arc '" + arc + "' cannot name a folder");
+  return f;
+}
+
+std::string benchGroupsOfArc(const std::string& groups_tsv, std::size_t arc_index) {
+  const auto groups = decks::readGroups(groups_tsv);
+  std::ostringstream o;
+  o << "# The bench's group decks (" << groups_tsv.substr(groups_tsv.rfind('/') + 1) << ") that hold copies of arc a" << arc_index
+    << ", with those copies only, named as gbw-independent reads them (r<i>_<j>, f<i>_<j>).\n";
+  o << "group\ttmax_ps\treltol\tcopies\n";
+  std::size_t rows = 0;
+  for (const auto& g : groups) {
+    std::string copies;
+    for (const auto& c : g.copies)
+      if (c.arc == arc_index)
+        copies += (copies.empty() ? "" : ",") + std::string(c.input_rise ? "r" : "f") + std::to_string(c.i) + "_" + std::to_string(c.j);
+    if (copies.empty()) continue;
+    o << g.id << '\t' << exactNumber(g.setting.tmax_ps) << '\t' << exactNumber(g.setting.reltol) << '\t' << copies << '\n';
+    ++rows;
+  }
+  if (!rows) throw Error(groups_tsv + ": no group deck holds a copy of arc a" + std::to_string(arc_index));
+  return o.str();
+}
+
+namespace {
+
+std::string selfDir() {
+  char self[4096];
+  const ssize_t n = readlink("/proc/self/exe", self, sizeof self - 1);
+  if (n <= 0) throw Error("cannot find this program's folder");
+  self[n] = 0;
+  return dirOf(self);
+}
+
+std::map<std::string, int> sideInputsOf(const std::string& text) {
+  std::map<std::string, int> out;
+  if (text == "none") return out;
+  std::istringstream f(text);
+  for (std::string w; f >> w;) {
+    const auto eq = w.find('=');
+    if (eq == std::string::npos || eq == 0 || (w.substr(eq + 1) != "0" && w.substr(eq + 1) != "1"))
+      throw Error("side inputs '" + text + "': '" + w + "' is not <pin>=0 or <pin>=1");
+    out[w.substr(0, eq)] = w[eq + 1] - '0';
+  }
+  return out;
+}
+
+// L1-L3 of one arc: gbw-independent on the run's sample set at the written group's check points
+// (or the reused results of `reuse_dir`), judged against the written tables.
+std::vector<Verdict> arcIndependentGates(const Options& o, const SignOffInputs& in, const std::string& sign_dir,
+                                         const liberty::Library& lib, const liberty::TimingGroup& wg, const std::string& cell,
+                                         const std::string& arc, std::size_t arc_index, const kit::Corner& corner,
+                                         const signoff::RunRecord& record) {
+  const std::string item = cell + " " + arc + " " + corner.name;
+  std::vector<signoff::CheckPoint> pts;
+  try {
+    pts = writtenCheckPoints(lib, wg);
+  } catch (const std::exception& e) {
+    std::vector<Verdict> v;
+    for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
+    return v;
+  }
+  const std::string folder = arcFolder(arc);
+  std::string indep;
+  if (!in.independent_dir.empty()) {
+    indep = in.independent_dir + "/" + folder + "/independent.tsv";
+  } else {
+    const std::string dir = sign_dir + "/independent/" + folder;
+    makeDirs(dir);
+    std::ostringstream p;
+    p << "point\tkind\ti\tj\tslew_ns\tload_pf\n";
+    for (const auto& c : pts)
+      p << c.name << '\t' << c.kind << '\t' << (c.i < 0 ? "-" : std::to_string(c.i)) << '\t' << (c.j < 0 ? "-" : std::to_string(c.j))
+        << '\t' << num(c.slew_ns) << '\t' << num(c.load_pf) << '\n';
+    signoff::writeTextFile(dir + "/points.tsv", p.str());
+    indep = dir + "/independent.tsv";
+    // An earlier result of this folder is never judged: the check runs again.
+    std::remove(indep.c_str());
+    const std::string program = selfDir() + "/gbw-independent";
+    // The bench's group plan: gbw-independent checks that every point runs finer than the bench
+    // copies behind it; this arc's groups and copies, in the names it reads. A characterization
+    // writes groups.tsv; without it the sign-off fails.
+    const std::string groups = in.run_dir + "/groups.tsv";
+    if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
+    signoff::writeTextFile(dir + "/bench_groups.tsv", benchGroupsOfArc(groups, arc_index));
+    const auto gt = arc.find('>');
+    // docs/formats.md, "The independent check's command line": gbw-independent finds the kit,
+    // converts the CDL, reads the shipped Liberty and chooses side inputs, sense and thresholds
+    // itself; it is given only what names the arc and the files of this run.
+    const std::vector<std::string> args = {
+        "--library", o.library, "--cell", o.cell, "--corner", corner.name, "--related", arc.substr(0, gt), "--output",
+        arc.substr(gt + 1), "--samples", in.run_dir + "/samples.tsv", "--points", dir + "/points.tsv", "--run-dir", dir, "--out", indep,
+        "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
+        // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
+        // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's
+        // analysis grows faster than its sample count (each sample's device copies hold every
+        // model bin: about 8 MB per sample, 424 MB at 50 samples, 814 MB at 100). hd or4_2
+        // A->X at tt, 100 samples, 2026-12-17, CPU seconds (user + sys) of the whole check at
+        // --jobs 4, one run after another: batch 10 1734, 25 883, 50 858 / 897 / 1085, 100
+        // 827 / 989 / 808; 50 and 100 side by side at --jobs 2 each, twice: 796 against 823
+        // and 872 against 895.
+        "--batch", "50", "--bench-groups", dir + "/bench_groups.tsv"};
+    std::cerr << "independent check of " << arc << ": " << program << " (" << pts.size() << " points)\n";
+    const auto run = signoff::runTool(program, args, dir, {}, "independent.log");
+    if (!run.ok()) throw Error("gbw-independent " + run.status() + ": " + run.output.substr(run.output.size() > 600 ? run.output.size() - 600 : 0));
+  }
+  // The points the independent results were run at: points.tsv beside them (written above for a
+  // fresh run; the reused run's own for writer faults).
+  const std::string ran = dirOf(indep) + "/points.tsv";
+  return independentGates(item, lib, wg, pts, readPoints(ran), readIndependent(indep), record, cell, arc, corner.name);
+}
+
+const liberty::TimingGroup* groupOf(const liberty::Cell* c, const std::string& arc) {
+  if (!c) return nullptr;
+  const auto gt = arc.find('>');
+  const liberty::Pin* p = c->pin(arc.substr(gt + 1));
+  if (!p) return nullptr;
+  const liberty::TimingGroup* found = nullptr;
+  for (const auto& g : p->timing)
+    if (g.related_pin == arc.substr(0, gt)) found = &g;
+  return found;
+}
+
+}  // namespace
+
 std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, const std::string& report_path) {
   std::vector<Verdict> v;
   SignOffInputs in = in_given;
   in.run_dir = absolutePath(in.run_dir);
+  if (!in.independent_dir.empty()) in.independent_dir = absolutePath(in.independent_dir);
   const kit::Kit kt = kit::Kit::find(o.kit);
   const kit::CellLibrary cl = kit::parseLibrary(o.library);
   const kit::Corner& corner = kit::corner(o.corner);
   const std::string cell = kt.fullCellName(cl, o.cell);
   const std::string shipped_path = kt.liberty(cl, corner);
-  const std::string arc = o.related_pin + ">" + o.output_pin;
-  const std::string item = cell + " " + arc + " " + corner.name;
   const liberty::Library shipped = liberty::readLibraryFile(shipped_path);
   liberty::Library lib;
   try {
@@ -464,15 +616,11 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
     return v;
   }
   const liberty::Cell* wc = lib.cell(cell);
-  const liberty::Pin* wp = wc ? wc->pin(o.output_pin) : nullptr;
-  const liberty::TimingGroup* wg = nullptr;
-  if (wp)
-    for (const auto& g : wp->timing)
-      if (g.related_pin == o.related_pin) wg = &g;
-  if (!wg) {
-    v.push_back(failed("read", item, "the written library has no timing group " + arc + " of " + cell));
+  if (!wc) {
+    v.push_back(failed("read", cell + " " + corner.name, "the written library has no cell " + cell));
     return v;
   }
+  const liberty::Cell* sc = shipped.cell(cell);
   const std::string sign_dir = in.run_dir + "/signoff";
   for (const char* sub : {"", "/sta", "/yosys", "/lvs", "/independent"}) makeDirs(sign_dir + sub);
 
@@ -484,17 +632,83 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   } catch (const std::exception& e) {
     record_error = e.what();
   }
+  // The arcs signed off: the run's (its record's `arcs`, the order of its copies a0, a1, ...);
+  // without a record, the written groups (the gates tied to the run fail on them).
+  std::vector<std::string> arcs;
+  try {
+    if (!record) throw Error(record_error);
+    arcs = signoff::recordArcs(*record);
+  } catch (const std::exception& e) {
+    if (record_error.empty()) record_error = e.what();
+    for (const auto& p : wc->pins)
+      for (const auto& g : p.timing) arcs.push_back(g.related_pin + ">" + p.name);
+  }
 
   // L9: header match, templates included.
   for (auto& x : signoff::checkHeaderFile(in.liberty_path, shipped)) v.push_back(x);
+  // Every shipped timing group is written (specification, section 6: an integrator's STA must
+  // never meet a cell with a silently missing arc): L9 on the cell's groups.
+  if (sc)
+    for (const auto& p : sc->pins)
+      for (const auto& g : p.timing) {
+        const std::string arc = g.related_pin + ">" + p.name;
+        const bool written = groupOf(wc, arc) != nullptr;
+        v.push_back(signoff::makeVerdict("L9", cell + " timing " + arc + " written", written,
+                                         written ? "written" : "missing in written",
+                                         "every shipped timing group written (specification, sections 6 and 7)"));
+      }
 
-  // L4: OpenSTA with POCV on.
-  try {
-    const auto setup = signoff::sta::arcSetupFromLibrary(lib, in.liberty_path, cell, o.related_pin, o.output_pin, sign_dir + "/sta");
-    for (auto& x : signoff::sta::checkL4(setup)) v.push_back(x);
-  } catch (const std::exception& e) {
-    v.push_back(failed("L4", item, e.what()));
+  std::vector<L5Arc> l5_arcs;
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    const std::string& arc = arcs[k];
+    const std::string item = cell + " " + arc + " " + corner.name;
+    const liberty::TimingGroup* wg = groupOf(wc, arc);
+    if (!wg) {
+      for (const char* g : {"L1", "L2", "L3", "L4"})
+        v.push_back(failed(g, item, "the written library has no timing group " + arc + " of " + cell));
+      continue;
+    }
+    const auto gt = arc.find('>');
+    // L4: OpenSTA with POCV on, the arc's side inputs held by set_case_analysis.
+    try {
+      auto setup = signoff::sta::arcSetupFromLibrary(lib, in.liberty_path, cell, arc.substr(0, gt), arc.substr(gt + 1),
+                                                      sign_dir + "/sta/" + arcFolder(arc));
+      if (record)
+        if (const auto side = record->get("side_inputs:" + arc)) setup.side_inputs = sideInputsOf(*side);
+      makeDirs(setup.run_dir);
+      for (auto& x : signoff::sta::checkL4(setup)) v.push_back(x);
+    } catch (const std::exception& e) {
+      v.push_back(failed("L4", item, e.what()));
+    }
+    // L1-L3: the independent Monte Carlo of this arc on the same sample set, tied to the run.
+    try {
+      if (!record) throw Error(record_error);
+      const auto copies = record->get("copies:" + arc);
+      if (!copies || copies->size() < 2 || (*copies)[0] != 'a')
+        throw Error(record->path + ": no copies:" + arc + " (the arc's copy prefix a<k>)");
+      const std::size_t index = static_cast<std::size_t>(std::stoul(copies->substr(1)));
+      for (auto& x : arcIndependentGates(o, in, sign_dir, lib, *wg, cell, arc, index, corner, *record)) v.push_back(x);
+    } catch (const std::exception& e) {
+      for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
+    }
+    l5_arcs.push_back({arc, wg, groupOf(sc, arc)});
   }
+
+  // L5: written mean delays against the shipped tables, all 49 points of cell_rise and cell_fall
+  // of every written arc together (one median per library and corner).
+  {
+    std::string names;
+    for (const auto& a : l5_arcs) names += " " + a.arc;
+    const std::string item5 = o.library + " " + corner.name + " (" + cell + names + ")";
+    v.push_back(l5Verdict(item5, lib, l5_arcs, shipped));
+  }
+
+  // F8sense: the written timing_sense of every arc against the sense the bench's own simulation
+  // showed on it.
+  if (record)
+    for (auto& x : senseVerdicts(*wc, corner.name, *record)) v.push_back(x);
+  else
+    v.push_back(failed(kSenseGate, cell + " " + corner.name + " timing_sense", record_error));
 
   // Yosys reads the library; stat -liberty gives the shipped area.
   try {
@@ -502,13 +716,12 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
     ys.liberty_path = in.liberty_path;
     ys.cell = cell;
     for (const auto& p : wc->pins) (p.direction == "input" ? ys.inputs : ys.outputs).push_back(p.name);
-    const liberty::Cell* sc = shipped.cell(cell);
     if (!sc || !sc->area) throw Error("shipped library has no area for " + cell);
     ys.expected_area = *sc->area;
     ys.run_dir = sign_dir + "/yosys";
     v.push_back(signoff::yosys::checkYosys(ys));
   } catch (const std::exception& e) {
-    v.push_back(failed("Yosys", item, e.what()));
+    v.push_back(failed("Yosys", cell + " " + corner.name, e.what()));
   }
 
   // L10: LVS of the netlist the bench simulated (named in the run record) against the kit's layout.
@@ -517,85 +730,10 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   else
     v.push_back(failed("L10", cell + " layout vs simulated netlist", record_error));
 
-  // L1-L3: the independent Monte Carlo on the same sample set, tied to the run.
-  std::vector<signoff::CheckPoint> pts;
-  try {
-    pts = writtenCheckPoints(lib, *wg);
-  } catch (const std::exception& e) {
-    for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
-  }
-  if (!pts.empty()) {
-    try {
-      if (!record) throw Error(record_error);
-      std::string indep = in.independent_tsv;
-      if (indep.empty()) {
-        const std::string dir = sign_dir + "/independent";
-        std::ostringstream p;
-        p << "point\tkind\ti\tj\tslew_ns\tload_pf\n";
-        for (const auto& c : pts)
-          p << c.name << '\t' << c.kind << '\t' << (c.i < 0 ? "-" : std::to_string(c.i)) << '\t'
-            << (c.j < 0 ? "-" : std::to_string(c.j)) << '\t' << num(c.slew_ns) << '\t' << num(c.load_pf) << '\n';
-        signoff::writeTextFile(dir + "/points.tsv", p.str());
-        indep = dir + "/independent.tsv";
-        char self[4096];
-        const ssize_t n = readlink("/proc/self/exe", self, sizeof self - 1);
-        if (n <= 0) throw Error("cannot find this program's folder");
-        self[n] = 0;
-        const std::string program = dirOf(self) + "/gbw-independent";
-        // The bench's group plan: gbw-independent checks that every point runs finer than the
-        // bench copies behind it. A characterization writes it; without it the sign-off fails.
-        const std::string groups = in.run_dir + "/groups.tsv";
-        if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
-        // docs/formats.md, "The independent check's command line": gbw-independent finds the kit, converts the CDL,
-        // reads the shipped Liberty and chooses side inputs, sense and thresholds itself; it is
-        // given only what names the arc and the files of this run.
-        const std::vector<std::string> args = {
-            "--library", o.library, "--cell", o.cell, "--corner", corner.name, "--related", o.related_pin, "--output",
-            o.output_pin, "--samples", in.run_dir + "/samples.tsv", "--points", dir + "/points.tsv", "--run-dir", dir, "--out", indep,
-            "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
-            // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
-            // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's
-            // analysis grows faster than its sample count (each sample's device copies hold every
-            // model bin: about 8 MB per sample, 424 MB at 50 samples, 814 MB at 100). hd or4_2
-            // A->X at tt, 100 samples, 2026-12-17, CPU seconds (user + sys) of the whole check at
-            // --jobs 4, one run after another: batch 10 1734, 25 883, 50 858 / 897 / 1085, 100
-            // 827 / 989 / 808; 50 and 100 side by side at --jobs 2 each, twice: 796 against 823
-            // and 872 against 895.
-            "--batch", "50", "--bench-groups", groups};
-        std::cerr << "independent check: " << program << " (" << pts.size() << " points)\n";
-        const auto run = signoff::runTool(program, args, dir, {}, "independent.log");
-        if (!run.ok()) throw Error("gbw-independent " + run.status() + ": " + run.output.substr(run.output.size() > 600 ? run.output.size() - 600 : 0));
-      }
-      // The points the independent results were run at: points.tsv beside them (written above for
-      // a fresh run; the reused run's own for writer faults).
-      const std::string ran = dirOf(indep) + "/points.tsv";
-      for (auto& x : independentGates(item, lib, *wg, pts, readPoints(ran), readIndependent(indep), *record, cell, arc, corner.name))
-        v.push_back(x);
-    } catch (const std::exception& e) {
-      for (const char* g : {"L1", "L2", "L3"}) v.push_back(failed(g, item, e.what()));
-    }
-  }
-
-  // L5: written mean delays against the shipped tables, all 49 points of cell_rise and cell_fall.
-  {
-    const std::string item5 = o.library + " " + corner.name + " (" + cell + " " + arc + ")";
-    const liberty::Cell* sc = shipped.cell(cell);
-    const liberty::Pin* sp = sc ? sc->pin(o.output_pin) : nullptr;
-    const liberty::TimingGroup* sg = nullptr;
-    if (sp)
-      for (const auto& g : sp->timing)
-        if (g.related_pin == o.related_pin) sg = &g;
-    if (!sg)
-      v.push_back(failed("L5", item5, "shipped library has no " + arc + " group"));
-    else
-      v.push_back(l5Verdict(item5, lib, *wg, shipped, *sg));
-  }
-
-  // F8sense: the written timing_sense against the sense the bench's own simulation showed.
-  if (record)
-    for (auto& x : senseVerdicts(*wc, corner.name, *record)) v.push_back(x);
-  else
-    v.push_back(failed(kSenseGate, item + " timing_sense", record_error));
+  // L11 (input pin capacitance against the independent measurement) and L12 (the timed path
+  // against a direct Monte Carlo) are wired in here by the lead after the merge of issue 7's
+  // branches `cap` (src/signoff/gates/pincap.*) and `path` (src/signoff/path/); the bench's side
+  // of L11 is <run>/pincap.tsv and the written pins' capacitance. Until then neither is run here.
 
   std::size_t fails = 0;
   for (const auto& x : v) {

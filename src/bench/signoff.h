@@ -1,6 +1,7 @@
-// Sign-off of a written library: every gate of the spine, each a named function with the
-// specification's limit (src/signoff/*), run on the library read back through the project's
-// Liberty reader. A check that cannot run is a failed verdict, never a pass or a skip.
+// Sign-off of a written library: every gate, each a named function with the specification's limit
+// (src/signoff/*), run on the library read back through the project's Liberty reader, on every
+// arc the run characterized (the run record's `arcs`). A check that cannot run is a failed
+// verdict, never a pass or a skip.
 //
 // Every check is tied to the bench's run record (<run folder>/run.tsv, signoff/record): L1-L3
 // refuse independent results of another run, L10 runs on the netlist the run simulated, and the
@@ -24,8 +25,20 @@ namespace gbw::bench {
 struct SignOffInputs {
   std::string liberty_path;     // the written library
   std::string run_dir;          // the characterization's run folder (run.tsv, samples.tsv, netlist)
-  std::string independent_tsv;  // reuse these independent results when set (writer-only faults)
+  // Reuse independent results when set (writer-only faults): a folder such as a complete run's
+  // signoff/independent, holding per arc <arc folder>/independent.tsv and its points.tsv.
+  std::string independent_dir;
 };
+
+// The folder of an arc's independent check under signoff/independent/ and of its OpenSTA run
+// under signoff/sta/: the arc's name with '>' written '-' ("A>X" -> "A-X").
+std::string arcFolder(const std::string& arc);
+
+// The bench's groups (groups.tsv, copies of every arc) as gbw-independent's --bench-groups reads
+// them for one arc (docs/formats.md, "The independent check's command line"): the groups that
+// hold copies of arc `arc_index`, each with its largest step, reltol and those copies named
+// r<i>_<j> / f<i>_<j>. Throws gbw::Error when no group holds a copy of the arc.
+std::string benchGroupsOfArc(const std::string& groups_tsv, std::size_t arc_index);
 
 // Results of the independent check (independent.tsv): (point, table) -> n, mean, sigma.
 struct IndependentRow {
@@ -56,8 +69,9 @@ extern const char* const kRunFields[6];
 // L1-L3's refusal of independent results that are not of the written library's run: for each of
 // kRunFields that is missing from the file or differs from the run record, one failed verdict per
 // gate (L1, L2, L3) with item "<item> independent <field>" and measured "independent <field> X,
-// run Y". Also refuses a run record whose cell, arc or corner is not this sign-off's (measured
-// "run record <field> X, sign-off Y"). Empty when everything agrees.
+// run Y" (the run's `arc` is the signed-off arc when the record's `arcs` names it). Also refuses
+// a run record whose cell or corner is not this sign-off's, or whose `arcs` does not name the arc
+// (measured "run record <field> X, sign-off Y"). Empty when everything agrees.
 std::vector<signoff::Verdict> independentRunVerdicts(const std::string& item, const IndependentResults& ind,
                                                      const signoff::RunRecord& record, const std::string& cell,
                                                      const std::string& arc, const std::string& corner);
@@ -102,17 +116,29 @@ std::vector<signoff::Verdict> independentGates(const std::string& item, const li
                                                const std::string& cell, const std::string& arc,
                                                const std::string& corner);
 
-// L5 on one arc: the written cell_rise and cell_fall against the shipped tables at all 49 points,
-// both read by their own templates and units, paired by (slew, load) in ns and pF (the grids must
-// agree to 1e-9 relative). A table that cannot be read or paired is a failed verdict.
+// L5 over every written arc of the library and corner (specification, section 7): the written
+// cell_rise and cell_fall of each arc against its shipped tables at all 49 points, both read by
+// their own templates and units, paired by (slew, load) in ns and pF (the grids must agree to
+// 1e-9 relative); one verdict on the median over all of them (4 arcs x 98 values for hd or4_2).
+// Each entry names its arc ("B>X", in the labels of the values: "B>X cell_rise g3_3"), its written
+// and its shipped group. A table that cannot be read or paired fails it.
+struct L5Arc {
+  std::string arc;
+  const liberty::TimingGroup* written = nullptr;
+  const liberty::TimingGroup* shipped = nullptr;
+};
+signoff::Verdict l5Verdict(const std::string& item, const liberty::Library& written_lib, const std::vector<L5Arc>& arcs,
+                           const liberty::Library& shipped_lib);
+// L5 on one arc (labels without the arc's name).
 signoff::Verdict l5Verdict(const std::string& item, const liberty::Library& written_lib,
                            const liberty::TimingGroup& written, const liberty::Library& shipped_lib,
                            const liberty::TimingGroup& shipped);
 
 // The sense check, gate "F8sense" (the GuardbandWatch specification, section 11, F8's second
 // catch): the written timing_sense of every timing group of the written cell equals the sense the
-// bench's own nominal simulation showed, the run record's `observed_sense` ("A>X positive_unate").
-// Item "<cell> <related>><pin> <corner> timing_sense". A missing or unreadable record fails.
+// bench's own nominal simulation showed on that arc, the run record's `observed_sense:<arc>`
+// ("observed_sense:A>X" "positive_unate"). Item "<cell> <related>><pin> <corner> timing_sense".
+// A missing or garbled key fails that arc.
 inline constexpr const char* kSenseGate = "F8sense";
 std::vector<signoff::Verdict> senseVerdicts(const liberty::Cell& written, const std::string& corner,
                                             const signoff::RunRecord& record);
@@ -133,9 +159,11 @@ signoff::Verdict l10OnRunNetlist(const std::string& lvs_dir, const kit::Kit& kit
 liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vector<signoff::Verdict>& verdicts,
                                     std::vector<std::string>* left_out);
 
-// Runs the gates: L9 (header and templates), L4 (OpenSTA), Yosys, L10 (LVS of the simulated
-// netlist), L1-L3 (independent check), L5 (shipped tables), F8sense. Prints every verdict, writes a
-// short report when report_path is set, and returns the verdicts.
+// Runs the gates: L9 (header and templates, and every shipped timing group written), per arc of
+// the run record L4 (OpenSTA), L1-L3 (one independent check per arc, one after another, in
+// signoff/independent/<arc folder>/) and F8sense; L5 over every arc together; Yosys and L10 (LVS of
+// the simulated netlist) once. Prints every verdict, writes a short report when report_path is set,
+// and returns the verdicts.
 std::vector<signoff::Verdict> signOff(const Options& o, const SignOffInputs& in, const std::string& report_path);
 
 }  // namespace gbw::bench

@@ -1,5 +1,6 @@
-// The arc decks: SPICE decks holding grid-point copies of one arc (every copy, or one group of
-// them), rendered from the template arc_deck.sp.tmpl (specification, sections 4 and 5).
+// The arc decks: SPICE decks holding grid-point copies of the arcs of one cell (every copy of one
+// arc, or one group of copies of several arcs), rendered from the template arc_deck.sp.tmpl
+// (specification, sections 4 and 5).
 #pragma once
 #include <map>
 #include <string>
@@ -20,6 +21,7 @@ struct Thresholds {
 
 struct ArcSpec {
   std::string related_pin, output_pin;
+  std::string name() const { return related_pin + ">" + output_pin; }  // "A>X"
   std::string timing_sense;                     // positive_unate or negative_unate
   std::map<std::string, int> side_inputs;       // other input pins held at 0 or 1
   std::vector<std::string> power_pins{"VPWR", "VPB"};
@@ -52,27 +54,45 @@ TimeSteps pilotTimeSteps();
 // Edge times of one slew's stimulus, in ns.
 struct Stimulus {
   double ramp_ns;      // 0-100 % time = slew * derate / (upper - lower)
-  double t1, t2;       // related pin rising (copies r): ramp from t1 to t2
-  double t3, t4;       // related pin falling (copies f): ramp from t3 to t4
+  double t1, t2;       // related pin rising (copies a<k>r): ramp from t1 to t2
+  double t3, t4;       // related pin falling (copies a<k>f): ramp from t3 to t4
 };
 
-// One copy of the cell in a deck: grid point (i, j) with the related pin rising or falling.
+// One copy of the cell in a deck: arc k of the deck set (its index among the arcs the deck set
+// characterizes), grid point (i, j) of that arc's grids, the related pin rising or falling. The
+// arc comes last so that {i, j, rise} names a copy of arc 0.
 struct Copy {
   std::size_t i = 0, j = 0;
   bool input_rise = true;
-  std::string tag() const;  // "r3_4", "f0_6": names X<tag>, out<tag>, Cload<tag>, stop_<tag>
+  std::size_t arc = 0;
+  // "a0r3_4", "a2f0_6" (docs/formats.md, "Copies"): names X<tag>, out<tag>, Cload<tag>, stop_<tag>
+  std::string tag() const;
   bool operator<(const Copy& o) const;
-  bool operator==(const Copy& o) const { return i == o.i && j == o.j && input_rise == o.input_rise; }
+  bool operator==(const Copy& o) const { return arc == o.arc && i == o.i && j == o.j && input_rise == o.input_rise; }
 };
-// Every copy of an n_slews x n_loads grid, both edges, in a fixed order.
-std::vector<Copy> allCopies(std::size_t n_slews, std::size_t n_loads);
-// Parses a tag ("r3_4"); throws gbw::Error on anything else.
+// Every copy of an n_slews x n_loads grid of arc `arc`, both edges, in a fixed order.
+std::vector<Copy> allCopies(std::size_t n_slews, std::size_t n_loads, std::size_t arc = 0);
+// Every copy of every arc of a deck set, arc by arc.
+std::vector<Copy> allCopies(const std::vector<ArcSpec>& arcs);
+// Parses a tag ("a0r3_4"); throws gbw::Error on anything else.
 Copy parseCopy(const std::string& tag);
 
+// Input pin capacitance (docs/pincap.md; the issue 7 interfaces, section 1): the copies at slew
+// index 3 and load index 3 of every arc carry a zero-volt source in series with their related
+// pin, `Vpin<tag>`, whose current the worker integrates over the input ramp.
+inline constexpr std::size_t kPinCapSlewIndex = 3;
+inline constexpr std::size_t kPinCapLoadIndex = 3;
+bool measuresPinCap(const Copy& c);
+// The source's name in the deck ("Vpina0r3_3") and its current vector as ngspice names it
+// ("vpina0r3_3#branch": positive from the arc's input node into the copy's related pin).
+std::string pinCapSource(const Copy& c);
+std::string pinCapVector(const Copy& c);
+
 // The end of the latest input ramp among `copies` (ns): the largest of their ramp ends (t2 for a
-// rising related pin, t4 for a falling one), never less than `floor_ns`. A deck's stop time must
-// lie beyond it, so the largest is taken, whatever the order of the copies.
-double latestRampEndNs(const std::vector<Stimulus>& stimulus, const std::vector<Copy>& copies, double floor_ns);
+// rising related pin, t4 for a falling one; stimulus[arc][slew index]), never less than
+// `floor_ns`. A deck's stop time must lie beyond it, so the largest is taken, whatever the order
+// of the copies.
+double latestRampEndNs(const std::vector<std::vector<Stimulus>>& stimulus, const std::vector<Copy>& copies, double floor_ns);
 
 // The level (fraction of supply) at which a copy's run may stop: past the output's last slew
 // threshold by half the distance left to the rail (0.9 for a rising output with 20/80 % slew
@@ -92,18 +112,25 @@ struct DeckEnd {
 
 struct ArcDeck {
   std::vector<std::string> lines;                // the rendered deck, one line per entry
-  std::vector<Stimulus> stimulus;                // per slew index of the grid (all of them)
+  std::vector<std::vector<Stimulus>> stimulus;   // per arc of the deck set, per slew index of its grid
   std::vector<Copy> copies;                      // the copies in the deck
   double tstop_ns = 0;
   bool autostop = false;
   double stop_rise = 0, stop_fall = 0;           // stop levels (fractions) of rising and falling outputs
-  std::string inputVector(std::size_t i, bool rise) const;                  // "v(inr3)"
-  std::string outputVector(std::size_t i, std::size_t j, bool rise) const;  // "v(outr3_4)"
-  std::string instancePath(std::size_t i, std::size_t j, bool rise) const;  // "xr3_4"
+  static std::string inputNode(const Copy& c);   // "ina0r3": the arc's ramp of the copy's slew and edge
+  std::string inputVector(const Copy& c) const;  // "v(ina0r3)"
+  std::string outputVector(const Copy& c) const; // "v(outa0r3_4)"
+  std::string instancePath(const Copy& c) const; // "xa0r3_4"
 };
 
-// Renders a deck holding `copies` (empty: every copy of the grid). `contents` is a one-line
-// description written into the deck's comment.
+// Renders a deck holding `copies` of the deck set's `arcs` (empty: every copy of every arc).
+// Every arc shares the thresholds and the derate (they are the library's) and the output's load
+// grid of its own; each copy's related pin is driven by its arc's ramp and its side inputs are
+// held at its arc's vector. `contents` is a one-line description written into the deck's comment.
+ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netlist, const std::string& model_lib,
+                     const kit::Corner& corner, const TimeSteps& ts, const std::vector<Copy>& copies = {},
+                     const DeckEnd& end = DeckEnd{}, const std::string& contents = "");
+// A deck of one arc (arc 0).
 ArcDeck buildArcDeck(const ArcSpec& arc, const kit::Netlist& netlist, const std::string& model_lib,
                      const kit::Corner& corner, const TimeSteps& ts, const std::vector<Copy>& copies = {},
                      const DeckEnd& end = DeckEnd{}, const std::string& contents = "");

@@ -1,6 +1,6 @@
-* GuardbandWatch arc deck: {{cell}} {{related_pin}} -> {{output_pin}} ({{timing_sense}}), corner {{corner}}
+* GuardbandWatch arc deck: {{cell}}, arcs {{arcs}}, corner {{corner}}
 * {{contents}}
-* Copy r{i}_{j} sees the related pin rise at slew index i into load index j, copy f{i}_{j} sees it
+* Copy a{k}r{i}_{j} of arc k sees its related pin rise at slew index i into load index j, a{k}f{i}_{j} sees it
 * fall; each starts from its own operating point. Loaded once per worker at the corner's nominal
 * section; a sample changes each device's delvto in every copy.
 * Largest step {{tmax_ps}} ps, reltol {{reltol}}. {{stop_note}}
@@ -10,13 +10,18 @@
 {{netlist}}
 Vsupply vsupply 0 {{supply}}
 {{#slews}}
-* slew index {{i}}: {{slew_ns}} ns in Liberty, ramp 0-100 % {{ramp_ns}} ns
+* arc {{arc}}, slew index {{i}}: {{slew_ns}} ns in Liberty, ramp 0-100 % {{ramp_ns}} ns
 {{sources}}
 {{/slews}}
 {{#copies}}
 X{{tag}} {{pins}} {{cell}}
 Cload{{tag}} out{{tag}} 0 {{load_pf}}p
 {{/copies}}
+* Input pin capacitance: a zero-volt source in series with the related pin of the copies at slew
+* index 3, load index 3 of each arc; its current (into the pin) is integrated over the input ramp.
+{{#senses}}
+{{source}} {{from}} {{to}} 0
+{{/senses}}
 {{#stops}}
 .meas tran stop_{{tag}} when v(out{{tag}})={{level}} {{direction}}=1
 {{/stops}}

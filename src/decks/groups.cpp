@@ -48,27 +48,27 @@ std::vector<std::vector<Copy>> clusterCopies(const std::vector<PilotCopy>& pilot
   });
   const std::size_t n = s.size();
   const std::size_t g = std::min(max_groups, n);
-  // cost(a, b): copies s[a..b), fastest edge s[a] (sorted), latest stop over the run.
-  auto cost = [&](std::size_t a, std::size_t b) {
-    double stop = 0;
-    for (std::size_t k = a; k < b; ++k) stop = std::max(stop, s[k].stop_ns);
-    return static_cast<double>(b - a) * (stop - ramp_start_ns) / s[a].transition_ns;
-  };
+  // cost of the group s[a..b): its copies x (latest stop - ramp start) / fastest edge (s[a], sorted).
+  // For each end b the starts a are visited from b - 1 down, carrying the latest stop along, so
+  // the search is O(groups x copies^2) (four arcs of 98 copies each: 392 copies).
   const double inf = std::numeric_limits<double>::infinity();
   // best[k][b]: least cost of s[0..b) in k groups; cut[k][b]: start of the last group.
   std::vector<std::vector<double>> best(g + 1, std::vector<double>(n + 1, inf));
   std::vector<std::vector<std::size_t>> cut(g + 1, std::vector<std::size_t>(n + 1, 0));
   best[0][0] = 0;
   for (std::size_t k = 1; k <= g; ++k)
-    for (std::size_t b = k; b <= n; ++b)
-      for (std::size_t a = k - 1; a < b; ++a) {
+    for (std::size_t b = k; b <= n; ++b) {
+      double stop = 0;
+      for (std::size_t a = b; a-- > k - 1;) {
+        stop = std::max(stop, s[a].stop_ns);
         if (best[k - 1][a] == inf) continue;
-        const double c = best[k - 1][a] + cost(a, b);
-        if (c < best[k][b]) {
+        const double c = best[k - 1][a] + static_cast<double>(b - a) * (stop - ramp_start_ns) / s[a].transition_ns;
+        if (c <= best[k][b]) {  // ties: the earliest start, as an ascending search with < would take
           best[k][b] = c;
           cut[k][b] = a;
         }
       }
+    }
   // Exactly g groups: more groups never cost more in this model.
   std::vector<std::vector<Copy>> groups(g);
   std::size_t b = n;

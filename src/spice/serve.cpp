@@ -158,9 +158,14 @@ ServedRun ServedWorker::run(const RunSettings* at) {
     std::vector<std::string> f;
     std::istringstream in(l);
     for (std::string t; std::getline(in, t, '\t');) f.push_back(t);
-    if (f.size() == 7 && f[0] == "copy") {
-      r.copies.push_back({f[1], number(f[2], "delay"), number(f[3], "transition"), number(f[4], "stop time"),
-                          number(f[5], "output start level"), number(f[6], "output end level")});
+    if (f.size() == 8 && f[0] == "copy") {
+      ServedCopy c{f[1], number(f[2], "delay"), number(f[3], "transition"), number(f[4], "stop time"),
+                   number(f[5], "output start level"), number(f[6], "output end level")};
+      if (f[7] != "-") {
+        c.has_charge = true;
+        c.charge_fc = number(f[7], "input charge");
+      }
+      r.copies.push_back(c);
     } else if (f.size() == 3 && f[0] == "done") {
       r.cpu_s = number(f[1], "cpu");
       r.points = static_cast<std::size_t>(number(f[2], "points"));

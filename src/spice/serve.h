@@ -14,9 +14,11 @@
 namespace gbw::spice {
 
 struct ServedCopy {
-  std::string tag;  // "r3_4"
+  std::string tag;  // "a0r3_4"
   double delay_ns = 0, transition_ns = 0, stop_ns = 0;
   double out_start_v = 0, out_end_v = 0;  // the output's level at the run's first and last point
+  bool has_charge = false;                // a pin-capacitance copy: the input charge over its ramp (fC)
+  double charge_fc = 0;
 };
 
 struct ServedRun {

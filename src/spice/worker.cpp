@@ -5,6 +5,7 @@
 
 #include <cerrno>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -17,6 +18,7 @@
 
 #include "core/error.h"
 #include "core/text.h"
+#include "measure/charge.h"
 #include "measure/crossing.h"
 #include "spice/session.h"
 #include "stats/samples.h"
@@ -55,24 +57,26 @@ double readParam(Session& s, const std::string& at) {
   return v[0];
 }
 
-JobCopy parseCopyTag(const std::string& t, const std::string& path, int lineno) {
-  const auto us = t.find('_');
+}  // namespace
+
+std::string JobCopy::tag() const {
+  return "a" + std::to_string(arc) + (input_rise ? "r" : "f") + std::to_string(i) + "_" + std::to_string(j);
+}
+
+JobCopy parseJobCopy(const std::string& t, const std::string& where) {
   auto digits = [](const std::string& x) {
     if (x.empty() || x.size() > 5) return false;
     for (char ch : x)
       if (ch < '0' || ch > '9') return false;
     return true;
   };
-  if (t.size() < 4 || (t[0] != 'r' && t[0] != 'f') || us == std::string::npos || !digits(t.substr(1, us - 1)) ||
-      !digits(t.substr(us + 1)))
-    throw Error(path + ":" + std::to_string(lineno) + ": '" + t + "' is not a copy name (r<i>_<j> or f<i>_<j>)");
-  return JobCopy{std::stoul(t.substr(1, us - 1)), std::stoul(t.substr(us + 1)), t[0] == 'r'};
-}
-
-}  // namespace
-
-std::string JobCopy::tag() const {
-  return std::string(input_rise ? "r" : "f") + std::to_string(i) + "_" + std::to_string(j);
+  const auto edge = t.find_first_of("rf", 1);
+  const auto us = t.find('_');
+  if (t.size() < 6 || t[0] != 'a' || edge == std::string::npos || us == std::string::npos || us < edge ||
+      !digits(t.substr(1, edge - 1)) || !digits(t.substr(edge + 1, us - edge - 1)) || !digits(t.substr(us + 1)))
+    throw Error(where + ": '" + t + "' is not a copy name (a<k>r<i>_<j> or a<k>f<i>_<j>)");
+  return JobCopy{std::stoul(t.substr(edge + 1, us - edge - 1)), std::stoul(t.substr(us + 1)), t[edge] == 'r',
+                 std::stoul(t.substr(1, edge - 1))};
 }
 
 std::string RunSettings::analysis(double tstop_ns) const {
@@ -87,17 +91,22 @@ void writeJob(const std::string& path, const Job& j) {
     << j.section << "\ntemperature_c\t" << num(j.temperature_c) << "\nsupply_v\t" << num(j.supply_v)
     << "\nprobe_nfet_delvto\t" << num(j.probe_nfet_delvto) << "\nprobe_pfet_delvto\t"
     << num(j.probe_pfet_delvto) << "\ntstop_ns\t" << num(j.tstop_ns)
-    << "\ntiming_sense\t" << j.timing_sense << "\nthresholds\t" << num(j.in_rise) << '\t' << num(j.in_fall)
+    << "\nthresholds\t" << num(j.in_rise) << '\t' << num(j.in_fall)
     << '\t' << num(j.out_rise) << '\t' << num(j.out_fall) << '\t' << num(j.lo_rise) << '\t'
     << num(j.up_rise) << '\t' << num(j.lo_fall) << '\t' << num(j.up_fall) << '\t' << num(j.derate)
-    << "\ngrid\t" << j.n_slews << '\t' << j.n_loads << "\nbackground\t" << (j.background ? 1 : 0) << '\n';
+    << "\nbackground\t" << (j.background ? 1 : 0) << '\n';
   if (j.has_settings)
     o << "steps\t" << num(j.settings.tstep_ps) << '\t' << num(j.settings.tmax_ps) << '\t' << num(j.settings.reltol) << '\n';
   if (j.autostop) o << "autostop\t" << num(j.stop_rise) << '\t' << num(j.stop_fall) << '\n';
+  for (std::size_t k = 0; k < j.arcs.size(); ++k) {
+    const JobArc& a = j.arcs[k];
+    o << "arc\t" << k << '\t' << a.name << '\t' << a.timing_sense << '\t' << a.n_slews << '\t' << a.n_loads << '\n';
+    for (std::size_t i = 0; i < a.stimulus.size(); ++i)
+      o << "stimulus\t" << k << '\t' << i << '\t' << num(a.stimulus[i].t1) << '\t' << num(a.stimulus[i].t2) << '\t'
+        << num(a.stimulus[i].t3) << '\t' << num(a.stimulus[i].t4) << '\n';
+  }
   for (const auto& c : j.copies) o << "copy\t" << c.tag() << '\n';
-  for (std::size_t i = 0; i < j.stimulus.size(); ++i)
-    o << "stimulus\t" << i << '\t' << num(j.stimulus[i].t1) << '\t' << num(j.stimulus[i].t2) << '\t'
-      << num(j.stimulus[i].t3) << '\t' << num(j.stimulus[i].t4) << '\n';
+  for (const auto& c : j.pincap) o << "pincap\t" << c.tag() << '\n';
   for (const auto& d : j.devices)
     o << "device\t" << d.name << '\t' << d.model << '\t' << num(d.w) << '\t' << num(d.l) << '\t'
       << num(d.coefficient) << '\n';
@@ -119,6 +128,7 @@ Job readJob(const std::string& path) {
       if (c.size() != n) throw Error(path + ":" + std::to_string(lineno) + ": '" + k + "' needs " + std::to_string(n - 1) + " fields");
     };
     seen.insert(k);
+    auto where = [&] { return path + ":" + std::to_string(lineno); };
     if (k == "deck") need(2), j.deck = c[1];
     else if (k == "samples") need(2), j.samples = c[1];
     else if (k == "corner") need(2), j.corner = c[1];
@@ -128,19 +138,31 @@ Job readJob(const std::string& path) {
     else if (k == "probe_nfet_delvto") need(2), j.probe_nfet_delvto = toDouble(c[1], k);
     else if (k == "probe_pfet_delvto") need(2), j.probe_pfet_delvto = toDouble(c[1], k);
     else if (k == "tstop_ns") need(2), j.tstop_ns = toDouble(c[1], k);
-    else if (k == "timing_sense") need(2), j.timing_sense = c[1];
     else if (k == "background") need(2), j.background = c[1] == "1";
     else if (k == "thresholds") {
       need(10);
       double* f[] = {&j.in_rise, &j.in_fall, &j.out_rise, &j.out_fall, &j.lo_rise, &j.up_rise, &j.lo_fall, &j.up_fall, &j.derate};
       for (int q = 0; q < 9; ++q) *f[q] = toDouble(c[q + 1], k);
-    } else if (k == "grid") {
-      need(3);
-      j.n_slews = static_cast<std::size_t>(toDouble(c[1], k));
-      j.n_loads = static_cast<std::size_t>(toDouble(c[2], k));
-    } else if (k == "stimulus") {
+    } else if (k == "arc") {
       need(6);
-      j.stimulus.push_back({toDouble(c[2], k), toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
+      if (static_cast<std::size_t>(toDouble(c[1], k)) != j.arcs.size() || c[1] != std::to_string(j.arcs.size()))
+        throw Error(where() + ": arc " + c[1] + " out of order (arc " + std::to_string(j.arcs.size()) + " expected)");
+      JobArc a;
+      a.name = c[2];
+      a.timing_sense = c[3];
+      a.n_slews = static_cast<std::size_t>(toDouble(c[4], k));
+      a.n_loads = static_cast<std::size_t>(toDouble(c[5], k));
+      if (a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
+        throw Error(where() + ": arc " + c[1] + " has timing_sense '" + a.timing_sense + "' (positive_unate or negative_unate)");
+      if (a.n_slews == 0 || a.n_loads == 0) throw Error(where() + ": arc " + c[1] + " has an empty grid");
+      j.arcs.push_back(a);
+    } else if (k == "stimulus") {
+      need(7);
+      const auto arc = static_cast<std::size_t>(toDouble(c[1], k));
+      if (arc >= j.arcs.size()) throw Error(where() + ": stimulus of arc " + c[1] + " before its arc line");
+      if (static_cast<std::size_t>(toDouble(c[2], k)) != j.arcs[arc].stimulus.size())
+        throw Error(where() + ": stimulus of arc " + c[1] + " slew index " + c[2] + " out of order");
+      j.arcs[arc].stimulus.push_back({toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k), toDouble(c[6], k)});
     } else if (k == "steps") {
       need(4);
       j.has_settings = true;
@@ -154,7 +176,10 @@ Job readJob(const std::string& path) {
       j.stop_fall = toDouble(c[2], k);
     } else if (k == "copy") {
       need(2);
-      j.copies.push_back(parseCopyTag(c[1], path, lineno));
+      j.copies.push_back(parseJobCopy(c[1], where()));
+    } else if (k == "pincap") {
+      need(2);
+      j.pincap.push_back(parseJobCopy(c[1], where()));
     } else if (k == "device") {
       need(6);
       j.devices.push_back({c[1], c[2], toDouble(c[3], k), toDouble(c[4], k), toDouble(c[5], k)});
@@ -163,9 +188,11 @@ Job readJob(const std::string& path) {
     }
   }
   for (const char* k : {"deck", "samples", "corner", "section", "temperature_c", "supply_v", "probe_nfet_delvto",
-                        "probe_pfet_delvto", "tstop_ns", "timing_sense", "thresholds", "grid"})
+                        "probe_pfet_delvto", "tstop_ns", "thresholds", "arc"})
     if (!seen.count(k)) throw Error(path + ": missing '" + std::string(k) + "'");
-  if (j.stimulus.size() != j.n_slews) throw Error(path + ": stimulus rows do not match the grid");
+  for (std::size_t k = 0; k < j.arcs.size(); ++k)
+    if (j.arcs[k].stimulus.size() != j.arcs[k].n_slews)
+      throw Error(path + ": stimulus rows of arc " + std::to_string(k) + " do not match its grid");
   // Paths in a job are relative to the job file's folder (a run folder can be moved whole).
   const auto slash = path.rfind('/');
   const std::string base = slash == std::string::npos ? "." : path.substr(0, slash);
@@ -173,18 +200,27 @@ Job readJob(const std::string& path) {
     if (!f->empty() && (*f)[0] != '/') *f = base + "/" + *f;
   if (j.devices.empty()) throw Error(path + ": no devices");
   if (j.copies.empty()) {
-    for (std::size_t i = 0; i < j.n_slews; ++i)
-      for (std::size_t jj = 0; jj < j.n_loads; ++jj) {
-        j.copies.push_back({i, jj, true});
-        j.copies.push_back({i, jj, false});
-      }
+    for (std::size_t k = 0; k < j.arcs.size(); ++k)
+      for (std::size_t i = 0; i < j.arcs[k].n_slews; ++i)
+        for (std::size_t jj = 0; jj < j.arcs[k].n_loads; ++jj) {
+          j.copies.push_back({i, jj, true, k});
+          j.copies.push_back({i, jj, false, k});
+        }
   }
-  for (std::size_t a = 0; a < j.copies.size(); ++a) {
-    if (j.copies[a].i >= j.n_slews || j.copies[a].j >= j.n_loads)
-      throw Error(path + ": copy " + j.copies[a].tag() + " is outside the grid");
-    for (std::size_t b = 0; b < a; ++b)
-      if (j.copies[a] == j.copies[b]) throw Error(path + ": copy " + j.copies[a].tag() + " given twice");
-  }
+  auto check = [&](const std::vector<JobCopy>& list, const char* what) {
+    for (std::size_t a = 0; a < list.size(); ++a) {
+      const JobCopy& c = list[a];
+      if (c.arc >= j.arcs.size() || c.i >= j.arcs[c.arc].n_slews || c.j >= j.arcs[c.arc].n_loads)
+        throw Error(path + ": " + what + " " + c.tag() + " is outside the arcs and grids of the job");
+      for (std::size_t b = 0; b < a; ++b)
+        if (c == list[b]) throw Error(path + ": " + what + " " + c.tag() + " given twice");
+    }
+  };
+  check(j.copies, "copy");
+  check(j.pincap, "pincap copy");
+  for (const auto& p : j.pincap)
+    if (std::find(j.copies.begin(), j.copies.end(), p) == j.copies.end())
+      throw Error(path + ": pincap copy " + p.tag() + " is not a copy of the deck");
   return j;
 }
 
@@ -196,12 +232,19 @@ std::vector<PointResult> readResults(const std::string& path) {
   for (std::string line; std::getline(in, line);) {
     ++lineno;
     if (line.empty() || line[0] == '#') continue;
+    const std::string where = path + ":" + std::to_string(lineno);
     const auto c = split(line);
-    if (c.size() != 6 || (c[3] != "rise" && c[3] != "fall"))
-      throw Error(path + ":" + std::to_string(lineno) + ": malformed result line");
-    out.push_back({static_cast<std::size_t>(toDouble(c[0], "sample")), static_cast<std::size_t>(toDouble(c[1], "i")),
-                   static_cast<std::size_t>(toDouble(c[2], "j")), c[3] == "rise", toDouble(c[4], "delay"),
-                   toDouble(c[5], "transition")});
+    if (c.size() != 6 || (c[2] != "rise" && c[2] != "fall")) throw Error(where + ": malformed result line");
+    const JobCopy cp = parseJobCopy(c[1], where);
+    PointResult r{static_cast<std::size_t>(toDouble(c[0], "sample")), cp.i, cp.j, c[2] == "rise", toDouble(c[3], "delay"),
+                  toDouble(c[4], "transition")};
+    r.arc = cp.arc;
+    r.input_rise = cp.input_rise;
+    if (c[5] != "-") {
+      r.has_charge = true;
+      r.charge_fc = toDouble(c[5], "charge");
+    }
+    out.push_back(r);
   }
   return out;
 }
@@ -258,16 +301,16 @@ WorkerBench::~WorkerBench() = default;
 
 std::size_t WorkerBench::sampleCount() const { return samples_->size(); }
 
-std::string WorkerBench::delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t d) const {
-  return devicePath(job_.copies[copyIndex(copy, i, j)], job_.devices.at(d));
+std::string WorkerBench::delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t d, std::size_t arc) const {
+  return devicePath(job_.copies[copyIndex(copy, i, j, arc)], job_.devices.at(d));
 }
 
-double WorkerBench::readDelvto(int copy, std::size_t i, std::size_t j, std::size_t d) {
-  return readParam(*session_, delvtoPath(copy, i, j, d));
+double WorkerBench::readDelvto(int copy, std::size_t i, std::size_t j, std::size_t d, std::size_t arc) {
+  return readParam(*session_, delvtoPath(copy, i, j, d, arc));
 }
 
-std::size_t WorkerBench::copyIndex(int copy, std::size_t i, std::size_t j) const {
-  const JobCopy want{i, j, copy == 0};
+std::size_t WorkerBench::copyIndex(int copy, std::size_t i, std::size_t j, std::size_t arc) const {
+  const JobCopy want{i, j, copy == 0, arc};
   for (std::size_t c = 0; c < job_.copies.size(); ++c)
     if (job_.copies[c] == want) return c;
   throw Error("copy " + want.tag() + " is not in this deck");
@@ -324,8 +367,9 @@ double WorkerBench::applyZ(const std::vector<double>* z) {
 
 std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points,
                                                const RunSettings* at) {
-  const bool pos = job_.timing_sense == "positive_unate";
-  if (!pos && job_.timing_sense != "negative_unate") throw Error("job: unsupported timing_sense " + job_.timing_sense);
+  for (const auto& a : job_.arcs)
+    if (a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
+      throw Error("job: unsupported timing_sense " + a.timing_sense + " of arc " + a.name);
   if (at && !job_.has_settings) throw Error("job: a run at other settings needs a job with a `steps` line");
   const RunSettings* rs = at ? at : (job_.has_settings ? &job_.settings : nullptr);
   auto tt = std::chrono::steady_clock::now();
@@ -350,14 +394,17 @@ std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_
   if (points) *points = time.size();
   std::vector<PointResult> out;
   for (const auto& c : job_.copies) {
-    const std::string where = "sample " + std::to_string(k) + ", grid point (" + std::to_string(c.i) + ", " + std::to_string(c.j) + ")";
+    const JobArc& arc = job_.arcs.at(c.arc);
+    const bool pos = arc.timing_sense == "positive_unate";
+    const std::string where = "sample " + std::to_string(k) + ", arc " + arc.name + ", grid point (" + std::to_string(c.i) + ", " +
+                              std::to_string(c.j) + ")";
     const bool in_rise = c.input_rise;
     const bool out_rise = pos ? in_rise : !in_rise;
-    const std::string tag = in_rise ? "r" : "f";
-    const auto& vin = wf.column("in" + tag + std::to_string(c.i));
+    const auto& vin = wf.column("ina" + std::to_string(c.arc) + (in_rise ? "r" : "f") + std::to_string(c.i));
     const auto& vout = wf.column("out" + c.tag());
+    const JobStimulus& st = arc.stimulus.at(c.i);
     measure::EdgeWindow w;
-    w.t_from = (in_rise ? job_.stimulus[c.i].t1 : job_.stimulus[c.i].t3) * 1e-9;
+    w.t_from = (in_rise ? st.t1 : st.t3) * 1e-9;
     w.t_to = time.back();
     w.input_rising = in_rise;
     w.output_rising = out_rise;
@@ -374,7 +421,18 @@ std::vector<PointResult> WorkerBench::simulate(std::size_t k, double* transient_
     double stop_at = 0;
     if (!measure::crossing(time, vout, stop_level * job_.supply_v, out_rise, w.t_from, w.t_to, measure::Interp::linear, &stop_at))
       stop_at = time.back();  // a run to tstop whose output stays short of the stop level (measured above)
-    out.push_back({k, c.i, c.j, out_rise, r.delay_ns, r.transition_ns, stop_at * 1e9, vout.front(), vout.back()});
+    PointResult p{k, c.i, c.j, out_rise, r.delay_ns, r.transition_ns, stop_at * 1e9, vout.front(), vout.back()};
+    p.arc = c.arc;
+    p.input_rise = in_rise;
+    if (std::find(job_.pincap.begin(), job_.pincap.end(), c) != job_.pincap.end()) {
+      // The charge the input source delivered into the related pin over its ramp, 0-100 %
+      // (docs/pincap.md): the current of Vpin<tag>, positive into the pin.
+      const auto& cur = wf.column("vpin" + c.tag() + "#branch");
+      const double t0 = (in_rise ? st.t1 : st.t3) * 1e-9, t1 = (in_rise ? st.t2 : st.t4) * 1e-9;
+      p.has_charge = true;
+      p.charge_fc = measure::integrate(time, cur, t0, t1, where + ", input charge") * 1e15;
+    }
+    out.push_back(p);
   }
   if (measure_s) *measure_s = secondsSince(tm);
   return out;
@@ -405,8 +463,8 @@ int runWorker(const std::string& job_path, const std::string& run_dir, std::size
     const auto rs = b.simulate(k, &tran_s, &meas_s, &points);
     std::ostringstream rows;
     for (const auto& r : rs)
-      rows << r.sample << '\t' << r.i << '\t' << r.j << '\t' << (r.output_rising ? "rise" : "fall") << '\t'
-           << num(r.delay_ns) << '\t' << num(r.transition_ns) << '\n';
+      rows << r.sample << '\t' << r.copy().tag() << '\t' << (r.output_rising ? "rise" : "fall") << '\t' << num(r.delay_ns) << '\t'
+           << num(r.transition_ns) << '\t' << (r.has_charge ? num(r.charge_fc) : std::string("-")) << '\n';
     results << rows.str();
     results.flush();
     timing << "sample\t" << k << "\talter\t" << num(alter_s) << "\ttransient\t" << num(tran_s) << "\tmeasure\t"
@@ -495,9 +553,8 @@ int serveWorker(const std::string& job_path, const std::string& run_dir, int in_
         const double cpu = processCpuSeconds() - c0;
         std::ostringstream o;
         for (const auto& p : res)
-          o << "copy\t" << JobCopy{p.i, p.j, b.job().timing_sense == "positive_unate" ? p.output_rising : !p.output_rising}.tag()
-            << '\t' << num(p.delay_ns) << '\t' << num(p.transition_ns) << '\t' << num(p.stop_ns) << '\t' << num(p.out_start_v)
-            << '\t' << num(p.out_end_v) << '\n';
+          o << "copy\t" << p.copy().tag() << '\t' << num(p.delay_ns) << '\t' << num(p.transition_ns) << '\t' << num(p.stop_ns) << '\t'
+            << num(p.out_start_v) << '\t' << num(p.out_end_v) << '\t' << (p.has_charge ? num(p.charge_fc) : std::string("-")) << '\n';
         o << "done\t" << num(cpu) << '\t' << points << '\n';
         writeAll(out_fd, o.str());
         timing << "run\t" << current << "\tcpu\t" << num(cpu) << "\tpoints\t" << points << '\n';

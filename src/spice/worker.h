@@ -26,17 +26,29 @@ struct JobDevice {
 };
 
 struct JobStimulus {
-  double t1, t2, t3, t4;  // ns: rising ramp t1..t2 (copies xr), falling ramp t3..t4 (copies xf)
+  double t1, t2, t3, t4;  // ns: rising ramp t1..t2 (copies a<k>r), falling ramp t3..t4 (copies a<k>f)
 };
 
-// One copy of the cell in the deck: grid point (i, j), related pin rising (instance xr<i>_<j>)
-// or falling (xf<i>_<j>).
+// One arc of the deck set (`arc` line): its copies are a<k>r<i>_<j> and a<k>f<i>_<j>, driven by
+// the ramps of its own grid and measured with its own sense.
+struct JobArc {
+  std::string name;          // "A>X"
+  std::string timing_sense;  // positive_unate or negative_unate
+  std::size_t n_slews = 0, n_loads = 0;
+  std::vector<JobStimulus> stimulus;  // per slew index (`stimulus` lines)
+};
+
+// One copy of the cell in the deck: arc k, grid point (i, j), related pin rising (instance
+// xa<k>r<i>_<j>) or falling (xa<k>f<i>_<j>). The arc comes last: {i, j, rise} is a copy of arc 0.
 struct JobCopy {
   std::size_t i = 0, j = 0;
   bool input_rise = true;
-  std::string tag() const;  // "r3_4"
-  bool operator==(const JobCopy& o) const { return i == o.i && j == o.j && input_rise == o.input_rise; }
+  std::size_t arc = 0;
+  std::string tag() const;  // "a0r3_4"
+  bool operator==(const JobCopy& o) const { return arc == o.arc && i == o.i && j == o.j && input_rise == o.input_rise; }
 };
+// Parses a tag "a<k>r<i>_<j>" / "a<k>f<i>_<j>"; throws gbw::Error naming `where`.
+JobCopy parseJobCopy(const std::string& tag, const std::string& where);
 
 // The time-step settings of one transient: ngspice's print step, the largest step, reltol.
 struct RunSettings {
@@ -60,13 +72,16 @@ struct Job {
   // A deck whose copies stop the run at their stop levels (fractions of supply).
   bool autostop = false;
   double stop_rise = 0.9, stop_fall = 0.1;
-  std::string timing_sense;
   double in_rise = 0.5, in_fall = 0.5, out_rise = 0.5, out_fall = 0.5;
   double lo_rise = 0.2, up_rise = 0.8, lo_fall = 0.2, up_fall = 0.8, derate = 1.0;
-  std::size_t n_slews = 0, n_loads = 0;
-  std::vector<JobStimulus> stimulus;
-  // The copies in the deck; without `copy` lines, every copy of the grid (both edges).
+  // The arcs of the deck set, in the order of their copies' arc index (all of the set, whether
+  // or not this deck holds copies of each).
+  std::vector<JobArc> arcs;
+  // The copies in the deck; without `copy` lines, every copy of every arc (both edges).
   std::vector<JobCopy> copies;
+  // The copies whose related pin is driven through a zero-volt source Vpin<tag> (`pincap` lines):
+  // the worker integrates its current over the input ramp (docs/pincap.md).
+  std::vector<JobCopy> pincap;
   std::vector<JobDevice> devices;
   bool background = true;  // run each transient with bg_run / bg_tran
 };
@@ -74,7 +89,7 @@ struct Job {
 void writeJob(const std::string& path, const Job& job);
 Job readJob(const std::string& path);  // throws gbw::Error on a malformed file
 
-// One measured edge of one grid point of one sample.
+// One measured edge of one copy of one sample.
 struct PointResult {
   std::size_t sample, i, j;
   bool output_rising;
@@ -83,6 +98,13 @@ struct PointResult {
   // The output's level at the first and at the last time point of the run (V): the edge the copy
   // shows, whatever sense it was measured for (the run record's observed sense).
   double out_start_v = 0, out_end_v = 0;
+  std::size_t arc = 0;
+  bool input_rise = true;
+  // A pin-capacitance copy: the charge its input source delivered into the related pin over the
+  // input ramp (0-100 %), in fC (negative for a falling input).
+  bool has_charge = false;
+  double charge_fc = 0;
+  JobCopy copy() const { return JobCopy{i, j, input_rise, arc}; }
 };
 
 class Session;
@@ -107,11 +129,11 @@ class WorkerBench {
   // results. `at`: other time-step settings than the job's (needs a job with a `steps` line).
   std::vector<PointResult> simulate(std::size_t k, double* transient_s, double* measure_s, std::size_t* points,
                                     const RunSettings* at = nullptr);
-  // copy 0: the grid point's copy whose related pin rises (xr); 1: falls (xf). Throws when the
-  // copy is not in this deck.
-  double readDelvto(int copy, std::size_t i, std::size_t j, std::size_t device);
-  std::string delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t device) const;
-  std::size_t copyIndex(int copy, std::size_t i, std::size_t j) const;
+  // copy 0: the grid point's copy of arc `arc` whose related pin rises (xa<k>r); 1: falls
+  // (xa<k>f). Throws when the copy is not in this deck.
+  double readDelvto(int copy, std::size_t i, std::size_t j, std::size_t device, std::size_t arc = 0);
+  std::string delvtoPath(int copy, std::size_t i, std::size_t j, std::size_t device, std::size_t arc = 0) const;
+  std::size_t copyIndex(int copy, std::size_t i, std::size_t j, std::size_t arc = 0) const;
   std::size_t copyCount() const { return job_.copies.size(); }
   std::size_t sampleCount() const;
   const Job& job() const { return job_; }
@@ -136,7 +158,8 @@ int runWorker(const std::string& job_path, const std::string& run_dir, std::size
 //   nominal                        -> "ok"            (every device at z = 0)
 //   sample K                       -> "ok"            (sample K's draws)
 //   run TSTEP_PS TMAX_PS RELTOL    -> one line per copy
-//                                     "copy TAG DELAY_NS TRANSITION_NS STOP_NS OUT_START_V OUT_END_V",
+//                                     "copy TAG DELAY_NS TRANSITION_NS STOP_NS OUT_START_V OUT_END_V CHARGE_FC"
+//                                     (CHARGE_FC "-" for a copy that measures no pin capacitance),
 //                                     then "done CPU_S POINTS" (the transient's CPU seconds of
 //                                     this process and its time-point count)
 //   run                            -> the same at the job's own settings
@@ -144,7 +167,8 @@ int runWorker(const std::string& job_path, const std::string& run_dir, std::size
 // A failure answers "error MESSAGE" and the worker exits with kExitFailed.
 int serveWorker(const std::string& job_path, const std::string& run_dir, int in_fd, int out_fd);
 
-// Reads a worker's results file (sample, i, j, edge, delay_ns, transition_ns).
+// Reads a worker's results file (sample, copy tag, output edge, delay_ns, transition_ns,
+// charge_fc or "-"; docs/formats.md, "Worker results").
 std::vector<PointResult> readResults(const std::string& path);
 // The corner probe of the specification, section 3, run on every deck load: values read back
 // from the loaded deck (the nominal delvto of one nfet and one pfet_hvt instance, which depend on

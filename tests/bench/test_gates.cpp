@@ -512,18 +512,108 @@ TEST(SignoffCases, NegativeUnateOnOr4FailsL9AndTheSenseCheck) {
   EXPECT_TRUE(has(s[0].measured, "written negative_unate, simulated positive_unate")) << s[0].text();
 }
 
-// The sense check without its record, with a record of another arc or a garbled one: fails.
+// L5 over every written arc together (issue 7: one median per library and corner over the four
+// arcs' 4 x 98 cell_rise and cell_fall values). Arcs written 5 %, 5 %, 30 % and 30 % off pass with
+// the median between them (17.5 %), in any order of the arcs; the two far arcs alone fail; the
+// greatest value names its arc; a grid that differs fails naming the arc.
+TEST(SignoffCases, L5OverSeveralArcsTakesOneMedianOfAllTheirValues) {
+  const auto base = readCase("base.lib");
+  const auto& sg = groupOf(base);
+  auto scaled = [&](double f) {
+    gbw::liberty::TimingGroup g = sg;
+    for (auto& t : g.tables)
+      if (t.name == "cell_rise" || t.name == "cell_fall")
+        for (auto& x : t.values) x *= f;
+    return g;
+  };
+  const auto a = scaled(1.05), b = scaled(0.95), c = scaled(1.30), d = scaled(0.70);
+  using gbw::bench::L5Arc;
+  const std::vector<L5Arc> arcs = {{"A>X", &a, &sg}, {"B>X", &b, &sg}, {"C>X", &c, &sg}, {"D>X", &d, &sg}};
+  for (const auto& order : {arcs, std::vector<L5Arc>{arcs[3], arcs[2], arcs[1], arcs[0]}, std::vector<L5Arc>{arcs[2], arcs[0], arcs[3], arcs[1]}}) {
+    const auto v = gbw::bench::l5Verdict("hd tt (or4_2)", base, order, base);
+    EXPECT_TRUE(v.pass) << v.text();
+    EXPECT_TRUE(has(v.measured, "over 392 values")) << v.text();
+    EXPECT_TRUE(has(v.measured, "median 17.5")) << v.text();
+    EXPECT_TRUE(has(v.measured, "greatest 30") && (has(v.measured, "C>X cell_") || has(v.measured, "D>X cell_"))) << v.text();
+  }
+  const auto far = gbw::bench::l5Verdict("hd tt (or4_2)", base, {arcs[2], arcs[3]}, base);
+  EXPECT_FALSE(far.pass) << far.text();
+  EXPECT_TRUE(has(far.measured, "over 196 values")) << far.text();
+  const auto near = gbw::bench::l5Verdict("hd tt (or4_2)", base, {arcs[1], arcs[0]}, base);
+  EXPECT_TRUE(near.pass) << near.text();
+  // One arc on another grid: the verdict fails by the grid, naming that arc's table.
+  auto moved = a;
+  for (auto& t : moved.tables) t.index2[0] *= 2;
+  const auto g = gbw::bench::l5Verdict("hd tt (or4_2)", base, {arcs[0], L5Arc{"B>X", &moved, &sg}, arcs[2]}, base);
+  EXPECT_FALSE(g.pass);
+  EXPECT_TRUE(has(g.measured, "B>X cell_rise load index 0")) << g.text();
+  EXPECT_EQ(g.measured.rfind("could not run", 0), std::string::npos) << g.text();
+  // An arc without its shipped group cannot be judged: a failed verdict naming it.
+  const auto missing = gbw::bench::l5Verdict("hd tt (or4_2)", base, {arcs[0], L5Arc{"D>X", &d, nullptr}}, base);
+  EXPECT_FALSE(missing.pass);
+  EXPECT_TRUE(has(missing.measured, "D>X")) << missing.text();
+  EXPECT_FALSE(gbw::bench::l5Verdict("hd tt (or4_2)", base, std::vector<L5Arc>{}, base).pass);
+}
+
+// The sense check without its record, with a record of another arc or a garbled one: fails. The
+// sense is read from the arc's own key, observed_sense:<arc> (issue 7); the former one-arc form
+// "observed_sense A>X positive_unate" is not read.
 TEST(SignoffCases, SenseCheckWithoutARecordFails) {
   const auto lib = readCase("base.lib");
   const std::string head = "key\tvalue\ncell\tsky130_fd_sc_hd__or4_2\n";
-  for (const std::string& extra : {std::string(""), std::string("observed_sense\tB>X positive_unate\n"),
-                                  std::string("observed_sense\tpositive_unate\n"), std::string("observed_sense\tA>X\n")}) {
+  for (const std::string& extra :
+       {std::string(""), std::string("observed_sense:B>X\tpositive_unate\n"), std::string("observed_sense:A>X\tA>X positive_unate\n"),
+        std::string("observed_sense:A>X\t\n"), std::string("observed_sense:A>X\tpositive\n"), std::string("observed_sense\tA>X positive_unate\n"),
+        std::string("observed_sense:A>Y\tpositive_unate\n")}) {
     const auto rec = parseRunRecord(head + extra, "run.tsv");
     const auto s = gbw::bench::senseVerdicts(*lib.cell(kCell), "tt", rec);
     ASSERT_EQ(s.size(), 1u);
     EXPECT_FALSE(s[0].pass) << extra;
     EXPECT_EQ(s[0].gate, "F8sense");
+    EXPECT_EQ(s[0].measured.rfind("could not run", 0), std::string::npos) << s[0].text();
   }
+  // The arc's own key, whatever the other arcs' keys say.
+  const auto rec = parseRunRecord(head + "observed_sense:B>X\tnegative_unate\nobserved_sense:A>X\tpositive_unate\n", "run.tsv");
+  const auto s = gbw::bench::senseVerdicts(*lib.cell(kCell), "tt", rec);
+  ASSERT_EQ(s.size(), 1u);
+  EXPECT_TRUE(s[0].pass) << s[0].text();
+}
+
+// Every arc of a written cell is judged against its own observed sense: four groups, one of them
+// written negative, fails that one alone, naming its arc (the other three pass).
+TEST(SignoffCases, SenseCheckPerArcOfAFourArcCell) {
+  gbw::liberty::Cell c;
+  c.name = kCell;
+  gbw::liberty::Pin x;
+  x.name = "X";
+  x.direction = "output";
+  for (const char* pin : {"A", "B", "C", "D"}) {
+    gbw::liberty::TimingGroup g;
+    g.related_pin = pin;
+    g.timing_sense = std::string(pin) == "C" ? "negative_unate" : "positive_unate";
+    g.timing_type = "combinational";
+    x.timing.push_back(g);
+  }
+  c.pins.push_back(x);
+  std::string text = "key\tvalue\n";
+  for (const char* pin : {"A", "B", "C", "D"}) text += std::string("observed_sense:") + pin + ">X\tpositive_unate\n";
+  const auto v = gbw::bench::senseVerdicts(c, "tt", parseRunRecord(text, "run.tsv"));
+  ASSERT_EQ(v.size(), 4u);
+  for (std::size_t k = 0; k < 4; ++k) {
+    const std::string arc = std::string(1, static_cast<char>('A' + k)) + ">X";
+    EXPECT_EQ(v[k].item, std::string(kCell) + " " + arc + " tt timing_sense");
+    EXPECT_EQ(v[k].pass, k != 2) << v[k].text();
+  }
+  EXPECT_TRUE(has(v[2].measured, "written negative_unate, simulated positive_unate")) << v[2].text();
+  // The record's sense negative and the written one positive: the other way round fails too.
+  text = "key\tvalue\n";
+  for (const char* pin : {"A", "B", "C", "D"}) text += std::string("observed_sense:") + pin + ">X\t" + (std::string(pin) == "B" ? "negative" : "positive") + "_unate\n";
+  const auto w = gbw::bench::senseVerdicts(c, "tt", parseRunRecord(text, "run.tsv"));
+  ASSERT_EQ(w.size(), 4u);
+  EXPECT_TRUE(w[0].pass);
+  EXPECT_FALSE(w[1].pass);
+  EXPECT_FALSE(w[2].pass);
+  EXPECT_TRUE(w[3].pass);
 }
 
 // L1-L3 refuse independent results of another run: each field alone, naming it and both values.
@@ -556,12 +646,30 @@ TEST(SignoffCases, IndependentResultsOfAnotherRunAreRefusedNamingTheField) {
     EXPECT_EQ(m[0].measured, std::string("independent ") + field + " (missing), run " + run_value);
   }
   // A run record of another cell than the sign-off's.
-  const auto rec = parseRunRecord("key\tvalue\ncell\tsky130_fd_sc_hd__nor4_2\narc\tA>X\ncorner\ttt\nsamples\t100\nseed\t20261217\n"
+  const auto rec = parseRunRecord("key\tvalue\ncell\tsky130_fd_sc_hd__nor4_2\narcs\tA>X B>X\ncorner\ttt\nsamples\t100\nseed\t20261217\n"
                                   "sample_set\tfnv1a64:0123456789abcdef\n",
                                   "run.tsv");
   const auto r = l123(lib, exactIndependent(), rec);
   ASSERT_FALSE(r.empty());
   EXPECT_TRUE(has(r[0].measured, "run record cell sky130_fd_sc_hd__nor4_2, sign-off sky130_fd_sc_hd__or4_2")) << r[0].text();
+  // A run record whose arcs do not name the signed-off arc (the independent file's arc agrees
+  // with the sign-off, and is refused as not the run's), or that has no arcs.
+  for (const std::string& arcs : {std::string("arcs\tB>X C>X D>X\n"), std::string(""), std::string("arcs\tA>X A>X\n")}) {
+    const auto other = parseRunRecord("key\tvalue\ncell\tsky130_fd_sc_hd__or4_2\n" + arcs +
+                                          "corner\ttt\nsamples\t100\nseed\t20261217\nsample_set\tfnv1a64:0123456789abcdef\n",
+                                      "run.tsv");
+    const auto f = failuresOf(l123(lib, exactIndependent(), other));
+    ASSERT_EQ(f.size(), 6u) << arcs << texts(f);
+    EXPECT_EQ(f[0].item, std::string(kItem) + " run record arcs");
+    EXPECT_TRUE(has(f[0].measured, ", sign-off A>X")) << f[0].text();
+    EXPECT_EQ(f[3].item, std::string(kItem) + " independent arc");
+    EXPECT_EQ(f[3].measured, "independent arc A>X, run (missing)");
+  }
+  // The same independent file against a four-arc record of its run passes (its arc is one of them).
+  const auto four = parseRunRecord("key\tvalue\ncell\tsky130_fd_sc_hd__or4_2\narcs\tA>X B>X C>X D>X\ncorner\ttt\nsamples\t100\n"
+                                   "seed\t20261217\nsample_set\tfnv1a64:0123456789abcdef\n",
+                                   "run.tsv");
+  EXPECT_TRUE(allPass(l123(lib, exactIndependent(), four)));
 }
 
 // One row whose n is not the run's sample count: that point's two verdicts fail, naming n.
@@ -644,17 +752,31 @@ TEST(SignoffCases, SingleItemsJustPastEachTermFailAlone) {
 TEST(RunRecord, ReadsTheInterfaceFormat) {
   const auto r = caseRecord();
   EXPECT_EQ(r.need("cell"), kCell);
-  EXPECT_EQ(r.need("side_inputs"), "B=0 C=0 D=0");
-  EXPECT_EQ(r.need("observed_sense"), "A>X positive_unate");
+  EXPECT_EQ(r.need("side_inputs:A>X"), "B=0 C=0 D=0");
+  EXPECT_EQ(r.need("observed_sense:A>X"), "positive_unate");
   EXPECT_EQ(r.get("a_key_no_reader_knows").value_or(""), "ignored");
   EXPECT_FALSE(r.get("no_such_key").has_value());
   EXPECT_THROW(r.need("no_such_key"), gbw::Error);
   std::string sense;
-  EXPECT_TRUE(observedSenseOf("A>X negative_unate", "A>X", &sense));
+  EXPECT_TRUE(observedSense(r, "A>X", &sense));
+  EXPECT_EQ(sense, "positive_unate");
+  EXPECT_FALSE(observedSense(r, "B>X", &sense));
+  EXPECT_EQ(recordArcs(r), (std::vector<std::string>{"A>X"}));
+  auto rec = [](const std::string& rows) { return parseRunRecord("key\tvalue\n" + rows, "run.tsv"); };
+  EXPECT_TRUE(observedSense(rec("observed_sense:B>X\tnegative_unate\n"), "B>X", &sense));
   EXPECT_EQ(sense, "negative_unate");
-  EXPECT_FALSE(observedSenseOf("B>X negative_unate", "A>X", &sense));
-  EXPECT_THROW(observedSenseOf("A>X", "A>X", &sense), gbw::Error);
-  EXPECT_THROW(observedSenseOf("A>X positive_unate extra", "A>X", &sense), gbw::Error);
+  for (const std::string bad : {"", "positive", "positive_unate extra", "A>X positive_unate"}) {
+    try {
+      observedSense(rec("observed_sense:A>X\t" + bad + "\n"), "A>X", &sense);
+      ADD_FAILURE() << "'" << bad << "' read as a sense";
+    } catch (const gbw::Error& e) {
+      EXPECT_TRUE(has(e.what(), "run.tsv:2: observed_sense:A>X '" + bad + "' is not a sense")) << e.what();
+    }
+  }
+  EXPECT_EQ(recordArcs(rec("arcs\tA>X B>X C>X D>X\n")), (std::vector<std::string>{"A>X", "B>X", "C>X", "D>X"}));
+  EXPECT_EQ(recordArcs(rec("arcs\tD>X A>X\n")), (std::vector<std::string>{"D>X", "A>X"}));
+  for (const std::string bad : {"arcs\t\n", "arcs\tA>X A>X\n", "arcs\tAX\n", "arcs\t>X\n", "arcs\tA>\n", "arcs\tA>X>Y\n", "cell\tx\n"})
+    EXPECT_THROW(recordArcs(rec(bad)), gbw::Error) << bad;
 }
 
 TEST(RunRecord, GarbledOrMissingFails) {

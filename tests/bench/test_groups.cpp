@@ -116,7 +116,7 @@ TEST(ClusterCopies, CostsWrittenOutInTheComment) {
   const std::vector<PilotCopy> pilot = {{D, 11, 101}, {B, 2, 11}, {C, 10, 100}, {A, 1, 10}};
   const auto two = clusterCopies(pilot, 2, 0.0);
   ASSERT_EQ(two.size(), 2u);
-  // Copies in each group in the order of allCopies: B (r0_0) before A (f0_1), D (f1_0) before C (r1_1).
+  // Copies in each group in the order of allCopies: B (a0r0_0) before A (a0f0_1), D (a0f1_0) before C (a0r1_1).
   EXPECT_EQ(two[0], (std::vector<Copy>{B, A}));
   EXPECT_EQ(two[1], (std::vector<Copy>{D, C}));
   EXPECT_NEAR(costOf(two, pilot, 0.0), 42.2, 1e-12);
@@ -187,6 +187,69 @@ TEST(ClusterCopies, IndependentOfInputOrder) {
   }
 }
 
+// Copies of several arcs are grouped together by time scale (issue 7: every copy of every arc of
+// the cell in one deck set). Against a plain dynamic programme written out here (every cut of the
+// sorted copies, the latest stop recomputed for each group) on copies of four arcs, and a
+// partition for the full 4 x 98 copies of hd or4_2's grids.
+TEST(ClusterCopies, CopiesOfSeveralArcsAgainstAPlainProgrammeAndTheFullSet) {
+  auto plain = [](std::vector<PilotCopy> p, std::size_t g, double start) {
+    std::sort(p.begin(), p.end(), [](const PilotCopy& a, const PilotCopy& b) {
+      return a.transition_ns != b.transition_ns ? a.transition_ns < b.transition_ns : a.copy < b.copy;
+    });
+    const std::size_t n = p.size();
+    g = std::min(g, n);
+    const double inf = std::numeric_limits<double>::infinity();
+    std::vector<std::vector<double>> best(g + 1, std::vector<double>(n + 1, inf));
+    best[0][0] = 0;
+    for (std::size_t k = 1; k <= g; ++k)
+      for (std::size_t b = k; b <= n; ++b)
+        for (std::size_t a = k - 1; a < b; ++a) {
+          if (best[k - 1][a] == inf) continue;
+          double stop = 0;
+          for (std::size_t q = a; q < b; ++q) stop = std::max(stop, p[q].stop_ns);
+          best[k][b] = std::min(best[k][b], best[k - 1][a] + static_cast<double>(b - a) * (stop - start) / p[a].transition_ns);
+        }
+    return best[g][n];
+  };
+  std::mt19937_64 rng(7);
+  std::uniform_real_distribution<double> u(0.0, 1.0);
+  for (const std::size_t per_arc : {15u, 98u}) {
+    std::vector<PilotCopy> pilot;
+    for (std::size_t arc = 0; arc < 4; ++arc) {
+      const auto copies = allCopies(7, 7, arc);
+      for (std::size_t k = 0; k < per_arc; ++k) {
+        PilotCopy pc;
+        pc.copy = copies[(k * 37) % copies.size()];
+        pc.transition_ns = 0.01 + 1.5 * u(rng) * u(rng);
+        pc.stop_ns = 0.05 + 0.05 + 3.0 * pc.transition_ns * (0.5 + u(rng));
+        pilot.push_back(pc);
+      }
+    }
+    for (const std::size_t g : {3u, 16u, 32u}) {
+      const auto groups = clusterCopies(pilot, g, 0.05);
+      ASSERT_EQ(groups.size(), g);
+      expectContiguousPartition(groups, pilot);
+      std::set<std::size_t> arcs;
+      for (const auto& grp : groups)
+        for (const auto& c : grp) arcs.insert(c.arc);
+      EXPECT_EQ(arcs.size(), 4u);
+      if (per_arc <= 15) {
+        const double want = plain(pilot, g, 0.05);
+        EXPECT_NEAR(costOf(groups, pilot, 0.05), want, 1e-9 * want) << "g " << g;
+      }
+    }
+  }
+  // Equal transitions of two arcs: the tie goes by copy (arc 0's first), in either input order.
+  const Copy a0{2, 2, true, 0}, a1{2, 2, true, 1}, slow{6, 6, false, 1};
+  for (const auto& pilot : {std::vector<PilotCopy>{{a1, 0.1, 1.0}, {a0, 0.1, 1.0}, {slow, 1.0, 4.0}},
+                            std::vector<PilotCopy>{{slow, 1.0, 4.0}, {a0, 0.1, 1.0}, {a1, 0.1, 1.0}}}) {
+    const auto g = clusterCopies(pilot, 2, 0.05);
+    ASSERT_EQ(g.size(), 2u);
+    EXPECT_EQ(g[0], (std::vector<Copy>{a0, a1}));
+    EXPECT_EQ(g[1], (std::vector<Copy>{slow}));
+  }
+}
+
 TEST(ClusterCopies, MoreGroupsAllowedThanCopies) {
   const Copy A{0, 0, true}, B{0, 1, false}, C{2, 0, true};
   const auto g = clusterCopies({{C, 0.3, 2.0}, {A, 0.1, 1.0}, {B, 0.2, 1.5}}, 10, 0.05);
@@ -217,7 +280,7 @@ TEST(ClusterCopies, ErrorsThrow) {
     clusterCopies({{A, 0.1, 1.0}, {B, 0.2, 1.5}, {A, 0.3, 2.0}}, 2, 0.05);
     ADD_FAILURE() << "a copy given twice was grouped";
   } catch (const gbw::Error& e) {
-    EXPECT_NE(std::string(e.what()).find("r0_0"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("a0r0_0"), std::string::npos) << e.what();
   }
   EXPECT_NO_THROW(clusterCopies({{A, 0.1, 0.0501}, {B, 0.2, 1.5}}, 2, 0.05));
 }
@@ -397,8 +460,8 @@ TEST(GroupsFile, WriteAndReadBack) {
 
 TEST(GroupsFile, GarbledFilesThrow) {
   const std::string head = "group\ttmax_ps\treltol\ttstop_ns\tpilot_stop_ns\tpilot_edge_ns\tcost\ttrials\tcopies\n";
-  const std::string good = "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,f0_1\n";
-  const std::string good2 = "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\tr1_1\n";
+  const std::string good = "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0f0_1\n";
+  const std::string good2 = "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\ta0r1_1\n";
   const std::string p = tempPath("garbled.tsv");
   auto write = [&](const std::string& text) { std::ofstream(p) << text; };
   write("# comment\n" + head + good + good2);
@@ -409,20 +472,20 @@ TEST(GroupsFile, GarbledFilesThrow) {
       {"no header", good + good2, "not a groups header"},
       {"header only: no groups", head, "no groups"},
       {"empty file", "", "no groups header"},
-      {"8 fields", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\tr0_0,f0_1\n" + good2, "9 fields expected, 8 found"},
-      {"10 fields", head + good + "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\tr1_1\textra\n", "9 fields expected, 10 found"},
-      {"a non-number", head + "0\t2ps\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,f0_1\n", "not a number '2ps'"},
-      {"an empty number", head + "0\t2\t\t3.5\t1.2\t0.05\t100\t-\tr0_0,f0_1\n", "not a number ''"},
-      {"a non-positive step", head + "0\t0\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,f0_1\n", "must be positive"},
-      {"a non-positive reltol", head + "0\t2\t-1e-4\t3.5\t1.2\t0.05\t100\t-\tr0_0,f0_1\n", "must be positive"},
-      {"a copy in two groups", head + good + "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\tr1_1,f0_1\n", "f0_1 is in two groups"},
-      {"a copy twice in one group", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,r0_0\n", "r0_0 is in two groups"},
+      {"8 fields", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\ta0r0_0,a0f0_1\n" + good2, "9 fields expected, 8 found"},
+      {"10 fields", head + good + "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\ta0r1_1\textra\n", "9 fields expected, 10 found"},
+      {"a non-number", head + "0\t2ps\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0f0_1\n", "not a number '2ps'"},
+      {"an empty number", head + "0\t2\t\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0f0_1\n", "not a number ''"},
+      {"a non-positive step", head + "0\t0\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0f0_1\n", "must be positive"},
+      {"a non-positive reltol", head + "0\t2\t-1e-4\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0f0_1\n", "must be positive"},
+      {"a copy in two groups", head + good + "1\t4\t0.0001\t9.5\t4.2\t0.5\t80\t-\ta0r1_1,a0f0_1\n", "a0f0_1 is in two groups"},
+      {"a copy twice in one group", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,a0r0_0\n", "a0r0_0 is in two groups"},
       {"an empty copy list", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\t\n" + good2, "a group without copies"},
-      {"a garbled trial", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t2/0.0001:0.01\tr0_0\n", "is not step/reltol"},
-      {"a trial off the ladder", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t2.5/0.0001:0.01:pass\tr0_0\n", "not at an entry"},
-      {"an empty copy in the list", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,,f0_1\n", "'' is not a copy name"},
+      {"a garbled trial", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t2/0.0001:0.01\ta0r0_0\n", "is not step/reltol"},
+      {"a trial off the ladder", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t2.5/0.0001:0.01:pass\ta0r0_0\n", "not at an entry"},
+      {"an empty copy in the list", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,,a0f0_1\n", "'' is not a copy name"},
       {"a comma for a copy list", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\t,\n", "'' is not a copy name"},
-      {"a garbled copy", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\tr0_0,x0_1\n", "'x0_1' is not a copy name"},
+      {"a garbled copy", head + "0\t2\t0.0001\t3.5\t1.2\t0.05\t100\t-\ta0r0_0,x0_1\n", "'x0_1' is not a copy name"},
   };
   for (const auto& [what, text, named] : bad) {
     write(text);

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# The CI run of the spine (the issue's scope; specification, section 13): hd or4_2 A->X at tt,
-# the CI sample count of the specification (limits row S1 ci_samples, read from the project's
-# copy tests/fixtures/limits.tsv), the fixed seed, characterized from scratch, then every sign-off
-# gate. Any failed gate fails this test (and CI).
+# The CI run (specification, section 13; issue 7): hd or4_2 at tt with every shipped arc (A, B, C,
+# D -> X in one deck set per sample) and its input pin capacitance, the CI sample count of the
+# specification (limits row S1 ci_samples, read from the project's copy tests/fixtures/limits.tsv),
+# the fixed seed, characterized from scratch, then every sign-off gate on every arc. Any failed gate
+# fails this test (and CI).
 set -euo pipefail
 gbw=$1
 run_dir=$2

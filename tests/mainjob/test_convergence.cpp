@@ -18,8 +18,10 @@
 
 namespace {
 
-// The arcs of the set are 7 x 7 tables (specification, section 7), both input edges.
-constexpr std::size_t kCopies = 7 * 7 * 2;
+// The CI run characterizes the four arcs of hd or4_2 (A, B, C, D -> X) in one deck set; each is a
+// 7 x 7 table (specification, section 7), both input edges.
+constexpr std::size_t kArcs = 4;
+constexpr std::size_t kCopies = kArcs * 7 * 7 * 2;
 
 std::string tempFile(const std::string& name, const std::string& text) {
   const std::string p = ::testing::TempDir() + "gbw_a1_" + std::to_string(getpid()) + "_" + name;

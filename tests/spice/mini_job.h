@@ -47,10 +47,13 @@ inline std::string writeMiniJob(const std::string& dir, const std::string& extra
   j.probe_nfet_delvto = 0;
   j.probe_pfet_delvto = 0;
   j.tstop_ns = 2.2;
-  j.timing_sense = "negative_unate";
-  j.n_slews = 1;
-  j.n_loads = 2;
-  j.stimulus.push_back(spice::JobStimulus{0.1, 0.2, 1.1, 1.2});
+  spice::JobArc arc;
+  arc.name = "A>Y";
+  arc.timing_sense = "negative_unate";
+  arc.n_slews = 1;
+  arc.n_loads = 2;
+  arc.stimulus.push_back(spice::JobStimulus{0.1, 0.2, 1.1, 1.2});
+  j.arcs = {arc};
   // Shifts per unit draw of the size of the kit's (test values, not the kit's expression).
   j.devices = {{"XMMN0", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 0.0322},
                {"XMMP0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.0142}};

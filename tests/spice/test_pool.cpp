@@ -153,9 +153,9 @@ TEST(Pool, TaskWithAllItsSamplesDoneIsNotStarted) {
   PoolOptions o = fakeTasks(dir, {"ok", "ok", "ok"}, 2, 1);
   std::filesystem::create_directories(dir + "/group_1");
   std::filesystem::create_directories(dir + "/group_2");
-  std::ofstream(dir + "/group_1/results.tsv") << "0\t0\t0\trise\t0.5\t0.05\n0\t0\t0\tfall\t0.6\t0.06\n"
-                                              << "1\t0\t0\trise\t0.7\t0.05\n1\t0\t0\tfall\t0.8\t0.06\n";
-  std::ofstream(dir + "/group_2/results.tsv") << "0\t0\t0\trise\t0.5\t0.05\n0\t0\t0\tfall\t0.6\t0.06\n";
+  std::ofstream(dir + "/group_1/results.tsv") << "0\ta0r0_0\trise\t0.5\t0.05\t-\n0\ta0f0_0\tfall\t0.6\t0.06\t-\n"
+                                              << "1\ta0r0_0\trise\t0.7\t0.05\t-\n1\ta0f0_0\tfall\t0.8\t0.06\t-\n";
+  std::ofstream(dir + "/group_2/results.tsv") << "0\ta0r0_0\trise\t0.5\t0.05\t-\n0\ta0f0_0\tfall\t0.6\t0.06\t-\n";
   const PoolReport rep = runPool(o);
   EXPECT_EQ(rep.tasks_started, 2u);
   EXPECT_EQ(lineCount(dir + "/group_1/results.tsv"), 4u) << "the finished task was run again";

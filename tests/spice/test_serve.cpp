@@ -75,21 +75,21 @@ TEST(ServedWorker, NominalSamplesAndSettingsOnTheMiniJob) {
   const ServedRun nominal = w.run();
   ASSERT_EQ(nominal.copies.size(), 4u);
   EXPECT_EQ(byTag(nominal).size(), 4u);
-  for (const char* t : {"r0_0", "f0_0", "r0_1", "f0_1"}) EXPECT_EQ(byTag(nominal).count(t), 1u) << t;
+  for (const char* t : {"a0r0_0", "a0f0_0", "a0r0_1", "a0f0_1"}) EXPECT_EQ(byTag(nominal).count(t), 1u) << t;
   for (const auto& c : nominal.copies) {
     EXPECT_GT(c.delay_ns, 0) << c.tag;
     EXPECT_LT(c.delay_ns, 0.5) << c.tag;
     EXPECT_GT(c.transition_ns, 0) << c.tag;
     // The stop-level crossing comes after the input edge starts (0.1 ns rising, 1.1 ns falling)
     // and after the 50 % crossing of the output, within the run.
-    const double t_in = c.tag[0] == 'r' ? 0.1 : 1.1;
+    const double t_in = c.tag[2] == 'r' ? 0.1 : 1.1;
     EXPECT_GT(c.stop_ns, t_in + c.delay_ns) << c.tag;
     EXPECT_LE(c.stop_ns, 2.2 + 1e-9) << c.tag;
   }
   EXPECT_GT(nominal.points, 10u);
   EXPECT_GE(nominal.cpu_s, 0.0);
   // The heavier load is slower.
-  EXPECT_GT(byTag(nominal)["r0_1"].delay_ns, byTag(nominal)["r0_0"].delay_ns);
+  EXPECT_GT(byTag(nominal)["a0r0_1"].delay_ns, byTag(nominal)["a0r0_0"].delay_ns);
 
   // Sample 1 at the job's settings: the MC worker's results for sample 1.
   w.sample(1);
@@ -121,7 +121,7 @@ TEST(ServedWorker, NominalSamplesAndSettingsOnTheMiniJob) {
   const ServedRun again = w.run();
   for (const auto& c : again.copies) EXPECT_EQ(c.delay_ns, byTag(nominal)[c.tag].delay_ns) << c.tag;
   // The draws reach the simulation: sample 1 differs from nominal.
-  EXPECT_NE(byTag(s1)["f0_1"].delay_ns, byTag(nominal)["f0_1"].delay_ns);
+  EXPECT_NE(byTag(s1)["a0f0_1"].delay_ns, byTag(nominal)["a0f0_1"].delay_ns);
 }
 
 // An unknown sample number is an error naming it; the worker ends.

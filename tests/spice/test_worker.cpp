@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <map>
@@ -252,8 +253,9 @@ TEST(JobFile, RoundTripAndGarbledFilesThrow) {
   EXPECT_EQ(j.deck, dir + "/deck.sp");
   EXPECT_EQ(j.devices.size(), 2u);
   EXPECT_EQ(j.devices[1].coefficient, 0.0142);
-  EXPECT_EQ(j.n_loads, 2u);
-  EXPECT_EQ(j.stimulus.size(), 1u);
+  ASSERT_EQ(j.arcs.size(), 1u);
+  EXPECT_EQ(j.arcs[0].n_loads, 2u);
+  EXPECT_EQ(j.arcs[0].stimulus.size(), 1u);
   EXPECT_THROW(readJob(dir + "/missing.tsv"), gbw::Error);
   std::ifstream in(job);
   std::vector<std::string> lines;
@@ -270,7 +272,9 @@ TEST(JobFile, RoundTripAndGarbledFilesThrow) {
     if (lines[drop].rfind("device", 0) == 0) continue;  // one of two devices may go
     EXPECT_THROW(readJob(p), gbw::Error) << "without line: " << lines[drop];
   }
-  for (const std::string bad : {"tstop_ns\tabc", "grid\t1", "unknown_key\t1", "supply_v\t1.8\textra", "device\tXA\tm\t1\t0.15"}) {
+  for (const std::string bad : {"tstop_ns\tabc", "grid\t1", "unknown_key\t1", "supply_v\t1.8\textra", "device\tXA\tm\t1\t0.15",
+                                "arc\t1\tB>Y\tnon_unate\t1\t2", "arc\t2\tB>Y\tpositive_unate\t1\t2", "stimulus\t0\t1\t0.1\t0.2\t1.1\t1.2",
+                                "stimulus\t1\t0\t0.1\t0.2\t1.1\t1.2", "pincap\ta0r0_5", "pincap\ta0r0_0x"}) {
     const std::string p = dir + "/garbled.tsv";
     {
       std::ofstream o(p);
@@ -282,7 +286,8 @@ TEST(JobFile, RoundTripAndGarbledFilesThrow) {
 }
 
 namespace {
-// A job with every optional line: steps, autostop, copy lines (grid 2 x 3, four of its copies).
+// A job with every optional line: steps, autostop, copy lines (arc 0 on grid 2 x 3, arc 1 on grid
+// 1 x 2; five copies), pincap lines.
 Job fullJob() {
   Job j;
   j.deck = "deck_g1.sp";
@@ -299,7 +304,6 @@ Job fullJob() {
   j.autostop = true;
   j.stop_rise = 0.85;
   j.stop_fall = 0.15;
-  j.timing_sense = "positive_unate";
   j.in_rise = 0.5;
   j.in_fall = 0.45;
   j.out_rise = 0.55;
@@ -309,10 +313,20 @@ Job fullJob() {
   j.lo_fall = 0.2;
   j.up_fall = 0.8;
   j.derate = 0.75;
-  j.n_slews = 2;
-  j.n_loads = 3;
-  j.stimulus = {{0.05, 0.1, 0.05, 0.11}, {0.05, 1.05, 0.05, 1.2}};
-  j.copies = {{1, 2, false}, {0, 0, true}, {1, 0, true}, {0, 2, false}};
+  JobArc a0, a1;
+  a0.name = "A>X";
+  a0.timing_sense = "positive_unate";
+  a0.n_slews = 2;
+  a0.n_loads = 3;
+  a0.stimulus = {{0.05, 0.1, 0.05, 0.11}, {0.05, 1.05, 0.05, 1.2}};
+  a1.name = "B>Y";
+  a1.timing_sense = "negative_unate";
+  a1.n_slews = 1;
+  a1.n_loads = 2;
+  a1.stimulus = {{0.05, 0.2, 0.05, 0.21}};
+  j.arcs = {a0, a1};
+  j.copies = {{1, 2, false}, {0, 0, true}, {1, 0, true}, {0, 2, false}, {0, 1, true, 1}};
+  j.pincap = {{1, 0, true}, {0, 1, true, 1}};
   j.devices = {{"XMMN0", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 0.0322}, {"XMMP0", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.0142}};
   j.background = false;
   return j;
@@ -354,17 +368,24 @@ TEST(JobFile, StepsAutostopAndCopiesWriteAndReadBackEqual) {
   EXPECT_TRUE(b.autostop);
   EXPECT_EQ(b.stop_rise, 0.85);
   EXPECT_EQ(b.stop_fall, 0.15);
-  EXPECT_EQ(b.timing_sense, j.timing_sense);
   EXPECT_EQ(b.in_fall, 0.45);
   EXPECT_EQ(b.out_rise, 0.55);
   EXPECT_EQ(b.lo_rise, 0.1);
   EXPECT_EQ(b.up_rise, 0.9);
   EXPECT_EQ(b.derate, 0.75);
-  EXPECT_EQ(b.n_slews, 2u);
-  EXPECT_EQ(b.n_loads, 3u);
-  ASSERT_EQ(b.stimulus.size(), 2u);
-  EXPECT_EQ(b.stimulus[1].t4, 1.2);
+  ASSERT_EQ(b.arcs.size(), 2u);
+  EXPECT_EQ(b.arcs[0].name, "A>X");
+  EXPECT_EQ(b.arcs[0].timing_sense, "positive_unate");
+  EXPECT_EQ(b.arcs[0].n_slews, 2u);
+  EXPECT_EQ(b.arcs[0].n_loads, 3u);
+  ASSERT_EQ(b.arcs[0].stimulus.size(), 2u);
+  EXPECT_EQ(b.arcs[0].stimulus[1].t4, 1.2);
+  EXPECT_EQ(b.arcs[1].name, "B>Y");
+  EXPECT_EQ(b.arcs[1].timing_sense, "negative_unate");
+  ASSERT_EQ(b.arcs[1].stimulus.size(), 1u);
+  EXPECT_EQ(b.arcs[1].stimulus[0].t4, 0.21);
   EXPECT_EQ(b.copies, j.copies);  // in the order given
+  EXPECT_EQ(b.pincap, j.pincap);
   ASSERT_EQ(b.devices.size(), 2u);
   EXPECT_EQ(b.devices[1].name, "XMMP0");
   EXPECT_EQ(b.devices[0].coefficient, 0.0322);
@@ -378,26 +399,34 @@ TEST(JobFile, StepsAutostopAndCopiesWriteAndReadBackEqual) {
   plain.has_settings = false;
   plain.autostop = false;
   plain.copies.clear();
+  plain.pincap.clear();
   writeJob(dir + "/plain.tsv", plain);
   {
     std::ifstream in(dir + "/plain.tsv");
     for (std::string l; std::getline(in, l);)
-      for (const char* k : {"steps\t", "autostop\t", "copy\t"}) EXPECT_NE(l.rfind(k, 0), 0u) << "written: " << l;
+      for (const char* k : {"steps\t", "autostop\t", "copy\t", "pincap\t"}) EXPECT_NE(l.rfind(k, 0), 0u) << "written: " << l;
   }
   const Job p = readJob(dir + "/plain.tsv");
   EXPECT_FALSE(p.has_settings);
   EXPECT_FALSE(p.autostop);
   const std::vector<JobCopy> every = {{0, 0, true}, {0, 0, false}, {0, 1, true}, {0, 1, false}, {0, 2, true}, {0, 2, false},
-                                      {1, 0, true}, {1, 0, false}, {1, 1, true}, {1, 1, false}, {1, 2, true}, {1, 2, false}};
+                                      {1, 0, true}, {1, 0, false}, {1, 1, true}, {1, 1, false}, {1, 2, true}, {1, 2, false},
+                                      {0, 0, true, 1}, {0, 0, false, 1}, {0, 1, true, 1}, {0, 1, false, 1}};
   EXPECT_EQ(p.copies, every);
+  EXPECT_TRUE(p.pincap.empty());
 }
 
 TEST(JobFile, CopyTags) {
-  EXPECT_EQ((JobCopy{3, 4, true}).tag(), "r3_4");
-  EXPECT_EQ((JobCopy{0, 12, false}).tag(), "f0_12");
+  EXPECT_EQ((JobCopy{3, 4, true}).tag(), "a0r3_4");
+  EXPECT_EQ((JobCopy{0, 12, false}).tag(), "a0f0_12");
+  EXPECT_EQ((JobCopy{3, 4, true, 2}).tag(), "a2r3_4");
+  EXPECT_EQ((JobCopy{3, 4, false, 11}).tag(), "a11f3_4");
   EXPECT_TRUE((JobCopy{1, 2, true}) == (JobCopy{1, 2, true}));
   EXPECT_FALSE((JobCopy{1, 2, true}) == (JobCopy{1, 2, false}));
   EXPECT_FALSE((JobCopy{1, 2, true}) == (JobCopy{2, 1, true}));
+  EXPECT_FALSE((JobCopy{1, 2, true, 0}) == (JobCopy{1, 2, true, 1}));
+  EXPECT_EQ(parseJobCopy("a11f3_4", "x"), (JobCopy{3, 4, false, 11}));
+  EXPECT_EQ(parseJobCopy("a0r0_0", "x"), (JobCopy{0, 0, true, 0}));
 }
 
 // Garbled copy tags, copies outside the grid, a copy given twice and non-positive or missing
@@ -406,15 +435,21 @@ TEST(JobFile, BadCopyAndStepLinesThrow) {
   const std::string dir = freshDir("jobfile_bad");
   const Job j = fullJob();  // grid 2 x 3
   const std::vector<std::tuple<std::string, std::string, std::string>> bad = {
-      {"copy\tx0_1", "", "'x0_1' is not a copy name"},
-      {"copy\tr0", "", "'r0' is not a copy name"},
-      {"copy\tr_1", "", "'r_1' is not a copy name"},
-      {"copy\tr0_1x", "", "'r0_1x' is not a copy name"},
+      {"copy\ta0x0_1", "", "'a0x0_1' is not a copy name"},
+      {"copy\tr0_1", "", "'r0_1' is not a copy name"},
+      {"copy\ta0r0", "", "'a0r0' is not a copy name"},
+      {"copy\ta0r_1", "", "'a0r_1' is not a copy name"},
+      {"copy\tar0_1", "", "'ar0_1' is not a copy name"},
+      {"copy\ta0r0_1x", "", "'a0r0_1x' is not a copy name"},
       {"copy\t", "", "needs 1 fields"},
-      {"copy\tr0_1\tf0_1", "", "needs 1 fields"},
-      {"copy\tr2_0", "", "copy r2_0 is outside the grid"},
-      {"copy\tf0_3", "", "copy f0_3 is outside the grid"},
-      {"copy\tr1_0", "", "copy r1_0 given twice"},
+      {"copy\ta0r0_1\ta0f0_1", "", "needs 1 fields"},
+      {"copy\ta0r2_0", "", "copy a0r2_0 is outside the arcs and grids"},
+      {"copy\ta0f0_3", "", "copy a0f0_3 is outside the arcs and grids"},
+      {"copy\ta1r0_2", "", "copy a1r0_2 is outside the arcs and grids"},
+      {"copy\ta2r0_0", "", "copy a2r0_0 is outside the arcs and grids"},
+      {"copy\ta0r1_0", "", "copy a0r1_0 given twice"},
+      {"pincap\ta0r1_1", "", "pincap copy a0r1_1 is not a copy of the deck"},
+      {"pincap\ta0r1_0", "", "pincap copy a0r1_0 given twice"},
       {"steps\t0\t1.5\t1e-5", "steps", "must be positive"},
       {"steps\t0.5\t-1.5\t1e-5", "steps", "must be positive"},
       {"steps\t0.5\t1.5\t0", "steps", "must be positive"},
@@ -433,12 +468,13 @@ TEST(JobFile, BadCopyAndStepLinesThrow) {
     }
   }
   // The edits themselves are sound: a good copy line added, or steps replaced by good ones, read.
-  EXPECT_EQ(readJob(jobWith(dir, j, "copy\tr1_1")).copies.size(), 5u);
+  EXPECT_EQ(readJob(jobWith(dir, j, "copy\ta0r1_1")).copies.size(), 6u);
   EXPECT_EQ(readJob(jobWith(dir, j, "steps\t2\t4\t1e-4", "steps")).settings.tmax_ps, 4.0);
   // A copy outside the grid of a job without copy lines: only the grid's own.
   Job plain = j;
   plain.copies.clear();
-  const std::string p = jobWith(dir, plain, "copy\tf1_3");
+  plain.pincap.clear();
+  const std::string p = jobWith(dir, plain, "copy\ta0f1_3");
   EXPECT_THROW(readJob(p), gbw::Error);
 }
 
@@ -450,7 +486,7 @@ std::string miniJobAutostop(const std::string& dir, bool autostop, const std::ve
   if (autostop) {
     extra = ".option autostop";
     for (const auto& t : measured)
-      extra += "\n.meas tran stop_" + t + " when v(out" + t + ")=" + (t[0] == 'r' ? "0.18 fall=1" : "1.62 rise=1");
+      extra += "\n.meas tran stop_" + t + " when v(out" + t + ")=" + (t[2] == 'r' ? "0.18 fall=1" : "1.62 rise=1");
   }
   const std::string job = gbw::testing::writeMiniJobWithSteps(dir, RunSettings{1, 2, 1e-4}, extra);
   if (autostop) {
@@ -474,7 +510,7 @@ TEST(WorkerBench, AutostopRunEndsAtTheLastStopCrossingAndMeasuresAsTheFullRun) {
   const std::string dir_full = freshDir("bench_full");
   const std::string dir_auto = freshDir("bench_autostop");
   const std::string job_full = miniJobAutostop(dir_full, false, {});
-  const std::string job_auto = miniJobAutostop(dir_auto, true, {"r0_0", "f0_0", "r0_1", "f0_1"});
+  const std::string job_auto = miniJobAutostop(dir_auto, true, {"a0r0_0", "a0f0_0", "a0r0_1", "a0f0_1"});
   auto runOne = [](const std::string& job, const std::string& dir) {
     return runInChild([job, dir](std::ostream& rep) {
       WorkerBench b(job, dir);
@@ -482,7 +518,7 @@ TEST(WorkerBench, AutostopRunEndsAtTheLastStopCrossingAndMeasuresAsTheFullRun) {
       b.applySample(2);
       std::size_t points = 0;
       for (const auto& p : b.simulate(2, nullptr, nullptr, &points))
-        rep << "copy " << JobCopy{p.i, p.j, !p.output_rising}.tag() << " " << std::setprecision(17) << p.delay_ns << " "
+        rep << "copy " << p.copy().tag() << " " << std::setprecision(17) << p.delay_ns << " "
             << p.transition_ns << " " << p.stop_ns << "\n";
       rep << "points " << points << "\n";
     });
@@ -524,7 +560,7 @@ TEST(WorkerBench, AutostopRunEndsAtTheLastStopCrossingAndMeasuresAsTheFullRun) {
   }
   // The f copies (input falling at 1.1 ns) end last, the r copies (0.1 ns) long before.
   EXPECT_GT(last_stop, 1.1);
-  EXPECT_LT(std::get<2>(a.at("r0_1")), 1.0);
+  EXPECT_LT(std::get<2>(a.at("a0r0_1")), 1.0);
 }
 
 // A job with autostop whose deck stops the run before a copy's edge is complete: that copy is a
@@ -532,7 +568,7 @@ TEST(WorkerBench, AutostopRunEndsAtTheLastStopCrossingAndMeasuresAsTheFullRun) {
 TEST(WorkerBench, AutostopBeforeACopysEdgeIsAnIncompleteEdge) {
   const std::string dir = freshDir("bench_autostop_short");
   // Only the r copies (input rising at 0.1 ns) stop the run; the f copies' edges come at 1.1 ns.
-  const std::string job = miniJobAutostop(dir, true, {"r0_0", "r0_1"});
+  const std::string job = miniJobAutostop(dir, true, {"a0r0_0", "a0r0_1"});
   const ChildResult r = runInChild([&](std::ostream& rep) {
     WorkerBench b(job, dir);
     b.load();
@@ -542,6 +578,121 @@ TEST(WorkerBench, AutostopBeforeACopysEdgeIsAnIncompleteEdge) {
   });
   ASSERT_TRUE(r.exited) << r.describe();
   EXPECT_EQ(r.code, gbw::testing::kChildError) << r.describe();
-  EXPECT_NE(r.out.find("sample 1, grid point (0, 0), rise edge"), std::string::npos) << r.describe();
+  EXPECT_NE(r.out.find("sample 1, arc A>Y, grid point (0, 0), rise edge"), std::string::npos) << r.describe();
   EXPECT_NE(r.out.find("incomplete"), std::string::npos) << r.describe();
+}
+
+namespace {
+// The mini job with a zero-volt source in series with the related pin of copies a0r0_0 (input
+// rise) and a0f0_1 (input fall), named in the job's pincap lines; `extra_cap` adds a linear
+// capacitor of that size from a0r0_0's and a0f0_1's pin nodes to ground.
+std::string miniJobWithSense(const std::string& dir, const std::string& extra_cap) {
+  const std::string job = gbw::testing::writeMiniJob(dir);
+  std::ifstream in(dir + "/deck.sp");
+  std::ostringstream o;
+  for (std::string l; std::getline(in, l);) {
+    if (l.rfind("Xa0r0_0 ina0r0 ", 0) == 0) l = "Xa0r0_0 pina0r0_0 " + l.substr(15);
+    if (l.rfind("Xa0f0_1 ina0f0 ", 0) == 0) l = "Xa0f0_1 pina0f0_1 " + l.substr(15);
+    if (l.rfind(".save ", 0) == 0) {
+      o << "Vpina0r0_0 ina0r0 pina0r0_0 0\nVpina0f0_1 ina0f0 pina0f0_1 0\n";
+      if (!extra_cap.empty()) o << "Cxr pina0r0_0 0 " << extra_cap << "\nCxf pina0f0_1 0 " << extra_cap << "\n";
+      l += " i(vpina0r0_0) i(vpina0f0_1)";
+    }
+    o << l << '\n';
+  }
+  std::ofstream(dir + "/deck.sp") << o.str();
+  Job j = readJob(job);
+  j.deck = "deck.sp";
+  j.samples = "samples.tsv";
+  j.copies.clear();
+  j.pincap = {{0, 0, true}, {0, 1, false}};
+  writeJob(job, j);
+  return job;
+}
+}  // namespace
+
+// The input charge of the pin-capacitance copies (docs/pincap.md): measured on exactly the copies
+// named in the job's pincap lines, positive for a rising input and negative for a falling one, in
+// the results file and the served answer; a linear 10 fF capacitor added on the pin adds its
+// charge C x V = 18 fC to each edge's magnitude (the window is the whole ramp). Edges measure as
+// without the sense source.
+TEST(WorkerBench, InputChargeOfThePinCapacitanceCopies) {
+  std::map<std::string, std::map<std::string, double>> charge;  // variant -> tag -> fC
+  std::map<std::string, std::map<std::string, double>> delay;
+  for (const std::string extra : {"", "10f"}) {
+    const std::string dir = freshDir(extra.empty() ? "bench_sense" : "bench_sense_cap");
+    const std::string job = miniJobWithSense(dir, extra);
+    const ChildResult r = runInChild([&](std::ostream& rep) {
+      WorkerBench b(job, dir);
+      b.load();
+      b.applyNominal();
+      for (const auto& p : b.simulate(0, nullptr, nullptr, nullptr)) {
+        rep << "copy " << p.copy().tag() << " " << std::setprecision(17) << p.delay_ns << " " << (p.has_charge ? 1 : 0) << " "
+            << p.charge_fc << "\n";
+      }
+    });
+    ASSERT_TRUE(r.ok()) << r.describe();
+    std::istringstream in(r.out);
+    for (std::string w; in >> w;) {
+      if (w != "copy") continue;
+      std::string tag;
+      double d = 0, q = 0;
+      int has = 0;
+      in >> tag >> d >> has >> q;
+      delay[extra][tag] = d;
+      if (has) charge[extra][tag] = q;
+    }
+    // The results file of a worker run carries the charge in its last column, "-" elsewhere.
+    const std::string wdir = dir + "/worker";
+    std::filesystem::create_directories(wdir);
+    const ChildResult w = runInChild([&](std::ostream& rep) {
+      if (runWorker(job, wdir, 0, 1, false) != kExitOk) rep << "FAIL the worker did not end ok\n";
+    });
+    expectClean(w);
+    for (const auto& res : readResults(wdir + "/results.tsv")) {
+      const bool sense = res.copy() == JobCopy{0, 0, true} || res.copy() == JobCopy{0, 1, false};
+      EXPECT_EQ(res.has_charge, sense) << res.copy().tag();
+    }
+  }
+  for (const std::string extra : {"", "10f"}) {
+    ASSERT_EQ(charge[extra].size(), 2u) << extra;
+    EXPECT_GT(charge[extra]["a0r0_0"], 0) << extra;
+    EXPECT_LT(charge[extra]["a0f0_1"], 0) << extra;
+    ASSERT_EQ(delay[extra].size(), 4u);
+  }
+  // The inverter's gate: between 0.2 and 20 fF at 1.8 V.
+  for (const auto& [tag, q] : charge[""]) {
+    EXPECT_GT(std::fabs(q) / 1.8, 0.2) << tag;
+    EXPECT_LT(std::fabs(q) / 1.8, 20.0) << tag;
+  }
+  // 10 fF more on the pin: 18 fC more of each edge's charge (1 %).
+  EXPECT_NEAR(charge["10f"]["a0r0_0"] - charge[""]["a0r0_0"], 18.0, 0.18);
+  EXPECT_NEAR(charge["10f"]["a0f0_1"] - charge[""]["a0f0_1"], -18.0, 0.18);
+  // The sense source changes nothing else: the delays of the copies without it are those of the
+  // mini job without any (0.01 ps).
+  const std::string dir = freshDir("bench_no_sense");
+  const std::string plain = writeMiniJob(dir);
+  const ChildResult r = runInChild([&](std::ostream& rep) {
+    WorkerBench b(plain, dir);
+    b.load();
+    b.applyNominal();
+    for (const auto& p : b.simulate(0, nullptr, nullptr, nullptr)) {
+      if (p.has_charge) rep << "FAIL " << p.copy().tag() << " measured a charge without a pincap line\n";
+      rep << "copy " << p.copy().tag() << " " << std::setprecision(17) << p.delay_ns << "\n";
+    }
+  });
+  expectClean(r);
+  std::istringstream in(r.out);
+  std::size_t compared = 0;
+  for (std::string w; in >> w;) {
+    if (w != "copy") continue;
+    std::string tag;
+    double d = 0;
+    in >> tag >> d;
+    if (tag == "a0f0_0" || tag == "a0r0_1") {
+      EXPECT_NEAR(delay[""][tag], d, 1e-5) << tag;
+      ++compared;
+    }
+  }
+  EXPECT_EQ(compared, 2u);
 }

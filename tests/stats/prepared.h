@@ -1,5 +1,6 @@
-// The prepared run folder of the statistics tests: hd sky130_fd_sc_hd__or4_2 A->X at tt, made by
-// the bench's own prepare() (netlist, samples.tsv, deck.sp, job.tsv) without simulating.
+// The prepared run folder of the statistics tests: hd sky130_fd_sc_hd__or4_2 at tt, every shipped
+// arc (A, B, C, D -> X), made by the bench's own prepare() (netlist, samples.tsv, each arc's
+// single deck and job in pilot/a<k>/) without simulating.
 #pragma once
 #include <unistd.h>
 
@@ -31,8 +32,6 @@ inline bench::Prepared prepareOr4(const std::string& dir, std::size_t samples) {
   o.library = "hd";
   o.cell = "or4_2";
   o.corner = "tt";
-  o.related_pin = "A";
-  o.output_pin = "X";
   o.samples = samples;
   o.workers = 1;
   o.run_dir = dir;

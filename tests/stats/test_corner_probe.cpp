@@ -48,7 +48,7 @@ TEST(CornerProbe, PreparedJobPassesAtTtAndLoadsOnceForManySamples) {
       seen.insert({p.i, p.j, p.output_rising});
       if (!(p.delay_ns > 0 && p.transition_ns > 0)) rep << "FAIL point (" << p.i << ", " << p.j << ") delay " << p.delay_ns << "\n";
     }
-    if (seen.size() != 2 * job.n_slews * job.n_loads) rep << "FAIL " << seen.size() << " grid points and edges measured\n";
+    if (seen.size() != 2 * job.arcs.at(0).n_slews * job.arcs.at(0).n_loads) rep << "FAIL " << seen.size() << " grid points and edges measured\n";
     rep << "deck_loads " << b.session().deckLoads() << "\n";
     if (b.session().deckLoads() != 1) rep << "FAIL deckLoads() " << b.session().deckLoads() << " after " << b.sampleCount() << " samples\n";
   });
@@ -77,9 +77,10 @@ TEST(CornerProbe, JobAskingForSsWhileDeckLoadsTtThrowsNamingTheMismatch) {
     if (!n && d.model == "sky130_fd_pr__nfet_01v8") j.probe_nfet_delvto = mss.delvto(d.model, d.w, d.l, 0.0), n = true;
     if (!p && d.model == "sky130_fd_pr__pfet_01v8_hvt") j.probe_pfet_delvto = mss.delvto(d.model, d.w, d.l, 0.0), p = true;
   }
+  // Beside the first arc's single deck (pilot/a0/), whose deck it names.
   j.deck = "deck.sp";
-  j.samples = "samples.tsv";
-  const std::string edited = dir + "/job_ss.tsv";
+  j.samples = "../../samples.tsv";
+  const std::string edited = dir + "/pilot/a0/job_ss.tsv";
   spice::writeJob(edited, j);
   const auto r = gbw::testing::runInChild([&](std::ostream& rep) {
     spice::WorkerBench b(edited, dir);
@@ -122,9 +123,9 @@ TEST(CornerProbe, OneQuantityJustPastItsToleranceAtATime) {
     }
     const auto& c0 = job.copies[0];
     const int copy = c0.input_rise ? 0 : 1;
-    const std::string nfet = b.delvtoPath(copy, c0.i, c0.j, nf), pfet = b.delvtoPath(copy, c0.i, c0.j, pf);
-    rep << "nfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, nf)) << ", job " << num(job.probe_nfet_delvto) << "\n";
-    rep << "pfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, pf)) << ", job " << num(job.probe_pfet_delvto) << "\n";
+    const std::string nfet = b.delvtoPath(copy, c0.i, c0.j, nf, c0.arc), pfet = b.delvtoPath(copy, c0.i, c0.j, pf, c0.arc);
+    rep << "nfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, nf, c0.arc)) << ", job " << num(job.probe_nfet_delvto) << "\n";
+    rep << "pfet delvto read " << num(b.readDelvto(copy, c0.i, c0.j, pf, c0.arc)) << ", job " << num(job.probe_pfet_delvto) << "\n";
     spice::cornerProbe(b.session(), job, nfet, pfet);  // as asked: passes
     rep << "as asked: passed\n";
     struct Quantity {

@@ -109,16 +109,16 @@ TEST(RunRecord, ReaderRefusesMissingHeaderBadRowsAndRepeatedKeys) {
 // copies that disagree, are errors.
 TEST(ObservedSense, FromOutputLevelsOfBothInputEdges) {
   const double vdd = 1.8;
-  const auto pos = bench::observeSense("A>X", {{"f0_0", 1.8, 0.02}, {"r0_0", 0.0, 1.79}, {"r1_1", 0.001, 1.7}, {"f1_1", 1.79, 0.1}}, vdd);
+  const auto pos = bench::observeSense("A>X", {{"a0f0_0", 1.8, 0.02}, {"a0r0_0", 0.0, 1.79}, {"a0r1_1", 0.001, 1.7}, {"a0f1_1", 1.79, 0.1}}, vdd);
   EXPECT_EQ(pos.sense, "positive_unate");
   EXPECT_EQ(pos.evidence, "A>X input rise: output 0.0000 V -> 1.7900 V; input fall: output 1.8000 V -> 0.0200 V");
   EXPECT_NE(pos.copies.find("4 of 4 pilot copies (2 input rise, 2 input fall) show positive_unate"), std::string::npos) << pos.copies;
-  const auto neg = bench::observeSense("A>Y", {{"r0_0", 1.8, 0.0}, {"f0_0", 0.0, 1.8}}, vdd);
+  const auto neg = bench::observeSense("A>Y", {{"a0r0_0", 1.8, 0.0}, {"a0f0_0", 0.0, 1.8}}, vdd);
   EXPECT_EQ(neg.sense, "negative_unate");
   EXPECT_EQ(neg.evidence, "A>Y input rise: output 1.8000 V -> 0.0000 V; input fall: output 0.0000 V -> 1.8000 V");
-  EXPECT_THROW(bench::observeSense("A>X", {{"r0_0", 0.0, 1.8}, {"f0_0", 0.0, 1.8}}, vdd), Error);   // disagree
-  EXPECT_THROW(bench::observeSense("A>X", {{"r0_0", 0.0, 0.5}, {"f0_0", 1.8, 0.0}}, vdd), Error);   // no edge
-  EXPECT_THROW(bench::observeSense("A>X", {{"r0_0", 0.0, 1.8}}, vdd), Error);                      // one edge only
+  EXPECT_THROW(bench::observeSense("A>X", {{"a0r0_0", 0.0, 1.8}, {"a0f0_0", 0.0, 1.8}}, vdd), Error);   // disagree
+  EXPECT_THROW(bench::observeSense("A>X", {{"a0r0_0", 0.0, 0.5}, {"a0f0_0", 1.8, 0.0}}, vdd), Error);   // no edge
+  EXPECT_THROW(bench::observeSense("A>X", {{"a0r0_0", 0.0, 1.8}}, vdd), Error);                      // one edge only
   EXPECT_THROW(bench::observeSense("A>X", {}, vdd), Error);
 }
 
@@ -153,13 +153,29 @@ TEST(Resume, SameSettingsProceedAnyChangedSettingIsRefusedNamingIt) {
   EXPECT_EQ(rec.need("cell"), "sky130_fd_sc_hd__or4_2");
   EXPECT_EQ(rec.need("library"), "hd");
   EXPECT_EQ(rec.need("corner"), "tt");
-  EXPECT_EQ(rec.need("arc"), "A>X");
+  EXPECT_EQ(rec.need("arcs"), "A>X B>X C>X D>X");
   EXPECT_EQ(rec.need("samples"), "3");
   EXPECT_EQ(rec.need("seed"), "20261217");
   EXPECT_EQ(rec.need("sample_set"), fileHash(dir + "/samples.tsv"));
   EXPECT_EQ(rec.need("netlist"), "sky130_fd_sc_hd__or4_2.sp");
   EXPECT_EQ(rec.need("netlist_hash"), fileHash(dir + "/sky130_fd_sc_hd__or4_2.sp"));
-  EXPECT_EQ(rec.need("side_inputs"), "B=0 C=0 D=0");
+  // Every arc's own keys: its copies' prefix, side inputs, shipped sense and type, grids.
+  EXPECT_EQ(rec.need("side_inputs:A>X"), "B=0 C=0 D=0");
+  EXPECT_EQ(rec.need("side_inputs:B>X"), "A=0 C=0 D=0");
+  EXPECT_EQ(rec.need("side_inputs:C>X"), "A=0 B=0 D=0");
+  EXPECT_EQ(rec.need("side_inputs:D>X"), "A=0 B=0 C=0");
+  for (const auto& [arc, prefix] : {std::pair<const char*, const char*>{"A>X", "a0"}, {"B>X", "a1"}, {"C>X", "a2"}, {"D>X", "a3"}}) {
+    EXPECT_EQ(rec.need(std::string("copies:") + arc), prefix);
+    EXPECT_EQ(rec.need(std::string("shipped_timing_sense:") + arc), "positive_unate");
+    EXPECT_EQ(rec.need(std::string("timing_type:") + arc), "combinational");
+    EXPECT_EQ(rec.need(std::string("slews_ns:") + arc), "0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+    EXPECT_EQ(rec.need(std::string("loads_pf:") + arc), "5e-4,0.00146035,0.00426522,0.0124574,0.0363842,0.106267,0.310374");
+  }
+  EXPECT_FALSE(rec.get("arc"));
+  EXPECT_FALSE(rec.get("side_inputs"));
+  // Each arc's single deck (the pilot's) in its own folder.
+  for (int k = 0; k < 4; ++k) EXPECT_TRUE(std::filesystem::exists(dir + "/pilot/a" + std::to_string(k) + "/deck.sp")) << k;
+  EXPECT_EQ(pr.arcs.size(), 4u);
   EXPECT_EQ(rec.need("pilot_tmax_ps"), "4");
   EXPECT_EQ(rec.need("pilot_reltol"), "1e-4");
   EXPECT_EQ(rec.need("template_hash"), textHash(decks::arcDeckTemplate()));
@@ -190,7 +206,11 @@ TEST(Resume, SameSettingsProceedAnyChangedSettingIsRefusedNamingIt) {
   expectRefused(c, "pilot_tmax_ps", "4", "2");
   c = o;
   c.max_groups = 10;
-  expectRefused(c, "max_groups", "16", "10");
+  expectRefused(c, "max_groups", "32", "10");
+  // The arcs are settings too: one arc of the four is refused in a folder of all four.
+  c = o;
+  c.related_pin = "A";
+  expectRefused(c, "arcs", "A>X B>X C>X D>X", "A>X");
   c = o;
   c.rules = {{"MMN0", 1.5}};
   expectRefused(c, "netlist_rules", "none", "device MMN0 width_scale 1.5");
@@ -257,8 +277,8 @@ TEST(Resume, FolderWithoutARecordResumesOnlyOnIdenticalInputs) {
   }
   // A deck changed in such a folder is refused too (writeDeckJob compares deck.sp).
   {
-    std::string deck = readAll(dir + "/deck.sp");
-    writeAll(dir + "/deck.sp", deck + "* edited\n");
+    std::string deck = readAll(dir + "/pilot/a2/deck.sp");
+    writeAll(dir + "/pilot/a2/deck.sp", deck + "* edited\n");
     try {
       bench::prepare(o);
       ADD_FAILURE() << "an edited deck was not refused";

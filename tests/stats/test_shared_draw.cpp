@@ -1,10 +1,11 @@
 // The shared draw of the GuardbandWatch specification, section 4: a sample is one draw of z per
 // device of the cell, applied through the kit's expression to that device in every grid-point
-// copy of every deck of the arc. The prepared or4_2 arc's copies are written into three group
-// decks (a split made up for the test: the draw does not depend on how copies are grouped); each
-// deck is loaded in its own process (one ngspice session per process), samples 1 and 3 are
-// applied, and every copy's delvto is read back. Over all three decks, every device must hold one
-// value per sample, equal to the kit's nominal plus coefficient x z.
+// copy of every arc in every deck. The copies of the prepared or4_2's four arcs (A, B, C, D -> X,
+// 4 x 98) are written into three group decks (a split made up for the test, mixing the arcs: the
+// draw does not depend on how copies are grouped); each deck is loaded in its own process (one
+// ngspice session per process), samples 1 and 3 are applied, and every copy's delvto is read
+// back. Over all three decks, every device must hold one value per sample, equal to the kit's
+// nominal plus coefficient x z.
 //
 // This executable holds this one test. No corner probe runs before the readback, so that a
 // failure names the copies that differ.
@@ -32,11 +33,15 @@ TEST(SharedDraw, EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw) {
   const stats::SampleSet ss = stats::readSamples(pr.result.samples_path);
   const spice::Job job = spice::readJob(pr.job_path);
   ASSERT_EQ(job.corner, "tt");
-  ASSERT_GT(job.n_slews, 1u);
-  ASSERT_GT(job.n_loads, 1u);
+  ASSERT_EQ(job.arcs.size(), 4u);
+  for (const auto& a : job.arcs) {
+    ASSERT_GT(a.n_slews, 1u);
+    ASSERT_GT(a.n_loads, 1u);
+  }
   ASSERT_EQ(ss.devices.size(), job.devices.size());
-  // Three group decks: copy k of the grid in deck k % 3.
-  const auto all = decks::allCopies(job.n_slews, job.n_loads);
+  // Three group decks: copy k of every arc's grids in deck k % 3.
+  const auto all = decks::allCopies(pr.specs());
+  ASSERT_EQ(all.size(), 4u * 98u);
   std::vector<std::vector<decks::Copy>> groups(3);
   for (std::size_t k = 0; k < all.size(); ++k) groups[k % 3].push_back(all[k]);
   std::vector<std::string> jobs;
@@ -59,7 +64,7 @@ TEST(SharedDraw, EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw) {
         for (const auto& c : groups[g])
           for (std::size_t d = 0; d < job.devices.size(); ++d) {
             char v[40];
-            std::snprintf(v, sizeof v, "%.17g", b.readDelvto(c.input_rise ? 0 : 1, c.i, c.j, d));
+            std::snprintf(v, sizeof v, "%.17g", b.readDelvto(c.input_rise ? 0 : 1, c.i, c.j, d, c.arc));
             rep << "value " << k << ' ' << d << ' ' << c.tag() << ' ' << v << '\n';
           }
       }

@@ -53,7 +53,8 @@ std::string instanceParams(const std::string& netlist_path, const std::string& d
   throw Error("device " + device + " not found in " + netlist_path);
 }
 
-// The prepared job cut down to grid point (0, 0): the deck keeps only the copies xr0_0 and xf0_0.
+// The prepared job cut down to grid point (0, 0) of arc 0: the deck keeps only the copies xa0r0_0
+// and xa0f0_0 (and no pin-capacitance source, whose copies are left out).
 std::string onePointJob(const bench::Prepared& pr, const std::string& dir) {
   std::filesystem::create_directories(dir);
   std::ifstream in(pr.result.deck_path);
@@ -61,15 +62,15 @@ std::string onePointJob(const bench::Prepared& pr, const std::string& dir) {
   std::ofstream out(dir + "/deck.sp");
   std::size_t kept = 0;
   for (std::string l; std::getline(in, l);) {
-    const bool copy_line = l.rfind("Xr", 0) == 0 || l.rfind("Xf", 0) == 0 || l.rfind("Cloadr", 0) == 0 || l.rfind("Cloadf", 0) == 0;
+    const bool copy_line = l.rfind("Xa", 0) == 0 || l.rfind("Cloada", 0) == 0;
     if (copy_line) {
       const std::string name = l.substr(0, l.find(' '));
-      if (name != "Xr0_0" && name != "Xf0_0" && name != "Cloadr0_0" && name != "Cloadf0_0") continue;
+      if (name != "Xa0r0_0" && name != "Xa0f0_0" && name != "Cloada0r0_0" && name != "Cloada0f0_0") continue;
       ++kept;
     }
-    if (l.rfind(".save", 0) == 0) continue;
+    if (l.rfind(".save", 0) == 0 || l.rfind("Vpin", 0) == 0) continue;
     // The stop measurements of the copies left out go with them.
-    if (l.rfind(".meas tran stop_", 0) == 0 && l.rfind(".meas tran stop_r0_0 ", 0) != 0 && l.rfind(".meas tran stop_f0_0 ", 0) != 0)
+    if (l.rfind(".meas tran stop_", 0) == 0 && l.rfind(".meas tran stop_a0r0_0 ", 0) != 0 && l.rfind(".meas tran stop_a0f0_0 ", 0) != 0)
       continue;
     out << l << '\n';
   }
@@ -78,10 +79,12 @@ std::string onePointJob(const bench::Prepared& pr, const std::string& dir) {
   spice::Job j = spice::readJob(pr.job_path);
   j.deck = "deck.sp";
   j.samples = "samples.tsv";
-  j.n_slews = 1;
-  j.n_loads = 1;
-  j.stimulus.resize(1);
+  j.arcs.resize(1);
+  j.arcs[0].n_slews = 1;
+  j.arcs[0].n_loads = 1;
+  j.arcs[0].stimulus.resize(1);
   j.copies = {{0, 0, true}, {0, 0, false}};
+  j.pincap.clear();
   spice::writeJob(dir + "/job.tsv", j);
   return dir + "/job.tsv";
 }

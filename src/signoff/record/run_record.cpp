@@ -87,14 +87,34 @@ std::string fnv1a64File(const std::string& path) {
   return fnv1a64(s.str());
 }
 
-bool observedSenseOf(const std::string& value, const std::string& arc, std::string* sense) {
-  std::istringstream f(value);
-  std::string a, s, extra;
-  if (!(f >> a >> s) || (f >> extra) || a.find('>') == std::string::npos)
-    throw Error("observed_sense '" + value + "' is not '<related>><output> <sense>'");
-  if (a != arc) return false;
+bool observedSense(const RunRecord& record, const std::string& arc, std::string* sense) {
+  const std::string key = "observed_sense:" + arc;
+  const auto v = record.get(key);
+  if (!v) return false;
+  std::istringstream f(*v);
+  std::string s, extra;
+  const auto line = record.lines.find(key);
+  const std::string where = record.path + (line == record.lines.end() ? "" : ":" + std::to_string(line->second));
+  if (!(f >> s) || (f >> extra) || s.size() < 7 || s.compare(s.size() - 6, 6, "_unate") != 0)
+    throw Error(where + ": " + key + " '" + *v + "' is not a sense (positive_unate, negative_unate)");
   if (sense) *sense = s;
   return true;
+}
+
+std::vector<std::string> recordArcs(const RunRecord& record) {
+  const std::string& v = record.need("arcs");
+  std::vector<std::string> out;
+  std::istringstream f(v);
+  for (std::string a; f >> a;) {
+    const auto gt = a.find('>');
+    if (gt == std::string::npos || gt == 0 || gt + 1 == a.size() || a.find('>', gt + 1) != std::string::npos)
+      throw Error(record.path + ": arcs '" + v + "': '" + a + "' is not <related>><output>");
+    for (const auto& b : out)
+      if (b == a) throw Error(record.path + ": arcs '" + v + "' names " + a + " twice");
+    out.push_back(a);
+  }
+  if (out.empty()) throw Error(record.path + ": arcs is empty");
+  return out;
 }
 
 }  // namespace gbw::signoff

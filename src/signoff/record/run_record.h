@@ -10,6 +10,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <vector>
 
 namespace gbw::signoff {
 
@@ -34,9 +35,13 @@ std::string fnv1a64(const std::string& bytes);
 // The same of a file's bytes exactly as stored; throws gbw::Error when it cannot be read.
 std::string fnv1a64File(const std::string& path);
 
-// The observed sense of an arc from an `observed_sense` value "A>X positive_unate": true and the
-// sense when the value names that arc ("A>X"), false otherwise. Throws gbw::Error on a value that
-// is not "<arc> <sense>".
-bool observedSenseOf(const std::string& value, const std::string& arc, std::string* sense);
+// The observed sense of an arc: the record's key `observed_sense:<arc>` ("observed_sense:A>X",
+// value "positive_unate"; docs/formats.md, "Run record"). True and the sense when the record
+// holds the key, false when it does not. Throws gbw::Error naming the file and the line when the
+// value is not one word ending in "_unate".
+bool observedSense(const RunRecord& record, const std::string& arc, std::string* sense);
+// The arcs a run characterized: its `arcs` value ("A>X B>X C>X D>X"), in order. Throws gbw::Error
+// when the key is missing or a name is not "<related>><output>" or is given twice.
+std::vector<std::string> recordArcs(const RunRecord& record);
 
 }  // namespace gbw::signoff

@@ -35,7 +35,7 @@ case "$mode" in
     fi
     k=$off
     while [ "$k" -lt "$n" ]; do
-      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      printf '%s\ta0r0_0\trise\t0.1%s\t0.05\t-\n%s\ta0f0_0\tfall\t0.2%s\t0.06\t-\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
       k=$((k + stride))
     done
     printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
@@ -45,7 +45,7 @@ case "$mode" in
     sleep 0.5
     k=$off
     while [ "$k" -lt "$n" ]; do
-      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      printf '%s\ta0r0_0\trise\t0.1%s\t0.05\t-\n%s\ta0f0_0\tfall\t0.2%s\t0.06\t-\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
       k=$((k + stride))
     done
     printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
@@ -65,7 +65,7 @@ case "$mode" in
     done
     k=$off
     while [ "$k" -lt "$n" ]; do
-      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      printf '%s\ta0r0_0\trise\t0.1%s\t0.05\t-\n%s\ta0f0_0\tfall\t0.2%s\t0.06\t-\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
       k=$((k + stride))
     done
     printf 'deck_load\t0.5\tloads\t1\n' >> "$dir/timing.tsv"
@@ -73,7 +73,7 @@ case "$mode" in
   twoloads)
     k=$off
     while [ "$k" -lt "$n" ]; do
-      printf '%s\t0\t0\trise\t0.1%s\t0.05\n%s\t0\t0\tfall\t0.2%s\t0.06\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
+      printf '%s\ta0r0_0\trise\t0.1%s\t0.05\t-\n%s\ta0f0_0\tfall\t0.2%s\t0.06\t-\n' "$k" "$k" "$k" "$k" >> "$dir/results.tsv"
       k=$((k + stride))
     done
     printf 'deck_load\t0.5\tloads\t2\n' >> "$dir/timing.tsv"

@@ -1,5 +1,5 @@
 * Worker test deck: an inverter of two BSIM4 devices wrapped like the kit's device subcircuits,
-* one slew and two loads, both edges (copies xr0_j see the input rise, xf0_j see it fall).
+* one slew and two loads, both edges (copies xa0r0_j of arc 0 see the input rise, xa0f0_j see it fall).
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=0.15
 Msky130_fd_pr__nfet_01v8 d g s b gbwnch w={w*1u} l={l*1u}
 .ends
@@ -14,16 +14,16 @@ XMMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 .temp 27
 Vsupply vsupply 0 1.8
-Vinr0 inr0 0 PWL(0 0 0.1n 0 0.2n 1.8)
-Vinf0 inf0 0 PWL(0 1.8 1.1n 1.8 1.2n 0)
-Xr0_0 inr0 0 0 vsupply vsupply outr0_0 gbw_tinv
-Cloadr0_0 outr0_0 0 2f
-Xf0_0 inf0 0 0 vsupply vsupply outf0_0 gbw_tinv
-Cloadf0_0 outf0_0 0 2f
-Xr0_1 inr0 0 0 vsupply vsupply outr0_1 gbw_tinv
-Cloadr0_1 outr0_1 0 8f
-Xf0_1 inf0 0 0 vsupply vsupply outf0_1 gbw_tinv
-Cloadf0_1 outf0_1 0 8f
-.save inr0 inf0 outr0_0 outf0_0 outr0_1 outf0_1
+Vina0r0 ina0r0 0 PWL(0 0 0.1n 0 0.2n 1.8)
+Vina0f0 ina0f0 0 PWL(0 1.8 1.1n 1.8 1.2n 0)
+Xa0r0_0 ina0r0 0 0 vsupply vsupply outa0r0_0 gbw_tinv
+Cloada0r0_0 outa0r0_0 0 2f
+Xa0f0_0 ina0f0 0 0 vsupply vsupply outa0f0_0 gbw_tinv
+Cloada0f0_0 outa0f0_0 0 2f
+Xa0r0_1 ina0r0 0 0 vsupply vsupply outa0r0_1 gbw_tinv
+Cloada0r0_1 outa0r0_1 0 8f
+Xa0f0_1 ina0f0 0 0 vsupply vsupply outa0f0_1 gbw_tinv
+Cloada0f0_1 outa0f0_1 0 8f
+.save ina0r0 ina0f0 outa0r0_0 outa0f0_0 outa0r0_1 outa0f0_1
 .tran 1p 2.2n
 .end

@@ -104,25 +104,46 @@ naming its option (`option --jobs: '-5' is not a whole number from 1 to 256`), e
 for the parser's own errors: an unknown or repeated option, a missing value or required option).
 Exit status 0 only when every value was measured and the finer-than-bench check passed.
 
+## Copies and arcs (`a<k>r<i>_<j>`)
+A run characterizes every shipped timing group of the cell (hd or4_2 at tt: A, B, C, D -> X) in one
+deck set per sample. Its arcs are numbered k = 0, 1, ... in the shipped file's order (the run
+record's `arcs` and `copies:<arc>` keys give the numbering). A copy of the cell in a deck is named
+by its arc, grid point and input edge: `a<k>r<i>_<j>` sees arc k's related pin rise at slew index i
+into load index j of that arc's own grids, `a<k>f<i>_<j>` sees it fall (`a1f3_3`: arc 1, B->X,
+related pin falling, slew index 3, load index 3). The deck's names follow the tag: instance
+`X<tag>`, output node `out<tag>`, load `Cload<tag>`, stop measurement `stop_<tag>`; the ramps are
+`Vin<a<k>><r|f><i>` on node `ina<k><r|f><i>` (one per arc, slew index and edge used). The copies at
+slew index 3 and load index 3 of each arc (`a<k>r3_3`, `a<k>f3_3`) drive their related pin through
+a zero-volt source `Vpin<tag>` from the ramp's node to node `pin<tag>`; its current
+(`vpin<tag>#branch`, positive into the pin) gives the pin capacitance (docs/pincap.md). Each copy's
+side inputs are held at its own arc's vector; the other nodes are shared (supply, ground).
+
 ## Worker job (`job.tsv`)
-Written by the parent for each deck (the arc's single deck in the run folder, each group deck in
+Written by the parent for each deck (each arc's single deck in `pilot/a<k>/`, each group deck in
 `group_<k>/`), read by `gbw worker`. One `key<TAB>value...` line per item: `deck` and `samples`
 (paths relative to the job's folder), `corner`, `section`, `temperature_c`, `supply_v`, the corner
-probe's expected nominal `probe_nfet_delvto` and `probe_pfet_delvto`, `tstop_ns`, `timing_sense`,
-`thresholds` (nine fractions and the derate), `grid` (slews, loads), `background`, `steps`
+probe's expected nominal `probe_nfet_delvto` and `probe_pfet_delvto`, `tstop_ns`,
+`thresholds` (nine fractions and the derate), `background`, `steps`
 (print step ps, largest step ps, reltol: every transient runs as `tran` at these after
 `option reltol`), `autostop` (stop levels of rising and falling outputs, fractions of supply),
-one `stimulus` line per slew index (ramp times in ns), one `copy` line per copy in the deck
-(`r3_4`: slew index 3, load index 4, related pin rising; `f`: falling), one `device` line per
-device (name, model, w, l, the kit's threshold shift per unit draw in V).
+one `arc` line per arc of the deck set, in order (`arc<TAB>k<TAB>A>X<TAB>positive_unate<TAB>
+n_slews<TAB>n_loads`; every arc of the set, whether or not the deck holds copies of it), one
+`stimulus` line per arc and slew index after its arc line (`stimulus<TAB>k<TAB>i<TAB>t1<TAB>t2<TAB>
+t3<TAB>t4`, ramp times in ns), one `copy` line per copy in the deck (`a0r3_4`; without copy lines,
+every copy of every arc), one `pincap` line per copy whose related pin carries its sense source
+(`pincap<TAB>a0r3_3`; the worker integrates that copy's input current over its ramp), one `device`
+line per device (name, model, w, l, the kit's threshold shift per unit draw in V).
 
 ## Pilot (`pilot/pilot.tsv`)
 ```
-copy	delay_ns	transition_ns	stop_ns
-r0_0	...
+copy	delay_ns	transition_ns	stop_ns	out_start_v	out_end_v
+a0r0_0	...
 ```
-The single deck's nominal run (all z = 0) that the grouping rule starts from (`docs/grouping.md`):
-each copy's delay, written transition and the time its output crossed its stop level.
+Each arc's single deck (`pilot/a<k>/deck.sp`, every copy of that arc) run once nominal (all z = 0),
+the arcs' decks side by side in served workers (`pilot/a<k>/worker/`); the grouping rule starts
+from their rows together (`docs/grouping.md`): each copy's delay, written transition, the time its
+output crossed its stop level, and the output's level at the run's first and last time point (the
+run record's observed sense of its arc). Rows arc by arc.
 
 ## Group decks (`groups.tsv`)
 ```
@@ -134,7 +155,9 @@ One row per group deck: its largest step and reltol, the bound of its stop time,
 latest stop-level crossing and fastest output transition (threshold to threshold) of its copies,
 its cost estimate (time points of its nominal run × copies), the step search's trials (largest
 step/reltol:largest difference from that setting's A1 reference in ps:pass or fail at the search
-margin) and its copies. Every copy of the arc is in exactly one group.
+margin) and its copies (`a<k>r<i>_<j>`, of any arc: copies of different arcs at a like time scale
+share a deck). Every copy of every arc is in exactly one group. The header comment names the
+arcs (`a0 = A>X, a1 = B>X, ...`).
 
 ## Worker tasks (`tasks.tsv`)
 ```
@@ -145,15 +168,17 @@ Paths relative to the run folder; the task runs samples k with k % stride == off
 when a run folder is resumed.
 
 ## Worker results (`group_<k>/worker_<m>/results.tsv`, `timing.tsv`)
-`results.tsv`: one row per sample, copy and edge, no header: sample, i, j, `rise` or `fall`
-(the output edge), delay_ns, transition_ns. `timing.tsv`: `deck_load<TAB>seconds<TAB>loads<TAB>N`
+`results.tsv`: one row per sample and copy, no header: sample, the copy's tag (`a2f3_3`), `rise` or
+`fall` (the output edge), delay_ns, transition_ns, and the input charge in fC of a copy named in
+the job's `pincap` lines (the charge its source delivered into the related pin over the input ramp
+0-100 %; negative for a falling input), `-` for every other copy. `timing.tsv`: `deck_load<TAB>seconds<TAB>loads<TAB>N`
 (N: the session's own load count, 1 for every worker) and one `sample` row per sample with the
 seconds of draw application, transient and measurement and the transient's time points.
 
 ## Convergence values (`a1.tsv`, `gbw converge`)
 ```
 group	run	copy	quantity	value_ns	reference_ns	tmax_ps	reltol	ref_tmax_ps	ref_reltol
-3	nominal	r0_6	delay	...	...	2	0.0001	0.5	1e-05
+3	nominal	a1r0_6	delay	...	...	2	0.0001	0.5	1e-05
 ```
 One row per group deck, run (`nominal` or `sample K`), copy and quantity (`delay` or
 `transition`): the value at the deck's own settings and at the A1 reference.
@@ -163,8 +188,11 @@ One row per group deck, run (`nominal` or `sample K`), copy and quantity (`delay
 repetition	figure	cpu_s	decks	largest_diff_from_b_ps
 1	a	38.3	1	0.12
 ```
-Per repetition, the CPU seconds of one sample by figure a (the single deck), b (the group decks)
-and c (one `ngspice -b` per grid point and edge), then the medians and the ratios b/a and c/b.
+Per repetition, the CPU seconds of one sample by figure a (the single deck of the first arc alone),
+b (the group decks of every arc) and c (one `ngspice -b` per grid point, edge and arc), then the
+medians and the ratios b/a, b_per_arc/a (b over the arc count, against a) and c/b. The header
+comment names the arcs, the sample, `max_groups`, the group count and the figures run
+(`--figures`, default `abc`; b always runs, the others are compared with it).
 
 ## Sample-set and file hashes (`fnv1a64:`)
 `fnv1a64:` and 16 lower-case hex digits: the 64-bit FNV-1a hash (offset basis 0xcbf29ce484222325,
@@ -175,29 +203,73 @@ their own code.
 
 ## Run record (`run.tsv`)
 Written by the bench into its run folder before anything is simulated, completed after the plan
-and the pilot; read by the sign-off (L1-L3 refusals, L10, F8sense) and by a resumed run, which
-refuses to go on when any setting differs (naming each setting and both values).
+and the pilot; read by the sign-off (L1-L3 refusals, L4's side inputs, L10, F8sense) and by a
+resumed run, which refuses to go on when any setting differs (naming each setting and both
+values). Every arc's own settings and observations are keys of their own, `<key>:<arc>`.
 ```
 # comment lines
 key	value
 cell	sky130_fd_sc_hd__or4_2
 library	hd
 corner	tt
-arc	A>X
+arcs	A>X B>X C>X D>X                   (every arc of the run, in the order of their copies a0, a1, ...)
 samples	100
 seed	20261217
 sample_set	fnv1a64:...
 netlist	sky130_fd_sc_hd__or4_2.sp         (the simulated netlist, relative to the run folder)
 netlist_hash	fnv1a64:...
-side_inputs	B=0 C=0 D=0
-observed_sense	A>X positive_unate            (the bench's own nominal pilot: output edge against input edge)
-observed_sense_evidence	A>X input rise: output 0.0000 V -> 1.8000 V; input fall: ...
+copies:A>X	a0                           (the prefix of the arc's copies)
+side_inputs:A>X	B=0 C=0 D=0
+shipped_timing_sense:A>X	positive_unate
+timing_type:A>X	combinational
+slews_ns:A>X	0.01,0.0230506,...
+loads_pf:A>X	5e-4,0.00146035,...
+copies:B>X	a1
+...                                          (the same five keys per arc)
+pincap_point	slew index 3, load index 3 of each arc; charge over the input ramp 0-100 % / supply
 ...                                          (every setting that determines the results: the pilot's
                                               steps, the template's hash, the model library and the
                                               shipped Liberty as $PDK_ROOT/... with their hashes, the
-                                              thresholds, grids, generator, grouping rule settings,
-                                              the groups and their hash, the written library)
+                                              thresholds, generator, grouping rule settings)
+observed_sense:A>X	positive_unate       (the bench's own nominal pilot of the arc: output edge
+                                              against input edge)
+observed_sense_evidence:A>X	A>X input rise: output 0.0000 V -> 1.8000 V; input fall: ...
+observed_sense_copies:A>X	98 of 98 pilot copies ... show positive_unate; ...
+...                                          (the same three keys per arc; then the groups, their
+                                              settings and hashes, the written library, and
+                                              `pincap` pincap.tsv with `pincap_hash`)
 ```
 Each key once; a reader fails, naming the file and line, on a missing header, a row of other than
 two fields, a repeated key or a missing key it needs. Paths are relative to the run folder or
-written as `$PDK_ROOT/...`.
+written as `$PDK_ROOT/...`. The sign-off reads `arcs` (signoff::recordArcs: names
+`<related>><output>`, each once) and `observed_sense:<arc>` (signoff::observedSense: one word ending
+in `_unate`); the one-arc keys of issue 6 (`arc`, `side_inputs`, `observed_sense A>X ...`) are
+neither written nor read: a run folder that holds them is refused on resume (its settings lack
+`arcs`), and its record fails F8sense and L1-L3.
+
+## Pin capacitance (`pincap.tsv`)
+Written by the bench into its run folder after the workers (the issue 7 interfaces, section 2);
+the method is docs/pincap.md.
+```
+# comment lines (method, point, window; per pin the written values and the shipped ones beside them)
+pin	edge	n	mean_pf	sigma_pf	slew_ns	load_pf
+A	rise	100	0.00101...	...	0.122474	0.0124574
+A	fall	100	...
+```
+Per input pin a `rise` and a `fall` row, in the shipped pin order: the sample count, the mean and
+the sample standard deviation (n - 1) over the sample set of |charge| / supply in pF, and the
+point it was measured at (the pin's arc's slew index 3 and load index 3, in ns and pF). Numbers
+are written with 17 significant digits. `bench::readPinCaps` fails, naming the file and line, on a
+missing header, a row of other than seven fields, an edge other than rise or fall, a pin and edge
+given twice, a pin without both edges or with two sample counts.
+
+## The sign-off's independent runs, one per arc
+The sign-off runs `gbw-independent` once per arc of the run record, one after another (each with
+`--jobs` the run's worker count), in `signoff/independent/<arc folder>/` (the arc's name with `>`
+written `-`: `A-X`, `B-X`, ...), each with its own `points.tsv` (the written group's check points),
+`independent.tsv` and `bench_groups.tsv`: the run's `groups.tsv` cut to the groups that hold copies
+of that arc, with those copies only, named as gbw-independent reads them (`r<i>_<j>`, `f<i>_<j>`),
+under the header `group tmax_ps reltol copies`; it is given as `--bench-groups`. `gbw run` and
+`gbw check` take `--independent DIR` to reuse the results of a complete run of the same sample set:
+DIR holds `<arc folder>/independent.tsv` and `<arc folder>/points.tsv` per arc (for example that
+run's `signoff/independent`).
