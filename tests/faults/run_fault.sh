@@ -5,7 +5,7 @@
 #
 # FAULT is one of
 #   control        the unpatched copy, run as the writer faults are run: every gate must pass
-#   F1 F2 F2_mean F6 F8 F12 template_swap
+#   F1 F2 F2_mean F6 F8 F12 template_swap sigma_x2 pincap_ff pincap_swap
 #                  writer faults: the patched copy re-aggregates the CI run's simulated samples,
 #                  writes its Liberty and signs off against the CI run's independent results; the
 #                  run must exit non-zero and every value named for the fault must FAIL as a
@@ -25,7 +25,7 @@
 # missing CI run and a crashed test all fail this script.
 #
 # Environment: GBW_FAULT_JOBS (build parallelism, default 2); GBW_FAULT_WORKERS (workers of a
-# simulation fault, default half the cores); GBW_CI_RUN (a complete CI run folder to use instead
+# simulation fault, default the cores); GBW_CI_RUN (a complete CI run folder to use instead
 # of CI_RUN_DIR).
 set -uo pipefail
 
@@ -56,24 +56,28 @@ say() { echo "[$fault] $*"; }
 # field "GATE|ITEM|CI_ITEM" names the whole item the CI run must have passed instead.
 patch_file=""
 require=()
-# Workers of a simulation fault: half the machine's cores (at least one), or GBW_FAULT_WORKERS.
-half=$(( $(nproc) / 2 )); [[ $half -ge 1 ]] || half=1
-sim_workers=${GBW_FAULT_WORKERS:-$half}
+show=""  # a gate whose verdicts the harness prints beside the catch (reported, not required)
+# Workers of a simulation fault: the machine's cores (it runs after the CI run, when the other
+# long tests are done), or GBW_FAULT_WORKERS.
+sim_workers=${GBW_FAULT_WORKERS:-$(nproc)}
 case $fault in
   control) kind=writer ;;
-  F1) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L1|ocv_sigma_fall_transition o3" "L3|ocv_sigma_cell_fall g3_3" "L3|ocv_sigma_rise_transition g6_6") ;;
-  F2) kind=writer; require=("L1|ocv_sigma_cell_rise o3" "L3|ocv_sigma_cell_fall g6_6") ;;
-  F2_mean) kind=writer; require=("L2|cell_rise o1" "L2|fall_transition o3" "L3|cell_fall g3_3" "L3|rise_transition g6_6") ;;
-  F6) kind=writer; require=("L1|ocv_sigma_cell_rise o1" "L2|cell_rise o1" "L3|cell_fall g3_3" "L3|ocv_sigma_cell_fall g3_3") ;;
+  F1) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o1" "L1|D>X tt ocv_sigma_fall_transition o3" "L3|B>X tt ocv_sigma_cell_fall g3_3" "L3|C>X tt ocv_sigma_rise_transition g6_6") ;;
+  F2) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o3" "L3|A>X tt ocv_sigma_cell_fall g6_6") ;;
+  F2_mean) kind=writer; require=("L2|A>X tt cell_rise o1" "L2|A>X tt fall_transition o3" "L3|A>X tt cell_fall g3_3" "L3|A>X tt rise_transition g6_6") ;;
+  F6) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o1" "L2|A>X tt cell_rise o1" "L3|A>X tt cell_fall g3_3" "L3|A>X tt ocv_sigma_cell_fall g3_3") ;;
   F8) kind=writer; require=("L9|timing A>X combinational negative_unate|sky130_fd_sc_hd__or4_2 timing A>X combinational positive_unate timing_sense" "F8sense|A>X tt timing_sense") ;;
-  F12) kind=writer; require=("L9|time_unit" "L2|cell_rise o1" "L3|cell_fall g3_3") ;;
-  template_swap) kind=writer; require=("L9|lu_table_template del_1_7_7" "L2|cell_rise o2" "L3|cell_rise g0_6") ;;
-  F13) kind=sim; require=("L3|cell_rise g3_3" "L10|") ;;
+  F12) kind=writer; require=("L9|time_unit" "L2|A>X tt cell_rise o1" "L3|A>X tt cell_fall g3_3") ;;
+  template_swap) kind=writer; require=("L9|lu_table_template del_1_7_7" "L2|A>X tt cell_rise o2" "L3|A>X tt cell_rise g0_6") ;;
+  sigma_x2) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o2" "L3|A>X tt ocv_sigma_cell_fall g3_3"); show="L12" ;;
+  pincap_ff) kind=writer; require=("L11|pin A capacitance" "L11|pin D rise_capacitance") ;;
+  pincap_swap) kind=writer; require=("L11|pin A rise_capacitance" "L11|pin A fall_capacitance") ;;
+  F13) kind=sim; require=("L3|A>X tt cell_rise g3_3" "L10|") ;;
   control_tests) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw test_spread:Spread.BenchSpreadEqualsKitMismatch independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
   F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw" ;;
   spread_x2) kind=tests; tests="test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
   cdl_sa) kind=tests; tests="independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
-  *) die "unknown fault '$fault' (control, F1, F2, F2_mean, F6, F8, F12, template_swap, F13, control_tests, F11, spread_x2, cdl_sa)" ;;
+  *) die "unknown fault '$fault' (control, F1, F2, F2_mean, F6, F8, F12, template_swap, sigma_x2, pincap_ff, pincap_swap, F13, control_tests, F11, spread_x2, cdl_sa)" ;;
 esac
 case $fault in control | control_tests) ;; *) patch_file=$here/$fault.patch ;; esac
 [[ -z $patch_file || -f $patch_file ]] || die "no patch file $patch_file"
@@ -118,7 +122,7 @@ if [[ -n $patch_file ]]; then
 fi
 
 # --- the build -------------------------------------------------------------------------------
-if [[ $kind == writer || $kind == sim ]]; then targets="gbw gbw-independent"; else
+if [[ $kind == writer || $kind == sim ]]; then targets="gbw gbw-independent gbw-path"; else
   targets=""
   for t in $tests; do targets="$targets ${t%%:*}"; done
 fi
@@ -142,9 +146,15 @@ report_rows() {  # report -> rows "gate<TAB>PASS|FAIL<TAB>item<TAB>measured<TAB>
 if [[ $kind == writer || $kind == sim ]]; then
   [[ -d $ci_run ]] || die "no CI run folder $ci_run (the fixture ci_run makes it; GBW_CI_RUN names another)"
   ci_run=$(cd "$ci_run" && pwd)
-  indep=$ci_run/signoff/independent/independent.tsv
-  for f in samples.tsv job.tsv deck.sp; do [[ -f $ci_run/$f ]] || die "the CI run folder $ci_run has no $f"; done
-  [[ -s $indep ]] || die "the CI run folder has no independent results $indep (its sign-off has not run)"
+  # The CI run's independent results: per arc <arc folder>/independent.tsv under
+  # signoff/independent, and beside that folder the pin capacitance (signoff/pincap) and the
+  # direct path Monte Carlo (signoff/path/direct) that the sign-off reuses with --independent.
+  indep=$ci_run/signoff/independent
+  for f in A-X/independent.tsv A-X/points.tsv; do [[ -s $indep/$f ]] || die "the CI run folder has no independent results $indep/$f (its sign-off has not run)"; done
+  for f in pincap/independent_pincap.tsv path/direct/path_direct.tsv; do
+    [[ -s $ci_run/signoff/$f ]] || die "the CI run folder has no $ci_run/signoff/$f (its sign-off has not run)"
+  done
+  for f in samples.tsv run.tsv tasks.tsv groups.tsv; do [[ -f $ci_run/$f ]] || die "the CI run folder $ci_run has no $f"; done
   samples=$(awk '!/^#/ && $1 != "sample" && NF' "$ci_run/samples.tsv" | wc -l)
   [[ -f $ci_run/tasks.tsv && -f $ci_run/groups.tsv ]] || die "the CI run folder has no tasks.tsv or groups.tsv"
   # The CI run's own split of samples among its worker tasks (tasks.tsv: job, folder relative to the
@@ -173,13 +183,15 @@ if [[ $kind == writer || $kind == sim ]]; then
   else
     # A simulation fault: the independent results of the CI run stand for those of the patched
     # copy only when the patch leaves the independent check's source alone.
-    if grep -qE '^\+\+\+ b/src/signoff/independent/' "$patch_file"; then
-      die "$fault.patch changes the independent check's source: the CI run's independent results would not be the patched copy's"
+    if grep -qE '^\+\+\+ b/src/signoff/(independent|path)/' "$patch_file"; then
+      die "$fault.patch changes the independent check's or the direct path run's source: the CI run's results would not be the patched copy's"
     fi
     seed=$(sed -n 's/^# generator: .*, seed \([0-9][0-9]*\).*/\1/p' "$ci_run/samples.tsv" | head -1)
     [[ -n $seed ]] || die "cannot read the seed from $ci_run/samples.tsv"
     rm -rf "$run"
-    cmd=("$build/bin/gbw" run --samples "$samples" --seed "$seed" --workers "$sim_workers" --run-dir "$run"
+    # Only the arcs of the related pin the fault touches (A: MMN0's gate) are characterized again,
+    # so the patched copy's plan is that of one arc.
+    cmd=("$build/bin/gbw" run --samples "$samples" --seed "$seed" --workers "$sim_workers" --related A --run-dir "$run"
          --independent "$indep" --report "$run/report.tsv")
     say "run: ${cmd[*]}"
     say "     (the CI run's sample set, $samples samples of seed $seed, characterized again by the patched copy from scratch)"
@@ -250,6 +262,10 @@ if [[ $kind == writer || $kind == sim ]]; then
     fi
     say "       the CI run on ${ci_item:+the unfaulted item }'${ci_item:-the same item}': PASS, measured ${ci#*$'\t'}"
   done
+  if [[ -n $show ]]; then
+    say "reported beside the catch (not required): the $show verdicts of the fault run"
+    awk -F'\t' -v g="$show" '$1 == g { print "    " $1 " " $2 " " $3 ": measured " $4 ", limit " $5 }' "$out/rows.tsv"
+  fi
   [[ $missing -eq 0 ]] || die "NOT CAUGHT: a value named for $fault did not miss (exit status $status)"
   say "CAUGHT: exit status $status, every value named for $fault missed as a measured value, and the CI run passed each"
   say "took $((SECONDS - t_start)) s"

@@ -83,6 +83,24 @@ check costs more than the bench's whole Monte Carlo of the arc (about 415 CPU s 
 `gbw characterize --samples 100 --workers 3`, started 2026-12-17 17:50 UTC: 4.13 s of transient per
 sample and 16 deck loads of 5.3 s, 243 s wall).
 
+## The whole or4_2 at tt (issue 7)
+Run: `gbw run --samples 100 --workers 3 --run-dir <scratch folder> --report <scratch folder>/report.tsv`
+(the four arcs A, B, C, D -> X in one deck set, seed 20261217), started 2026-12-17 20:21 UTC on
+this machine while two other runs shared it (load average 2 to 3 of 8): 47 min wall, 7982 s user
++ 150 s system of CPU for characterization and sign-off together. Its characterization: 392 copies
+over 32 group decks, plan 182 s wall, 32 worker tasks, 3 at a time, 32 deck loads of 7.6 s (one
+per worker), 20.7 s of transient per sample over all group decks (4.1 s for the one arc of issue
+6), 961 s wall. Its sign-off: 658 verdicts, all passed (L9 186, L3 324, L2 60, L1 48, L4 32,
+F8sense 4, L5, L10 and Yosys 1 each), almost all of the time in the four independent checks (one per
+arc, about 970 CPU s each at the settings above).
+
+The gates added by issue 7, run on that run folder with `gbw check --workers 6 --independent
+<run folder>/signoff/independent` after their results were made by the project's programs run on
+their own: `gbw-independent --pin-cap ... --jobs 3 --batch 50` (100 samples, four pins,
+both edges: 106 s wall; 194.6 s of CPU in an earlier run of 19:33 UTC) and `gbw-path direct
+--samples 400 --jobs 4` (1588.7 s of CPU of the ngspice runs, 432 s wall, 2026-12-17 21:03 UTC):
+677 verdicts, all passed, L11 16 and L12 4 of them.
+
 ## What it means for CI on 2 cores (S6)
 Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
 about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
