@@ -101,6 +101,14 @@ both edges: 106 s wall; 194.6 s of CPU in an earlier run of 19:33 UTC) and `gbw-
 --samples 400 --jobs 4` (1588.7 s of CPU of the ngspice runs, 432 s wall, 2026-12-17 21:03 UTC):
 677 verdicts, all passed, L11 16 and L12 4 of them.
 
+The clean-clone `.ci/run` of this tree (started 2026-12-17 21:31 UTC, 477 tests) ran while another
+four-arc CI run of a work branch shared the machine (load average about 10 on 8 cores; that run was
+lowered to the least scheduling priority at 21:42): its `mainjob.ci_run` took 2141 s wall
+(characterization, the four independent checks, the pin-capacitance check, the 400-sample direct
+path run and every gate: 677 verdicts, all passed). The whole `.ci/run`: 477 tests, all passed,
+3071 s wall (51.2 min), 12920 s user + 392 s system of CPU (222 CPU-minutes), so at least 111
+minutes on 2 cores; on an idle machine it was not measured.
+
 ## What it means for CI on 2 cores (S6)
 Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
 about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
