@@ -1,10 +1,11 @@
 // The check that no committed file holds an absolute path of the machine (issue 6, item 6).
 // Machine paths: the source tree's own absolute path (and the main tree's, for a git worktree),
-// the build folder's, $PDK_ROOT's value, $HOME's value, and anything in the folders /tmp and
-// /work. A hit is a needle that starts a path: not preceded by a character that continues a word
-// or a path (so "$out/tmp/x" or "a/work/b" are not hits), and for a root not followed by one (a
-// $PDK_ROOT of "/x/pdk" is not found in "/x/pdk2"); the /tmp and /work needles count only when a
-// name follows their slash (a bare "/tmp" is every machine's). Rows of tests/repo/path_allow.tsv (file, needle kind, reason) accept
+// the build folder's, $PDK_ROOT's value, $HOME's value, and anything in /tmp and in the folder
+// above the source tree. A hit is a needle that starts a path: not preceded by a character that
+// continues a word or a path (so "$out/tmp/x" is not a hit), and for a root not followed by one (a
+// $PDK_ROOT of "/x/pdk" is not found in "/x/pdk2"); the /tmp and folder-above needles count only
+// when a name follows their slash (a bare "/tmp" is every machine's). Rows of
+// tests/repo/path_allow.tsv (file, needle kind, reason) accept
 // the hits of one kind in one file, each with its reason.
 #pragma once
 #include <sys/stat.h>
@@ -139,7 +140,13 @@ inline std::vector<Needle> machineNeedles(const std::string& root, const std::st
     add(realOf(home), "$HOME");
   }
   n.push_back({"/tmp/", "/tmp/", true});
-  n.push_back({"/work/", "/work/", true});
+  // The folder that holds the source tree (where a clone's siblings, such as the shared folder,
+  // live), found from the tree itself rather than written here.
+  {
+    const std::string t = trimSlash(realOf(root));
+    const auto s = t.rfind('/');
+    if (s != std::string::npos && s > 0) n.push_back({t.substr(0, s) + "/", "folder above the source tree", true});
+  }
   return n;
 }
 

@@ -1,6 +1,6 @@
 // No committed file holds an absolute path of the machine (issue 6, item 6): the committed files
 // of the source tree (git ls-files) are scanned for the source tree's own path, the build
-// folder's, $PDK_ROOT's and $HOME's values, and /tmp/ and /work/ paths (tests/repo/path_check.h).
+// folder's, $PDK_ROOT's and $HOME's values, and paths under /tmp/ and the folder above the source tree (tests/repo/path_check.h).
 // Planted files of each kind must fail the same check; path-like text that names no machine path
 // must pass it.
 #include <gtest/gtest.h>
@@ -80,18 +80,25 @@ TEST(RepoPaths, PlantedMachinePathOfEachKindFailsTheCheck) {
       if (h.file == p && h.line == 2 && h.kind == n.kind) named = true;
     EXPECT_TRUE(named) << n.kind << ":\n" << report(hits);
   }
-  for (const char* k : {"source tree", "build folder", "$PDK_ROOT", "/tmp/", "/work/"})
+  for (const char* k : {"source tree", "build folder", "$PDK_ROOT", "/tmp/", "folder above the source tree"})
     EXPECT_NE(std::find(kinds.begin(), kinds.end(), k), kinds.end()) << "no needle of kind " << k;
 }
 
+// The needle of the folder above the source tree ("/x/" for a tree at /x/tree).
+std::string aboveTree(const std::vector<Needle>& needles) {
+  for (const auto& n : needles)
+    if (n.kind == "folder above the source tree") return n.text;
+  return "/";
+}
+
 // Text that looks like a path but is no machine's: a shell variable before /tmp/, a bare /tmp, a
-// word before /work/, a longer name than $PDK_ROOT's, $PDK_ROOT written as a variable, paths
+// word before the folder above the source tree, a longer name than $PDK_ROOT's, $PDK_ROOT written as a variable, paths
 // relative to the repository.
 TEST(RepoPaths, PathLikeTextThatNamesNoMachinePathPasses) {
   const auto needles = machineNeedles(kRoot, kBuild);
   const char* pdk = std::getenv("PDK_ROOT");
   ASSERT_TRUE(pdk && *pdk);
-  const std::string text = std::string("TEST_TMPDIR=$out/tmp/ run\n") + "export TMPDIR=/tmp\n" + "see a/work/b and rework/x\n" +
+  const std::string text = std::string("TEST_TMPDIR=$out/tmp/ run\n") + "export TMPDIR=/tmp\n" + "see a" + aboveTree(needles) + "b\n" +
                            "${PDK_ROOT}/sky130A/libs.tech and $PDK_ROOT/sky130A\n" + trimSlash(pdk) + "2/other\n" +
                            "results/sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib\n" + "x" + kRoot + "/y\n";
   const std::string p = plant("clean.txt", text);
