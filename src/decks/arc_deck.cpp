@@ -278,6 +278,7 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
   auto& list = v.lists["copies"];
   auto& stops = v.lists["stops"];
   auto& senses = v.lists["senses"];
+  auto& ramp_ends = v.lists["ramp_ends"];
   for (const auto& c : copies) {
     const ArcSpec& a = arcs[c.arc];
     const bool pos = a.timing_sense == "positive_unate";
@@ -295,10 +296,17 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
       saves += " i(" + lower(pinCapSource(c)) + ")";
     }
     const bool out_rise = pos ? c.input_rise : !c.input_rise;
-    if (end.autostop)
+    if (end.autostop) {
       stops.push_back({{"tag", c.tag()},
                        {"level", num((out_rise ? deck.stop_rise : deck.stop_fall) * corner.supply_v)},
                        {"direction", out_rise ? "rise" : "fall"}});
+      // A pin-capacitance copy integrates its input current to the end of its ramp: a fast output
+      // may cross its stop level before the ramp ends, so this measure holds autostop until then.
+      if (measuresPinCap(c)) {
+        const Stimulus& s = deck.stimulus[c.arc][c.i];
+        ramp_ends.push_back({{"tag", c.tag()}, {"node", ArcDeck::inputNode(c)}, {"at_ns", num(c.input_rise ? s.t2 : s.t4)}});
+      }
+    }
   }
   v.scalars["saves"] = saves;
   const std::string text = render(arcDeckTemplate(), v);

@@ -22,6 +22,9 @@ Cload{{tag}} out{{tag}} 0 {{load_pf}}p
 {{#senses}}
 {{source}} {{from}} {{to}} 0
 {{/senses}}
+{{#ramp_ends}}
+.meas tran rampend_{{tag}} find v({{node}}) at={{at_ns}}n
+{{/ramp_ends}}
 {{#stops}}
 .meas tran stop_{{tag}} when v(out{{tag}})={{level}} {{direction}}=1
 {{/stops}}
