@@ -301,10 +301,11 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
                        {"level", num((out_rise ? deck.stop_rise : deck.stop_fall) * corner.supply_v)},
                        {"direction", out_rise ? "rise" : "fall"}});
       // A pin-capacitance copy integrates its input current to the end of its ramp: a fast output
-      // may cross its stop level before the ramp ends, so this measure holds autostop until then.
+      // may cross its stop level before the ramp ends, so this measure holds autostop until after then.
       if (measuresPinCap(c)) {
         const Stimulus& s = deck.stimulus[c.arc][c.i];
-        ramp_ends.push_back({{"tag", c.tag()}, {"node", ArcDeck::inputNode(c)}, {"at_ns", num(c.input_rise ? s.t2 : s.t4)}});
+        // 1 ps past the ramp's end, so the run's last point lies beyond the integration window.
+        ramp_ends.push_back({{"tag", c.tag()}, {"node", ArcDeck::inputNode(c)}, {"at_ns", num((c.input_rise ? s.t2 : s.t4) + 1e-3)}});
       }
     }
   }
