@@ -1,6 +1,10 @@
 // gbw: the GuardbandWatch main job. Options are parsed with CLI11; every subcommand has its own
 // --help, and a bad value is refused with a message that names the option.
 //   gbw [run] [options]        characterize the embedded default (hd or4_2, every arc, at tt) and sign off
+//   gbw library [options]      the main job over a cell set: every cell characterized and signed
+//                              off, the library of the cells that pass, its gates and report
+//   gbw sample-file ...        a small file of one arc's measured samples from a run folder
+//   gbw sample-check ...       a sample file run through the writer, judged by L9 and F8sense
 //   gbw characterize [options] characterize only
 //   gbw check --lib FILE ...   sign off a written library against its run folder
 //   gbw converge ...           A1 runs of a characterized run folder's group decks
@@ -22,6 +26,8 @@
 #include "bench/benchmark.h"
 #include "bench/characterize.h"
 #include "bench/convergence.h"
+#include "bench/library.h"
+#include "bench/samplefile.h"
 #include "bench/signoff.h"
 #include "core/error.h"
 #include "core/fs.h"
@@ -172,6 +178,43 @@ int main(int argc, char** argv) {
                   "reuse the independent results of the same sample set: a folder such as a complete run's signoff/independent "
                   "(<arc folder>/independent.tsv and points.tsv per arc)")->check(CLI::ExistingDirectory);
 
+  gbw::bench::LibraryJobOptions lib_o;
+  long long lib_samples = static_cast<long long>(lib_o.samples), lib_workers = 2,
+            lib_groups = static_cast<long long>(lib_o.max_groups);
+  std::string lib_cells;
+  {
+    std::string def;
+    for (const auto& c : lib_o.cells) def += (def.empty() ? "" : ",") + c;
+    lib_cells = def;
+  }
+  CLI::App* libjob = app.add_subcommand("library", "the main job over a cell set: each cell characterized and signed off, "
+                                                   "the library of the cells that pass, its gates and its report");
+  libjob->add_option("--library", lib_o.library, "cell library")->check(libraryName())->capture_default_str();
+  libjob->add_option("--corner", lib_o.corner, "corner of the specification, section 3")->check(CLI::IsMember(cornerNames()))->capture_default_str();
+  libjob->add_option("--cells", lib_cells, "cells, comma separated (short names)")->capture_default_str();
+  libjob->add_option("--samples", lib_samples, "Monte-Carlo samples per cell (2 to 100000)")->check(count(2LL, kMaxSamples))->capture_default_str();
+  libjob->add_option("--seed", lib_o.seed, "seed of the sample set")->capture_default_str();
+  libjob->add_option("--max-groups", lib_groups, "the grouping rule's largest group count")->check(count(1LL, kMaxGroups))->capture_default_str();
+  libjob->add_option("--workers", lib_workers, "worker processes at a time (1 to 256)")->check(count(1LL, kMaxWorkers))->capture_default_str();
+  libjob->add_option("--run-dir", lib_o.run_dir, "run folder (a folder per cell in it; resumed when it holds the same runs)")->capture_default_str();
+  libjob->add_option("--out", lib_o.out_lib, "the written library (default: <run folder>/sky130_fd_sc_<library>__<corner>.lib)");
+  libjob->add_option("--report", lib_o.report, "the library's report (default: <run folder>/report.tsv)");
+  libjob->add_option("--reuse", lib_o.reuse_root,
+                     "an earlier library job's run folder of the same sample set: each cell's independent results there are reused")
+      ->check(CLI::ExistingDirectory);
+
+  std::string sf_run, sf_arc, sf_out, sc_file, sc_dir, sc_report;
+  long long sf_samples = 3;
+  CLI::App* sfile = app.add_subcommand("sample-file", "write a small file of one arc's measured samples from a characterized run folder");
+  sfile->add_option("--run-dir", sf_run, "a characterized run folder")->required()->check(CLI::ExistingDirectory);
+  sfile->add_option("--arc", sf_arc, "the arc, related>output (A>Y)")->required();
+  sfile->add_option("--samples", sf_samples, "the first samples taken (2 to 100000)")->check(count(2LL, kMaxSamples))->capture_default_str();
+  sfile->add_option("--out", sf_out, "the sample file to write")->required();
+  CLI::App* scheck = app.add_subcommand("sample-check", "run a sample file through the writer and judge it (L9, F8sense)");
+  scheck->add_option("--file", sc_file, "the sample file")->required();
+  scheck->add_option("--out-dir", sc_dir, "folder of the written library")->required();
+  scheck->add_option("--report", sc_report, "the report to write");
+
   CLI::App* chr = app.add_subcommand("characterize", "characterize the cell's arcs only (no sign-off)");
   addCellOptions(chr, char_c, true);
   chr->add_option("--run-dir", char_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
@@ -216,7 +259,7 @@ int main(int argc, char** argv) {
   worker->add_flag("--serve", wserve, "serve the loaded deck on command (stdin; answers on descriptor 3)");
 
   if (!args.empty() && args[0][0] != '-' && [&] { for (auto* sc : app.get_subcommands({})) if (sc->get_name() == args[0]) return false; return true; }()) {
-    std::cerr << "gbw: unknown subcommand '" << args[0] << "' (run, characterize, check, converge, bench, worker; gbw --help)\n";
+    std::cerr << "gbw: unknown subcommand '" << args[0] << "' (run, library, sample-file, sample-check, characterize, check, converge, bench, worker; gbw --help)\n";
     return 2;
   }
   {
@@ -246,6 +289,45 @@ int main(int argc, char** argv) {
         std::cerr << "error: " << e.what() << "\n";
         return gbw::spice::kExitFailed;
       }
+    }
+    if (*sfile) {
+      gbw::bench::writeSampleFile(sf_run, sf_arc, static_cast<std::size_t>(sf_samples), sf_out,
+                                  {"GuardbandWatch sample file: measured samples of one arc, written by " + gbw::portableText(cmdline, "") + ".",
+                                   "Rows: run KEY VALUE; level TAG OUT_START_V OUT_END_V (the nominal pilot's output levels);",
+                                   "sample K TAG OUTPUT_EDGE DELAY_NS TRANSITION_NS (docs/formats.md, \"Sample file\")."});
+      std::cout << "wrote " << sf_out << "\n";
+      return 0;
+    }
+    if (*scheck) {
+      const auto v = gbw::bench::checkSampleFile(sc_file, sc_dir, sc_report);
+      std::size_t fails = 0;
+      for (const auto& x : v) {
+        if (!x.pass) ++fails;
+        std::cout << x.text() << "\n";
+      }
+      std::cout << "sample-check: " << (v.size() - fails) << " passed, " << fails << " failed\n";
+      return gbw::signoff::allPass(v) ? 0 : 1;
+    }
+    if (*libjob) {
+      lib_o.samples = static_cast<std::size_t>(lib_samples);
+      lib_o.workers = static_cast<std::size_t>(lib_workers);
+      lib_o.max_groups = static_cast<std::size_t>(lib_groups);
+      lib_o.program = program;
+      lib_o.command_line = cmdline;
+      lib_o.cells.clear();
+      std::string cur;
+      for (char ch : lib_cells + ",") {
+        if (ch == ',') {
+          if (cur.empty()) throw gbw::Error("--cells: an empty cell name in '" + lib_cells + "'");
+          lib_o.cells.push_back(cur);
+          cur.clear();
+        } else {
+          cur += ch;
+        }
+      }
+      const auto r = gbw::bench::runLibraryJob(lib_o);
+      std::cout << "wrote " << r.library_path << " and " << r.report_path << "\n";
+      return r.pass ? 0 : 1;
     }
     if (*chr) {
       gbw::bench::Options o = benchOptions(char_c, program, cmdline);

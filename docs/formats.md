@@ -349,3 +349,22 @@ comment lines, then `run` rows (`cell`, `path`, `stages`, `corner`, `input_trans
 `load_pf`, `samples`, `seed`, `sample_set`), then `edge n mean_ns sigma_ns mean_plus_3sigma_ns
 nominal_ns` with a `rise` and a `fall` row (output edges). L12 refuses results of another cell,
 stage count, corner, transition, load or seed, and fewer than 400 samples.
+
+## Sample file (`tests/cases/f8/*.tsv`, `gbw sample-file`, `gbw sample-check`)
+A small file of one arc's measured samples, for the faults that touch only the writer on an arc the
+CI run does not characterize (the GuardbandWatch specification, section 13: F8 on a committed small
+file of measured samples of a negative-unate arc, run through the writer). `gbw sample-file
+--run-dir R --arc A>Y --samples N --out F` writes it from a characterized run folder; `gbw
+sample-check --file F --out-dir D --report D/report.tsv` runs it through the bench's own estimates
+and writer (the shipped cell's grids and header) and judges the library read back: L9 and F8sense
+(the written `timing_sense` against the sense the file's levels show). `#` lines are comments;
+every other row starts with its type:
+- `run KEY VALUE`: `library`, `cell` (short name), `corner`, `related`, `output`, `arc`
+  (`related>output`), `samples`, `seed`, `sample_set` (of the source run), `source`.
+- `level TAG OUT_START_V OUT_END_V`: per copy (`r<i>_<j>` related pin rising, `f<i>_<j>` falling)
+  the output's level at the first and last point of the source run's nominal pilot.
+- `sample K TAG EDGE DELAY_NS TRANSITION_NS`: sample K of the copy, EDGE the output edge the bench
+  measured (`rise` or `fall`).
+An unknown row type, a row with another field count, a number that does not parse, a run key
+missing or given twice, a copy tag that does not parse, a sample outside `samples` or a (sample,
+copy) given twice is refused with the file and line.
