@@ -1,5 +1,6 @@
 #include "signoff/yosys/yosys.h"
 
+#include <cctype>
 #include <charconv>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +10,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "liberty/model.h"
 #include "signoff/sta/process.h"
 
 namespace gbw::signoff::yosys {
@@ -205,6 +207,253 @@ Verdict checkYosys(const AreaSetup& s) {
     v.measured = std::string("error: ") + e.what();
   }
   return v;
+}
+
+// ---- Mapping a small design onto a written library
+
+std::string mapMethodText(MapMethod m) {
+  if (m == MapMethod::Abc)
+    return std::string("abc -liberty (script ") + kAbcScript + ", libcache -scl -disable)";
+  return "read_liberty functions and extract -map";
+}
+
+static MapDesign makeDesign(const std::string& name, const std::string& body,
+                            const std::vector<std::string>& inputs,
+                            const std::vector<std::string>& outputs,
+                            std::map<std::string, long long> expected) {
+  MapDesign d;
+  d.name = name;
+  d.top = "gbw_map_" + name;
+  std::ostringstream o;
+  o << "// GuardbandWatch mapping design " << name << "\nmodule " << d.top << " (";
+  std::string sep;
+  for (const auto* list : {&inputs, &outputs})
+    for (const auto& p : *list) {
+      o << sep << p;
+      sep = ", ";
+    }
+  o << ");\n";
+  for (const auto& p : inputs) o << "  input " << p << ";\n";
+  for (const auto& p : outputs) o << "  output " << p << ";\n";
+  o << body << "endmodule\n";
+  d.verilog = o.str();
+  d.expected = std::move(expected);
+  return d;
+}
+
+MapDesign or4InvDesign(const std::string& or4_cell, const std::string& inv_cell) {
+  checkIdentifier(or4_cell, "cell name");
+  checkIdentifier(inv_cell, "cell name");
+  if (or4_cell == inv_cell) throw Error("or4InvDesign: one cell name given for both gates");
+  return makeDesign("or4_inv", "  assign y = a | b | c | d;\n  assign z = ~e;\n",
+                    {"a", "b", "c", "d", "e"}, {"y", "z"}, {{or4_cell, 1}, {inv_cell, 1}});
+}
+
+MapDesign twoOr4Design(const std::string& or4_cell) {
+  checkIdentifier(or4_cell, "cell name");
+  return makeDesign("two_or4", "  assign y = a | b | c | d;\n  assign w = e | f | g | h;\n",
+                    {"a", "b", "c", "d", "e", "f", "g", "h"}, {"y", "w"}, {{or4_cell, 2}});
+}
+
+static void checkMapSetup(const MapSetup& s) {
+  if (s.run_dir.empty()) throw Error("Yosys mapping: no run folder given");
+  if (s.liberty_path.empty()) throw Error("Yosys mapping: no Liberty file given");
+  checkIdentifier(s.design.top, "top module");
+  if (s.design.verilog.empty()) throw Error("Yosys mapping: design " + s.design.name + " is empty");
+  if (s.design.expected.empty())
+    throw Error("Yosys mapping: design " + s.design.name + " expects no cells");
+}
+
+std::string renderMapScript(const MapSetup& s) {
+  const std::string lib = quoted(fs::absolute(s.liberty_path).string());
+  std::ostringstream o;
+  if (s.method == MapMethod::Abc) {
+    o << "read_liberty -lib " << lib << "\n";
+  } else {
+    // Each cell's function as a module of generic gates, kept aside as the needle design.
+    o << "read_liberty " << lib << "\n";
+    o << "design -stash gbw_cells\n";
+  }
+  o << "read_verilog gbw_map_design.v\n";
+  o << "hierarchy -check -top " << s.design.top << "\n";
+  o << "proc\nflatten\nopt\ntechmap\nopt -purge\n";
+  if (s.method == MapMethod::Abc) {
+    o << "libcache -scl -disable\n";
+    o << "abc -liberty " << lib << " -script \"" << kAbcScript << "\"\n";
+  } else {
+    o << "extract -map %gbw_cells\n";
+  }
+  o << "opt_clean -purge\n";
+  o << "tee -o map_stat.json stat -json\n";
+  return o.str();
+}
+
+static std::size_t skipSpace(const std::string& s, std::size_t i) {
+  while (i < s.size() && std::isspace(static_cast<unsigned char>(s[i]))) ++i;
+  return i;
+}
+
+// A JSON string starting at s[i] == '"'; returns the index after the closing quote.
+static std::size_t readJsonString(const std::string& s, std::size_t i, std::string& out) {
+  if (i >= s.size() || s[i] != '"') throw Error("Yosys stat: expected a string in stat -json output");
+  out.clear();
+  for (++i; i < s.size(); ++i) {
+    if (s[i] == '"') return i + 1;
+    if (s[i] == '\\') {
+      if (++i >= s.size()) break;
+      if (s[i] != '\\' && s[i] != '"' && s[i] != '/')
+        throw Error("Yosys stat: unexpected escape in a cell type name");
+    }
+    out += s[i];
+  }
+  throw Error("Yosys stat: unterminated string in stat -json output");
+}
+
+std::map<std::string, long long> parseStatCounts(const std::string& json) {
+  const auto design = json.find("\"design\"");
+  if (design == std::string::npos) throw Error("Yosys stat: no design section in the statistics");
+  const std::string key = "\"num_cells_by_type\"";
+  const auto by_type = json.find(key, design);
+  if (by_type == std::string::npos)
+    throw Error("Yosys stat: no num_cells_by_type in the design section");
+  std::size_t i = skipSpace(json, by_type + key.size());
+  if (i >= json.size() || json[i] != ':') throw Error("Yosys stat: num_cells_by_type has no ':'");
+  i = skipSpace(json, i + 1);
+  if (i >= json.size() || json[i] != '{') throw Error("Yosys stat: num_cells_by_type is no object");
+  i = skipSpace(json, i + 1);
+  std::map<std::string, long long> counts;
+  if (i < json.size() && json[i] == '}') return counts;
+  while (true) {
+    std::string name;
+    i = skipSpace(json, readJsonString(json, i, name));
+    if (i >= json.size() || json[i] != ':') throw Error("Yosys stat: no ':' after " + name);
+    i = skipSpace(json, i + 1);
+    const std::size_t b = i;
+    while (i < json.size() && std::isdigit(static_cast<unsigned char>(json[i]))) ++i;
+    if (i == b || i - b > 15)
+      throw Error("Yosys stat: the count of " + name + " is not a whole number");
+    const long long n = std::stoll(json.substr(b, i - b));
+    if (!counts.emplace(name, n).second) throw Error("Yosys stat: cell type " + name + " twice");
+    i = skipSpace(json, i);
+    if (i < json.size() && json[i] == ',') {
+      i = skipSpace(json, i + 1);
+      continue;
+    }
+    if (i < json.size() && json[i] == '}') break;
+    throw Error("Yosys stat: num_cells_by_type does not parse after " + name);
+  }
+  return counts;
+}
+
+std::string countsText(const std::map<std::string, long long>& counts) {
+  if (counts.empty()) return "no cells";
+  std::string t;
+  for (const auto& [name, n] : counts) t += (t.empty() ? "" : ", ") + name + " " + std::to_string(n);
+  return t;
+}
+
+// Lines that name an error anywhere (ABC prints "ABC: Error: ..."), for the message.
+static std::vector<std::string> errorLines(const std::string& text) {
+  std::vector<std::string> d;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line))
+    if (line.find("ERROR") != std::string::npos || line.find("Error") != std::string::npos)
+      d.push_back(line);
+  return d;
+}
+
+MapResult runYosysMap(const MapSetup& s) {
+  checkMapSetup(s);
+  std::error_code ec;
+  fs::create_directories(s.run_dir, ec);
+  if (!fs::is_directory(s.run_dir))
+    throw Error("Yosys mapping: cannot create run folder '" + s.run_dir + "'");
+  const fs::path dir(s.run_dir);
+  fs::remove(dir / "map_stat.json", ec);
+  writeTextFile((dir / "gbw_map_design.v").string(), s.design.verilog);
+  writeTextFile((dir / "map.ys").string(), renderMapScript(s));
+  const ToolRun run = runTool(s.yosys_executable, {"-s", "map.ys"}, s.run_dir,
+                              {{"TMPDIR", "/tmp"}}, "map.out");
+  const std::string where = " (log " + (dir / "map.out").string() + ")";
+  // Warnings and errors of Yosys itself (lines that start with them: reading the written groups,
+  // the passes); ABC's own notes start with "ABC:" and only its errors are quoted below.
+  const auto diags = yosysDiagnostics(run.output);
+  std::string all;
+  for (const auto& d : diags) all += (all.empty() ? "" : "; ") + d;
+  if (!run.ok()) {
+    std::string errs;
+    for (const auto& d : errorLines(run.output)) errs += (errs.empty() ? "" : "; ") + d;
+    throw Error("Yosys " + run.executable + " ended with " + run.status() +
+                (errs.empty() ? "" : ": " + errs) + where);
+  }
+  if (!diags.empty())
+    throw Error("Yosys printed " + std::to_string(diags.size()) + " error/warning line(s): " + all +
+                where);
+  if (!fs::exists(dir / "map_stat.json")) throw Error("Yosys wrote no map_stat.json" + where);
+  MapResult r;
+  r.counts = parseStatCounts(readTextFile((dir / "map_stat.json").string()));
+  r.log = run.output;
+  return r;
+}
+
+Verdict checkYosysMap(const MapSetup& s) {
+  Verdict v;
+  v.gate = "Yosys";
+  v.item = fs::path(s.liberty_path).filename().string() + " design " + s.design.name +
+           " mapped by " + mapMethodText(s.method);
+  v.limit = "exactly " + countsText(s.design.expected) + " and no other cell";
+  try {
+    if (s.liberty_path.empty()) throw Error("no Liberty file given");
+    if (!fs::exists(s.liberty_path)) throw Error("library " + s.liberty_path + " does not exist");
+    // The project's reader first: a library that does not parse, or lacks a cell the design is
+    // to be mapped onto, is named as such before Yosys runs.
+    const liberty::Library lib = liberty::readLibraryFile(s.liberty_path);
+    std::string missing;
+    for (const auto& [cell, n] : s.design.expected)
+      if (!lib.cell(cell)) missing += (missing.empty() ? "" : ", ") + cell;
+    if (!missing.empty())
+      throw Error("library " + fs::path(s.liberty_path).filename().string() +
+                  " holds no cell " + missing + " (the design " + s.design.name +
+                  " is to be mapped onto it)");
+    const MapResult r = runYosysMap(s);
+    v.measured = countsText(r.counts);
+    v.pass = r.counts == s.design.expected;
+  } catch (const std::exception& e) {
+    v.pass = false;
+    v.measured = std::string("error: ") + e.what();
+  }
+  return v;
+}
+
+static bool endsWith(const std::string& s, const std::string& tail) {
+  return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
+}
+
+MapSetup libraryMapSetup(const std::string& liberty_path, const std::string& run_dir) {
+  const liberty::Library lib = liberty::readLibraryFile(liberty_path);
+  std::string prefix;
+  for (const auto& c : lib.cells)
+    if (endsWith(c.name, "__or4_2")) prefix = c.name.substr(0, c.name.size() - 5);
+  if (prefix.empty())
+    throw Error("library " + liberty_path + " holds no cell named *__or4_2 to map a 4-input OR onto");
+  bool two_input = false;
+  for (const auto& c : lib.cells) {
+    int inputs = 0;
+    for (const auto& p : c.pins) inputs += p.direction == "input";
+    two_input = two_input || inputs == 2;
+  }
+  MapSetup s;
+  s.liberty_path = liberty_path;
+  s.run_dir = run_dir;
+  if (lib.cell(prefix + "inv_8") && two_input) {
+    s.method = MapMethod::Abc;
+    s.design = or4InvDesign(prefix + "or4_2", prefix + "inv_8");
+  } else {
+    s.method = MapMethod::Extract;
+    s.design = twoOr4Design(prefix + "or4_2");
+  }
+  return s;
 }
 
 }  // namespace gbw::signoff::yosys
