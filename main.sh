@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# GuardbandWatch's main job on its embedded default: hd sky130_fd_sc_hd__or4_2 A->X at tt, 100
-# samples of the fixed seed, characterized, written to run/main/, and signed off.
+# GuardbandWatch's main job on its embedded default: the hd read-port set at tt (or4_2, nor4_2,
+# mux2_1, a211oi_1, xor2_1, inv_8), every shipped arc, 100 samples of the fixed seed per cell, each
+# cell characterized and signed off in run/main/<cell>/, the library of the cells that pass in
+# run/main/, its gates and its report (gbw library).
 set -euo pipefail
 cd "$(dirname "$0")"
 scripts/build.sh
 mkdir -p run/main
-build/bin/gbw run --workers "${GBW_JOBS:-$(nproc)}" --run-dir run/main --report run/main/report.tsv "$@"
+build/bin/gbw library --workers "${GBW_JOBS:-$(nproc)}" --run-dir run/main "$@"

@@ -5,10 +5,14 @@ and LVF `ocv_sigma_*` tables that OpenSTA and Yosys read, checked against an ind
 ngspice Monte Carlo and against the kit's shipped tables. The authority is the GuardbandWatch
 specification (shared folder, `spec/`).
 
-This release is the spine: `sky130_fd_sc_hd__or4_2`, arc A→X, both edges, corner tt, the shipped
-7×7 grid, 100 samples of a fixed seed, with the grid-point copies spread over group decks by time
-scale (`docs/grouping.md`). Everything else of the specification is listed, with its reason, in
-`unmet.tsv`.
+This release writes the hd library at tt of the read-port set: `or4_2`, `nor4_2`, `mux2_1`,
+`a211oi_1`, `xor2_1` and `inv_8` (the specification's section 2 without `ebufn_2`), every shipped
+timing group of each (a related pin with two groups, mux2 S and xor2 A and B, gets both, each
+with its own side-input vector; a group with several sensitizing vectors takes the worst one per
+edge from nominal runs), input pin capacitance, the shipped 7×7 grids, 100 samples of a fixed
+seed, with the grid-point copies spread over group decks by time scale (`docs/grouping.md`). A
+cell that misses a gate is left out of the written library whole and listed in `unmet.tsv` with
+its error. Everything else of the specification is listed, with its reason, in `unmet.tsv`.
 
 ## On a fresh machine
 The kit is found through `$PDK_ROOT` (the folder holding `sky130A`); ngspice with libngspice,
@@ -16,11 +20,16 @@ OpenSTA (`sta`), Yosys, Magic and netgen must be on the machine. The scripts ins
 packages the build needs (as root; among them `libcli11-dev` for the command line) and stop with
 a clear message when a tool is missing.
 
-Main job on its embedded default (hd or4_2 A→X at tt; writes `run/main/`):
+Main job on its embedded default (`gbw library`: the six hd cells at tt, each characterized and
+signed off in `run/main/<cell>/`, the library of the cells that pass every gate in
+`run/main/sky130_fd_sc_hd__tt_025C_1v80.lib`, its own gates and its report `run/main/report.tsv`
+with the library's hash):
 
     ./main.sh
 
-Tests (builds, then runs every test, the CI run of the spine and the fixed faults included):
+Tests (builds, then runs every test, the CI run of hd or4_2 at tt and the fixed faults included; then
+the tests that stand on the list of unmet figures, label `listed_miss`, whose failures are printed
+and must each have their row in `unmet.tsv`):
 
     ./test.sh
 
