@@ -582,28 +582,33 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
     if (pth.empty() || pth.find_first_of(" \t\n") != std::string::npos)
       throw Error("deck include path '" + pth + "' is empty or holds white space");
 
-  // Every port of the cell is connected exactly once.
-  std::map<std::string, std::string> portNode;  // lower-case port -> node
-  auto assign = [&](const std::string& pin, const std::string& node, const std::string& role) {
-    bool found = false;
+  // Every port of the cell is connected exactly once, on each input edge (its own side inputs
+  // where they differ: DeckOptions::split_ties).
+  std::map<std::string, std::string> portNodeOf[2];  // per input edge: lower-case port -> node
+  for (const Edge e : {Edge::rise, Edge::fall}) {
+    std::map<std::string, std::string>& portNode = portNodeOf[static_cast<int>(e)];
+    auto assign = [&](const std::string& pin, const std::string& node, const std::string& role) {
+      bool found = false;
+      for (const auto& p : cell.ports)
+        if (lower(p) == lower(pin)) found = true;
+      if (!found) throw Error(role + " pin '" + pin + "' is not a port of " + cell.name);
+      if (!portNode.emplace(lower(pin), node).second)
+        throw Error("pin '" + pin + "' of " + cell.name + " is given two roles");
+    };
+    assign(o.related, "IN", "related");
+    assign(o.output, "OUT", "output");
+    for (const auto& [pin, lvl] : o.tiesOf(e)) {
+      if (lvl != 0 && lvl != 1) throw Error("tie of pin '" + pin + "' must be 0 or 1");
+      assign(pin, lvl ? "vdd" : "0", "tied");
+    }
+    for (const auto& p : o.power) assign(p, "vdd", "power");
+    for (const auto& p : o.ground) assign(p, "0", "ground");
     for (const auto& p : cell.ports)
-      if (lower(p) == lower(pin)) found = true;
-    if (!found) throw Error(role + " pin '" + pin + "' is not a port of " + cell.name);
-    if (!portNode.emplace(lower(pin), node).second)
-      throw Error("pin '" + pin + "' of " + cell.name + " is given two roles");
-  };
-  assign(o.related, "IN", "related");
-  assign(o.output, "OUT", "output");
-  for (const auto& [pin, lvl] : o.ties) {
-    if (lvl != 0 && lvl != 1) throw Error("tie of pin '" + pin + "' must be 0 or 1");
-    assign(pin, lvl ? "vdd" : "0", "tied");
+      if (!portNode.count(lower(p)))
+        throw Error("port '" + p + "' of " + cell.name +
+                    " is not connected (give it as related, output, tie, power or ground)" +
+                    (o.split_ties ? std::string(" on the ") + edgeName(e) + " input edge" : std::string()));
   }
-  for (const auto& p : o.power) assign(p, "vdd", "power");
-  for (const auto& p : o.ground) assign(p, "0", "ground");
-  for (const auto& p : cell.ports)
-    if (!portNode.count(lower(p)))
-      throw Error("port '" + p + "' of " + cell.name +
-                  " is not connected (give it as related, output, tie, power or ground)");
 
   // Every device of the cell has a z column and every column a device.
   std::vector<std::size_t> col(cell.devices.size());
@@ -674,6 +679,20 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
       << (here.size() == 1 ? "ramp" : "longest ramp") << " + " << num(kStopMarginNs) << " ns + "
       << num(kStopMarginNsPerPf) << " ns/pF x " << (here.size() == 1 ? "load" : "largest load")
       << " = " << num(deck.tstop_ns) << " ns.\n";
+  {
+    auto tiesText = [](const std::vector<std::pair<std::string, int>>& t) {
+      std::string x;
+      for (const auto& [pin, lvl] : t) x += (x.empty() ? "" : " ") + pin + "=" + std::to_string(lvl);
+      return x.empty() ? std::string("none") : x;
+    };
+    if (o.split_ties)
+      d << "* Side inputs per input edge: rise " << tiesText(o.tiesOf(Edge::rise)) << " (output "
+        << (outputRises(Edge::rise, o.sense) ? "rise" : "fall") << "), fall "
+        << tiesText(o.tiesOf(Edge::fall)) << " (output "
+        << (outputRises(Edge::fall, o.sense) ? "rise" : "fall") << ").\n";
+    else
+      d << "* Side inputs: " << tiesText(o.ties) << ".\n";
+  }
   d << ".lib " << o.model_lib << " " << o.section << "\n";
   if (!o.kit_devices) {
     d << "* Copies of the kit's device subcircuits with the mismatch draw as parameter mmz.\n";
@@ -733,7 +752,7 @@ Deck writeDeck(const CellNetlist& cell, const SampleSet& samples, std::size_t fi
         const std::string in = "i_" + tag, out = "o_" + tag;
         d << "X" << tag;
         for (const auto& port : cell.ports) {
-          const std::string& node = portNode[lower(port)];
+          const std::string& node = portNodeOf[inRise ? 0 : 1][lower(port)];
           d << " " << (node == "IN" ? in : node == "OUT" ? out : node);
         }
         d << " " << cell.name << "__s" << s << "\n";
@@ -1088,15 +1107,11 @@ std::string formatBenchCheck(const BenchCheck& c) {
 
 // ---- The run -----------------------------------------------------------------------------------
 
-namespace {
-
 struct Running {
   pid_t pid = -1;
   std::size_t deck = 0, slot = 0;
   std::chrono::steady_clock::time_point start;
 };
-
-}  // namespace
 
 pid_t startNgspice(const std::string& program, const std::string& dir, const std::string& deck) {
   const std::string out = deck.substr(0, deck.size() - 3) + ".out";
@@ -1118,139 +1133,24 @@ pid_t startNgspice(const std::string& program, const std::string& dir, const std
   return pid;
 }
 
-Prepared prepare(const Config& c) {
-  Prepared p;
-  const IndepCorner& corner = cornerOf(c.corner);
-  p.corner = corner.name;
-  p.full_cell = fullCellName(c.library, c.cell);
-  p.files = findKitFiles(c.pdk_root, c.library, corner, c.cdl, c.liberty);
-  p.cell = convertCdlCell(readFile(p.files.cdl, "CDL"), p.full_cell, p.files.cdl);
-  const ShippedArc arc = scanShippedLiberty(readLibertyFile(p.files.liberty), p.files.liberty,
-                                            p.full_cell, c.related, c.output);
-  const SideChoice side = chooseSideInputs(arc);
-  p.arc = c.related + ">" + c.output;
-  p.side_inputs = side.text();
-  p.side_reason = side.reason;
-  for (const auto& t : arc.timing) p.shipped_sense += (p.shipped_sense.empty() ? "" : ",") + t.timing_sense;
-  p.time_unit = arc.time_unit;
-  p.cap_unit = arc.cap_unit;
-  DeckOptions& o = p.deck;
-  o.model_lib = p.files.model_lib;
-  o.section = corner.section;
-  o.temp_c = corner.temp_c;
-  o.vdd = corner.vdd;
-  o.related = c.related;
-  o.output = c.output;
-  o.sense = side.sense;
-  o.ties = side.ties;
-  // Supply pins by the shipped pg_type: the supply and the n-well to vdd, ground and p-well to 0.
-  for (const auto& [pin, type] : arc.pg_pins) {
-    if (type == "primary_power" || type == "nwell")
-      o.power.push_back(pin);
-    else if (type == "primary_ground" || type == "pwell")
-      o.ground.push_back(pin);
-    else
-      throw Error(p.files.liberty + ": pg_pin " + pin + " of " + p.full_cell + " has pg_type '" +
-                  type + "' (known: primary_power, nwell, primary_ground, pwell)");
-  }
-  o.thresholds = arc.thresholds;
-  o.derate = arc.derate;
-  o.kit_devices = c.kit_devices;
-  o.tstop_ns = c.tstop_ns;
-  const std::string bytes = readFile(c.samples, "sample set (--samples)");
-  p.sample_set_hash = fnv1a64(bytes);
-  p.samples = parseSamples(bytes, c.samples);
-  if (p.samples.seed.empty())
-    throw Error("sample set " + c.samples +
-                " has no comment line '# generator: ..., seed N': the results name the seed");
-  if (p.samples.ids.size() < 2)
-    throw Error("sample set " + c.samples + " has " + std::to_string(p.samples.ids.size()) +
-                " sample(s); a sigma needs at least 2");
-  p.points = parsePoints(readFile(c.points, "check points (--points)"), c.points);
-  return p;
-}
-
-std::string formatRunRows(const Prepared& p) {
-  std::string t;
-  for (const auto& [k, v] : std::vector<std::pair<std::string, std::string>>{
-           {"cell", p.full_cell},
-           {"arc", p.arc},
-           {"corner", p.corner},
-           {"samples", std::to_string(p.samples.ids.size())},
-           {"seed", p.samples.seed},
-           {"sample_set", p.sample_set_hash},
-           {"side_inputs", p.side_inputs},
-           {"sense", p.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate"}})
-    t += "run\t" + k + "\t" + v + "\n";
-  return t;
-}
-
-std::vector<Row> run(const Config& c, std::ostream& progress) {
-  if (c.jobs < 1) throw Error("--jobs must be at least 1");
-  if (c.run_dir.empty()) throw Error("no run folder given (--run-dir)");
-  if (c.out.empty()) throw Error("no output file given (--out)");
-  if (c.bench_groups.empty())
-    throw Error("no bench groups given (--bench-groups): the check that every point runs finer "
-                "than the bench cannot be made");
-  const Prepared prep = prepare(c);
-  const CellNetlist& cell = prep.cell;
-  const SampleSet& samples = prep.samples;
-  const std::vector<Point>& points = prep.points;
-  progress << "gbw-independent: " << prep.full_cell << " " << c.related << "->" << c.output << " at "
-           << prep.corner << ": " << cell.devices.size() << " devices converted from the CDL "
-           << shownPath(prep.files.cdl, c.pdk_root) << "; side inputs " << prep.side_inputs
-           << " (" << prep.side_reason << "), "
-           << (prep.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate")
-           << " from the function of " << shownPath(prep.files.liberty, c.pdk_root) << "\n"
-           << std::flush;
-  // The bench's plan is read before any run (a missing or garbled file, or a check point whose
-  // copies are in no group, fails here); it is compared only after the run.
-  const std::vector<BenchGroup> bench = readBenchGroups(c.bench_groups);
-  checkFinerThanBench(points, std::vector<PointSteps>(points.size(), bothEdges(fixedStep())), bench);
-
-  fs::create_directories(c.run_dir);
-  const fs::path root = fs::absolute(c.run_dir);
-  DeckOptions o = prep.deck;
-  o.model_lib = fs::absolute(o.model_lib).string();
-  if (!o.kit_devices) {
-    const std::string models = readFile(prep.files.models_fet, "kit device models");
-    o.nfet_copy_path = (root / (std::string(kNfetCopy) + ".spice")).string();
-    o.pfet_copy_path = (root / (std::string(kPfetHvtCopy) + ".spice")).string();
-    writeFile(o.nfet_copy_path, makeDeviceCopy(models, kNfet, kNfetCopy));
-    writeFile(o.pfet_copy_path, makeDeviceCopy(models, kPfetHvt, kPfetHvtCopy));
-  }
-
-  // Every input error shows before any run: the plan's decks are written once with the
-  // explicit stop time before the pilot.
-  const std::size_t n = samples.ids.size();
-  const std::vector<DeckPlan> plan = planDecks(n, points.size(), c.grouping, c.batch);
-  std::vector<Deck> decks;
-  for (const auto& pl : plan)
-    decks.push_back(
-        writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o, 0, "", {}, {pl.edge}));
-  const bool pilot = o.tstop_ns <= 0 && c.stop == StopRule::pilot;
-  // Time step and reltol of each point and input edge: from the pilot's output transition of
-  // that edge, else fixed.
-  std::vector<PointSteps> steps(points.size(), bothEdges(fixedStep()));
-
-  const std::size_t slots = std::min<std::size_t>(static_cast<std::size_t>(c.jobs), decks.size());
-  std::vector<fs::path> slotDir(slots);
+DeckRunner::DeckRunner(const std::string& program, const std::string& root, std::size_t n_slots,
+                       const std::vector<Point>& points, std::ostream& progress)
+    : ngspice(program), slots(n_slots), pointsOf(&points), out(&progress) {
+  slotDir.resize(slots);
   for (std::size_t j = 0; j < slots; ++j) {
-    slotDir[j] = root / ("job" + std::to_string(j));
+    slotDir[j] = (fs::path(root) / ("job" + std::to_string(j))).string();
     fs::create_directories(slotDir[j]);
-    writeFile((slotDir[j] / ".spiceinit").string(),
+    writeFile((fs::path(slotDir[j]) / ".spiceinit").string(),
               "* GuardbandWatch independent check: settings read by ngspice at start\n"
               "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n");
   }
+}
 
-  const auto t0 = std::chrono::steady_clock::now();
-  // Runs `list` (file names `name(k)`) on the job folders, the longest stop time first (ties in
-  // list order), so that the last decks to end are short ones; hands each deck's output and
-  // values (seconds) to `take`.
-  auto runDecks = [&](const std::vector<Deck>& list, const SampleSet& set,
-                      const std::function<std::string(std::size_t)>& name, const std::string& what,
-                      const std::function<void(std::size_t, const std::string&,
-                                               const std::vector<double>&)>& take) {
+void DeckRunner::run(const std::vector<Deck>& list, const SampleSet& set,
+                     const std::function<std::string(std::size_t)>& name, const std::string& what,
+                     const std::function<void(std::size_t, const std::string&, const std::vector<double>&)>& take) {
+    const std::vector<Point>& points = *pointsOf;
+    std::ostream& progress = *out;
     std::vector<std::size_t> order(list.size());
     for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
     std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
@@ -1266,9 +1166,9 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
           const std::size_t slot = freeSlots.back();
           freeSlots.pop_back();
           const std::size_t k = order[next];
-          writeFile((slotDir[slot] / (name(k) + ".sp")).string(), list[k].text);
+          writeFile((fs::path(slotDir[slot]) / (name(k) + ".sp")).string(), list[k].text);
           Running r;
-          r.pid = startNgspice(c.ngspice, slotDir[slot].string(), name(k) + ".sp");
+          r.pid = startNgspice(ngspice, slotDir[slot], name(k) + ".sp");
           r.deck = k;
           r.slot = slot;
           r.start = std::chrono::steady_clock::now();
@@ -1288,7 +1188,7 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
         running.erase(it);
         freeSlots.push_back(r.slot);
         const Deck& dk = list[r.deck];
-        const fs::path base = slotDir[r.slot] / name(r.deck);
+        const fs::path base = fs::path(slotDir[r.slot]) / name(r.deck);
         const std::string outText = readFile(base.string() + ".out", "ngspice output");
         const std::string errText = readFile(base.string() + ".err", "ngspice error output");
         if (!WIFEXITED(st) || WEXITSTATUS(st) != 0) {
@@ -1305,7 +1205,7 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
           std::string why = WIFEXITED(st) ? "exit status " + std::to_string(WEXITSTATUS(st))
                                           : "signal " + std::to_string(WTERMSIG(st));
           if (WIFEXITED(st) && WEXITSTATUS(st) == 127)
-            why += " (program '" + c.ngspice + "' not found)";
+            why += " (program '" + ngspice + "' not found)";
           std::string edges;
           for (const Edge e : dk.edges) edges += std::string(" ") + edgeName(e);
           throw Error("independent run: ngspice -b " + base.string() + ".sp (samples" + scope +
@@ -1348,57 +1248,208 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
       }
       throw;
     }
-  };
+}
 
-  if (pilot) {
-    // The pilot: the devices at z = 0 at every point, one instance per point and edge, the
-    // explicit stop time, its own settings (pilotDeckStep). Its values go into no result: only
-    // its last output crossing of each point and input edge, which sets the stop time of that
-    // point's deck of that edge (pilotStopTimeNs), and its output transition of each point and
-    // input edge, which sets that deck's time step (stepFromTransition).
-    SampleSet nominal;
-    nominal.devices = samples.devices;
-    nominal.ids = {"nominal"};
-    nominal.z = {std::vector<double>(samples.devices.size(), 0.0)};
-    std::vector<std::size_t> all(points.size());
-    for (std::size_t p = 0; p < points.size(); ++p) all[p] = p;
-    const std::vector<Deck> pd = {
-        writeDeck(cell, nominal, 0, 1, points, all, o, 0, "",
-                  std::vector<PointSteps>(points.size(), bothEdges(pilotDeckStep())))};
-    // stopOf[point][edge]
-    std::vector<std::array<double, 2>> stopOf(points.size(), {0, 0});
-    runDecks(pd, nominal, [](std::size_t) { return std::string("pilot"); }, "pilot deck",
-             [&](std::size_t, const std::string& out, const std::vector<double>& v) {
+std::vector<std::vector<std::array<double, 2>>> runPilots(
+    DeckRunner& runner, const CellNetlist& cell, const std::vector<std::string>& devices,
+    const std::vector<Point>& points, const std::vector<DeckOptions>& options,
+    std::vector<std::vector<PointSteps>>& steps, const std::vector<std::string>& names) {
+  if (names.size() != options.size()) throw Error("pilots: a name per deck expected");
+  std::ostream& progress = *runner.out;
+  SampleSet nominal;
+  nominal.devices = devices;
+  nominal.ids = {"nominal"};
+  nominal.z = {std::vector<double>(devices.size(), 0.0)};
+  std::vector<std::size_t> all(points.size());
+  for (std::size_t p = 0; p < points.size(); ++p) all[p] = p;
+  std::vector<Deck> pd;
+  for (const auto& o : options)
+    pd.push_back(writeDeck(cell, nominal, 0, 1, points, all, o, 0, "",
+                           std::vector<PointSteps>(points.size(), bothEdges(pilotDeckStep()))));
+  // stopOf[option][point][edge]
+  std::vector<std::vector<std::array<double, 2>>> stopOf(
+      options.size(), std::vector<std::array<double, 2>>(points.size(), {0, 0}));
+  steps.assign(options.size(), std::vector<PointSteps>(points.size(), bothEdges(fixedStep())));
+  runner.run(pd, nominal, [&](std::size_t d) { return names[d]; },
+             options.size() == 1 ? "pilot deck" : "pilot decks",
+             [&](std::size_t d, const std::string& out, const std::vector<double>& v) {
                for (std::size_t p = 0; p < points.size(); ++p) {
                  for (const Edge e : {Edge::rise, Edge::fall}) {
                    std::vector<MeasKey> keys;
                    double transition = 0;
                    int found = 0;
-                   for (std::size_t k = 0; k < pd[0].meas.size(); ++k) {
-                     const auto& key = pd[0].meas[k];
+                   for (std::size_t k = 0; k < pd[d].meas.size(); ++k) {
+                     const auto& key = pd[d].meas[k];
                      if (key.point != p || key.edge != e) continue;
                      keys.push_back(key);
-                     if (key.table == transitionTableOf(e, o.sense)) {
+                     if (key.table == transitionTableOf(e, options[d].sense)) {
                        transition = v[k];
                        ++found;
                      }
                    }
-                   const std::string where =
-                       "point " + points[p].name + ", input " + edgeName(e);
+                   const std::string where = names[d] + ": point " + points[p].name + ", input " + edgeName(e);
                    if (found != 1) throw Error("pilot: no output transition at " + where);
-                   stopOf[p][static_cast<int>(e)] = pilotStopTimeNs(latestTargetS(out, keys) * 1e9);
+                   stopOf[d][p][static_cast<int>(e)] = pilotStopTimeNs(latestTargetS(out, keys) * 1e9);
                    try {
-                     steps[p].of(e) = stepFromTransition(transition * 1e9);
+                     steps[d][p].of(e) = stepFromTransition(transition * 1e9);
                    } catch (const Error& ex) {
                      throw Error("pilot: " + where + ": " + ex.what());
                    }
                  }
                }
              });
-    std::string note = "gbw-independent: stop times from the pilot (rise deck / fall deck):";
+  for (std::size_t d = 0; d < options.size(); ++d) {
+    std::string note = "gbw-independent: stop times from the " + names[d] + " (rise deck / fall deck):";
     for (std::size_t p = 0; p < points.size(); ++p)
-      note += " " + points[p].name + " " + num(stopOf[p][0]) + " / " + num(stopOf[p][1]) + " ns";
-    progress << note << "\n" << std::flush;
+      note += " " + points[p].name + " " + num(stopOf[d][p][0]) + " / " + num(stopOf[d][p][1]) + " ns";
+    progress << note << "\n";
+  }
+  progress << std::flush;
+  return stopOf;
+}
+
+Prepared prepare(const Config& c) {
+  Prepared p;
+  const IndepCorner& corner = cornerOf(c.corner);
+  p.corner = corner.name;
+  p.full_cell = fullCellName(c.library, c.cell);
+  p.files = findKitFiles(c.pdk_root, c.library, corner, c.cdl, c.liberty);
+  p.cell = convertCdlCell(readFile(p.files.cdl, "CDL"), p.full_cell, p.files.cdl);
+  const ShippedArc arc = scanShippedLiberty(readLibertyFile(p.files.liberty), p.files.liberty,
+                                            p.full_cell, c.related, c.output);
+  const ArcSides side = chooseArcSides(arc, c.sense, c.has_sides ? &c.side_rise : nullptr,
+                                      c.has_sides ? &c.side_fall : nullptr);
+  p.arc = side.name;
+  p.side_inputs_rise = side.rise.text();
+  p.side_inputs_fall = side.fall.text();
+  p.side_inputs = side.rise == side.fall
+                      ? p.side_inputs_rise
+                      : "cell_rise " + p.side_inputs_rise + "; cell_fall " + p.side_inputs_fall;
+  p.candidates = side.candidates.size();
+  p.candidate_list = listVectors(side.candidates);
+  p.side_reason = side.reason;
+  for (const auto& t : arc.timing) p.shipped_sense += (p.shipped_sense.empty() ? "" : ",") + t.timing_sense;
+  p.time_unit = arc.time_unit;
+  p.cap_unit = arc.cap_unit;
+  DeckOptions& o = p.deck;
+  o.model_lib = p.files.model_lib;
+  o.section = corner.section;
+  o.temp_c = corner.temp_c;
+  o.vdd = corner.vdd;
+  o.related = c.related;
+  o.output = c.output;
+  o.sense = side.sense;
+  // The instances of each input edge take the vector of the output edge they measure.
+  o.ties = side.ofInputEdge(true).ties;
+  if (side.rise != side.fall) {
+    o.split_ties = true;
+    o.fall_ties = side.ofInputEdge(false).ties;
+  }
+  // Supply pins by the shipped pg_type: the supply and the n-well to vdd, ground and p-well to 0.
+  for (const auto& [pin, type] : arc.pg_pins) {
+    if (type == "primary_power" || type == "nwell")
+      o.power.push_back(pin);
+    else if (type == "primary_ground" || type == "pwell")
+      o.ground.push_back(pin);
+    else
+      throw Error(p.files.liberty + ": pg_pin " + pin + " of " + p.full_cell + " has pg_type '" +
+                  type + "' (known: primary_power, nwell, primary_ground, pwell)");
+  }
+  o.thresholds = arc.thresholds;
+  o.derate = arc.derate;
+  o.kit_devices = c.kit_devices;
+  o.tstop_ns = c.tstop_ns;
+  const std::string bytes = readFile(c.samples, "sample set (--samples)");
+  p.sample_set_hash = fnv1a64(bytes);
+  p.samples = parseSamples(bytes, c.samples);
+  if (p.samples.seed.empty())
+    throw Error("sample set " + c.samples +
+                " has no comment line '# generator: ..., seed N': the results name the seed");
+  if (p.samples.ids.size() < 2)
+    throw Error("sample set " + c.samples + " has " + std::to_string(p.samples.ids.size()) +
+                " sample(s); a sigma needs at least 2");
+  p.points = parsePoints(readFile(c.points, "check points (--points)"), c.points);
+  return p;
+}
+
+std::string formatRunRows(const Prepared& p) {
+  std::string t;
+  for (const auto& [k, v] : std::vector<std::pair<std::string, std::string>>{
+           {"cell", p.full_cell},
+           {"arc", p.arc},
+           {"corner", p.corner},
+           {"samples", std::to_string(p.samples.ids.size())},
+           {"seed", p.samples.seed},
+           {"sample_set", p.sample_set_hash},
+           {"side_inputs", p.side_inputs},
+           {"sense", p.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate"},
+           {"side_inputs_rise", p.side_inputs_rise},
+           {"side_inputs_fall", p.side_inputs_fall}})
+    t += "run\t" + k + "\t" + v + "\n";
+  return t;
+}
+
+std::vector<Row> run(const Config& c, std::ostream& progress) {
+  if (c.jobs < 1) throw Error("--jobs must be at least 1");
+  if (c.run_dir.empty()) throw Error("no run folder given (--run-dir)");
+  if (c.out.empty()) throw Error("no output file given (--out)");
+  if (c.bench_groups.empty())
+    throw Error("no bench groups given (--bench-groups): the check that every point runs finer "
+                "than the bench cannot be made");
+  const Prepared prep = prepare(c);
+  const CellNetlist& cell = prep.cell;
+  const SampleSet& samples = prep.samples;
+  const std::vector<Point>& points = prep.points;
+  progress << "gbw-independent: " << prep.full_cell << " " << prep.arc << " at "
+           << prep.corner << ": " << cell.devices.size() << " devices converted from the CDL "
+           << shownPath(prep.files.cdl, c.pdk_root) << "; side inputs " << prep.side_inputs
+           << " (" << prep.side_reason << "), "
+           << (prep.deck.sense == Sense::positive_unate ? "positive_unate" : "negative_unate")
+           << " from the function of " << shownPath(prep.files.liberty, c.pdk_root) << "\n"
+           << std::flush;
+  // The bench's plan is read before any run (a missing or garbled file, or a check point whose
+  // copies are in no group, fails here); it is compared only after the run.
+  const std::vector<BenchGroup> bench = readBenchGroups(c.bench_groups);
+  checkFinerThanBench(points, std::vector<PointSteps>(points.size(), bothEdges(fixedStep())), bench);
+
+  fs::create_directories(c.run_dir);
+  const fs::path root = fs::absolute(c.run_dir);
+  DeckOptions o = prep.deck;
+  o.model_lib = fs::absolute(o.model_lib).string();
+  if (!o.kit_devices) {
+    const std::string models = readFile(prep.files.models_fet, "kit device models");
+    o.nfet_copy_path = (root / (std::string(kNfetCopy) + ".spice")).string();
+    o.pfet_copy_path = (root / (std::string(kPfetHvtCopy) + ".spice")).string();
+    writeFile(o.nfet_copy_path, makeDeviceCopy(models, kNfet, kNfetCopy));
+    writeFile(o.pfet_copy_path, makeDeviceCopy(models, kPfetHvt, kPfetHvtCopy));
+  }
+
+  // Every input error shows before any run: the plan's decks are written once with the
+  // explicit stop time before the pilot.
+  const std::size_t n = samples.ids.size();
+  const std::vector<DeckPlan> plan = planDecks(n, points.size(), c.grouping, c.batch);
+  std::vector<Deck> decks;
+  for (const auto& pl : plan)
+    decks.push_back(
+        writeDeck(cell, samples, pl.first, pl.count, points, pl.points, o, 0, "", {}, {pl.edge}));
+  const bool pilot = o.tstop_ns <= 0 && c.stop == StopRule::pilot;
+  // Time step and reltol of each point and input edge: from the pilot's output transition of
+  // that edge, else fixed.
+  std::vector<PointSteps> steps(points.size(), bothEdges(fixedStep()));
+
+  const std::size_t slots = std::min<std::size_t>(static_cast<std::size_t>(c.jobs), decks.size());
+  DeckRunner runner(c.ngspice, root.string(), slots, points, progress);
+  auto runDecks = [&](const std::vector<Deck>& list, const SampleSet& set,
+                      const std::function<std::string(std::size_t)>& name, const std::string& what,
+                      const std::function<void(std::size_t, const std::string&,
+                                               const std::vector<double>&)>& take) {
+    runner.run(list, set, name, what, take);
+  };
+
+  if (pilot) {
+    std::vector<std::vector<PointSteps>> pilotSteps;
+    const auto stopOf = runPilots(runner, cell, samples.devices, points, {o}, pilotSteps, {"pilot"})[0];
+    steps = pilotSteps[0];
     decks.clear();
     for (const auto& pl : plan) {
       double stop = 0;
@@ -1469,6 +1520,10 @@ std::vector<Row> run(const Config& c, std::ostream& progress) {
                      "independent check), " + shownPath(prep.files.liberty, c.pdk_root) +
                      " (time_unit " + prep.time_unit + ", capacitive_load_unit " + prep.cap_unit +
                      "), " + shownPath(prep.files.model_lib, c.pdk_root) + " section " + o.section +
+                     "\n# arc " + prep.arc + ": side inputs of the output edges: rise (cell_rise, "
+                     "rise_transition) " + prep.side_inputs_rise + ", fall (cell_fall, "
+                     "fall_transition) " + prep.side_inputs_fall + "; candidates of the group (" +
+                     std::to_string(prep.candidates) + "): " + prep.candidate_list +
                      "\n# side inputs " + prep.side_inputs + ": " + prep.side_reason +
                      "; the shipped timing_sense: " + (prep.shipped_sense.empty() ? "-" : prep.shipped_sense) +
                      "\n# thresholds (% of the supply): rise: input " + pct(o.thresholds.rise.input) +

@@ -12,7 +12,10 @@
 #pragma once
 #include <sys/types.h>
 
+#include <array>
+#include <chrono>
 #include <cstddef>
+#include <functional>
 #include <cstdint>
 #include <ostream>
 #include <string>
@@ -118,6 +121,14 @@ struct DeckOptions {
   std::string related, output;
   Sense sense = Sense::positive_unate;
   std::vector<std::pair<std::string, int>> ties;  // pin, 0 or 1
+  // The side inputs of the instances of a falling input where they differ from those of a rising
+  // input (then `ties`): an arc whose two output edges run at different vectors (--side-rise,
+  // --side-fall). Not set: `ties` on both input edges.
+  bool split_ties = false;
+  std::vector<std::pair<std::string, int>> fall_ties;
+  const std::vector<std::pair<std::string, int>>& tiesOf(Edge input) const {
+    return split_ties && input == Edge::fall ? fall_ties : ties;
+  }
   std::vector<std::string> power, ground;
   Thresholds thresholds;
   double derate = 1.0;
@@ -378,6 +389,43 @@ std::string formatBenchCheck(const BenchCheck& c);
 // the folder or a file could not be opened; 127: the program could not be started).
 pid_t startNgspice(const std::string& program, const std::string& dir, const std::string& deck);
 
+// Runs decks with `ngspice -b` on the job folders job0, job1, ... of a run folder (each with its
+// `.spiceinit`: compatibility mode hsa, no model check, one thread), `slots` at a time.
+struct Running;
+struct DeckRunner {
+  std::string ngspice;
+  std::vector<std::string> slotDir;
+  std::size_t slots = 0;
+  const std::vector<Point>* pointsOf = nullptr;  // the points the decks' keys index
+  std::ostream* out = nullptr;                   // progress
+  std::chrono::steady_clock::time_point t0 = std::chrono::steady_clock::now();
+
+  // Makes `n_slots` job folders under `root`.
+  DeckRunner(const std::string& program, const std::string& root, std::size_t n_slots,
+             const std::vector<Point>& points, std::ostream& progress);
+  // Runs `list` (file names `name(k)` + ".sp") on the job folders, the longest stop time first
+  // (ties in list order), so that the last decks to end are short ones; hands each deck's output
+  // and values (seconds, in the order of its keys) to `take`. A deck that fails (exit status, no
+  // compatibility-mode note, a failed or missing .meas) throws naming it; the decks still running
+  // are ended.
+  void run(const std::vector<Deck>& list, const SampleSet& set,
+           const std::function<std::string(std::size_t)>& name, const std::string& what,
+           const std::function<void(std::size_t, const std::string&, const std::vector<double>&)>& take);
+};
+
+// The pilots of the stop rule `pilot`, one deck per entry of `options` (each its own side inputs),
+// run together: the devices at z = 0 (`devices`: the sample set's columns) at every point, one
+// instance per point and input edge, the explicit stop time, the pilot deck's own settings
+// (pilotDeckStep). Their values go into no result: only the last output crossing of each point
+// and input edge, which sets the stop time of that point's deck of that edge (pilotStopTimeNs,
+// returned per option as [point][edge]), and the output transition of each point and input edge,
+// which sets that deck's time step in `steps[option]` (stepFromTransition). Deck file names:
+// `names[option]`.
+std::vector<std::vector<std::array<double, 2>>> runPilots(
+    DeckRunner& runner, const CellNetlist& cell, const std::vector<std::string>& devices,
+    const std::vector<Point>& points, const std::vector<DeckOptions>& options,
+    std::vector<std::vector<PointSteps>>& steps, const std::vector<std::string>& names);
+
 // What one run of the check is given (the command line of
 // docs/formats.md, "The independent check's command line").
 struct Config {
@@ -385,6 +433,11 @@ struct Config {
   std::string cell;     // "or4_2" (or the full name)
   std::string corner;   // "tt", "ss", "ff"
   std::string related, output;
+  // --sense: the timing group of a related pin with several ("" where not given).
+  std::string sense;
+  // --side-rise, --side-fall: the side inputs of the OUTPUT edges (vector text "A1=0 S=0").
+  bool has_sides = false;
+  std::string side_rise, side_fall;
   std::string samples, points, run_dir, out;
   std::string bench_groups;  // the bench's groups.tsv: required
   std::string pdk_root;      // the kit's root ($PDK_ROOT or --pdk-root)
@@ -404,10 +457,14 @@ struct Config {
 struct Prepared {
   std::string full_cell;  // "sky130_fd_sc_hd__or4_2"
   std::string corner;     // "tt"
-  std::string arc;        // "A>X"
+  std::string arc;        // "A>X", "S>X.neg" (a related pin with several timing groups)
   KitFiles files;        // the kit's files used (or --cdl / --liberty)
   CellNetlist cell;      // its own conversion of the kit's CDL
-  std::string side_inputs;  // "B=0 C=0 D=0"
+  // "B=0 C=0 D=0" when both output edges use one vector, else "cell_rise <v>; cell_fall <v>".
+  std::string side_inputs;
+  std::string side_inputs_rise, side_inputs_fall;  // of the OUTPUT edges ("none": no side input)
+  std::size_t candidates = 0;  // candidate vectors of the group
+  std::string candidate_list;  // "A1=0 S=0; A1=1 S=0"
   std::string side_reason;  // how the vector was chosen
   std::string shipped_sense;  // the shipped timing group's timing_sense ("" where not given)
   std::string time_unit, cap_unit;  // as the shipped Liberty writes them
@@ -422,7 +479,8 @@ struct Prepared {
 Prepared prepare(const Config& c);
 
 // The `run` rows of independent.tsv (docs/formats.md, "Independent results"): run<TAB>key<TAB>value for cell,
-// arc (related>output), corner, samples, seed, sample_set, side_inputs, sense, in that order.
+// arc (related>output, with .pos / .neg for a related pin with several groups), corner, samples,
+// seed, sample_set, side_inputs, sense, side_inputs_rise, side_inputs_fall, in that order.
 std::string formatRunRows(const Prepared& p);
 
 // Makes the run folder (device copies, one folder per job with its `.spiceinit`), writes the decks

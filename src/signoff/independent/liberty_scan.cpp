@@ -9,7 +9,9 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <memory>
 #include <set>
+#include <tuple>
 
 #include "core/error.h"
 
@@ -914,6 +916,315 @@ SideChoice chooseSideInputs(const ShippedArc& arc) {
   c.when = anyWhen ? when : "";
   c.reason = reason;
   return c;
+}
+
+// ---- Candidate vectors, groups by sense, per-edge side inputs ----------------------------------
+
+std::string SideVector::text() const {
+  if (ties.empty()) return "none";
+  std::string s;
+  for (const auto& [pin, v] : ties) s += (s.empty() ? "" : " ") + pin + "=" + std::to_string(v);
+  return s;
+}
+
+std::string listVectors(const std::vector<SideVector>& v) {
+  std::string s;
+  for (const auto& x : v) s += (s.empty() ? "" : "; ") + x.text();
+  return s;
+}
+
+std::vector<std::string> sideInputsOf(const ShippedArc& arc) {
+  std::vector<std::string> side;
+  for (const auto& p : arc.inputs)
+    if (p != arc.related) side.push_back(p);
+  return side;
+}
+
+namespace {
+
+std::string arcWhat(const ShippedArc& arc) {
+  return arc.source + ": " + arc.cell + " " + arc.related + "->" + arc.output;
+}
+
+const char* senseText(Sense s) { return s == Sense::positive_unate ? "positive_unate" : "negative_unate"; }
+
+// The function and three_state of the output, checked to read inputs of the cell only.
+struct OutputLogic {
+  BoolExpr f, ts;
+  bool hasTs = false;
+};
+
+void checkKnown(const ShippedArc& arc, const BoolExpr& e, const std::string& role) {
+  for (const auto& v : e.variables())
+    if (std::find(arc.inputs.begin(), arc.inputs.end(), v) == arc.inputs.end())
+      throw Error(arcWhat(arc) + ": the " + role + " \"" + e.text() + "\" reads '" + v +
+                  "', which is not an input pin of the cell");
+}
+
+OutputLogic logicOf(const ShippedArc& arc) {
+  OutputLogic l;
+  l.f = BoolExpr::parse(arc.function, arcWhat(arc) + " function");
+  checkKnown(arc, l.f, "function");
+  l.hasTs = !arc.three_state.empty();
+  if (l.hasTs) {
+    l.ts = BoolExpr::parse(arc.three_state, arcWhat(arc) + " three_state");
+    checkKnown(arc, l.ts, "three_state");
+  }
+  return l;
+}
+
+// 0: does not sensitize; 1: positive_unate; -1: negative_unate.
+int senseUnder(const ShippedArc& arc, const OutputLogic& l, const SideVector& v) {
+  std::map<std::string, bool> m;
+  for (const auto& [p, x] : v.ties) m[p] = x != 0;
+  m[arc.related] = false;
+  const bool f0 = l.f.eval(m);
+  const bool off0 = l.hasTs && l.ts.eval(m);
+  m[arc.related] = true;
+  const bool f1 = l.f.eval(m);
+  const bool off1 = l.hasTs && l.ts.eval(m);
+  if (f0 == f1 || off0 || off1) return 0;
+  return f1 ? 1 : -1;
+}
+
+// Vector number k of the binary count (the first side input the most significant bit).
+SideVector vectorNumber(const std::vector<std::string>& side, std::size_t k) {
+  SideVector v;
+  for (std::size_t b = 0; b < side.size(); ++b)
+    v.ties.emplace_back(side[b], static_cast<int>((k >> (side.size() - 1 - b)) & 1u));
+  return v;
+}
+
+std::size_t numberOf(const SideVector& v) {
+  std::size_t k = 0;
+  for (const auto& t : v.ties) k = (k << 1) | static_cast<std::size_t>(t.second);
+  return k;
+}
+
+}  // namespace
+
+SideVector parseSideVector(const ShippedArc& arc, const std::string& text, const std::string& what) {
+  const std::vector<std::string> side = sideInputsOf(arc);
+  std::vector<std::string> words;
+  {
+    std::string cur;
+    for (const char c : text + " ") {
+      if (c == ' ' || c == '\t') {
+        if (!cur.empty()) words.push_back(cur);
+        cur.clear();
+      } else {
+        cur += c;
+      }
+    }
+  }
+  const std::string head = what + ": the vector \"" + text + "\" of " + arc.cell + " " + arc.related +
+                           "->" + arc.output + " (side inputs: " +
+                           (side.empty() ? std::string("none") : [&] {
+                             std::string s;
+                             for (const auto& p : side) s += (s.empty() ? "" : " ") + p;
+                             return s;
+                           }()) + ")";
+  if (words.empty()) throw Error(head + ": empty (write PIN=0 or PIN=1 per side input, or none)");
+  if (words.size() == 1 && words[0] == "none") {
+    if (!side.empty()) throw Error(head + ": 'none', but the arc has side inputs");
+    return SideVector{};
+  }
+  std::map<std::string, int> got;
+  for (const auto& w : words) {
+    const auto eq = w.find('=');
+    if (eq == std::string::npos || eq == 0 || eq + 2 != w.size())
+      throw Error(head + ": '" + w + "' is not PIN=0 or PIN=1");
+    const std::string pin = w.substr(0, eq);
+    const char lvl = w[eq + 1];
+    if (lvl != '0' && lvl != '1') throw Error(head + ": '" + w + "': the level must be 0 or 1");
+    if (pin == arc.related) throw Error(head + ": '" + pin + "' is the related pin, not a side input");
+    if (std::find(side.begin(), side.end(), pin) == side.end())
+      throw Error(head + ": '" + pin + "' is not an input pin of the cell");
+    if (!got.emplace(pin, lvl - '0').second) throw Error(head + ": '" + pin + "' given twice");
+  }
+  SideVector v;
+  for (const auto& p : side) {
+    const auto it = got.find(p);
+    if (it == got.end()) throw Error(head + ": the side input " + p + " is missing");
+    v.ties.emplace_back(p, it->second);
+  }
+  return v;
+}
+
+bool sensitizes(const ShippedArc& arc, const SideVector& v, Sense* sense) {
+  const int s = senseUnder(arc, logicOf(arc), v);
+  if (s != 0 && sense) *sense = s > 0 ? Sense::positive_unate : Sense::negative_unate;
+  return s != 0;
+}
+
+std::vector<SenseGroup> senseGroups(const ShippedArc& arc) {
+  const std::string what = arcWhat(arc);
+  if (arc.timing.empty()) throw Error(what + ": no timing group of the related pin");
+  for (const auto& t : arc.timing)
+    if (t.timing_type != "combinational")
+      throw Error(what + ": the timing group of line " + std::to_string(t.line) + " has timing_type " +
+                  t.timing_type + ": only combinational arcs are built in the independent check");
+  const std::vector<std::string> side = sideInputsOf(arc);
+  if (side.size() > 16) throw Error(what + ": " + std::to_string(side.size()) + " side inputs (at most 16)");
+  const OutputLogic logic = logicOf(arc);
+  const std::size_t n = std::size_t{1} << side.size();
+  std::vector<SenseGroup> out;  // positive first
+  auto groupOf = [&](Sense s) -> SenseGroup& {
+    for (auto& g : out)
+      if (g.sense == s) return g;
+    out.push_back({});
+    out.back().sense = s;
+    return out.back();
+  };
+  std::map<int, std::set<std::size_t>> chosen;  // sense (+1/-1) -> vector numbers
+  for (std::size_t gi = 0; gi < arc.timing.size(); ++gi) {
+    const ShippedTiming& t = arc.timing[gi];
+    const std::string where = what + " timing group of line " + std::to_string(t.line);
+    int want = 0;
+    if (t.timing_sense == "positive_unate") want = 1;
+    else if (t.timing_sense == "negative_unate") want = -1;
+    else if (!t.timing_sense.empty() || arc.timing.size() > 1)
+      throw Error(where + ": timing_sense '" + t.timing_sense +
+                  "': only positive_unate and negative_unate groups are built in the independent check" +
+                  (t.timing_sense.empty() ? " (a pin with several groups needs each group's sense)" : ""));
+    std::unique_ptr<BoolExpr> when;
+    if (t.has_when) {
+      when = std::make_unique<BoolExpr>(BoolExpr::parse(t.when, where + " when"));
+      checkKnown(arc, *when, "when");
+      for (const auto& v : when->variables())
+        if (v == arc.related) throw Error(what + ": the when \"" + t.when + "\" reads the related pin " + arc.related);
+    }
+    int groupSense = want;
+    std::vector<std::size_t> mine;
+    for (std::size_t k = 0; k < n; ++k) {
+      const SideVector v = vectorNumber(side, k);
+      const int s = senseUnder(arc, logic, v);
+      if (when) {
+        std::map<std::string, bool> m;
+        for (const auto& [p, x] : v.ties) m[p] = x != 0;
+        m[arc.related] = false;
+        if (!when->eval(m)) continue;
+        if (s == 0)
+          throw Error(what + ": the when \"" + t.when + "\" allows " + v.text() + ", which does not sensitize " +
+                      arc.related + " (function \"" + arc.function + "\")");
+        if (want != 0 && s != want)
+          throw Error(what + ": the when \"" + t.when + "\" allows " + v.text() + ", under which " + arc.related +
+                      " is " + (s > 0 ? "positive_unate" : "negative_unate") + ", not the group's " +
+                      t.timing_sense);
+      } else {
+        if (s == 0 || (want != 0 && s != want)) continue;
+      }
+      if (groupSense == 0) groupSense = s;
+      if (s != groupSense)
+        throw Error(where + ": no timing_sense given and the sensitizing vectors of " + arc.related +
+                    " give both senses (function \"" + arc.function + "\"): a non-unate arc is not built "
+                    "in the independent check");
+      mine.push_back(k);
+    }
+    if (mine.empty())
+      throw Error(where + ": no side-input vector sensitizes " + arc.related + (want ? " as " + t.timing_sense : std::string()) +
+                  " (function \"" + arc.function + "\"" + (t.has_when ? ", when \"" + t.when + "\"" : std::string()) + ")");
+    SenseGroup& g = groupOf(groupSense > 0 ? Sense::positive_unate : Sense::negative_unate);
+    g.groups.push_back(gi);
+    if (t.has_when) g.whens += (g.whens.empty() ? "" : ", ") + std::string("\"") + t.when + "\"";
+    for (auto k : mine) chosen[groupSense].insert(k);
+  }
+  for (auto& g : out)
+    for (auto k : chosen[g.sense == Sense::positive_unate ? 1 : -1]) g.candidates.push_back(vectorNumber(side, k));
+  std::stable_sort(out.begin(), out.end(), [](const SenseGroup& a, const SenseGroup& b) {
+    return a.sense == Sense::positive_unate && b.sense != Sense::positive_unate;
+  });
+  return out;
+}
+
+std::vector<SideVector> pinCandidates(const ShippedArc& arc) {
+  std::set<std::size_t> all;
+  for (const auto& g : senseGroups(arc))
+    for (const auto& v : g.candidates) all.insert(numberOf(v));
+  const auto side = sideInputsOf(arc);
+  std::vector<SideVector> out;
+  for (auto k : all) out.push_back(vectorNumber(side, k));
+  return out;
+}
+
+SenseGroup pickSenseGroup(const ShippedArc& arc, const std::string& sense, std::string* name) {
+  const std::string what = arcWhat(arc);
+  const std::vector<SenseGroup> groups = senseGroups(arc);
+  const bool split = arc.timing.size() > 1;
+  std::string senses;
+  for (const auto& g : groups) senses += (senses.empty() ? "" : ", ") + std::string(senseText(g.sense));
+  const SenseGroup* pick = nullptr;
+  if (sense.empty()) {
+    if (split)
+      throw Error(what + ": the related pin has " + std::to_string(arc.timing.size()) + " timing groups (" +
+                  senses + "): give --sense positive_unate or negative_unate");
+    pick = &groups[0];
+  } else {
+    Sense s = Sense::positive_unate;
+    try {
+      s = parseSense(sense);
+    } catch (const Error& e) {
+      throw Error(std::string("option --sense: ") + e.what());
+    }
+    for (const auto& g : groups)
+      if (g.sense == s) pick = &g;
+    if (!pick)
+      throw Error(what + ": --sense " + sense + " names no timing group of " + arc.related + " (its groups: " +
+                  senses + ")");
+  }
+  if (name)
+    *name = arc.related + ">" + arc.output +
+            (split ? (pick->sense == Sense::positive_unate ? ".pos" : ".neg") : std::string());
+  return *pick;
+}
+
+ArcSides chooseArcSides(const ShippedArc& arc, const std::string& sense, const std::string* side_rise,
+                        const std::string* side_fall) {
+  const std::string what = arcWhat(arc);
+  ArcSides a;
+  a.split = arc.timing.size() > 1;
+  const SenseGroup pick = pickSenseGroup(arc, sense, &a.name);
+  a.sense = pick.sense;
+  a.candidates = pick.candidates;
+  a.whens = pick.whens;
+  if ((side_rise == nullptr) != (side_fall == nullptr))
+    throw Error(what + ": --side-rise and --side-fall are given together or not at all");
+  const std::string cands = listVectors(a.candidates);
+  if (!side_rise) {
+    if (a.candidates.size() > 1)
+      throw Error(what + " (" + senseText(a.sense) + "): several sensitizing vectors (" + cands +
+                  "): give the bench's choice of each output edge with --side-rise and --side-fall");
+    a.rise = a.fall = a.candidates[0];
+    a.reason = sideInputsOf(arc).empty()
+                   ? "no side input"
+                   : a.whens.empty() ? "the only vector that sensitizes " + arc.related + " as " + senseText(a.sense) +
+                                           " in the function \"" + arc.function + "\" (no when)"
+                                     : "the vector the when " + a.whens + " allows";
+    return a;
+  }
+  const OutputLogic logic = logicOf(arc);
+  for (const auto& [opt, text, into] : {std::tuple{"--side-rise", side_rise, &a.rise},
+                                        std::tuple{"--side-fall", side_fall, &a.fall}}) {
+    const SideVector v = parseSideVector(arc, *text, std::string("option ") + opt);
+    const int s = senseUnder(arc, logic, v);
+    const std::string head = std::string("option ") + opt + ": the vector " + v.text() + " of " + arc.cell + " " +
+                             a.name;
+    if (s == 0)
+      throw Error(head + " does not sensitize " + arc.related + " (function \"" + arc.function + "\")");
+    if ((s > 0) != (a.sense == Sense::positive_unate))
+      throw Error(head + " sensitizes " + arc.related + " as " + (s > 0 ? "positive_unate" : "negative_unate") +
+                  ", not as the group's " + senseText(a.sense));
+    if (std::find(a.candidates.begin(), a.candidates.end(), v) == a.candidates.end())
+      throw Error(head + " is not a candidate of the group (" + cands + (a.whens.empty() ? "" : ", when " + a.whens) +
+                  ")");
+    *into = v;
+  }
+  a.reason = a.candidates.size() == 1
+                 ? "the only candidate vector, as given (--side-rise, --side-fall)"
+                 : "given (--side-rise, --side-fall; the bench's choice among " + std::to_string(a.candidates.size()) +
+                       " candidates: " + cands + "), each checked to sensitize " + arc.related + " as " +
+                       senseText(a.sense);
+  return a;
 }
 
 }  // namespace gbw::independent

@@ -159,4 +159,86 @@ struct SideChoice {
 // of the cell and more than 16 side inputs.
 SideChoice chooseSideInputs(const ShippedArc& arc);
 
+// ---- Candidate vectors, groups by sense, per-edge side inputs (issue 8) ----------------------------
+
+// A side-input vector of an arc: every side input (the cell's input pins other than the related
+// pin, in the shipped pin order) and its level.
+struct SideVector {
+  std::vector<std::pair<std::string, int>> ties;
+  // "A1=0 S=0": side inputs in shipped pin order, `=`, space separated; "none" without side inputs.
+  std::string text() const;
+  bool operator==(const SideVector& o) const { return ties == o.ties; }
+  bool operator!=(const SideVector& o) const { return !(*this == o); }
+};
+
+// The side inputs of the arc, in the shipped pin order.
+std::vector<std::string> sideInputsOf(const ShippedArc& arc);
+
+// Reads a vector text of `arc` ("A1=0 S=0", or "none" for an arc without side inputs): every side
+// input exactly once, each `PIN=0` or `PIN=1`, in any order (returned in the shipped pin order).
+// Throws gbw::Error naming `what` for a garbled text, a pin that is no input of the cell, the
+// related pin, a side input missing or given twice, or a level other than 0 and 1.
+SideVector parseSideVector(const ShippedArc& arc, const std::string& text, const std::string& what);
+
+// Whether `v` sensitizes the related pin (the output's `function` differs between related = 1 and
+// related = 0 and the output is enabled at both), and if so with which sense (positive_unate: the
+// output is 1 at related = 1). Throws for a function naming a pin that is no input of the cell.
+bool sensitizes(const ShippedArc& arc, const SideVector& v, Sense* sense);
+
+// The related pin's timing groups of one sense with their candidate vectors: per group, the
+// vectors its `when` allows (each must sensitize with the group's sense), else every sensitizing
+// vector whose sense is the group's timing_sense; the candidates of the sense are those of its
+// groups, in binary count order over the side inputs in shipped pin order (0 first, the first side
+// input the most significant bit), each once.
+struct SenseGroup {
+  Sense sense = Sense::positive_unate;
+  std::vector<std::size_t> groups;     // indexes into ShippedArc::timing
+  std::vector<SideVector> candidates;  // at least one
+  std::string whens;                   // the groups' `when`s, quoted, "" where none
+};
+// Every sense of the related pin's groups, positive_unate first. A group with timing_sense other
+// than positive_unate and negative_unate (or none, where the pin has several groups), a group
+// whose timing_type is not combinational, a `when` that reads the related pin or allows a vector
+// that does not sensitize or sensitizes with the other sense, and a sense with no candidate throw
+// gbw::Error naming the source and the group's line. A single group without timing_sense takes
+// the sense of its sensitizing vectors (several senses throw).
+std::vector<SenseGroup> senseGroups(const ShippedArc& arc);
+
+// The group of `sense` ("", "positive_unate", "negative_unate"; required where the related pin
+// has several timing groups, refused where it names none of them) and the arc's name ("A>X",
+// "S>X.pos", "S>X.neg") in `name`.
+SenseGroup pickSenseGroup(const ShippedArc& arc, const std::string& sense, std::string* name);
+
+// The arc chosen by `--sense` (empty: none given) and the side inputs of each OUTPUT edge.
+struct ArcSides {
+  std::string name;  // "A>X"; "S>X.pos" / "S>X.neg" where the related pin has several groups
+  bool split = false;  // the related pin has several timing groups
+  Sense sense = Sense::positive_unate;
+  std::vector<SideVector> candidates;  // of the chosen sense
+  std::string whens;
+  // OUTPUT edges: `rise` is the vector of the cell_rise and rise_transition tables, `fall` that of
+  // cell_fall and fall_transition.
+  SideVector rise, fall;
+  std::string reason;  // how they were chosen, for the log and the comments
+  // The vector of the instances of input edge `rising_input` (positive_unate: the same edge of the
+  // output; negative_unate: the other).
+  const SideVector& ofInputEdge(bool rising_input) const {
+    return (rising_input == (sense == Sense::positive_unate)) ? rise : fall;
+  }
+};
+// `sense`: "", "positive_unate" or "negative_unate". Required (non-empty) when the related pin has
+// several timing groups; refused when it names no group of the pin. `side_rise` / `side_fall`
+// (given together or not at all): the vectors of the output edges; each must sensitize the
+// related pin with the group's sense (and be allowed by a group's `when`, where given). Without
+// them, a sense with several candidates throws naming them; with one candidate, given vectors
+// must equal it.
+ArcSides chooseArcSides(const ShippedArc& arc, const std::string& sense, const std::string* side_rise,
+                        const std::string* side_fall);
+
+// The candidate vectors of the pin of `arc` whatever the sense: those of every group, binary count
+// order, each once (the pin-capacitance mode's vectors).
+std::vector<SideVector> pinCandidates(const ShippedArc& arc);
+// "A1=0 S=0; A1=1 S=0"
+std::string listVectors(const std::vector<SideVector>& v);
+
 }  // namespace gbw::independent

@@ -16,6 +16,7 @@
 #include "signoff/independent/independent.h"
 #include "signoff/independent/kit_files.h"
 #include "signoff/independent/pin_cap.h"
+#include "signoff/independent/vectors.h"
 
 namespace {
 
@@ -108,6 +109,10 @@ int pinCapMain(int argc, char** argv) {
   app.add_option("--ngspice", c.ngspice, "the ngspice program (default: ngspice)")->type_name("PROGRAM");
   app.add_flag("--kit-devices", c.kit_devices,
                "test setting: the kit's own device subcircuits, no mismatch (z ignored)");
+  app.add_option("--pin-side", c.pin_sides,
+                 "\"PIN rise|fall VECTOR\" (repeatable): the side inputs of pin PIN on that input "
+                 "edge, e.g. \"S rise A0=0 A1=1\"; default: the pin's only sensitizing vector")
+      ->type_name("TEXT");
   {
     std::ostringstream f;
     f << "Grid point: slew index " << kPinCapSlewIndex << ", load index " << kPinCapLoadIndex
@@ -167,6 +172,80 @@ int pinCapMain(int argc, char** argv) {
   }
 }
 
+// The worst-vector check's nominal runs (docs/formats.md, "The independent check's command
+// line", --vectors): its own options.
+int vectorsMain(int argc, char** argv) {
+  using namespace gbw::independent;
+  CLI::App app{
+      "gbw-independent --vectors: the independent nominal runs of the worst-vector check (the\n"
+      "GuardbandWatch specification, section 5). It enumerates the candidate side-input vectors of\n"
+      "the arc's timing group itself (the sensitizing vectors of the group's sense, from the shipped\n"
+      "function), runs each with the devices at z = 0 at the check points (0,0) (3,3) (6,6) (0,6)\n"
+      "(6,0) of the shipped grid, both input edges, and writes the delay of each output edge,\n"
+      "vector and point. Exit status 0 only when every delay was measured.",
+      "gbw-independent --vectors"};
+  app.set_help_flag("-h,--help", "print this help and exit");
+  app.get_formatter()->column_width(30);
+  VectorsConfig c;
+  bool mode = false;
+  std::string jobs = "1", tstop;
+  app.add_flag("--vectors", mode, "the worst-vector mode (this command line)")->required();
+  app.add_option("--library", c.library, "cell library: hd or hdll")->required()->type_name("LIB");
+  app.add_option("--cell", c.cell, "cell, e.g. mux2_1 (or sky130_fd_sc_<lib>__mux2_1)")->required()->type_name("CELL");
+  app.add_option("--corner", c.corner, "corner: tt, ss, ff")->required()->type_name("CORNER");
+  app.add_option("--related", c.related, "related (input) pin of the arc, e.g. A0")->required()->type_name("PIN");
+  app.add_option("--output", c.output, "output pin of the arc, e.g. X")->required()->type_name("PIN");
+  app.add_option("--sense", c.sense,
+                 "positive_unate or negative_unate: the timing group of a related pin with several "
+                 "(required then)")
+      ->type_name("SENSE");
+  app.add_option("--run-dir", c.run_dir, "folder for the decks and ngspice's output")->required()->type_name("DIR");
+  app.add_option("--out", c.out, "the delays of every output edge, vector and point")->required()->type_name("FILE");
+  app.add_option("--jobs", jobs, "parallel ngspice runs (default 1)")->type_name("N");
+  app.add_option("--pdk-root", c.pdk_root, "the kit's root (default: $PDK_ROOT)")->type_name("DIR");
+  app.add_option("--cdl", c.cdl, "this CDL instead of the kit's (tests)")->type_name("FILE");
+  app.add_option("--liberty", c.liberty, "this Liberty (.lib or .lib.gz) instead of the kit's shipped one (tests)")
+      ->type_name("FILE");
+  app.add_option("--ngspice", c.ngspice, "the ngspice program (default: ngspice)")->type_name("PROGRAM");
+  app.add_option("--tstop-ns", tstop, "test setting: this stop time for every deck (no pilot)")->type_name("T");
+  app.add_flag("--kit-devices", c.kit_devices, "test setting: the kit's own device subcircuits");
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::CallForHelp& e) {
+    return app.exit(e);
+  } catch (const CLI::ParseError& e) {
+    std::cerr << "gbw-independent: error: " << e.what() << "\n(gbw-independent --vectors --help lists the options)\n";
+    return 2;
+  }
+  try {
+    oneOf("--library", c.library, {"hd", "hdll"});
+    oneOf("--corner", c.corner, {"tt", "ss", "ff"});
+    try {
+      fullCellName(c.library, c.cell);
+    } catch (const gbw::Error& e) {
+      throw gbw::Error(std::string("option --cell: ") + e.what());
+    }
+    for (const auto& [opt, v] : {std::pair<const char*, const std::string*>{"--related", &c.related},
+                                 {"--output", &c.output},
+                                 {"--run-dir", &c.run_dir},
+                                 {"--out", &c.out},
+                                 {"--ngspice", &c.ngspice}})
+      notEmpty(opt, *v);
+    if (c.related == c.output) throw gbw::Error("options --related and --output name the same pin " + c.related);
+    if (app.count("--sense")) oneOf("--sense", c.sense, {"positive_unate", "negative_unate"});
+    c.jobs = static_cast<int>(wholeNumber("--jobs", jobs, 1, 256));
+    if (!tstop.empty()) c.tstop_ns = positiveNumber("--tstop-ns", tstop);
+    c.pdk_root = kitRoot(app, c.pdk_root);
+    if (app.count("--cdl")) notEmpty("--cdl", c.cdl);
+    if (app.count("--liberty")) notEmpty("--liberty", c.liberty);
+    runVectors(c, std::cerr);
+    return 0;
+  } catch (const std::exception& e) {
+    std::cerr << "gbw-independent: error: " << e.what() << "\n";
+    return 1;
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -174,11 +253,15 @@ int main(int argc, char** argv) {
   // The pin-capacitance mode has its own command line.
   for (int k = 1; k < argc; ++k)
     if (std::string(argv[k]) == "--pin-cap") return pinCapMain(argc, argv);
+  for (int k = 1; k < argc; ++k)
+    if (std::string(argv[k]) == "--vectors") return vectorsMain(argc, argv);
   CLI::App app{
       "gbw-independent: the independent Monte Carlo check of the GuardbandWatch specification,\n"
       "section 7. It finds the kit through $PDK_ROOT (or --pdk-root), converts the cell from the\n"
       "kit's CDL itself, reads thresholds, derate, units, function and when from the shipped\n"
-      "Liberty of the corner, chooses the side inputs and the sense itself, runs batch ngspice\n"
+      "Liberty of the corner, checks the side inputs (its own choice where the group has one\n"
+      "candidate vector, else --side-rise and --side-fall checked to sensitize) and the sense\n"
+      "(--sense for a pin with several timing groups) itself, runs batch ngspice\n"
       "(ngspice -b) on the sample set at its own time steps and writes the mean and sigma of\n"
       "every check point and table. Exit status 0 only when every value was measured and every\n"
       "point's time step and reltol are each at most half of the bench's (--bench-groups).",
@@ -196,6 +279,17 @@ int main(int argc, char** argv) {
       ->type_name("CORNER");
   app.add_option("--related", c.related, "related (input) pin of the arc, e.g. A")->required()->type_name("PIN");
   app.add_option("--output", c.output, "output pin of the arc, e.g. X")->required()->type_name("PIN");
+  app.add_option("--sense", c.sense,
+                 "positive_unate or negative_unate: the timing group of a related pin with several "
+                 "(required then; refused when it names no group of the pin)")
+      ->type_name("SENSE");
+  app.add_option("--side-rise", c.side_rise,
+                 "side inputs of the OUTPUT rise (cell_rise, rise_transition), e.g. \"A1=0 S=0\": "
+                 "the bench's choice where the group has several candidate vectors")
+      ->type_name("VECTOR");
+  app.add_option("--side-fall", c.side_fall,
+                 "side inputs of the OUTPUT fall (cell_fall, fall_transition); with --side-rise")
+      ->type_name("VECTOR");
   app.add_option("--samples", c.samples, "the bench's sample set (samples.tsv of its run folder)")
       ->required()
       ->type_name("FILE");
@@ -228,9 +322,12 @@ int main(int argc, char** argv) {
   app.add_option("--tstop-ns", tstop, "test setting: this stop time for every deck (no pilot)")->type_name("T");
   app.add_flag("--kit-devices", c.kit_devices,
                "test setting: the kit's own device subcircuits, no mismatch (z ignored)");
-  bool pinCapMode = false;
+  bool pinCapMode = false, vectorsMode = false;
   app.add_flag("--pin-cap", pinCapMode,
                "the input pin-capacitance mode, with its own options: gbw-independent --pin-cap --help");
+  app.add_flag("--vectors", vectorsMode,
+               "the worst-vector check's nominal runs, with their own options: gbw-independent "
+               "--vectors --help");
   {
     std::ostringstream f;
     f << "Time step per point and input edge (with the pilot): largest step = clamp(t / "
@@ -266,6 +363,10 @@ int main(int argc, char** argv) {
                                  {"--ngspice", &c.ngspice}})
       notEmpty(opt, *v);
     if (c.related == c.output) throw gbw::Error("options --related and --output name the same pin " + c.related);
+    if (app.count("--sense")) oneOf("--sense", c.sense, {"positive_unate", "negative_unate"});
+    if (app.count("--side-rise") != app.count("--side-fall"))
+      throw gbw::Error("options --side-rise and --side-fall are given together or not at all");
+    c.has_sides = app.count("--side-rise") > 0;
     c.jobs = static_cast<int>(wholeNumber("--jobs", jobs, 1, 256));
     if (!batch.empty()) c.batch = static_cast<std::size_t>(wholeNumber("--batch", batch, 1, 1000000));
     oneOf("--stop", stop, {"pilot", "formula"});

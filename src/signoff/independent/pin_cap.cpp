@@ -118,6 +118,19 @@ double pinCapStepPs(double ramp_ns) {
 
 // ---- Inputs ------------------------------------------------------------------------------------
 
+PinSide parsePinSide(const std::string& text) {
+  const auto w = splitWs(text);
+  const std::string head = "option --pin-side: '" + text + "'";
+  if (w.size() < 3) throw Error(head + " is not 'PIN rise|fall VECTOR' (e.g. \"S rise A0=0 A1=1\")");
+  PinSide p;
+  p.pin = w[0];
+  if (w[1] == "rise") p.edge = Edge::rise;
+  else if (w[1] == "fall") p.edge = Edge::fall;
+  else throw Error(head + ": the edge '" + w[1] + "' is not rise or fall");
+  for (std::size_t k = 2; k < w.size(); ++k) p.vector += (k > 2 ? " " : "") + w[k];
+  return p;
+}
+
 PinCapPrepared preparePinCap(const PinCapConfig& c) {
   PinCapPrepared p;
   const IndepCorner& corner = cornerOf(c.corner);
@@ -156,6 +169,18 @@ PinCapPrepared preparePinCap(const PinCapConfig& c) {
       if (pins[j] == pins[k]) throw Error("option --pins: '" + pins[k] + "' given twice");
   }
 
+  // --pin-side: each pin measured, each pin and edge once.
+  std::vector<PinSide> sides;
+  for (const auto& t : c.pin_sides) {
+    const PinSide ps = parsePinSide(t);
+    if (std::find(pins.begin(), pins.end(), ps.pin) == pins.end())
+      throw Error("option --pin-side: '" + t + "': " + ps.pin + " is not a measured pin (" + listOf(pins) + ")");
+    for (const auto& o : sides)
+      if (o.pin == ps.pin && o.edge == ps.edge)
+        throw Error("option --pin-side: pin " + ps.pin + " " + edgeName(ps.edge) + " given twice");
+    sides.push_back(ps);
+  }
+
   bool first = true;
   for (const auto& pin : pins) {
     const ShippedArc arc = scanShippedLiberty(lib, p.files.liberty, p.full_cell, pin, output);
@@ -175,7 +200,32 @@ PinCapPrepared preparePinCap(const PinCapConfig& c) {
       }
       first = false;
     }
-    const SideChoice side = chooseSideInputs(arc);
+    const std::vector<SideVector> cands = pinCandidates(arc);
+    SideVector at[2];
+    std::string how[2];
+    for (const Edge e : {Edge::rise, Edge::fall}) {
+      const PinSide* given = nullptr;
+      for (const auto& x : sides)
+        if (x.pin == pin && x.edge == e) given = &x;
+      const int k = e == Edge::rise ? 0 : 1;
+      if (given) {
+        const SideVector v = parseSideVector(arc, given->vector, "option --pin-side");
+        const std::string head = "option --pin-side: pin " + pin + " " + edgeName(e) + ": the vector " + v.text();
+        if (!sensitizes(arc, v, nullptr))
+          throw Error(head + " does not sensitize " + pin + " (function \"" + arc.function + "\")");
+        if (std::find(cands.begin(), cands.end(), v) == cands.end())
+          throw Error(head + " is not a candidate of the timing groups of " + pin + " (" + listVectors(cands) + ")");
+        at[k] = v;
+        how[k] = "given (--pin-side), checked to sensitize " + pin;
+      } else {
+        if (cands.size() != 1)
+          throw Error(p.files.liberty + ": " + p.full_cell + " pin " + pin + " " + edgeName(e) +
+                      ": several sensitizing vectors (" + listVectors(cands) +
+                      "): give the bench's with --pin-side \"" + pin + " " + edgeName(e) + " VECTOR\"");
+        at[k] = cands[0];
+        how[k] = sideInputsOf(arc).empty() ? "no side input" : "the pin's only sensitizing vector";
+      }
+    }
     const ShippedGrid grid = shippedGrid(arc);
     const std::string where = p.files.liberty + ": " + p.full_cell + " " + pin + "->" + output;
     if (grid.slews_ns.size() <= kPinCapSlewIndex || grid.loads_pf.size() <= kPinCapLoadIndex)
@@ -187,9 +237,13 @@ PinCapPrepared preparePinCap(const PinCapConfig& c) {
     PinCapPin pc;
     pc.pin = pin;
     pc.output = output;
-    pc.ties = side.ties;
-    pc.side_inputs = side.text();
-    pc.side_reason = side.reason;
+    pc.ties_rise = at[0].ties;
+    pc.ties_fall = at[1].ties;
+    pc.side_inputs_rise = at[0].text();
+    pc.side_inputs_fall = at[1].text();
+    pc.side_inputs = at[0] == at[1] ? pc.side_inputs_rise
+                                    : "rise " + pc.side_inputs_rise + "; fall " + pc.side_inputs_fall;
+    pc.side_reason = how[0] == how[1] ? how[0] : "rise: " + how[0] + "; fall: " + how[1];
     pc.slew_ns = grid.slews_ns[kPinCapSlewIndex];
     pc.load_pf = grid.loads_pf[kPinCapLoadIndex];
     pc.grid_from = grid.from;
@@ -240,29 +294,32 @@ PinCapDeck writePinCapDeck(const PinCapPrepared& p, std::size_t first, std::size
     if (pth.empty() || pth.find_first_of(" \t\n") != std::string::npos)
       throw Error("deck include path '" + pth + "' is empty or holds white space");
 
-  // Every port of the cell connected exactly once: the pin, the output, the side inputs, the
-  // supply pins.
-  std::map<std::string, std::string> portNode;  // lower-case port -> node
-  auto assign = [&](const std::string& name, const std::string& node, const std::string& role) {
-    bool found = false;
+  // Every port of the cell connected exactly once on each input edge: the pin, the output, the
+  // side inputs of that edge, the supply pins.
+  std::map<std::string, std::string> portNodeOf[2];  // per input edge: lower-case port -> node
+  for (const Edge e : {Edge::rise, Edge::fall}) {
+    std::map<std::string, std::string>& portNode = portNodeOf[e == Edge::rise ? 0 : 1];
+    auto assign = [&](const std::string& name, const std::string& node, const std::string& role) {
+      bool found = false;
+      for (const auto& port : cell.ports)
+        if (lower(port) == lower(name)) found = true;
+      if (!found) throw Error(role + " pin '" + name + "' is not a port of " + cell.name);
+      if (!portNode.emplace(lower(name), node).second)
+        throw Error("pin '" + name + "' of " + cell.name + " is given two roles");
+    };
+    assign(pin.pin, "PIN", "measured");
+    assign(pin.output, "OUT", "output");
+    for (const auto& [name, lvl] : pin.tiesOf(e)) {
+      if (lvl != 0 && lvl != 1) throw Error("tie of pin '" + name + "' must be 0 or 1");
+      assign(name, lvl ? "vdd" : "0", "tied");
+    }
+    for (const auto& x : p.power) assign(x, "vdd", "power");
+    for (const auto& x : p.ground) assign(x, "0", "ground");
     for (const auto& port : cell.ports)
-      if (lower(port) == lower(name)) found = true;
-    if (!found) throw Error(role + " pin '" + name + "' is not a port of " + cell.name);
-    if (!portNode.emplace(lower(name), node).second)
-      throw Error("pin '" + name + "' of " + cell.name + " is given two roles");
-  };
-  assign(pin.pin, "PIN", "measured");
-  assign(pin.output, "OUT", "output");
-  for (const auto& [name, lvl] : pin.ties) {
-    if (lvl != 0 && lvl != 1) throw Error("tie of pin '" + name + "' must be 0 or 1");
-    assign(name, lvl ? "vdd" : "0", "tied");
+      if (!portNode.count(lower(port)))
+        throw Error("port '" + port + "' of " + cell.name +
+                    " is not connected (give it as the pin, output, side input, power or ground)");
   }
-  for (const auto& x : p.power) assign(x, "vdd", "power");
-  for (const auto& x : p.ground) assign(x, "0", "ground");
-  for (const auto& port : cell.ports)
-    if (!portNode.count(lower(port)))
-      throw Error("port '" + port + "' of " + cell.name +
-                  " is not connected (give it as the pin, output, side input, power or ground)");
 
   // Every device has a z column and every column a device.
   std::vector<std::size_t> col(cell.devices.size());
@@ -341,7 +398,7 @@ PinCapDeck writePinCapDeck(const PinCapPrepared& p, std::size_t first, std::size
       const std::string drive = "d_" + tag, into = "p_" + tag, out = "o_" + tag;
       d << "X" << tag;
       for (const auto& port : cell.ports) {
-        const std::string& node = portNode[lower(port)];
+        const std::string& node = portNodeOf[e == Edge::rise ? 0 : 1][lower(port)];
         d << " " << (node == "PIN" ? into : node == "OUT" ? out : node);
       }
       d << " " << cell.name << "__s" << s << "\n";
@@ -476,6 +533,10 @@ std::string formatPinCapRunRows(const PinCapPrepared& p) {
            {"seed", p.samples.seed},
            {"sample_set", p.sample_set_hash}})
     t += "run\t" + k + "\t" + v + "\n";
+  for (const auto& pin : p.pins) {
+    t += "run\tside_inputs:" + pin.pin + ":rise\t" + pin.side_inputs_rise + "\n";
+    t += "run\tside_inputs:" + pin.pin + ":fall\t" + pin.side_inputs_fall + "\n";
+  }
   return t;
 }
 

@@ -71,13 +71,31 @@ struct PinCapConfig {
   std::size_t batch = 0;  // samples per deck; 0: all samples
   std::string ngspice = "ngspice";
   bool kit_devices = false;  // test setting: the kit's own devices, z ignored
+  // --pin-side "PIN rise|fall V" (each as given): the side inputs of pin PIN on that INPUT edge.
+  std::vector<std::string> pin_sides;
 };
+
+// One --pin-side value, split: "S rise A0=0 A1=1" -> pin S, edge rise, vector "A0=0 A1=1".
+struct PinSide {
+  std::string pin;
+  Edge edge = Edge::rise;
+  std::string vector;
+};
+// Throws gbw::Error naming the option for a text without a pin, an edge other than rise and fall,
+// or no vector.
+PinSide parsePinSide(const std::string& text);
 
 // The check's own choices for one pin.
 struct PinCapPin {
   std::string pin, output;
-  std::vector<std::pair<std::string, int>> ties;  // side inputs and their levels
-  std::string side_inputs;  // "B=0 C=0 D=0"
+  // Side inputs and their levels of the instances of a rising and of a falling input (INPUT
+  // edges): --pin-side, else the pin's only candidate vector.
+  std::vector<std::pair<std::string, int>> ties_rise, ties_fall;
+  const std::vector<std::pair<std::string, int>>& tiesOf(Edge e) const {
+    return e == Edge::rise ? ties_rise : ties_fall;
+  }
+  std::string side_inputs;  // "B=0 C=0 D=0", or "rise <v>; fall <v>" where the edges differ
+  std::string side_inputs_rise, side_inputs_fall;  // of the INPUT edges ("none": no side input)
   std::string side_reason;  // how they were chosen
   double slew_ns = 0, load_pf = 0;  // the grid point (slew index 3, load index 3)
   std::string grid_from;            // which shipped tables gave the grids
@@ -105,6 +123,10 @@ struct PinCapPrepared {
 // output, side inputs and grid point. Throws gbw::Error naming the file or option and what is
 // missing or garbled: a pin of --pins that is not an input of the cell or is given twice, a cell
 // with no or several output pins when --output is not given, a grid with fewer than four values.
+// Side inputs per pin and input edge: the --pin-side vector (it must sensitize the pin, checked by
+// the check's own evaluation of the shipped function, and be a candidate of one of the pin's
+// timing groups; a pin that is not measured, or a pin and edge given twice, throws), else the
+// pin's only candidate vector (several throw, naming them).
 PinCapPrepared preparePinCap(const PinCapConfig& c);
 
 // The 0-100 % time of pin input edge `e`'s ramp (the edge's own slew thresholds).
@@ -152,7 +174,8 @@ struct PinCapRow {
   double mean_pf = 0, sigma_pf = 0, slew_ns = 0, load_pf = 0;
 };
 
-// The `run` rows of independent_pincap.tsv: cell, corner, samples, seed, sample_set, in order.
+// The `run` rows of independent_pincap.tsv: cell, corner, samples, seed, sample_set, in order,
+// then per measured pin `side_inputs:<pin>:rise` and `side_inputs:<pin>:fall` (INPUT edges).
 std::string formatPinCapRunRows(const PinCapPrepared& p);
 // The header `pin edge n mean_pf sigma_pf slew_ns load_pf` and one row per pin and edge.
 std::string formatPinCapRows(const std::vector<PinCapRow>& rows);
