@@ -185,6 +185,7 @@ TEST(IndependentCli, RunRowsTieTheResultsToTheirRun) {
   const std::string rows = "run\tcell\tsky130_fd_sc_hd__tiny_cell\nrun\tarc\tA>Y\nrun\tcorner\ttt\n"
                            "run\tsamples\t2\nrun\tseed\t0\nrun\tsample_set\t" + hash +
                            "\nrun\tside_inputs\tB=1\nrun\tsense\tnegative_unate\n"
+                           "run\tside_inputs_rise\tB=1\nrun\tside_inputs_fall\tB=1\n"
                            "point\ttable\tn\tmean_ns\tsigma_ns\n";
   const auto at = text.find(rows);
   ASSERT_NE(at, std::string::npos) << text;
@@ -197,8 +198,8 @@ TEST(IndependentCli, RunRowsTieTheResultsToTheirRun) {
   for (std::string l; std::getline(data, l); ++n) EXPECT_NE(l.find("\t2\t"), std::string::npos) << l;
   EXPECT_EQ(n, 12 * 4);
   // The comments name the kit's files as given, the side inputs and the thresholds of each edge.
-  EXPECT_NE(text.find("# side inputs B=1: the only vector that sensitizes A in the function \"(!A) | "
-                      "(!B)\" (no when); the shipped timing_sense: negative_unate\n"),
+  EXPECT_NE(text.find("# side inputs B=1: the only vector that sensitizes A as negative_unate in the "
+                      "function \"(!A) | (!B)\" (no when); the shipped timing_sense: negative_unate\n"),
             std::string::npos)
       << text;
   EXPECT_NE(text.find("# thresholds (% of the supply): rise: input 50, output 50, slew 20-80; fall: "

@@ -364,7 +364,9 @@ TEST(PinCapCli, WritesTheFileOfTheInterfaces) {
   const std::string text = readText(f.out.string());
   const std::string hash = fnv1a64(readText(kCases + "/tiny_samples.tsv"));
   const std::string head = "run\tcell\tsky130_fd_sc_hd__tiny_cell\nrun\tcorner\ttt\nrun\tsamples\t2\nrun\tseed\t0\n"
-                           "run\tsample_set\t" + hash + "\npin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\n";
+                           "run\tsample_set\t" + hash + "\nrun\tside_inputs:A:rise\tB=1\nrun\tside_inputs:A:fall\tB=1\n"
+                           "run\tside_inputs:B:rise\tA=1\nrun\tside_inputs:B:fall\tA=1\n"
+                           "pin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\n";
   const auto at = text.find(head);
   ASSERT_NE(at, std::string::npos) << text;
   {
@@ -398,7 +400,7 @@ TEST(PinCapCli, WritesTheFileOfTheInterfaces) {
     EXPECT_EQ(rows[k][6], p == 0 ? "0.0124574" : "0.0094");
   }
   // The comments: the method, each pin's side inputs and point.
-  EXPECT_NE(text.find("# pin B: arc B->Y, side inputs A=1 (the only vector that sensitizes B"), std::string::npos) << text;
+  EXPECT_NE(text.find("# pin B: arc B->Y, side inputs A=1 (the pin's only sensitizing vector)"), std::string::npos) << text;
   EXPECT_NE(text.find("ramp rise 0.20412333333333"), std::string::npos) << text;
   // --pins and --batch: pin B only (now the run's pin index 0: the stand-in gives it the charges
   // of A above), one sample per deck: two decks, the same statistics, B's own grid point.

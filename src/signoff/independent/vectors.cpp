@@ -175,8 +175,6 @@ VectorsFile parseVectors(const std::string& text, const std::string& source) {
   std::vector<std::string> vectors;
   for (const auto& r : f.rows)
     if (std::find(vectors.begin(), vectors.end(), r.vector) == vectors.end()) vectors.push_back(r.vector);
-  if (vectors.size() != std::stoul(cand))
-    throw Error(source + ": " + std::to_string(vectors.size()) + " vectors in the rows, run candidates " + cand);
   for (const Edge e : {Edge::rise, Edge::fall})
     for (const auto& v : vectors)
       for (const auto& ij : kVectorCheckPoints) {
@@ -186,6 +184,8 @@ VectorsFile parseVectors(const std::string& text, const std::string& source) {
           throw Error(source + ": no row for output edge " + edgeName(e) + ", vector " + v + ", point " +
                       std::to_string(ij[0]) + "_" + std::to_string(ij[1]));
       }
+  if (vectors.size() != std::stoul(cand))
+    throw Error(source + ": " + std::to_string(vectors.size()) + " vectors in the rows, run candidates " + cand);
   if (f.rows.size() != 2 * vectors.size() * 5)
     throw Error(source + ": " + std::to_string(f.rows.size()) + " rows, expected " +
                 std::to_string(2 * vectors.size() * 5) + " (2 output edges x " + std::to_string(vectors.size()) +
