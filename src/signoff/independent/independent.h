@@ -5,8 +5,9 @@
 // in place of `MC_MM_SWITCH*AGAUSS(0,1.0,1)`, so ngspice evaluates the kit's own mismatch
 // expression at each device's z. Delays and transitions come from ngspice's own `.meas tran`.
 // It shares nothing with the bench: it converts the kit's CDL itself (cdl.h), reads the shipped
-// Liberty's thresholds, derate, units, `function` and `when` with its own scanner and chooses the
-// side inputs and the sense itself (liberty_scan.h), finds the kit itself (kit_files.h) and runs at
+// Liberty's thresholds, derate, units, `function` and `when` with its own scanner, enumerates the
+// candidate side-input vectors of each timing group and checks the side inputs of each output edge
+// and the sense itself (liberty_scan.h: chooseArcSides), finds the kit itself (kit_files.h) and runs at
 // its own time steps, finer than the bench's. This code links only gbw_core, zlib (to read the
 // gzip Liberty of hdll) and the standard library (main.cpp adds CLI11): nothing of the bench.
 #pragma once

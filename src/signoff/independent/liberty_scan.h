@@ -156,7 +156,8 @@ struct SideChoice {
 //    negative_unate.
 // A timing group whose timing_type is not combinational throws (three-state and other arcs are not
 // built in the independent check), as do a function or `when` naming a pin that is not an input
-// of the cell and more than 16 side inputs.
+// of the cell and more than 16 side inputs. (The one-vector rule of issue 7, kept for gbw-path's
+// direct Monte Carlo, src/signoff/path/direct.cpp; the delay check itself uses chooseArcSides.)
 SideChoice chooseSideInputs(const ShippedArc& arc);
 
 // ---- Candidate vectors, groups by sense, per-edge side inputs (issue 8) ----------------------------

@@ -45,16 +45,25 @@ run	seed	20261217
 run	sample_set	fnv1a64:0123456789abcdef
 run	side_inputs	B=0 C=0 D=0
 run	sense	positive_unate
+run	side_inputs_rise	B=0 C=0 D=0
+run	side_inputs_fall	B=0 C=0 D=0
 point	table	n	mean_ns	sigma_ns
 g0_0	cell_rise	100	...	...
 ```
-Written by `gbw-independent` (docs/formats.md, "Independent results"). The eight `run` rows come after the comments and before the `point` header, each key
-once, in this order: `cell` (full name), `arc` (related`>`output), `corner`, `samples` (the number
-of sample rows run), `seed` (read from the sample set's `# generator: ..., seed N` line),
-`sample_set` (`fnv1a64:` and 16 lower-case hex digits: 64-bit FNV-1a over every byte of the
-`samples.tsv` read), `side_inputs` (the check's own choice, in the shipped Liberty's pin order,
-`-` for a cell without side inputs) and `sense` (the check's own, from the shipped `function` under
-that vector). `table` is one of `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`;
+Written by `gbw-independent` (docs/formats.md, "Independent results"). The ten `run` rows come
+after the comments and before the `point` header, each key once, in this order: `cell` (full
+name), `arc` (related`>`output, `A>X`; for a related pin with several shipped timing groups to the
+output, hd mux2_1 S and xor2_1 A and B, `S>X.pos` for the positive_unate group and `S>X.neg` for
+the negative_unate one, the group chosen by `--sense`), `corner`, `samples` (the number of sample
+rows run), `seed` (read from the sample set's `# generator: ..., seed N` line), `sample_set`
+(`fnv1a64:` and 16 lower-case hex digits: 64-bit FNV-1a over every byte of the `samples.tsv`
+read), `side_inputs` (the vector text when both output edges ran at one vector, else
+`cell_rise <v>; cell_fall <v>`), `sense` (the group's, checked against the shipped `function`
+under the vectors), `side_inputs_rise` and `side_inputs_fall` (the vectors of the OUTPUT edges:
+`rise` measured `cell_rise` and `rise_transition`, `fall` measured `cell_fall` and
+`fall_transition`). A vector text names every side input in the shipped Liberty's pin order,
+`PIN=0` or `PIN=1`, space separated (`A1=0 S=0`), `none` for an arc without side inputs. The
+comment lines name the arc, the vector of each output edge and the group's candidate vectors. `table` is one of `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`;
 transitions are divided by the derate, as written in Liberty; sigma is the sample standard
 deviation (n − 1). The file is written only when every value was measured and every point passed
 the finer-than-bench check.
@@ -79,6 +88,7 @@ gbw-independent --library hd --cell or4_2 --corner tt --related A --output X
                 --samples RUN/samples.tsv --points SIGN/points.tsv
                 --run-dir SIGN/independent --out SIGN/independent/independent.tsv
                 --jobs N --batch 50 --bench-groups RUN/groups.tsv
+               [--sense positive_unate|negative_unate] [--side-rise VECTOR --side-fall VECTOR]
                [--pdk-root DIR] [--cdl FILE] [--liberty FILE] [--ngspice PROGRAM] [--stop pilot|formula]
 ```
 (docs/formats.md, "The independent check's command line"; `--help` lists every
@@ -94,17 +104,75 @@ else `$PDK_ROOT/sky130_fd_sc_<lib>/nldm` or `.../lib`; `libs.tech/combined/sky13
 1.44 V; ff: ff, 100 C, 1.95 V). `--cdl`/`--liberty` replace the kit's files (tests). It converts the
 CDL itself, reads thresholds (rising edges the `_rise` ones, falling edges the `_fall` ones),
 `slew_derate_from_library`, `time_unit`, `capacitive_load_unit`, the output pin's `function` (and
-`three_state`) and the related pin's timing groups (`when`) with its own scanner, and chooses the
-side-input vector and the sense itself: exactly one vector is used (the one a `when` allows, or the
-only sensitizing one); several fail ("several sensitizing vectors: the worst-vector choice is not
-built in the independent check"), as do timing types other than combinational. Supply pins by the
-shipped `pg_type` (primary_power and nwell to the supply, primary_ground and pwell to ground). Test
-settings beside these: `--group point|sample`, `--tstop-ns T`, `--kit-devices`. A bad value fails
+`three_state`) and the related pin's timing groups (`timing_sense`, `when`) with its own scanner,
+and enumerates each group's candidate side-input vectors itself: the vectors its `when` allows
+(each must sensitize the related pin with the group's sense), else every vector that sensitizes the
+related pin (the output's `function` differs between related = 1 and 0, the output enabled at both)
+with the group's `timing_sense` (positive_unate: the output is 1 at related = 1); in binary count
+order over the side inputs in the shipped pin order, 0 first (hd mux2_1 A0>X: `A1=0 S=0`,
+`A1=1 S=0`; a211oi_1 B1>Y: `A1=0 A2=0 C1=0`, `A1=0 A2=1 C1=0`, `A1=1 A2=0 C1=0`). Timing types other
+than combinational and senses other than positive_unate and negative_unate fail.
+
+`--sense positive_unate|negative_unate` selects the timing group of a related pin with several
+(hd mux2_1 S, xor2_1 A and B; the arc is then named `S>X.pos` or `S>X.neg`): required there, and
+refused when it names no group of the pin (`--sense negative_unate names no timing group of A0 (its
+groups: positive_unate)`). `--side-rise V --side-fall V` (given together) are the vectors of the
+OUTPUT edges, the bench's choice for a group with several candidates: `--side-rise` that of
+`cell_rise` and `rise_transition`, `--side-fall` that of `cell_fall` and `fall_transition`. Each is
+read (every side input once, `PIN=0`/`PIN=1`, any order; a pin that is not a side input, a missing
+or repeated one, a level other than 0 and 1 or a garbled word fails naming the option) and checked
+by the check's own Boolean evaluation: it must sensitize the related pin, with the group's sense,
+and be one of the group's candidates. Each output edge's instances run at its own vector (for a
+negative_unate group the output rise comes from the falling input, so the falling input's
+instances take `--side-rise`). Without them a group with several candidates fails naming them
+(`several sensitizing vectors (A1=0 S=0; A1=1 S=0): give the bench's choice of each output edge
+with --side-rise and --side-fall`); with one candidate they may be given and must be it. Supply
+pins by the shipped `pg_type` (primary_power and nwell to the supply, primary_ground and pwell to
+ground). Test settings beside these: `--group point|sample`, `--tstop-ns T`, `--kit-devices`. A bad value fails
 naming its option (`option --jobs: '-5' is not a whole number from 1 to 256`), exit status 1 (2
 for the parser's own errors: an unknown or repeated option, a missing value or required option).
 Exit status 0 only when every value was measured and the finer-than-bench check passed.
 `--pin-cap` anywhere on the command line selects the pin-capacitance mode and its own options
-(below).
+(below); there `--pin-side "PIN rise|fall VECTOR"` (repeatable; the INPUT edge of pin PIN, e.g.
+`--pin-side "S rise A0=0 A1=1"`) gives the side inputs the bench measured that pin's capacitance
+at: each must sensitize PIN (the check's own evaluation) and be a candidate of one of PIN's timing
+groups; a pin that is not measured, or a pin and edge given twice, fails. Without it a pin's edge
+takes the pin's only candidate vector, and several fail naming them. The vectors of each pin and
+input edge go into `independent_pincap.tsv` as run rows `side_inputs:<pin>:rise` and
+`side_inputs:<pin>:fall`, after the five rows of "Independent pin capacitance".
+
+`--vectors` anywhere on the command line selects the worst-vector check's nominal runs, with their
+own options (`gbw-independent --vectors --help`):
+```
+gbw-independent --vectors --library hd --cell mux2_1 --corner tt --related A0 --output X
+               [--sense positive_unate|negative_unate] --run-dir DIR --out FILE [--jobs N]
+               [--pdk-root DIR] [--cdl FILE] [--liberty FILE] [--ngspice PROGRAM]
+```
+It enumerates the group's candidate vectors itself (as above; `--sense` as above), and runs each
+with the devices at z = 0 (the check's device copies at `mmz=0`; no sample set) at the check points
+(0,0) (3,3) (6,6) (0,6) (6,0) of the shipped grid (slew index, load index), both input edges: per
+vector a pilot deck (the stop times and time steps of the delay check's pilot rule) and a rise and
+a fall deck holding the five points, `--jobs` ngspice processes at a time, one thread each. FILE:
+```
+# comment lines: the cell, arc, sense, section, the kit's files, the candidates, the points' slews
+# and loads, each deck's vector, input edge, step, reltol and stop time
+run	cell	sky130_fd_sc_hd__mux2_1
+run	arc	A0>X
+run	corner	tt
+run	sense	positive_unate
+run	candidates	2
+edge	vector	point	delay_ns
+rise	A1=0 S=0	0_0	0.06213174
+```
+The five `run` rows in this order, then one row per OUTPUT edge (`rise`: the `cell_rise` delay,
+`fall`: `cell_fall`), candidate vector (in candidate order) and check point (`i_j`, in the order
+above), rise before fall: 2 x candidates x 5 rows, the delay in ns from ngspice's `.meas tran`
+(12 significant digits). `parseVectors` (src/signoff/independent/vectors.h) reads it back and
+fails, naming the line, on a run row out of order, missing or after the header, a missing header,
+a line of other than 4 fields, an edge other than rise and fall, an empty vector, a point that is
+not `i_j`, a delay that is not a number > 0, a row given twice, or a missing output edge x vector x
+point row or another vector count than `candidates`. The file is written only when every delay was
+measured.
 
 ## Independent pin capacitance (`independent_pincap.tsv`)
 ```
