@@ -283,7 +283,8 @@ TEST(IndependentRun, Or4_2ThreeSamplesTwoPoints) {
     const auto head = text.find("\npoint\ttable\t");
     EXPECT_NE(text.find("\nrun\tcell\tsky130_fd_sc_hd__or4_2\nrun\tarc\tA>X\nrun\tcorner\ttt\n"
                         "run\tsamples\t3\nrun\tseed\t20240611\nrun\tsample_set\t" + std::string(hex) +
-                        "\nrun\tside_inputs\tB=0 C=0 D=0\nrun\tsense\tpositive_unate\npoint\t"),
+                        "\nrun\tside_inputs\tB=0 C=0 D=0\nrun\tsense\tpositive_unate\n"
+                        "run\tside_inputs_rise\tB=0 C=0 D=0\nrun\tside_inputs_fall\tB=0 C=0 D=0\npoint\t"),
               std::string::npos)
         << text;
     EXPECT_NE(head, std::string::npos);
