@@ -584,7 +584,7 @@ TEST(IndependentVectors, CliVectorsModeWritesEveryEdgeVectorAndPoint) {
   bad = runIndependent(f, args + " --sense up");
   EXPECT_NE(bad.log.find("option --sense: 'up'"), std::string::npos) << bad.log;
   std::string failing = args;
-  failing.replace(failing.find(f.fake.string()), f.fake.string().size(), "/bin/false");
+  failing.replace(failing.find(f.fake.string()), f.fake.string().size(), "false");  // exit status 1
   bad = runIndependent(f, failing);
   EXPECT_NE(bad.status, 0);
   EXPECT_NE(bad.log.find("ended with exit status 1"), std::string::npos) << bad.log;
