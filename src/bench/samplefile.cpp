@@ -213,7 +213,7 @@ std::vector<Verdict> checkSampleFile(const std::string& sample_file, const std::
                                " (" + std::to_string(sf.samples) + " samples of " + sf.arc + "; " + sf.source + ")."});
     // The sense the file's levels show, as the run record of a bench run holds it.
     std::vector<SenseCopy> sc;
-    for (const auto& l : sf.levels) sc.push_back({l.tag, l.out_start_v, l.out_end_v});
+    for (const auto& l : sf.levels) sc.push_back({"a0" + l.tag, l.out_start_v, l.out_end_v});
     const ObservedSense os = observeSense(sf.arc, sc, corner.supply_v);
     const std::string rec_path = out_dir + "/" + kRunRecordFile;
     {
