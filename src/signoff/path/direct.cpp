@@ -199,14 +199,80 @@ Edge stageEdge(const PathCircuit& c, Edge e, int k) {
   return (k % 2 == 1) == (e == Edge::rise) ? Edge::fall : Edge::rise;
 }
 
+ChainCircuit chainOf(const PathCircuit& c) {
+  if (c.stages < 1) throw Error("path deck: stages must be at least 1");
+  ChainCircuit x;
+  ChainStageCircuit s;
+  s.cell = c.cell;
+  s.related = c.related;
+  s.output = c.output;
+  s.ties_rise = c.ties;
+  s.ties_fall = c.ties;
+  s.power = c.power;
+  s.ground = c.ground;
+  s.sense = c.sense;
+  x.stages.assign(static_cast<std::size_t>(c.stages), s);
+  x.thresholds = c.thresholds;
+  x.derate = c.derate;
+  x.input_transition_ns = c.input_transition_ns;
+  x.load_pf = c.load_pf;
+  x.model_lib = c.model_lib;
+  x.section = c.section;
+  x.temp_c = c.temp_c;
+  x.vdd = c.vdd;
+  x.nfet_copy_path = c.nfet_copy_path;
+  x.pfet_copy_path = c.pfet_copy_path;
+  return x;
+}
+
+std::vector<std::string> chainSampleColumns(const ChainCircuit& c) {
+  if (c.stages.empty()) throw Error("sample columns: stages must be at least 1");
+  std::vector<std::string> out;
+  for (std::size_t k = 0; k < c.stages.size(); ++k) {
+    if (c.stages[k].cell.devices.empty()) throw Error("sample columns: no devices");
+    for (const auto& d : c.stages[k].cell.devices)
+      out.push_back("U" + std::to_string(k + 1) + "." + d.name);
+  }
+  return out;
+}
+
+double chainRampNs(const ChainCircuit& c, Edge e) {
+  const auto& t = c.thresholds.of(e == Edge::rise);
+  return independent::rampTimeNs(c.input_transition_ns, c.derate, t.slew_lower, t.slew_upper);
+}
+
+Edge chainStageEdge(const ChainCircuit& c, Edge e, int k) {
+  if (k < 1 || k > static_cast<int>(c.stages.size()))
+    throw Error("path: no stage " + std::to_string(k));
+  Edge x = e;
+  for (int i = 0; i < k; ++i)
+    if (c.stages[static_cast<std::size_t>(i)].sense == independent::Sense::negative_unate)
+      x = x == Edge::rise ? Edge::fall : Edge::rise;
+  return x;
+}
+
+const std::vector<std::pair<std::string, int>>& chainStageTies(const ChainCircuit& c, Edge e, int k) {
+  const ChainStageCircuit& s = c.stages.at(static_cast<std::size_t>(k - 1));
+  return chainStageEdge(c, e, k) == Edge::rise ? s.ties_rise : s.ties_fall;
+}
+
 PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size_t first,
                        std::size_t count, Edge e, double tstop_ns, double tmax_ps, double reltol,
                        const std::string& title) {
+  return writeChainDeck(chainOf(c), samples, first, count, e, tstop_ns, tmax_ps, reltol, title);
+}
+
+PathDeck writeChainDeck(const ChainCircuit& c, const SampleSet& samples, std::size_t first,
+                        std::size_t count, Edge e, double tstop_ns, double tmax_ps, double reltol,
+                        const std::string& title) {
   if (count == 0 || first + count > samples.ids.size())
     throw Error("path deck of samples " + std::to_string(first) + ".." +
                 std::to_string(first + count) + " outside the sample set of " +
                 std::to_string(samples.ids.size()));
-  if (c.stages < 1) throw Error("path deck: stages must be at least 1");
+  if (c.stages.empty() || c.stages.size() > 64) throw Error("path deck: stages must be 1 to 64");
+  const int stages = static_cast<int>(c.stages.size());
+  // A chain of one cell, its ties the same for both edges: the first path's deck text.
+  const bool single = c.name.empty();
   if (!(tstop_ns > 0) || !std::isfinite(tstop_ns)) throw Error("path deck: stop time must be > 0");
   if (!(tmax_ps > 0) || !std::isfinite(tmax_ps) || !(reltol > 0) || !std::isfinite(reltol))
     throw Error("path deck: time step " + num(tmax_ps) + " ps and reltol " + num(reltol) +
@@ -221,35 +287,46 @@ PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size
     if (p.empty() || p.find_first_of(" \t\n") != std::string::npos)
       throw Error("path deck: include path '" + p + "' is empty or holds white space");
 
-  // Every port of the cell has one role.
-  std::map<std::string, std::string> role;  // lower-case port -> "IN", "OUT", "vdd", "0"
-  auto assign = [&](const std::string& pin, const std::string& node, const std::string& what) {
-    bool found = false;
-    for (const auto& p : c.cell.ports) found = found || lower(p) == lower(pin);
-    if (!found) throw Error("path deck: " + what + " pin '" + pin + "' is not a port of " + c.cell.name);
-    if (!role.emplace(lower(pin), node).second)
-      throw Error("path deck: pin '" + pin + "' of " + c.cell.name + " is given two roles");
-  };
-  assign(c.related, "IN", "related");
-  assign(c.output, "OUT", "output");
-  for (const auto& [pin, lvl] : c.ties) {
-    if (lvl != 0 && lvl != 1) throw Error("path deck: tie of pin '" + pin + "' must be 0 or 1");
-    assign(pin, lvl ? "vdd" : "0", "tied");
+  // Every port of every stage's cell has one role (the side inputs of the stage's output edge).
+  std::vector<std::map<std::string, std::string>> roles(c.stages.size());  // lower-case port -> "IN", "OUT", "vdd", "0"
+  for (int k = 1; k <= stages; ++k) {
+    const ChainStageCircuit& st = c.stages[static_cast<std::size_t>(k - 1)];
+    auto& role = roles[static_cast<std::size_t>(k - 1)];
+    const std::string at = single ? "" : " (stage U" + std::to_string(k) + ")";
+    auto assign = [&](const std::string& pin, const std::string& node, const std::string& what) {
+      bool found = false;
+      for (const auto& p : st.cell.ports) found = found || lower(p) == lower(pin);
+      if (!found)
+        throw Error("path deck: " + what + " pin '" + pin + "' is not a port of " + st.cell.name + at);
+      if (!role.emplace(lower(pin), node).second)
+        throw Error("path deck: pin '" + pin + "' of " + st.cell.name + " is given two roles" + at);
+    };
+    assign(st.related, "IN", "related");
+    assign(st.output, "OUT", "output");
+    for (const auto& [pin, lvl] : chainStageTies(c, e, k)) {
+      if (lvl != 0 && lvl != 1) throw Error("path deck: tie of pin '" + pin + "' must be 0 or 1" + at);
+      assign(pin, lvl ? "vdd" : "0", "tied");
+    }
+    for (const auto& p : st.power) assign(p, "vdd", "power");
+    for (const auto& p : st.ground) assign(p, "0", "ground");
+    for (const auto& p : st.cell.ports)
+      if (!role.count(lower(p)))
+        throw Error("path deck: port '" + p + "' of " + st.cell.name + " is not connected" + at);
   }
-  for (const auto& p : c.power) assign(p, "vdd", "power");
-  for (const auto& p : c.ground) assign(p, "0", "ground");
-  for (const auto& p : c.cell.ports)
-    if (!role.count(lower(p)))
-      throw Error("path deck: port '" + p + "' of " + c.cell.name + " is not connected");
 
   // Every device of every instance has its column, and every column a device.
-  std::vector<std::string> devices;
-  for (const auto& d : c.cell.devices) devices.push_back(d.name);
-  const std::vector<std::string> want = sampleColumns(c.stages, devices);
-  if (samples.devices.size() != want.size())
+  const std::vector<std::string> want = chainSampleColumns(c);
+  if (samples.devices.size() != want.size()) {
+    std::string per;
+    if (single) {
+      per = std::to_string(stages) + " x " + std::to_string(c.stages[0].cell.devices.size());
+    } else {
+      for (const auto& st : c.stages)
+        per += (per.empty() ? "" : " + ") + std::to_string(st.cell.devices.size());
+    }
     throw Error("path deck: the sample set has " + std::to_string(samples.devices.size()) +
-                " columns, the path " + std::to_string(want.size()) + " devices (" +
-                std::to_string(c.stages) + " x " + std::to_string(devices.size()) + ")");
+                " columns, the path " + std::to_string(want.size()) + " devices (" + per + ")");
+  }
   std::vector<std::size_t> col(want.size());
   for (std::size_t i = 0; i < want.size(); ++i) {
     std::size_t k = samples.devices.size();
@@ -259,21 +336,38 @@ PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size
       throw Error("path deck: the sample set has no column " + want[i]);
     col[i] = k;
   }
+  std::vector<std::size_t> offset(c.stages.size(), 0);  // first column index of each stage
+  for (std::size_t k = 1; k < c.stages.size(); ++k)
+    offset[k] = offset[k - 1] + c.stages[k - 1].cell.devices.size();
 
   PathDeck deck;
   deck.edge = e;
   deck.first = first;
   deck.count = count;
   deck.tstop_ns = tstop_ns;
-  const double ramp = pathRampNs(c, e);
+  const double ramp = chainRampNs(c, e);
   const auto& ti = c.thresholds.of(e == Edge::rise);
   std::ostringstream d;
   d << "* GuardbandWatch direct Monte Carlo of the timed path of L12 (specification, sections 7 and "
        "12): "
     << title << "\n";
-  d << "* " << c.stages << " x " << c.cell.name << " " << c.related << " -> " << c.output
-    << ", side inputs";
-  for (const auto& [pin, lvl] : c.ties) d << " " << pin << "=" << lvl;
+  if (single) {
+    const ChainStageCircuit& st = c.stages[0];
+    d << "* " << stages << " x " << st.cell.name << " " << st.related << " -> " << st.output
+      << ", side inputs";
+    for (const auto& [pin, lvl] : st.ties_rise) d << " " << pin << "=" << lvl;
+  } else {
+    d << "* path " << c.name << ", input " << edgeName(e) << ":";
+    for (int k = 1; k <= stages; ++k) {
+      const ChainStageCircuit& st = c.stages[static_cast<std::size_t>(k - 1)];
+      std::string side;
+      for (const auto& [pin, lvl] : chainStageTies(c, e, k))
+        side += (side.empty() ? "" : " ") + pin + "=" + std::to_string(lvl);
+      d << (k == 1 ? " U" : ", U") << k << " " << st.cell.name << " " << st.related << " -> "
+        << st.output << " " << edgeName(chainStageEdge(c, e, k)) << " (side inputs "
+        << (side.empty() ? "none" : side) << ")";
+    }
+  }
   d << "; wires ideal; last output loaded by " << num(c.load_pf) << " pF; input " << edgeName(e)
     << "; samples " << samples.ids[first] << ".." << samples.ids[first + count - 1] << ".\n";
   d << "* Input ramp: " << num(c.input_transition_ns) << " ns between " << num(ti.slew_lower * 100)
@@ -295,21 +389,22 @@ PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size
     const std::string sx = "s" + std::to_string(s);
     d << "\n* sample " << samples.ids[s] << ": one subcircuit per instance, its devices' z from "
       << "the sample set's columns U<k>.<device>\n";
-    for (int k = 1; k <= c.stages; ++k) {
+    for (int k = 1; k <= stages; ++k) {
+      const ChainStageCircuit& st = c.stages[static_cast<std::size_t>(k - 1)];
       const std::string sub = "p_" + sx + "_u" + std::to_string(k);
       d << ".subckt " << sub;
-      for (const auto& p : c.cell.ports) d << " " << p;
+      for (const auto& p : st.cell.ports) d << " " << p;
       d << "\n";
-      for (std::size_t i = 0; i < c.cell.devices.size(); ++i) {
-        const auto& dv = c.cell.devices[i];
+      for (std::size_t i = 0; i < st.cell.devices.size(); ++i) {
+        const auto& dv = st.cell.devices[i];
         const bool n = dv.model == independent::kNfet;
         if (!n && dv.model != independent::kPfetHvt)
-          throw Error("path deck: device " + dv.name + " of " + c.cell.name + " is a " + dv.model +
+          throw Error("path deck: device " + dv.name + " of " + st.cell.name + " is a " + dv.model +
                       " (known: " + independent::kNfet + ", " + independent::kPfetHvt + ")");
         d << dv.name << " " << dv.d << " " << dv.g << " " << dv.s << " " << dv.b << " "
           << (n ? independent::kNfetCopy : independent::kPfetHvtCopy);
         for (const auto& [key, v] : dv.params) d << " " << key << "=" << v;
-        const double z = samples.z[s][col[static_cast<std::size_t>(k - 1) * devices.size() + i]];
+        const double z = samples.z[s][col[offset[static_cast<std::size_t>(k - 1)] + i]];
         d << " mmz=" << num(z) << "\n";
       }
       d << ".ends " << sub << "\n";
@@ -318,10 +413,12 @@ PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size
     const std::string in = "in_" + sx;
     std::string prev = in;
     std::vector<std::string> nodes;
-    for (int k = 1; k <= c.stages; ++k) {
-      const std::string out = k == c.stages ? "o_" + sx : "n" + std::to_string(k) + "_" + sx;
+    for (int k = 1; k <= stages; ++k) {
+      const ChainStageCircuit& st = c.stages[static_cast<std::size_t>(k - 1)];
+      auto& role = roles[static_cast<std::size_t>(k - 1)];
+      const std::string out = k == stages ? "o_" + sx : "n" + std::to_string(k) + "_" + sx;
       d << "X" << sx << "_u" << k;
-      for (const auto& p : c.cell.ports) {
+      for (const auto& p : st.cell.ports) {
         const std::string& r = role[lower(p)];
         d << " " << (r == "IN" ? prev : r == "OUT" ? out : r);
       }
@@ -337,8 +434,8 @@ PathDeck writePathDeck(const PathCircuit& c, const SampleSet& samples, std::size
     for (const auto& n : nodes) saves << " v(" << n << ")";
     saves << "\n";
     const std::string ie = e == Edge::rise ? "RISE=1" : "FALL=1";
-    for (int k = 1; k <= c.stages; ++k) {
-      const Edge ok = stageEdge(c, e, k);
+    for (int k = 1; k <= stages; ++k) {
+      const Edge ok = chainStageEdge(c, e, k);
       const auto& to = c.thresholds.of(ok == Edge::rise);
       const std::string name = "a" + std::to_string(k) + "_" + sx;
       meas << ".meas tran " << name << " TRIG v(" << in << ") VAL=" << num(ti.input * c.vdd) << " "
@@ -456,6 +553,106 @@ PathCircuit preparePathCircuit(const DirectConfig& c) {
   return p;
 }
 
+ChainCircuit prepareChainCircuit(const std::string& library, const std::string& corner_name,
+                                 const ChainSpec& spec, const std::string& pdk_root,
+                                 const std::string& cdl, const std::string& liberty) {
+  if (spec.stages.empty() || spec.stages.size() > 64) throw Error("path: stages must be 1 to 64");
+  if (spec.name.empty()) throw Error("path: a chain needs a name");
+  if (spec.library != library)
+    throw Error("path " + spec.name + ": its cells are of library " + spec.library + ", the run's " + library);
+  const independent::IndepCorner& corner = independent::cornerOf(corner_name);
+  const independent::KitFiles files = independent::findKitFiles(pdk_root, library, corner, cdl, liberty);
+  const std::string cdlText = readFile(files.cdl, "CDL");
+  const std::string libText = independent::readLibertyFile(files.liberty);
+  ChainCircuit p;
+  p.name = spec.name;
+  for (std::size_t k = 0; k < spec.stages.size(); ++k) {
+    const ChainStage& st = spec.stages[k];
+    const std::string full = independent::fullCellName(library, st.cell);
+    const std::string at = "path " + spec.name + ", stage U" + std::to_string(k + 1) + " " + st.cell +
+                           " " + st.related + ">" + st.output;
+    ChainStageCircuit s;
+    s.cell = independent::convertCdlCell(cdlText, full, files.cdl);
+    const independent::ShippedArc arc =
+        independent::scanShippedLiberty(libText, files.liberty, full, st.related, st.output);
+    s.related = st.related;
+    s.output = st.output;
+    s.ties_rise = st.side_rise;
+    s.ties_fall = st.side_fall;
+    for (const auto& [pin, type] : arc.pg_pins) {
+      if (type == "primary_power" || type == "nwell")
+        s.power.push_back(pin);
+      else if (type == "primary_ground" || type == "pwell")
+        s.ground.push_back(pin);
+      else
+        throw Error(files.liberty + ": pg_pin " + pin + " of " + full + " has pg_type '" + type + "'");
+    }
+    // The side inputs of each edge, by the independent check's own evaluator.
+    const independent::BoolExpr f = independent::BoolExpr::parse(arc.function, full + " " + st.output + " function");
+    const bool hasTs = !arc.three_state.empty();
+    const independent::BoolExpr ts =
+        hasTs ? independent::BoolExpr::parse(arc.three_state, full + " " + st.output + " three_state") : f;
+    const independent::Sense declared =
+        st.inverting ? independent::Sense::negative_unate : independent::Sense::positive_unate;
+    for (const bool rise : {true, false}) {
+      const Ties& t = rise ? st.side_rise : st.side_fall;
+      const std::string where = at + ", output " + (rise ? "rise" : "fall") + " vector '" + vectorText(t) + "'";
+      std::map<std::string, bool> v;
+      for (const auto& [pin, lvl] : t) {
+        bool input = false;
+        for (const auto& i : arc.inputs) input = input || i == pin;
+        if (!input || pin == st.related)
+          throw Error(where + ": " + pin + " is not a side input of " + full);
+        if (lvl != 0 && lvl != 1) throw Error(where + ": level of " + pin + " is not 0 or 1");
+        if (!v.emplace(pin, lvl == 1).second) throw Error(where + ": " + pin + " given twice");
+      }
+      for (const auto& i : arc.inputs)
+        if (i != st.related && !v.count(i)) throw Error(where + ": side input " + i + " not given");
+      v[st.related] = false;
+      const bool f0 = f.eval(v);
+      const bool off0 = hasTs && ts.eval(v);
+      v[st.related] = true;
+      const bool f1 = f.eval(v);
+      const bool off1 = hasTs && ts.eval(v);
+      if (off0 || off1) throw Error(where + ": the output is disabled (three_state " + arc.three_state + ")");
+      if (f0 == f1) throw Error(where + ": does not sensitize " + st.related + " (function " + arc.function + ")");
+      const independent::Sense sense = f1 ? independent::Sense::positive_unate : independent::Sense::negative_unate;
+      const std::string senseName = sense == independent::Sense::positive_unate ? "positive_unate" : "negative_unate";
+      if (sense != declared)
+        throw Error(where + ": gives " + senseName + ", the path's stage is " +
+                    (st.inverting ? "negative_unate" : "positive_unate"));
+      bool group = false;
+      for (const auto& g : arc.timing)
+        if (g.timing_type == "combinational" &&
+            (g.timing_sense.empty() || g.timing_sense == senseName || g.timing_sense == "non_unate"))
+          group = true;
+      if (!group)
+        throw Error(where + ": " + files.liberty + " has no combinational timing group of " + full + " " +
+                    st.related + ">" + st.output + " with timing_sense " + senseName);
+    }
+    s.sense = declared;
+    if (k == 0) {
+      p.thresholds = arc.thresholds;
+      p.derate = arc.derate;
+    } else {
+      const auto same = [](const independent::EdgeThresholds& a, const independent::EdgeThresholds& b) {
+        return a.input == b.input && a.output == b.output && a.slew_lower == b.slew_lower &&
+               a.slew_upper == b.slew_upper;
+      };
+      if (!same(arc.thresholds.rise, p.thresholds.rise) || !same(arc.thresholds.fall, p.thresholds.fall) ||
+          arc.derate != p.derate)
+        throw Error(at + ": thresholds or slew derate differ from stage U1's");
+    }
+    p.stages.push_back(s);
+  }
+  p.model_lib = fs::absolute(files.model_lib).string();
+  p.section = corner.section;
+  p.temp_c = corner.temp_c;
+  p.vdd = corner.vdd;
+  return p;
+}
+
+
 namespace {
 
 struct Running {
@@ -515,6 +712,27 @@ std::string formatDirectResults(const DirectConfig& c, const PathCircuit& circui
   return o.str();
 }
 
+std::string formatChainResults(const DirectConfig& c, const DirectRun& r, const std::string& comments) {
+  std::ostringstream o;
+  o << comments;
+  o << "run\tcell\t" << cellsText(c.chain) << "\n";
+  o << "run\tpath\t" << arcsText(c.chain) << "\n";
+  o << "run\tstages\t" << c.chain.stages.size() << "\n";
+  o << "run\tside_inputs\t" << sideInputsText(c.chain) << "\n";
+  o << "run\tcorner\t" << c.corner << "\n";
+  o << "run\tinput_transition_ns\t" << num(c.input_transition_ns) << "\n";
+  o << "run\tload_pf\t" << num(c.load_pf) << "\n";
+  o << "run\tsamples\t" << r.samples << "\n";
+  o << "run\tseed\t" << r.seed << "\n";
+  o << "run\tsample_set\t" << r.sample_set << "\n";
+  o << "edge\tn\tmean_ns\tsigma_ns\tmean_plus_3sigma_ns\tnominal_ns\n";
+  for (const auto& e : r.edges)
+    o << e.edge << "\t" << e.n << "\t" << g12(e.mean_ns) << "\t" << g12(e.sigma_ns) << "\t"
+      << g12(std::stod(g12(e.mean_ns)) + kL12Quantile * std::stod(g12(e.sigma_ns))) << "\t"
+      << g12(e.nominal_ns) << "\n";
+  return o.str();
+}
+
 DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   if (c.jobs < 1) throw Error("path direct run: jobs must be at least 1");
   if (c.batch < 1) throw Error("path direct run: batch must be at least 1");
@@ -523,22 +741,33 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   if (!(c.tmax_ps > 0) || !(c.reltol > 0)) throw Error("path direct run: step and reltol must be > 0");
   const double cpu0 = childCpuSeconds();
   const auto t0 = std::chrono::steady_clock::now();
-  PathCircuit circuit = preparePathCircuit(c);
+  const bool isChain = c.path == kReadPortPath;
+  if (!isChain && c.path != kOr4ChainPath)
+    throw Error("path direct run: path '" + c.path + "' (known: " + kOr4ChainPath + ", " +
+                kReadPortPath + ")");
+  PathCircuit single;
+  ChainCircuit circuit;
+  if (isChain) {
+    circuit = prepareChainCircuit(c.library, c.corner, c.chain, c.pdk_root, c.cdl, c.liberty);
+  } else {
+    single = preparePathCircuit(c);
+    circuit = chainOf(single);
+  }
+  const int stages = static_cast<int>(circuit.stages.size());
+  const std::string cellText = isChain ? cellsText(c.chain) : single.cell.name;
   const independent::KitFiles files = independent::findKitFiles(
       c.pdk_root, c.library, independent::cornerOf(c.corner), c.cdl, c.liberty);
   fs::create_directories(c.run_dir);
   const fs::path root = fs::absolute(c.run_dir);
 
   // The sample set.
-  std::vector<std::string> devices;
-  for (const auto& d : circuit.cell.devices) devices.push_back(d.name);
-  const std::vector<std::string> columns = sampleColumns(c.stages, devices);
+  const std::vector<std::string> columns = chainSampleColumns(circuit);
   std::string sampleBytes;
   SampleSet samples;
   if (c.samples_file.empty()) {
     if (c.samples < 2) throw Error("path direct run: a sigma needs at least 2 samples");
     samples = drawPathSamples(c.seed, c.samples, columns);
-    sampleBytes = formatPathSamples(samples, kPathGenerator, c.seed, circuit.cell.name);
+    sampleBytes = formatPathSamples(samples, kPathGenerator, c.seed, cellText);
   } else {
     sampleBytes = readFile(c.samples_file, "sample set");
     samples = independent::parseSamples(sampleBytes, c.samples_file);
@@ -560,14 +789,30 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
             independent::makeDeviceCopy(models, independent::kPfetHvt, independent::kPfetHvtCopy));
 
   std::string sideText;
-  for (const auto& [pin, lvl] : circuit.ties) sideText += (sideText.empty() ? "" : " ") + pin + "=" + std::to_string(lvl);
-  if (sideText.empty()) sideText = "-";
-  progress << "gbw-path direct: " << c.stages << " x " << circuit.cell.name << " " << c.related
-           << "->" << c.output << " at " << c.corner << ", " << circuit.cell.devices.size()
-           << " devices per instance converted from " << independent::shownPath(files.cdl, c.pdk_root)
-           << "; side inputs " << sideText << "; " << n << " samples (seed " << samples.seed
-           << "), " << c.jobs << " job(s), " << c.batch << " samples per deck\n"
-           << std::flush;
+  if (isChain) {
+    sideText = sideInputsText(c.chain);
+    progress << "gbw-path direct: path " << c.chain.name << " at " << c.corner << ": ";
+    for (int k = 1; k <= stages; ++k) {
+      const ChainStageCircuit& st = circuit.stages[static_cast<std::size_t>(k - 1)];
+      progress << (k == 1 ? "U" : " -> U") << k << " " << st.cell.name << " " << st.related << ">"
+               << st.output << " (" << st.cell.devices.size() << " devices)";
+    }
+    progress << ", converted from " << independent::shownPath(files.cdl, c.pdk_root)
+             << "; side inputs per output edge of each stage: " << sideText << "; output rise: "
+             << edgeChainText(c.chain, true) << "; output fall: " << edgeChainText(c.chain, false)
+             << "; " << n << " samples (seed " << samples.seed << "), " << c.jobs << " job(s), "
+             << c.batch << " samples per deck\n"
+             << std::flush;
+  } else {
+    for (const auto& [pin, lvl] : single.ties) sideText += (sideText.empty() ? "" : " ") + pin + "=" + std::to_string(lvl);
+    if (sideText.empty()) sideText = "-";
+    progress << "gbw-path direct: " << c.stages << " x " << single.cell.name << " " << c.related
+             << "->" << c.output << " at " << c.corner << ", " << single.cell.devices.size()
+             << " devices per instance converted from " << independent::shownPath(files.cdl, c.pdk_root)
+             << "; side inputs " << sideText << "; " << n << " samples (seed " << samples.seed
+             << "), " << c.jobs << " job(s), " << c.batch << " samples per deck\n"
+             << std::flush;
+  }
 
   // Job folders.
   const std::size_t slots = static_cast<std::size_t>(c.jobs);
@@ -663,12 +908,12 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   nominal.ids = {"nominal"};
   nominal.z = {std::vector<double>(samples.devices.size(), 0.0)};
   const double pilotStop = independent::kRampStartNs +
-                           std::max(pathRampNs(circuit, Edge::rise), pathRampNs(circuit, Edge::fall)) +
-                           c.stages * kPilotNsPerStage +
+                           std::max(chainRampNs(circuit, Edge::rise), chainRampNs(circuit, Edge::fall)) +
+                           stages * kPilotNsPerStage +
                            independent::kStopMarginNsPerPf * c.load_pf;
   std::vector<PathDeck> pilot;
   for (const Edge e : {Edge::rise, Edge::fall})
-    pilot.push_back(writePathDeck(circuit, nominal, 0, 1, e, pilotStop, c.tmax_ps, c.reltol,
+    pilot.push_back(writeChainDeck(circuit, nominal, 0, 1, e, pilotStop, c.tmax_ps, c.reltol,
                                   std::string("pilot, devices at z = 0, input ") + edgeName(e)));
   // Every input error shows before any run: the sample decks are written once first.
   std::vector<PathDeck> decks;
@@ -676,7 +921,7 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   for (std::size_t first = 0; first < n; first += c.batch)
     for (const Edge e : {Edge::rise, Edge::fall}) {
       const std::size_t count = std::min(c.batch, n - first);
-      decks.push_back(writePathDeck(circuit, samples, first, count, e, pilotStop, c.tmax_ps, c.reltol, ""));
+      decks.push_back(writeChainDeck(circuit, samples, first, count, e, pilotStop, c.tmax_ps, c.reltol, ""));
       names.push_back(std::string("path_") + edgeName(e) + "_" + samples.ids[first] + "_" +
                       samples.ids[first + count - 1]);
     }
@@ -688,13 +933,13 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
              const int e = static_cast<int>(k);
              for (std::size_t m = 0; m < v.size(); ++m)
                nominalNs[e][pilot[k].meas[m].stage - 1] = v[m] * 1e9;
-             const double last = nominalNs[e][c.stages - 1];
+             const double last = nominalNs[e][stages - 1];
              // The last crossing is at most ramp start + ramp + arrival.
              stopNs[e] = independent::pilotStopTimeNs(
-                 independent::kRampStartNs + pathRampNs(circuit, pilot[k].edge) + last);
+                 independent::kRampStartNs + chainRampNs(circuit, pilot[k].edge) + last);
            });
-  progress << "gbw-path direct: nominal path (z = 0): input rise " << g12(nominalNs[0][c.stages - 1])
-           << " ns, input fall " << g12(nominalNs[1][c.stages - 1]) << " ns; stop times "
+  progress << "gbw-path direct: nominal path (z = 0): input rise " << g12(nominalNs[0][stages - 1])
+           << " ns, input fall " << g12(nominalNs[1][stages - 1]) << " ns; stop times "
            << g6(stopNs[0]) << " / " << g6(stopNs[1]) << " ns\n"
            << std::flush;
 
@@ -702,12 +947,12 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   for (std::size_t k = 0; k < decks.size(); ++k) {
     const PathDeck& old = decks[k];
     const double stop = stopNs[old.edge == Edge::rise ? 0 : 1];
-    decks[k] = writePathDeck(circuit, samples, old.first, old.count, old.edge, stop, c.tmax_ps,
+    decks[k] = writeChainDeck(circuit, samples, old.first, old.count, old.edge, stop, c.tmax_ps,
                              c.reltol, "deck " + names[k]);
   }
   // arrival[edge][sample][stage] in ns
   std::vector<std::vector<std::vector<double>>> arrival(
-      2, std::vector<std::vector<double>>(n, std::vector<double>(static_cast<std::size_t>(c.stages), NAN)));
+      2, std::vector<std::vector<double>>(n, std::vector<double>(static_cast<std::size_t>(stages), NAN)));
   runDecks(decks, names, samples, "deck", [&](std::size_t k, const std::vector<double>& v) {
     const int e = decks[k].edge == Edge::rise ? 0 : 1;
     for (std::size_t m = 0; m < v.size(); ++m) {
@@ -723,9 +968,9 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   for (const Edge e : {Edge::rise, Edge::fall}) {
     const int ei = e == Edge::rise ? 0 : 1;
     DirectEdgeResult r;
-    r.edge = edgeName(stageEdge(circuit, e, c.stages));
+    r.edge = edgeName(chainStageEdge(circuit, e, stages));
     r.n = n;
-    for (int k = 0; k < c.stages; ++k) {
+    for (int k = 0; k < stages; ++k) {
       std::vector<double> v;
       for (std::size_t s = 0; s < n; ++s) {
         const double x = arrival[ei][s][static_cast<std::size_t>(k)];
@@ -740,7 +985,7 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
     }
     r.mean_ns = r.stage_mean_ns.back();
     r.sigma_ns = r.stage_sigma_ns.back();
-    r.nominal_ns = nominalNs[ei][c.stages - 1];
+    r.nominal_ns = nominalNs[ei][stages - 1];
     run.edges.push_back(r);
   }
   // Output edges rise before fall.
@@ -755,12 +1000,12 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
     o << "# sample set: " << sampleHash << " (samples.tsv), seed " << samples.seed << "\n";
     o << "sample";
     for (const Edge e : {Edge::rise, Edge::fall})
-      for (int k = 1; k <= c.stages; ++k) o << "\tinput_" << edgeName(e) << "_U" << k << "_ns";
+      for (int k = 1; k <= stages; ++k) o << "\tinput_" << edgeName(e) << "_U" << k << "_ns";
     o << "\n";
     for (std::size_t s = 0; s < n; ++s) {
       o << samples.ids[s];
       for (int e = 0; e < 2; ++e)
-        for (int k = 0; k < c.stages; ++k) o << "\t" << g12(arrival[e][s][static_cast<std::size_t>(k)]);
+        for (int k = 0; k < stages; ++k) o << "\t" << g12(arrival[e][s][static_cast<std::size_t>(k)]);
       o << "\n";
     }
     writeFile((root / "path_samples.tsv").string(), o.str());
@@ -772,10 +1017,27 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   const auto& tr = circuit.thresholds.rise;
   cm << "# GuardbandWatch direct transistor-level Monte Carlo of the timed path of L12 "
         "(specification, sections 7 and 12), written by gbw-path direct\n";
-  cm << "# path: " << c.stages << " x " << circuit.cell.name << ", " << c.related << " -> "
-     << c.output << " each driving the next one's " << c.related << ", side inputs " << sideText
-     << " (chosen from the shipped function), " << (circuit.sense == independent::Sense::positive_unate ? "positive_unate" : "negative_unate")
-     << "; wires ideal; the last output loaded by " << num(c.load_pf) << " pF\n";
+  if (isChain) {
+    cm << "# path " << c.chain.name << ":";
+    for (int k = 1; k <= stages; ++k) {
+      const ChainStageCircuit& st = circuit.stages[static_cast<std::size_t>(k - 1)];
+      cm << (k == 1 ? " U" : " -> U") << k << " " << st.cell.name << " " << st.related << ">"
+         << st.output << " ("
+         << (st.sense == independent::Sense::positive_unate ? "positive_unate" : "negative_unate") << ")";
+    }
+    cm << ", each driving the next one's related pin; wires ideal; the last output loaded by "
+       << num(c.load_pf) << " pF\n";
+    cm << "# side inputs per OUTPUT edge of each stage (given or the stated defaults, each checked "
+          "by the independent check's Boolean evaluator on the shipped function): "
+       << sideText << "\n";
+    cm << "# edges: output rise = " << edgeChainText(c.chain, true) << "\n";
+    cm << "# edges: output fall = " << edgeChainText(c.chain, false) << "\n";
+  } else {
+    cm << "# path: " << c.stages << " x " << single.cell.name << ", " << c.related << " -> "
+       << c.output << " each driving the next one's " << c.related << ", side inputs " << sideText
+       << " (chosen from the shipped function), " << (single.sense == independent::Sense::positive_unate ? "positive_unate" : "negative_unate")
+       << "; wires ideal; the last output loaded by " << num(c.load_pf) << " pF\n";
+  }
   cm << "# kit: CDL " << independent::shownPath(files.cdl, c.pdk_root) << " (converted by the "
         "independent check's converter), shipped Liberty "
      << independent::shownPath(files.liberty, c.pdk_root) << ", models "
@@ -784,8 +1046,8 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
      << " C, " << num(circuit.vdd) << " V\n";
   cm << "# input ramp: " << num(c.input_transition_ns) << " ns between the slew thresholds ("
      << num(tr.slew_lower * 100) << "-" << num(tr.slew_upper * 100) << " %) x derate "
-     << num(circuit.derate) << ": ideal 0-100 % ramp of " << g6(pathRampNs(circuit, Edge::rise))
-     << " ns (rise) / " << g6(pathRampNs(circuit, Edge::fall)) << " ns (fall) from "
+     << num(circuit.derate) << ": ideal 0-100 % ramp of " << g6(chainRampNs(circuit, Edge::rise))
+     << " ns (rise) / " << g6(chainRampNs(circuit, Edge::fall)) << " ns (fall) from "
      << num(independent::kRampStartNs) << " ns; arrival from the input's "
      << num(circuit.thresholds.rise.input * 100) << " % crossing to the output's "
      << num(circuit.thresholds.rise.output * 100) << " % crossing (.meas tran)\n";
@@ -799,7 +1061,7 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
      << g6(stopNs[1]) << " ns (input fall) from the pilot (t + 0.5 (t - ramp start) + 0.2 ns)\n";
   for (const auto& e : run.edges) {
     cm << "# output " << e.edge << ": stage arrivals (mean / sigma, ns):";
-    for (int k = 0; k < c.stages; ++k)
+    for (int k = 0; k < stages; ++k)
       cm << " U" << (k + 1) << " " << g12(e.stage_mean_ns[static_cast<std::size_t>(k)]) << " / "
          << g12(e.stage_sigma_ns[static_cast<std::size_t>(k)]);
     cm << "; nominal path " << g12(e.nominal_ns) << "\n";
@@ -808,7 +1070,8 @@ DirectRun runDirect(const DirectConfig& c, std::ostream& progress) {
   std::snprintf(cost, sizeof cost, "# cost: %.1f s CPU of the ngspice runs (user + system), %.1f s wall\n",
                 cpu, wall);
   cm << cost;
-  writeFile(c.out, formatDirectResults(c, circuit, run, cm.str()));
+  writeFile(c.out, isChain ? formatChainResults(c, run, cm.str())
+                           : formatDirectResults(c, single, run, cm.str()));
   progress << "gbw-path direct: wrote " << c.out << "; " << (cost + 2) << std::flush;
   return run;
 }

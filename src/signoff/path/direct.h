@@ -26,6 +26,7 @@
 #include <vector>
 
 #include "signoff/independent/independent.h"
+#include "signoff/path/chain.h"
 #include "signoff/sta/sdc.h"
 
 namespace gbw::signoff::path {
@@ -133,9 +134,67 @@ std::vector<double> parsePathMeas(const std::string& stdout_text, const std::str
                                   const PathDeck& deck, const independent::SampleSet& samples,
                                   const std::string& deck_file);
 
+// ---- Chains of different cells (the read-port path, chain.h) -------------------------------------
+
+// One stage of a chain in the deck: its converted cell, its pins on the path, its side inputs per
+// OUTPUT edge of the stage (the deck of an input edge ties each stage's side inputs to the vector
+// of that stage's output edge), its pg pins and its sense under those vectors.
+struct ChainStageCircuit {
+  independent::CellNetlist cell;
+  std::string related, output;
+  std::vector<std::pair<std::string, int>> ties_rise, ties_fall;
+  std::vector<std::string> power, ground;
+  independent::Sense sense = independent::Sense::positive_unate;
+};
+
+// A chain's circuit. `name` empty: a path of one cell (PathCircuit, chainOf), whose deck text is
+// the first path's.
+struct ChainCircuit {
+  std::string name;
+  std::vector<ChainStageCircuit> stages;
+  independent::Thresholds thresholds;  // the library's (the input ramp and every measurement)
+  double derate = 1.0;
+  double input_transition_ns = sta::kInputTransitionNs;
+  double load_pf = sta::kOutputLoadPf;
+  std::string model_lib, section;
+  double temp_c = 25, vdd = 1.8;
+  std::string nfet_copy_path, pfet_copy_path;
+};
+
+// The single-cell path as a chain (every stage the same cell and ties, name empty).
+ChainCircuit chainOf(const PathCircuit& c);
+// U<k>.<device of stage k's cell>, stage by stage.
+std::vector<std::string> chainSampleColumns(const ChainCircuit& c);
+double chainRampNs(const ChainCircuit& c, independent::Edge input_edge);
+// The output edge of stage k (1-based) for input edge `e` (each negative-unate stage flips it).
+independent::Edge chainStageEdge(const ChainCircuit& c, independent::Edge e, int k);
+// The side inputs of stage k in a deck of input edge `e` (those of its output edge).
+const std::vector<std::pair<std::string, int>>& chainStageTies(const ChainCircuit& c,
+                                                               independent::Edge e, int k);
+// writePathDeck for a chain (writePathDeck is writeChainDeck of chainOf); the same checks, a port
+// of any stage not connected exactly once, a sample set not holding every stage's devices.
+PathDeck writeChainDeck(const ChainCircuit& c, const independent::SampleSet& samples,
+                        std::size_t first, std::size_t count, independent::Edge e,
+                        double tstop_ns, double tmax_ps, double reltol, const std::string& title);
+
+// The chain's circuit from the kit (or the config's files): each stage's cell converted from the
+// CDL; from the shipped Liberty the thresholds and derate (each stage's must equal the first's),
+// the pg pins and the output's `function` (and `three_state`), with which the independent check's
+// own Boolean evaluator checks every stage's side-input vector of each output edge: it names
+// exactly the cell's inputs other than the related pin, it sensitizes the related pin with the
+// output enabled, and its sense is the stage's declared one (chain.h, `inverting`) and a
+// timing_sense of one of the shipped groups of the arc. Writes nothing.
+ChainCircuit prepareChainCircuit(const std::string& library, const std::string& corner,
+                                 const ChainSpec& spec, const std::string& pdk_root,
+                                 const std::string& cdl, const std::string& liberty);
+
 // ---- The run -----------------------------------------------------------------------------------------
 
 struct DirectConfig {
+  // The path (chain.h): kOr4ChainPath (the cell below x stages) or kReadPortPath (`chain`, its
+  // side inputs from readPortChain() and --side options).
+  std::string path = kOr4ChainPath;
+  ChainSpec chain;
   std::string library = "hd", cell = "or4_2", corner = "tt";
   std::string related = "A", output = "X";
   int stages = 3;
@@ -179,6 +238,11 @@ PathCircuit preparePathCircuit(const DirectConfig& c);
 // (path_direct.tsv), and returns the figures. Progress goes to `progress`. A failed run or
 // measurement throws naming the sample and the deck; nothing is written to `out` then.
 DirectRun runDirect(const DirectConfig& c, std::ostream& progress);
+
+// path_direct.tsv's text of a chain (c.path kReadPortPath): as formatDirectResults, `run cell` the
+// cells' full names joined by ',', `run path` "<name> <arc>,<arc>,...", and a `run side_inputs`
+// row (chain.h, sideInputsText) that the gate compares with OpenSTA's netlist.
+std::string formatChainResults(const DirectConfig& c, const DirectRun& r, const std::string& comments);
 
 // path_direct.tsv's text (read by parseDirectResults, path.h).
 std::string formatDirectResults(const DirectConfig& c, const PathCircuit& circuit,

@@ -1,4 +1,8 @@
 // gbw-path: the timed path of L12 (GuardbandWatch specification, sections 7 and 12).
+// The path: --path or4_chain (default; three hd or4_2, A to X, B C D low) or --path read_port
+// (inv_8 A>Y -> nor4_2 A>Y -> mux2_1 A0>X -> xor2_1 A>X, chain.h), its side inputs per output
+// edge of a stage with --side "CELL rise|fall PIN=V ..." (read_port only; the defaults: nor4_2
+// B C D low, mux2_1 A1=0 S=0 for both edges, xor2_1 B=0).
 //   gbw-path direct  the direct transistor-level Monte Carlo of the path (`ngspice -b`), writing
 //                    path_direct.tsv;
 //   gbw-path sta     the path in OpenSTA on a written library, quantile 0 and 3, printing the
@@ -16,6 +20,7 @@
 #include <string>
 
 #include "core/error.h"
+#include "signoff/path/chain.h"
 #include "signoff/path/direct.h"
 #include "signoff/path/path.h"
 
@@ -29,6 +34,24 @@ long wholeNumber(const std::string& opt, const std::string& v, long lo, long hi)
     throw gbw::Error("option " + opt + ": '" + v + "' is not a whole number from " +
                      std::to_string(lo) + " to " + std::to_string(hi));
   return x;
+}
+
+// The chain of --path (empty for or4_chain) with the --side options applied.
+gbw::signoff::path::ChainSpec chainOf(const std::string& path, const std::vector<std::string>& sides,
+                                      bool cell_given) {
+  using namespace gbw::signoff::path;
+  if (path == kOr4ChainPath) {
+    if (!sides.empty())
+      throw gbw::Error("option --side: the path or4_chain takes its side inputs from the shipped "
+                       "function (B, C, D low); --side is for --path read_port");
+    return {};
+  }
+  if (path != kReadPortPath)
+    throw gbw::Error("option --path: '" + path + "' (known: " + kOr4ChainPath + ", " + kReadPortPath + ")");
+  if (cell_given) throw gbw::Error("option --cell: the path read_port names its own cells");
+  ChainSpec c = readPortChain();
+  for (const auto& x : sides) applySideOption(c, x);
+  return c;
 }
 
 double positiveNumber(const std::string& opt, const std::string& v) {
@@ -45,10 +68,12 @@ double positiveNumber(const std::string& opt, const std::string& v) {
 int main(int argc, char** argv) {
   using namespace gbw::signoff::path;
   CLI::App app{
-      "gbw-path: the timed path of L12 (GuardbandWatch specification, sections 7 and 12): three\n"
-      "hd or4_2 in a row (A to X, B, C, D low) under the SDC of section 12, timed by OpenSTA on a\n"
-      "written library with POCV (quantile 0: mean arrival; 3: mean + 3 sigma arrival) and by a\n"
-      "direct transistor-level Monte Carlo (ngspice -b, every instance its own draws, fixed seed).",
+      "gbw-path: the timed paths of L12 (GuardbandWatch specification, sections 7 and 12): three\n"
+      "hd or4_2 in a row (A to X, B, C, D low; --path or4_chain, the default) or the read port\n"
+      "inv_8 A>Y -> nor4_2 A>Y -> mux2_1 A0>X -> xor2_1 A>X (--path read_port), under the SDC of\n"
+      "section 12, timed by OpenSTA on a written library with POCV (quantile 0: mean arrival; 3:\n"
+      "mean + 3 sigma arrival) and by a direct transistor-level Monte Carlo (ngspice -b, every\n"
+      "instance its own draws, fixed seed).",
       "gbw-path"};
   app.set_help_flag("-h,--help", "print this help and exit");
   app.require_subcommand(1);
@@ -57,7 +82,15 @@ int main(int argc, char** argv) {
   // direct
   DirectConfig dc;
   std::string d_jobs = "1", d_batch = "10", d_samples = "400", d_seed, d_tmax, d_reltol;
+  std::string pathName = kOr4ChainPath;
+  std::vector<std::string> sides;
+  const std::string pathHelp = "the path: or4_chain (default) or read_port";
+  const std::string sideHelp =
+      "read_port: side inputs of a stage's OUTPUT edge, \"CELL rise|fall PIN=V ...\" (repeatable; "
+      "default nor4_2 B=0 C=0 D=0, mux2_1 A1=0 S=0, xor2_1 B=0)";
   CLI::App* direct = app.add_subcommand("direct", "the direct transistor-level Monte Carlo of the path");
+  direct->add_option("--path", pathName, pathHelp)->type_name("NAME");
+  direct->add_option("--side", sides, sideHelp)->type_name("\"CELL EDGE V\"");
   direct->add_option("--library", dc.library, "cell library (default hd)")->type_name("LIB");
   direct->add_option("--cell", dc.cell, "cell of every stage (default or4_2)")->type_name("CELL");
   direct->add_option("--corner", dc.corner, "corner (default tt: section tt, 25 C, 1.80 V)")->type_name("CORNER");
@@ -85,6 +118,8 @@ int main(int argc, char** argv) {
   CLI::App* sta = app.add_subcommand("sta", "the path in OpenSTA: quantile 0 and 3, both output edges");
   CLI::App* check = app.add_subcommand("check", "gate L12: OpenSTA against the direct results");
   for (CLI::App* sc : {sta, check}) {
+    sc->add_option("--path", pathName, pathHelp)->type_name("NAME");
+    sc->add_option("--side", sides, sideHelp)->type_name("\"CELL EDGE V\"");
     sc->add_option("--liberty", ps.liberty_path, "the written library (OpenSTA reads it and nothing else)")
         ->required()
         ->type_name("FILE");
@@ -109,6 +144,8 @@ int main(int argc, char** argv) {
   }
   try {
     if (direct->parsed()) {
+      dc.path = pathName;
+      dc.chain = chainOf(pathName, sides, direct->count("--cell") > 0);
       dc.samples = static_cast<std::size_t>(wholeNumber("--samples", d_samples, 2, 1000000));
       if (!d_seed.empty()) {
         char* end = nullptr;
@@ -131,16 +168,19 @@ int main(int argc, char** argv) {
       runDirect(dc, std::cerr);
       return 0;
     }
+    ps.chain = chainOf(pathName, sides, (sta->parsed() ? sta : check)->count("--cell") > 0);
     if (sta->parsed()) {
       for (const double q : {0.0, kL12Quantile}) {
         const std::string dir =
             (std::filesystem::path(ps.run_dir) / (q == 0 ? "q0" : "q3")).string();
-        const TimePathResult r = runTimePath(ps, q, dir);
+        const TimePathResult r = runTimePathSessions(ps, q, dir);
         for (const auto& rep : r.reports) {
-          std::printf("quantile %g output %s arrival %.6f ns (report_arrival late mean %.6f, sigma %.6f)\n",
+          std::printf("quantile %g output %s arrival %.6f ns (report_arrival late mean %.6f, sigma %.6f)%s\n",
                       q, rep.edge.c_str(), rep.path_arrival(),
                       rep.edge == "rise" ? r.variance.rise_late_mean : r.variance.fall_late_mean,
-                      rep.edge == "rise" ? r.variance.rise_late_sigma : r.variance.fall_late_sigma);
+                      rep.edge == "rise" ? r.variance.rise_late_sigma : r.variance.fall_late_sigma,
+                      ps.chain.empty() ? ""
+                                       : ("; " + edgeChainText(ps.chain, rep.edge == "rise")).c_str());
         }
       }
       return 0;

@@ -78,6 +78,7 @@ constexpr double kPrinted = 5e-7;
 // ---- The path -----------------------------------------------------------------------------------
 
 std::string pathName(const PathSetup& s) {
+  if (!s.chain.empty()) return s.chain.name;
   std::string c = s.cell;
   const auto k = c.rfind("__");
   if (k != std::string::npos) c = c.substr(k + 2);
@@ -85,6 +86,7 @@ std::string pathName(const PathSetup& s) {
 }
 
 std::string verdictItem(const PathSetup& s, const std::string& edge, const std::string& term) {
+  if (!s.chain.empty()) return "path " + pathName(s) + " " + edge + " " + term;
   return "path " + pathName(s) + " " + s.related_pin + ">" + s.output_pin + " " + edge + " " + term;
 }
 
@@ -96,7 +98,54 @@ void checkIdentifier(const std::string& name, const std::string& what) {
     throw Error(what + " '" + name + "' is not a plain Verilog identifier");
 }
 
+// The side inputs a chain's netlist ties for the setup (netlist_edge).
+std::vector<Ties> netlistTies(const PathSetup& s) {
+  const ChainSpec& c = s.chain;
+  const int n = static_cast<int>(c.stages.size());
+  std::vector<Ties> out;
+  if (s.netlist_edge == "rise" || s.netlist_edge == "fall") {
+    const bool in = inputRisesFor(c, s.netlist_edge == "rise");
+    for (int k = 1; k <= n; ++k) out.push_back(stageTies(c, in, k));
+    return out;
+  }
+  if (!s.netlist_edge.empty())
+    throw Error("path: netlist edge '" + s.netlist_edge + "' is neither rise nor fall");
+  const bool inR = inputRisesFor(c, true), inF = inputRisesFor(c, false);
+  for (int k = 1; k <= n; ++k) {
+    const Ties& r = stageTies(c, inR, k);
+    if (r != stageTies(c, inF, k))
+      throw Error("path " + c.name + ": stage U" + std::to_string(k) + " " + c.stages[static_cast<std::size_t>(k - 1)].cell +
+                  " has side inputs " + vectorText(r) + " for the path's output rise and " +
+                  vectorText(stageTies(c, inF, k)) + " for its output fall: one netlist per output edge");
+    out.push_back(r);
+  }
+  return out;
+}
+
+void checkChain(const ChainSpec& c) {
+  if (c.stages.size() < 1 || c.stages.size() > 64) throw Error("path: stages must be 1 to 64");
+  checkIdentifier(c.name, "path name");
+  for (const auto& st : c.stages) {
+    checkIdentifier(fullCellName(c, st), "cell name");
+    checkIdentifier(st.related, "related pin");
+    checkIdentifier(st.output, "output pin");
+    for (const Ties* t : {&st.side_rise, &st.side_fall}) {
+      std::set<std::string> pins = {st.related, st.output};
+      if (pins.size() != 2) throw Error("path: related and output pin of " + st.cell + " are the same pin");
+      for (const auto& [p, lvl] : *t) {
+        checkIdentifier(p, "side input");
+        if (lvl != 0 && lvl != 1) throw Error("path: side input " + p + " of " + st.cell + " not at 0 or 1");
+        if (!pins.insert(p).second) throw Error("path: pin " + p + " of " + st.cell + " given twice");
+      }
+    }
+  }
+}
+
 void checkSetup(const PathSetup& s) {
+  if (!s.chain.empty()) {
+    checkChain(s.chain);
+    return;
+  }
   checkIdentifier(s.cell, "cell name");
   checkIdentifier(s.related_pin, "related pin");
   checkIdentifier(s.output_pin, "output pin");
@@ -111,8 +160,34 @@ void checkSetup(const PathSetup& s) {
 
 }  // namespace
 
+bool netlistPerEdge(const PathSetup& s) {
+  if (s.chain.empty()) return false;
+  const ChainSpec& c = s.chain;
+  const bool inR = inputRisesFor(c, true), inF = inputRisesFor(c, false);
+  for (int k = 1; k <= static_cast<int>(c.stages.size()); ++k)
+    if (stageTies(c, inR, k) != stageTies(c, inF, k)) return true;
+  return false;
+}
+
 std::vector<ExpectedPin> expectedPins(const PathSetup& s) {
   std::vector<ExpectedPin> p;
+  if (!s.chain.empty()) {
+    const ChainSpec& c = s.chain;
+    const int n = static_cast<int>(c.stages.size());
+    // Relative to the output edge: the input's edge is inverted when the whole path inverts.
+    const bool inInverted = !inputRisesFor(c, true);
+    p.push_back({kPathIn, "in", inInverted});
+    for (int k = 1; k <= n; ++k) {
+      const ChainStage& st = c.stages[static_cast<std::size_t>(k - 1)];
+      const std::string u = "U" + std::to_string(k);
+      const bool inRise = k == 1 ? !inInverted : stageOutputRises(c, !inInverted, k - 1);
+      const bool outRise = stageOutputRises(c, !inInverted, k);
+      p.push_back({u + "/" + st.related, fullCellName(c, st), !inRise});
+      p.push_back({u + "/" + st.output, fullCellName(c, st), !outRise});
+    }
+    p.push_back({kPathOut, "out", false});
+    return p;
+  }
   p.push_back({kPathIn, "in"});
   for (int k = 1; k <= s.stages; ++k) {
     const std::string u = "U" + std::to_string(k);
@@ -126,6 +201,37 @@ std::vector<ExpectedPin> expectedPins(const PathSetup& s) {
 std::string renderPathNetlist(const PathSetup& s) {
   checkSetup(s);
   std::ostringstream o;
+  if (!s.chain.empty()) {
+    const ChainSpec& c = s.chain;
+    const int n = static_cast<int>(c.stages.size());
+    const std::vector<Ties> ties = netlistTies(s);
+    o << "// The timed path of L12 (GuardbandWatch specification, section 12): path " << c.name
+      << ", each stage's output driving the next one's related pin; side inputs tied as the "
+      << (s.netlist_edge.empty() ? std::string("direct run ties them for both output edges")
+                                 : "direct run ties them for the path's output " + s.netlist_edge)
+      << ". Wires ideal.\n";
+    for (const bool rise : {true, false})
+      o << "// output " << (rise ? "rise" : "fall") << ": " << edgeChainText(c, rise) << "\n";
+    o << "module " << kPathTop << " (" << kPathIn << ", " << kPathOut << ");\n";
+    o << "  input " << kPathIn << ";\n";
+    o << "  output " << kPathOut << ";\n";
+    if (n > 1) {
+      o << "  wire";
+      for (int k = 1; k < n; ++k) o << (k == 1 ? " " : ", ") << "n" << k;
+      o << ";\n";
+    }
+    for (int k = 1; k <= n; ++k) {
+      const ChainStage& st = c.stages[static_cast<std::size_t>(k - 1)];
+      const std::string in = k == 1 ? kPathIn : "n" + std::to_string(k - 1);
+      const std::string out = k == n ? kPathOut : "n" + std::to_string(k);
+      o << "  " << fullCellName(c, st) << " U" << k << " (." << st.related << "(" << in << ")";
+      for (const auto& [p, lvl] : ties[static_cast<std::size_t>(k - 1)])
+        o << ", ." << p << "(" << (lvl ? "1'b1" : "1'b0") << ")";
+      o << ", ." << st.output << "(" << out << "));\n";
+    }
+    o << "endmodule\n";
+    return o.str();
+  }
   o << "// The timed path of L12 (GuardbandWatch specification, section 12): " << s.stages << " x "
     << s.cell << ", " << s.related_pin << " to " << s.output_pin << ", each driving the next one's "
     << s.related_pin << ";";
@@ -393,6 +499,10 @@ PathReport parsePathReport(const std::string& text, const std::string& edge,
       if (p.pin != expected_pins[k].pin || p.what != expected_pins[k].what)
         throw Error(where + ": pin " + p.pin + " (" + p.what + "), expected " +
                     expected_pins[k].pin + " (" + expected_pins[k].what + ")");
+      const std::string want = expected_pins[k].inverted ? (edge == "rise" ? "fall" : "rise") : edge;
+      if (p.edge != want)
+        throw Error(where + ": pin " + p.pin + " has a " + p.edge + " edge, the path to a " + edge +
+                    " output gives it " + want);
       r.pins.push_back(p);
       continue;
     }
@@ -637,6 +747,29 @@ TimePathResult runTimePath(const PathSetup& setup, double quantile, const std::s
   return r;
 }
 
+TimePathResult runTimePathSessions(const PathSetup& setup, double quantile, const std::string& dir) {
+  if (!netlistPerEdge(setup)) return runTimePath(setup, quantile, dir);
+  const fs::path d(dir);
+  PathSetup r = setup, f = setup;
+  r.netlist_edge = "rise";
+  f.netlist_edge = "fall";
+  const TimePathResult a = runTimePath(r, quantile, (d / "out_rise").string());
+  const TimePathResult b = runTimePath(f, quantile, (d / "out_fall").string());
+  if (a.pocv_mode != b.pocv_mode || a.pocv_quantile != b.pocv_quantile)
+    throw Error("OpenSTA path result: the output-rise and output-fall sessions ran in different pocv settings");
+  TimePathResult m = a;
+  m.reports.clear();
+  m.reports.push_back(*a.report("rise"));
+  m.reports.push_back(*b.report("fall"));
+  m.variance.fall_early_mean = b.variance.fall_early_mean;
+  m.variance.fall_early_sigma = b.variance.fall_early_sigma;
+  m.variance.fall_late_mean = b.variance.fall_late_mean;
+  m.variance.fall_late_sigma = b.variance.fall_late_sigma;
+  m.log = "# session out_rise (netlist of the path's output rise)\n" + a.log +
+          "# session out_fall (netlist of the path's output fall)\n" + b.log;
+  return m;
+}
+
 // ---- Direct results -------------------------------------------------------------------------------
 
 const DirectEdge* DirectResults::edge(const std::string& e) const {
@@ -653,6 +786,8 @@ DirectResults parseDirectResults(const std::string& text, const std::string& sou
   const std::vector<std::string> kRunKeys = {"cell", "path", "stages", "corner",
                                              "input_transition_ns", "load_pf", "samples", "seed",
                                              "sample_set"};
+  // Optional: a chain's results name their side inputs.
+  const std::vector<std::string> kOptionalKeys = {"side_inputs"};
   const std::vector<std::string> kHeader = {"edge", "n", "mean_ns", "sigma_ns",
                                             "mean_plus_3sigma_ns", "nominal_ns"};
   for (std::size_t i = 0; i < lines.size(); ++i) {
@@ -672,6 +807,7 @@ DirectResults parseDirectResults(const std::string& text, const std::string& sou
       const std::string& v = f[2];
       bool known = false;
       for (const auto& x : kRunKeys) known = known || x == k;
+      for (const auto& x : kOptionalKeys) known = known || x == k;
       if (!known) throw Error(where + ": unknown run key '" + k + "'");
       if (!keys.insert(k).second) throw Error(where + ": run key '" + k + "' twice");
       if (v.empty()) throw Error(where + ": run key '" + k + "' has no value");
@@ -680,6 +816,7 @@ DirectResults parseDirectResults(const std::string& text, const std::string& sou
       else if (k == "corner") d.corner = v;
       else if (k == "seed") d.seed = v;
       else if (k == "sample_set") d.sample_set = v;
+      else if (k == "side_inputs") d.side_inputs = v;
       else if (k == "stages") {
         const double x = number(v, where + ": stages");
         if (x != std::floor(x) || x < 1 || x > 64) throw Error(where + ": stages '" + v + "'");
@@ -815,6 +952,8 @@ std::vector<Verdict> judgeL12(const PathSetup& setup, const std::vector<EdgeFigu
       const double err = (s - d) / d;
       std::string measured = "OpenSTA " + nsText(s) + ", direct " + nsText(d) + ": error " +
                              pct(err) + " (" + sig + ")";
+      if (!setup.chain.empty())
+        measured += "; output " + std::string(e) + " = " + edgeChainText(setup.chain, std::string(e) == "rise");
       bool pass = std::fabs(s - d) <= rel * d;
       if (f->direct.n < kPathDirectSamplesMin) {
         pass = false;
@@ -847,11 +986,27 @@ std::vector<EdgeFigures> figuresOf(const PathSetup& setup, const TimePathResult&
                   " and " + fmt(pb[k]) + ")");
   // The direct run is of this path.
   auto differs = [](double x, double y) { return std::fabs(x - y) > 1e-9 * std::max(std::fabs(x), std::fabs(y)); };
-  if (direct.cell != setup.cell)
-    throw Error("L12: the direct results are of cell " + direct.cell + ", the path's is " + setup.cell);
-  if (direct.stages != setup.stages)
-    throw Error("L12: the direct results are of " + std::to_string(direct.stages) + " stages, the path has " +
-                std::to_string(setup.stages));
+  if (!setup.chain.empty()) {
+    const ChainSpec& c = setup.chain;
+    if (direct.cell != cellsText(c))
+      throw Error("L12: the direct results are of cells " + direct.cell + ", the path's are " + cellsText(c));
+    if (direct.stages != static_cast<int>(c.stages.size()))
+      throw Error("L12: the direct results are of " + std::to_string(direct.stages) +
+                  " stages, the path has " + std::to_string(c.stages.size()));
+    if (direct.path != arcsText(c))
+      throw Error("L12: the direct results are of path " + direct.path + ", the setup's is " + arcsText(c));
+    if (direct.side_inputs.empty())
+      throw Error("L12: the direct results of path " + c.name + " name no side inputs (run side_inputs)");
+    if (direct.side_inputs != sideInputsText(c))
+      throw Error("L12: the direct results' side inputs '" + direct.side_inputs + "', OpenSTA's netlist's '" +
+                  sideInputsText(c) + "'");
+  } else {
+    if (direct.cell != setup.cell)
+      throw Error("L12: the direct results are of cell " + direct.cell + ", the path's is " + setup.cell);
+    if (direct.stages != setup.stages)
+      throw Error("L12: the direct results are of " + std::to_string(direct.stages) + " stages, the path has " +
+                  std::to_string(setup.stages));
+  }
   // A fixed-seed sample set gates; a new seed is a score, never a gate (specification, section 4).
   if (direct.seed != std::to_string(kPathSeed))
     throw Error("L12: the direct results are of seed " + direct.seed + ", not the fixed seed " +
@@ -893,8 +1048,8 @@ std::vector<Verdict> checkL12(const PathSetup& setup) {
     if (setup.run_dir.empty()) throw Error("L12: no run folder given");
     const DirectResults direct = readDirectResults(setup.direct_results);
     const fs::path d(setup.run_dir);
-    const TimePathResult q0 = runTimePath(setup, 0.0, (d / "q0").string());
-    const TimePathResult q3 = runTimePath(setup, kL12Quantile, (d / "q3").string());
+    const TimePathResult q0 = runTimePathSessions(setup, 0.0, (d / "q0").string());
+    const TimePathResult q3 = runTimePathSessions(setup, kL12Quantile, (d / "q3").string());
     return judgeL12(setup, figuresOf(setup, q0, q3, direct));
   } catch (const std::exception& e) {
     std::vector<Verdict> out;

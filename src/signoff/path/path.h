@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "signoff/gate.h"
+#include "signoff/path/chain.h"
 #include "signoff/sta/sdc.h"
 #include "signoff/sta/sta.h"
 
@@ -48,11 +49,24 @@ struct PathSetup {
   std::string direct_results;      // path_direct.tsv of the direct run (gbw-path direct)
   std::string run_dir;             // OpenSTA's two sessions run in run_dir/q0 and run_dir/q3
   std::string sta_executable = "sta";
+  // A chain of different cells (chain.h; --path read_port): when it has stages, it is the path and
+  // cell, related_pin, output_pin, tied_low and stages above are not used.
+  ChainSpec chain;
+  // Which side inputs a chain's netlist ties: "" those common to both path output edges (an error
+  // when a stage's vector differs between them), "rise" or "fall" those of that path OUTPUT edge.
+  std::string netlist_edge;
 };
 
-// "or4_2x3": the cell's name after its library prefix ("sky130_fd_sc_hd__"), times the stages.
+// Whether the chain's netlist differs between the path's output edges (a stage whose side inputs
+// differ between the output edges the path gives it): then each quantile runs one session per
+// output edge (runTimePathSessions). False for the single-cell path.
+bool netlistPerEdge(const PathSetup& s);
+
+// "or4_2x3": the cell's name after its library prefix ("sky130_fd_sc_hd__"), times the stages; a
+// chain's name ("read_port").
 std::string pathName(const PathSetup& s);
-// "path or4_2x3 A>X rise mean"; term "mean" or "mean+3sigma".
+// "path or4_2x3 A>X rise mean"; term "mean" or "mean+3sigma". A chain: "path read_port rise mean",
+// the edge the path's OUTPUT edge (edgeChainText of chain.h says which edge each stage has).
 std::string verdictItem(const PathSetup& s, const std::string& edge, const std::string& term);
 
 // Texts written to a session's folder.
@@ -66,9 +80,11 @@ std::string timePathScript();  // the repository's time_path.tcl, built into the
 // their direction, "path_in (in)", "path_out (out)".
 struct ExpectedPin {
   std::string pin, what;
+  bool inverted = false;  // the pin's edge is the opposite of the path's output edge
 };
 // The pins of the setup's path in order: the input port, U1/A, U1/X, ..., U<stages>/X, the output
-// port.
+// port; a chain's pins with each stage's cell and its pins on the path, `inverted` from the
+// stages' declared senses (the or4_2 path: none inverted).
 std::vector<ExpectedPin> expectedPins(const PathSetup& s);
 
 // One pin line of report_checks (full format, fields cap slew input_pin, ns and pF).
@@ -114,8 +130,8 @@ struct TimePathResult {
 // expecting the pins `expected_pins` in order (expectedPins).
 // Every line must be one report_checks prints for such a path (header, column titles, clock and
 // external delay lines, pin lines, arrival, required, slack); an unparsed line, a missing or
-// repeated part, a pin out of order, a number not in a column, an endpoint edge other than
-// `edge`, or arithmetic that does not hold (arrival = the last pin's time, slack = required -
+// repeated part, a pin out of order or with an edge other than the one its `inverted` gives for
+// the output edge `edge`, a number not in a column, or arithmetic that does not hold (arrival = the last pin's time, slack = required -
 // arrival) throws gbw::Error naming the line.
 PathReport parsePathReport(const std::string& text, const std::string& edge,
                            const std::vector<ExpectedPin>& expected_pins);
@@ -135,6 +151,11 @@ TimePathResult parseTimePathOutput(const std::string& text,
 // and load OpenSTA shows at the path's ends).
 TimePathResult runTimePath(const PathSetup& setup, double quantile, const std::string& dir);
 
+// runTimePath, or for a chain whose netlist differs per output edge (netlistPerEdge) two sessions
+// in dir/out_rise and dir/out_fall (netlist_edge rise and fall), merged: the rise report and
+// report_arrival's rise values from the first, the fall ones from the second, both logs.
+TimePathResult runTimePathSessions(const PathSetup& setup, double quantile, const std::string& dir);
+
 // ---- The direct results (path_direct.tsv, written by gbw-path direct) ---------------------------
 
 struct DirectEdge {
@@ -145,6 +166,7 @@ struct DirectEdge {
 };
 struct DirectResults {
   std::string cell, path, corner, seed, sample_set;
+  std::string side_inputs;  // `run side_inputs` (a chain's results; "" where not given)
   int stages = 0;
   double input_transition_ns = 0, load_pf = 0;
   std::size_t samples = 0;
@@ -182,7 +204,8 @@ std::vector<Verdict> judgeL12(const PathSetup& setup, const std::vector<EdgeFigu
 // = the quantile-0 arrival, mean + 3 sigma = the quantile-3 arrival, sigma = their difference / 3;
 // the direct side's mean, sigma (n - 1) and mean + 3 sigma. Throws gbw::Error when the sessions'
 // quantiles are not 0 and 3, they disagree on report_arrival's means and sigmas, or the direct
-// results are of another path (cell, stages, corner, input transition, load) or of a seed other
+// results are of another path (cell, stages, corner, input transition, load; a chain: its cells,
+// arcs and side inputs, run rows cell, path and side_inputs) or of a seed other
 // than the fixed one (direct.h, kPathSeed: a new seed is a score, never a gate).
 std::vector<EdgeFigures> figuresOf(const PathSetup& setup, const TimePathResult& q0,
                                    const TimePathResult& q3, const DirectResults& direct);
