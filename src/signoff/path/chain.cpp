@@ -22,6 +22,7 @@ ChainSpec readPortChain() {
 }
 
 std::string fullCellName(const ChainSpec& c, const ChainStage& s) {
+  if (!c.cell_prefix.empty()) return c.cell_prefix + s.cell;
   return "sky130_fd_sc_" + c.library + "__" + s.cell;
 }
 

@@ -34,6 +34,8 @@ struct ChainStage {
 struct ChainSpec {
   std::string name;             // "read_port"
   std::string library = "hd";   // prefix sky130_fd_sc_<library>__
+  std::string cell_prefix;      // another prefix of the Liberty cell names (the tests' made-up
+                                // library: "gbw_test_"); "" for the kit's
   std::vector<ChainStage> stages;
   bool empty() const { return stages.empty(); }
 };
@@ -42,7 +44,7 @@ struct ChainSpec {
 // mux2_1 A1=0 S=0 for both output edges, xor2_1 B=0.
 ChainSpec readPortChain();
 
-// "sky130_fd_sc_hd__mux2_1".
+// "sky130_fd_sc_hd__mux2_1" (or cell_prefix + cell).
 std::string fullCellName(const ChainSpec& c, const ChainStage& s);
 
 // The vector text: "A1=0 S=0" (pins in the stage's order), "none" when there is no side input.

@@ -558,6 +558,9 @@ ChainCircuit prepareChainCircuit(const std::string& library, const std::string& 
                                  const std::string& cdl, const std::string& liberty) {
   if (spec.stages.empty() || spec.stages.size() > 64) throw Error("path: stages must be 1 to 64");
   if (spec.name.empty()) throw Error("path: a chain needs a name");
+  if (!spec.cell_prefix.empty())
+    throw Error("path " + spec.name + ": cells named with prefix '" + spec.cell_prefix +
+                "' are not the kit's (the direct run converts the kit's cells)");
   if (spec.library != library)
     throw Error("path " + spec.name + ": its cells are of library " + spec.library + ", the run's " + library);
   const independent::IndepCorner& corner = independent::cornerOf(corner_name);
