@@ -6,6 +6,7 @@
 // a formula here), and gate L12 on it with made-up direct results, with the reports and results
 // that must fail.
 #include <gtest/gtest.h>
+#include <sys/wait.h>
 
 #include <cmath>
 #include <cstdlib>
@@ -494,4 +495,34 @@ TEST(ReadPortL12, DirectResultsOfAnotherPathOrSideInputsFail) {
   failsWith("", "no run row");
   s.direct_results = s.run_dir + "/no_such.tsv";
   for (const auto& x : checkL12(s)) EXPECT_FALSE(x.pass);
+}
+
+// ---- The program's options --------------------------------------------------------------------------
+
+namespace {
+
+// Runs gbw-path with `args`; returns its exit status, its output in `out`.
+int runPath(const std::string& args, const std::string& dir, std::string& out) {
+  const std::string log = dir + "/cli.out";
+  const int st = std::system((std::string(GBW_PATH_BIN) + " " + args + " > " + log + " 2>&1").c_str());
+  out = readText(log);
+  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+}  // namespace
+
+TEST(ReadPortCli, PathAndSideOptions) {
+  const std::string d = runDir("rp_cli");
+  std::string out;
+  EXPECT_NE(runPath("direct --path nope --run-dir " + d + " --out " + d + "/x.tsv", d, out), 0);
+  EXPECT_NE(out.find("known: or4_chain, read_port"), std::string::npos) << out;
+  EXPECT_NE(runPath("direct --side 'mux2_1 rise A1=0 S=0' --run-dir " + d + " --out " + d + "/x.tsv", d, out), 0);
+  EXPECT_NE(out.find("--side is for --path read_port"), std::string::npos) << out;
+  EXPECT_NE(runPath("direct --path read_port --cell or4_2 --run-dir " + d + " --out " + d + "/x.tsv", d, out), 0);
+  EXPECT_NE(out.find("names its own cells"), std::string::npos) << out;
+  EXPECT_NE(runPath("direct --path read_port --side 'mux2_1 rise A1=0' --run-dir " + d + " --out " + d + "/x.tsv", d, out), 0);
+  EXPECT_NE(out.find("side input S of mux2_1 not given"), std::string::npos) << out;
+  EXPECT_FALSE(std::filesystem::exists(d + "/x.tsv"));
+  // `sta` on a library whose cells are not the kit's names fails (black boxes, no path).
+  EXPECT_NE(runPath("sta --path read_port --liberty " + kReadPortCases + "gbw_test_read_port.lib --run-dir " + d + "/sta", d, out), 0);
 }

@@ -13,7 +13,55 @@ sides is in each verdict's measured text. Item names: `path or4_2x3 A>X rise mea
 | `path.h`, `path.cpp` | the netlist and SDC, one OpenSTA session and its report parser, the direct results' reader, the pure comparison `judgeL12`, `figuresOf`, `checkL12` |
 | `time_path.tcl`, `time_path.ok` | the OpenSTA script and its expected log (the quantile-3 session on `tests/cases/path/gbw_test_or4_2.lib`) |
 | `direct.h`, `direct.cpp` | the direct Monte Carlo: generator, sample set, decks, `.meas` reading, the run |
-| `main.cpp` | the program `gbw-path` (`direct`, `sta`, `check`) |
+| `chain.h`, `chain.cpp` | the paths as chains of stages (cell, related pin, output pin, side inputs per output edge of the stage): `readPortChain`, `--side`, which edge is which |
+| `main.cpp` | the program `gbw-path` (`direct`, `sta`, `check`; `--path`, `--side`) |
+
+## The second path: `--path read_port`
+The GuardbandWatch specification, section 12: inv_8 A>Y -> nor4_2 A>Y (B, C, D low) -> mux2_1
+A0>X (S low) -> xor2_1 A>X (B low), hd, tt, the same SDC. A path is a chain of stages (`chain.h`):
+cell, related pin, output pin, and the side inputs for each OUTPUT edge of that stage, since a
+library's A0>X timing group of mux2_1 may name A1 low for its cell_rise and A1 high for its
+cell_fall (the worst vector of each edge). They are given as
+`--side "mux2_1 rise A1=0 S=0" --side "mux2_1 fall A1=1 S=0"` (every side input of the stage, each
+once; any order, kept in pin order); without them the stated defaults hold: nor4_2 B=0 C=0 D=0,
+mux2_1 A1=0 S=0 for both edges, xor2_1 B=0, inv_8 none. `--path or4_chain` (the default) is the
+first path, its decks, netlist, results and items as before (its code path is unchanged: a chain
+of one cell writes the same deck text, byte for byte on a 4-sample stand-in run); `--side` and
+`--path read_port --cell` are refused.
+
+Edges: inv_8 and nor4_2 are negative unate, mux2_1 A0>X and xor2_1 A>X (B low) positive, so
+`output rise = input rise; U1 inv_8 A>Y fall, U2 nor4_2 A>Y rise (B=0 C=0 D=0), U3 mux2_1 A0>X rise
+(A1=0 S=0), U4 xor2_1 A>X rise (B=0)` and output fall = input fall with every stage the other way.
+The items are `path read_port rise mean` .. `path read_port fall mean+3sigma` (the edge is the
+path's OUTPUT edge); each verdict's measured text ends with that edge's chain as above, and
+`gbw-path sta` prints it beside each arrival.
+
+Direct side: each stage's cell converted from the kit's CDL, its own devices' columns
+`U<k>.<device>` (inv_8 16, nor4_2 16, mux2_1 12, xor2_1 10: 54 per sample, drawn as for the first
+path), the deck of an input edge tying each stage's side inputs to the vector of the output edge that
+stage has. Every vector is checked with the independent check's own Boolean evaluator on the
+shipped `function` (names exactly the side inputs, sensitizes the related pin, output enabled, sense
+equal to the stage's, a shipped group of that sense); the thresholds and derate of every stage must be
+the first's. `path_direct.tsv` of a chain: `run cell` the cells' full names joined by `,`, `run path`
+`read_port A>Y,A>Y,A0>X,A>X`, `run stages 4`, and `run side_inputs` (`U1 inv_8 rise none fall none;
+U2 nor4_2 rise B=0 C=0 D=0 fall ...`), which the gate compares with OpenSTA's setup: results of
+other cells, arcs or side inputs, or without side inputs, fail.
+
+OpenSTA side: the netlist ties each side input to `1'b0`/`1'b1`; when a stage's vector differs
+between the edges the path gives it, one netlist per path output edge: each quantile runs two
+sessions (`q0/out_rise`, `q0/out_fall`, ...) and takes the rise report and report_arrival's rise
+values from the first, the fall ones from the second. The report parser checks every pin's edge
+(each stage's output edge from the senses), so a report through another arc (xor2_1's
+negative_unate group, B high) fails.
+
+Tests (`tests/path/test_read_port.cpp`): the chain's edges and `--side`; the deck on the kit (every
+instance's subcircuit and columns, the side ties of each input edge with A1 split per edge, the
+stage edges of every `.meas`, the load on the last output only); the vectors refused by the shipped
+function; netlist, SDC, expected pins; OpenSTA on `tests/path/cases/gbw_test_read_port.lib`
+(made-up, written by `make_read_port_lib.py`: every table a plane in slew and load, so each stage's
+delay, the arrival and the root-sum-square path sigma at quantile 0 and 3 are formulas in the test,
+within 1.5 to 10 ns x 1e-6); the per-edge sessions; a stage edge changed, a garbled or missing
+report; L12 just past 10 % each side, results of another path, side inputs or seed, 399 samples.
 
 ## OpenSTA
 `sta -no_init -no_splash -exit time_path.tcl` in a session folder, twice (`q0/`, `q3/` of the run
