@@ -129,3 +129,28 @@ must catch it.
 
 Time step: against 0.125 ps and reltol 1e-6 on the nominal path and 4 samples, every stage arrival
 of both edges was within 0.006 ps.
+
+## Trial runs of the read-port path (2026-12-17, machine shared with other runs)
+Direct, the defaults (mux2_1 A1=0 S=0 for both edges): `gbw-path direct --path read_port --samples
+400 --jobs 2 --run-dir DIR --out DIR/path_direct.tsv` under `nice -n 5`, started 23:33:36Z, seed
+20261212 (fixed), 400 samples, 54 columns; 1259 s CPU (1224 s user + 35 s system by
+/usr/bin/time), 1089 s wall, 82 decks (2 pilot, 80 of 10 samples). Sample set
+fnv1a64:04a7ad970a169721.
+
+| output edge | mean (ns) | sigma (ps) | mean + 3 sigma (ns) | nominal (ns) |
+|---|---|---|---|---|
+| rise (input rise; inv fall, nor rise, mux rise, xor rise) | 0.607316 | 9.959 | 0.637193 | 0.606662 |
+| fall (input fall; inv rise, nor fall, mux fall, xor fall) | 0.417033 | 7.666 | 0.440030 | 0.416878 |
+
+Stage arrivals (means, ns): rise U1 0.0219, U2 0.1514, U3 0.2792, U4 0.6073; fall U1 0.0371,
+U2 0.0598, U3 0.2333, U4 0.4170. A 2-sample run with A1=1 for both mux edges gave the mux stage
+(U3 - U2, nominal) 123.7 ps rise and 198.0 ps fall against 126.2 and 176.6 ps with A1=0: A1 high is
+the slower vector of the mux's fall at this slew and load.
+
+OpenSTA, for development only, on a run-time copy (not committed) of the shipped hd tt Liberty
+restricted to the four cells (no ocv_sigma tables, so quantile 3 equals quantile 0; shipped input
+pin capacitances): output rise 0.776060 ns (+27.8 % against the direct mean), fall 0.589101 ns
+(+41.3 %); per stage (ps, OpenSTA / direct) rise 25.5 / 21.9, 222.0 / 129.5, 163.3 / 127.8,
+365.3 / 328.1; fall 52.5 / 37.1, 28.0 / 22.8, 280.9 / 173.4, 227.7 / 183.7. `gbw-path check` fails
+its four verdicts there, as the shipped tables are not the written library L12 gates; each report
+parsed with every pin's edge as the path gives it (the xor's positive_unate group with B low).
