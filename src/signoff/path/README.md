@@ -143,9 +143,9 @@ fnv1a64:04a7ad970a169721.
 | fall (input fall; inv rise, nor fall, mux fall, xor fall) | 0.417033 | 7.666 | 0.440030 | 0.416878 |
 
 Stage arrivals (means, ns): rise U1 0.0219, U2 0.1514, U3 0.2792, U4 0.6073; fall U1 0.0371,
-U2 0.0598, U3 0.2333, U4 0.4170. A 2-sample run with A1=1 for both mux edges gave the mux stage
-(U3 - U2, nominal) 123.7 ps rise and 198.0 ps fall against 126.2 and 176.6 ps with A1=0: A1 high is
-the slower vector of the mux's fall at this slew and load.
+U2 0.0598, U3 0.2333, U4 0.4170. Two 2-sample runs (samples 0 and 1), A1=1 and A1=0 for both mux edges, gave the mux
+stage (U3 - U2, mean of the two samples) 123.7 ps rise and 198.0 ps fall with A1=1 against 126.2
+and 176.6 ps with A1=0: A1 high is the slower vector of the mux's fall at this slew and load.
 
 OpenSTA, for development only, on a run-time copy (not committed) of the shipped hd tt Liberty
 restricted to the four cells (no ocv_sigma tables, so quantile 3 equals quantile 0; shipped input
