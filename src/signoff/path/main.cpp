@@ -169,6 +169,8 @@ int main(int argc, char** argv) {
       return 0;
     }
     ps.chain = chainOf(pathName, sides, (sta->parsed() ? sta : check)->count("--cell") > 0);
+    // OpenSTA runs in the session folders: a relative --run-dir is taken from the current folder.
+    ps.run_dir = std::filesystem::absolute(ps.run_dir).string();
     if (sta->parsed()) {
       for (const double q : {0.0, kL12Quantile}) {
         const std::string dir =
