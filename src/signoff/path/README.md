@@ -147,6 +147,15 @@ U2 0.0598, U3 0.2333, U4 0.4170. Two 2-sample runs (samples 0 and 1), A1=1 and A
 stage (U3 - U2, mean of the two samples) 123.7 ps rise and 198.0 ps fall with A1=1 against 126.2
 and 176.6 ps with A1=0: A1 high is the slower vector of the mux's fall at this slew and load.
 
+The same run with `--side "mux2_1 fall A1=1 S=0"` (started 23:52:34Z, same seed and sample set,
+1066 s CPU by /usr/bin/time, 609 s wall): output rise unchanged to every digit (0.607316 ns, 9.959
+ps: its decks are the same); output fall 0.436698 ns, sigma 7.345 ps, mean + 3 sigma 0.458732 ns
+(nominal 0.436551 ns), 4.7 % slower than with A1 low. Which A1 the written library names for the
+fall table therefore moves the direct side by about half of L12's limit: the direct run must be
+given the library's vectors (`--side` from the mux2_1 run's `side_inputs_rise:A0>X` and
+`side_inputs_fall:A0>X`), and the gate refuses results whose `side_inputs` differ from OpenSTA's
+setup.
+
 OpenSTA, for development only, on a run-time copy (not committed) of the shipped hd tt Liberty
 restricted to the four cells (no ocv_sigma tables, so quantile 3 equals quantile 0; shipped input
 pin capacitances): output rise 0.776060 ns (+27.8 % against the direct mean), fall 0.589101 ns
