@@ -9,6 +9,7 @@
 #include <fstream>
 #include <iostream>
 #include <set>
+#include <algorithm>
 
 #include "bench/signoff.h"
 #include "core/error.h"
@@ -16,6 +17,10 @@
 #include "core/hash.h"
 #include "core/paths.h"
 #include "kit/kit.h"
+#include "signoff/path/chain.h"
+#include "signoff/path/path.h"
+#include "signoff/record/run_record.h"
+#include "signoff/sta/process.h"
 #include "signoff/yosys/yosys.h"
 
 namespace gbw::bench {
@@ -58,6 +63,59 @@ std::string today() {
   char date[32];
   std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
   return date;
+}
+
+std::string dirOf(const std::string& path) {
+  const auto slash = path.rfind('/');
+  return slash == std::string::npos ? std::string(".") : path.substr(0, slash);
+}
+
+// L12's second timed path (specification, section 12): inv_8 -> nor4_2 -> mux2_1 (A0) -> xor2_1
+// (A, B low) on the written library, against the direct transistor-level Monte Carlo of gbw-path
+// (400 samples, its fixed seed). mux2_1's A1 on each output edge is the vector the bench chose for
+// that edge of A0>X (the run record of mux2_1, side_inputs_rise:/side_inputs_fall:), so the direct
+// run simulates what the library's tables hold.
+std::vector<Verdict> readPortPathGates(const std::string& library_path, const std::string& corner, const std::string& run_abs,
+                                       const std::string& program_dir, std::size_t jobs, const std::string& reuse_direct) {
+  signoff::path::PathSetup p;
+  p.liberty_path = library_path;
+  p.corner = corner;
+  p.chain = signoff::path::readPortChain();
+  p.run_dir = run_abs + "/signoff/path2/sta";
+  try {
+    const auto rec = signoff::readRunRecord(run_abs + "/mux2_1/" + kRunRecordFile);
+    std::vector<std::string> sides;
+    for (const char* edge : {"rise", "fall"}) {
+      const std::string v = rec.need(std::string("side_inputs_") + edge + ":A0>X");
+      sides.push_back(std::string("mux2_1 ") + edge + " " + v);
+      signoff::path::applySideOption(p.chain, sides.back());
+    }
+    makeDirs(p.run_dir);
+    if (!reuse_direct.empty()) {
+      p.direct_results = reuse_direct;
+    } else {
+      const std::string dir = run_abs + "/signoff/path2/direct";
+      makeDirs(dir);
+      p.direct_results = dir + "/path_direct.tsv";
+      std::vector<std::string> args = {"direct", "--path", signoff::path::kReadPortPath, "--samples",
+                                       std::to_string(signoff::path::kPathDirectSamplesMin), "--jobs", std::to_string(jobs < 1 ? 1 : jobs),
+                                       "--run-dir", dir, "--out", p.direct_results};
+      for (const auto& sd : sides) {
+        args.push_back("--side");
+        args.push_back(sd);
+      }
+      std::cerr << "timed path read_port: " << program_dir << "/gbw-path direct (" << signoff::path::kPathDirectSamplesMin << " samples)\n";
+      const auto r = signoff::runTool(program_dir + "/gbw-path", args, dir, {}, "path_direct.log");
+      if (!r.ok()) throw Error("gbw-path " + r.status() + ": " + r.output.substr(r.output.size() > 600 ? r.output.size() - 600 : 0));
+    }
+    return signoff::path::checkL12(p);
+  } catch (const std::exception& e) {
+    std::vector<Verdict> v;
+    for (const char* edge : {"rise", "fall"})
+      for (const char* term : {"mean", "mean+3sigma"})
+        v.push_back(failedVerdict("L12", signoff::path::verdictItem(p, edge, term), e.what()));
+    return v;
+  }
 }
 
 }  // namespace
@@ -203,7 +261,10 @@ LibraryJobResult runLibraryJob(const LibraryJobOptions& o) {
       left_out_rows.push_back(full + "\trun\t" + full + " " + o.corner + "\tcould not run: " + e.what() + "\tthe cell is characterized");
       res.left_out_cells.push_back(full);
     }
-    for (auto& x : cv) res.verdicts.push_back(x);
+    // The report holds the verdicts of the written cells; a left-out cell's are in its own
+    // <cell>/report.tsv and its failed ones in left_out.tsv.
+    if (std::find(res.written_cells.begin(), res.written_cells.end(), full) != res.written_cells.end())
+      for (auto& x : cv) res.verdicts.push_back(x);
   }
 
   // The library of the cells that passed every gate.
@@ -230,8 +291,47 @@ LibraryJobResult runLibraryJob(const LibraryJobOptions& o) {
       header.push_back("Left out whole (a gate failed; specification, section 6): " + lo + "; see <run folder>/left_out.tsv.");
     }
     liberty::writeLibraryFile(res.library_path, merged, header);
-    // Library gates: L5 over every written arc of the library and corner, Yosys on the library.
+    // Library gates: L5 over every written arc of the library and corner, Yosys on the library,
+    // the second timed path of L12 where its four cells are written.
     const liberty::Library back = liberty::readLibraryFile(res.library_path);
+    std::vector<std::string> path_cells;
+    for (const char* c : {"inv_8", "nor4_2", "mux2_1", "xor2_1"}) path_cells.push_back(kit::libraryName(cl) + "__" + c);
+    std::string missing;
+    for (const auto& c : path_cells)
+      if (!back.cell(c)) missing += (missing.empty() ? "" : ", ") + c;
+    if (missing.empty()) {
+      std::string reuse;
+      if (!o.reuse_root.empty()) {
+        const std::string f = absolutePath(o.reuse_root) + "/signoff/path2/direct/path_direct.tsv";
+        if (isFile(f)) reuse = f;
+      }
+      for (auto& x : readPortPathGates(res.library_path, o.corner, run_abs, dirOf(o.program), o.workers, reuse)) lv.push_back(x);
+    } else {
+      res.notes.push_back("L12 second timed path (inv_8 > nor4_2 > mux2_1 A0 > xor2_1): not run, the library does not hold " + missing +
+                          " (left out; see left_out.tsv)");
+    }
+    // The Yosys mapping of section 12 (read_liberty -lib, libcache -scl -disable, abc -liberty
+    // +strash;map;topo of a 4-input OR and an inverter) where the library holds inv_8 and a 2-input
+    // gate, else structural matching (read_liberty, extract -map) of two 4-input ORs. ABC's run is
+    // reported beside the verdicts; the structural matching on the same library is a verdict.
+    try {
+      auto ms = signoff::yosys::libraryMapSetup(res.library_path, run_abs + "/signoff/yosys/map");
+      makeDirs(ms.run_dir);
+      const Verdict mv = signoff::yosys::checkYosysMap(ms);
+      if (ms.method == signoff::yosys::MapMethod::Abc) {
+        res.notes.push_back("Yosys abc mapping (" + std::string(mv.pass ? "PASS" : "FAIL, a listed miss in unmet.tsv") + "): " + mv.item +
+                            ": measured " + mv.measured + ", limit " + mv.limit);
+        auto es = ms;
+        es.method = signoff::yosys::MapMethod::Extract;
+        es.run_dir = run_abs + "/signoff/yosys/map_extract";
+        makeDirs(es.run_dir);
+        lv.push_back(signoff::yosys::checkYosysMap(es));
+      } else {
+        lv.push_back(mv);
+      }
+    } catch (const std::exception& e) {
+      lv.push_back(failedVerdict("Yosys", back.name + " mapping", e.what()));
+    }
     lv.push_back(libraryL5(o.library + " " + o.corner + " library (" + std::to_string(back.cells.size()) + " cells)", back, shipped));
     for (const auto& wc : back.cells) {
       try {
@@ -263,9 +363,15 @@ LibraryJobResult runLibraryJob(const LibraryJobOptions& o) {
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   std::vector<std::string> comments = {
       "run: " + portableText(o.command_line, run_abs) + ", " + today() + ", wall " + std::to_string(static_cast<long>(wall)) + " s",
-      "cells written: " + std::to_string(res.written_cells.size()) + ", left out: " + std::to_string(res.left_out_cells.size()),
+      "cells written: " + std::to_string(res.written_cells.size()) + ", left out: " + std::to_string(res.left_out_cells.size()) +
+          (res.left_out_cells.empty() ? std::string() : " (" + [&] {
+            std::string t;
+            for (const auto& c : res.left_out_cells) t += (t.empty() ? "" : ", ") + c;
+            return t;
+          }() + "; their failed verdicts: left_out.tsv, all their verdicts: <cell>/report.tsv)"),
       "verdicts: " + std::to_string(res.verdicts.size() - fails) + " passed, " + std::to_string(fails) + " failed"};
   for (const auto& c : cell_lines) comments.push_back(c);
+  for (const auto& n : res.notes) comments.push_back(n);
   if (isFile(res.library_path)) writeLibraryReport(res.report_path, res.library_path, res.verdicts, comments);
   res.pass = fails == 0 && !res.verdicts.empty() && res.left_out_cells.empty();
   std::cout << "library job: " << res.written_cells.size() << " cells written to " << res.library_path << ", "

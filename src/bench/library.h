@@ -39,6 +39,7 @@ struct LibraryJobResult {
   std::string library_path, report_path;
   std::vector<signoff::Verdict> verdicts;  // every cell's and the library's
   std::vector<std::string> written_cells, left_out_cells;
+  std::vector<std::string> notes;  // what was not run or is reported beside the verdicts
   bool pass = false;
 };
 

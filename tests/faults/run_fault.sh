@@ -5,7 +5,7 @@
 #
 # FAULT is one of
 #   control        the unpatched copy, run as the writer faults are run: every gate must pass
-#   F1 F2 F2_mean F6 F8 F12 template_swap sigma_x2 pincap_ff pincap_swap
+#   F1 F2 F2_mean F6 F8_or4 F12 template_swap sigma_x2 pincap_ff pincap_swap
 #                  writer faults: the patched copy re-aggregates the CI run's simulated samples,
 #                  writes its Liberty and signs off against the CI run's independent results; the
 #                  run must exit non-zero and every value named for the fault must FAIL as a
@@ -14,6 +14,13 @@
 #                  scratch (same seed and count) and signs off against the CI run's independent
 #                  results, which the patch cannot touch (it may not change the independent check's
 #                  source); the named values must FAIL as above
+#   control_check  the unpatched copy's checks of the check faults (below) must pass; their
+#                  reports are the control the check faults compare with
+#   F8 F10         check faults: the patched copy runs a check of its own that needs no CI run
+#                  (F8: the committed sample file of hd nor4_2 A>Y, a negative-unate arc, run
+#                  through the writer, `gbw sample-check`; F10: the worst-vector check on nominal
+#                  runs of hd mux2_1 and a211oi_1, `gbw vectors --check`); every value named for
+#                  the fault must FAIL as a measured value while control_check passed the same item
 #   control_tests  the unpatched copy's named tests (those the test faults use) must pass
 #   F11 spread_x2 cdl_sa
 #                  test faults: the named test of the patched copy must fail as a test
@@ -66,7 +73,10 @@ case $fault in
   F2) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o3" "L3|A>X tt ocv_sigma_cell_fall g6_6") ;;
   F2_mean) kind=writer; require=("L2|A>X tt cell_rise o1" "L2|A>X tt fall_transition o3" "L3|A>X tt cell_fall g3_3" "L3|A>X tt rise_transition g6_6") ;;
   F6) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o1" "L2|A>X tt cell_rise o1" "L3|A>X tt cell_fall g3_3" "L3|A>X tt ocv_sigma_cell_fall g3_3") ;;
-  F8) kind=writer; require=("L9|timing A>X combinational negative_unate|sky130_fd_sc_hd__or4_2 timing A>X combinational positive_unate timing_sense" "F8sense|A>X tt timing_sense") ;;
+  F8_or4) kind=writer; require=("L9|timing A>X combinational negative_unate|sky130_fd_sc_hd__or4_2 timing A>X combinational positive_unate timing_sense" "F8sense|A>X tt timing_sense") ;;
+  control_check) kind=check; checks="F8 F10" ;;
+  F8) kind=check; checks="F8"; require=("L9|timing A>Y combinational positive_unate|sky130_fd_sc_hd__nor4_2 timing A>Y combinational negative_unate timing_sense" "F8sense|A>Y tt timing_sense") ;;
+  F10) kind=check; checks="F10"; require=("WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_rise" "WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_fall" "WV|sky130_fd_sc_hd__a211oi_1 B1>Y tt cell_rise") ;;
   F12) kind=writer; require=("L9|time_unit" "L2|A>X tt cell_rise o1" "L3|A>X tt cell_fall g3_3") ;;
   template_swap) kind=writer; require=("L9|lu_table_template del_1_7_7" "L2|A>X tt cell_rise o2" "L3|A>X tt cell_rise g0_6") ;;
   sigma_x2) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o2" "L3|A>X tt ocv_sigma_cell_fall g3_3"); show="L12" ;;
@@ -77,9 +87,9 @@ case $fault in
   F11) kind=tests; tests="test_shared_draw:SharedDraw.EveryGridPointCopyOfEveryGroupDeckHoldsTheSameDraw" ;;
   spread_x2) kind=tests; tests="test_spread:Spread.BenchSpreadEqualsKitMismatch" ;;
   cdl_sa) kind=tests; tests="independent_converter_tests:ConverterCompare.EveryCellOfSection2BothLibraries" ;;
-  *) die "unknown fault '$fault' (control, F1, F2, F2_mean, F6, F8, F12, template_swap, sigma_x2, pincap_ff, pincap_swap, F13, control_tests, F11, spread_x2, cdl_sa)" ;;
+  *) die "unknown fault '$fault' (control, F1, F2, F2_mean, F6, F8_or4, F12, template_swap, sigma_x2, pincap_ff, pincap_swap, F13, control_check, F8, F10, control_tests, F11, spread_x2, cdl_sa)" ;;
 esac
-case $fault in control | control_tests) ;; *) patch_file=$here/$fault.patch ;; esac
+case $fault in control | control_tests | control_check) ;; *) patch_file=$here/$fault.patch ;; esac
 [[ -z $patch_file || -f $patch_file ]] || die "no patch file $patch_file"
 
 for tool in git rsync patch cmake flock md5sum awk; do
@@ -122,7 +132,7 @@ if [[ -n $patch_file ]]; then
 fi
 
 # --- the build -------------------------------------------------------------------------------
-if [[ $kind == writer || $kind == sim ]]; then targets="gbw gbw-independent gbw-path"; else
+if [[ $kind == writer || $kind == sim || $kind == check ]]; then targets="gbw gbw-independent gbw-path"; else
   targets=""
   for t in $tests; do targets="$targets ${t%%:*}"; done
 fi
@@ -142,6 +152,57 @@ report_rows() {  # report -> rows "gate<TAB>PASS|FAIL<TAB>item<TAB>measured<TAB>
     { print }
     END { if (bad) { print "unparsed report line " bad > "/dev/stderr"; exit 1 } }' "$1"
 }
+
+# --- check faults: a check of the patched copy's own, compared with control_check's ------------
+if [[ $kind == check ]]; then
+  cworkers=${GBW_FAULT_WORKERS:-2}
+  : >"$out/rows.tsv"
+  status=0
+  for c in $checks; do
+    d=$out/$c
+    mkdir -p "$d"
+    case $c in
+      F8) cmds=("$build/bin/gbw sample-check --file $tree/tests/cases/f8/nor4_2_A_Y_samples.tsv --out-dir $d/out --report $d/report_0.tsv") ;;
+      F10) cmds=()
+           k=0
+           for cell in mux2_1 a211oi_1; do
+             cmds+=("$build/bin/gbw vectors --check --cell $cell --workers $cworkers --run-dir $d/$cell --report $d/report_$k.tsv")
+             k=$((k + 1))
+           done ;;
+      *) die "unknown check $c" ;;
+    esac
+    k=0
+    for cmd in "${cmds[@]}"; do
+      say "run: $cmd"
+      t0=$SECONDS
+      $cmd >"$d/run_$k.log" 2>&1
+      st=$?
+      say "exit status $st after $((SECONDS - t0)) s (log $d/run_$k.log)"
+      [[ $st -lt 128 ]] || die "the check ended on a signal (exit status $st): a crash is never a catch"
+      [[ $st -eq 0 ]] || status=$st
+      [[ -f $d/report_$k.tsv ]] || { tail -20 "$d/run_$k.log" >&2; die "the check wrote no report $d/report_$k.tsv"; }
+      report_rows "$d/report_$k.tsv" >>"$out/rows.tsv" || die "the report $d/report_$k.tsv holds an unparsed line"
+      k=$((k + 1))
+    done
+  done
+  [[ -s $out/rows.tsv ]] || die "the checks wrote no verdict"
+  awk -F'\t' '{ n[$1 "\t" $2]++ } END { for (k in n) print "  " k "\t" n[k] }' "$out/rows.tsv" | sort |
+    { echo "[$fault] reports: gate, verdict, rows"; cat; }
+  if [[ $fault == control_check ]]; then
+    fails=$(awk -F'\t' '$2 == "FAIL"' "$out/rows.tsv" | wc -l)
+    if [[ $status -ne 0 || $fails -ne 0 ]]; then
+      awk -F'\t' '$2 == "FAIL" { print "  " $0 }' "$out/rows.tsv" | head -20 >&2
+      die "the unpatched copy's checks fail ($fails FAIL rows, exit status $status): a fault caught here would prove nothing"
+    fi
+    say "PASS: the unpatched copy's checks pass all $(wc -l <"$out/rows.tsv") verdicts"
+    say "took $((SECONDS - t_start)) s"
+    exit 0
+  fi
+  control=$work/control_check/rows.tsv
+  [[ -s $control ]] || die "no control_check result $control (faults.control_check runs first)"
+  cp "$control" "$out/ci_rows.tsv"
+  [[ $status -ne 0 ]] || die "NOT CAUGHT: the checks exited 0 with $fault planted"
+fi
 
 if [[ $kind == writer || $kind == sim ]]; then
   [[ -d $ci_run ]] || die "no CI run folder $ci_run (the fixture ci_run makes it; GBW_CI_RUN names another)"
@@ -231,14 +292,17 @@ if [[ $kind == writer || $kind == sim ]]; then
   fi
 
   [[ $status -ne 0 ]] || die "NOT CAUGHT: gbw exited 0 with $fault planted"
+  [[ -f $ci_run/report.tsv ]] || die "the CI run folder has no report.tsv to hold the unpatched verdicts"
+  report_rows "$ci_run/report.tsv" >"$out/ci_rows.tsv" || die "the CI run's report holds an unparsed line"
+fi
+
+if [[ $kind == writer || $kind == sim || $kind == check ]]; then
   # An error is never a catch: every verdict of the fault run must be a measured one.
   errors=$(awk -F'\t' '$4 ~ /^could not run/' "$out/rows.tsv" | wc -l)
   if [[ $errors -ne 0 ]]; then
     awk -F'\t' '$4 ~ /^could not run/ { print "    " $1 " " $2 " " $3 ": " $4 }' "$out/rows.tsv" | head -10 >&2
     die "the fault run holds $errors verdicts that could not run (an error, not a value): a harness failure, never a catch"
   fi
-  [[ -f $ci_run/report.tsv ]] || die "the CI run folder has no report.tsv to hold the unpatched verdicts"
-  report_rows "$ci_run/report.tsv" >"$out/ci_rows.tsv" || die "the CI run's report holds an unparsed line"
   [[ ${#require[@]} -gt 0 ]] || die "no value is named for $fault"
   missing=0
   for req in "${require[@]}"; do
