@@ -5,6 +5,7 @@
 //   gbw check --lib FILE ...   sign off a written library against its run folder
 //   gbw converge ...           A1 runs of a characterized run folder's group decks
 //   gbw bench ...              the benchmark of the cost per sample
+//   gbw vectors --cell C ...   the worst side-input vector of every arc (pilot of every candidate, no Monte Carlo)
 //   gbw worker --job F --dir D --offset K --stride W [--serve]   (started by the main job)
 // `gbw` alone, or with options but no subcommand, runs `run`.
 #include <unistd.h>
@@ -22,6 +23,7 @@
 #include "bench/benchmark.h"
 #include "bench/characterize.h"
 #include "bench/convergence.h"
+#include "bench/plan.h"
 #include "bench/signoff.h"
 #include "core/error.h"
 #include "core/fs.h"
@@ -205,6 +207,16 @@ int main(int argc, char** argv) {
   bench->add_option("--tsv", bo.out_tsv, "the figures (default: <run folder>/bench.tsv)");
   bench->add_option("--figures", bo.figures, "which figures run: letters of a, b, c with b among them")->capture_default_str();
 
+  CellOptions vec_c;
+  vec_c.run_dir = "run/vectors";
+  std::string vec_pdk_root;
+  CLI::App* vec = app.add_subcommand(
+      "vectors", "the worst side-input vector of each arc: every candidate vector's single deck run nominally (the pilot), the "
+                 "largest mean delay per output edge chosen; writes <run>/vectors.tsv and <run>/pilot/pilot.tsv (no Monte Carlo)");
+  addCellOptions(vec, vec_c, false);
+  vec->add_option("--run-dir", vec_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
+  vec->add_option("--pdk-root", vec_pdk_root, "the kit's root (default: $PDK_ROOT)")->check(CLI::ExistingDirectory);
+
   std::string wjob, wdir;
   long long woffset = 0, wstride = 1;
   bool wserve = false;
@@ -216,7 +228,7 @@ int main(int argc, char** argv) {
   worker->add_flag("--serve", wserve, "serve the loaded deck on command (stdin; answers on descriptor 3)");
 
   if (!args.empty() && args[0][0] != '-' && [&] { for (auto* sc : app.get_subcommands({})) if (sc->get_name() == args[0]) return false; return true; }()) {
-    std::cerr << "gbw: unknown subcommand '" << args[0] << "' (run, characterize, check, converge, bench, worker; gbw --help)\n";
+    std::cerr << "gbw: unknown subcommand '" << args[0] << "' (run, characterize, check, converge, bench, vectors, worker; gbw --help)\n";
     return 2;
   }
   {
@@ -297,6 +309,25 @@ int main(int argc, char** argv) {
       bo.repeats = static_cast<std::size_t>(bench_repeats);
       bo.sample = static_cast<std::size_t>(bench_sample);
       return gbw::bench::runBenchmark(o, bo);
+    }
+    if (*vec) {
+      if (!vec_pdk_root.empty()) setenv("PDK_ROOT", vec_pdk_root.c_str(), 1);
+      gbw::bench::Options o = benchOptions(vec_c, program, cmdline);
+      const auto r = gbw::bench::pickWorstVectors(o);
+      for (std::size_t k = 0; k < r.arcs.size(); ++k) {
+        const auto& a = r.arcs[k];
+        for (const bool rise : {true, false}) {
+          std::printf("%s %s (cell_%s): %s", a.name().c_str(), rise ? "rise" : "fall", rise ? "rise" : "fall", a.vectorOf(rise).c_str());
+          std::printf(" of %zu:", a.candidates.size());
+          for (std::size_t m = 0; m < a.candidates.size(); ++m)
+            std::printf(" %s %s ns;", a.candidateText(m).c_str(),
+                        gbw::bench::meanDelayText((rise ? a.mean_rise_ns : a.mean_fall_ns)[m]).c_str());
+          std::printf("\n");
+        }
+        std::printf("%s observed sense %s\n", a.name().c_str(), r.observed_sense.at(k).c_str());
+      }
+      std::cout << "wrote " << r.vectors_path << " and " << r.pilot_path << "\n";
+      return 0;
     }
     if (*chk) {
       gbw::bench::Options o = benchOptions(check_c, program, cmdline);

@@ -174,7 +174,7 @@ int runBenchmark(const Options& opts, const BenchOptions& b) {
     throw Error("--figures '" + b.figures + "': letters of a, b, c with b among them (every figure is compared with b)");
   Options o = opts;
   o.samples = std::max<std::size_t>(o.samples, b.sample + 1);
-  const Prepared pr = prepare(o);
+  Prepared pr = prepare(o);
   const std::size_t parallel = std::max<std::size_t>(1, o.workers);
   const Plan plan = planGroups(pr, parallel);
   const std::string run = pr.options.run_dir;

@@ -124,7 +124,8 @@ std::string lacking(const liberty::Library& shipped, const std::string& cell, co
   for (const auto& p : sc->pins) {
     for (const auto& t : p.timing) {
       bool done = false;
-      for (const auto& a : arcs) done = done || (p.name == a.output_pin && t.related_pin == a.related_pin);
+      for (const auto& a : arcs)
+        done = done || (p.name == a.output_pin && t.related_pin == a.related_pin && t.timing_sense == a.timing_sense);
       if (done) continue;
       std::string a = t.related_pin + ">" + p.name;
       if (t.timing_type != "combinational" && !t.timing_type.empty()) a += " (" + t.timing_type + ")";
@@ -239,28 +240,83 @@ ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>&
   return o;
 }
 
-std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& function, const std::string& related,
-                                                           const std::vector<std::string>& inputs) {
+std::vector<SideVector> sensitizingVectors(const std::string& function, const std::string& related,
+                                           const std::vector<std::string>& inputs) {
   std::vector<std::string> others;
   for (const auto& p : inputs)
     if (p != related) others.push_back(p);
   if (others.size() > 16) throw Error("too many side inputs to enumerate");
-  std::vector<std::map<std::string, int>> out;
-  for (unsigned m = 0; m < (1u << others.size()); ++m) {
-    std::vector<std::string> on;
-    std::map<std::string, int> vec;
-    for (std::size_t b = 0; b < others.size(); ++b) {
-      const int bit = (m >> b) & 1u;
-      vec[others[b]] = bit;
-      if (bit) on.push_back(others[b]);
-    }
-    const bool f0 = liberty::evaluateBool(function, on);
-    on.push_back(related);
-    const bool f1 = liberty::evaluateBool(function, on);
-    if (f0 != f1) out.push_back(vec);
+  std::vector<SideVector> out;
+  // Binary count over the side inputs in the order given, the first the most significant, 0 first.
+  const std::size_t n = others.size();
+  for (unsigned m = 0; m < (1u << n); ++m) {
+    SideVector vec;
+    for (std::size_t b = 0; b < n; ++b) vec[others[b]] = static_cast<int>((m >> (n - 1 - b)) & 1u);
+    if (!vectorSense(function, related, vec).empty()) out.push_back(vec);
   }
   return out;
 }
+
+std::string vectorSense(const std::string& function, const std::string& related, const SideVector& v) {
+  std::vector<std::string> on;
+  for (const auto& [p, bit] : v) {
+    if (p == related) throw Error("a side-input vector holds the related pin " + related);
+    if (bit != 0 && bit != 1) throw Error("side input " + p + " at " + std::to_string(bit) + " (0 or 1)");
+    if (bit) on.push_back(p);
+  }
+  const bool f0 = liberty::evaluateBool(function, on);
+  on.push_back(related);
+  const bool f1 = liberty::evaluateBool(function, on);
+  if (f0 == f1) return "";
+  return f1 ? "positive_unate" : "negative_unate";
+}
+
+std::vector<SideVector> candidateVectors(const std::string& function, const std::string& related,
+                                         const std::vector<std::string>& inputs, const std::string& timing_sense) {
+  std::vector<SideVector> out;
+  for (auto& v : sensitizingVectors(function, related, inputs))
+    if (vectorSense(function, related, v) == timing_sense) out.push_back(std::move(v));
+  return out;
+}
+
+std::string vectorText(const SideVector& v, const std::vector<std::string>& order) {
+  std::string out;
+  for (const auto& p : order) {
+    const auto it = v.find(p);
+    if (it == v.end()) throw Error("side-input vector: no value of " + p);
+    out += (out.empty() ? "" : " ") + p + "=" + std::to_string(it->second);
+  }
+  for (const auto& [p, bit] : v)
+    if (std::find(order.begin(), order.end(), p) == order.end()) throw Error("side-input vector: " + p + " is not a side input");
+  return out.empty() ? "none" : out;
+}
+
+namespace {
+
+// The comments of a written group on its side inputs (specification, section 5): a group with
+// several candidate vectors names the vector of each edge's table (the first comment), and every
+// group the candidates' mean nominal delays from the pilot.
+void vectorComments(liberty::TimingGroup& g, const ArcTables& arc) {
+  if (arc.candidates.empty()) return;
+  if (g.comments.empty()) throw Error("arc " + arc.name() + ": the written group has no side-input comment");
+  if (arc.candidates.size() > 1)
+    g.comments.front() = "side inputs: cell_rise " + arc.side_rise + "; cell_fall " + arc.side_fall + " (per output edge the worst of " +
+                         std::to_string(arc.candidates.size()) +
+                         " sensitizing vectors: the largest mean nominal delay over the grid points); " +
+                         std::to_string(arc.samples) + " samples";
+  if (arc.mean_rise_ns.size() != arc.candidates.size() || arc.mean_fall_ns.size() != arc.candidates.size())
+    throw Error("arc " + arc.name() + ": candidate vectors without their mean delays");
+  std::string text = "mean nominal delay (ns) over the " + std::to_string(arc.points) + " grid points of each candidate vector (the pilot):";
+  for (const bool rise : {true, false}) {
+    text += rise ? " cell_rise " : "; cell_fall ";
+    for (std::size_t m = 0; m < arc.candidates.size(); ++m)
+      text += (m ? ", " : "") + arc.candidates[m] + " " + meanDelayText((rise ? arc.mean_rise_ns : arc.mean_fall_ns)[m]) +
+              ((rise ? arc.side_rise : arc.side_fall) == arc.candidates[m] ? " (chosen)" : "");
+  }
+  g.comments.push_back(text);
+}
+
+}  // namespace
 
 liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector<ArcTables>& arcs, const std::vector<PinCap>& caps) {
   liberty::Library lib;
@@ -336,6 +392,7 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector
         g.tables.push_back(std::move(t));
       }
       np.timing.push_back(std::move(g));
+      vectorComments(np.timing.back(), arc);
     }
     c.pins.push_back(std::move(np));
   }
@@ -347,10 +404,28 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector
   return lib;
 }
 
+std::string ArcWork::candidateText(std::size_t m) const {
+  if (m >= candidates.size()) throw Error("arc " + name() + " has no candidate vector " + std::to_string(m));
+  return vectorText(candidates[m], side_pins);
+}
+
+std::string ArcWork::vectorOf(bool output_rise) const { return candidateText(output_rise ? rise_vector : fall_vector); }
+
 std::string ArcWork::sideVector() const {
-  std::string side;
-  for (const auto& [p, v] : spec.side_inputs) side += (side.empty() ? "" : " ") + p + "=" + std::to_string(v);
-  return side.empty() ? "none" : side;
+  const std::string r = vectorOf(true), f = vectorOf(false);
+  return r == f ? r : "cell_rise " + r + "; cell_fall " + f;
+}
+
+void ArcWork::choose(std::size_t rise, std::size_t fall) {
+  if (rise >= candidates.size() || fall >= candidates.size())
+    throw Error("arc " + name() + ": no candidate vector " + std::to_string(std::max(rise, fall)));
+  rise_vector = rise;
+  fall_vector = fall;
+  // An input rise makes the output rise on a positive_unate arc, fall on a negative_unate one.
+  const std::size_t on_input_rise = outputRises(true) ? rise : fall, on_input_fall = outputRises(false) ? rise : fall;
+  spec.side_inputs = candidates[on_input_rise];
+  if (on_input_fall == on_input_rise) spec.side_inputs_falling.reset();
+  else spec.side_inputs_falling = candidates[on_input_fall];
 }
 
 std::vector<decks::ArcSpec> Prepared::specs() const {
@@ -435,11 +510,18 @@ Prepared prepare(const Options& opts) {
     for (const auto& a : arcs) {
       const std::string k = ":" + a.name();
       rec.set("copies" + k, "a" + std::to_string(a.index));
-      rec.set("side_inputs" + k, a.sideVector());
+      // An arc with one candidate vector has its side inputs now; one with several gets them from
+      // the pilot's pick (recordVectors, after the pilot).
+      if (a.candidates.size() == 1) rec.set("side_inputs" + k, a.sideVector());
       rec.set("shipped_timing_sense" + k, a.spec.timing_sense);
       rec.set("timing_type" + k, a.timing_type);
       rec.set("slews_ns" + k, listOf(a.spec.slews_ns));
       rec.set("loads_pf" + k, listOf(a.spec.loads_pf));
+      rec.set("vectors" + k, std::to_string(a.candidates.size()));
+      if (a.candidates.size() == 1) {
+        rec.set("side_inputs_rise" + k, a.vectorOf(true));
+        rec.set("side_inputs_fall" + k, a.vectorOf(false));
+      }
     }
     rec.set("pincap_point", "slew index " + std::to_string(decks::kPinCapSlewIndex) + ", load index " +
                                 std::to_string(decks::kPinCapLoadIndex) + " of each arc; charge over the input ramp 0-100 % / supply");
@@ -538,23 +620,43 @@ Prepared prepare(const Options& opts) {
   pr.corner = corner;
   pr.cell = cell;
   pr.shipped = shipped;
-  // Each arc's single deck: every copy of the arc, at the pilot's settings, each copy ending the
-  // run at its stop level (the grouping rule's pilot, docs/grouping.md).
-  for (const auto& a : arcs) {
-    const std::string folder = o.run_dir + "/pilot/a" + std::to_string(a.index);
-    pr.pilot_jobs.push_back(writeDeckJob(pr, folder, decks::allCopies(a.spec.slews_ns.size(), a.spec.loads_pf.size(), a.index),
-                                         o.pilot_steps, decks::DeckEnd{},
-                                         "The single deck of arc " + a.name() + ": every grid point, both edges (the grouping rule's pilot)."));
-  }
-  res.deck_path = o.run_dir + "/pilot/a0/deck.sp";
-  pr.job_path = pr.pilot_jobs.front();
+  // The pilot's single decks: per arc and candidate vector every copy of the arc, at the pilot's
+  // settings, each copy ending the run at its stop level (the grouping rule's pilot,
+  // docs/grouping.md, and the worst-vector pick).
+  for (const auto& a : arcs)
+    for (std::size_t m = 0; m < a.candidates.size(); ++m) {
+      Prepared::PilotDeck d;
+      d.arc = a.index;
+      d.candidate = m;
+      d.folder = o.run_dir + "/pilot/a" + std::to_string(a.index) + (a.candidates.size() > 1 ? "_v" + std::to_string(m) : "");
+      std::vector<decks::ArcSpec> specs = pr.specs();
+      specs[a.index].side_inputs = a.candidates[m];
+      specs[a.index].side_inputs_falling.reset();
+      d.job = writeDeckJob(pr, specs, d.folder, decks::allCopies(a.spec.slews_ns.size(), a.spec.loads_pf.size(), a.index),
+                           o.pilot_steps, decks::DeckEnd{},
+                           "The single deck of arc " + a.name() +
+                               (a.candidates.size() > 1 ? " at side inputs " + a.candidateText(m) + " (candidate " + std::to_string(m) +
+                                                              " of " + std::to_string(a.candidates.size()) + ")"
+                                                        : std::string()) +
+                               ": every grid point, both edges (the grouping rule's pilot).");
+      pr.pilot_decks.push_back(d);
+    }
+  res.deck_path = pr.pilot_decks.front().folder + "/deck.sp";
+  pr.job_path = pr.pilot_decks.front().job;
   return pr;
 }
 
 std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
                          const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents) {
+  return writeDeckJob(pr, pr.specs(), folder, copies, ts, end, contents);
+}
+
+std::string writeDeckJob(const Prepared& pr, const std::vector<decks::ArcSpec>& specs, const std::string& folder,
+                         const std::vector<decks::Copy>& copies, const decks::TimeSteps& ts, const decks::DeckEnd& end,
+                         const std::string& contents) {
+  if (specs.size() != pr.arcs.size()) throw Error("deck: the specs and the run's arcs disagree");
   makeDirs(folder);
-  const decks::ArcDeck deck = decks::buildArcDeck(pr.specs(), pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
+  const decks::ArcDeck deck = decks::buildArcDeck(specs, pr.netlist, pr.model_lib, pr.corner, ts, copies, end, contents);
   {
     std::string text;
     for (const auto& l : deck.lines) text += l + '\n';
@@ -621,37 +723,6 @@ std::string writeDeckJob(const Prepared& pr, const std::string& folder, const st
   return job_path;
 }
 
-namespace {
-
-// The pilot's rows, from the plan or from a resumed run folder's pilot/pilot.tsv; one written
-// before the output levels were recorded is run again, and must give the same figures.
-std::vector<PilotRow> pilotRows(const Prepared& pr, const Plan& plan) {
-  if (!plan.pilot.empty()) return plan.pilot;
-  const std::string path = pr.options.run_dir + "/pilot/pilot.tsv";
-  bool levels = false;
-  std::vector<PilotRow> old;
-  if (fileExists(path)) old = readPilot(path, &levels);
-  if (levels) return old;
-  std::vector<PilotRow> pilot = runPilot(pr, std::max<std::size_t>(1, pr.options.workers));
-  if (!old.empty()) {
-    if (old.size() != pilot.size()) throw Error(path + ": the pilot run again measured another set of copies");
-    // Equal to the six significant digits pilot.tsv holds.
-    auto six = [](double v) {
-      char b[40];
-      std::snprintf(b, sizeof b, "%.6g", v);
-      return std::string(b);
-    };
-    for (std::size_t k = 0; k < old.size(); ++k)
-      if (old[k].tag != pilot[k].tag || six(old[k].delay_ns) != six(pilot[k].delay_ns) ||
-          six(old[k].transition_ns) != six(pilot[k].transition_ns) || six(old[k].stop_ns) != six(pilot[k].stop_ns))
-        throw Error(path + ": the pilot run again differs from the recorded one at copy " + old[k].tag + " (delay " +
-                    six(old[k].delay_ns) + " against " + six(pilot[k].delay_ns) + " ns)");
-  }
-  return pilot;
-}
-
-}  // namespace
-
 std::vector<ArcTables> arcTables(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples) {
   // Estimates per arc, grid point and edge; every sample must be present.
   std::vector<std::vector<std::vector<double>>> d[2], tr[2];  // [edge][arc][point]
@@ -696,6 +767,15 @@ std::vector<ArcTables> arcTables(const Prepared& pr, const std::vector<spice::Po
     at.timing_sense = w.spec.timing_sense;
     at.timing_type = w.timing_type;
     at.side_vector = w.sideVector();
+    at.name_suffix = w.spec.name_suffix;
+    at.side_rise = w.vectorOf(true);
+    at.side_fall = w.vectorOf(false);
+    if (w.mean_rise_ns.size() == w.candidates.size() && w.mean_fall_ns.size() == w.candidates.size()) {
+      for (std::size_t m = 0; m < w.candidates.size(); ++m) at.candidates.push_back(w.candidateText(m));
+      at.mean_rise_ns = w.mean_rise_ns;
+      at.mean_fall_ns = w.mean_fall_ns;
+      at.points = w.points;
+    }
     at.slews_ns = w.spec.slews_ns;
     at.loads_pf = w.spec.loads_pf;
     at.samples = samples;
@@ -733,6 +813,9 @@ std::vector<PinCap> pinCaps(const Prepared& pr, const std::vector<spice::PointRe
       PinCap c;
       c.pin = p.name;
       c.arc = a.name();
+      // Each copy at its own vector: that of the output edge its input edge makes.
+      c.side_rise = a.vectorOf(a.outputRises(true));
+      c.side_fall = a.vectorOf(a.outputRises(false));
       c.slew_ns = a.spec.slews_ns[decks::kPinCapSlewIndex];
       c.load_pf = a.spec.loads_pf[decks::kPinCapLoadIndex];
       of_arc[a.index] = out.size();
@@ -766,6 +849,74 @@ std::vector<PinCap> pinCaps(const Prepared& pr, const std::vector<spice::PointRe
   return out;
 }
 
+namespace {
+
+const std::vector<std::string>& recordComments() {
+  static const std::vector<std::string> c = {
+      "GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
+      "then the plan and the sense the bench's own nominal simulation shows on each arc. Paths are relative",
+      "to the run folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
+  return c;
+}
+
+// The run record's keys of the pilot's pick: per arc with several candidate vectors its side
+// inputs (side_inputs, side_inputs_rise, side_inputs_fall: the arcs with one have them among the
+// settings), then per arc the sense its deck-set copies' pilot rows show (`chosen`).
+KeyValueRecord pickRecord(const Prepared& pr, const std::vector<PilotRow>& chosen, std::vector<ObservedSense>* observed) {
+  KeyValueRecord rec;
+  for (const auto& a : pr.arcs)
+    if (a.candidates.size() > 1) {
+      const std::string k = ":" + a.name();
+      rec.set("side_inputs" + k, a.sideVector());
+      rec.set("side_inputs_rise" + k, a.vectorOf(true));
+      rec.set("side_inputs_fall" + k, a.vectorOf(false));
+    }
+  observed->clear();
+  for (const auto& a : pr.arcs) {
+    std::vector<SenseCopy> sc;
+    for (const auto& p : chosen)
+      if (decks::parseCopy(p.tag).arc == a.index) sc.push_back({p.tag, p.out_start_v, p.out_end_v});
+    observed->push_back(observeSense(a.name(), sc, pr.corner.supply_v));
+  }
+  for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
+    const std::string key = ":" + pr.arcs[k].name();
+    rec.set("observed_sense" + key, (*observed)[k].sense);
+    rec.set("observed_sense_evidence" + key, (*observed)[k].evidence);
+    rec.set("observed_sense_copies" + key, (*observed)[k].copies);
+  }
+  return rec;
+}
+
+// Adds `add` to `record`; the keys an earlier run recorded must hold the same values (a folder
+// whose run stopped before its plan has none).
+void mergeRecord(KeyValueRecord& record, const KeyValueRecord& add, const std::string& run_dir) {
+  std::vector<std::string> recorded;
+  for (const auto& [k, v] : add.rows())
+    if (record.get(k)) recorded.push_back(k);
+  checkResume(record, add, recorded, run_dir);
+  for (const auto& [k, v] : add.rows()) record.set(k, v);
+}
+
+}  // namespace
+
+VectorsResult pickWorstVectors(const Options& opts) {
+  Prepared pr = prepare(opts);
+  const std::size_t parallel = std::max<std::size_t>(1, pr.options.workers);
+  VectorsResult out;
+  const std::vector<PilotRow> pilot = pilotAndPick(pr, parallel, &out.vectors_path);
+  std::vector<ObservedSense> observed;
+  const KeyValueRecord pick_rec = pickRecord(pr, chosenPilotRows(pr.arcs, pilot), &observed);
+  KeyValueRecord record = KeyValueRecord::read(pr.result.run_record_path);
+  mergeRecord(record, pick_rec, pr.options.run_dir);
+  record.write(pr.result.run_record_path, recordComments());
+  out.run_dir = pr.options.run_dir;
+  out.pilot_path = pr.options.run_dir + "/pilot/pilot.tsv";
+  out.run_record_path = pr.result.run_record_path;
+  out.arcs = pr.arcs;
+  for (const auto& o : observed) out.observed_sense.push_back(o.sense);
+  return out;
+}
+
 Result characterize(const Options& opts) {
   const auto t_start = std::chrono::steady_clock::now();
   Prepared pr = prepare(opts);
@@ -779,15 +930,10 @@ Result characterize(const Options& opts) {
   const std::size_t parallel = std::max<std::size_t>(1, o.workers);
   const Plan plan = planGroups(pr, parallel);
   res.groups_path = plan.groups_path;
-  // The sense the bench's own nominal simulation shows on each arc: the pilot's output levels.
-  const std::vector<PilotRow> pilot = pilotRows(pr, plan);
+  // The sense the bench's own nominal simulation shows on each arc: the pilot's output levels of
+  // the deck set's copies (each at the vector its input edge takes).
   std::vector<ObservedSense> observed;
-  for (const auto& a : pr.arcs) {
-    std::vector<SenseCopy> sc;
-    for (const auto& p : pilot)
-      if (decks::parseCopy(p.tag).arc == a.index) sc.push_back({p.tag, p.out_start_v, p.out_end_v});
-    observed.push_back(observeSense(a.name(), sc, corner.supply_v));
-  }
+  const KeyValueRecord pick_rec = pickRecord(pr, plan.chosen_pilot, &observed);
   // The run record: the plan and the observed senses, checked against a resumed folder's record.
   KeyValueRecord record = KeyValueRecord::read(res.run_record_path);
   checkResume(record, pr.settings, [&] {
@@ -796,7 +942,7 @@ Result characterize(const Options& opts) {
     return k;
   }(), o.run_dir);
   {
-    KeyValueRecord plan_rec;
+    KeyValueRecord plan_rec = pick_rec;
     std::string settings;
     std::string decks_bytes;
     for (std::size_t g = 0; g < plan.groups.size(); ++g) {
@@ -805,30 +951,13 @@ Result characterize(const Options& opts) {
                   recordNumber(gp.setting.reltol);
       decks_bytes += portableDeck(fileBytes(o.run_dir + "/group_" + std::to_string(gp.id) + "/deck.sp"), pr.model_lib);
     }
-    for (std::size_t k = 0; k < pr.arcs.size(); ++k) {
-      const std::string key = ":" + pr.arcs[k].name();
-      plan_rec.set("observed_sense" + key, observed[k].sense);
-      plan_rec.set("observed_sense_evidence" + key, observed[k].evidence);
-      plan_rec.set("observed_sense_copies" + key, observed[k].copies);
-    }
     plan_rec.set("groups", std::to_string(plan.groups.size()));
     plan_rec.set("groups_hash", fileHash(plan.groups_path));
     plan_rec.set("group_settings", settings);
     plan_rec.set("group_decks_hash", textHash(decks_bytes));  // model library as $PDK_ROOT/...
-    std::vector<std::string> keys;
-    for (const auto& [k, v] : plan_rec.rows()) keys.push_back(k);
-    // Only keys the earlier run recorded are compared (a folder whose run stopped before its plan
-    // has none).
-    std::vector<std::string> recorded;
-    for (const auto& k : keys)
-      if (record.get(k)) recorded.push_back(k);
-    checkResume(record, plan_rec, recorded, o.run_dir);
-    for (const auto& [k, v] : plan_rec.rows()) record.set(k, v);
+    mergeRecord(record, plan_rec, o.run_dir);
   }
-  const std::vector<std::string> record_comments = {
-      "GuardbandWatch run record (docs/formats.md, Run record): the settings this run folder was made with,",
-      "then the plan and the sense the bench's own nominal simulation shows on each arc. Paths are relative",
-      "to the run folder or written as $PDK_ROOT/...; hashes are 64-bit FNV-1a of the named file's bytes."};
+  const std::vector<std::string>& record_comments = recordComments();
   record.write(res.run_record_path, record_comments);
   spice::PoolOptions po;
   po.program = o.program;

@@ -47,27 +47,66 @@ struct Options {
   std::string command_line;  // the command that made the run, for the header comment
 };
 
-// One arc of the cell's deck set: the shipped timing group it characterizes, its side-input vector
-// (specification, section 5) and the index of its copies (a<index>r<i>_<j>).
+// A side-input vector: each side input pin of an arc held at 0 or 1 (specification, section 5).
+using SideVector = std::map<std::string, int>;
+// The vector's text: "A1=0 S=0", the side inputs in `order` (the shipped pin order), "=" and
+// space separated; "none" without side inputs. Throws gbw::Error when a pin of the vector is not in
+// `order` or a pin of `order` is not in the vector.
+std::string vectorText(const SideVector& v, const std::vector<std::string>& order);
+
+// One arc of the cell's deck set: the shipped timing group it characterizes, its candidate
+// side-input vectors (specification, section 5), the vector chosen per output edge and the index
+// of its copies (a<index>r<i>_<j>).
 struct ArcWork {
   std::size_t index = 0;
-  decks::ArcSpec spec;        // related and output pin, shipped sense, side inputs, grids, thresholds
+  decks::ArcSpec spec;        // related and output pin, shipped sense, side inputs per input edge, grids, thresholds
   std::string timing_type;    // the shipped group's
   std::string template_name;  // the lu_table_template of the shipped group's cell_rise
-  std::string name() const { return spec.name(); }  // "A>X"
-  std::string sideVector() const;                   // "B=0 C=0 D=0", "none" without side inputs
+  std::vector<std::string> side_pins;   // the side inputs in shipped pin order
+  // The candidate vectors: the sensitizing vectors whose sense equals the group's timing_sense, in
+  // binary count over the side inputs in shipped pin order (the first pin the most significant), 0
+  // first (candidateVectors). One for every arc of or4_2.
+  std::vector<SideVector> candidates;
+  // The chosen candidate per OUTPUT edge (the cell_rise and cell_fall tables): the pick of the
+  // pilot (pickVectors, plan.h); 0 before it.
+  std::size_t rise_vector = 0, fall_vector = 0;
+  // Per candidate, the mean nominal delay (ns) over the grid points of each output edge, from the
+  // pilot (empty before the pick).
+  std::vector<double> mean_rise_ns, mean_fall_ns;
+  std::size_t points = 0;  // grid points each mean is over
+  std::string name() const { return spec.name(); }  // "A>X", "S>X.neg"
+  std::string candidateText(std::size_t m) const;    // "A1=0 S=0", "none"
+  // The vector of an output edge's table ("B=0 C=0 D=0", "none" without side inputs).
+  std::string vectorOf(bool output_rise) const;
+  // The run record's side_inputs:<arc>: the vector when both output edges take one, else
+  // "cell_rise <v>; cell_fall <v>".
+  std::string sideVector() const;
+  // The output edge of a copy whose related pin makes `input_rise`, per the shipped sense.
+  bool outputRises(bool input_rise) const { return (spec.timing_sense == "positive_unate") == input_rise; }
+  // Takes candidate `rise` for the cell_rise table and `fall` for cell_fall: the copies whose
+  // output rises hold their side inputs at the first, the others at the second (spec.side_inputs
+  // for an input rise, spec.side_inputs_falling for an input fall when it differs).
+  void choose(std::size_t rise, std::size_t fall);
 };
 
 // The characterized arc: the grids and, per table name, values on the grid (row-major).
 struct ArcTables {
   std::string cell;           // full cell name
   std::string related_pin, output_pin, timing_sense, timing_type;
-  std::string side_vector;    // "B=0 C=0 D=0"
+  std::string side_vector;    // "B=0 C=0 D=0"; "cell_rise <v>; cell_fall <v>" when the edges' vectors differ
+  std::string name_suffix;    // ".pos"/".neg" of a related pin with several groups (decks::ArcSpec)
+  // The vectors of the cell_rise and cell_fall tables and, per candidate vector, its text and its
+  // mean nominal delays (ns) over the grid points of each output edge (pilot): the comment beside
+  // the written group. Empty candidates: no such comment.
+  std::string side_rise, side_fall;
+  std::vector<std::string> candidates;
+  std::vector<double> mean_rise_ns, mean_fall_ns;
+  std::size_t points = 0;
   std::vector<double> slews_ns, loads_pf;
   std::map<std::string, std::vector<double>> tables;  // "cell_rise", "ocv_sigma_cell_rise", ...
   std::size_t samples = 0;
   std::string template_name;  // the shipped group's lu_table_template
-  std::string name() const { return related_pin + ">" + output_pin; }
+  std::string name() const { return related_pin + ">" + output_pin + name_suffix; }
 };
 
 // The input pin capacitance of one pin (docs/pincap.md): the
@@ -77,6 +116,9 @@ struct ArcTables {
 struct PinCap {
   std::string pin;
   std::string arc;  // the arc it was measured on ("A>X")
+  // The side inputs of the rise and fall copies it was measured on (INPUT edges; the vector text,
+  // "none" without side inputs): the vector of the arc's output edge each copy makes.
+  std::string side_rise, side_fall;
   std::size_t n = 0;
   double rise_pf = 0, fall_pf = 0, rise_sigma_pf = 0, fall_sigma_pf = 0;
   double slew_ns = 0, load_pf = 0;
@@ -85,10 +127,10 @@ struct PinCap {
 // The bench's pin-capacitance file of the run folder (docs/formats.md, "Pin capacitance").
 constexpr const char* kPinCapFile = "pincap.tsv";
 // Writes pincap.tsv: comment lines (method, point, window, `comments`), the header
-// `pin edge n mean_pf sigma_pf slew_ns load_pf`, then a rise and a fall row per pin.
+// `pin edge n mean_pf sigma_pf slew_ns load_pf side_inputs`, then a rise and a fall row per pin.
 void writePinCaps(const std::string& path, const std::vector<PinCap>& caps, const std::vector<std::string>& comments);
 // Reads it back; throws gbw::Error naming the file and line on a missing header, a row that does
-// not parse, a pin or edge given twice or a pin without both edges.
+// not parse (an empty side_inputs too), a pin or edge given twice or a pin without both edges.
 std::vector<PinCap> readPinCaps(const std::string& path);
 
 struct PerfRecord {
@@ -144,9 +186,9 @@ struct ObservedSense {
 };
 ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>& copies, double supply_v);
 
-// Everything up to the workers: run folder, netlist, sample set, the arcs (planArcs), each arc's
-// single deck (every copy of that arc, at the pilot's settings, autostopped; <run>/pilot/a<k>/)
-// and its job file. The run record's settings are
+// Everything up to the workers: run folder, netlist, sample set, the arcs (planArcs), the pilot's
+// single decks (per arc and candidate vector every copy of that arc, at the pilot's settings,
+// autostopped; Prepared::pilot_decks) and their job files. The run record's settings are
 // compared with the record already in the run folder (a resumed run) before any file is
 // written: a different setting is refused, naming it and both values. A run folder made before
 // run records existed is resumed only when its sample set and netlist are byte-identical to this
@@ -154,8 +196,15 @@ ObservedSense observeSense(const std::string& arc, const std::vector<SenseCopy>&
 struct Prepared {
   Options options;       // with the run folder made absolute
   Result result;         // paths filled in (deck_path: the first arc's single deck)
-  std::string job_path;  // the first arc's single deck's job
-  std::vector<std::string> pilot_jobs;  // each arc's single deck's job, <run>/pilot/a<k>/job.tsv
+  std::string job_path;  // the first pilot deck's job
+  // The pilot's single decks: one per arc and candidate vector (every copy of the arc, both input
+  // edges, side inputs at that candidate): <run>/pilot/a<k>/ for an arc with one candidate,
+  // <run>/pilot/a<k>_v<m>/ (m = 0, 1, ...) for each candidate of an arc with several.
+  struct PilotDeck {
+    std::size_t arc = 0, candidate = 0;
+    std::string folder, job;
+  };
+  std::vector<PilotDeck> pilot_decks;
   std::vector<ArcWork> arcs;
   kit::Corner corner;
   std::string cell;
@@ -176,8 +225,22 @@ Prepared prepare(const Options& o);
 // holds one run). Returns the job path.
 std::string writeDeckJob(const Prepared& pr, const std::string& folder, const std::vector<decks::Copy>& copies,
                          const decks::TimeSteps& ts, const decks::DeckEnd& end, const std::string& contents);
+// The same with the arcs' specs given (a pilot deck holds its arc at one candidate vector).
+std::string writeDeckJob(const Prepared& pr, const std::vector<decks::ArcSpec>& specs, const std::string& folder,
+                         const std::vector<decks::Copy>& copies, const decks::TimeSteps& ts, const decks::DeckEnd& end,
+                         const std::string& contents);
 
 Result characterize(const Options& o);
+
+// `gbw vectors`: prepare, the pilot of every candidate vector of every arc, the pick of the worst
+// vector per output edge (no Monte Carlo); writes <run>/pilot/pilot.tsv, <run>/vectors.tsv and the
+// pick's keys of the run record (side_inputs*, observed_sense*).
+struct VectorsResult {
+  std::string run_dir, vectors_path, pilot_path, run_record_path;
+  std::vector<ArcWork> arcs;                // with the pick's means and choices
+  std::vector<std::string> observed_sense;  // per arc
+};
+VectorsResult pickWorstVectors(const Options& o);
 
 // The workers' results of a run (every sample of every copy of every arc of `pr`) as the tables
 // of each arc: per grid point and output edge the sample mean and standard deviation (n - 1) of
@@ -192,10 +255,17 @@ std::vector<ArcTables> arcTables(const Prepared& pr, const std::vector<spice::Po
 std::vector<PinCap> pinCaps(const Prepared& pr, const std::vector<spice::PointResult>& results, std::size_t samples);
 
 // The side-input vectors that sensitize `related` in `function` (the output depends on it), each
-// as pin -> 0/1 over the other inputs. Throws on a garbled function.
-std::vector<std::map<std::string, int>> sensitizingVectors(const std::string& function,
-                                                           const std::string& related,
-                                                           const std::vector<std::string>& inputs);
+// as pin -> 0/1 over the other inputs, in binary count over the other inputs in the order of
+// `inputs` (the first the most significant), 0 first. Throws on a garbled function.
+std::vector<SideVector> sensitizingVectors(const std::string& function, const std::string& related,
+                                           const std::vector<std::string>& inputs);
+// The sense a vector gives `related`: "positive_unate" when the output is 1 with related = 1 and 0
+// with related = 0, "negative_unate" the other way, "" when it does not sensitize.
+std::string vectorSense(const std::string& function, const std::string& related, const SideVector& v);
+// A group's candidate vectors: the sensitizing vectors (in the order above) whose sense equals
+// `timing_sense`.
+std::vector<SideVector> candidateVectors(const std::string& function, const std::string& related,
+                                         const std::vector<std::string>& inputs, const std::string& timing_sense);
 
 // Builds the one-cell library written for the cell's arcs: the header attributes of the
 // specification, section 5, taken from the shipped library; per arc a timing group with the NLDM
@@ -205,10 +275,12 @@ liberty::Library buildLibrary(const liberty::Library& shipped, const std::vector
                               const std::vector<PinCap>& caps = {});
 
 // The arcs of a cell the deck set characterizes: every timing group of the shipped cell's output
-// pins, in file order (or those of `related_only` / `output_only` when given), each with its side
-// inputs per section 5 (its only sensitizing vector; several are refused: the worst-vector search
-// is not built), its shipped sense, timing_type and index grids, and `thr`. Throws gbw::Error for
-// a group with `when`, a timing_type other than combinational, tables off one grid, or no arc.
+// pins, in file order (or those of `related_only` / `output_only` when given), each with its
+// candidate side-input vectors per section 5 (candidateVectors; the first taken on both edges until
+// the pilot's pick), its name (with ".pos"/".neg" where the related pin has several groups to the
+// output, one per sense), its shipped sense, timing_type and index grids, and `thr`. Throws
+// gbw::Error for a group with `when`, a timing_type other than combinational, tables off one grid,
+// a group without candidate vector, two groups of one related pin, output and sense, or no arc.
 std::vector<ArcWork> planArcs(const liberty::Library& shipped, const std::string& cell, const std::string& related_only,
                               const std::string& output_only, const decks::Thresholds& thr);
 

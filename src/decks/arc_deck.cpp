@@ -1,6 +1,7 @@
 #include "decks/arc_deck.h"
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <tuple>
 #include <cstdio>
@@ -131,7 +132,8 @@ bool sameThresholds(const Thresholds& a, const Thresholds& b) {
 
 // The pins of one arc's copies: "in@" for the related pin (the copy's input node or its sense
 // node), "out@" for the output, the supplies and the side inputs.
-std::vector<std::string> arcPins(const ArcSpec& arc, const kit::Netlist& netlist) {
+std::vector<std::string> arcPins(const ArcSpec& arc, bool input_rise, const kit::Netlist& netlist) {
+  const std::map<std::string, int>& side = arc.sideInputs(input_rise);
   std::vector<std::string> pins;
   for (const auto& p : netlist.ports) {
     if (p == arc.related_pin) {
@@ -143,16 +145,16 @@ std::vector<std::string> arcPins(const ArcSpec& arc, const kit::Netlist& netlist
     } else if (std::find(arc.ground_pins.begin(), arc.ground_pins.end(), p) != arc.ground_pins.end()) {
       pins.push_back("0");
     } else {
-      auto it = arc.side_inputs.find(p);
-      if (it == arc.side_inputs.end())
+      auto it = side.find(p);
+      if (it == side.end())
         throw Error("arc deck: port '" + p + "' of " + netlist.cell + " has no value in arc " + arc.name() +
-                    " (not the related pin, output, a supply or a side input)");
+                    (input_rise ? "" : " (related pin falling)") + " (not the related pin, output, a supply or a side input)");
       pins.push_back(it->second ? "vsupply" : "0");
     }
   }
   if (std::find(pins.begin(), pins.end(), "in@") == pins.end() || std::find(pins.begin(), pins.end(), "out@") == pins.end())
     throw Error("arc deck: arc " + arc.name() + " names a pin that is not a port of " + netlist.cell);
-  for (const auto& [p, v] : arc.side_inputs)
+  for (const auto& [p, v] : side)
     if (std::find(netlist.ports.begin(), netlist.ports.end(), p) == netlist.ports.end())
       throw Error("arc deck: side input '" + p + "' is not a port of " + netlist.cell);
   return pins;
@@ -197,8 +199,9 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
     }
   }
   // Every port gets a node: related pin, output, side inputs, supplies; nothing is left floating.
-  std::vector<std::vector<std::string>> pins;
-  for (const auto& arc : arcs) pins.push_back(arcPins(arc, netlist));
+  // per arc, per input edge (0 rise, 1 fall)
+  std::vector<std::array<std::vector<std::string>, 2>> pins;
+  for (const auto& arc : arcs) pins.push_back({arcPins(arc, true, netlist), arcPins(arc, false, netlist)});
 
   ArcDeck deck;
   deck.copies = copies;
@@ -283,7 +286,7 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
     const ArcSpec& a = arcs[c.arc];
     const bool pos = a.timing_sense == "positive_unate";
     std::string p;
-    for (const auto& pin : pins[c.arc]) {
+    for (const auto& pin : pins[c.arc][c.input_rise ? 0 : 1]) {
       std::string node = pin;
       if (pin == "in@") node = measuresPinCap(c) ? "pin" + c.tag() : ArcDeck::inputNode(c);
       else if (pin == "out@") node = "out" + c.tag();

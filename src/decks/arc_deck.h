@@ -3,6 +3,7 @@
 // (specification, sections 4 and 5).
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -21,9 +22,19 @@ struct Thresholds {
 
 struct ArcSpec {
   std::string related_pin, output_pin;
-  std::string name() const { return related_pin + ">" + output_pin; }  // "A>X"
+  // ".pos" or ".neg" when the related pin has several shipped timing groups to the output (one
+  // per sense: mux2 S, xor2 A and B), else empty.
+  std::string name_suffix;
+  std::string name() const { return related_pin + ">" + output_pin + name_suffix; }  // "A>X", "S>X.neg"
   std::string timing_sense;                     // positive_unate or negative_unate
-  std::map<std::string, int> side_inputs;       // other input pins held at 0 or 1
+  // Other input pins held at 0 or 1: the vector of the copies whose related pin rises, and of those
+  // whose related pin falls unless side_inputs_falling gives theirs (the worst vector of a group
+  // with several candidates may differ per output edge: specification, section 5).
+  std::map<std::string, int> side_inputs;
+  std::optional<std::map<std::string, int>> side_inputs_falling;
+  const std::map<std::string, int>& sideInputs(bool input_rise) const {
+    return !input_rise && side_inputs_falling ? *side_inputs_falling : side_inputs;
+  }
   std::vector<std::string> power_pins{"VPWR", "VPB"};
   std::vector<std::string> ground_pins{"VGND", "VNB"};
   std::vector<double> slews_ns, loads_pf;       // the index grids of the arc's tables
@@ -126,7 +137,7 @@ struct ArcDeck {
 // Renders a deck holding `copies` of the deck set's `arcs` (empty: every copy of every arc).
 // Every arc shares the thresholds and the derate (they are the library's) and the output's load
 // grid of its own; each copy's related pin is driven by its arc's ramp and its side inputs are
-// held at its arc's vector. `contents` is a one-line description written into the deck's comment.
+// held at its arc's vector of the copy's input edge (ArcSpec::sideInputs). `contents` is a one-line description written into the deck's comment.
 ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netlist, const std::string& model_lib,
                      const kit::Corner& corner, const TimeSteps& ts, const std::vector<Copy>& copies = {},
                      const DeckEnd& end = DeckEnd{}, const std::string& contents = "");

@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -474,4 +475,37 @@ TEST(ArcDeck, LatestRampEndIsTheLargestOverCopiesInBothOrders) {
     EXPECT_NEAR(d.tstop_ns, d.stimulus[0][2].t2 + DeckEnd{}.settle_ns, 1e-12) << order[0].tag();
     EXPECT_GT(d.tstop_ns, d.stimulus[0][0].t2 + DeckEnd{}.settle_ns + 1.0) << order[0].tag();
   }
+}
+
+// An arc whose output edges take different side-input vectors (the worst vector per output edge,
+// specification, section 5): the copies whose related pin rises hold their side inputs at
+// side_inputs, those where it falls at side_inputs_falling; without it, every copy at side_inputs.
+// A falling vector that leaves a port without a value is refused, naming the falling edge.
+TEST(ArcDeck, CopiesOfEachInputEdgeHoldTheirEdgesVector) {
+  const gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
+  auto a = tinyArc();
+  a.side_inputs_falling = std::map<std::string, int>{{"B", 1}};
+  EXPECT_EQ(a.sideInputs(true).at("B"), 0);
+  EXPECT_EQ(a.sideInputs(false).at("B"), 1);
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{}, {Copy{0, 0, true, 0}, Copy{0, 0, false, 0}});
+  std::string text;
+  for (const auto& l : d.lines) text += l + "\n";
+  // tiny_or2 ports: A B VGND VNB VPB VPWR X.
+  EXPECT_NE(text.find("Xa0r0_0 ina0r0 0 0 0 vsupply vsupply outa0r0_0 tiny_or2"), std::string::npos) << text;
+  EXPECT_NE(text.find("Xa0f0_0 ina0f0 vsupply 0 0 vsupply vsupply outa0f0_0 tiny_or2"), std::string::npos) << text;
+  a.side_inputs_falling.reset();
+  const auto same = buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{}, {Copy{0, 0, true, 0}, Copy{0, 0, false, 0}});
+  text.clear();
+  for (const auto& l : same.lines) text += l + "\n";
+  EXPECT_NE(text.find("Xa0f0_0 ina0f0 0 0 0 vsupply vsupply outa0f0_0 tiny_or2"), std::string::npos) << text;
+  a.side_inputs_falling = std::map<std::string, int>{};
+  try {
+    buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{});
+    ADD_FAILURE() << "a falling vector without B was rendered";
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("related pin falling"), std::string::npos) << e.what();
+  }
+  // The name carries the sense of a related pin with several groups.
+  a.name_suffix = ".neg";
+  EXPECT_EQ(a.name(), "A>X.neg");
 }

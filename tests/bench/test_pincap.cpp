@@ -288,7 +288,8 @@ TEST(PinCapFile, WriteReadBackAndGarbledFilesThrow) {
   bench::writePinCaps(p, caps, {"pin A: shipped 0.0014"});
   std::ifstream in(p);
   std::string text((std::istreambuf_iterator<char>(in)), {});
-  EXPECT_NE(text.find("\npin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\nA\trise\t3\t"), std::string::npos) << text;
+  EXPECT_NE(text.find("\npin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\tside_inputs\nA\trise\t3\t"), std::string::npos) << text;
+  EXPECT_NE(text.find("\tB=0 C=0 D=0\nA\tfall\t3\t"), std::string::npos) << text;
   EXPECT_NE(text.find("# pin A: shipped 0.0014\n"), std::string::npos) << text;
   const auto back = bench::readPinCaps(p);
   ASSERT_EQ(back.size(), 4u);
@@ -300,14 +301,37 @@ TEST(PinCapFile, WriteReadBackAndGarbledFilesThrow) {
     EXPECT_EQ(back[k].fall_sigma_pf, caps[k].fall_sigma_pf);
     EXPECT_EQ(back[k].slew_ns, caps[k].slew_ns);
     EXPECT_EQ(back[k].load_pf, caps[k].load_pf);
+    EXPECT_EQ(back[k].side_rise, caps[k].side_rise);
+    EXPECT_EQ(back[k].side_fall, caps[k].side_fall);
   }
-  const std::string head = "pin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\n";
-  for (const std::string& bad : {std::string(""), std::string("A\trise\t3\t0.001\t0\t0.1\t0.01\n"), head, head + "A\trise\t3\t0.001\t0\t0.1\t0.01\n",
-                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\nA\trise\t3\t0.001\t0\t0.1\t0.01\nA\tfall\t3\t0.001\t0\t0.1\t0.01\n",
-                          head + "A\tup\t3\t0.001\t0\t0.1\t0.01\n", head + "A\trise\t3\t0.001\t0\t0.1\n",
-                          head + "A\trise\tthree\t0.001\t0\t0.1\t0.01\nA\tfall\t3\t0.001\t0\t0.1\t0.01\n",
-                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\nA\tfall\t4\t0.001\t0\t0.1\t0.01\n",
-                          head + "A\trise\t3\t1pF\t0\t0.1\t0.01\nA\tfall\t3\t0.001\t0\t0.1\t0.01\n"}) {
+  EXPECT_EQ(back[1].side_rise, "A=0 C=0 D=0");
+  // A cap without its side inputs is not written.
+  {
+    auto no_side = caps;
+    no_side[0].side_fall.clear();
+    EXPECT_THROW(bench::writePinCaps(p, no_side, {}), Error);
+  }
+  const std::string head = "pin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\tside_inputs\n";
+  const std::string old_head = "pin\tedge\tn\tmean_pf\tsigma_pf\tslew_ns\tload_pf\n";
+  // The good file these garble.
+  std::ofstream(p) << head + "A\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=1\n";
+  {
+    const auto good = bench::readPinCaps(p);
+    ASSERT_EQ(good.size(), 1u);
+    EXPECT_EQ(good[0].side_rise, "B=0");
+    EXPECT_EQ(good[0].side_fall, "B=1");
+  }
+  for (const std::string& bad : {std::string(""), std::string("A\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\n"), head,
+                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\nA\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          head + "A\tup\t3\t0.001\t0\t0.1\t0.01\tB=0\n", head + "A\trise\t3\t0.001\t0\t0.1\tB=0\n",
+                          head + "A\trise\tthree\t0.001\t0\t0.1\t0.01\tB=0\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\tB=0\nA\tfall\t4\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          head + "A\trise\t3\t1pF\t0\t0.1\t0.01\tB=0\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          // no side inputs: an empty field, a missing column, the header without it
+                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\t\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          head + "A\trise\t3\t0.001\t0\t0.1\t0.01\nA\tfall\t3\t0.001\t0\t0.1\t0.01\tB=0\n",
+                          old_head + "A\trise\t3\t0.001\t0\t0.1\t0.01\nA\tfall\t3\t0.001\t0\t0.1\t0.01\n"}) {
     std::ofstream(p) << bad;
     EXPECT_THROW(bench::readPinCaps(p), Error) << bad;
   }
