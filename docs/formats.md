@@ -176,7 +176,10 @@ error.
 ## Copies and arcs (`a<k>r<i>_<j>`)
 A run characterizes every shipped timing group of the cell (hd or4_2 at tt: A, B, C, D -> X) in one
 deck set per sample. Its arcs are numbered k = 0, 1, ... in the shipped file's order (the run
-record's `arcs` and `copies:<arc>` keys give the numbering). A copy of the cell in a deck is named
+record's `arcs` and `copies:<arc>` keys give the numbering). An arc is named `<related>><output>`
+(`A>X`); where the related pin has several shipped timing groups to the output (hd mux2_1 S, xor2_1
+A and B) each is an arc of its own, `<related>><output>.pos` for the positive_unate group and
+`.neg` for the negative_unate one (`S>X.pos`, `S>X.neg`). A copy of the cell in a deck is named
 by its arc, grid point and input edge: `a<k>r<i>_<j>` sees arc k's related pin rise at slew index i
 into load index j of that arc's own grids, `a<k>f<i>_<j>` sees it fall (`a1f3_3`: arc 1, B->X,
 related pin falling, slew index 3, load index 3). The deck's names follow the tag: instance
@@ -185,11 +188,14 @@ related pin falling, slew index 3, load index 3). The deck's names follow the ta
 slew index 3 and load index 3 of each arc (`a<k>r3_3`, `a<k>f3_3`) drive their related pin through
 a zero-volt source `Vpin<tag>` from the ramp's node to node `pin<tag>`; its current
 (`vpin<tag>#branch`, positive into the pin) gives the pin capacitance (docs/pincap.md). Each copy's
-side inputs are held at its own arc's vector; the other nodes are shared (supply, ground).
+side inputs are held at its own arc's vector of the output edge the copy makes (the worst vector of
+that edge, `vectors.tsv`: an input rise makes the output rise on a positive_unate arc, fall on a
+negative_unate one), so the rise and fall copies of one arc may hold different vectors; the other
+nodes are shared (supply, ground).
 
 ## Worker job (`job.tsv`)
-Written by the parent for each deck (each arc's single deck in `pilot/a<k>/`, each group deck in
-`group_<k>/`), read by `gbw worker`. One `key<TAB>value...` line per item: `deck` and `samples`
+Written by the parent for each deck (each pilot deck in `pilot/a<k>/` or `pilot/a<k>_v<m>/`, each
+group deck in `group_<k>/`), read by `gbw worker`. One `key<TAB>value...` line per item: `deck` and `samples`
 (paths relative to the job's folder), `corner`, `section`, `temperature_c`, `supply_v`, the corner
 probe's expected nominal `probe_nfet_delvto` and `probe_pfet_delvto`, `tstop_ns`,
 `thresholds` (nine fractions and the derate), `background`, `steps`
@@ -205,14 +211,49 @@ line per device (name, model, w, l, the kit's threshold shift per unit draw in V
 
 ## Pilot (`pilot/pilot.tsv`)
 ```
-copy	delay_ns	transition_ns	stop_ns	out_start_v	out_end_v
-a0r0_0	...
+copy	delay_ns	transition_ns	stop_ns	out_start_v	out_end_v	side_inputs
+a0r0_0	...	A1=0 S=0
 ```
-Each arc's single deck (`pilot/a<k>/deck.sp`, every copy of that arc) run once nominal (all z = 0),
-the arcs' decks side by side in served workers (`pilot/a<k>/worker/`); the grouping rule starts
-from their rows together (`docs/grouping.md`): each copy's delay, written transition, the time its
-output crossed its stop level, and the output's level at the run's first and last time point (the
-run record's observed sense of its arc). Rows arc by arc.
+Each arc's single deck at each of its candidate side-input vectors (every copy of that arc, both
+input edges, the side inputs at that vector): `pilot/a<k>/deck.sp` for an arc with one candidate,
+`pilot/a<k>_v<m>/deck.sp` (m = 0, 1, ... in candidate order, `vectors.tsv`) for an arc with
+several; each run once nominal (all z = 0), the decks side by side in served workers
+(`<deck folder>/worker/`). The worst-vector pick reads every row; the grouping rule starts from the
+rows of the deck set's copies together (each copy at the vector its input edge takes;
+`docs/grouping.md`): each copy's delay, written transition, the time its output crossed its stop
+level, the output's level at the run's first and last time point (the run record's observed sense
+of its arc) and the deck's vector. Rows arc by arc, candidate by candidate. A resumed run folder
+reads the file back (its decks are the run's); one of the six-column form (without `side_inputs`)
+only when every arc has one candidate vector.
+
+## Worst side-input vectors (`vectors.tsv`, `gbw run`, `gbw characterize`, `gbw vectors`)
+```
+# comment lines
+arc	edge	vector	mean_delay_ns	points	chosen
+A0>X	rise	A1=0 S=0	0.377122	49	yes
+A0>X	rise	A1=1 S=0	0.374399	49	no
+A0>X	fall	A1=0 S=0	0.420978	49	no
+A0>X	fall	A1=1 S=0	0.441550	49	yes
+```
+The GuardbandWatch specification, section 5: per arc, OUTPUT edge (`rise`: the cell_rise table and
+rise_transition; `fall`: cell_fall) and candidate vector, the mean of the pilot's nominal delays
+over the arc's grid points (`points`) of the copies that make that output edge. The candidates of a
+group are the sensitizing side-input vectors whose sense (the function with the related pin at 1
+against 0) is the group's timing_sense, in binary count over the side inputs in shipped pin order
+(the first the most significant), 0 first; one row per candidate also for an arc with one. Per arc
+and edge the chosen one (`yes`) has the largest mean as printed (6 decimals of ns); a tie goes to
+the first candidate (`bench::worstVector`). Vector text: the side inputs in shipped pin order,
+`pin=0|1`, space separated; `none` without side inputs (inv_8). `bench::readVectors` fails, naming
+the file and line, on a missing header, a row of other than six fields, an empty arc or vector, an
+edge other than rise or fall, `chosen` other than yes or no, a row given twice, an arc and edge
+without exactly one chosen row or an arc without both edges. `gbw vectors --cell C [--library
+--corner --related --output --workers --run-dir --pdk-root]` runs the preparation, the pilot and the
+pick alone (no Monte Carlo) and writes this file, `pilot/pilot.tsv` and the pick's keys of the run
+record. The written timing group carries two comments: `side inputs: <v> (the only sensitizing
+vector); N samples` or, for a group with several candidates, `side inputs: cell_rise <v>; cell_fall
+<v> (per output edge the worst of M sensitizing vectors: ...); N samples`, then `mean nominal delay
+(ns) over the 49 grid points of each candidate vector (the pilot): cell_rise <v> <mean>[ (chosen)],
+...; cell_fall ...`.
 
 ## Group decks (`groups.tsv`)
 ```
@@ -293,8 +334,15 @@ shipped_timing_sense:A>X	positive_unate
 timing_type:A>X	combinational
 slews_ns:A>X	0.01,0.0230506,...
 loads_pf:A>X	5e-4,0.00146035,...
+vectors:A>X	1                            (the arc's candidate side-input vectors, vectors.tsv)
+side_inputs_rise:A>X	B=0 C=0 D=0      (the vector of the cell_rise table: OUTPUT edge)
+side_inputs_fall:A>X	B=0 C=0 D=0      (the vector of the cell_fall table)
 copies:B>X	a1
-...                                          (the same five keys per arc)
+...                                          (the same keys per arc; an arc with several
+                                              candidate vectors has copies, shipped_timing_sense,
+                                              timing_type, slews_ns, loads_pf and vectors here and
+                                              its side_inputs, side_inputs_rise, side_inputs_fall
+                                              after the pilot, before observed_sense)
 pincap_point	slew index 3, load index 3 of each arc; charge over the input ramp 0-100 % / supply
 ...                                          (every setting that determines the results: the pilot's
                                               steps, the template's hash, the model library and the
@@ -308,7 +356,8 @@ observed_sense_copies:A>X	98 of 98 pilot copies ... show positive_unate; ...
                                               settings and hashes, the written library, and
                                               `pincap` pincap.tsv with `pincap_hash`)
 ```
-Each key once; a reader fails, naming the file and line, on a missing header, a row of other than
+`side_inputs:<arc>` is the vector when both output edges take one, else `cell_rise <v>; cell_fall
+<v>`. Each key once; a reader fails, naming the file and line, on a missing header, a row of other than
 two fields, a repeated key or a missing key it needs. Paths are relative to the run folder or
 written as `$PDK_ROOT/...`. The sign-off reads `arcs` (signoff::recordArcs: names
 `<related>><output>`, each once) and `observed_sense:<arc>` (signoff::observedSense: one word ending
@@ -321,16 +370,18 @@ Written by the bench into its run folder after the workers;
 the method is docs/pincap.md.
 ```
 # comment lines (method, point, window; per pin the written values and the shipped ones beside them)
-pin	edge	n	mean_pf	sigma_pf	slew_ns	load_pf
-A	rise	100	0.00101...	...	0.122474	0.0124574
-A	fall	100	...
+pin	edge	n	mean_pf	sigma_pf	slew_ns	load_pf	side_inputs
+A	rise	100	0.00101...	...	0.122474	0.0124574	B=0 C=0 D=0
+A	fall	100	...	B=0 C=0 D=0
 ```
-Per input pin a `rise` and a `fall` row, in the shipped pin order: the sample count, the mean and
-the sample standard deviation (n - 1) over the sample set of |charge| / supply in pF, and the
-point it was measured at (the pin's arc's slew index 3 and load index 3, in ns and pF). Numbers
-are written with 17 significant digits. `bench::readPinCaps` fails, naming the file and line, on a
-missing header, a row of other than seven fields, an edge other than rise or fall, a pin and edge
-given twice, a pin without both edges or with two sample counts.
+Per input pin a `rise` and a `fall` row (INPUT edges), in the shipped pin order: the sample count,
+the mean and the sample standard deviation (n - 1) over the sample set of |charge| / supply in pF,
+the point it was measured at (the pin's first arc's slew index 3 and load index 3, in ns and pF)
+and the side inputs the copy of that input edge held (its arc's chosen vector of the output edge
+the copy makes, `vectors.tsv`; `none` without side inputs). Numbers are written with 17 significant
+digits. `bench::readPinCaps` fails, naming the file and line, on a missing header (the header
+without `side_inputs` too), a row of other than eight fields, an empty side_inputs, an edge other
+than rise or fall, a pin and edge given twice, a pin without both edges or with two sample counts.
 
 ## The sign-off's independent runs, one per arc
 The sign-off runs `gbw-independent` once per arc of the run record, one after another (each with
