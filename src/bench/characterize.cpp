@@ -127,7 +127,7 @@ std::string lacking(const liberty::Library& shipped, const std::string& cell, co
       for (const auto& a : arcs)
         done = done || (p.name == a.output_pin && t.related_pin == a.related_pin && t.timing_sense == a.timing_sense);
       if (done) continue;
-      std::string a = t.related_pin + ">" + p.name;
+      std::string a = t.related_pin + ">" + p.name + " (" + t.timing_sense + ")";
       if (t.timing_type != "combinational" && !t.timing_type.empty()) a += " (" + t.timing_type + ")";
       if (!t.when.empty()) a += " when " + t.when;
       missing_arcs.push_back(a);
@@ -1004,7 +1004,7 @@ Result characterize(const Options& opts) {
   const std::string sample_set = record.need("sample_set");
   std::string arc_list, senses;
   for (std::size_t k = 0; k < res.arcs.size(); ++k) {
-    arc_list += (arc_list.empty() ? "" : ", ") + res.arcs[k].related_pin + "->" + res.arcs[k].output_pin;
+    arc_list += (arc_list.empty() ? "" : ", ") + res.arcs[k].related_pin + "->" + res.arcs[k].output_pin + res.arcs[k].name_suffix;
     senses += (senses.empty() ? "" : ", ") + res.arcs[k].name() + " " + observed[k].sense;
   }
   std::string cap_pins;
