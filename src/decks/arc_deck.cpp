@@ -304,10 +304,13 @@ ArcDeck buildArcDeck(const std::vector<ArcSpec>& arcs, const kit::Netlist& netli
                        {"level", num((out_rise ? deck.stop_rise : deck.stop_fall) * corner.supply_v)},
                        {"direction", out_rise ? "rise" : "fall"}});
       // A pin-capacitance copy integrates its input current to the end of its ramp: a fast output
-      // may cross its stop level before the ramp ends, so this measure holds autostop until then.
+      // may cross its stop level before the ramp ends, so this measure holds autostop until past
+      // then (kRampEndHoldNs: a run held to the ramp's end exactly ended a few ulps before the
+      // window's end on hd nor4_2 and inv_8 at the step search's 0.75 ps, reltol 1e-5).
       if (measuresPinCap(c)) {
         const Stimulus& s = deck.stimulus[c.arc][c.i];
-        ramp_ends.push_back({{"tag", c.tag()}, {"node", ArcDeck::inputNode(c)}, {"at_ns", num(c.input_rise ? s.t2 : s.t4)}});
+        ramp_ends.push_back(
+            {{"tag", c.tag()}, {"node", ArcDeck::inputNode(c)}, {"at_ns", num((c.input_rise ? s.t2 : s.t4) + kRampEndHoldNs)}});
       }
     }
   }

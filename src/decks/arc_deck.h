@@ -94,6 +94,9 @@ Copy parseCopy(const std::string& tag);
 inline constexpr std::size_t kPinCapSlewIndex = 3;
 inline constexpr std::size_t kPinCapLoadIndex = 3;
 bool measuresPinCap(const Copy& c);
+// How long past the end of its input ramp a pin-capacitance copy holds an autostopped run (ns), so
+// that the run's last time point lies beyond the integration window's end.
+inline constexpr double kRampEndHoldNs = 0.001;
 // The source's name in the deck ("Vpina0r3_3") and its current vector as ngspice names it
 // ("vpina0r3_3#branch": positive from the arc's input node into the copy's related pin).
 std::string pinCapSource(const Copy& c);

@@ -2,9 +2,11 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdio>
 #include <map>
 #include <set>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "core/error.h"
@@ -437,6 +439,17 @@ TEST(ArcDeck, PinCapacitanceCopiesCarryAZeroVoltSourceInSeriesWithTheirRelatedPi
   EXPECT_NE(save.find(" i(vpina0r3_3)"), std::string::npos) << save;
   EXPECT_NE(save.find(" i(vpina1f3_3)"), std::string::npos) << save;
   EXPECT_EQ(save.find("i(vpina0r3_2)"), std::string::npos) << save;
+  // Each pin-capacitance copy holds autostop until past its own ramp's end (kRampEndHoldNs).
+  const auto holds = linesStarting(d, ".meas tran rampend_");
+  ASSERT_EQ(holds.size(), 2u) << text;
+  const double end0 = d.stimulus[0][3].t2, end1 = d.stimulus[1][3].t4;
+  EXPECT_GT(kRampEndHoldNs, 0.0);
+  for (const auto& [tag, node, end] : {std::tuple<const char*, const char*, double>{"a0r3_3", "ina0r3", end0},
+                                      std::tuple<const char*, const char*, double>{"a1f3_3", "ina1f3", end1}}) {
+    char want[160];
+    std::snprintf(want, sizeof want, ".meas tran rampend_%s find v(%s) at=%.12gn", tag, node, end + kRampEndHoldNs);
+    EXPECT_NE(text.find(want), std::string::npos) << want << "\n" << text;
+  }
   // A deck without the point holds no sense source.
   EXPECT_TRUE(namesStarting(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}), "Vpin").empty());
 }
