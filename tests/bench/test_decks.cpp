@@ -2,8 +2,11 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdio>
+#include <map>
 #include <set>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "core/error.h"
@@ -436,6 +439,17 @@ TEST(ArcDeck, PinCapacitanceCopiesCarryAZeroVoltSourceInSeriesWithTheirRelatedPi
   EXPECT_NE(save.find(" i(vpina0r3_3)"), std::string::npos) << save;
   EXPECT_NE(save.find(" i(vpina1f3_3)"), std::string::npos) << save;
   EXPECT_EQ(save.find("i(vpina0r3_2)"), std::string::npos) << save;
+  // Each pin-capacitance copy holds autostop until past its own ramp's end (kRampEndHoldNs).
+  const auto holds = linesStarting(d, ".meas tran rampend_");
+  ASSERT_EQ(holds.size(), 2u) << text;
+  const double end0 = d.stimulus[0][3].t2, end1 = d.stimulus[1][3].t4;
+  EXPECT_GT(kRampEndHoldNs, 0.0);
+  for (const auto& [tag, node, end] : {std::tuple<const char*, const char*, double>{"a0r3_3", "ina0r3", end0},
+                                      std::tuple<const char*, const char*, double>{"a1f3_3", "ina1f3", end1}}) {
+    char want[160];
+    std::snprintf(want, sizeof want, ".meas tran rampend_%s find v(%s) at=%.12gn", tag, node, end + kRampEndHoldNs);
+    EXPECT_NE(text.find(want), std::string::npos) << want << "\n" << text;
+  }
   // A deck without the point holds no sense source.
   EXPECT_TRUE(namesStarting(buildArcDeck(tinyArc(), tinyNetlist(), "/k", kTT, TimeSteps{}), "Vpin").empty());
 }
@@ -474,4 +488,37 @@ TEST(ArcDeck, LatestRampEndIsTheLargestOverCopiesInBothOrders) {
     EXPECT_NEAR(d.tstop_ns, d.stimulus[0][2].t2 + DeckEnd{}.settle_ns, 1e-12) << order[0].tag();
     EXPECT_GT(d.tstop_ns, d.stimulus[0][0].t2 + DeckEnd{}.settle_ns + 1.0) << order[0].tag();
   }
+}
+
+// An arc whose output edges take different side-input vectors (the worst vector per output edge,
+// specification, section 5): the copies whose related pin rises hold their side inputs at
+// side_inputs, those where it falls at side_inputs_falling; without it, every copy at side_inputs.
+// A falling vector that leaves a port without a value is refused, naming the falling edge.
+TEST(ArcDeck, CopiesOfEachInputEdgeHoldTheirEdgesVector) {
+  const gbw::kit::Corner c{"tt", "tt", 25, 1.8, "tt_025C_1v80"};
+  auto a = tinyArc();
+  a.side_inputs_falling = std::map<std::string, int>{{"B", 1}};
+  EXPECT_EQ(a.sideInputs(true).at("B"), 0);
+  EXPECT_EQ(a.sideInputs(false).at("B"), 1);
+  const auto d = buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{}, {Copy{0, 0, true, 0}, Copy{0, 0, false, 0}});
+  std::string text;
+  for (const auto& l : d.lines) text += l + "\n";
+  // tiny_or2 ports: A B VGND VNB VPB VPWR X.
+  EXPECT_NE(text.find("Xa0r0_0 ina0r0 0 0 0 vsupply vsupply outa0r0_0 tiny_or2"), std::string::npos) << text;
+  EXPECT_NE(text.find("Xa0f0_0 ina0f0 vsupply 0 0 vsupply vsupply outa0f0_0 tiny_or2"), std::string::npos) << text;
+  a.side_inputs_falling.reset();
+  const auto same = buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{}, {Copy{0, 0, true, 0}, Copy{0, 0, false, 0}});
+  text.clear();
+  for (const auto& l : same.lines) text += l + "\n";
+  EXPECT_NE(text.find("Xa0f0_0 ina0f0 0 0 0 vsupply vsupply outa0f0_0 tiny_or2"), std::string::npos) << text;
+  a.side_inputs_falling = std::map<std::string, int>{};
+  try {
+    buildArcDeck(a, tinyNetlist(), "/k", c, TimeSteps{});
+    ADD_FAILURE() << "a falling vector without B was rendered";
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("related pin falling"), std::string::npos) << e.what();
+  }
+  // The name carries the sense of a related pin with several groups.
+  a.name_suffix = ".neg";
+  EXPECT_EQ(a.name(), "A>X.neg");
 }
