@@ -17,6 +17,7 @@
 #include "kit/kit.h"
 #include "liberty/model.h"
 #include "signoff/gates/gates.h"
+#include "signoff/gates/worst_vector.h"
 #include "signoff/sta/sta.h"
 #include "signoff/yosys/yosys.h"
 #include "spice/bgwait.h"
@@ -160,6 +161,7 @@ TEST(Limits, ProjectConstantsEqualTheirTableAndTheSpecification) {
       {"bench::kA1MonteCarloSamples", static_cast<double>(gbw::bench::kA1MonteCarloSamples)},
       {"bench::searchMarginPs()", gbw::bench::searchMarginPs()},
       {"signoff::yosys::kAreaRel", gbw::signoff::yosys::kAreaRel},
+      {"signoff::kWvTieBandPs", gbw::signoff::kWvTieBandPs},
       {"spice::kPointsPerLargestStep", static_cast<double>(gbw::spice::kPointsPerLargestStep)},
       {"spice::kPointAllowance", static_cast<double>(gbw::spice::kPointAllowance)}};
   std::ifstream in(std::string(GBW_SOURCE_DIR) + "/tests/cases/bench/project_limits.tsv");
