@@ -6,6 +6,9 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <iterator>
+#include <map>
 
 #include "core/error.h"
 #include "liberty/model.h"
@@ -250,4 +253,71 @@ TEST(StaL4, NanFails) {
   TimeArcResult r = benchResult(s);
   edgeOf(r, "fall").slew_mean = std::nan("");
   EXPECT_EQ(failing(gateL4(refLib(), s, r)), std::vector<std::string>{"fall slew_mean"});
+}
+
+// A select pin with two groups (gbw_test_mux2.lib): L4 of each sense judges that group's tables,
+// items named "S>X.pos"/"S>X.neg"; each passes.
+TEST(StaL4, SplitArcEachSensePasses) {
+  for (const std::string sense : {"positive_unate", "negative_unate"}) {
+    ArcSetup s;
+    s.liberty_path = kCases + "gbw_test_mux2.lib";
+    s.cell = "gbw_test_mux2";
+    s.related_pin = "S";
+    s.output_pin = "X";
+    s.timing_sense = sense;
+    s.side_inputs = sense == "positive_unate" ? std::map<std::string, int>{{"A0", 0}, {"A1", 1}}
+                                              : std::map<std::string, int>{{"A0", 1}, {"A1", 0}};
+    s.run_dir = runDir("split_l4_" + sense);
+    const auto v = checkL4(s);
+    ASSERT_EQ(v.size(), 8u);
+    EXPECT_TRUE(allPass(v)) << texts(v);
+    EXPECT_EQ(v[0].item.rfind(std::string("gbw_test_mux2 S>X.") + (sense == "positive_unate" ? "pos" : "neg") + " rise delay_mean", 0), 0u)
+        << v[0].item;
+    // The bench's value is the group's of that sense: the two differ.
+    ArcSetup other = s;
+    other.timing_sense = sense == "positive_unate" ? "negative_unate" : "positive_unate";
+    const auto lib = gbw::liberty::readLibraryFile(s.liberty_path);
+    EXPECT_GT(std::fabs(benchValue(lib, s, "cell_rise") - benchValue(lib, other, "cell_rise")), 1e-3);
+  }
+  // Without a sense the bench cannot tell the group: every verdict fails, naming the count.
+  ArcSetup s;
+  s.liberty_path = kCases + "gbw_test_mux2.lib";
+  s.cell = "gbw_test_mux2";
+  s.related_pin = "S";
+  s.output_pin = "X";
+  s.side_inputs = {{"A0", 0}, {"A1", 1}};
+  s.run_dir = runDir("split_l4_no_sense");
+  const auto lib = gbw::liberty::readLibraryFile(s.liberty_path);
+  EXPECT_THROW(benchValue(lib, s, "cell_rise"), gbw::Error);
+}
+
+// Per-output-edge side inputs (A0>X of the mux, A1 free: rise at A1=0, fall at A1=1): one session
+// per edge, each in its own folder, both passing; the same vector on both edges runs one session.
+TEST(StaL4, PerEdgeSideInputsRunOneSessionPerEdge) {
+  ArcSetup s;
+  s.liberty_path = kCases + "gbw_test_mux2.lib";
+  s.cell = "gbw_test_mux2";
+  s.related_pin = "A0";
+  s.output_pin = "X";
+  s.side_inputs = {{"A1", 0}, {"S", 0}};
+  s.side_inputs_fall = std::map<std::string, int>{{"A1", 1}, {"S", 0}};
+  s.run_dir = runDir("per_edge");
+  auto v = checkL4(s);
+  EXPECT_TRUE(allPass(v)) << texts(v);
+  EXPECT_TRUE(fs::exists(s.run_dir + "/rise/time_arc.sdc"));
+  EXPECT_TRUE(fs::exists(s.run_dir + "/fall/time_arc.sdc"));
+  std::ifstream fall(s.run_dir + "/fall/time_arc.sdc");
+  std::string text((std::istreambuf_iterator<char>(fall)), std::istreambuf_iterator<char>());
+  EXPECT_NE(text.find("set_case_analysis 1 [get_ports {A1}]"), std::string::npos) << text;
+  s.side_inputs_fall = s.side_inputs;
+  s.run_dir = runDir("per_edge_same");
+  v = checkL4(s);
+  EXPECT_TRUE(allPass(v)) << texts(v);
+  EXPECT_FALSE(fs::exists(s.run_dir + "/rise"));
+  // A fall vector that names a pin the cell lacks: every verdict fails.
+  s.side_inputs_fall = std::map<std::string, int>{{"B", 1}};
+  s.run_dir = runDir("per_edge_bad");
+  v = checkL4(s);
+  ASSERT_EQ(v.size(), 8u);
+  for (const auto& x : v) EXPECT_FALSE(x.pass) << x.text();
 }

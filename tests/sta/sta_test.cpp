@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 #include <sys/stat.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -51,6 +52,7 @@ std::string goodSection() {
          "GBW units time ns capacitance pF\n"
          "GBW pocv mode normal quantile 3.0\n"
          "GBW arc from u1/A to u1/X\n"
+         "GBW sense positive_unate\n"
          "GBW edge rise from rise delay_mean 0.185400009 delay_sigma_early 0.005529000 "
          "delay_sigma_late 0.005529000 slew_mean 0.106950000 slew_sigma_early 0.001622500 "
          "slew_sigma_late 0.001622500 slew_index 0.080000006 load_index 0.020000000\n"
@@ -152,6 +154,15 @@ TEST(StaParse, MissingOrRepeatedSectionFails) {
                gbw::Error);
 }
 
+TEST(StaParse, SenseLineReadMissingOrRepeatedFails) {
+  EXPECT_EQ(parseTimeArcOutput(goodSection()).sense, "positive_unate");
+  EXPECT_THROW(parseTimeArcOutput(replaceOnce(goodSection(), "GBW sense positive_unate\n", "")), gbw::Error);
+  EXPECT_THROW(parseTimeArcOutput(replaceOnce(goodSection(), "GBW sense positive_unate\n",
+                                              "GBW sense positive_unate\nGBW sense negative_unate\n")),
+               gbw::Error);
+  EXPECT_THROW(parseTimeArcOutput(replaceOnce(goodSection(), "GBW sense positive_unate", "GBW sense")), gbw::Error);
+}
+
 TEST(StaParse, DiagnosticsFound) {
   EXPECT_TRUE(staDiagnostics(goodSection()).empty());
   const auto d = staDiagnostics("x\nWarning 1253: a.lib line 89, table template t not found.\n"
@@ -220,6 +231,23 @@ TEST(StaSdc, BadSetupIsAnError) {
   EXPECT_THROW(renderNetlist(s), gbw::Error);
 }
 
+// A select pin with two timing groups to X (gbw_test_mux2.lib, as hd mux2_1 S>X): the arc of the
+// asked sense, the side inputs at a vector that sensitizes S with that sense.
+ArcSetup muxSetup(const std::string& sense, const std::string& run) {
+  ArcSetup s;
+  s.liberty_path = kCases + "gbw_test_mux2.lib";
+  s.cell = "gbw_test_mux2";
+  s.inputs = {"A0", "A1", "S"};
+  s.outputs = {"X"};
+  s.related_pin = "S";
+  s.output_pin = "X";
+  s.timing_sense = sense;
+  if (sense == "positive_unate") s.side_inputs = {{"A0", 0}, {"A1", 1}};
+  else s.side_inputs = {{"A0", 1}, {"A1", 0}};
+  s.run_dir = runDir(run);
+  return s;
+}
+
 // The committed case: the script's whole log equals the expected log kept beside it.
 TEST(StaScript, MatchesExpectedLog) {
   ArcSetup s = or2Setup("gbw_test_or2.lib", "expected_log");
@@ -227,6 +255,50 @@ TEST(StaScript, MatchesExpectedLog) {
   const std::string ok = readTextFile(kSrc + "/src/signoff/sta/time_arc.ok");
   if (r.log != ok) writeTextFile(s.run_dir + "/time_arc.new.ok", r.log);
   EXPECT_EQ(r.log, ok) << "new log in " << s.run_dir << "/time_arc.new.ok";
+}
+
+// The split case's log (S>X positive_unate, A0=0 A1=1: OpenSTA shows the negative_unate arc
+// "Disabled by constant") equals time_arc_split.ok beside the script.
+TEST(StaScript, SplitArcMatchesExpectedLog) {
+  const ArcSetup s = muxSetup("positive_unate", "expected_log_split");
+  const TimeArcResult r = runTimeArc(s);
+  const std::string ok = readTextFile(kSrc + "/src/signoff/sta/time_arc_split.ok");
+  if (r.log != ok) writeTextFile(s.run_dir + "/time_arc_split.new.ok", r.log);
+  EXPECT_EQ(r.log, ok) << "new log in " << s.run_dir << "/time_arc_split.new.ok";
+  EXPECT_NE(r.log.find("Disabled by constant"), std::string::npos);
+}
+
+// Each sense times its own group: the edges fit the sense and the delays differ between the two.
+TEST(StaRun, SplitArcTimesTheGroupOfEachSense) {
+  const TimeArcResult pos = runTimeArc(muxSetup("positive_unate", "split_pos"));
+  const TimeArcResult neg = runTimeArc(muxSetup("negative_unate", "split_neg"));
+  EXPECT_EQ(pos.sense, "positive_unate");
+  EXPECT_EQ(neg.sense, "negative_unate");
+  ASSERT_TRUE(pos.edge("rise") && neg.edge("rise"));
+  EXPECT_EQ(pos.edge("rise")->from_edge, "rise");
+  EXPECT_EQ(pos.edge("fall")->from_edge, "fall");
+  EXPECT_EQ(neg.edge("rise")->from_edge, "fall");
+  EXPECT_EQ(neg.edge("fall")->from_edge, "rise");
+  EXPECT_GT(std::fabs(pos.edge("rise")->delay_mean - neg.edge("rise")->delay_mean), 1e-3);
+}
+
+// The side inputs at the other sense's vector disable the asked arc: an error, never the other
+// arc's values. Without a sense, two arcs from S: an error.
+TEST(StaRun, SplitArcDisabledOrAmbiguousFails) {
+  ArcSetup s = muxSetup("negative_unate", "split_disabled");
+  s.side_inputs = {{"A0", 0}, {"A1", 1}};
+  try {
+    runTimeArc(s);
+    FAIL() << "a disabled arc was timed";
+  } catch (const gbw::Error& e) {
+    EXPECT_NE(std::string(e.what()).find("disabled by a constant"), std::string::npos) << e.what();
+  }
+  s = muxSetup("positive_unate", "split_no_sense");
+  s.timing_sense.clear();
+  EXPECT_THROW(runTimeArc(s), gbw::Error);
+  s = muxSetup("positive_unate", "split_bad_sense");
+  s.timing_sense = "non_unate";
+  EXPECT_THROW(runTimeArc(s), gbw::Error);
 }
 
 TEST(StaRun, ReportsReferenceValues) {

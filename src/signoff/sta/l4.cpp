@@ -41,11 +41,16 @@ static std::vector<std::string> splitWords(const std::string& text) {
   return w;
 }
 
-static std::string arcName(const ArcSetup& s) {
-  return s.cell + " " + s.related_pin + ">" + s.output_pin;
+std::string arcName(const ArcSetup& s) {
+  std::string suffix;
+  if (s.timing_sense == "positive_unate") suffix = ".pos";
+  else if (s.timing_sense == "negative_unate") suffix = ".neg";
+  else if (!s.timing_sense.empty()) suffix = "." + s.timing_sense;
+  return s.cell + " " + s.related_pin + ">" + s.output_pin + suffix;
 }
 
-// The one timing group of the output pin whose related_pin names the arc's input.
+// The timing group of the output pin whose related_pin names the arc's input: the only one, or,
+// with the setup's timing_sense, the only one of that sense.
 static const TimingGroup& arcGroup(const Library& lib, const ArcSetup& s) {
   const liberty::Cell* c = lib.cell(s.cell);
   if (!c) throw Error("Liberty " + s.liberty_path + ": no cell '" + s.cell + "'");
@@ -57,15 +62,17 @@ static const TimingGroup& arcGroup(const Library& lib, const ArcSetup& s) {
   for (const auto& g : p->timing) {
     const auto rel = splitWords(g.related_pin);
     if (std::find(rel.begin(), rel.end(), s.related_pin) == rel.end()) continue;
+    if (!s.timing_sense.empty() && g.timing_sense != s.timing_sense) continue;
     found = &g;
     ++n;
   }
+  const std::string of_sense = s.timing_sense.empty() ? "" : " and timing_sense " + s.timing_sense;
   if (n == 0)
     throw Error("Liberty " + s.liberty_path + ": no timing group with related_pin " +
-                s.related_pin + " on " + s.cell + "/" + s.output_pin);
+                s.related_pin + of_sense + " on " + s.cell + "/" + s.output_pin);
   if (n > 1)
     throw Error("Liberty " + s.liberty_path + ": " + std::to_string(n) +
-                " timing groups with related_pin " + s.related_pin + " on " + s.cell + "/" +
+                " timing groups with related_pin " + s.related_pin + of_sense + " on " + s.cell + "/" +
                 s.output_pin + " (the bench cannot tell which one OpenSTA timed)");
   return *found;
 }
@@ -162,7 +169,27 @@ std::vector<Verdict> checkL4(const ArcSetup& setup_in) {
       setup.inputs = from_lib.inputs;
       setup.outputs = from_lib.outputs;
     }
-    const TimeArcResult r = runTimeArc(setup);
+    if (!setup.side_inputs_fall || *setup.side_inputs_fall == setup.side_inputs) {
+      setup.side_inputs_fall.reset();
+      return gateL4(lib, setup, runTimeArc(setup));
+    }
+    // The two output edges' tables were made at different side-input vectors: one session per
+    // output edge at its own vector (case analysis only enables or disables whole arcs, so both
+    // sessions time the same arc; each edge is taken from the session of its own vector).
+    ArcSetup rise = setup, fall = setup;
+    rise.side_inputs_fall.reset();
+    fall.side_inputs = *setup.side_inputs_fall;
+    fall.side_inputs_fall.reset();
+    rise.run_dir = setup.run_dir + "/rise";
+    fall.run_dir = setup.run_dir + "/fall";
+    TimeArcResult r = runTimeArc(rise);
+    const TimeArcResult f = runTimeArc(fall);
+    if (f.sense != r.sense) throw Error("OpenSTA timed a " + r.sense + " arc at the rise vector and a " + f.sense + " arc at the fall vector");
+    const EdgeResult* fe = f.edge("fall");
+    if (!fe) throw Error("OpenSTA result of the fall session has no fall edge");
+    for (auto& e : r.edges)
+      if (e.edge == "fall") e = *fe;
+    r.log += "\n# the fall session (" + fall.run_dir + ")\n" + f.log;
     return gateL4(lib, setup, r);
   } catch (const std::exception& ex) {
     std::vector<Verdict> out;

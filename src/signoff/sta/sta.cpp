@@ -56,14 +56,19 @@ static void checkSetup(const ArcSetup& s) {
     throw Error("related pin '" + s.related_pin + "' is not an input pin of " + s.cell);
   if (!has(s.outputs, s.output_pin))
     throw Error("output pin '" + s.output_pin + "' is not an output pin of " + s.cell);
-  for (const auto& kv : s.side_inputs) {
-    if (!has(s.inputs, kv.first))
-      throw Error("side input '" + kv.first + "' is not an input pin of " + s.cell);
-    if (kv.first == s.related_pin)
-      throw Error("side input '" + kv.first + "' is the arc's related pin");
-    if (kv.second != 0 && kv.second != 1)
-      throw Error("side input '" + kv.first + "' must be held at 0 or 1");
+  for (const auto* sides : {&s.side_inputs, s.side_inputs_fall ? &*s.side_inputs_fall : nullptr}) {
+    if (!sides) continue;
+    for (const auto& kv : *sides) {
+      if (!has(s.inputs, kv.first))
+        throw Error("side input '" + kv.first + "' is not an input pin of " + s.cell);
+      if (kv.first == s.related_pin)
+        throw Error("side input '" + kv.first + "' is the arc's related pin");
+      if (kv.second != 0 && kv.second != 1)
+        throw Error("side input '" + kv.first + "' must be held at 0 or 1");
+    }
   }
+  if (!s.timing_sense.empty() && s.timing_sense != "positive_unate" && s.timing_sense != "negative_unate")
+    throw Error("timing_sense '" + s.timing_sense + "' is neither positive_unate nor negative_unate");
 }
 
 std::string renderNetlist(const ArcSetup& s) {
@@ -169,7 +174,7 @@ TimeArcResult parseTimeArcOutput(const std::string& text) {
   }
   if (begin < 0) throw Error("OpenSTA result: no line '" + std::string(kBegin) + "'");
   if (end < 0 || end < begin) throw Error("OpenSTA result: no line '" + std::string(kEnd) + "'");
-  bool units = false, pocv = false, arc = false;
+  bool units = false, pocv = false, arc = false, sense = false;
   for (int i = begin + 1; i < end; ++i) {
     const std::string& line = lines[i];
     const auto w = words(line);
@@ -195,6 +200,11 @@ TimeArcResult parseTimeArcOutput(const std::string& text) {
       r.arc_from = w[3];
       r.arc_to = w[5];
       arc = true;
+    } else if (w[1] == "sense") {
+      if (sense) throw Error("OpenSTA result: sense given twice");
+      if (w.size() != 3) throw unparsed();
+      r.sense = w[2];
+      sense = true;
     } else if (w[1] == "edge") {
       if (w.size() != 5 + 2 * kKeys.size() || w[3] != "from") throw unparsed();
       EdgeResult e;
@@ -218,6 +228,7 @@ TimeArcResult parseTimeArcOutput(const std::string& text) {
   if (!units) throw Error("OpenSTA result: no units line");
   if (!pocv) throw Error("OpenSTA result: no pocv line");
   if (!arc) throw Error("OpenSTA result: no arc line");
+  if (!sense) throw Error("OpenSTA result: no sense line");
   for (const char* e : {"rise", "fall"})
     if (!r.edge(e)) throw Error("OpenSTA result: no " + std::string(e) + " edge");
   return r;
@@ -264,6 +275,7 @@ TimeArcResult runTimeArc(const ArcSetup& setup) {
       {"GBW_POCV_QUANTILE", formatNumber(setup.conditions.pocv_quantile)},
       {"GBW_ARC_FROM", from},
       {"GBW_ARC_TO", to},
+      {"GBW_ARC_SENSE", setup.timing_sense.empty() ? "any" : setup.timing_sense},
   };
   const ToolRun run = runTool(setup.sta_executable, {"-no_init", "-no_splash", "-exit", "time_arc.tcl"},
                               setup.run_dir, env, "sta.out");
@@ -291,6 +303,14 @@ TimeArcResult runTimeArc(const ArcSetup& setup) {
   if (r.arc_from != from || r.arc_to != to)
     throw Error("OpenSTA result: arc " + r.arc_from + " -> " + r.arc_to + ", asked " + from +
                 " -> " + to);
+  if (!setup.timing_sense.empty() && r.sense != setup.timing_sense)
+    throw Error("OpenSTA result: arc sense " + r.sense + ", asked " + setup.timing_sense);
+  // The input edge of each output edge fits the sense timed (the same edge: positive_unate).
+  for (const auto& e : r.edges) {
+    const bool same = e.from_edge == e.edge;
+    if ((r.sense == "positive_unate" && !same) || (r.sense == "negative_unate" && same))
+      throw Error("OpenSTA result: output " + e.edge + " from input " + e.from_edge + " on a " + r.sense + " arc");
+  }
   // OpenSTA keeps the indexes in single precision: 1e-6 relative is far below its rounding.
   for (const auto& e : r.edges) {
     if (!closeRel(e.slew_index, c.input_transition_ns, 1e-6))

@@ -4,6 +4,7 @@
 // the written tables at the same input transition and output load.
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,7 +37,17 @@ struct ArcSetup {
   std::vector<std::string> outputs;  // every output pin of the cell
   std::string related_pin;           // arc start (an input)
   std::string output_pin;            // arc end (an output)
+  // The timing_sense of the group timed (positive_unate or negative_unate) when the related pin
+  // has several groups to the output (hd mux2_1 S>X, xor2_1 A>X and B>X: arcs "S>X.pos" and
+  // "S>X.neg"); empty for a pin with one group, whose sense OpenSTA's arc shows. The script times
+  // OpenSTA's arc of this sense (time_arc.tcl) and the bench's values are read from this group.
+  std::string timing_sense;
   std::map<std::string, int> side_inputs;  // pin -> 0 or 1, held by set_case_analysis
+  // The side inputs of the cell_fall table when they are not those of the cell_rise table (the
+  // bench's worst vector per OUTPUT edge, run record side_inputs_rise:/side_inputs_fall:). When
+  // set, checkL4 runs two sessions, run_dir/rise holding side_inputs and run_dir/fall holding
+  // these, and takes each output edge's values from its own session.
+  std::optional<std::map<std::string, int>> side_inputs_fall;
   Conditions conditions;
   std::string run_dir;                 // folder for the netlist, .sdc, script and log
   std::string sta_executable = "sta";  // found on PATH unless it holds a '/'
@@ -59,6 +70,7 @@ struct TimeArcResult {
   std::string pocv_mode;
   double pocv_quantile = 0;
   std::string arc_from, arc_to;  // instance pins, "u1/A", "u1/X"
+  std::string sense;             // the "Arc sense" of the arc timed (report_dcalc)
   std::vector<EdgeResult> edges;
   std::string log;  // OpenSTA's whole output
   const EdgeResult* edge(const std::string& name) const;
@@ -81,9 +93,15 @@ TimeArcResult parseTimeArcOutput(const std::string& text);
 // the netlist or the constraints).
 std::vector<std::string> staDiagnostics(const std::string& text);
 
-// Write the netlist, .sdc and script to setup.run_dir, run OpenSTA there and parse its output.
-// Throws gbw::Error when sta is missing, exits non-zero or crashes, prints a warning or an error,
-// or its output does not parse or does not match the setup (mode, quantile, arc, table indexes).
+// The item name of the setup's arc: "<cell> A>X", with ".pos"/".neg" for a timing_sense given
+// ("<cell> S>X.neg").
+std::string arcName(const ArcSetup& s);
+
+// Write the netlist, .sdc and script to setup.run_dir, run OpenSTA there and parse its output
+// (side_inputs held for both edges; side_inputs_fall is checkL4's). Throws gbw::Error when sta is
+// missing, exits non-zero or crashes, prints a warning or an error, or its output does not parse
+// or does not match the setup (mode, quantile, arc, its sense when timing_sense is given, an input
+// edge that does not fit the sense, table indexes).
 TimeArcResult runTimeArc(const ArcSetup& setup);
 
 // ---- L4 (needs the Liberty reader) ----
@@ -104,8 +122,9 @@ double benchValue(const liberty::Library& lib, const ArcSetup& setup, const std:
 std::vector<Verdict> gateL4(const liberty::Library& lib, const ArcSetup& setup,
                             const TimeArcResult& result);
 
-// Read setup.liberty_path, run OpenSTA and judge. Any error (unreadable library, sta missing or
-// failing, unparsed output) gives the eight verdicts, each failing with the error text.
+// Read setup.liberty_path, run OpenSTA and judge (one session, or one per output edge when
+// side_inputs_fall is set). Any error (unreadable library, sta missing or failing, unparsed
+// output) gives the eight verdicts, each failing with the error text.
 std::vector<Verdict> checkL4(const ArcSetup& setup);
 
 }  // namespace gbw::signoff::sta

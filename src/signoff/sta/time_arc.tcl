@@ -10,6 +10,19 @@
 #   GBW_POCV_QUANTILE  sta_pocv_quantile
 #   GBW_ARC_FROM       instance pin the arc starts at (u1/A)
 #   GBW_ARC_TO         instance pin the arc ends at (u1/X)
+#   GBW_ARC_SENSE      the timing_sense of the group to time (positive_unate, negative_unate), or
+#                      "any" for a related pin with one group to the output
+#
+# A related pin with two groups to the output (hd mux2_1 S>X, xor2_1 A>X and B>X: one
+# positive_unate, one negative_unate) is two timing arcs from the pin in OpenSTA. The arc of
+# GBW_ARC_SENSE is taken: in report_edges the lines whose input and output edges fit the sense
+# (the same edge: positive_unate; opposite edges: negative_unate), in report_dcalc the sections
+# after its "Arc sense:" line. With the side inputs held by set_case_analysis at a vector that
+# sensitizes the pin with the group's sense, OpenSTA 3.1.0 disables the arc of the other sense
+# ("Disabled by constant"; hd mux2_1 with A0=0 A1=1: S>X negative_unate disabled, positive_unate
+# timed for both output edges; xor2_1 with B=0: A>X negative_unate disabled; with B=1 the
+# positive_unate one; run with `sta` on the shipped hd tt library), and keeps the group's own arc
+# for both edges. A taken arc that OpenSTA shows disabled stops the script with an error.
 #
 # Numbers come from report_edges -report_variance (the timing graph's arc delay, mean[sigma]
 # early:late) and report_dcalc (the arc's table values: delay, slew and their early/late sigma),
@@ -63,6 +76,18 @@ set gbw_sdc [gbw_env GBW_SDC]
 set gbw_from [gbw_env GBW_ARC_FROM]
 set gbw_to [gbw_env GBW_ARC_TO]
 set gbw_quantile [gbw_number [gbw_env GBW_POCV_QUANTILE] GBW_POCV_QUANTILE]
+set gbw_sense [gbw_env GBW_ARC_SENSE]
+if { $gbw_sense != "any" && $gbw_sense != "positive_unate" && $gbw_sense != "negative_unate" } {
+  error "GBW: GBW_ARC_SENSE '$gbw_sense' is not any, positive_unate or negative_unate"
+}
+
+# True when an arc from input edge in_tr to output edge out_tr has the asked sense.
+proc gbw_fits_sense { in_tr out_tr } {
+  global gbw_sense
+  if { $gbw_sense == "positive_unate" } { return [expr { $in_tr == $out_tr }] }
+  if { $gbw_sense == "negative_unate" } { return [expr { $in_tr != $out_tr }] }
+  return 1
+}
 
 # POCV before the first timing command.
 set sta_pocv_mode [gbw_env GBW_POCV_MODE]
@@ -84,15 +109,22 @@ puts -nonewline $edges_text
 puts "# report_dcalc -from $gbw_from -to $gbw_to -digits 9"
 puts -nonewline $dcalc_text
 
-# report_edges: "  ^ -> ^ mean[sigma]:mean[sigma]" (early:late), one line per edge.
+# report_edges: "  ^ -> ^ mean[sigma]:mean[sigma]" (early:late), one line per edge and arc,
+# " disabled" after it for an arc disabled by a constant.
 set num {[-+0-9.eE]+}
 array set edge_line {}
+array set edge_disabled {}
 foreach line [split $edges_text "\n"] {
-  if { [regexp "^\\s*(\\^|v) -> (\\^|v) ($num)\\\[($num)\\\]:($num)\\\[($num)\\\]\\s*\$" \
-          $line -> in_tr out_tr m_early s_early m_late s_late] } {
+  if { [regexp "^\\s*(\\^|v) -> (\\^|v) ($num)\\\[($num)\\\]:($num)\\\[($num)\\\](\\s+disabled)?\\s*\$" \
+          $line -> in_tr out_tr m_early s_early m_late s_late disabled] } {
+    if { ![gbw_fits_sense $in_tr $out_tr] } { continue }
     set out [gbw_edge_name $out_tr]
+    if { $disabled != "" } {
+      set edge_disabled($out) 1
+      continue
+    }
     if { [info exists edge_line($out)] } {
-      error "GBW: report_edges shows more than one arc to output $out"
+      error "GBW: report_edges shows more than one $gbw_sense arc to output $out"
     }
     gbw_agree $m_early $m_late 0.0 "report_edges early and late delay means of $out"
     set edge_line($out) [list [gbw_edge_name $in_tr] $m_late $s_early $s_late]
@@ -100,16 +132,27 @@ foreach line [split $edges_text "\n"] {
 }
 
 # report_dcalc: sections "A ^ -> X ^" with "Delay = ", "Delay sigma(early) = ", ...
+# An "Arc sense:" line starts each arc's sections; sections of another sense are skipped.
 array set dcalc {}
 set section ""
+set arc_sense ""
 foreach line [split $dcalc_text "\n"] {
+  if { [regexp {^Arc sense: (\S+)$} $line -> arc_sense] } {
+    set section ""
+    continue
+  }
   if { [regexp {^(\S+) (\^|v) -> (\S+) (\^|v)$} $line -> p_in in_tr p_out out_tr] } {
+    if { $gbw_sense != "any" && $arc_sense != $gbw_sense } {
+      set section ""
+      continue
+    }
     set section [gbw_edge_name $out_tr]
     if { [info exists dcalc($section,seen)] } {
       error "GBW: report_dcalc shows more than one arc to output $section"
     }
     set dcalc($section,seen) 1
     set dcalc($section,from) [gbw_edge_name $in_tr]
+    set dcalc($section,sense) $arc_sense
     continue
   }
   if { $section == "" } { continue }
@@ -142,7 +185,10 @@ set keys {delay_mean delay_sigma_early delay_sigma_late slew_mean slew_sigma_ear
 set result {}
 foreach out {rise fall} {
   if { ![info exists edge_line($out)] } {
-    error "GBW: report_edges shows no arc to output $out"
+    if { [info exists edge_disabled($out)] } {
+      error "GBW: the $gbw_sense arc to output $out is disabled by a constant (set_case_analysis)"
+    }
+    error "GBW: report_edges shows no $gbw_sense arc to output $out"
   }
   if { ![info exists dcalc($out,seen)] } {
     error "GBW: report_dcalc shows no arc to output $out"
@@ -151,6 +197,9 @@ foreach out {rise fall} {
     if { ![info exists dcalc($out,$key)] } {
       error "GBW: report_dcalc shows no $key for output $out"
     }
+  }
+  if { ![gbw_fits_sense [expr { $dcalc($out,from) == "rise" ? "^" : "v" }] [expr { $out == "rise" ? "^" : "v" }]] } {
+    error "GBW: report_dcalc's arc to output $out is from input $dcalc($out,from), not of sense $gbw_sense"
   }
   lassign $edge_line($out) in_edge m s_early s_late
   if { $in_edge != $dcalc($out,from) } {
@@ -182,6 +231,10 @@ puts "GBW begin time_arc"
 puts "GBW units time ns capacitance pF"
 puts "GBW pocv mode $sta_pocv_mode quantile $sta_pocv_quantile"
 puts "GBW arc from $gbw_from to $gbw_to"
+if { $dcalc(rise,sense) != $dcalc(fall,sense) } {
+  error "GBW: report_dcalc's arcs to the two output edges differ in sense"
+}
+puts "GBW sense $dcalc(rise,sense)"
 foreach line $result {
   puts $line
 }
