@@ -29,13 +29,25 @@ struct CellGateSetup {
 
 // L11: three verdicts per input pin of the written cell (capacitance, rise_capacitance,
 // fall_capacitance) against <sign_dir>/pincap/independent_pincap.tsv, refused when its run
-// fields differ from the run record.
+// fields differ from the run record. gbw-independent --pin-cap is given the bench's side inputs
+// per pin and input edge (pinSideArgs of <run_dir>/pincap.tsv).
 std::vector<signoff::Verdict> pinCapGates(const CellGateSetup& s, const liberty::Library& written,
                                           const signoff::RunRecord* record, const std::string& record_error);
 
+// The --pin-side arguments of gbw-independent --pin-cap from the bench's pincap.tsv: per row
+// "--pin-side" "<pin> <rise|fall> <side_inputs>" (the INPUT edge of the pin and the vector the
+// bench held while measuring it). Throws gbw::Error naming the file and line on a missing file,
+// header or side_inputs column, a row that does not parse or has an empty vector, a pin and edge
+// given twice, a pin without both edges, or no row.
+std::vector<std::string> pinSideArgs(const std::string& pincap_tsv);
+
+// True for the cell whose sign-off runs the three-or4_2 path of L12: hd or4_2 only.
+bool runsOr4Path(const CellGateSetup& s);
+
 // L12: the three-or4_2 path (specification, section 12), four verdicts (mean and mean + 3 sigma
 // arrival of each output edge), the direct Monte Carlo in <sign_dir>/path/direct (400 samples,
-// its fixed seed), OpenSTA's sessions in <sign_dir>/path/sta.
+// its fixed seed), OpenSTA's sessions in <sign_dir>/path/sta. Only for hd or4_2 (runsOr4Path);
+// no verdict for another cell, whose L12 is the library's second path (the main job's).
 std::vector<signoff::Verdict> pathGates(const CellGateSetup& s);
 
 }  // namespace gbw::bench

@@ -1,6 +1,7 @@
 #include "bench/signoff.h"
 
 #include "bench/cellgates.h"
+#include "bench/worstvector.h"
 
 #include <unistd.h>
 
@@ -22,6 +23,7 @@
 #include "liberty/axes.h"
 #include "liberty/model.h"
 #include "signoff/gates/gates.h"
+#include "signoff/gates/worst_vector.h"
 #include "signoff/header/l9.h"
 #include "signoff/lvs/lvs.h"
 #include "signoff/sta/process.h"
@@ -167,6 +169,32 @@ std::vector<Verdict> independentRunVerdicts(const std::string& item, const Indep
         same = it->second == *r;
     }
     if (!same) refuse(std::string("independent ") + k, std::string("independent ") + k + " " + iv + ", run " + rv);
+  }
+  // The side inputs of each OUTPUT edge (issue 8): a record that holds the arc's per-edge vectors
+  // or its candidate count (the bench's run records since the worst-vector pick) ties the
+  // independent run's side_inputs_rise/side_inputs_fall rows to side_inputs_rise:/side_inputs_fall:.
+  // (Records made before it hold neither; the independent check then took the arc's only
+  // sensitizing vector itself.)
+  if (run_has_arc && (record.get("side_inputs_rise:" + arc) || record.get("side_inputs_fall:" + arc) || record.get("vectors:" + arc)))
+    for (const char* edge : {"rise", "fall"}) {
+      const std::string key = std::string("side_inputs_") + edge;
+      const auto r = record.get(key + ":" + arc);
+      const auto it = ind.run.find(key);
+      if (!r || it == ind.run.end() || it->second != *r)
+        refuse("independent " + key, "independent " + key + " " + (it == ind.run.end() ? std::string("(missing)") : it->second) +
+                                         ", run " + key + ":" + arc + " " + (r ? *r : std::string("(missing)")));
+    }
+  // A split arc ("S>X.neg") is the group of its suffix's sense.
+  try {
+    const std::string sense = arcParts(arc).sense;
+    if (!sense.empty()) {
+      const auto it = ind.run.find("sense");
+      if (it == ind.run.end() || it->second != sense)
+        refuse("independent sense", "independent sense " + (it == ind.run.end() ? std::string("(missing)") : it->second) + ", arc " + arc +
+                                        " " + sense);
+    }
+  } catch (const std::exception& e) {
+    refuse("independent sense", e.what());
   }
   return v;
 }
@@ -395,9 +423,22 @@ std::vector<Verdict> senseVerdicts(const liberty::Cell& wc, const std::string& c
   const std::string limit = "the sense the bench's own simulation shows (run record observed_sense:<arc>; specification, section 11, F8)";
   for (const auto& p : wc.pins)
     for (const auto& g : p.timing) {
-      const std::string arc = g.related_pin + ">" + p.name;
+      // The arc's name as the run names it: "A>Y", or "S>X.pos"/"S>X.neg" by the written sense
+      // where the related pin has several groups to the output. Two written groups of one related
+      // pin and one sense (a sense flipped on one of them) would share a name: both fail here.
+      const std::string arc = arcNameOf(wc, p.name, g);
       const std::string item = wc.name + " " + arc + " " + corner + " timing_sense";
       const std::string written = g.timing_sense.empty() ? "(none)" : g.timing_sense;
+      const auto same = groupsOfPin(wc, g.related_pin, p.name);
+      std::size_t named_alike = 0;
+      for (const auto* o : same) named_alike += arcNameOf(wc, p.name, *o) == arc ? 1 : 0;
+      if (named_alike > 1) {
+        v.push_back(signoff::makeVerdict(kSenseGate, item, false,
+                                         "written " + written + " on " + std::to_string(named_alike) + " of the " +
+                                             std::to_string(same.size()) + " groups of " + g.related_pin + ">" + p.name,
+                                         limit));
+        continue;
+      }
       std::string seen;
       bool recorded = false;
       try {
@@ -450,7 +491,10 @@ liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vect
                                     std::vector<std::string>* left_out) {
   liberty::Library out = lib;
   out.cells.clear();
+  // The limits of section 7 and the worst-vector check of section 5 (a table of the least-delay
+  // vector is a wrong model of the cell).
   auto limitGate = [](const std::string& g) {
+    if (g == signoff::kWorstVectorGate) return true;
     if (g.size() < 2 || g[0] != 'L') return false;
     const int n = std::atoi(g.c_str() + 1);
     return n >= 1 && n <= 12;
@@ -476,6 +520,61 @@ std::string arcFolder(const std::string& arc) {
     if (c == '>') c = '-';
   if (f.empty() || f.find('/') != std::string::npos || f == "." || f == "..") throw Error("arc '" + arc + "' cannot name a folder");
   return f;
+}
+
+ArcParts arcParts(const std::string& arc) {
+  ArcParts p;
+  const auto gt = arc.find('>');
+  if (gt == std::string::npos || gt == 0 || gt + 1 == arc.size() || arc.find('>', gt + 1) != std::string::npos)
+    throw Error("arc '" + arc + "' is not <related>><output>[.pos|.neg]");
+  p.related = arc.substr(0, gt);
+  p.output = arc.substr(gt + 1);
+  const auto dot = p.output.find('.');
+  if (dot != std::string::npos) {
+    const std::string suffix = p.output.substr(dot + 1);
+    p.output = p.output.substr(0, dot);
+    if (suffix == "pos") p.sense = "positive_unate";
+    else if (suffix == "neg") p.sense = "negative_unate";
+    else throw Error("arc '" + arc + "': suffix '." + suffix + "' is neither .pos nor .neg");
+    if (p.output.empty()) throw Error("arc '" + arc + "' names no output");
+  }
+  return p;
+}
+
+std::vector<const liberty::TimingGroup*> groupsOfPin(const liberty::Cell& c, const std::string& related, const std::string& output) {
+  std::vector<const liberty::TimingGroup*> out;
+  const liberty::Pin* p = c.pin(output);
+  if (!p) return out;
+  for (const auto& g : p->timing)
+    if (g.related_pin == related) out.push_back(&g);
+  return out;
+}
+
+std::string arcNameOf(const liberty::Cell& c, const std::string& output, const liberty::TimingGroup& g) {
+  const std::string base = g.related_pin + ">" + output;
+  if (groupsOfPin(c, g.related_pin, output).size() < 2) return base;
+  if (g.timing_sense == "positive_unate") return base + ".pos";
+  if (g.timing_sense == "negative_unate") return base + ".neg";
+  return base + "." + (g.timing_sense.empty() ? std::string("no_sense") : g.timing_sense);
+}
+
+const liberty::TimingGroup* groupOf(const liberty::Cell* c, const std::string& arc) {
+  if (!c) return nullptr;
+  ArcParts p;
+  try {
+    p = arcParts(arc);
+  } catch (const std::exception&) {
+    return nullptr;
+  }
+  const auto all = groupsOfPin(*c, p.related, p.output);
+  if (p.sense.empty()) return all.size() == 1 ? all[0] : nullptr;
+  const liberty::TimingGroup* found = nullptr;
+  for (const auto* g : all)
+    if (g->timing_sense == p.sense) {
+      if (found) return nullptr;  // two groups of one sense: neither is the arc's
+      found = g;
+    }
+  return found;
 }
 
 std::string benchGroupsOfArc(const std::string& groups_tsv, std::size_t arc_index) {
@@ -559,13 +658,15 @@ std::vector<Verdict> arcIndependentGates(const Options& o, const SignOffInputs& 
     const std::string groups = in.run_dir + "/groups.tsv";
     if (!std::ifstream(groups)) throw Error("the bench's group plan " + groups + " is missing (the finer-than-bench check of the independent run needs it)");
     signoff::writeTextFile(dir + "/bench_groups.tsv", benchGroupsOfArc(groups, arc_index));
-    const auto gt = arc.find('>');
+    const ArcParts ap = arcParts(arc);
     // docs/formats.md, "The independent check's command line": gbw-independent finds the kit,
     // converts the CDL, reads the shipped Liberty and chooses side inputs, sense and thresholds
-    // itself; it is given only what names the arc and the files of this run.
-    const std::vector<std::string> args = {
-        "--library", o.library, "--cell", o.cell, "--corner", corner.name, "--related", arc.substr(0, gt), "--output",
-        arc.substr(gt + 1), "--samples", in.run_dir + "/samples.tsv", "--points", dir + "/points.tsv", "--run-dir", dir, "--out", indep,
+    // itself; it is given only what names the arc and the files of this run (and, issue 8, the
+    // group's sense for a related pin with several groups, and the bench's chosen vector of each
+    // output edge for a group with several candidate vectors, which it checks itself).
+    std::vector<std::string> args = {
+        "--library", o.library, "--cell", o.cell, "--corner", corner.name, "--related", ap.related, "--output",
+        ap.output, "--samples", in.run_dir + "/samples.tsv", "--points", dir + "/points.tsv", "--run-dir", dir, "--out", indep,
         "--jobs", std::to_string(std::max<std::size_t>(1, o.workers)),
         // --batch 50: samples per deck of gbw-independent (every deck holds one point and one
         // input edge). Each deck loads the kit's library (about 6 s of CPU), and a deck's
@@ -576,6 +677,19 @@ std::vector<Verdict> arcIndependentGates(const Options& o, const SignOffInputs& 
         // 827 / 989 / 808; 50 and 100 side by side at --jobs 2 each, twice: 796 against 823
         // and 872 against 895.
         "--batch", "50", "--bench-groups", dir + "/bench_groups.tsv"};
+    if (!ap.sense.empty()) {
+      args.push_back("--sense");
+      args.push_back(ap.sense);
+    }
+    const auto count = record.get("vectors:" + arc);
+    if (count && *count != "1") {
+      if (count->empty() || count->find_first_not_of("0123456789") != std::string::npos || *count == "0")
+        throw Error(record.path + ": vectors:" + arc + " '" + *count + "' is not a count");
+      for (const char* edge : {"rise", "fall"}) {
+        args.push_back(std::string("--side-") + edge);
+        args.push_back(record.need(std::string("side_inputs_") + edge + ":" + arc));
+      }
+    }
     std::cerr << "independent check of " << arc << ": " << program << " (" << pts.size() << " points)\n";
     const auto run = signoff::runTool(program, args, dir, {}, "independent.log");
     if (!run.ok()) throw Error("gbw-independent " + run.status() + ": " + run.output.substr(run.output.size() > 600 ? run.output.size() - 600 : 0));
@@ -584,17 +698,6 @@ std::vector<Verdict> arcIndependentGates(const Options& o, const SignOffInputs& 
   // fresh run; the reused run's own for writer faults).
   const std::string ran = dirOf(indep) + "/points.tsv";
   return independentGates(item, lib, wg, pts, readPoints(ran), readIndependent(indep), record, cell, arc, corner.name);
-}
-
-const liberty::TimingGroup* groupOf(const liberty::Cell* c, const std::string& arc) {
-  if (!c) return nullptr;
-  const auto gt = arc.find('>');
-  const liberty::Pin* p = c->pin(arc.substr(gt + 1));
-  if (!p) return nullptr;
-  const liberty::TimingGroup* found = nullptr;
-  for (const auto& g : p->timing)
-    if (g.related_pin == arc.substr(0, gt)) found = &g;
-  return found;
 }
 
 }  // namespace
@@ -643,7 +746,7 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   } catch (const std::exception& e) {
     if (record_error.empty()) record_error = e.what();
     for (const auto& p : wc->pins)
-      for (const auto& g : p.timing) arcs.push_back(g.related_pin + ">" + p.name);
+      for (const auto& g : p.timing) arcs.push_back(arcNameOf(*wc, p.name, g));
   }
 
   // L9: header match, templates included.
@@ -653,7 +756,9 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
   if (sc)
     for (const auto& p : sc->pins)
       for (const auto& g : p.timing) {
-        const std::string arc = g.related_pin + ">" + p.name;
+        // Named as the run names its arcs ("S>X.pos" for a related pin with several groups) and
+        // found in the written cell by the same rule (groupOf).
+        const std::string arc = arcNameOf(*sc, p.name, g);
         const bool written = groupOf(wc, arc) != nullptr;
         v.push_back(signoff::makeVerdict("L9", cell + " timing " + arc + " written", written,
                                          written ? "written" : "missing in written",
@@ -670,13 +775,26 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
         v.push_back(failed(g, item, "the written library has no timing group " + arc + " of " + cell));
       continue;
     }
-    const auto gt = arc.find('>');
-    // L4: OpenSTA with POCV on, the arc's side inputs held by set_case_analysis.
+    // L4: OpenSTA with POCV on, the arc's side inputs held by set_case_analysis. A split arc
+    // ("S>X.neg") times OpenSTA's arc of its group's sense (time_arc.tcl: the side inputs at the
+    // group's own vector disable the arc of the other sense). The side inputs of each OUTPUT edge
+    // are the bench's (side_inputs_rise:/side_inputs_fall:); when they differ, one session per edge.
     try {
-      auto setup = signoff::sta::arcSetupFromLibrary(lib, in.liberty_path, cell, arc.substr(0, gt), arc.substr(gt + 1),
+      const ArcParts ap = arcParts(arc);
+      auto setup = signoff::sta::arcSetupFromLibrary(lib, in.liberty_path, cell, ap.related, ap.output,
                                                       sign_dir + "/sta/" + arcFolder(arc));
-      if (record)
-        if (const auto side = record->get("side_inputs:" + arc)) setup.side_inputs = sideInputsOf(*side);
+      setup.timing_sense = ap.sense;
+      if (record) {
+        const auto rise = record->get("side_inputs_rise:" + arc), fall = record->get("side_inputs_fall:" + arc);
+        if (rise || fall) {
+          if (!rise || !fall) throw Error(record->path + ": side_inputs_" + (rise ? "fall" : "rise") + ":" + arc + " missing");
+          setup.side_inputs = sideInputsOf(*rise);
+          const auto f = sideInputsOf(*fall);
+          if (f != setup.side_inputs) setup.side_inputs_fall = f;
+        } else if (const auto side = record->get("side_inputs:" + arc)) {
+          setup.side_inputs = sideInputsOf(*side);
+        }
+      }
       makeDirs(setup.run_dir);
       for (auto& x : signoff::sta::checkL4(setup)) v.push_back(x);
     } catch (const std::exception& e) {
@@ -711,6 +829,12 @@ std::vector<Verdict> signOff(const Options& o, const SignOffInputs& in_given, co
     for (auto& x : senseVerdicts(*wc, corner.name, *record)) v.push_back(x);
   else
     v.push_back(failed(kSenseGate, cell + " " + corner.name + " timing_sense", record_error));
+
+  // WV: the worst side-input vector (specification, section 5) of every arc with several
+  // candidates, against gbw-independent --vectors (bench/worstvector.h); a record whose arcs all
+  // have one candidate calls for none.
+  if (needsWorstVectorCheck(in.run_dir))
+    for (auto& x : checkWorstVectors(in.run_dir, selfDir(), o.workers)) v.push_back(x);
 
   // Yosys reads the library; stat -liberty gives the shipped area.
   try {

@@ -31,8 +31,27 @@ struct SignOffInputs {
 };
 
 // The folder of an arc's independent check under signoff/independent/ and of its OpenSTA run
-// under signoff/sta/: the arc's name with '>' written '-' ("A>X" -> "A-X").
+// under signoff/sta/: the arc's name with '>' written '-' ("A>X" -> "A-X", "S>X.neg" -> "S-X.neg").
 std::string arcFolder(const std::string& arc);
+
+// Arc names (the issue-8 interfaces): "A>X" for a related pin with one timing group to the output,
+// "S>X.pos" / "S>X.neg" for the positive_unate / negative_unate group of a related pin with several
+// (hd mux2_1 S, xor2_1 A and B).
+struct ArcParts {
+  std::string related, output;
+  std::string sense;  // the suffix's sense ("positive_unate", "negative_unate"); empty without one
+};
+// Throws gbw::Error for a name that is not <related>><output>[.pos|.neg].
+ArcParts arcParts(const std::string& arc);
+// The timing groups of pin `output` whose related_pin is `related`, in file order.
+std::vector<const liberty::TimingGroup*> groupsOfPin(const liberty::Cell& c, const std::string& related,
+                                                     const std::string& output);
+// The name of group `g` of pin `output`: "A>X" when the related pin has one group to the output,
+// else the suffix of its timing_sense (".pos", ".neg"; another sense its own word).
+std::string arcNameOf(const liberty::Cell& c, const std::string& output, const liberty::TimingGroup& g);
+// The group an arc name names in cell `c`: without a suffix the related pin's only group to the
+// output, with one the only group of its sense. Null when there is none, several, or no cell.
+const liberty::TimingGroup* groupOf(const liberty::Cell* c, const std::string& arc);
 
 // The bench's groups (groups.tsv, copies of every arc) as gbw-independent's --bench-groups reads
 // them for one arc (docs/formats.md, "The independent check's command line"): the groups that
@@ -137,8 +156,10 @@ signoff::Verdict l5Verdict(const std::string& item, const liberty::Library& writ
 // The sense check, gate "F8sense" (the GuardbandWatch specification, section 11, F8's second
 // catch): the written timing_sense of every timing group of the written cell equals the sense the
 // bench's own nominal simulation showed on that arc, the run record's `observed_sense:<arc>`
-// ("observed_sense:A>X" "positive_unate"). Item "<cell> <related>><pin> <corner> timing_sense".
-// A missing or garbled key fails that arc.
+// ("observed_sense:A>X" "positive_unate"). Item "<cell> <arc> <corner> timing_sense", the arc
+// named by arcNameOf (by the written sense where the related pin has several groups). A missing
+// or garbled key fails that arc, and so do two written groups of one related pin whose senses give
+// them one name.
 inline constexpr const char* kSenseGate = "F8sense";
 std::vector<signoff::Verdict> senseVerdicts(const liberty::Cell& written, const std::string& corner,
                                             const signoff::RunRecord& record);
@@ -153,16 +174,17 @@ signoff::Verdict l10OnRunNetlist(const std::string& lvs_dir, const kit::Kit& kit
 
 // The specification, section 6: a cell whose model misses a limit of section 7 on any arc is left
 // out of the corner's written library whole. Returns the library without every cell named by a
-// failed verdict of gates L1-L12 (a failed verdict naming no cell, such as a header unit, counts
-// for every cell), and one line per left-out cell and failed verdict in `left_out`
+// failed verdict of gates L1-L12 or WV (a failed verdict naming no cell, such as a header unit,
+// counts for every cell), and one line per left-out cell and failed verdict in `left_out`
 // (cell, gate, item, measured, limit).
 liberty::Library withoutFailedCells(const liberty::Library& lib, const std::vector<signoff::Verdict>& verdicts,
                                     std::vector<std::string>* left_out);
 
 // Runs the gates: L9 (header and templates, and every shipped timing group written), per arc of
 // the run record L4 (OpenSTA), L1-L3 (one independent check per arc, one after another, in
-// signoff/independent/<arc folder>/) and F8sense; L5 over every arc together; Yosys and L10 (LVS of
-// the simulated netlist) once. Prints every verdict, writes a short report when report_path is set,
+// signoff/independent/<arc folder>/) and F8sense; L5 over every arc together; WV (the worst-vector
+// check, bench/worstvector.h) when an arc has several candidate vectors; Yosys and L10 (LVS of
+// the simulated netlist) once; L11 and L12 (cellgates.h). Prints every verdict, writes a short report when report_path is set,
 // and returns the verdicts.
 std::vector<signoff::Verdict> signOff(const Options& o, const SignOffInputs& in, const std::string& report_path);
 
