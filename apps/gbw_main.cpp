@@ -31,6 +31,7 @@
 #include "bench/plan.h"
 #include "bench/samplefile.h"
 #include "bench/signoff.h"
+#include "bench/worstvector.h"
 #include "core/error.h"
 #include "core/fs.h"
 #include "core/paths.h"
@@ -259,6 +260,12 @@ int main(int argc, char** argv) {
   addCellOptions(vec, vec_c, false);
   vec->add_option("--run-dir", vec_c.run_dir, "run folder (created; resumed when it holds the same run)")->capture_default_str();
   vec->add_option("--pdk-root", vec_pdk_root, "the kit's root (default: $PDK_ROOT)")->check(CLI::ExistingDirectory);
+  bool vec_check = false;
+  std::string vec_report;
+  vec->add_flag("--check", vec_check,
+                "then the worst-vector check (gate WV): gbw-independent --vectors runs every candidate nominally by its own "
+                "code, and the bench's pick per arc and output edge is judged; exit status 1 when a verdict fails");
+  vec->add_option("--report", vec_report, "the check's report (default: <run>/worst_vector.tsv)");
 
   std::string wjob, wdir;
   long long woffset = 0, wstride = 1;
@@ -409,7 +416,25 @@ int main(int argc, char** argv) {
         std::printf("%s observed sense %s\n", a.name().c_str(), r.observed_sense.at(k).c_str());
       }
       std::cout << "wrote " << r.vectors_path << " and " << r.pilot_path << "\n";
-      return 0;
+      if (!vec_check) return 0;
+      // The worst-vector check: the independent program beside this one.
+      const std::string dir = program.substr(0, program.rfind('/'));
+      std::vector<gbw::signoff::Verdict> v = gbw::bench::checkWorstVectors(o.run_dir, dir, o.workers);
+      if (v.empty())
+        v.push_back(gbw::signoff::makeVerdict("WV", o.cell + " " + o.corner, false, "no arc of the cell has several candidate vectors",
+                                              "an arc to check (gbw vectors --check is for cells with when-less groups of several vectors)"));
+      const std::string report = vec_report.empty() ? o.run_dir + "/worst_vector.tsv" : vec_report;
+      std::ofstream rf(report);
+      rf << "# GuardbandWatch worst-vector check (gate WV): " << gbw::portableText(cmdline, "") << "\n# gate\tpass\titem\tmeasured\tlimit\n";
+      std::size_t fails = 0;
+      for (const auto& x : v) {
+        if (!x.pass) ++fails;
+        std::cout << x.text() << "\n";
+        rf << x.gate << '\t' << (x.pass ? "PASS" : "FAIL") << '\t' << x.item << '\t' << x.measured << '\t' << x.limit << '\n';
+      }
+      if (!rf) throw gbw::Error("cannot write " + report);
+      std::cout << "worst-vector check: " << (v.size() - fails) << " passed, " << fails << " failed; wrote " << report << "\n";
+      return fails == 0 ? 0 : 1;
     }
     if (*chk) {
       gbw::bench::Options o = benchOptions(check_c, program, cmdline);

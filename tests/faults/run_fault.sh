@@ -76,7 +76,7 @@ case $fault in
   F8_or4) kind=writer; require=("L9|timing A>X combinational negative_unate|sky130_fd_sc_hd__or4_2 timing A>X combinational positive_unate timing_sense" "F8sense|A>X tt timing_sense") ;;
   control_check) kind=check; checks="F8 F10" ;;
   F8) kind=check; checks="F8"; require=("L9|timing A>Y combinational positive_unate|sky130_fd_sc_hd__nor4_2 timing A>Y combinational negative_unate timing_sense" "F8sense|A>Y tt timing_sense") ;;
-  F10) kind=check; checks="F10"; require=("WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_rise" "WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_fall" "WV|sky130_fd_sc_hd__a211oi_1 B1>Y tt cell_rise") ;;
+  F10) kind=check; checks="F10"; require=("WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_rise vector" "WV|sky130_fd_sc_hd__mux2_1 A0>X tt cell_fall vector" "WV|sky130_fd_sc_hd__a211oi_1 B1>Y tt cell_rise vector" "WV|sky130_fd_sc_hd__a211oi_1 C1>Y tt cell_fall vector") ;;
   F12) kind=writer; require=("L9|time_unit" "L2|A>X tt cell_rise o1" "L3|A>X tt cell_fall g3_3") ;;
   template_swap) kind=writer; require=("L9|lu_table_template del_1_7_7" "L2|A>X tt cell_rise o2" "L3|A>X tt cell_rise g0_6") ;;
   sigma_x2) kind=writer; require=("L1|A>X tt ocv_sigma_cell_rise o2" "L3|A>X tt ocv_sigma_cell_fall g3_3"); show="L12" ;;
