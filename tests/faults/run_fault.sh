@@ -297,6 +297,8 @@ if [[ $kind == writer || $kind == sim ]]; then
 fi
 
 if [[ $kind == writer || $kind == sim || $kind == check ]]; then
+  control_name="CI run"
+  [[ $kind == check ]] && control_name="unpatched copy (control_check)"
   # An error is never a catch: every verdict of the fault run must be a measured one.
   errors=$(awk -F'\t' '$4 ~ /^could not run/' "$out/rows.tsv" | wc -l)
   if [[ $errors -ne 0 ]]; then
@@ -320,18 +322,18 @@ if [[ $kind == writer || $kind == sim || $kind == check ]]; then
     ci=$(awk -F'\t' -v g="$gg" -v i="${ci_item:-$item}" '$1 == g && $3 == i { print $2 "\t" $4; exit }' "$out/ci_rows.tsv")
     say "caught: $gg FAIL $item: measured $meas, limit $lim"
     if [[ ${ci%%$'\t'*} != PASS ]]; then
-      say "NOT CAUGHT BY THE FAULT: the CI run's own verdict on '${ci_item:-$item}' is '${ci:-absent}', not PASS"
+      say "NOT CAUGHT BY THE FAULT: the $control_name's own verdict on '${ci_item:-$item}' is '${ci:-absent}', not PASS"
       missing=1
       continue
     fi
-    say "       the CI run on ${ci_item:+the unfaulted item }'${ci_item:-the same item}': PASS, measured ${ci#*$'\t'}"
+    say "       the $control_name on ${ci_item:+the unfaulted item }'${ci_item:-the same item}': PASS, measured ${ci#*$'\t'}"
   done
   if [[ -n $show ]]; then
     say "reported beside the catch (not required): the $show verdicts of the fault run"
     awk -F'\t' -v g="$show" '$1 == g { print "    " $1 " " $2 " " $3 ": measured " $4 ", limit " $5 }' "$out/rows.tsv"
   fi
   [[ $missing -eq 0 ]] || die "NOT CAUGHT: a value named for $fault did not miss (exit status $status)"
-  say "CAUGHT: exit status $status, every value named for $fault missed as a measured value, and the CI run passed each"
+  say "CAUGHT: exit status $status, every value named for $fault missed as a measured value, and the $control_name passed each"
   say "took $((SECONDS - t_start)) s"
   exit 0
 fi

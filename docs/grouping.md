@@ -43,7 +43,10 @@ nothing in it is typed in for one cell. Every run folder holds its result in `gr
    rail: 90 % of the supply for a rising output, 10 % for a falling one, with 20/80 % thresholds).
    `pilot/pilot.tsv` holds the figures of every arc. One deck per arc, not one of all 392 copies:
    a deck's load time and memory grow with its copies (tool facts), and the pilot needs no shared
-   draw.
+   draw. An arc with several candidate side-input vectors (a `when`-less group whose related pin
+   several vectors sensitize) has one pilot deck per candidate (`pilot/a<k>_v<m>`); the worst
+   vector per output edge is chosen from them (`docs/vectors.md`) and the clusters take the chosen
+   vector's copies.
 2. **Clusters.** The copies of every arc together, sorted by output transition (ties by arc, then
    grid point), are cut into at most `--max-groups` runs of neighbours (default 32 since issue 7,
    below), chosen by dynamic programming to minimize the estimated cost
