@@ -50,7 +50,9 @@ CPU seconds of one sample by (a) the spine's single deck, (b) the group decks an
    (`.option autostop`). The grouping rule (`groups.h`, run by `src/bench/plan.cpp`) spreads the
    copies over group decks by time scale from a nominal pilot run and picks each deck's largest
    step and reltol against its own A1 reference (`docs/grouping.md`). The stop time of a deck lies
-   beyond the latest (largest) ramp end of its copies.
+   beyond the latest (largest) ramp end of its copies. Every shipped timing group is an arc; a
+   `when`-less group with several sensitizing side-input vectors runs each in the pilot and takes
+   the worst per output edge (`docs/vectors.md`).
 3. **stats** (`src/stats`): the sample set (`std::mt19937_64`, Box–Muller, fixed seed) written to
    the run folder; the kit's own mismatch expression read from its model files.
 4. **spice** (`src/spice`): one libngspice session per worker process (all callbacks registered;
@@ -65,13 +67,26 @@ CPU seconds of one sample by (a) the spine's single deck, (b) the group decks an
    Magic + netgen LVS of the netlist the bench simulated (L10), the independent `ngspice -b` check
    for L1–L3 (`gbw-independent`: its own CDL conversion, side inputs, thresholds and settings, each
    at most half the bench's; its results name their run and are refused for another), L5 against
-   the shipped tables, and F8sense (the written sense against the bench's own simulation). Every
-   table is read by its own template and units.
+   the shipped tables, F8sense (the written sense against the bench's own simulation), WV (the
+   worst-vector check against the independent program's own nominal runs of every candidate
+   vector), L11 (pin capacitance against `gbw-independent --pin-cap`) and, for hd or4_2, L12 (the
+   three-or4_2 path in OpenSTA against `gbw-path direct`). Every table is read by its own template
+   and units.
+8. **library job** (`src/bench/library.cpp`, `gbw library`): the steps above per cell in
+   `<run>/<cell>/`; the cells that pass every gate merged into one library; its own gates: L5 over
+   every written arc, L12's second path (inv_8 → nor4_2 → mux2_1 A0 → xor2_1, where all four are
+   written) and Yosys (reading, areas and the mapping of section 12); `report.tsv` with every
+   verdict of the written cells and the library's hash (`# library_hash:`), `left_out.tsv` with the
+   failed verdicts of each cell left out. `tests/library` fails when a committed library and its
+   report disagree.
 
 ## The command line
-`gbw` takes a subcommand: `run` (characterize and sign off; the default when none is given, so
-`gbw` alone is the main job on its embedded default), `characterize`, `check`, `converge`, `bench`
-and `worker` (started by the main job). Options are parsed with CLI11 (Debian `libcli11-dev`,
+`gbw` takes a subcommand: `library` (the main job over a cell set, `./main.sh`), `run`
+(characterize one cell and sign it off; the default when none is given, so `gbw` alone runs hd
+or4_2 at tt, the CI run's cell), `characterize`, `check`, `vectors` (the worst-vector pick alone;
+`--check` adds gate WV), `sample-file` and `sample-check` (a small file of one arc's measured
+samples, run through the writer: F8 on hd nor4_2), `converge`, `bench` and `worker` (started by the
+main job). Options are parsed with CLI11 (Debian `libcli11-dev`,
 installed by `scripts/setup.sh`); `gbw --help` lists the subcommands and `gbw run --help` (or any
 other subcommand's `--help`) its options with their defaults. A bad value is refused with a
 non-zero exit status and a message naming the option, for example
