@@ -109,6 +109,23 @@ path run and every gate: 677 verdicts, all passed). The whole `.ci/run`: 477 tes
 3071 s wall (51.2 min), 12920 s user + 392 s system of CPU (222 CPU-minutes), so at least 111
 minutes on 2 cores; on an idle machine it was not measured.
 
+## The hd read-port set at tt (issue 8)
+The main job of the committed `results/sky130_fd_sc_hd__tt_025C_1v80.lib`, on this machine (8
+cores), 2026-12-18, shared with other runs of the session (load average 5 to 12):
+- Monte Carlo: `gbw characterize --cell <cell> --samples 100 --workers 6 --run-dir <run>/<cell>`
+  per cell, one after another, 00:29 to 01:13 UTC (44 min wall). Per cell (wall; transient CPU per
+  sample over all its group decks; arcs): nor4_2 278 s, 10.8 s, 4; inv_8 153 s, 2.4 s, 1;
+  a211oi_1 180 s, 5.6 s, 4; mux2_1 872 s, 36.7 s, 4; xor2_1 645 s, 24.6 s, 4; or4_2 507 s, 20.2 s,
+  4. Per arc and sample: 1.4 (a211oi_1) to 9.2 s (mux2_1), 5.0 s on or4_2. Every cell in 32 group
+  decks, one deck load per worker (4.1 to 7.3 s each).
+- Sign-off and library: `gbw library --cells nor4_2,inv_8,a211oi_1,mux2_1,xor2_1,or4_2 --workers 6
+  --run-dir <run>`, started 00:45 UTC while the Monte Carlo of the later cells still ran (it
+  resumed each cell's run folder, simulating no sample again): 3680 s wall, 17453 s user + 518 s
+  system of CPU (about 300 CPU-minutes; its parts were not timed one by one): the 21 independent
+  checks of L1-L3, 6 pin-capacitance checks, the worst-vector check of mux2_1 and a211oi_1, or4_2's 400-sample
+  direct path run, L4, L9, L10 and Yosys per cell, the library's gates.
+- Together about 100 minutes of wall time on 8 cores for the six cells at one corner.
+
 ## What it means for CI on 2 cores (S6)
 Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
 about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
