@@ -487,3 +487,20 @@ every other row starts with its type:
 An unknown row type, a row with another field count, a number that does not parse, a run key
 missing or given twice, a copy tag that does not parse, a sample outside `samples` or a (sample,
 copy) given twice is refused with the file and line.
+
+## Sign-off reports (`report.tsv`, `worst_vector.tsv`) and the library job's files
+A report is `#` comment lines, the header `# gate pass item measured limit`, then one row per
+verdict: gate (L1 ... L12, F8sense, WV, Yosys, ...), `PASS` or `FAIL`, the item judged (for the
+arc gates `<full cell name> <arc> <corner> <table> <point>`, the arc `A>X`, or `S>X.pos` /
+`S>X.neg` for a related pin with two groups), the measured value and the limit. `gbw run` writes
+one per cell (`--report`); `gbw vectors --check` writes `worst_vector.tsv` (gate WV, one row per
+arc with several candidates and output edge). `gbw library` writes, in its run folder:
+- `<cell>/`: each cell's whole run folder and its own `report.tsv`;
+- `sky130_fd_sc_<library>__<corner>.lib`: the cells that passed every gate;
+- `report.tsv`: the comment lines `# library: <file>`, `# library_hash: fnv1a64:<16 hex>` (of the
+  library file's bytes), the run, the cells written and left out and what was not run, then the
+  verdicts of the written cells and of the library (L5 over every written arc, Yosys reading and
+  mapping, L12's second path where its cells are written);
+- `left_out.tsv`: `cell gate item measured limit`, the failed verdicts of every cell left out.
+`tests/library` reads a committed library with its report: the hash must be the library's, every
+row must pass and parse, and every timing group of every cell must have L1, L2 and L3 rows.
