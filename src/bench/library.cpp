@@ -184,6 +184,26 @@ Verdict libraryL5(const std::string& item, const liberty::Library& written, cons
   }
 }
 
+std::vector<std::string> libraryL5PerArc(const liberty::Library& written, const liberty::Library& shipped) {
+  std::vector<std::string> out;
+  for (const auto& wc : written.cells) {
+    const liberty::Cell* sc = shipped.cell(wc.name);
+    for (const auto& p : wc.pins)
+      for (const auto& g : p.timing) {
+        const std::string label = wc.name + " " + g.related_pin + ">" + p.name + " " + g.timing_sense;
+        const liberty::Pin* sp = sc ? sc->pin(p.name) : nullptr;
+        const liberty::TimingGroup* sg = sp ? matchingGroup(*sp, g) : nullptr;
+        if (!sg) {
+          out.push_back(label + ": no shipped timing group");
+          continue;
+        }
+        const Verdict v = l5Verdict(label, written, std::vector<L5Arc>{L5Arc{"", &g, sg}}, shipped);
+        out.push_back(label + ": " + v.measured);
+      }
+  }
+  return out;
+}
+
 void writeLibraryReport(const std::string& path, const std::string& library_path, const std::vector<Verdict>& verdicts,
                         const std::vector<std::string>& comments) {
   const std::string hash = textHash(readAll(library_path));
@@ -333,6 +353,8 @@ LibraryJobResult runLibraryJob(const LibraryJobOptions& o) {
       lv.push_back(failedVerdict("Yosys", back.name + " mapping", e.what()));
     }
     lv.push_back(libraryL5(o.library + " " + o.corner + " library (" + std::to_string(back.cells.size()) + " cells)", back, shipped));
+    // The per-arc medians beside the library's (reported; L5's limit is on the library's median).
+    for (const auto& m : libraryL5PerArc(back, shipped)) res.notes.push_back("L5 per arc (reported beside the library's median): " + m);
     for (const auto& wc : back.cells) {
       try {
         signoff::yosys::AreaSetup ys;

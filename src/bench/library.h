@@ -62,6 +62,11 @@ const liberty::TimingGroup* matchingGroup(const liberty::Pin& pin, const liberty
 // key. A written group without a shipped one fails the verdict.
 signoff::Verdict libraryL5(const std::string& item, const liberty::Library& written, const liberty::Library& shipped);
 
+// The median of L5 per written timing group (cell_rise and cell_fall, all points, the same error
+// as L5's), one line per group: "<cell> <related>><pin> <sense>: median ... over 98 values ...". A
+// group without a shipped one is named so. Reported beside the library's L5, not gated.
+std::vector<std::string> libraryL5PerArc(const liberty::Library& written, const liberty::Library& shipped);
+
 // The report of a library: comment lines (`# GuardbandWatch sign-off report`, `# library: <file>`,
 // `# library_hash: <16 hex>` = FNV-1a 64 of the library file's bytes, then `comments`), the header
 // `# gate pass item measured limit` and one row per verdict.
