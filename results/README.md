@@ -11,8 +11,12 @@ Monte Carlo by `gbw characterize --cell <cell> --samples 100 --workers 6 --run-d
 (seed 20261217, 2026-12-18 00:29-01:13 UTC), then `gbw library --cells
 nor4_2,inv_8,a211oi_1,mux2_1,xor2_1,or4_2 --workers 6 --run-dir <run>`, which resumed those run
 folders (no sample simulated again), signed every cell off and wrote the library of the cells that
-passed (2026-12-18 00:44 UTC onwards). The cells left out, with their failed verdicts, stand on
-`unmet.tsv`.
+passed (2026-12-18 00:45-01:45 UTC). The committed library and report were written by a second
+`gbw library` on a copy of that run folder, `--workers 2 --reuse <first run folder>` (01:59 UTC),
+which reused the first job's independent results, pin-capacitance and direct path results of the
+same sample sets, ran every other gate again and added L5's per-arc medians to the report; every
+verdict and every table equals the first job's. The cells left out, with their failed verdicts,
+stand on `unmet.tsv`.
 
 `sky130_fd_sc_hd__or4_2__tt_025C_1v80.lib` is the library written by the CI run on 2026-12-17
 (test `mainjob.ci_run` of `.ci/run` on a clean clone with an empty `HOME`, started 21:31 UTC:
