@@ -126,6 +126,12 @@ cores), 2026-12-18, shared with other runs of the session (load average 5 to 12)
   direct path run, L4, L9, L10 and Yosys per cell, the library's gates.
 - Together about 100 minutes of wall time on 8 cores for the six cells at one corner.
 
+The clean-clone `.ci/run` of issue 8's tree (commit 44c6410, started 2026-12-18 01:49 UTC, empty
+`HOME`, 577 tests, all passed; two tests on the list of unmet figures, label `listed_miss`, ran
+and failed as listed) took 42.9 minutes wall on 8 cores, its ctest 2348 s, `mainjob.ci_run` 1048 s
+(the machine was shared for its first 10 minutes by a 2-worker sign-off at the least priority). Its
+CPU was not measured.
+
 ## What it means for CI on 2 cores (S6)
 Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
 about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
