@@ -132,6 +132,12 @@ and failed as listed) took 42.9 minutes wall on 8 cores, its ctest 2348 s, `main
 (the machine was shared for its first 10 minutes by a 2-worker sign-off at the least priority). Its
 CPU was not measured.
 
+The clean-clone `.ci/run` of the next commit (05bfe89, which adds L5's per-arc medians to the
+library's report and their tests; started 2026-12-18 02:32 UTC on the otherwise idle machine, empty
+`HOME`): 584 tests, all passed, the two `listed_miss` tests failing as listed; 2449 s wall (40.8
+minutes) on 8 cores, 10780 s user + 402 s system of CPU (186 CPU-minutes, `/usr/bin/time` of
+`.ci/run`): at least 93 minutes on 2 cores.
+
 ## What it means for CI on 2 cores (S6)
 Per arc and corner characterized from scratch in CI, CPU seconds: plan about 170 and Monte Carlo
 about 615 (498 of transient, 117 of deck loads; the less loaded CI run of about 17:07 UTC), the
