@@ -57,18 +57,6 @@ const char* const kRunFields[6] = {"cell", "arc", "corner", "samples", "seed", "
 
 namespace {
 
-std::vector<std::string> tabFields(const std::string& l) {
-  std::vector<std::string> c;
-  std::size_t a = 0;
-  for (;;) {
-    const auto b = l.find('\t', a);
-    c.push_back(l.substr(a, b == std::string::npos ? std::string::npos : b - a));
-    if (b == std::string::npos) break;
-    a = b + 1;
-  }
-  return c;
-}
-
 // A non-negative integer written in decimal digits only; false otherwise.
 bool wholeNumber(const std::string& s, unsigned long long& v) {
   if (s.empty() || s.size() > 19) return false;

@@ -21,18 +21,6 @@ namespace {
 
 using signoff::Verdict;
 
-std::vector<std::string> tabFields(const std::string& l) {
-  std::vector<std::string> c;
-  std::size_t a = 0;
-  for (;;) {
-    const auto b = l.find('\t', a);
-    c.push_back(l.substr(a, b == std::string::npos ? std::string::npos : b - a));
-    if (b == std::string::npos) break;
-    a = b + 1;
-  }
-  return c;
-}
-
 bool count(const std::string& s, std::size_t& v) {
   if (s.empty() || s.size() > 9 || s.find_first_not_of("0123456789") != std::string::npos) return false;
   v = static_cast<std::size_t>(std::stoul(s));

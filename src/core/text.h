@@ -5,10 +5,24 @@
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "core/error.h"
 
 namespace gbw {
+
+// The tab-separated fields of one line, empty fields kept ("a\t\tb" -> "a", "", "b").
+inline std::vector<std::string> tabFields(const std::string& l) {
+  std::vector<std::string> c;
+  std::size_t a = 0;
+  for (;;) {
+    const auto b = l.find('\t', a);
+    c.push_back(l.substr(a, b == std::string::npos ? std::string::npos : b - a));
+    if (b == std::string::npos) break;
+    a = b + 1;
+  }
+  return c;
+}
 
 // 17 significant digits: read back as the same double.
 inline std::string exactNumber(double v) {

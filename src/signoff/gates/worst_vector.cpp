@@ -16,18 +16,6 @@ const char* const kWvCheckPoints[5] = {"0_0", "3_3", "6_6", "0_6", "6_0"};
 
 namespace {
 
-std::vector<std::string> tabFields(const std::string& l) {
-  std::vector<std::string> c;
-  std::size_t a = 0;
-  for (;;) {
-    const auto b = l.find('\t', a);
-    c.push_back(l.substr(a, b == std::string::npos ? std::string::npos : b - a));
-    if (b == std::string::npos) break;
-    a = b + 1;
-  }
-  return c;
-}
-
 std::string psText(double ns) {
   char b[48];
   std::snprintf(b, sizeof b, "%.4f ps", ns * 1e3);

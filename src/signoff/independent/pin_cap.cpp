@@ -23,6 +23,8 @@
 #include "signoff/independent/cdl.h"
 #include "signoff/independent/liberty_scan.h"
 
+#include "signoff/independent/textio.h"
+
 namespace gbw::independent {
 
 namespace fs = std::filesystem;
@@ -64,35 +66,10 @@ std::vector<std::string> lines(const std::string& text) {
   return out;
 }
 
-// The shortest text that reads back as the same double.
-std::string num(double v) {
-  char buf[64];
-  for (int prec = 15; prec <= 17; ++prec) {
-    std::snprintf(buf, sizeof buf, "%.*g", prec, v);
-    if (std::strtod(buf, nullptr) == v) break;
-  }
-  return buf;
-}
-
 std::string pct(double fraction) {
   char buf[40];
   std::snprintf(buf, sizeof buf, "%.10g", fraction * 100);
   return buf;
-}
-
-std::string readFile(const std::string& path, const std::string& what) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + what + " '" + path + "'");
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-void writeFile(const std::string& path, const std::string& text) {
-  std::ofstream out(path, std::ios::binary);
-  out << text;
-  out.close();
-  if (!out) throw Error("cannot write '" + path + "'");
 }
 
 double parseNumber(const std::string& s, const std::string& what) {

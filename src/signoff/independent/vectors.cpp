@@ -1,4 +1,5 @@
 // The independent nominal runs of the worst-vector check. See vectors.h.
+#include "core/text.h"
 #include "signoff/independent/vectors.h"
 
 #include <algorithm>
@@ -17,50 +18,13 @@
 #include "signoff/independent/kit_files.h"
 #include "signoff/independent/liberty_scan.h"
 
+#include "signoff/independent/textio.h"
+
 namespace gbw::independent {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string num(double v) {
-  char buf[64];
-  for (int prec = 15; prec <= 17; ++prec) {
-    std::snprintf(buf, sizeof buf, "%.*g", prec, v);
-    if (std::strtod(buf, nullptr) == v) break;
-  }
-  return buf;
-}
-
-std::string readFile(const std::string& path, const std::string& what) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + what + " '" + path + "'");
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-void writeFile(const std::string& path, const std::string& text) {
-  std::ofstream out(path, std::ios::binary);
-  out << text;
-  out.close();
-  if (!out) throw Error("cannot write '" + path + "'");
-}
-
-std::vector<std::string> tabFields(const std::string& l) {
-  std::vector<std::string> out;
-  std::string cur;
-  for (const char c : l) {
-    if (c == '\t') {
-      out.push_back(cur);
-      cur.clear();
-    } else {
-      cur += c;
-    }
-  }
-  out.push_back(cur);
-  return out;
-}
 
 const char* senseName(Sense s) { return s == Sense::positive_unate ? "positive_unate" : "negative_unate"; }
 

@@ -12,7 +12,10 @@ with its own side-input vector; a group with several sensitizing vectors takes t
 edge from nominal runs), input pin capacitance, the shipped 7×7 grids, 100 samples of a fixed
 seed, with the grid-point copies spread over group decks by time scale (`docs/grouping.md`). A
 cell that misses a gate is left out of the written library whole and listed in `unmet.tsv` with
-its error. Everything else of the specification is listed, with its reason, in `unmet.tsv`.
+its error: the committed library (`results/`, main job of 2026-12-18) holds `or4_2` and `mux2_1`;
+`nor4_2`, `inv_8`, `a211oi_1` and `xor2_1` miss L1/L2 at off-grid points (inv_8 also L3 on a
+0.009 ps sigma) and are left out. Everything else of the specification is listed, with its
+reason, in `unmet.tsv`.
 
 ## On a fresh machine
 The kit is found through `$PDK_ROOT` (the folder holding `sky130A`); ngspice with libngspice,
